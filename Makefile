@@ -15,9 +15,16 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 ABERS   := bin/abers
 SIZE_ARGS := rect -f 953e6 -rl 10k -stages 3 -bias ldcf
 
-.PHONY: size cells signoff test demo clean
+.PHONY: deps size cells signoff test demo clean
 
+# Debian packages where missing; the tools and the kit are checked.
+deps:
+	.ci/deps
+
+# abers refuses to write into a run folder that exists; `make size` is the
+# re-run of one job, so it first removes that job's own folders (rect devop).
 size:
+	rm -rf build/runs/rect-devop-*
 	$(ABERS) size $(SIZE_ARGS)
 
 cells:
@@ -28,10 +35,10 @@ cells:
 signoff:
 	signoff run signoff/rect.toml
 
-test:
+test: deps
 	tclsh tests/all.tcl
 
-demo: size
+demo: deps size
 
 clean:
 	rm -rf build

@@ -1,0 +1,57 @@
+# abers.tcl: the `abers` command, an ensemble of the flow's verbs.
+#
+# Abers sizes, simulates, tiles and signs off the power front end of a
+# battery-less RF-harvester tag on IHP SG13G2 (kit ihp-sg13g2 under $PDK_ROOT).
+# Reference: "Ultra low power CMOS rectifier design for RF energy harvesting
+# systems using self-body-biasing techniques" (thesis), cited by section.
+#
+# Everything lives in namespace ::abers, and the only global command is
+# `abers`, so that the package loads beside Magic's own commands. Magic
+# replaces Tcl's `array`, `flush`, `load` and `clock` and adds `units`, so the
+# package uses dicts and none of those commands.
+
+package require Tcl 8.6
+
+namespace eval ::abers {
+    variable version 0.1
+    # Repository root: tcl/abers/abers.tcl -> three levels up.
+    variable root [file dirname [file dirname [file dirname \
+        [file normalize [info script]]]]]
+    variable here [file dirname [file normalize [info script]]]
+
+    # The ensemble map: one entry per verb. Later verbs (sim, mc, tile,
+    # views, signoff) add their line here.
+    variable verbs {
+        size ::abers::size::main
+    }
+}
+
+# fail: raise an abers error. bin/abers prints it as one line `abers: MSG`.
+proc ::abers::fail {msg} {
+    return -code error -errorcode {ABERS} $msg
+}
+
+# path: a path under the repository root.
+proc ::abers::path {args} {
+    variable root
+    return [file join $root {*}$args]
+}
+
+# build: the build folder, $ABERS_BUILD if set, else build/ in the repository.
+proc ::abers::build {args} {
+    global env
+    if {[info exists env(ABERS_BUILD)] && $env(ABERS_BUILD) ne ""} {
+        return [file join [file normalize $env(ABERS_BUILD)] {*}$args]
+    }
+    return [path build {*}$args]
+}
+
+namespace eval ::abers {
+    foreach file {units.tcl corners.tcl pool.tcl spice.tcl size.tcl} {
+        source [file join $here $file]
+    }
+    unset file
+    namespace ensemble create -command ::abers -map $verbs
+}
+
+package provide abers $::abers::version

@@ -1,0 +1,613 @@
+# size.tcl: `abers size rect`, the starting sizes of the DDCCB rectifier.
+#
+# Reference: the thesis "Ultra low power CMOS rectifier design for RF energy
+# harvesting systems using self-body-biasing techniques":
+#   section 2.6, eq. 2.21  C_in of one cell: two devices on, two off,
+#                          C_in = Cgs(P on) + Cgs(N on) + Cgs(P off) + Cgs(N off)
+#   section 2.6, eq. 2.22  Cgs(on) = 2/3 Cox W L,  Cgs(off) = Cox W L_diff
+#   section 2.6            Cc larger than the parasitic capacitance of its node
+#   section 4.2.1, Table 4.1  Cc 600 fF, Cs 3.2 pF, W 25 um (NMOS), 40 um (PMOS),
+#                          5 fingers, L 130 nm
+# Plan: architecture, section 1.3 (sizing rule) and 1.1 (six cells).
+#
+# The command runs one operating point per corner (bench benches/devop.sp,
+# cell rect or rect_sb, netlist sch, index 0), fits the two terms of eq. 2.22,
+# estimates C_in by eq. 2.21 beside a hand figure from the kit's oxide,
+# estimates the parasitic capacitance C_X of node X, sets Cc >= k C_X, sizes
+# the MIM squares from the kit's cap_cmim, and writes cells/*.spice and
+# build/size/report.
+#
+# Definitions (figure names of the report; `tt.` etc. prefix a corner):
+#   cin_cell_ff       eq. 2.21 for one cell, each Cgs = cgs + cgsol of the op
+#                     (the PSP op's cgs holds no overlap).
+#   cin_cell_hand_ff  eq. 2.21 with eq. 2.22 as written: drawn L, Cox from the
+#                     model's t_ox at that corner, L_diff = the model's LOV.
+#   cin_input_ff      the whole input: the capacitance between RFP and RFN.
+#                     Each of the 2 x stages cells hangs between RFP and RFN
+#                     through its own two Cc in series (X to RFP, Y to RFN), so
+#                     cin_input = N / (1 / cin_cell + 2 / Cc). cin_cells_sum_ff
+#                     is the plain sum N cin_cell, without the Cc.
+#   cx_ff             node X: gates of MN2 and MP2 (cgs, cgsol, cgd, cgdol, cgb)
+#                     and drains of MN1 and MP1 (cgd, cgdol, cjd), the larger of
+#                     the two half cycles; the design takes the worst corner.
+#   cc_ff             max(thesis 600 fF, k_cc cx_ff); the square is the smallest
+#                     on the grid that reaches it with the cap_typ terms (tt run);
+#                     k_drawn is what that square gives at each corner's MIM.
+# Run folders: cell `rect` for -bias ldcf and `rect_sb` for -bias sb (the two
+# blocks of the architecture), so both variants can run at one commit.
+
+namespace eval ::abers::size {
+    # Thesis, section 4.2.1, Table 4.1.
+    variable thesis {cc_ff 600.0 cs_ff 3200.0 wn_um 25.0 wp_um 40.0 ng 5 l_um 0.13}
+    # Cc >= k_cc * C_X (architecture 1.3, step 3).
+    variable k_cc 5.0
+    # Bias of the devop bench's on and off devices (V); see benches/devop.sp.
+    variable v_on_v 0.8
+    # MIM squares: the kit's 0.005 um grid; Cs as 4 equal squares (2 x 2).
+    variable mim_grid_um 0.005
+    variable cs_units 4
+    # Vacuum permittivity in fF/um.
+    variable eps0_ff_per_um 8.8541878128e-3
+    variable corners {tt ss ff}
+    variable bench devop
+    variable devices {nmos pmos}
+    variable states {on off}
+    variable caps {cgs cgsol cgd cgdol cgb cjd cjs}
+}
+
+# main: `abers size BLOCK ...`.
+proc ::abers::size::main {args} {
+    if {![llength $args]} {
+        ::abers::fail "abers size needs a block: rect"
+    }
+    set args [lassign $args block]
+    switch -- $block {
+        rect    { rect {*}$args }
+        default { ::abers::fail "abers size: unknown block '$block'; abers size knows rect" }
+    }
+    return
+}
+
+# options: parse `-f F -rl R -stages N -bias ldcf|sb` (defaults: the spec's
+# 953 MHz / 10 kOhm row, 3 stages, LDCF). Returns {tokens parsed}.
+proc ::abers::size::options {argv} {
+    set tokens [dict create -f 953e6 -rl 10k -stages 3 -bias ldcf]
+    while {[llength $argv]} {
+        set argv [lassign $argv key]
+        if {![dict exists $tokens $key]} {
+            ::abers::fail "abers size rect: unknown option '$key' (takes -f -rl -stages -bias)"
+        }
+        if {![llength $argv]} {
+            ::abers::fail "abers size rect: option $key needs a value"
+        }
+        set argv [lassign $argv value]
+        dict set tokens $key $value
+    }
+    set bias [dict get $tokens -bias]
+    if {$bias ni {ldcf sb}} {
+        ::abers::fail "bias '$bias' is neither ldcf nor sb"
+    }
+    set parsed [dict create \
+        f_hz   [::abers::units::freq [dict get $tokens -f]] \
+        rl_ohm [::abers::units::ohm [dict get $tokens -rl]] \
+        stages [::abers::units::stages [dict get $tokens -stages]] \
+        bias   $bias]
+    return [list $tokens $parsed]
+}
+
+# command: the command line of one bias variant, from the tokens as typed.
+proc ::abers::size::command {tokens bias} {
+    return "abers size rect -f [dict get $tokens -f] -rl [dict get $tokens -rl]\
+-stages [dict get $tokens -stages] -bias $bias"
+}
+
+# expected: the figures that the devop bench must print.
+proc ::abers::size::expected {} {
+    variable devices
+    variable states
+    variable caps
+    set names {}
+    foreach d $devices {
+        foreach s $states {
+            foreach q $caps {
+                lappend names ${d}_${s}_${q}_ff
+            }
+        }
+        foreach q {tox_nm toxov_nm lov_nm epsrox lin_cgg_ff} {
+            lappend names ${d}_$q
+        }
+    }
+    lappend names mim10_ff mim20_ff
+    return $names
+}
+
+# deck: the devop deck of one corner.
+proc ::abers::size::deck {corner} {
+    variable thesis
+    variable v_on_v
+    variable bench
+    set text [::abers::spice::slurp [::abers::path benches $bench.sp]]
+    return [join [list \
+        "* rect $bench, corner $corner: written by abers size from benches/$bench.sp" \
+        [::abers::corners::lines $corner] \
+        "* sizes: thesis, section 4.2.1, Table 4.1; bias: see below" \
+        [format ".param p_wn=%gu p_wp=%gu p_l=%gu p_ng=%d p_von=%g" \
+            [dict get $thesis wn_um] [dict get $thesis wp_um] \
+            [dict get $thesis l_um] [dict get $thesis ng] $v_on_v] \
+        "" $text] \n]
+}
+
+# --- eq. 2.22 (thesis, section 2.6) -------------------------------------------
+
+# cox: eps_ox / t_ox in fF/um2, from the model's epsroxo and t_ox in nm.
+proc ::abers::size::cox {epsrox tox_nm} {
+    variable eps0_ff_per_um
+    return [expr {$epsrox * $eps0_ff_per_um / ($tox_nm * 1e-3)}]
+}
+
+# on_term: Cgs(on) = 2/3 Cox W L (fF; Cox fF/um2, W and L um).
+proc ::abers::size::on_term {cox w_um l_um} {
+    return [expr {2.0 / 3.0 * $cox * $w_um * $l_um}]
+}
+
+# on_fit: the Cox that makes the on-term equal a measured Cgs(on).
+proc ::abers::size::on_fit {cgs_ff w_um l_um} {
+    return [expr {$cgs_ff / (2.0 / 3.0 * $w_um * $l_um)}]
+}
+
+# off_term: Cgs(off) = Cox W L_diff (fF).
+proc ::abers::size::off_term {cox w_um ldiff_um} {
+    return [expr {$cox * $w_um * $ldiff_um}]
+}
+
+# ldiff_fit: the L_diff that makes the off-term equal a measured overlap.
+proc ::abers::size::ldiff_fit {cgsol_ff cox w_um} {
+    return [expr {$cgsol_ff / ($cox * $w_um)}]
+}
+
+# --- eq. 2.21 and node X ----------------------------------------------------
+
+# cin_cell: eq. 2.21, C_in = Cgs(P on) + Cgs(N on) + Cgs(P off) + Cgs(N off).
+proc ::abers::size::cin_cell {p_on n_on p_off n_off} {
+    return [expr {$p_on + $n_on + $p_off + $n_off}]
+}
+
+# cgs_total: the op's Cgs of one device, intrinsic plus overlap (the PSP
+# op's cgs alone holds no overlap).
+proc ::abers::size::cgs_total {F d s} {
+    return [expr {[dict get $F ${d}_${s}_cgs_ff] + [dict get $F ${d}_${s}_cgsol_ff]}]
+}
+
+# gate_c: all capacitance at a device's gate: intrinsic gate-source,
+# gate-drain, gate-bulk, and both overlaps.
+proc ::abers::size::gate_c {F d s} {
+    set sum 0.0
+    foreach q {cgs cgsol cgd cgdol cgb} {
+        set sum [expr {$sum + [dict get $F ${d}_${s}_${q}_ff]}]
+    }
+    return $sum
+}
+
+# drain_c: all capacitance at a device's drain: gate-drain intrinsic and
+# overlap, and the drain junction.
+proc ::abers::size::drain_c {F d s} {
+    set sum 0.0
+    foreach q {cgd cgdol cjd} {
+        set sum [expr {$sum + [dict get $F ${d}_${s}_${q}_ff]}]
+    }
+    return $sum
+}
+
+# cx: C_X of node X (drain of MN1 and MP1, gate of MN2 and MP2) in both half
+# cycles of section 2.5: positive, P1 and N2 on, N1 and P2 off; negative,
+# the reverse. Returns {pos neg}. C_Y is the same by symmetry.
+proc ::abers::size::cx {F} {
+    set pos [expr {[drain_c $F nmos off] + [drain_c $F pmos on]
+                 + [gate_c $F nmos on] + [gate_c $F pmos off]}]
+    set neg [expr {[drain_c $F nmos on] + [drain_c $F pmos off]
+                 + [gate_c $F nmos off] + [gate_c $F pmos on]}]
+    return [list $pos $neg]
+}
+
+# worst: the key with the greatest value of a dict; on a tie, the first.
+proc ::abers::size::worst {values} {
+    set best ""
+    dict for {key value} $values {
+        if {$best eq "" || $value > [dict get $values $best]} {
+            set best $key
+        }
+    }
+    if {$best eq ""} {
+        ::abers::fail "worst: no values"
+    }
+    return $best
+}
+
+# least: the key with the least value of a dict; on a tie, the first.
+proc ::abers::size::least {values} {
+    set best ""
+    dict for {key value} $values {
+        if {$best eq "" || $value < [dict get $values $best]} {
+            set best $key
+        }
+    }
+    if {$best eq ""} {
+        ::abers::fail "least: no values"
+    }
+    return $best
+}
+
+# cin_input: the input capacitance between RFP and RFN. Each of `cells`
+# cells sits between RFP and RFN through two Cc in series (X to RFP, Y to
+# RFN), so one branch is C_in(cell) in series with Cc/2, and the branches are
+# in parallel (architecture 1.1).
+proc ::abers::size::cin_input {cin_cell cc cells} {
+    return [expr {$cells / (1.0 / $cin_cell + 2.0 / $cc)}]
+}
+
+# --- MIM (kit's cap_cmim) ---------------------------------------------------
+# capacitors_mod.lib: cap_cmim is C1 ... cmim_core l=l/sf w=w/sf scale=1 with
+# CJ = cap_carea and CJSW = 40e-18, so with w and l in um as plain numbers
+# C = carea w l + cedge 2 (w + l). The two coefficients are read back from
+# ngspice at each corner (10 um and 20 um squares of the devop bench).
+
+# mim_coeffs: {carea_ff_per_um2 cedge_ff_per_um} from the two squares.
+proc ::abers::size::mim_coeffs {c10_ff c20_ff} {
+    # c10 = 100 a + 40 e;  c20 = 400 a + 80 e
+    set a [expr {($c20_ff - 2.0 * $c10_ff) / 200.0}]
+    set e [expr {($c10_ff - 100.0 * $a) / 40.0}]
+    if {!($a > 0) || $e < 0} {
+        ::abers::fail "MIM squares give area term $a fF/um2 and edge term $e fF/um; expected a > 0, e >= 0"
+    }
+    return [list $a $e]
+}
+
+# mim_c: C of a square of side s um (fF).
+proc ::abers::size::mim_c {side_um a e} {
+    return [expr {$a * $side_um * $side_um + 4.0 * $e * $side_um}]
+}
+
+# mim_steps: the smallest square on the grid with C >= c_ff, as a count of
+# grid steps (an integer, so the cell files print it exactly).
+proc ::abers::size::mim_steps {c_ff a e grid_um} {
+    set s [expr {(-4.0 * $e + sqrt(16.0 * $e * $e + 4.0 * $a * $c_ff)) / (2.0 * $a)}]
+    set n [expr {int(ceil($s / $grid_um - 1e-9))}]
+    while {[mim_c [expr {$n * $grid_um}] $a $e] < $c_ff} {
+        incr n
+    }
+    return $n
+}
+
+# um: a grid length for a netlist, e.g. 19.95u (no trailing zeros).
+proc ::abers::size::um {steps grid_um} {
+    set text [format %.3f [expr {$steps * $grid_um}]]
+    set text [string trimright [string trimright $text 0] .]
+    return ${text}u
+}
+
+# --- the command ------------------------------------------------------------
+
+# rect: `abers size rect ...`.
+proc ::abers::size::rect {args} {
+    variable corners
+    variable bench
+    lassign [options $args] tokens parsed
+    set bias [dict get $parsed bias]
+    set cell [expr {$bias eq "ldcf" ? "rect" : "rect_sb"}]
+    set kit [::abers::spice::kit]
+    foreach c $corners {
+        ::abers::corners::check [dict get $kit models] $c
+    }
+
+    # One run folder per corner; refuse them all before writing any.
+    set commit [::abers::spice::commit]
+    set dirs {}
+    foreach c $corners {
+        set name [::abers::spice::run_name $cell $bench sch $c 0 $commit]
+        lappend dirs [::abers::spice::fresh [::abers::build runs $name]]
+    }
+    foreach c $corners dir $dirs {
+        ::abers::spice::prepare $dir [deck $c] $kit
+    }
+    ::abers::spice::run $dirs $kit
+    set F [dict create]
+    foreach c $corners dir $dirs {
+        dict set F $c [::abers::spice::read_run $dir [expected]]
+    }
+
+    set report [figures $F $dirs $tokens $parsed]
+    write_cells $tokens $report
+    write_report $report
+    foreach {name value} $report {
+        puts "$name = $value"
+    }
+    return
+}
+
+# figures: every figure of the report, as an ordered name value list.
+proc ::abers::size::figures {F dirs tokens parsed} {
+    variable corners
+    variable devices
+    set D [design $F]
+    set r [header $tokens $parsed]
+    foreach c $corners dir $dirs {
+        set f [dict get $F $c]
+        lappend r $c.run [file tail $dir]
+        foreach d $devices {
+            lappend r {*}[device_figures $c $f $d]
+        }
+        lappend r {*}[corner_figures $c $f $D $parsed]
+    }
+    lappend r {*}[design_figures $D]
+    return $r
+}
+
+# header: the command and the inputs.
+proc ::abers::size::header {tokens parsed} {
+    variable thesis
+    variable k_cc
+    variable v_on_v
+    set fmt ::abers::units::fmt
+    set bias [dict get $parsed bias]
+    return [list \
+        command [command $tokens $bias] \
+        design stage_$bias \
+        f_hz [$fmt [dict get $parsed f_hz]] \
+        rl_ohm [$fmt [dict get $parsed rl_ohm]] \
+        stages [dict get $parsed stages] \
+        cells_parallel [expr {2 * [dict get $parsed stages]}] \
+        k_cc [$fmt $k_cc] \
+        bias_von_v [$fmt $v_on_v] \
+        wn_um [$fmt [dict get $thesis wn_um]] \
+        wp_um [$fmt [dict get $thesis wp_um]] \
+        l_um [$fmt [dict get $thesis l_um]] \
+        fingers [dict get $thesis ng]]
+}
+
+# width: a device's total width (um).
+proc ::abers::size::width {d} {
+    variable thesis
+    return [dict get $thesis [expr {$d eq "nmos" ? "wn_um" : "wp_um"}]]
+}
+
+# terms: the two terms of eq. 2.22 for one device at one corner, fitted to
+# the op and by hand. Cox of the hand figure: eps_ox / t_ox of the kit's model
+# (toxo, epsroxo); the overlap uses the overlap oxide (toxovo) and, by hand,
+# the model's overlap length LOV as L_diff. L_cv is the length that the
+# linear-region cgg gives (cgg = Cox W L_cv); on_hand_lcv is eq. 2.22's
+# on-term with L_cv in place of the drawn L.
+proc ::abers::size::terms {f d} {
+    variable thesis
+    set w [width $d]
+    set l [dict get $thesis l_um]
+    set cox_hand [cox [dict get $f ${d}_epsrox] [dict get $f ${d}_tox_nm]]
+    set coxov [cox [dict get $f ${d}_epsrox] [dict get $f ${d}_toxov_nm]]
+    set cox_fit [on_fit [dict get $f ${d}_on_cgs_ff] $w $l]
+    set lov_um [expr {[dict get $f ${d}_lov_nm] * 1e-3}]
+    set ldiff [ldiff_fit [dict get $f ${d}_off_cgsol_ff] $coxov $w]
+    set cgg_lin [dict get $f ${d}_lin_cgg_ff]
+    set lcv [expr {$cgg_lin / ($cox_hand * $w)}]
+    return [dict create \
+        cox_hand $cox_hand cox_fit $cox_fit \
+        lcv $lcv on_hand_lcv [on_term $cox_hand $w $lcv] \
+        on [on_term $cox_fit $w $l] on_hand [on_term $cox_hand $w $l] \
+        ldiff $ldiff lov $lov_um \
+        off [off_term $coxov $w $ldiff] off_hand [off_term $coxov $w $lov_um]]
+}
+
+# device_figures: one device at one corner: op capacitances, eq. 2.22 terms.
+proc ::abers::size::device_figures {c f d} {
+    variable states
+    variable caps
+    set fmt ::abers::units::fmt
+    set r {}
+    foreach s $states {
+        foreach q $caps {
+            lappend r $c.${d}_${s}_${q}_ff [$fmt [dict get $f ${d}_${s}_${q}_ff]]
+        }
+    }
+    set t [terms $f $d]
+    lappend r \
+        $c.${d}_tox_nm [$fmt [dict get $f ${d}_tox_nm]] \
+        $c.${d}_cox_hand_ff_per_um2 [$fmt [dict get $t cox_hand]] \
+        $c.${d}_cox_fit_ff_per_um2 [$fmt [dict get $t cox_fit]] \
+        $c.${d}_cox_fit_over_hand [$fmt [expr {[dict get $t cox_fit] / [dict get $t cox_hand]}]] \
+        $c.${d}_on_term_ff [$fmt [dict get $t on]] \
+        $c.${d}_on_term_hand_ff [$fmt [dict get $t on_hand]] \
+        $c.${d}_lin_cgg_ff [$fmt [dict get $f ${d}_lin_cgg_ff]] \
+        $c.${d}_lcv_um [$fmt [dict get $t lcv]] \
+        $c.${d}_on_term_hand_lcv_ff [$fmt [dict get $t on_hand_lcv]] \
+        $c.${d}_ldiff_um [$fmt [dict get $t ldiff]] \
+        $c.${d}_lov_um [$fmt [dict get $t lov]] \
+        $c.${d}_off_term_ff [$fmt [dict get $t off]] \
+        $c.${d}_off_term_hand_ff [$fmt [dict get $t off_hand]]
+    return $r
+}
+
+# cin_figures: eq. 2.21 at one corner, {op hand}. The op figure takes
+# cgs + cgsol of each device; the hand figure is eq. 2.22 as written (drawn
+# L, the kit's t_ox, L_diff = LOV).
+proc ::abers::size::cin_figures {f} {
+    set op [cin_cell [cgs_total $f pmos on] [cgs_total $f nmos on] \
+                     [cgs_total $f pmos off] [cgs_total $f nmos off]]
+    set tp [terms $f pmos]
+    set tn [terms $f nmos]
+    set hand [cin_cell [dict get $tp on_hand] [dict get $tn on_hand] \
+                       [dict get $tp off_hand] [dict get $tn off_hand]]
+    return [list $op $hand]
+}
+
+# design: C_X at each corner and the worst; Cc = max(thesis, k C_X); MIM
+# squares sized with the cap_typ coefficients (the tt run); the k that the
+# drawn Cc gives at each corner with that corner's MIM.
+proc ::abers::size::design {F} {
+    variable corners
+    variable thesis
+    variable k_cc
+    variable mim_grid_um
+    variable cs_units
+    set cxs [dict create]
+    foreach c $corners {
+        dict set cxs $c [tcl::mathfunc::max {*}[cx [dict get $F $c]]]
+    }
+    set cx_corner [worst $cxs]
+    set cx_ff [dict get $cxs $cx_corner]
+    set cc_floor [expr {$k_cc * $cx_ff}]
+    set cc_ff [expr {max([dict get $thesis cc_ff], $cc_floor)}]
+    set rule [expr {$cc_ff > [dict get $thesis cc_ff] ? "k_times_cx" : "thesis"}]
+    set Ftt [dict get $F tt]
+    lassign [mim_coeffs [dict get $Ftt mim10_ff] [dict get $Ftt mim20_ff]] a e
+    set cc_steps [mim_steps $cc_ff $a $e $mim_grid_um]
+    set cs_unit_ff [expr {[dict get $thesis cs_ff] / $cs_units}]
+    set cs_steps [mim_steps $cs_unit_ff $a $e $mim_grid_um]
+    set D [dict create cxs $cxs cx_corner $cx_corner cx_ff $cx_ff \
+        cc_floor $cc_floor cc_ff $cc_ff rule $rule a_tt $a e_tt $e \
+        cc_steps $cc_steps cs_steps $cs_steps \
+        cc_side [expr {$cc_steps * $mim_grid_um}] \
+        cs_side [expr {$cs_steps * $mim_grid_um}]]
+    set k_drawn [dict create]
+    foreach c $corners {
+        set f [dict get $F $c]
+        lassign [mim_coeffs [dict get $f mim10_ff] [dict get $f mim20_ff]] a e
+        dict set k_drawn $c [expr {[mim_c [dict get $D cc_side] $a $e] / [dict get $cxs $c]}]
+    }
+    dict set D k_drawn $k_drawn
+    return $D
+}
+
+# corner_figures: C_in, C_X and the drawn capacitors at one corner.
+proc ::abers::size::corner_figures {c f D parsed} {
+    variable cs_units
+    set fmt ::abers::units::fmt
+    set cells [expr {2 * [dict get $parsed stages]}]
+    lassign [cin_figures $f] cin cin_hand
+    lassign [cx $f] cx_pos cx_neg
+    lassign [mim_coeffs [dict get $f mim10_ff] [dict get $f mim20_ff]] a e
+    set cc_c [mim_c [dict get $D cc_side] $a $e]
+    set cs_c [expr {$cs_units * [mim_c [dict get $D cs_side] $a $e]}]
+    set cin_in [cin_input $cin $cc_c $cells]
+    set xin [expr {1.0 / (2.0 * acos(-1) * [dict get $parsed f_hz] * $cin_in * 1e-15)}]
+    return [list \
+        $c.cin_cell_ff [$fmt $cin] \
+        $c.cin_cell_hand_ff [$fmt $cin_hand] \
+        $c.cin_cells_sum_ff [$fmt [expr {$cells * $cin}]] \
+        $c.cin_input_ff [$fmt $cin_in] \
+        $c.xin_ohm [$fmt $xin] \
+        $c.cx_pos_ff [$fmt $cx_pos] \
+        $c.cx_neg_ff [$fmt $cx_neg] \
+        $c.cx_ff [$fmt [dict get $D cxs $c]] \
+        $c.mim_carea_ff_per_um2 [$fmt $a] \
+        $c.mim_cedge_ff_per_um [$fmt $e] \
+        $c.cc_drawn_ff [$fmt $cc_c] \
+        $c.k_drawn [$fmt [dict get $D k_drawn $c]] \
+        $c.cs_drawn_ff [$fmt $cs_c]]
+}
+
+# design_figures: the corner-free figures.
+proc ::abers::size::design_figures {D} {
+    variable thesis
+    variable mim_grid_um
+    variable cs_units
+    set fmt ::abers::units::fmt
+    set a [dict get $D a_tt]
+    set e [dict get $D e_tt]
+    set least [least [dict get $D k_drawn]]
+    return [list \
+        cx_ff [$fmt [dict get $D cx_ff]] \
+        cx_corner [dict get $D cx_corner] \
+        cc_floor_ff [$fmt [dict get $D cc_floor]] \
+        cc_thesis_ff [$fmt [dict get $thesis cc_ff]] \
+        cc_ff [$fmt [dict get $D cc_ff]] \
+        cc_rule [dict get $D rule] \
+        cc_side_um [string trimright [um [dict get $D cc_steps] $mim_grid_um] u] \
+        cc_typ_ff [$fmt [mim_c [dict get $D cc_side] $a $e]] \
+        k_drawn_least [$fmt [dict get $D k_drawn $least]] \
+        k_drawn_least_corner $least \
+        cs_ff [$fmt [dict get $thesis cs_ff]] \
+        cs_units $cs_units \
+        cs_unit_side_um [string trimright [um [dict get $D cs_steps] $mim_grid_um] u] \
+        cs_typ_ff [$fmt [expr {$cs_units * [mim_c [dict get $D cs_side] $a $e]}]]]
+}
+
+# --- outputs ----------------------------------------------------------------
+
+# spit: write a file with LF line ends.
+proc ::abers::size::spit {path text} {
+    file mkdir [file dirname $path]
+    set fd [open $path w]
+    fconfigure $fd -translation lf
+    puts -nonewline $fd $text
+    close $fd
+}
+
+# stage_text: the netlist of one stage cell (architecture 1.1).
+proc ::abers::size::stage_text {tokens bias} {
+    variable thesis
+    set wn [format %gu [dict get $thesis wn_um]]
+    set wp [format %gu [dict get $thesis wp_um]]
+    set l [format %gu [dict get $thesis l_um]]
+    set ng [dict get $thesis ng]
+    if {$bias eq "ldcf"} {
+        set title "LDCF PMOS body bias (BODY = LO)"
+        set body LO
+    } else {
+        set title "SB PMOS body bias (BODY = HI)"
+        set body HI
+    }
+    set name stage_$bias
+    return [join [list \
+        "* $name: one DDCCB stage cell, $title" \
+        "* generated by: [command $tokens $bias]" \
+        "* do not edit: abers size writes this file. Sizes: Table 4.1 (section 4.2.1) of the thesis" \
+        "* \"Ultra low power CMOS rectifier design for RF energy harvesting systems using self-body-biasing techniques\"" \
+        ".subckt $name X Y LO HI" \
+        "XMN1 X Y LO LO sg13_lv_nmos w=$wn l=$l ng=$ng" \
+        "XMN2 Y X LO LO sg13_lv_nmos w=$wn l=$l ng=$ng" \
+        "XMP1 X Y HI $body sg13_lv_pmos w=$wp l=$l ng=$ng" \
+        "XMP2 Y X HI $body sg13_lv_pmos w=$wp l=$l ng=$ng" \
+        ".ends $name" ""] \n]
+}
+
+# write_cells: cells/stage_ldcf.spice, stage_sb.spice, ccap.spice, scap.spice.
+proc ::abers::size::write_cells {tokens report} {
+    variable mim_grid_um
+    set get [list dict get $report]
+    foreach bias {ldcf sb} {
+        spit [::abers::path cells stage_$bias.spice] [stage_text $tokens $bias]
+    }
+    # The capacitors do not depend on -bias; their header says so.
+    set cmd "abers size rect -f [dict get $tokens -f] -rl [dict get $tokens -rl]\
+-stages [dict get $tokens -stages] (the same for -bias ldcf and -bias sb)"
+    set cc_side [{*}$get cc_side_um]u
+    spit [::abers::path cells ccap.spice] [join [list \
+        "* ccap: coupling capacitor Cc, one cap_cmim square (PLUS = top plate on X or Y, MINUS = bottom plate on the RF feed)" \
+        "* generated by: $cmd" \
+        "* do not edit: abers size writes this file. Cc = [{*}$get cc_ff] fF = max(thesis [{*}$get cc_thesis_ff] fF, k = [{*}$get k_cc] times" \
+        "* C_X = [{*}$get cx_ff] fF at [{*}$get cx_corner]); side: the smallest square on the $mim_grid_um um grid at cap_typ ([{*}$get cc_typ_ff] fF)" \
+        ".subckt ccap PLUS MINUS" \
+        "XC1 PLUS MINUS cap_cmim w=$cc_side l=$cc_side" \
+        ".ends ccap" ""] \n]
+    set cs_side [{*}$get cs_unit_side_um]u
+    set lines [list \
+        "* scap: smoothing capacitor Cs, [{*}$get cs_units] equal cap_cmim squares in parallel (PLUS on VDD, MINUS on VSS)" \
+        "* generated by: $cmd" \
+        "* do not edit: abers size writes this file. Cs = [{*}$get cs_ff] fF (thesis, Table 4.1); each square the smallest" \
+        "* on the $mim_grid_um um grid with a quarter of Cs at cap_typ ([{*}$get cs_typ_ff] fF in all)" \
+        ".subckt scap PLUS MINUS"]
+    for {set i 1} {$i <= [{*}$get cs_units]} {incr i} {
+        lappend lines "XC$i PLUS MINUS cap_cmim w=$cs_side l=$cs_side"
+    }
+    lappend lines ".ends scap" ""
+    spit [::abers::path cells scap.spice] [join $lines \n]
+    return
+}
+
+# write_report: build/size/report, `name = value` lines.
+proc ::abers::size::write_report {report} {
+    set text ""
+    foreach {name value} $report {
+        append text "$name = $value\n"
+    }
+    spit [::abers::build size report] $text
+    return
+}

@@ -1,0 +1,215 @@
+# spice.tcl: the kit check, run folders, ngspice runs and the figure parser.
+#
+# A run is a folder build/runs/<cell>-<bench>-<netlist>-<corner>-<index>-<commit>
+# (architecture, section 3). It holds the deck (deck.sp), a run-time copy of
+# the kit's .spiceinit (ngspice reads it from the working folder), stdout.log,
+# stderr.log and rc (the exit code). Abers refuses to write into a folder that
+# exists.
+#
+# <commit> is `git rev-parse --short HEAD`, with `-dirty` appended when a
+# file differs from HEAD or is untracked and not ignored (the run then does
+# not belong to the commit alone), or `nocommit` when the repository has no
+# commit yet or is not a git work tree.
+#
+# ngspice runs in batch (-b) in the run folder with PDK=ihp-sg13g2 and one
+# thread (OMP_NUM_THREADS=1 here, `set num_threads=1` in each deck's control
+# block). Its analyses are bounded by its own iteration counts; `timeout`
+# with wall_s is a last guard only. A run that exits non-zero, times out,
+# prints an error line or misses a figure is an error, never a zero.
+
+namespace eval ::abers::spice {
+    variable kit ihp-sg13g2
+    # Last guard on one ngspice run, in seconds (an operating point takes < 1 s).
+    variable wall_s 600
+}
+
+# kit: check the environment and return {pdk_root .. kit .. spiceinit .. models ..}.
+proc ::abers::spice::kit {} {
+    global env
+    variable kit
+    if {![info exists env(PDK)] || $env(PDK) eq ""} {
+        ::abers::fail "PDK is not set; abers needs PDK=$kit"
+    }
+    if {$env(PDK) ne $kit} {
+        ::abers::fail "PDK is '$env(PDK)'; abers needs PDK=$kit"
+    }
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        ::abers::fail "PDK_ROOT is not set; abers needs the folder that holds $kit"
+    }
+    set root $env(PDK_ROOT)
+    if {![file isdirectory $root]} {
+        ::abers::fail "PDK_ROOT '$root' is not a folder"
+    }
+    set dir [file join $root $kit]
+    if {![file isdirectory $dir]} {
+        ::abers::fail "no kit folder $dir (PDK_ROOT is '$root')"
+    }
+    set spiceinit [file join $dir libs.tech ngspice .spiceinit]
+    if {![file readable $spiceinit]} {
+        ::abers::fail "no .spiceinit at $spiceinit"
+    }
+    set models [file join $dir libs.tech ngspice models]
+    if {![file isdirectory $models]} {
+        ::abers::fail "no ngspice models folder at $models"
+    }
+    if {[auto_execok ngspice] eq ""} {
+        ::abers::fail "ngspice is not on PATH"
+    }
+    if {[auto_execok timeout] eq ""} {
+        ::abers::fail "timeout (coreutils) is not on PATH"
+    }
+    return [dict create pdk_root $root kit $kit spiceinit $spiceinit models $models]
+}
+
+# commit: the run folder's commit part (see the header).
+proc ::abers::spice::commit {} {
+    set root [::abers::path]
+    if {[auto_execok git] eq ""} {
+        ::abers::fail "git is not on PATH (abers names runs by commit)"
+    }
+    if {[catch {exec git -C $root rev-parse --is-inside-work-tree 2>@1} out]} {
+        if {[string match "*not a git repository*" $out]} {
+            return nocommit
+        }
+        ::abers::fail "git rev-parse in $root: [string map {\n { }} $out]"
+    }
+    # --verify --quiet: exit 1 and no output when HEAD has no commit yet.
+    if {[catch {exec git -C $root rev-parse --verify --quiet --short HEAD} out opts]} {
+        set code [lindex [dict get $opts -errorcode] end]
+        if {[lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS" && $code == 1} {
+            return nocommit
+        }
+        ::abers::fail "git rev-parse HEAD in $root: [string map {\n { }} $out]"
+    }
+    set commit [string trim $out]
+    set changed [exec git -C $root status --porcelain --untracked-files=normal]
+    if {[string trim $changed] ne ""} {
+        append commit -dirty
+    }
+    return $commit
+}
+
+# run_name: the folder name of one run; each part is checked.
+proc ::abers::spice::run_name {cell bench netlist corner index commit} {
+    foreach {what value} [list cell $cell bench $bench] {
+        if {![regexp {^[a-z][a-z0-9_]*$} $value]} {
+            ::abers::fail "run $what '$value' is not a name (a-z, 0-9, _)"
+        }
+    }
+    if {$netlist ni {sch ext}} {
+        ::abers::fail "run netlist '$netlist' is neither sch nor ext"
+    }
+    ::abers::corners::get $corner
+    if {![regexp {^[0-9]+$} $index]} {
+        ::abers::fail "run index '$index' is not a whole number"
+    }
+    if {![regexp {^(nocommit|[0-9a-f]{4,40}(-dirty)?)$} $commit]} {
+        ::abers::fail "run commit '$commit' is not a short hash or nocommit"
+    }
+    return "$cell-$bench-$netlist-$corner-$index-$commit"
+}
+
+# fresh: refuse a run folder that exists.
+proc ::abers::spice::fresh {dir} {
+    if {[file exists $dir]} {
+        ::abers::fail "run folder $dir exists; abers does not write into it (remove it, or commit for a new name)"
+    }
+    return $dir
+}
+
+# prepare: make a new run folder with the deck and the kit's .spiceinit.
+proc ::abers::spice::prepare {dir deck kit} {
+    fresh $dir
+    file mkdir [file dirname $dir]
+    file mkdir $dir
+    file copy [dict get $kit spiceinit] [file join $dir .spiceinit]
+    set fd [open [file join $dir deck.sp] w]
+    fconfigure $fd -translation lf
+    puts -nonewline $fd $deck
+    close $fd
+    return $dir
+}
+
+# run: run the decks of the prepared folders through the pool; every run
+# must end with exit code 0 and no error line. Returns nothing.
+proc ::abers::spice::run {dirs kit} {
+    variable wall_s
+    set argv [list timeout --kill-after=10 $wall_s \
+        env PDK=[dict get $kit kit] OMP_NUM_THREADS=1 ngspice -b deck.sp]
+    set jobs [lmap dir $dirs {list $dir $argv}]
+    set codes [::abers::pool::run $jobs [expr {$wall_s + 30}]]
+    foreach dir $dirs code $codes {
+        if {$code == 124 || $code == 137} {
+            ::abers::fail "ngspice in $dir hit the $wall_s s wall guard (exit $code)"
+        }
+        if {$code != 0} {
+            ::abers::fail "ngspice in $dir exited $code (see stderr.log there)"
+        }
+        foreach log {stdout.log stderr.log} {
+            set text [slurp [file join $dir $log]]
+            set bad [errors $text]
+            if {$bad ne ""} {
+                ::abers::fail "ngspice in $dir, $log: $bad"
+            }
+        }
+    }
+    return
+}
+
+# errors: the first error line of ngspice output, or "".
+proc ::abers::spice::errors {text} {
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\M} $line]
+            || [regexp -nocase {simulation\(s\) aborted|no convergence|timestep too small} $line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
+}
+
+# slurp: a whole file.
+proc ::abers::spice::slurp {path} {
+    if {![file readable $path]} {
+        ::abers::fail "no file $path"
+    }
+    set fd [open $path r]
+    set text [read $fd]
+    close $fd
+    return $text
+}
+
+# figures: parse `name = number` lines of a deck's output, strictly.
+# A line that starts `identifier =` is a figure; if its value is not one
+# plain number, that is an error, and so is a name printed twice. Every name
+# in `expected` must be there. Returns a dict name -> double.
+proc ::abers::spice::figures {text expected {source output}} {
+    set re $::abers::units::number_re
+    set found [dict create]
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$} $line -> name rest]} {
+            continue
+        }
+        set value [string trim $rest]
+        if {![regexp $re $value]} {
+            ::abers::fail "$source line $n: figure $name does not parse: '[string trim $line]'"
+        }
+        if {[dict exists $found $name]} {
+            ::abers::fail "$source line $n: figure $name printed twice"
+        }
+        dict set found $name [expr {double($value)}]
+    }
+    foreach name $expected {
+        if {![dict exists $found $name]} {
+            ::abers::fail "$source: figure $name missing"
+        }
+    }
+    return $found
+}
+
+# read_run: the figures of a finished run folder.
+proc ::abers::spice::read_run {dir expected} {
+    set text [slurp [file join $dir stdout.log]]
+    return [figures $text $expected "[file tail $dir]/stdout.log"]
+}

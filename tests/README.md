@@ -1,0 +1,45 @@
+# Tests
+
+    tclsh tests/all.tcl
+
+runs every `tests/*.test` (tcltest), each in a child interpreter. It needs
+`PDK_ROOT` pointing at the folder that holds the kit `ihp-sg13g2`, and `ngspice`,
+`magic`, `git`, `timeout` and `env` on `PATH`; the tests set `PDK=ihp-sg13g2`
+themselves where they need it (the machine's default PDK may be another kit). A
+missing tool or kit makes the cases that need it fail, never skip.
+
+The last line is `N passed, N failed`; the exit code is 1 if any case failed.
+Above it, each case marked as a known miss (tcltest constraint `knownMiss`) that
+still fails is listed as `miss: FILE NAME: DESCRIPTION`; a known miss counts
+neither as passed nor as failed. A known miss that passes is listed as a `note:`
+so that its mark can go. A skipped case, or a file that stops with an error,
+counts as failed.
+
+One file alone: `tclsh tests/units.test` (there a known miss counts as failed).
+
+| file | what it checks | time |
+|---|---|---|
+| `units.test` | engineering numbers, dBm, each range just past its end, garbled input | < 1 s |
+| `spice.test` | the figure reader on real ngspice output (`fixtures/`) and faulty copies (`cases/`), run folders, corners, the pool | < 1 s |
+| `size.test` | eqs. 2.21 and 2.22 on the fixture against hand figures, C_X, Cc, MIM squares, options | < 1 s |
+| `cli.test` | `bin/abers` as a subprocess: PDK unset, `nokit`, PDK_ROOT unset, empty or missing, no `.spiceinit`, bad options | about 1 s |
+| `e2e.test` | `abers size rect` end to end with ngspice (tclsh and Magic console): figures, run folders, the four cell files byte for byte, a refused existing run folder | about 2 s |
+
+The table lists the files of `abers size`; other `*.test` files (such as
+`layout.test`) run the same way.
+
+Scratch folders go to `build/tests/`; the end-to-end cases also rewrite
+`cells/*.spice` (the same bytes each time).
+
+## Known misses
+
+- `size.test size-eq222-on-nmos-miss`, `size-eq222-on-pmos-miss`: the on-term of
+  eq. 2.22 (thesis "Ultra low power CMOS rectifier design for RF energy harvesting
+  systems using self-body-biasing techniques", section 2.6), fitted to the PSP
+  operating point, against 2/3 eps_ox/t_ox W L with the drawn L = 130 nm and the
+  kit's t_ox, tolerance 25 % (a factor of 2 falls outside). The fixture's run
+  (`rect-devop-sch-tt-0-nocommit`, tt, Vgs = Vds = 0.8 V) gives 11.15 fF against
+  33.39 fF (NMOS, 25 um) and 15.75 fF against 60.75 fF (PMOS, 40 um). The same
+  run's linear-region gate capacitance gives the model's charge length
+  L_cv = 0.042 um (NMOS) and 0.034 um (PMOS); with L_cv in place of L the 2/3
+  holds within 4 % (`size-eq222-on-lcv-*`, which pass).

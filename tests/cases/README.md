@@ -1,0 +1,10 @@
+# Cases: inputs the project writes
+
+Copies of `../fixtures/devop-tt.stdout.txt`, each with one deliberate fault:
+
+- `devop-tt-garbled.stdout.txt`: the value of `nmos_on_cgs_ff` garbled to `1.11x525e+01`.
+- `devop-tt-missing.stdout.txt`: the line `nmos_off_cgsol_ff = ...` removed.
+- `devop-tt-twice.stdout.txt`: the line `pmos_on_cgs_ff = ...` printed twice.
+- `devop-tt-error.stdout.txt`: an ngspice `Error: no such vector ...` line added.
+
+The figure reader must refuse each of them (tests/spice.test).
