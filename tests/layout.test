@@ -143,4 +143,5 @@ test layout-draw-error {a broken schematic stops make cells with an error and wr
     list [dict get $r code] [regexp {XMP1 .* has no l_um} [dict get $r out]] [glob -nocomplain -directory $out *.mag]
 } -result {1 1 {}}
 
+file delete -force $dir
 cleanupTests

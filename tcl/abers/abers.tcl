@@ -46,6 +46,16 @@ proc ::abers::build {args} {
     return [path build {*}$args]
 }
 
+# spit: write a whole file with LF line ends, making its folder; returns the path.
+proc ::abers::spit {path text} {
+    file mkdir [file dirname $path]
+    set fd [open $path w]
+    fconfigure $fd -translation lf
+    puts -nonewline $fd $text
+    close $fd
+    return $path
+}
+
 namespace eval ::abers {
     foreach file {units.tcl corners.tcl pool.tcl spice.tcl size.tcl} {
         source [file join $here $file]

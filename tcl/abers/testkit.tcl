@@ -4,6 +4,7 @@
 # under build/tests/ in the repository, one per test file and process.
 
 package require Tcl 8.6
+package require abers
 
 namespace eval ::abers::testkit {
     namespace export root scratch slurp spit run magic figures
@@ -33,12 +34,7 @@ proc ::abers::testkit::slurp {path} {
     return $text
 }
 proc ::abers::testkit::spit {path text} {
-    file mkdir [file dirname $path]
-    set fd [open $path w]
-    fconfigure $fd -translation lf
-    puts -nonewline $fd $text
-    close $fd
-    return $path
+    return [::abers::spit $path $text]
 }
 
 # run: bin/abers as a subprocess under `env ENV_ARGS` (e.g. -u PDK
