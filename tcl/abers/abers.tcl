@@ -46,6 +46,17 @@ proc ::abers::build {args} {
     return [path build {*}$args]
 }
 
+# slurp: read a whole file; a missing file is an abers error.
+proc ::abers::slurp {path} {
+    if {![file readable $path]} {
+        fail "no file $path"
+    }
+    set fd [open $path r]
+    set text [read $fd]
+    close $fd
+    return $text
+}
+
 # spit: write a whole file with LF line ends, making its folder; returns the path.
 proc ::abers::spit {path text} {
     file mkdir [file dirname $path]

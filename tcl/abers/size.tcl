@@ -126,7 +126,7 @@ proc ::abers::size::deck {corner} {
     variable thesis
     variable v_on_v
     variable bench
-    set text [::abers::spice::slurp [::abers::path benches $bench.sp]]
+    set text [::abers::slurp [::abers::path benches $bench.sp]]
     return [join [list \
         "* rect $bench, corner $corner: written by abers size from benches/$bench.sp" \
         [::abers::corners::lines $corner] \

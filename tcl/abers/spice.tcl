@@ -146,7 +146,7 @@ proc ::abers::spice::run {dirs kit} {
             ::abers::fail "ngspice in $dir exited $code (see stderr.log there)"
         }
         foreach log {stdout.log stderr.log} {
-            set text [slurp [file join $dir $log]]
+            set text [::abers::slurp [file join $dir $log]]
             set bad [errors $text]
             if {$bad ne ""} {
                 ::abers::fail "ngspice in $dir, $log: $bad"
@@ -167,16 +167,6 @@ proc ::abers::spice::errors {text} {
     return ""
 }
 
-# slurp: a whole file.
-proc ::abers::spice::slurp {path} {
-    if {![file readable $path]} {
-        ::abers::fail "no file $path"
-    }
-    set fd [open $path r]
-    set text [read $fd]
-    close $fd
-    return $text
-}
 
 # figures: parse `name = number` lines of a deck's output, strictly.
 # A line that starts `identifier =` is a figure; if its value is not one
@@ -210,6 +200,6 @@ proc ::abers::spice::figures {text expected {source output}} {
 
 # read_run: the figures of a finished run folder.
 proc ::abers::spice::read_run {dir expected} {
-    set text [slurp [file join $dir stdout.log]]
+    set text [::abers::slurp [file join $dir stdout.log]]
     return [figures $text $expected "[file tail $dir]/stdout.log"]
 }

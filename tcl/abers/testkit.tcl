@@ -28,10 +28,7 @@ proc ::abers::testkit::scratch {name} {
 
 # slurp, spit: read and write a whole file.
 proc ::abers::testkit::slurp {path} {
-    set fd [open $path r]
-    set text [read $fd]
-    close $fd
-    return $text
+    return [::abers::slurp $path]
 }
 proc ::abers::testkit::spit {path text} {
     return [::abers::spit $path $text]
