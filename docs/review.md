@@ -15,7 +15,7 @@ shows the fix; "open" names the part that will cover it and its row on
 | L1 | stress figure undefined | open | bench `stress` (issue 4, `rect:spec:stress`, `brief:bench:stress`) |
 | L2 | settling test accepts unsettled points | open | the three-window geometric rule in the spec decks, tested on a synthetic exponential (issue 4) |
 | L4 | peak and bisection do not check brackets | open | the peak and bisection rules with their tests (issue 4) |
-| B1 | sign-off cannot fit 30 min | open | measured so far: the leaf cells' drc, lvs and pex take about 16 s of `signoff run` (docs/leaf-cells.md); the spec decks' point counts are budgeted in issue 4 |
+| B1 | sign-off cannot fit 30 min | open | measured so far: the leaf cells' drc, lvs and pex take 16 s of `signoff run` on commit 17e8a93 (docs/perf.md); the spec decks' point counts are budgeted in issue 4 |
 | B2 | faults re-run whole PCE sweeps | open | the body short judged on `discharge_1v0`, an op (issue 3); only the tenth-width PMOS runs the PCE rows (issue 4) |
-| B3 | `.ci/run` over budget | covered for now | CI runs `make test` and one `signoff run`; no `sim -short` and no size sweep in CI; `.ci/run` took 26 s on a clean clone (docs/perf.md). `sim -short` at tt on the two binding curves joins in issue 4 |
+| B3 | `.ci/run` over budget | covered for now | CI runs `make test` and one `signoff run`; no `sim -short` and no size sweep in CI; `.ci/run` took 20 s on a clean clone of commit 704e34c (docs/perf.md). `sim -short` at tt on the two binding curves joins in issue 4 |
 | B4 | 50 kOhm cap and settling test cannot both hold | open | 500-period windows and a 4,000-period cap at 50 kOhm (issue 4, `brief:bench:sens50k`) |
