@@ -1,9 +1,4 @@
-# Abers: the flow's verbs.  Every target runs from the repository root.
-#   make size     hand estimates and cells/*.spice (abers size rect)
-#   make cells    the leaf layouts layout/*.mag (Magic, from layout/cells.tcl)
-#   make signoff  signoff run signoff/rect.toml (only SIGNOFF PASS is signed off)
-#   make test     the tcltest suite (tests/all.tcl)
-#   make demo     the main job on its embedded default (abers size rect)
+# Abers: the flow's verbs
 
 SHELL := /bin/bash
 export PDK := ihp-sg13g2
@@ -15,24 +10,35 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 ABERS   := bin/abers
 SIZE_ARGS := rect -f 953e6 -rl 10k -stages 3 -bias ldcf
 
-.PHONY: deps size cells signoff test demo clean
+.PHONY: deps size cells build signoff test demo clean
 
-# Debian packages where missing; the tools and the kit are checked.
+# install and check the tools
 deps:
 	.ci/deps
 
-# abers refuses to write into a run folder that exists; `make size` is the
-# re-run of one job, so it first removes that job's own folders (rect devop).
+# size into cells/, the committed views
+# abers refuses a run folder that exists, so the job's own devop runs go first.
 size:
 	rm -rf build/runs/rect-devop-*
 	$(ABERS) size $(SIZE_ARGS)
 
+# draw layout/*.mag from cells/, the committed views
+# Magic stamps each .mag with the time; the stamp is set to 0 so that a
+# rebuild of unchanged sources gives the same bytes.
 cells:
 	rm -f layout/*.mag
 	$(MAGIC) layout/cells.tcl < /dev/null
 	sed -i 's/^timestamp [0-9]*$$/timestamp 0/' layout/*.mag
 
-signoff:
+# build every netlist and layout from source into build/
+build: deps
+	rm -rf build/runs/rect-devop-* build/cells build/layout
+	$(ABERS) size $(SIZE_ARGS) -out build/cells
+	mkdir -p build/layout
+	ABERS_CELLS_DIR=build/cells ABERS_MAG_DIR=build/layout $(MAGIC) layout/cells.tcl < /dev/null
+	sed -i 's/^timestamp [0-9]*$$/timestamp 0/' build/layout/*.mag
+
+signoff: build
 	signoff run signoff/rect.toml
 
 test: deps

@@ -1,16 +1,12 @@
-# cells.tcl: draws the Abers leaf cells and writes their .mag files into
-# layout/, or into $ABERS_MAG_DIR where that is set (run by `make cells`):
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cells.tcl
-# Sizes come from cells/*.spice, which `abers size` writes.  Magic stamps
-# each .mag with the time; `make cells` sets the stamps to 0 afterwards so
-# that a rebuild of unchanged sources gives the same files.
+# Abers leaf cells
 
 set here [file dirname [file normalize [info script]]]
 foreach f {common stage ccap scap} {source [file join $here $f.tcl]}
 cd [file dirname $here]
+
+# pick the output and the netlists that set the sizes
 set out $here
 if {[info exists env(ABERS_MAG_DIR)]} {set out [file normalize $env(ABERS_MAG_DIR)]}
-# The schematics that set the sizes: cells/, or $ABERS_CELLS_DIR (tests).
 set spice cells
 if {[info exists env(ABERS_CELLS_DIR)]} {set spice [file normalize $env(ABERS_CELLS_DIR)]}
 

@@ -1,5 +1,4 @@
-# layout.test: the leaf layouts' own checks (layout/*.tcl) and the committed
-# .mag files against a fresh `make cells`.
+# layout.test: parameter checks of the leaf layouts
 
 package require tcltest 2.5
 namespace import -force ::tcltest::*
@@ -109,24 +108,6 @@ test layout-scap-odd {three units do not fill two columns} -body {
 test layout-scap-none {a netlist with no units is an error} -body {
     scap::_check [list spice [cap_spice q {}]]
 } -returnCodes error -match glob -result {*no units*}
-
-# make cells, into a scratch folder, gives the committed files.
-test layout-rebuild {layout/cells.tcl rebuilds the committed .mag files} -body {
-    set out [file join $dir mag]
-    file mkdir $out
-    set r [magic $dir [list ABERS_MAG_DIR=$out] "source [file join $root layout cells.tcl]"]
-    if {[dict get $r code] != 0} {error "magic exited [dict get $r code]: [dict get $r out]"}
-    set diffs {}
-    set built [lsort [lmap f [glob -directory $out *.mag] {file tail $f}]]
-    set committed [lsort [lmap f [glob -directory [file join $root layout] *.mag] {file tail $f}]]
-    if {$built ne $committed} {lappend diffs "files: built {$built} committed {$committed}"}
-    foreach f $built {
-        set a [regsub -all -line {^timestamp [0-9]+$} [slurp [file join $out $f]] {timestamp 0}]
-        if {![file exists [file join $root layout $f]]} continue
-        if {$a ne [slurp [file join $root layout $f]]} {lappend diffs $f}
-    }
-    set diffs
-} -result {}
 
 test layout-draw-error {a broken schematic stops make cells with an error and writes nothing} -body {
     set out [file join $dir bad]

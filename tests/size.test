@@ -198,7 +198,20 @@ test size-opt-rl {a garbled -rl is an error} -body {
 
 test size-opt-unknown {an unknown option is an error} -body {
     abers size rect -freq 953e6
-} -returnCodes error -result {abers size rect: unknown option '-freq' (takes -f -rl -stages -bias)}
+} -returnCodes error -result {abers size rect: unknown option '-freq' (takes -f -rl -stages -bias -out -v)}
+
+test size-opt-out-empty {an empty -out is an error} -body {
+    abers size rect -out {}
+} -returnCodes error -result {abers size rect: -out needs a folder}
+
+test size-opt-out-novalue {-out without a folder is an error} -body {
+    abers size rect -out
+} -returnCodes error -result {abers size rect: option -out needs a value}
+
+test size-opt-out-v {-out and -v parse, and -out leaves the header tokens alone} -body {
+    lassign [abers::size::options {-v -out build/x -stages 2}] tokens parsed
+    list [dict keys $tokens] [dict get $parsed verbose] [file tail [dict get $parsed out]] [dict get $parsed stages]
+} -result {{-f -rl -stages -bias} 1 x 2}
 
 test size-opt-novalue {an option without a value is an error} -body {
     abers size rect -f
@@ -207,6 +220,65 @@ test size-opt-novalue {an option without a value is an error} -body {
 test size-block {an unknown block is an error} -body {
     abers size ldo
 } -returnCodes error -result {abers size: unknown block 'ldo'; abers size knows rect}
+
+# --- listed misses ------------------------------------------------------------
+
+# one corner's checks: op fit over hand (NMOS, PMOS) and the drawn k
+proc check {n p k} {
+    dict create tt [dict create nmos $n pmos $p k $k]
+}
+
+test size-miss-none {ratios of 0.75 and 1.25 and k = 5 exactly are no miss} -body {
+    abers::size::misses [check 0.75 1.25 5.0]
+} -result {}
+
+test size-miss-ratio-low {a ratio just under 0.75 is a miss, named by device} -body {
+    abers::size::misses [check 0.749 1.0 5.0]
+} -result {{tt: eq. 2.22 on-term with the drawn L, op fit over hand 0.749 (NMOS), outside 25 %}}
+
+test size-miss-ratio-high {a ratio just over 1.25 is a miss} -body {
+    abers::size::misses [check 1.0 1.251 6.0]
+} -result {{tt: eq. 2.22 on-term with the drawn L, op fit over hand 1.251 (PMOS), outside 25 %}}
+
+test size-miss-k {k just under 5 is a miss} -body {
+    abers::size::misses [check 1.0 1.0 4.999]
+} -result {{tt: k of the drawn Cc is 4.999, under 5}}
+
+test size-miss-corners {misses are listed per corner in the order given} -body {
+    abers::size::misses [dict create ss {nmos 1.0 pmos 1.0 k 4.0} tt {nmos 0.3 pmos 1.0 k 5.0}]
+} -result {{ss: k of the drawn Cc is 4, under 5} {tt: eq. 2.22 on-term with the drawn L, op fit over hand 0.3 (NMOS), outside 25 %}}
+
+test size-miss-garbled {a garbled figure is an error} -body {
+    abers::size::misses [check 1.0 abc 5.0]
+} -returnCodes error -result {misses: corner tt, pmos 'abc' is not a number}
+
+test size-miss-missing {a missing figure is an error} -body {
+    abers::size::misses [dict create tt {nmos 1.0 pmos 1.0}]
+} -returnCodes error -result {misses: corner tt has no figure k}
+
+test size-miss-fixture {the fixture at every corner: the two eq. 2.22 ratios of the listed miss} -body {
+    set D [abers::size::design [dict create tt $F ss $F ff $F]]
+    set C [abers::size::checks [dict create tt $F ss $F ff $F] $D]
+    list [format %.3f [dict get $C tt nmos]] [format %.3f [dict get $C tt pmos]] \
+         [llength [abers::size::misses $C]]
+} -result {0.334 0.259 3}
+
+# --- summary ------------------------------------------------------------------
+
+# the summary's Cc line for fixtures at tt, ss and ff
+proc cc_line {Ft Fs Ff} {
+    lassign [abers::size::options {}] tokens parsed
+    set report [abers::size::figures [dict create tt $Ft ss $Fs ff $Ff] {/r/tt /r/ss /r/ff} $tokens $parsed]
+    lsearch -inline -regexp [split [abers::size::summary $report {}] \n] {^Cc }
+}
+
+test size-summary-thesis {Cc at the thesis value names the k C_X under it} -body {
+    cc_line $F $F $F
+} -result {Cc 600 fF, the thesis value, above k C_X = 556.3 fF (tt), a 19.95 um square}
+
+test size-summary-k-rule {Cc set by k C_X names the corner that set it} -body {
+    cc_line $F [scaled $F 1.2] $F
+} -match glob -result {Cc 6*.* fF, k C_X at ss, above the thesis 600 fF, a * um square}
 
 # --- cell text ----------------------------------------------------------------
 

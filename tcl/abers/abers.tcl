@@ -37,6 +37,18 @@ proc ::abers::path {args} {
     return [file join $root {*}$args]
 }
 
+# relative: a path under the repository root as a relative path; any other
+# path unchanged.
+proc ::abers::relative {path} {
+    variable root
+    set parts [file split [file normalize $path]]
+    set top [file split $root]
+    if {[lrange $parts 0 [llength $top]-1] eq $top && [llength $parts] > [llength $top]} {
+        return [file join {*}[lrange $parts [llength $top] end]]
+    }
+    return $path
+}
+
 # build: the build folder, $ABERS_BUILD if set, else build/ in the repository.
 proc ::abers::build {args} {
     global env

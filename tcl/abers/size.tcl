@@ -1,45 +1,25 @@
-# size.tcl: `abers size rect`, the starting sizes of the DDCCB rectifier.
+# size.tcl: abers size rect
 #
-# Reference: the thesis "Ultra low power CMOS rectifier design for RF energy
-# harvesting systems using self-body-biasing techniques":
-#   section 2.6, eq. 2.21  C_in of one cell: two devices on, two off,
-#                          C_in = Cgs(P on) + Cgs(N on) + Cgs(P off) + Cgs(N off)
-#   section 2.6, eq. 2.22  Cgs(on) = 2/3 Cox W L,  Cgs(off) = Cox W L_diff
-#   section 2.6            Cc larger than the parasitic capacitance of its node
-#   section 4.2.1, Table 4.1  Cc 600 fF, Cs 3.2 pF, W 25 um (NMOS), 40 um (PMOS),
-#                          5 fingers, L 130 nm
-# Plan: architecture, section 1.3 (sizing rule) and 1.1 (six cells).
+# Thesis "Ultra low power CMOS rectifier design for RF energy harvesting
+# systems using self-body-biasing techniques": eq. 2.21 (C_in of one cell, two
+# devices on and two off), eq. 2.22 (on = 2/3 Cox W L, off = Cox W L_diff),
+# section 2.6 (Cc above the node's parasitic capacitance) and section 4.2.1,
+# Table 4.1 (the starting sizes).
 #
-# The command runs one operating point per corner (bench benches/devop.sp,
-# cell rect or rect_sb, netlist sch, index 0), fits the two terms of eq. 2.22,
-# estimates C_in by eq. 2.21 beside a hand figure from the kit's oxide,
-# estimates the parasitic capacitance C_X of node X, sets Cc >= k C_X, sizes
-# the MIM squares from the kit's cap_cmim, and writes cells/*.spice and
-# build/size/report.
-#
-# Definitions (figure names of the report; `tt.` etc. prefix a corner):
-#   cin_cell_ff       eq. 2.21 for one cell, each Cgs = cgs + cgsol of the op
-#                     (the PSP op's cgs holds no overlap).
-#   cin_cell_hand_ff  eq. 2.21 with eq. 2.22 as written: drawn L, Cox from the
-#                     model's t_ox at that corner, L_diff = the model's LOV.
-#   cin_input_ff      the whole input: the capacitance between RFP and RFN.
-#                     Each of the 2 x stages cells hangs between RFP and RFN
-#                     through its own two Cc in series (X to RFP, Y to RFN), so
-#                     cin_input = N / (1 / cin_cell + 2 / Cc). cin_cells_sum_ff
-#                     is the plain sum N cin_cell, without the Cc.
-#   cx_ff             node X: gates of MN2 and MP2 (cgs, cgsol, cgd, cgdol, cgb)
-#                     and drains of MN1 and MP1 (cgd, cgdol, cjd), the larger of
-#                     the two half cycles; the design takes the worst corner.
-#   cc_ff             max(thesis 600 fF, k_cc cx_ff); the square is the smallest
-#                     on the grid that reaches it with the cap_typ terms (tt run);
-#                     k_drawn is what that square gives at each corner's MIM.
-# Run folders: cell `rect` for -bias ldcf and `rect_sb` for -bias sb (the two
-# blocks of the architecture), so both variants can run at one commit.
+# Figure names of build/size/report (a corner prefixes the per-corner ones):
+#   cin_cell_ff       eq. 2.21, each Cgs = cgs + cgsol of the op, because the
+#                     PSP op's cgs holds no overlap
+#   cin_cell_hand_ff  eq. 2.21 with eq. 2.22 as written (drawn L, Cox from
+#                     the model's t_ox, L_diff = the model's LOV)
+#   cin_input_ff      between RFP and RFN, each cell through its own two Cc
+#                     in series: N / (1 / cin_cell + 2 / Cc)
+#   cx_ff             node X, the larger of the two half cycles
+#   k_drawn           drawn Cc over C_X with that corner's MIM
 
 namespace eval ::abers::size {
     # Thesis, section 4.2.1, Table 4.1.
     variable thesis {cc_ff 600.0 cs_ff 3200.0 wn_um 25.0 wp_um 40.0 ng 5 l_um 0.13}
-    # Cc >= k_cc * C_X (architecture 1.3, step 3).
+    # Cc at least k_cc times C_X
     variable k_cc 5.0
     # Bias of the devop bench's on and off devices (V); see benches/devop.sp.
     variable v_on_v 0.8
@@ -53,6 +33,8 @@ namespace eval ::abers::size {
     variable devices {nmos pmos}
     variable states {on off}
     variable caps {cgs cgsol cgd cgdol cgb cjd cjs}
+    # Tolerance of eq. 2.22 against the op fit: a factor of 2 falls far outside.
+    variable eq222_tol 0.25
 }
 
 # main: `abers size BLOCK ...`.
@@ -68,20 +50,33 @@ proc ::abers::size::main {args} {
     return
 }
 
-# options: parse `-f F -rl R -stages N -bias ldcf|sb` (defaults: the spec's
-# 953 MHz / 10 kOhm row, 3 stages, LDCF). Returns {tokens parsed}.
+# options: parse the options of abers size rect. Returns {tokens parsed};
+# the tokens keep -f -rl -stages -bias as typed, for the cell headers.
 proc ::abers::size::options {argv} {
     set tokens [dict create -f 953e6 -rl 10k -stages 3 -bias ldcf]
+    set out [::abers::path cells]
+    set verbose 0
     while {[llength $argv]} {
         set argv [lassign $argv key]
-        if {![dict exists $tokens $key]} {
-            ::abers::fail "abers size rect: unknown option '$key' (takes -f -rl -stages -bias)"
+        if {$key eq "-v"} {
+            set verbose 1
+            continue
+        }
+        if {![dict exists $tokens $key] && $key ne "-out"} {
+            ::abers::fail "abers size rect: unknown option '$key' (takes -f -rl -stages -bias -out -v)"
         }
         if {![llength $argv]} {
             ::abers::fail "abers size rect: option $key needs a value"
         }
         set argv [lassign $argv value]
-        dict set tokens $key $value
+        if {$key eq "-out"} {
+            if {$value eq ""} {
+                ::abers::fail "abers size rect: -out needs a folder"
+            }
+            set out [file normalize $value]
+        } else {
+            dict set tokens $key $value
+        }
     }
     set bias [dict get $tokens -bias]
     if {$bias ni {ldcf sb}} {
@@ -91,7 +86,7 @@ proc ::abers::size::options {argv} {
         f_hz   [::abers::units::freq [dict get $tokens -f]] \
         rl_ohm [::abers::units::ohm [dict get $tokens -rl]] \
         stages [::abers::units::stages [dict get $tokens -stages]] \
-        bias   $bias]
+        bias   $bias out $out verbose $verbose]
     return [list $tokens $parsed]
 }
 
@@ -316,10 +311,14 @@ proc ::abers::size::rect {args} {
     }
 
     set report [figures $F $dirs $tokens $parsed]
-    write_cells $tokens $report
+    set written [write_cells [dict get $parsed out] $tokens $report]
     write_report $report
-    foreach {name value} $report {
-        puts "$name = $value"
+    if {[dict get $parsed verbose]} {
+        foreach {name value} $report {
+            puts "$name = $value"
+        }
+    } else {
+        puts -nonewline [summary $report $written]
     }
     return
 }
@@ -339,7 +338,65 @@ proc ::abers::size::figures {F dirs tokens parsed} {
         lappend r {*}[corner_figures $c $f $D $parsed]
     }
     lappend r {*}[design_figures $D]
+    set i 0
+    foreach line [misses [checks $F $D]] {
+        lappend r miss_[incr i] $line
+    }
+    lappend r misses $i
     return $r
+}
+
+# checks: the figures that a miss is judged on, per corner: the eq. 2.22
+# on-term fitted to the op over the hand figure with the drawn L (nmos,
+# pmos) and the k that the drawn Cc gives (k).
+proc ::abers::size::checks {F D} {
+    variable corners
+    variable devices
+    set checks [dict create]
+    foreach c $corners {
+        set f [dict get $F $c]
+        foreach d $devices {
+            set t [terms $f $d]
+            dict set checks $c $d [expr {[dict get $t on] / [dict get $t on_hand]}]
+        }
+        dict set checks $c k [dict get $D k_drawn $c]
+    }
+    return $checks
+}
+
+# misses: one line for each corner whose eq. 2.22 on-term lies outside the
+# tolerance, and one for each corner whose drawn k is under k_cc.
+proc ::abers::size::misses {checks} {
+    variable eq222_tol
+    variable k_cc
+    variable devices
+    set lines {}
+    dict for {c values} $checks {
+        foreach name [list {*}$devices k] {
+            if {![dict exists $values $name]} {
+                ::abers::fail "misses: corner $c has no figure $name"
+            }
+            if {![string is double -strict [dict get $values $name]]} {
+                ::abers::fail "misses: corner $c, $name '[dict get $values $name]' is not a number"
+            }
+        }
+        set out {}
+        foreach d $devices {
+            set ratio [dict get $values $d]
+            if {abs($ratio - 1.0) > $eq222_tol} {
+                lappend out "[format %.4g $ratio] ([string toupper $d])"
+            }
+        }
+        if {[llength $out]} {
+            lappend lines "$c: eq. 2.22 on-term with the drawn L, op fit over hand\
+[join $out {, }], outside [format %g [expr {100 * $eq222_tol}]] %"
+        }
+        set k [dict get $values k]
+        if {$k < $k_cc} {
+            lappend lines "$c: k of the drawn Cc is [format %.4g $k], under [format %g $k_cc]"
+        }
+    }
+    return $lines
 }
 
 # header: the command and the inputs.
@@ -531,6 +588,38 @@ proc ::abers::size::design_figures {D} {
 
 # --- outputs ----------------------------------------------------------------
 
+# summary: the designer's table of a report; every figure stays in the report.
+proc ::abers::size::summary {report written} {
+    variable corners
+    set get [list dict get $report]
+    set text "[{*}$get command]\n"
+    append text "[{*}$get design], [{*}$get stages] stages a rail ([{*}$get cells_parallel] cells),\
+NMOS [{*}$get wn_um] um, PMOS [{*}$get wp_um] um, [{*}$get fingers] fingers, L [{*}$get l_um] um\n\n"
+    set row "%-7s %10s %11s %11s %9s %9s %8s\n"
+    append text [format $row corner "C_in cell" "eq. 2.22" "C_in input" C_X "Cc" "k"]
+    append text [format $row "" "(fF)" "hand (fF)" "(fF)" "(fF)" "(fF)" drawn]
+    foreach c $corners {
+        append text [format $row $c [{*}$get $c.cin_cell_ff] [{*}$get $c.cin_cell_hand_ff] \
+            [{*}$get $c.cin_input_ff] [{*}$get $c.cx_ff] [{*}$get $c.cc_drawn_ff] [{*}$get $c.k_drawn]]
+    }
+    if {[{*}$get cc_rule] eq "thesis"} {
+        set why "the thesis value, above k C_X = [{*}$get cc_floor_ff] fF ([{*}$get cx_corner])"
+    } else {
+        set why "k C_X at [{*}$get cx_corner], above the thesis [{*}$get cc_thesis_ff] fF"
+    }
+    append text "\nCc [{*}$get cc_ff] fF, $why, a [{*}$get cc_side_um] um square\n"
+    append text "Cs [{*}$get cs_ff] fF, [{*}$get cs_units] squares of [{*}$get cs_unit_side_um] um\n\n"
+    for {set i 1} {$i <= [{*}$get misses]} {incr i} {
+        append text "miss [{*}$get miss_$i]\n"
+    }
+    append text "[{*}$get misses] misses\n\n"
+    set runs [lmap c $corners {{*}$get $c.run}]
+    append text "runs:    [join $runs {, }] (in [::abers::relative [::abers::build runs]])\n"
+    append text "cells:   [join [lmap f $written {::abers::relative $f}] {, }]\n"
+    append text "figures: [::abers::relative [::abers::build size report]] (abers size rect -v prints them)\n"
+    return $text
+}
+
 # stage_text: the netlist of one stage cell (architecture 1.1).
 proc ::abers::size::stage_text {tokens bias} {
     variable thesis
@@ -559,25 +648,27 @@ proc ::abers::size::stage_text {tokens bias} {
         ".ends $name" ""] \n]
 }
 
-# write_cells: cells/stage_ldcf.spice, stage_sb.spice, ccap.spice, scap.spice.
-proc ::abers::size::write_cells {tokens report} {
+# write_cells: stage_ldcf, stage_sb, ccap and scap netlists into folder
+# `out`. Returns the paths written.
+proc ::abers::size::write_cells {out tokens report} {
     variable mim_grid_um
     set get [list dict get $report]
+    set written {}
     foreach bias {ldcf sb} {
-        ::abers::spit [::abers::path cells stage_$bias.spice] [stage_text $tokens $bias]
+        lappend written [::abers::spit [file join $out stage_$bias.spice] [stage_text $tokens $bias]]
     }
     # The capacitors do not depend on -bias; their header says so.
     set cmd "abers size rect -f [dict get $tokens -f] -rl [dict get $tokens -rl]\
 -stages [dict get $tokens -stages] (the same for -bias ldcf and -bias sb)"
     set cc_side [{*}$get cc_side_um]u
-    ::abers::spit [::abers::path cells ccap.spice] [join [list \
+    lappend written [::abers::spit [file join $out ccap.spice] [join [list \
         "* ccap: coupling capacitor Cc, one cap_cmim square (PLUS = top plate on X or Y, MINUS = bottom plate on the RF feed)" \
         "* generated by: $cmd" \
         "* do not edit: abers size writes this file. Cc = [{*}$get cc_ff] fF = max(thesis [{*}$get cc_thesis_ff] fF, k = [{*}$get k_cc] times" \
         "* C_X = [{*}$get cx_ff] fF at [{*}$get cx_corner]); side: the smallest square on the $mim_grid_um um grid at cap_typ ([{*}$get cc_typ_ff] fF)" \
         ".subckt ccap PLUS MINUS" \
         "XC1 PLUS MINUS cap_cmim w=$cc_side l=$cc_side" \
-        ".ends ccap" ""] \n]
+        ".ends ccap" ""] \n]]
     set cs_side [{*}$get cs_unit_side_um]u
     set lines [list \
         "* scap: smoothing capacitor Cs, [{*}$get cs_units] equal cap_cmim squares in parallel (PLUS on VDD, MINUS on VSS)" \
@@ -589,8 +680,8 @@ proc ::abers::size::write_cells {tokens report} {
         lappend lines "XC$i PLUS MINUS cap_cmim w=$cs_side l=$cs_side"
     }
     lappend lines ".ends scap" ""
-    ::abers::spit [::abers::path cells scap.spice] [join $lines \n]
-    return
+    lappend written [::abers::spit [file join $out scap.spice] [join $lines \n]]
+    return $written
 }
 
 # write_report: build/size/report, `name = value` lines.

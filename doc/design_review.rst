@@ -1,0 +1,210 @@
+Design review
+=============
+
+This table follows every finding of the design review of the plan (ids O, L
+and B of its first round, D of its second) and every case of the later review
+of the plan (issue 7). Each row gives the failing case, its severity, the fix
+or the reason for none, and the test or run that covers it. Where nothing
+covers it yet, the row says ``open`` and names the part that will, with its
+row of ``signoff/pending``.
+
+Severity is *high* where a row of the specification could pass a failing
+design or fail a sound one, or where a device could be overstressed unseen. It
+is *medium* where runs, budgets or faults would stop working but no figure
+would be wrong unseen.
+
+You can run every test named here with ``make test``. Tests are written as
+``FILE NAME`` (for example ``size.test size-cx``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - O1
+     - A deck that loops over loads prints ``vdc_m5dbm_v`` for 2 kOhm too.
+       There the 0.8 V row fails at any PCE (0.795 V at 100 %).
+     - high
+     - One spec deck for each frequency and load, each figure printed once.
+       The study sweep gets its own deck.
+     - open: decks ``pce953``, ``pce2g`` and ``sens50k``
+       (``brief:bench:pce953``, ``brief:bench:pce2g``,
+       ``brief:bench:sens50k``)
+   * - O2
+     - Run folders of two candidates, of ``rect`` and ``rect_sb``, or of the
+       schematic and the extracted netlist collide.
+     - medium
+     - The folder name holds cell, bench, netlist, corner, index and commit,
+       and an existing folder is refused. ``-bias sb`` runs are named
+       ``rect_sb-...``.
+     - ``spice.test spice-run-name``, ``spice-run-name-bad``,
+       ``spice-folder-exists``; ``e2e.test e2e-refuse``,
+       ``e2e-sb-same-cells``. The sch and ext pair is open until
+       ``abers sim`` (``brief:cmd:sim``).
+   * - O3
+     - The PSP op's ``cgs`` holds no overlap (0.007 fF against 11.1 fF of
+       ``cgsol``, off NMOS of 25 um, tt), so eq. 2.21 came out 3.4 times low
+       and the Cc floor with it.
+     - high
+     - ``abers size`` sums ``cgs + cgsol`` and adds junction caps for node X.
+       Eq. 2.21 is compared with the transient fundamental, and AC only with
+       the all-off sum.
+     - ``size.test size-eq221-cin``, ``size-cin-hand``, ``size-cx``. The
+       comparison with transient and AC is open (``brief:size:cin_vs_sim``).
+   * - O4, L5
+     - The PMOS body short could not be drawn, because one tub made the body
+       the cell's LO. Low in the chain the short changes nothing (9.9 nA
+       healthy, 9.9 nA in S1, 10.4 nA in S2, 21.2 nA in S4, 22 mA in S6).
+     - medium
+     - The PMOS NWell is a net of its own, strapped to LO or HI, and the NMOS
+       pair sits in an isolated p-well whose ring is on HI. The fault is
+       placed in S6 and judged on ``discharge_1v0``. The lower placements
+       stay listed misses.
+     - The wells: ``signoff run signoff/rect.toml`` lvs of ``stage_ldcf`` and
+       ``stage_sb`` (``doc/leaf-cells.md``). The fault and the misses are
+       open (``brief:fault:s6_body_to_vss``).
+   * - O5, L3, B5
+     - The rail reaches 3.5 V at peak PCE and about 5 V at +13 dBm, past
+       every device limit of the POR. The plan loaded no hv, HBT or resistor
+       corners.
+     - high
+     - The POR is specified for a 0 to 3.0 V rail. Each terminal pair is
+       printed against the model files and against the process
+       specification (2.4, 2.5). ``cornerMOShv``, ``cornerHBT`` and
+       ``cornerRES`` are loaded for ``por``. The rail limiter of the top tile
+       holds the rail.
+     - open: the POR block and its benches (``brief:por:block``,
+       ``brief:por:stress``); the limiter (``brief:release:top_tile``)
+   * - L1
+     - The stress figure was undefined. The hazard is the forward-biased
+       PMOS junction (0.6 V at peak PCE, 0.88 V at +13 dBm) through parasitic
+       PNPs that no model holds.
+     - high
+     - Row ``stress``: the largest pair voltage up to +10 dBm at most 1.6 V.
+       The bench also prints the largest forward bias, and the study states
+       where the models stop.
+     - open: bench ``stress`` (``rect:spec:stress``, ``brief:bench:stress``)
+       and the study (``brief:study:junction_limit``)
+   * - L2
+     - Two equal windows within 0.5 % accepted points 13 %, 7 % and 2.5 %
+       low at 50 kOhm.
+     - high
+     - A point is accepted when the geometric extrapolation of three windows
+       of about one time constant leaves under 0.5 %. Each load has a period
+       cap, and reaching it fails the point.
+     - open: the settling rule of the spec decks and its tests
+       (``brief:bench:pce953``)
+   * - L4
+     - A grid that ends at +2.16 dBm puts the vertex at +15.2 dBm and 95 %. A
+       bisection that was never bracketed returns the bracket's end.
+     - high
+     - The parabola is used only through an interior best point and when it
+       opens downward, with the vertex clamped between the neighbours.
+       Bisection starts only once the target is bracketed. Otherwise no
+       figure is printed.
+     - open: the peak and bisection rules and their tests
+       (``brief:bench:pce953``, ``brief:bench:sens50k``)
+   * - B1
+     - 294 points at the first counts do not fit the 30 minutes of
+       ``signoff run``.
+     - medium
+     - Six-point spec grids and periods counted per load, about 150 points
+       and 18 at 50 kOhm.
+     - open: measured when the spec decks land (``brief:bench:pce953``).
+       The leaf cells take 10 s of ``signoff run`` (``doc/perf.md``).
+   * - B2
+     - Four faults on PCE rows re-run 144 points each.
+     - medium
+     - The body short is judged on ``discharge_1v0``, an operating point.
+       Only the tenth-width PMOS runs the two PCE rows.
+     - open: the faults (``brief:fault:s6_body_to_vss``,
+       ``brief:fault:pmos_tenth_width``)
+   * - B3
+     - ``sim -short`` at three corners and six curves and the 32-candidate
+       sweep take ``.ci/run`` to 45 to 62 minutes.
+     - medium
+     - CI runs ``sim -short`` at tt on the two binding curves. The size sweep
+       is a make target outside CI, and CI re-checks the committed sizes.
+     - ``.ci/run`` has no sweep and no ``sim``, and its time is in
+       ``doc/perf.md``. ``sim -short`` in CI is open (``brief:cmd:sim``).
+   * - B4
+     - At 50 kOhm the output's slow tail (600 to 650 periods) is within
+       0.5 % only after about 2,250 periods, past the first cap.
+     - high
+     - Windows of 500 periods and a cap of 4,000 periods at 50 kOhm, about
+       60 s a point.
+     - open: deck ``sens50k`` (``brief:bench:sens50k``)
+   * - D1
+     - A crossing kept as a ``[[corner]]`` runs every locked row there. The
+       discharge then fails everywhere under one pending line (499 nA at ff
+       and 85 C), and the S6 body fault can no longer be caught.
+     - high
+     - A kept crossing is a row limited to it (``corners``, ``at``), stretch
+       where it passes at 27 C. MIM crossings are ``miss:`` rows. Crossings
+       run outside CI.
+     - open: the crossings (issue 10). ``signoff/rect.toml`` has no
+       ``[[corner]]`` of its own.
+   * - D2
+     - ``ldcf_gain`` could compare an extracted ``rect`` with a schematic
+       ``rect_sb``, since signoff takes the schematic of a cell with no
+       layout.
+     - high
+     - Both blocks are tiled before the figure counts, and the report shows
+       both netlists extracted.
+     - open: ``abers tile`` and bench ``sbgain`` (``brief:cmd:tile``,
+       ``brief:bench:sbgain``)
+   * - D3
+     - An own sampler in ``abers mc`` would judge ``discharge_1v0_mc`` a
+       second time with other draws, so the two verdicts could differ on one
+       commit.
+     - medium
+     - ``abers mc`` draws through ``signoff sim --samples --seed`` and adds
+       only the analysis. CI runs no ``abers mc``.
+     - open: ``abers mc`` (``brief:cmd:mc``)
+   * - D4
+     - Monte Carlo runs of two seeds, or of 30 and 300 samples, on one commit
+       ask for one folder and are refused.
+     - medium
+     - The draw is in the name (``sNNnMM``), with tests of seed 11 then 12 and
+       of ``sim`` then ``mc``.
+     - open: ``abers mc`` (``brief:cmd:mc``)
+   * - D5
+     - The ``rect_sb`` limit cycle (about 40 RF periods) makes the ratio
+       test accept by chance or run to the cap. One R_L Cs window keeps 0.28
+       of the swing, about 2 points of PCE.
+     - medium
+     - Windows of whole cycles, found from the per-period P_rcv, accepted
+       when three agree. The time step is checked at an SB point. The rule
+       is tested on a synthetic cycle and a constant series.
+     - open: bench ``sbgain`` (``brief:bench:sbgain``)
+   * - case 1
+     - RSTN can follow the rail at 0.3 to 0.7 V before the bias starts, or
+       fall again at 2.5 V, while ``trip_rise_v`` and ``hyst_mv`` still pass.
+       Nothing defines a valid low or a single transition.
+     - high
+     - The trip bench sweeps the rail 0 to 3.0 V and back, and prints its
+       figures only if RSTN switches exactly once each way, stays below
+       0.2 V under the trip and near the rail above it.
+     - open: the POR is not built. The rule is in ``brief:por:trip_bench``.
+   * - case 2
+     - With six fixed amplitudes, VDC at -5 dBm would be read by interpolation
+       between grid points. That reads high, because VDC grows faster than
+       the square root of P_rcv while PCE rises. At ss on the schematic,
+       points at -6.98 and -2.99 dBm (0.620 and 1.399 V) interpolate linearly
+       in dBm to 1.010 V at -4.99 dBm, where the settled point gives 0.934 V.
+       The error is +75.6 mV (+8.1 %), so a design up to about 75 mV under
+       the 0.8 V limit could pass.
+     - high
+     - The amplitude is bisected until P_rcv is -5 dBm within a stated
+       tolerance, and VDC of that settled point is printed. The +5 and
+       +10 dBm points of ``selflimit`` and ``stress`` are found the same way.
+     - open: deck ``pce953`` (``rect:spec:vdc_953m_10k_m5dbm``),
+       ``rect:spec:stress`` and ``brief:bench:selflimit``. The case held in the
+       probe deck ``benches/probe_m5dbm.sp`` (mos_ss, cap_wcs, 600 periods at
+       T/60, the last 100 averaged), runs
+       ``rect-probe_m5dbm-sch-ss-{5,4,7}-e4be4f7-dirty`` at va 0.355, 0.4068
+       and 0.3776 V. Its time step was not halved.

@@ -1,52 +1,86 @@
 # Abers
 
 Abers sizes, simulates, tiles and signs off the power front end of a
-battery-less sensor tag on IHP SG13G2 (the open kit `ihp-sg13g2` under
-`$PDK_ROOT`). It is a Tcl package, used from `tclsh` or the Magic console, and
-the blocks that it builds:
+battery-less sensor tag on IHP SG13G2 (the open PDK `ihp-sg13g2` under
+`$PDK_ROOT`). It is a Tcl package that you use from `tclsh` or from the Magic
+console, together with the blocks that it builds:
 
-- `rect`: a three-stage, double-rail DDCCB rectifier with LDCF PMOS body bias;
-- `rect_sb`: the same with source-to-body (SB) bias, the reference variant;
-- `por`: a nanowatt power-on reset and brown-out monitor (not built yet).
+| block | what it is | state |
+|---|---|---|
+| `rect` | three-stage, double-rail DDCCB rectifier, PMOS bodies on LDCF bias | leaf cells drawn and clean, not tiled yet |
+| `rect_sb` | the same with source-to-body (SB) PMOS bias, the reference variant | leaf cells drawn and clean, not tiled yet |
+| `por` | nanowatt power-on reset and brown-out monitor | not built yet |
 
 The circuit follows the thesis "Ultra low power CMOS rectifier design for RF
 energy harvesting systems using self-body-biasing techniques" (sections 2.5,
-2.6, 3.4 and 4.2.1). What is built today: `abers size rect` (the hand
-estimates of eqs. 2.21 and 2.22 from an ngspice operating point, and the cell
-netlists `cells/*.spice`), and the four leaf layouts `stage_ldcf`, `stage_sb`,
-`ccap`, `scap` (`layout/*.tcl`, Magic Tcl with the kit's device generators),
-clean in DRC, LVS and extraction under `signoff`. Everything else of the plan
-is a row of `signoff/pending`.
+2.6, 3.4 and 4.2.1). Today `abers size rect` gives the hand estimates of
+eqs. 2.21 and 2.22 from an ngspice operating point and writes the cell
+netlists. The four leaf layouts `stage_ldcf`, `stage_sb`, `ccap` and `scap`
+are drawn in Magic Tcl with the kit's device generators. Every other part of
+the plan is a row of `signoff/pending`.
 
 ## Set-up on a fresh machine
 
-From a clone, with `PDK_ROOT` set to the folder that holds `ihp-sg13g2`:
+Clone the repository, set `PDK_ROOT` to the folder that holds `ihp-sg13g2`,
+and run:
 
-    make demo    # the main job: abers size rect on the thesis sizes, printing its estimates
-    make test    # the tcltest suite; the last line is `N passed, N failed`
+    make demo    # the main job: abers size rect on the thesis sizes
+    make test    # the tcltest suite; its last line is `N passed, N failed`
 
 Both first run `.ci/deps`, which installs the Debian packages that Abers uses
-(Tcl 8.6, tcllib, make, git) where they are missing and checks for the tools
-that the machine provides: ngspice, Magic, netgen, KLayout and `signoff`.
+(Tcl 8.6, tcllib, make, git) where they are missing, and checks for the tools
+that the machine provides (ngspice, Magic, netgen, KLayout and `signoff`).
+`make demo` prints a summary like this one:
+
+    abers size rect -f 953e6 -rl 10k -stages 3 -bias ldcf
+    stage_ldcf, 3 stages a rail (6 cells), NMOS 25 um, PMOS 40 um, 5 fingers, L 0.13 um
+
+    corner   C_in cell    eq. 2.22  C_in input       C_X        Cc        k
+                  (fF)   hand (fF)        (fF)      (fF)      (fF)    drawn
+    tt           84.04       123.2       393.9     111.3     600.2    5.395
+    ss           81.09       118.5       390.6     108.9     659.9    6.061
+    ff           87.25       128.3       395.7     113.7     540.5    4.752
+
+    Cc 600 fF, the thesis value, above k C_X = 568.7 fF (ff), a 19.95 um square
+    Cs 3200 fF, 4 squares of 23.045 um
+
+    miss tt: eq. 2.22 on-term with the drawn L, op fit over hand 0.3337 (NMOS), 0.2593 (PMOS), outside 25 %
+    miss ss: eq. 2.22 on-term with the drawn L, op fit over hand 0.3374 (NMOS), 0.2576 (PMOS), outside 25 %
+    miss ff: eq. 2.22 on-term with the drawn L, op fit over hand 0.3335 (NMOS), 0.2596 (PMOS), outside 25 %
+    miss ff: k of the drawn Cc is 4.752, under 5
+    4 misses
+
+    runs:    rect-devop-sch-tt-0-<commit>, rect-devop-sch-ss-0-<commit>, rect-devop-sch-ff-0-<commit> (in build/runs)
+    cells:   cells/stage_ldcf.spice, cells/stage_sb.spice, cells/ccap.spice, cells/scap.spice
+    figures: build/size/report (abers size rect -v prints them)
 
 ## Tools that the project needs
 
-- ngspice with the kit's `.spiceinit` (PSP and r3_cmc OSDI models); `abers`
-  refuses to run unless `PDK=ihp-sg13g2` (the Makefile sets it).
+- ngspice with the kit's `.spiceinit`, which loads the PSP and r3_cmc models.
+  `abers` refuses to run unless `PDK=ihp-sg13g2` (the Makefile sets it).
 - Magic 8.3 with the kit's magicrc, for the layouts.
-- `signoff`, the project's sign-off command, which runs the kit's KLayout DRC,
-  Magic and netgen LVS, extraction and the specification's benches. Only a last
-  line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing
-  item stands on `signoff/pending`, which is not a sign-off.
+- `signoff`, the project's sign-off command. It runs the kit's KLayout DRC,
+  Magic and netgen LVS, extraction, the committed views against a fresh build,
+  and the specification's benches. Only a last line `SIGNOFF PASS` is signed
+  off. `SIGNOFF OPEN` means that every failing item stands on
+  `signoff/pending`, which is not a sign-off.
 
 ## Commands
 
-    bin/abers size rect -f 953e6 -rl 10k -stages 3 -bias ldcf   # or -bias sb
-    make size       # the same
-    make cells      # redraw layout/*.mag from layout/*.tcl and cells/*.spice
-    make signoff    # signoff run signoff/rect.toml
-    make test       # tests/all.tcl
-    .ci/run         # the CI gate: tests, sign-off (must end OPEN or PASS), pending list
+| command | what it does |
+|---|---|
+| `bin/abers size rect -f 953e6 -rl 10k -stages 3 -bias ldcf` | hand estimates and cell netlists; `-bias sb` for the SB variant, `-out DIR` for another folder than `cells/`, `-v` for every figure |
+| `make size` | the same into `cells/`, the committed views |
+| `make cells` | redraws `layout/*.mag`, the committed views, from `layout/*.tcl` and `cells/` |
+| `make build` | builds every netlist and layout from source into `build/cells/` and `build/layout/` |
+| `make signoff` | `make build`, then `signoff run signoff/rect.toml` on the built files |
+| `make test` | `tests/all.tcl` |
+| `.ci/run` | the CI gate: tests, build, sign-off (must end OPEN or PASS), the pending list |
+
+Signoff judges what `make build` has just written. The committed `cells/` and
+`layout/` are readable views, and signoff's `rebuilt` check holds them equal
+to the fresh build, so run `make size cells` and commit the result whenever you
+change a source of them.
 
 From the Magic console:
 
@@ -54,17 +88,22 @@ From the Magic console:
     package require abers
     abers size rect -f 953e6 -rl 10k -stages 3 -bias ldcf
 
-Runs go to `build/runs/<cell>-<bench>-<netlist>-<corner>-<index>-<commit>`;
+Runs go to `build/runs/<cell>-<bench>-<netlist>-<corner>-<index>-<commit>`.
 Abers refuses to write into a run folder that exists.
 
-## Layout of the repository
+## Repository
 
-    tcl/abers/   the package (abers.tcl is the ensemble)    bin/abers   shell entry
-    cells/       SPICE per cell (generated by abers size)   layout/     Magic Tcl and .mag
-    benches/     ngspice decks                              signoff/    rect.toml, locked limits, pending
-    docs/        reports and review tables                  tests/      tcltest files, cases, fixtures
-    build/       everything generated (ignored)
+| folder | contents |
+|---|---|
+| `tcl/abers/` | the package (`abers.tcl` is the ensemble); `bin/abers` is the shell entry |
+| `cells/` | SPICE netlist of each cell, written by `abers size` |
+| `layout/` | Magic Tcl of the leaf cells and the `.mag` files that it writes |
+| `benches/` | ngspice decks |
+| `signoff/` | `rect.toml`, the locked limits and `signoff/pending` |
+| `doc/` | reports and the review table |
+| `tests/` | tcltest files, cases and fixtures |
+| `build/` | everything generated (ignored) |
 
-Reports: `docs/leaf-cells.md` (areas and sign-off of the leaf cells),
-`docs/review.md` (the design review's findings and what covers each),
-`docs/design_review.rst` (cases of the second review).
+Reports: `doc/leaf-cells.md` gives the areas and sign-off of the leaf cells,
+`doc/design_review.rst` the findings of the design reviews and what covers
+each, and `doc/perf.md` the run times.

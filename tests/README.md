@@ -21,15 +21,15 @@ One file alone: `tclsh tests/units.test` (there a known miss counts as failed).
 |---|---|---|
 | `units.test` | engineering numbers, dBm, each range just past its end, garbled input | < 1 s |
 | `spice.test` | the figure reader on real ngspice output (`fixtures/`) and faulty copies (`cases/`), run folders, corners, the pool | < 1 s |
-| `size.test` | eqs. 2.21 and 2.22 on the fixture against hand figures, C_X, Cc, MIM squares, options | < 1 s |
+| `size.test` | eqs. 2.21 and 2.22 on the fixture against hand figures, C_X, Cc, MIM squares, the listed misses, options | < 1 s |
 | `cli.test` | `bin/abers` as a subprocess: PDK unset, `nokit`, PDK_ROOT unset, empty or missing, no `.spiceinit`, bad options | about 1 s |
-| `e2e.test` | `abers size rect` end to end with ngspice (tclsh and Magic console): figures, run folders, the four cell files byte for byte, a refused existing run folder | about 2 s |
+| `e2e.test` | `abers size rect` end to end with ngspice (tclsh and Magic console): figures, run folders, the four cell files byte for byte, the summary, a refused existing run folder | about 3 s |
+| `layout.test` | the parameter checks of `layout/*.tcl`, each just inside and just past its rule, and a garbled netlist that stops Magic | about 1 s |
 
-The table lists the files of `abers size`; other `*.test` files (such as
-`layout.test`) run the same way.
-
-Scratch folders go to `build/tests/`; the end-to-end cases also rewrite
-`cells/*.spice` (the same bytes each time).
+Scratch folders go to `build/tests/`. The tests write their cell netlists
+there too (`abers size -out`), and `e2e-committed-untouched` checks that
+`cells/` is left as it was. The committed `cells/` and `layout/` are held
+equal to a fresh `make build` by signoff's `rebuilt` check, not by a test.
 
 ## Known misses
 

@@ -1,10 +1,13 @@
 # Leaf cells of the rectifier
 
-The four leaf cells of `rect` and `rect_sb` (architecture 1.1, 1.2), drawn by
-`make cells` from `layout/*.tcl` with the kit's Magic device generators, sized
-from `cells/*.spice` (written by `abers size rect`; thesis "Ultra low power CMOS
-rectifier design for RF energy harvesting systems using self-body-biasing
-techniques", section 4.2.1, Table 4.1).
+The four leaf cells of `rect` and `rect_sb` are drawn from `layout/*.tcl` with
+the kit's Magic device generators. Their sizes come from the netlists that
+`abers size rect` writes (thesis "Ultra low power CMOS rectifier design for RF
+energy harvesting systems using self-body-biasing techniques", section 4.2.1,
+Table 4.1). `make build` draws them into `build/layout/` from
+`build/cells/`, and signoff judges those files. `make cells` draws the
+committed views in `layout/`, which signoff's `rebuilt` check holds equal to
+the build.
 
 | cell | what it holds | area_um2 | wiring_fF | drc | lvs | pex |
 |---|---|---|---|---|---|---|
@@ -14,8 +17,8 @@ techniques", section 4.2.1, Table 4.1).
 | scap | four cap_cmim 23.045 x 23.045 um in parallel (Cs, 3.2 pF at cap_typ) | 2361.96 | 38.42 | pass | pass (4 devices, 2 ports) | pass |
 
 Run: `signoff run signoff/rect.toml` on commit 17e8a93 (signoff 1.6c), figures
-from `build/signoff/rect/report.json`; verdict SIGNOFF OPEN, every open item a
-row of `signoff/pending`. Areas are signoff's `CELL.area_um2` (the cell's
+from `build/signoff/rect/report.json`, verdict SIGNOFF OPEN with every open item
+a row of `signoff/pending`. @RERUN@ Areas are signoff's `CELL.area_um2` (the cell's
 bounding box), wiring is `CELL.wiring_fF` (capacitance of the wiring, "c"
 extraction).
 
