@@ -18,8 +18,10 @@ the build.
 
 Run: `signoff run signoff/rect.toml` on commit 17e8a93 (signoff 1.6c), figures
 from `build/signoff/rect/report.json`, verdict SIGNOFF OPEN with every open item
-a row of `signoff/pending`. @RERUN@ Areas are signoff's `CELL.area_um2` (the cell's
-bounding box), wiring is `CELL.wiring_fF` (capacitance of the wiring, "c"
+a row of `signoff/pending`. On commit 64f5983, with the cells built by
+`make build`, the same run gave the same areas and passed `rebuilt` for every
+committed netlist and layout. Areas are signoff's `CELL.area_um2` (the cell's
+bounding box), and wiring is `CELL.wiring_fF` (capacitance of the wiring, "c"
 extraction).
 
 ## How the stage is drawn
