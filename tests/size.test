@@ -282,6 +282,21 @@ test size-summary-k-rule {Cc set by k C_X names the corner that set it} -body {
 
 # --- cell text ----------------------------------------------------------------
 
+test size-chain-3 {three stages a rail: VSS N2 N1 VMID P1 P2 VDD} -body {
+    abers::size::chain 3
+} -result {VSS N2 N1 VMID P1 P2 VDD}
+
+test size-chain-1 {one stage a rail: VSS VMID VDD} -body {
+    abers::size::chain 1
+} -result {VSS VMID VDD}
+
+test size-block-2 {-stages 2: four stage cells and eight Cc} -body {
+    set text [abers::size::block_text {-f 953e6 -rl 10k -stages 2 -bias ldcf} ldcf]
+    list [llength [regexp -all -inline -line {^XS[0-9]+ .*$} $text]] \
+         [llength [regexp -all -inline -line {^XC[XY][0-9]+ .*$} $text]] \
+         [regexp -inline -line {^XS4 .*$} $text]
+} -result {4 8 {{XS4 X4 Y4 P1 VDD stage_ldcf}}}
+
 test size-stage-sb-text {stage_sb: PMOS body on HI, its own -bias in the header} -body {
     set text [abers::size::stage_text {-f 953e6 -rl 10k -stages 3 -bias ldcf} sb]
     lrange [split $text \n] 0 1
