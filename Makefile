@@ -29,14 +29,24 @@ cells:
 	rm -f layout/*.mag
 	$(MAGIC) layout/cells.tcl < /dev/null
 	sed -i 's/^timestamp [0-9]*$$/timestamp 0/' layout/*.mag
+	$(ABERS) tile rect -stages 3 -bias ldcf
+	$(ABERS) tile rect -stages 3 -bias sb
 
 # build every netlist and layout from source into build/
+# The two- and four-stage blocks are built for sign-off only, to show that
+# the stage count is a real parameter; no view of them is committed.
 build: deps
-	rm -rf build/runs/rect-devop-* build/cells build/layout
+	rm -rf build/runs/rect*-devop-* build/cells build/layout
 	$(ABERS) size $(SIZE_ARGS) -out build/cells
+	$(ABERS) size rect -stages 2 -name rect_s2 -out build/cells/s2 > /dev/null
+	$(ABERS) size rect -stages 4 -name rect_s4 -out build/cells/s4 > /dev/null
 	mkdir -p build/layout
 	ABERS_CELLS_DIR=build/cells ABERS_MAG_DIR=build/layout $(MAGIC) layout/cells.tcl < /dev/null
 	sed -i 's/^timestamp [0-9]*$$/timestamp 0/' build/layout/*.mag
+	$(ABERS) tile rect -stages 3 -bias ldcf -out build/layout
+	$(ABERS) tile rect -stages 3 -bias sb -out build/layout
+	$(ABERS) tile rect -stages 2 -name rect_s2 -out build/layout/s2 -cells build/layout
+	$(ABERS) tile rect -stages 4 -name rect_s4 -out build/layout/s4 -cells build/layout
 
 signoff: build
 	signoff run signoff/rect.toml

@@ -43,8 +43,8 @@ You can run every test named here with ``make test``. Tests are written as
        ``rect_sb-...``.
      - ``spice.test spice-run-name``, ``spice-run-name-bad``,
        ``spice-folder-exists``; ``e2e.test e2e-refuse``,
-       ``e2e-sb-same-cells``. The sch and ext pair is open until
-       ``abers sim`` (``brief:cmd:sim``).
+       ``e2e-sb-same-cells``; the sch and ext runs of ``abers sim`` in
+       ``sim.test`` (``doc/rect.md``).
    * - O3
      - The PSP op's ``cgs`` holds no overlap (0.007 fF against 11.1 fF of
        ``cgsol``, off NMOS of 25 um, tt), so eq. 2.21 came out 3.4 times low
@@ -65,8 +65,11 @@ You can run every test named here with ``make test``. Tests are written as
        placed in S6 and judged on ``discharge_1v0``. The lower placements
        stay listed misses.
      - The wells: ``signoff run signoff/rect.toml`` lvs of ``stage_ldcf`` and
-       ``stage_sb`` (``doc/leaf-cells.md``). The fault and the misses are
-       open (``brief:fault:s6_body_to_vss``).
+       ``stage_sb`` (``doc/leaf-cells.md``). The fault: ``[[fault]]
+       s6_body_to_vss``, caught at 43.9 mA against 9.914 nA healthy (tt,
+       extracted). The misses: ``s1_body_to_vss``, ``s2_body_to_vss`` and
+       ``s4_body_to_vss`` on ``signoff/pending`` with their figures
+       (``doc/rect.md``).
    * - O5, L3, B5
      - The rail reaches 3.5 V at peak PCE and about 5 V at +13 dBm, past
        every device limit of the POR. The plan loaded no hv, HBT or resistor
@@ -121,8 +124,9 @@ You can run every test named here with ``make test``. Tests are written as
      - medium
      - The body short is judged on ``discharge_1v0``, an operating point.
        Only the tenth-width PMOS runs the two PCE rows.
-     - open: the faults (``brief:fault:s6_body_to_vss``,
-       ``brief:fault:pmos_tenth_width``)
+     - The body fault runs ``discharge_1v0`` alone, an operating point at
+       three corners (``doc/rect.md``). The tenth-width PMOS is open
+       (``brief:fault:pmos_tenth_width``).
    * - B3
      - ``sim -short`` at three corners and six curves and the 32-candidate
        sweep take ``.ci/run`` to 45 to 62 minutes.
@@ -155,8 +159,8 @@ You can run every test named here with ``make test``. Tests are written as
      - high
      - Both blocks are tiled before the figure counts, and the report shows
        both netlists extracted.
-     - open: ``abers tile`` and bench ``sbgain`` (``brief:cmd:tile``,
-       ``brief:bench:sbgain``)
+     - Both blocks are tiled and extracted (``doc/rect.md``). The bench is
+       open (``brief:bench:sbgain``).
    * - D3
      - An own sampler in ``abers mc`` would judge ``discharge_1v0_mc`` a
        second time with other draws, so the two verdicts could differ on one

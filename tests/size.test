@@ -198,7 +198,7 @@ test size-opt-rl {a garbled -rl is an error} -body {
 
 test size-opt-unknown {an unknown option is an error} -body {
     abers size rect -freq 953e6
-} -returnCodes error -result {abers size rect: unknown option '-freq' (takes -f -rl -stages -bias -out -v)}
+} -returnCodes error -result {abers size rect: unknown option '-freq' (takes -f -rl -stages -bias -name -out -v)}
 
 test size-opt-out-empty {an empty -out is an error} -body {
     abers size rect -out {}

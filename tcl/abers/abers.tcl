@@ -19,10 +19,11 @@ namespace eval ::abers {
         [file normalize [info script]]]]]
     variable here [file dirname [file normalize [info script]]]
 
-    # The ensemble map: one entry per verb. Later verbs (sim, mc, tile,
-    # views, signoff) add their line here.
+    # map the verbs
     variable verbs {
         size ::abers::size::main
+        sim  ::abers::sim::main
+        tile ::abers::tile::main
     }
 }
 
@@ -80,7 +81,7 @@ proc ::abers::spit {path text} {
 }
 
 namespace eval ::abers {
-    foreach file {units.tcl corners.tcl pool.tcl spice.tcl size.tcl} {
+    foreach file {units.tcl corners.tcl pool.tcl spice.tcl size.tcl sim.tcl tile.tcl} {
         source [file join $here $file]
     }
     unset file

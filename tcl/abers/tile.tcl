@@ -1,0 +1,139 @@
+# abers tile rect
+
+namespace eval ::abers::tile {
+    variable magicrc_path {libs.tech magic ihp-sg13g2.magicrc}
+}
+
+# main: `abers tile BLOCK ...`
+proc ::abers::tile::main {args} {
+    if {![llength $args]} {
+        ::abers::fail "abers tile needs a block: rect"
+    }
+    set args [lassign $args block]
+    if {$block ne "rect"} {
+        ::abers::fail "abers tile: unknown block '$block'; abers tile knows rect"
+    }
+    set o [options $args]
+    if {[llength [info commands ::magic::load]]} {
+        draw $o
+    } else {
+        launch $args $o
+    }
+    return
+}
+
+# options: -stages N -bias ldcf|sb -name NAME -out DIR -cells DIR; returns
+# a dict. The leaf cells are read from -cells, by default the -out folder.
+proc ::abers::tile::options {argv} {
+    set o [dict create -stages 3 -bias ldcf -name rect -out [::abers::path layout] -cells ""]
+    while {[llength $argv]} {
+        set argv [lassign $argv key]
+        if {![dict exists $o $key]} {
+            ::abers::fail "abers tile rect: unknown option '$key' (takes -stages -bias -name -out -cells)"
+        }
+        if {![llength $argv]} {
+            ::abers::fail "abers tile rect: option $key needs a value"
+        }
+        set argv [lassign $argv value]
+        dict set o $key $value
+    }
+    set bias [dict get $o -bias]
+    if {$bias ni {ldcf sb}} {
+        ::abers::fail "bias '$bias' is neither ldcf nor sb"
+    }
+    set out [dict get $o -out]
+    if {$out eq ""} {
+        ::abers::fail "abers tile rect: -out needs a folder"
+    }
+    set name [::abers::size::block_name [dict get $o -name] $bias]
+    set cells [dict get $o -cells]
+    if {$cells eq ""} {
+        set cells $out
+    }
+    return [dict create \
+        stages [::abers::units::stages [dict get $o -stages]] \
+        bias $bias cell $name out [file normalize $out] cells [file normalize $cells]]
+}
+
+# launch: run the same command in headless Magic with the kit's magicrc
+proc ::abers::tile::launch {args o} {
+    global env
+    variable magicrc_path
+    set kit [::abers::spice::kit]
+    set rc [file join [dict get $kit pdk_root] [dict get $kit kit] {*}$magicrc_path]
+    if {![file readable $rc]} {
+        ::abers::fail "no Magic rc file at $rc"
+    }
+    if {[auto_execok magic] eq ""} {
+        ::abers::fail "magic is not on PATH"
+    }
+    set dir [::abers::build tile]
+    file mkdir $dir
+    set script [::abers::spit [file join $dir [dict get $o cell].tcl] [join [list \
+        [list lappend auto_path [::abers::path tcl]] \
+        {package require abers} \
+        "if {\[catch {abers tile rect $args} msg\]} {puts stderr \"abers: \$msg\"; exit 1}" \
+        {quit -noprompt}] \n]]
+    set log [file join $dir [dict get $o cell].log]
+    set code 0
+    if {[catch {exec magic -dnull -noconsole -rcfile $rc $script </dev/null >$log 2>@1} msg opts]} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] ne "CHILDSTATUS"} {
+            ::abers::fail "running magic: $msg"
+        }
+        set code [lindex $ec 2]
+    }
+    set text [::abers::slurp $log]
+    set errors [regexp -all -inline -line {^abers: .*$} $text]
+    if {$code != 0 || [llength $errors]} {
+        set why [expr {[llength $errors] ? [string range [lindex $errors 0] 7 end] : "see $log"}]
+        ::abers::fail "magic exited $code: $why"
+    }
+    set mag [file join [dict get $o out] [dict get $o cell].mag]
+    if {![file exists $mag]} {
+        ::abers::fail "magic wrote no $mag (see $log)"
+    }
+    puts [string trim [lindex [regexp -all -inline -line {^tile .*$} $text] end]]
+    return
+}
+
+# draw: inside Magic, draw the block from the leaf cells and save it
+proc ::abers::tile::draw {o} {
+    set out [dict get $o out]
+    set cell [dict get $o cell]
+    foreach leaf [list stage_[dict get $o bias] ccap scap] {
+        if {![file readable [file join [dict get $o cells] $leaf.mag]]} {
+            ::abers::fail "no leaf cell [file join [dict get $o cells] $leaf.mag]; draw the leaf cells first"
+        }
+    }
+    file mkdir $out
+    foreach file {common.tcl rect.tcl} {
+        uplevel #0 [list source [::abers::path layout $file]]
+    }
+    drc off
+    magic::units microns
+    snap internal
+    addpath [dict get $o cells]
+
+    # draw into a new cell of a scratch name, so that no file on the path is read
+    set scratch abers_tile_[pid]
+    lay::begin $scratch
+    set bbox [rect::_draw $cell [dict create stages [dict get $o stages] body [dict get $o bias]]]
+    cellname rename $scratch $cell
+    set mag [file join $out $cell.mag]
+    save $mag
+    zero_stamps $mag
+    lassign $bbox x0 y0 x1 y1
+    puts [format "tile %s: %d stages a rail, %.2f x %.2f um, %.0f um2, %s" $cell \
+        [dict get $o stages] [expr {$x1 - $x0}] [expr {$y1 - $y0}] \
+        [expr {($x1 - $x0) * ($y1 - $y0)}] [::abers::relative $mag]]
+    return
+}
+
+# zero_stamps: set every timestamp of a .mag to 0, so that a rebuild of the
+# same sources gives the same bytes
+proc ::abers::tile::zero_stamps {mag} {
+    set text [::abers::slurp $mag]
+    ::abers::spit $mag [regsub -all -line {^timestamp [0-9]+$} $text {timestamp 0}]
+    return
+}

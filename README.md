@@ -7,17 +7,19 @@ console, together with the blocks that it builds:
 
 | block | what it is | state |
 |---|---|---|
-| `rect` | three-stage, double-rail DDCCB rectifier, PMOS bodies on LDCF bias | leaf cells drawn and clean, not tiled yet |
-| `rect_sb` | the same with source-to-body (SB) PMOS bias, the reference variant | leaf cells drawn and clean, not tiled yet |
+| `rect` | three-stage, double-rail DDCCB rectifier, PMOS bodies on LDCF bias | tiled, clean in DRC, LVS and extraction, area and discharge rows met |
+| `rect_sb` | the same with source-to-body (SB) PMOS bias, the reference variant | tiled, clean in DRC, LVS and extraction |
 | `por` | nanowatt power-on reset and brown-out monitor | not built yet |
 
 The circuit follows the thesis "Ultra low power CMOS rectifier design for RF
 energy harvesting systems using self-body-biasing techniques" (sections 2.5,
-2.6, 3.4 and 4.2.1). Today `abers size rect` gives the hand estimates of
-eqs. 2.21 and 2.22 from an ngspice operating point and writes the cell
-netlists. The four leaf layouts `stage_ldcf`, `stage_sb`, `ccap` and `scap`
-are drawn in Magic Tcl with the kit's device generators. Every other part of
-the plan is a row of `signoff/pending`.
+2.6, 3.2, 3.4 and 4.2.1). Today `abers size rect` gives the hand estimates
+of eqs. 2.21 and 2.22 from an ngspice operating point and writes the cell and
+block netlists. The four leaf layouts `stage_ldcf`, `stage_sb`, `ccap` and
+`scap` are drawn in Magic Tcl with the kit's device generators, and
+`abers tile rect` places them into the blocks. `abers sim rect -bench leak`
+runs the discharge testbench on the schematic and the extracted netlist.
+Every other part of the plan is a row of `signoff/pending`.
 
 ## Set-up on a fresh machine
 
@@ -70,7 +72,9 @@ that the machine provides (ngspice, Magic, netgen, KLayout and `signoff`).
 | command | what it does |
 |---|---|
 | `bin/abers size rect -f 953e6 -rl 10k -stages 3 -bias ldcf` | hand estimates and cell netlists; `-bias sb` for the SB variant, `-out DIR` for another folder than `cells/`, `-v` for every figure |
-| `make size` | the same into `cells/`, the committed views |
+| `bin/abers tile rect -stages 3 -bias ldcf` | draws `layout/rect.mag` from the leaf cells in Magic; `-bias sb` for `rect_sb`, `-out DIR` for another folder |
+| `bin/abers sim rect -bench leak -corners "tt ss ff"` | the discharge testbench on the schematic and the extracted netlist, side by side, with its twin check; `-bench latch` starts every cell latched; in the Magic console write the corners as `{tt ss ff}` |
+| `make size` | `abers size` into `cells/`, the committed views |
 | `make cells` | redraws `layout/*.mag`, the committed views, from `layout/*.tcl` and `cells/` |
 | `make build` | builds every netlist and layout from source into `build/cells/` and `build/layout/` |
 | `make signoff` | `make build`, then `signoff run signoff/rect.toml` on the built files |
@@ -104,6 +108,7 @@ Abers refuses to write into a run folder that exists.
 | `tests/` | tcltest files, cases and fixtures |
 | `build/` | everything generated (ignored) |
 
-Reports: `doc/leaf-cells.md` gives the areas and sign-off of the leaf cells,
+Reports: `doc/rect.md` gives the block, its sign-off, discharge and faults,
+`doc/leaf-cells.md` the areas and sign-off of the leaf cells,
 `doc/design_review.rst` the findings of the design reviews and what covers
 each, and `doc/perf.md` the run times.

@@ -8,3 +8,10 @@ Copies of `../fixtures/devop-tt.stdout.txt`, each with one deliberate fault:
 - `devop-tt-error.stdout.txt`: an ngspice `Error: no such vector ...` line added.
 
 The figure reader must refuse each of them (tests/spice.test).
+
+Copies of `../fixtures/leak-tt.stdout.txt`, each with one deliberate fault:
+
+- `leak-tt-garbled.stdout.txt`: the value of `discharge_na` garbled to `9.9x13977e+00`.
+- `leak-tt-missing.stdout.txt`: the line `discharge_na = ...` removed.
+
+`abers sim` must refuse both (tests/sim.test).
