@@ -118,7 +118,8 @@ You can run every test named here with ``make test``. Tests are written as
      - Six-point spec grids and periods counted per load, about 150 points
        and 18 at 50 kOhm.
      - open: measured when the spec decks land (``brief:bench:pce953``).
-       The leaf cells take 10 s of ``signoff run`` (``doc/perf.md``).
+       With the blocks, the leak rows and six faults, ``signoff run`` takes
+       60 s on commit 81a6217 (``doc/perf.md``).
    * - B2
      - Four faults on PCE rows re-run 144 points each.
      - medium

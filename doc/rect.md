@@ -50,7 +50,7 @@ that sets it.
 ## Sign-off
 
 The figures below come from `signoff run signoff/rect.toml` on commit
-@COMMIT@ (signoff 1.6c), on the files that `make build` wrote. Areas are the
+81a6217 (signoff 1.6c), on the files that `make build` wrote. Areas are the
 bounding box, and wiring is the capacitance of the wiring ("c" extraction).
 
 | cell | stages a rail | area (um2) | wiring (fF) | drc | lvs | pex |
@@ -72,7 +72,7 @@ that the Metal5 and TopMetal1 spacing rules need.
 The leak testbench (`benches/leak.sp`) holds the output at VDC = 1.0 V with
 the RF sources at 0 V and prints the current drawn from the output. Signoff
 runs it on the extracted netlist at each corner, and over 30 mismatch samples
-at tt.
+at tt (`signoff run signoff/rect.toml` on commit 81a6217).
 
 | row | corner | figure (nA) | limit (nA) | state |
 |---|---|---|---|---|
@@ -81,7 +81,54 @@ at tt.
 | discharge_1v0 | ff | 68.37 | 200 | met |
 | discharge_1v0_mc | tt, 30 samples | 9.880 to 10.13 (greatest at sample 14) | 200 | met |
 
-@LEAKTABLE@
+`abers sim rect -bench leak -corners "tt ss ff"` runs the same deck on the
+schematic and on the netlist that `signoff extract` writes. The extracted
+figures equal signoff's.
+
+| block | corner | schematic (nA) | extracted (nA) | latched, schematic (nA) | latched, extracted (nA) |
+|---|---|---|---|---|---|
+| rect | tt | 9.914 | 9.914 | 1.682 | 1.679 |
+| rect | ss | 0.725 | 0.725 | 0.1095 | 0.1088 |
+| rect | ff | 68.37 | 68.37 | 14.26 | 14.25 |
+| rect_sb | tt | 6.162 | 6.161 | | |
+| rect_sb | ss | 0.4356 | 0.4356 | | |
+| rect_sb | ff | 43.51 | 43.50 | | |
+
+The runs are `rect-leak-{sch,ext}-{tt,ss,ff}-0-81a6217`,
+`rect_sb-leak-{sch,ext}-{tt,ss,ff}-0-81a6217` and
+`rect-leak_latched-{sch,ext}-{tt,ss,ff}-0-81a6217` in `build/runs`.
+
+Note that the operating point of the leak deck is the balanced point of the
+stage cells. With RF off, each cell is a cross-coupled pair and so is
+bistable, and its balanced point is unstable. Released, the cells latch within
+tens of microseconds. The study bench `benches/leak_latched.sp`
+(`abers sim rect -bench latch`) starts every cell latched with `.nodeset`
+and checks that each cell holds at least 0.08 V across it (0.164 V was
+seen, of 0.167 V). The latched block draws 4.8 to 6.6 times less. So the
+`discharge_1v0` rows judge a figure above the resting one, which errs high
+and never low. The case stands on `signoff/pending` as
+`miss:bench:leak_balanced_point`.
+
+The leak figure is checked against a second simulation at tt.
+`benches/leak_slope.sp` releases the output from 1.0 V into the block's own
+capacitance and reads the slope over 10 to 110 ns, before the cells leave the
+balanced point. A second copy of the block, with an extra 20 nA drawn,
+calibrates the capacitance at the output, so that C = 20 nA / (slope of the
+open copy - slope of the loaded one) and I = -C times the open slope.
+
+| netlist | op (nA) | slope twin (nA) | ratio | C at VDD (pF) | slopes, open and loaded (V/s) |
+|---|---|---|---|---|---|
+| rect, schematic | 9.914 | 9.913 | 0.9999 | 3.271 | -3031, -9146 |
+| rect, extracted | 9.914 | 9.913 | 0.9999 | 3.317 | -2989, -9019 |
+| rect_sb, schematic | 6.162 | 6.162 | 1.0000 | 3.268 | -1885, -8004 |
+| rect_sb, extracted | 6.161 | 6.161 | 1.0000 | 3.313 | -1860, -7896 |
+
+The tolerance is 10 %, which a factor of 2 (a ratio of 0.5 or 2) or a wrong
+sign (-1) falls far outside. The twin moves by less than 0.001 % when its
+time step is halved. By hand, 20 nA / (9146 - 3031) V/s = 3.271 pF, about Cs
+(3.2 pF at cap_typ) with the device capacitance of the chain, and
+3.271 pF x 3031 V/s = 9.914 nA. Note that both figures come from the same
+balanced point, so the twin checks the measurement, not the state.
 
 ## Faults
 
