@@ -48,8 +48,10 @@ extraction).
 
 ## Not checked here
 
-- The stage cell has no substrate tie of its own: the p-substrate is VSS, tied
-  in the tiled block (issue 3). Signoff's extraction names it `untied_substrate`.
+- The stage cell has no substrate tie of its own. The p-substrate is VSS, tied
+  in the block by a strip of substrate ties under its VSS trunk
+  (`doc/rect.md`). Signoff's extraction of a lone stage names it
+  `untied_substrate`.
 - Density rules run only on finished tiles (`density = true`); antennas are not
   run by signoff.
 - The junction of the isolated PWell to nBuLay and of the NWells to the
