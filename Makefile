@@ -36,10 +36,10 @@ cells:
 # The two- and four-stage blocks are built for sign-off only, to show that
 # the stage count is a real parameter; no view of them is committed.
 build: deps
-	rm -rf build/runs/rect*-devop-* build/cells build/layout
+	rm -rf build/runs/rect-devop-* build/cells build/layout
 	$(ABERS) size $(SIZE_ARGS) -out build/cells
-	$(ABERS) size rect -stages 2 -name rect_s2 -out build/cells/s2 > /dev/null
-	$(ABERS) size rect -stages 4 -name rect_s4 -out build/cells/s4 > /dev/null
+	$(ABERS) size rect -stages 2 -name rect_s2 -blocks -out build/cells/s2
+	$(ABERS) size rect -stages 4 -name rect_s4 -blocks -out build/cells/s4
 	mkdir -p build/layout
 	ABERS_CELLS_DIR=build/cells ABERS_MAG_DIR=build/layout $(MAGIC) layout/cells.tcl < /dev/null
 	sed -i 's/^timestamp [0-9]*$$/timestamp 0/' build/layout/*.mag

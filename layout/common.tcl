@@ -114,20 +114,31 @@ proc lay::grid {x} {
     return [expr {round($x / 0.005) * 0.005}]
 }
 
+# Find a label of a cell: its box about the cell's origin, or {} when the
+# cell has none. "goto" leaves the box alone for a missing label, so the box
+# is parked far away first.
+proc lay::find {cell name} {
+    load $cell
+    lay::box 9999 9999 9999 9999
+    goto $name
+    set b [magic::box values]
+    load $lay::top
+    if {[lindex $b 0] == 9999} {
+        return {}
+    }
+    return $b
+}
+
 # Positions of a generated device's pin labels (D0, S1, G, B ...) about its
 # own origin, in microns: a dict name -> list of {x y}.  Read with "goto",
 # so that the layout follows the generator instead of copying its numbers.
 proc lay::device_pins {cell} {
-    load $cell
     set pins [dict create]
     foreach name {D0 S1 D2 S3 D4 S4 S5 D5 S2 D1 D3 S0 G B} {
-        # "goto" leaves the box alone for a label that the cell lacks.
-        lay::box 9999 9999 9999 9999
-        goto $name
-        lassign [magic::box values] x0 y0 x1 y1
-        if {$x0 == 9999} continue
+        set b [lay::find $cell $name]
+        if {![llength $b]} continue
+        lassign $b x0 y0 x1 y1
         dict lappend pins $name [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
     }
-    load $lay::top
     return $pins
 }

@@ -23,7 +23,7 @@ proc rect::_defaults {} {
     #   wide and so keep 0.6 um from other Metal5 (M5.f).
     # trunk_gap 1.0 um: Metal3 trunk to the stage rails, above M3.b (0.21 um)
     #   and the wide-metal spacing of M3.e (0.24 um).
-    # feed_w 4.0 um: RFP and RFN spines on Metal5, 45 squares over a
+    # feed_w 4.0 um: RFP and RFN spines on Metal5, about 44 squares over a
     #   three-stage column.
     # tm_w 2.0 um: TopMetal1 links from X and Y to the Cc top plates (TM1.a
     #   1.64 um).
@@ -52,12 +52,8 @@ proc rect::_check {params} {
 
 # Find a label of a cell, about the cell's origin
 proc rect::label {cell name} {
-    load $cell
-    lay::box 9999 9999 9999 9999
-    goto $name
-    set b [magic::box values]
-    load $lay::top
-    if {[lindex $b 0] == 9999} {
+    set b [lay::find $cell $name]
+    if {![llength $b]} {
         error "rect: cell $cell has no label $name"
     }
     return $b

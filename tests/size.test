@@ -198,7 +198,7 @@ test size-opt-rl {a garbled -rl is an error} -body {
 
 test size-opt-unknown {an unknown option is an error} -body {
     abers size rect -freq 953e6
-} -returnCodes error -result {abers size rect: unknown option '-freq' (takes -f -rl -stages -bias -name -out -v)}
+} -returnCodes error -result {abers size rect: unknown option '-freq' (takes -f -rl -stages -bias -name -out -blocks -v)}
 
 test size-opt-out-empty {an empty -out is an error} -body {
     abers size rect -out {}
@@ -210,8 +210,14 @@ test size-opt-out-novalue {-out without a folder is an error} -body {
 
 test size-opt-out-v {-out and -v parse, and -out leaves the header tokens alone} -body {
     lassign [abers::size::options {-v -out build/x -stages 2}] tokens parsed
-    list [dict keys $tokens] [dict get $parsed verbose] [file tail [dict get $parsed out]] [dict get $parsed stages]
-} -result {{-f -rl -stages -bias} 1 x 2}
+    list [dict keys $tokens] [dict get $parsed verbose] [file tail [dict get $parsed out]] [dict get $parsed stages] \
+         [dict get $parsed blocks]
+} -result {{-f -rl -stages -bias} 1 x 2 0}
+
+test size-opt-blocks {-blocks is a flag and takes no value} -body {
+    lassign [abers::size::options {-blocks -name rect_s4}] tokens parsed
+    list [dict get $parsed blocks] [dict get $parsed name] [dict get $parsed verbose]
+} -result {1 rect_s4 0}
 
 test size-opt-novalue {an option without a value is an error} -body {
     abers size rect -f

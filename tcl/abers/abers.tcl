@@ -38,6 +38,44 @@ proc ::abers::path {args} {
     return [file join $root {*}$args]
 }
 
+# block: check the block of a verb; returns the arguments after it
+proc ::abers::block {verb argv {known rect} {hint ""}} {
+    if {![llength $argv]} {
+        fail "abers $verb needs a block: [join $known {, }]"
+    }
+    set argv [lassign $argv name]
+    if {$name ni $known} {
+        fail [string trim "abers $verb: unknown block '$name'; abers $verb knows [join $known {, }] $hint"]
+    }
+    return $argv
+}
+
+# options: parse `-key value` pairs and bare flags against their defaults;
+# returns the dict of values, each flag 0 or 1
+proc ::abers::options {usage defaults argv {flags {}}} {
+    set values $defaults
+    foreach flag $flags {
+        dict set values $flag 0
+    }
+    set takes [join [list {*}[dict keys $defaults] {*}$flags]]
+    while {[llength $argv]} {
+        set argv [lassign $argv key]
+        if {$key in $flags} {
+            dict set values $key 1
+            continue
+        }
+        if {![dict exists $defaults $key]} {
+            fail "$usage: unknown option '$key' (takes $takes)"
+        }
+        if {![llength $argv]} {
+            fail "$usage: option $key needs a value"
+        }
+        set argv [lassign $argv value]
+        dict set values $key $value
+    }
+    return $values
+}
+
 # relative: a path under the repository root as a relative path; any other
 # path unchanged.
 proc ::abers::relative {path} {

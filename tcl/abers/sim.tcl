@@ -43,32 +43,15 @@ namespace eval ::abers::sim {
 
 # Dispatch on the block
 proc ::abers::sim::main {args} {
-    if {![llength $args]} {
-        ::abers::fail "abers sim needs a block: rect"
-    }
-    set args [lassign $args block]
-    switch -- $block {
-        rect    { rect {*}$args }
-        default { ::abers::fail "abers sim: unknown block '$block'; abers sim knows rect (rect_sb is -bias sb)" }
-    }
+    rect {*}[::abers::block sim $args rect "(rect_sb is -bias sb)"]
     return
 }
 
 # Parse the options of abers sim rect
 proc ::abers::sim::options {argv} {
-    set tokens [dict create -bench "" -corners [::abers::corners::names] -netlist both \
-        -bias ldcf -cells [::abers::path cells] -config signoff/rect.toml]
-    while {[llength $argv]} {
-        set argv [lassign $argv key]
-        if {![dict exists $tokens $key]} {
-            ::abers::fail "abers sim rect: unknown option '$key' (takes -bench -corners -netlist -bias -cells -config)"
-        }
-        if {![llength $argv]} {
-            ::abers::fail "abers sim rect: option $key needs a value"
-        }
-        set argv [lassign $argv value]
-        dict set tokens $key $value
-    }
+    set tokens [::abers::options "abers sim rect" [dict create -bench "" \
+        -corners [::abers::corners::names] -netlist both -bias ldcf \
+        -cells [::abers::path cells] -config signoff/rect.toml] $argv]
 
     set bench [dict get $tokens -bench]
     bench $bench

@@ -39,48 +39,21 @@ namespace eval ::abers::size {
 
 # main: `abers size BLOCK ...`.
 proc ::abers::size::main {args} {
-    if {![llength $args]} {
-        ::abers::fail "abers size needs a block: rect"
-    }
-    set args [lassign $args block]
-    switch -- $block {
-        rect    { rect {*}$args }
-        default { ::abers::fail "abers size: unknown block '$block'; abers size knows rect" }
-    }
+    rect {*}[::abers::block size $args]
     return
 }
 
 # options: parse the options of abers size rect. Returns {tokens parsed};
 # the tokens keep -f -rl -stages -bias as typed, for the cell headers.
 proc ::abers::size::options {argv} {
-    set tokens [dict create -f 953e6 -rl 10k -stages 3 -bias ldcf]
-    set out [::abers::path cells]
-    set name rect
-    set verbose 0
-    while {[llength $argv]} {
-        set argv [lassign $argv key]
-        if {$key eq "-v"} {
-            set verbose 1
-            continue
-        }
-        if {![dict exists $tokens $key] && $key ni {-out -name}} {
-            ::abers::fail "abers size rect: unknown option '$key' (takes -f -rl -stages -bias -name -out -v)"
-        }
-        if {![llength $argv]} {
-            ::abers::fail "abers size rect: option $key needs a value"
-        }
-        set argv [lassign $argv value]
-        if {$key eq "-out"} {
-            if {$value eq ""} {
-                ::abers::fail "abers size rect: -out needs a folder"
-            }
-            set out [file normalize $value]
-        } elseif {$key eq "-name"} {
-            set name $value
-        } else {
-            dict set tokens $key $value
-        }
+    set o [::abers::options "abers size rect" [dict create -f 953e6 -rl 10k -stages 3 \
+        -bias ldcf -name rect -out [::abers::path cells]] $argv {-blocks -v}]
+    set tokens [dict filter $o key -f -rl -stages -bias]
+    if {[dict get $o -out] eq ""} {
+        ::abers::fail "abers size rect: -out needs a folder"
     }
+    set out [file normalize [dict get $o -out]]
+    set name [dict get $o -name]
     set bias [dict get $tokens -bias]
     if {$bias ni {ldcf sb}} {
         ::abers::fail "bias '$bias' is neither ldcf nor sb"
@@ -89,7 +62,8 @@ proc ::abers::size::options {argv} {
         f_hz   [::abers::units::freq [dict get $tokens -f]] \
         rl_ohm [::abers::units::ohm [dict get $tokens -rl]] \
         stages [::abers::units::stages [dict get $tokens -stages]] \
-        bias   $bias out $out verbose $verbose name $name]
+        bias   $bias out $out name $name \
+        verbose [dict get $o -v] blocks [dict get $o -blocks]]
     block_name $name $bias
     return [list $tokens $parsed]
 }
@@ -297,6 +271,14 @@ proc ::abers::size::rect {args} {
     lassign [options $args] tokens parsed
     set bias [dict get $parsed bias]
     set cell [block_name [dict get $parsed name] $bias]
+
+    # write only the block netlists, which need no operating point
+    if {[dict get $parsed blocks]} {
+        foreach path [write_blocks [dict get $parsed out] $tokens $parsed] {
+            puts "wrote [::abers::relative $path]"
+        }
+        return
+    }
     set kit [::abers::spice::kit]
     foreach c $corners {
         ::abers::corners::check [dict get $kit models] $c
@@ -702,6 +684,17 @@ proc ::abers::size::block_text {tokens bias {base rect}} {
     return [join $lines \n]
 }
 
+# write_blocks: the LDCF and SB block netlists into folder `out`
+proc ::abers::size::write_blocks {out tokens parsed} {
+    set written {}
+    foreach bias {ldcf sb} {
+        set block [block_name [dict get $parsed name] $bias]
+        lappend written [::abers::spit [file join $out $block.spice] \
+            [block_text $tokens $bias [dict get $parsed name]]]
+    }
+    return $written
+}
+
 # write_cells: the stage, capacitor and block netlists into folder `out`.
 # Returns the paths written.
 proc ::abers::size::write_cells {out tokens parsed report} {
@@ -711,10 +704,7 @@ proc ::abers::size::write_cells {out tokens parsed report} {
     foreach bias {ldcf sb} {
         lappend written [::abers::spit [file join $out stage_$bias.spice] [stage_text $tokens $bias]]
     }
-    foreach bias {ldcf sb} {
-        set block [block_name [dict get $parsed name] $bias]
-        lappend written [::abers::spit [file join $out $block.spice] [block_text $tokens $bias [dict get $parsed name]]]
-    }
+    lappend written {*}[write_blocks $out $tokens $parsed]
     # The capacitors do not depend on -bias; their header says so.
     set cmd "abers size rect -f [dict get $tokens -f] -rl [dict get $tokens -rl]\
 -stages [dict get $tokens -stages] (the same for -bias ldcf and -bias sb)"

@@ -6,13 +6,7 @@ namespace eval ::abers::tile {
 
 # main: `abers tile BLOCK ...`
 proc ::abers::tile::main {args} {
-    if {![llength $args]} {
-        ::abers::fail "abers tile needs a block: rect"
-    }
-    set args [lassign $args block]
-    if {$block ne "rect"} {
-        ::abers::fail "abers tile: unknown block '$block'; abers tile knows rect"
-    }
+    set args [::abers::block tile $args]
     set o [options $args]
     if {[llength [info commands ::magic::load]]} {
         draw $o
@@ -25,18 +19,8 @@ proc ::abers::tile::main {args} {
 # options: -stages N -bias ldcf|sb -name NAME -out DIR -cells DIR; returns
 # a dict. The leaf cells are read from -cells, by default the -out folder.
 proc ::abers::tile::options {argv} {
-    set o [dict create -stages 3 -bias ldcf -name rect -out [::abers::path layout] -cells ""]
-    while {[llength $argv]} {
-        set argv [lassign $argv key]
-        if {![dict exists $o $key]} {
-            ::abers::fail "abers tile rect: unknown option '$key' (takes -stages -bias -name -out -cells)"
-        }
-        if {![llength $argv]} {
-            ::abers::fail "abers tile rect: option $key needs a value"
-        }
-        set argv [lassign $argv value]
-        dict set o $key $value
-    }
+    set o [::abers::options "abers tile rect" [dict create -stages 3 -bias ldcf \
+        -name rect -out [::abers::path layout] -cells ""] $argv]
     set bias [dict get $o -bias]
     if {$bias ni {ldcf sb}} {
         ::abers::fail "bias '$bias' is neither ldcf nor sb"
@@ -72,7 +56,7 @@ proc ::abers::tile::launch {args o} {
     set script [::abers::spit [file join $dir [dict get $o cell].tcl] [join [list \
         [list lappend auto_path [::abers::path tcl]] \
         {package require abers} \
-        "if {\[catch {abers tile rect $args} msg\]} {puts stderr \"abers: \$msg\"; exit 1}" \
+        "if {\[catch {[list abers tile rect {*}$args]} msg\]} {puts stderr \"abers: \$msg\"; exit 1}" \
         {quit -noprompt}] \n]]
     set log [file join $dir [dict get $o cell].log]
     set code 0

@@ -133,7 +133,9 @@ balanced point, so the twin checks the measurement, not the state.
 ## Faults
 
 Each fault is a patch in `tests/faults/` that signoff plants in a copy of the
-project, rebuilds with `make build` and judges on one check.
+project, rebuilds with `make build` and judges on one check. The figures are
+those of the extracted block in `signoff run signoff/rect.toml` on commit
+81a6217 (`build/signoff/rect/faults/<fault>/run`).
 
 | fault | what the patch does | check | result |
 |---|---|---|---|
@@ -155,8 +157,8 @@ discharge grows by a few nanoamperes, and the three lower placements stay on
 - Density rules run only on finished tiles (`density = true`). The block is
   not one: the shared top tile of the next release is.
 - Antenna rules are not run by signoff.
-- Wire resistance is not extracted ("c" extraction). The RF spines are about
-  45 squares of Metal5 each.
+- Wire resistance is not extracted ("c" extraction). The RF spines are
+  174 um of Metal5, 4 um wide, about 44 squares each.
 - The junctions of the wells and of nBuLay to the substrate have no device in
   the extracted netlist, and the parasitic bipolar paths of the forward-biased
   LDCF junctions are in no model here.

@@ -23,7 +23,7 @@ One file alone: `tclsh tests/units.test` (there a known miss counts as failed).
 | `spice.test` | the figure reader on real ngspice output (`fixtures/`) and faulty copies (`cases/`), run folders, corners, the pool | < 1 s |
 | `size.test` | eqs. 2.21 and 2.22 on the fixture against hand figures, C_X, Cc, MIM squares, the listed misses, options | < 1 s |
 | `cli.test` | `bin/abers` as a subprocess: PDK unset, `nokit`, PDK_ROOT unset, empty or missing, no `.spiceinit`, bad options | about 1 s |
-| `e2e.test` | `abers size rect` end to end with ngspice (tclsh and Magic console): figures, run folders, the four cell files byte for byte, the summary, a refused existing run folder | about 3 s |
+| `e2e.test` | `abers size rect` end to end with ngspice (tclsh and Magic console): figures, run folders, the cell and block files byte for byte, the summary, `-blocks`, a refused existing run folder | about 3 s |
 | `tile.test` | `abers tile rect`: option errors, two and four stages a rail (instances and ports), no time stamps, the same bytes from tclsh and from the Magic console | about 2 s |
 | `sim.test` | `abers sim rect -bench leak`: the twin comparison just inside and just past its tolerance, a factor of 2 both ways and a wrong sign, the limit verdict, garbled and missing `discharge_na`, the decks, bad options, `-netlist ext` without a layout, and one run with ngspice (table row, run folders, a refused second run) | about 4 s |
 | `layout.test` | the parameter checks of `layout/*.tcl`, each just inside and just past its rule, and a garbled netlist that stops Magic | about 1 s |
