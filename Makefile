@@ -10,7 +10,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 ABERS   := bin/abers
 SIZE_ARGS := rect -f 953e6 -rl 10k -stages 3 -bias ldcf
 
-.PHONY: deps size cells build signoff test demo clean
+.PHONY: deps size cells views build signoff prcv-probe test demo clean
 
 # install and check the tools
 deps:
@@ -32,10 +32,18 @@ cells:
 	$(ABERS) tile rect -stages 3 -bias ldcf
 	$(ABERS) tile rect -stages 3 -bias sb
 
+# build every netlist and layout from source into build/, then extract
+build: views
+	$(ABERS) extract rect -bias ldcf
+	$(ABERS) extract rect -bias sb
+
 # build every netlist and layout from source into build/
 # The two- and four-stage blocks are built for sign-off only, to show that
 # the stage count is a real parameter; no view of them is committed.
-build: deps
+# signoff's LVS and DRC faults build only these, because extraction stops at
+# the mismatch that such a fault plants; their copy keeps the healthy merged
+# netlists, which those checks do not read.
+views: deps
 	rm -rf build/runs/rect-devop-* build/cells build/layout
 	$(ABERS) size $(SIZE_ARGS) -out build/cells
 	$(ABERS) size rect -stages 2 -name rect_s2 -blocks -out build/cells/s2
@@ -51,10 +59,17 @@ build: deps
 signoff: build
 	signoff run signoff/rect.toml
 
+# the P_rcv twin check on the committed cells, in a folder of its own
+prcv-probe:
+	rm -rf build/prcv_probe
+	ABERS_BUILD=build/prcv_probe $(ABERS) sim rect -bench prcv_probe -corners tt -netlist sch
+
 test: deps
 	tclsh tests/all.tcl
 
+# the main job: size on the thesis sizes, then the short study at tt
 demo: deps size
+	$(ABERS) sim rect -bench pce -short -corners tt -netlist sch
 
 clean:
 	rm -rf build

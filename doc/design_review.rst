@@ -31,9 +31,9 @@ You can run every test named here with ``make test``. Tests are written as
      - high
      - One spec deck for each frequency and load, each figure printed once.
        The study sweep gets its own deck.
-     - open: decks ``pce953``, ``pce2g`` and ``sens50k``
-       (``brief:bench:pce953``, ``brief:bench:pce2g``,
-       ``brief:bench:sens50k``)
+     - ``benches/pce953.sp``, ``pce2g.sp`` and ``sens50k.sp``, each at one
+       frequency and load, each figure printed once, judged by ``signoff run``
+       (``doc/rect.md``). The study has its own deck, ``benches/study.sp``.
    * - O2
      - Run folders of two candidates, of ``rect`` and ``rect_sb``, or of the
        schematic and the extracted netlist collide.
@@ -99,50 +99,58 @@ You can run every test named here with ``make test``. Tests are written as
      - A point is accepted when the geometric extrapolation of three windows
        of about one time constant leaves under 0.5 %. Each load has a period
        cap, and reaching it fails the point.
-     - open: the settling rule of the spec decks and its tests
-       (``brief:bench:pce953``)
+     - The rule in ``benches/pce.inc``, with the 600 and 4,000 period caps.
+       ``pce.test pce-settle-inside`` and ``pce-settle-past`` (0.45 % and
+       0.55 % left after three windows of one time constant) and
+       ``pce-settle-value``.
    * - L4
      - A grid that ends at +2.16 dBm puts the vertex at +15.2 dBm and 95 %. A
        bisection that was never bracketed returns the bracket's end.
      - high
-     - The parabola is used only through an interior best point and when it
-       opens downward, with the vertex clamped between the neighbours.
-       Bisection starts only once the target is bracketed. Otherwise no
-       figure is printed.
-     - open: the peak and bisection rules and their tests
-       (``brief:bench:pce953``, ``brief:bench:sens50k``)
+     - The parabola is used only through an interior best point. Through the
+       first best point, with P_rcv moving one way, it always opens downward
+       with its vertex between the neighbours, so no clamp is needed.
+       Bisection starts only once steps of the amplitude have bracketed the
+       target. Otherwise no figure is printed.
+     - ``pce.test pce-peak-hand`` (an exact parabola, 50 % at 2 dBm),
+       ``pce-peak-end``, ``pce-peak-start``, ``pce-bisect-vdc``,
+       ``pce-bisect-dbm``, ``pce-bisect-no-bracket`` and
+       ``pce-bisect-short``. The reason why the upward and clamp cases
+       cannot be built is in ``tests/README.md``.
    * - B1
      - 294 points at the first counts do not fit the 30 minutes of
        ``signoff run``.
      - medium
      - Six-point spec grids and periods counted per load, about 150 points
        and 18 at 50 kOhm.
-     - open: measured when the spec decks land (``brief:bench:pce953``).
-       With the blocks, the leak rows and six faults, ``signoff run`` takes
-       60 s on commit 81a6217 (``doc/perf.md``).
+     - ``signoff run signoff/rect.toml`` with the three decks, the leak rows
+       and eleven faults, timed in ``doc/perf.md``. The decks run 15, 6 and
+       about 10 points a corner, and the fingers of the extracted netlist are
+       merged so that a point costs what it costs on the schematic.
    * - B2
      - Four faults on PCE rows re-run 144 points each.
      - medium
      - The body short is judged on ``discharge_1v0``, an operating point.
        Only the tenth-width PMOS runs the two PCE rows.
      - The body fault runs ``discharge_1v0`` alone, an operating point at
-       three corners (``doc/rect.md``). The tenth-width PMOS is open
-       (``brief:fault:pmos_tenth_width``).
+       three corners (``doc/rect.md``). The tenth-width PMOS runs the two PCE
+       rows in two ``[[fault]]`` entries, ``pmos_tenth_width_953m`` and
+       ``pmos_tenth_width_2g``, both listed misses (``doc/rect.md``).
    * - B3
      - ``sim -short`` at three corners and six curves and the 32-candidate
        sweep take ``.ci/run`` to 45 to 62 minutes.
      - medium
      - CI runs ``sim -short`` at tt on the two binding curves. The size sweep
        is a make target outside CI, and CI re-checks the committed sizes.
-     - ``.ci/run`` has no sweep and no ``sim``, and its time is in
-       ``doc/perf.md``. ``sim -short`` in CI is open (``brief:cmd:sim``).
+     - ``.ci/run`` runs ``abers sim rect -bench pce -short -corners tt`` and
+       no sweep. Its time is in ``doc/perf.md``.
    * - B4
      - At 50 kOhm the output's slow tail (600 to 650 periods) is within
        0.5 % only after about 2,250 periods, past the first cap.
      - high
-     - Windows of 500 periods and a cap of 4,000 periods at 50 kOhm, about
-       60 s a point.
-     - open: deck ``sens50k`` (``brief:bench:sens50k``)
+     - Windows of 150 periods (one R_L Cs) and a cap of 4,000 periods at
+       50 kOhm, judged by the geometric extrapolation of three windows.
+     - ``benches/sens50k.sp`` in ``signoff run`` (``doc/rect.md``).
    * - D1
      - A crossing kept as a ``[[corner]]`` runs every locked row there. The
        discharge then fails everywhere under one pending line (499 nA at ff
@@ -207,7 +215,8 @@ You can run every test named here with ``make test``. Tests are written as
      - The amplitude is bisected until P_rcv is -5 dBm within a stated
        tolerance, and VDC of that settled point is printed. The +5 and
        +10 dBm points of ``selflimit`` and ``stress`` are found the same way.
-     - open: deck ``pce953`` (``rect:spec:vdc_953m_10k_m5dbm``),
+     - ``benches/pce953.sp`` bisects to -5 dBm within 0.05 dB and prints
+       VDC of that settled point (``pce.test pce-bisect-dbm``). Open:
        ``rect:spec:stress`` and ``brief:bench:selflimit``. The case held in the
        probe deck ``benches/probe_m5dbm.sp`` (mos_ss, cap_wcs, 600 periods at
        T/60, the last 100 averaged), runs

@@ -10,6 +10,7 @@ namespace import ::abers::testkit::*
 set tmp [scratch sim]
 set kit PDK=ihp-sg13g2
 set leak [abers::sim::bench leak]
+set built "leak, latch, pce953, pce2g, sens50k, timestep, cold, pce, prcv_probe"
 
 # Return {code stderr} of a failing run; stdout must be empty
 proc refused {r} {
@@ -177,25 +178,30 @@ test sim-bad-netlist {an unknown netlist kind: one line, exit 1} -body {
 } -result {1 {abers: netlist 'lay' is none of sch, ext, both}}
 
 test sim-bench-not-built {a bench of the specification not built yet says so} -body {
-    list [refused [run $tmp [list $kit $build] sim rect -bench pce]] \
-         [refused [run $tmp [list $kit $build] sim rect -bench stress]]
-} -result {{1 {abers: bench 'pce' is not built yet; abers sim runs leak, latch}} {1 {abers: bench 'stress' is not built yet; abers sim runs leak, latch}}}
+    list [refused [run $tmp [list $kit $build] sim rect -bench stress]] \
+         [refused [run $tmp [list $kit $build] sim rect -bench sbgain]]
+} -result [list [list 1 "abers: bench 'stress' is not built yet; abers sim runs $built"] \
+    [list 1 "abers: bench 'sbgain' is not built yet; abers sim runs $built"]]
 
 test sim-bench-unknown {an unknown bench: one line, exit 1} -body {
     refused [run $tmp [list $kit $build] sim rect -bench weld]
-} -result {1 {abers: unknown bench 'weld'; abers sim runs leak, latch}}
+} -result [list 1 "abers: unknown bench 'weld'; abers sim runs $built"]
 
 test sim-bench-none {no -bench: one line, exit 1} -body {
     refused [run $tmp [list $kit $build] sim rect -corners tt]
-} -result {1 {abers: abers sim rect needs -bench (leak, latch)}}
+} -result [list 1 "abers: abers sim rect needs -bench ($built)"]
 
 test sim-bad-bias {an unknown bias: one line, exit 1} -body {
     refused [run $tmp [list $kit $build] sim rect -bench leak -bias ldfc]
 } -result {1 {abers: bias 'ldfc' is neither ldcf nor sb}}
 
 test sim-bad-option {an unknown option: one line, exit 1} -body {
+    refused [run $tmp [list $kit $build] sim rect -bench leak -long]
+} -result {1 {abers: abers sim rect: unknown option '-long' (takes -bench -corners -netlist -bias -cells -config -short)}}
+
+test sim-short-leak {-short belongs to the study alone} -body {
     refused [run $tmp [list $kit $build] sim rect -bench leak -short]
-} -result {1 {abers: abers sim rect: unknown option '-short' (takes -bench -corners -netlist -bias -cells -config)}}
+} -result {1 {abers: abers sim rect: -short belongs to the study (-bench pce), not to -bench leak}}
 
 test sim-bad-block {an unknown block: one line, exit 1} -body {
     refused [run $tmp [list $kit $build] sim por -bench leak]
@@ -236,12 +242,13 @@ test sim-ext-no-layout {-netlist ext on a configuration without a layout names t
 
 test sim-ext-no-config {-netlist ext with a missing configuration is an error} -body {
     outcome [run $tmp [list $kit $build] sim rect -bench leak -corners tt -netlist both -config [file join $tmp none.toml]]
-} -result [list 1 "abers: no signoff configuration [file join $tmp none.toml]; abers sim needs it for -netlist ext" \
+} -result [list 1 "abers: no signoff configuration [file join $tmp none.toml]; abers needs it for the extracted netlist" \
     "extracting rect with signoff extract [file join $tmp none.toml]"]
 
 test sim-ext-no-run {the failed extractions wrote no run folder and no netlist} -body {
-    list [file exists [file join $tmp ext runs]] [file exists [file join $tmp ext extracted rect.spice]]
-} -result {0 0}
+    list [file exists [file join $tmp ext runs]] [file exists [file join $tmp ext extracted rect.spice]] \
+        [file exists [file join $tmp ext merged rect.spice]]
+} -result {0 0 0}
 
 # --- end to end with ngspice -------------------------------------------------
 
@@ -267,7 +274,7 @@ test sim-e2e-runs {the runs are named rect-leak-sch-tt-0-<commit> and rect-leak_
          [regexp "^rect-leak_slope-sch-tt-0-$commit\$" [lindex $dirs 1]] \
          [lmap dir $dirs {regexp -line "^  $dir\$" $::out}] \
          [lsort [glob -tails -types f -directory [file join $tmp e2e runs [lindex $dirs 0]] * .*]]
-} -result {2 1 1 {1 1} {.spiceinit ccap.spice deck.sp rc rect.spice scap.spice stage_ldcf.spice stage_sb.spice stderr.log stdout.log}}
+} -result {2 1 1 {1 1} {.spiceinit ccap.spice deck.sp rc rect.spice scap.spice stage_ldcf.spice stage_sb.spice stderr.log stdout.log times.txt}}
 
 test sim-e2e-refuse {a second identical run is refused by name} -body {
     puts "sim.test: abers $command again"

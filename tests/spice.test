@@ -147,5 +147,74 @@ if {[llength $pdk_before]} {
 } else {
     unset env(PDK)
 }
+# --- merging the fingers of an extracted netlist ------------------------------
+# By hand, tests/cases/fingers.spice: on D the fingers put 0.95 p each (X1, X3
+# and X5 by ad, X2 and X4 by as), 4.75 p and 26.9 u in all; on S 1.7 + 0.95 +
+# 0.95 + 0.95 + 1.7 = 6.25 p and 37.5 u. Over m = 5 that is 0.95 p and 5.38 u
+# on D, 1.25 p and 7.5 u on S.
+
+set fingers [slurp [root tests cases fingers.spice]]
+
+test spice-merge-hand {five fingers become one device of m = 5 with the mean areas of each side} -body {
+    lsearch -all -inline -regexp [split [abers::spice::merge $fingers fingers.spice] \n] {^X}
+} -result {{X6 D B cap_cmim l=10u w=10u} {XM0 D G S B sg13_lv_nmos w=5u l=0.13u m=5 ad=0.95p as=1.25p pd=5.38u ps=7.5u pre_layout=0}}
+
+test spice-merge-keeps {the other lines stay, in order, and .ends comes last} -body {
+    set lines [split [string trim [abers::spice::merge $fingers fingers.spice]] \n]
+    list [lindex $lines 2] [lsearch -inline -regexp $lines {^C1 }] [lindex $lines end]
+} -result {{.subckt fingers D G S B} {C1 D G 1.5e-15} {.ends fingers}}
+
+test spice-merge-width {fingers of other widths stay apart} -body {
+    set text [string map {"X5 D G S B sg13_lv_nmos ad=0.95p pd=5.38u as=1.7p ps=10.68u w=5u" "X5 D G S B sg13_lv_nmos ad=0.95p pd=5.38u as=1.7p ps=10.68u w=4u"} $fingers]
+    lmap line [lsearch -all -inline -regexp [split [abers::spice::merge $text f] \n] {^XM}] {lindex $line 8}
+} -result {m=4 m=1}
+
+test spice-merge-gate {fingers with another gate stay apart} -body {
+    set text [string map {"X4 S G D B" "X4 S D G B"} $fingers]
+    llength [lsearch -all -regexp [split [abers::spice::merge $text f] \n] {^XM}]
+} -result 2
+
+test spice-merge-missing {a finger without its source area is an error} -body {
+    abers::spice::merge [string map {" as=0.95p ps=5.38u w=5u l=0.13u pre_layout=0\nX3" " ps=5.38u w=5u l=0.13u pre_layout=0\nX3"} $fingers] f
+} -returnCodes error -result {f line 5: X2 has no as}
+
+test spice-merge-garbled {a word that is not key=value is an error} -body {
+    abers::spice::merge [string map {"w=5u l=0.13u pre_layout=0\nX3" "w=5u l=0.13u pre_layout\nX3"} $fingers] f
+} -returnCodes error -result {f line 5: 'pre_layout' is not key=value}
+
+test spice-merge-number {a garbled size is an error} -body {
+    abers::spice::merge [string map {"X3 D G S B sg13_lv_nmos ad=0.95p" "X3 D G S B sg13_lv_nmos ad=0.9x5p"} $fingers] f
+} -returnCodes error -match glob -result {X3 ad '0.9x5p' is not a number*}
+
+test spice-merge-m {a finger that already has m is an error} -body {
+    abers::spice::merge [string map {"w=5u l=0.13u pre_layout=0\nX3" "w=5u l=0.13u m=2 pre_layout=0\nX3"} $fingers] f
+} -returnCodes error -result {f line 5: X2 already has ng or m}
+
+test spice-merge-ends {a netlist without .ends is an error} -body {
+    abers::spice::merge [string map {".ends fingers" ""} $fingers] f
+} -returnCodes error -result {f: no .ends}
+
+# The merged device against its fingers in ngspice: drain current at an
+# operating point and the drain admittance at 1 GHz, each to 1e-9.
+test spice-merge-ngspice {the merged device draws the fingers' current and admittance} -body {
+    set dir [file join $tmp merge]
+    file mkdir $dir
+    file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
+    set merged [abers::spice::merge [string map {"subckt fingers" "subckt merged" "ends fingers" "ends merged"} $fingers] f]
+    spit [file join $dir deck.sp] [join [list "* fingers against merged" \
+        ".lib cornerMOSlv.lib mos_tt" ".lib cornerCAP.lib cap_typ" \
+        [string trim $fingers] [string trim $merged] \
+        "X1 d1 g 0 0 fingers" "X2 d2 g 0 0 merged" \
+        "VG g 0 0.5" "VD1 d1 0 dc 0.6 ac 1" "VD2 d2 0 dc 0.6 ac 1" \
+        ".control" "op" "let id_ratio = i(vd2)/i(vd1)" "print id_ratio" \
+        "ac lin 1 1e9 1e9" "let y_ratio = abs(i(vd2)/i(vd1))" "print y_ratio" ".endc" ".end"] \n]\n
+    set here [pwd]
+    cd $dir
+    set out [exec env PDK=ihp-sg13g2 timeout 60 ngspice -b deck.sp 2>@1]
+    cd $here
+    set F [abers::spice::figures $out {id_ratio y_ratio}]
+    list [expr {abs([dict get $F id_ratio] - 1) < 1e-9}] [expr {abs([dict get $F y_ratio] - 1) < 1e-9}]
+} -result {1 1}
+
 file delete -force $tmp
 cleanupTests

@@ -24,6 +24,7 @@ namespace eval ::abers {
         size ::abers::size::main
         sim  ::abers::sim::main
         tile ::abers::tile::main
+        extract ::abers::sim::extract_main
     }
 }
 
@@ -119,7 +120,7 @@ proc ::abers::spit {path text} {
 }
 
 namespace eval ::abers {
-    foreach file {units.tcl corners.tcl pool.tcl spice.tcl size.tcl sim.tcl tile.tcl} {
+    foreach file {units.tcl corners.tcl pool.tcl spice.tcl size.tcl sim.tcl study.tcl tile.tcl} {
         source [file join $here $file]
     }
     unset file

@@ -27,11 +27,12 @@ proc ::abers::pool::jobs {} {
     return $n
 }
 
-# start: launch one job in the background; its wrapper writes `rc` when done.
+# start: launch one job in the background; its wrapper writes the CPU time
+# of the job (the second line of `times`) to times.txt and then `rc`.
 proc ::abers::pool::start {dir argv} {
     set wrapper {cd "$1" || exit 1; shift
 "$@" </dev/null >stdout.log 2>stderr.log
-echo $? >rc.part && mv rc.part rc}
+echo $? >rc.part && times >times.txt && mv rc.part rc}
     exec sh -c $wrapper sh $dir {*}$argv &
 }
 
@@ -83,4 +84,15 @@ proc ::abers::pool::run {jobs limit_s} {
         }
     }
     return $codes
+}
+
+# cpu: the CPU seconds, user and system, of the job that ran in a folder
+proc ::abers::pool::cpu {dir} {
+    set path [file join $dir times.txt]
+    set lines [split [string trim [::abers::slurp $path]] \n]
+    set re {^\s*([0-9]+)m([0-9.]+)s\s+([0-9]+)m([0-9.]+)s\s*$}
+    if {[llength $lines] != 2 || ![regexp $re [lindex $lines 1] -> um us sm ss]} {
+        ::abers::fail "pool: [::abers::relative $path] does not hold the two lines of times"
+    }
+    return [expr {60 * $um + $us + 60 * $sm + $ss}]
 }

@@ -9,9 +9,7 @@ namespace eval ::abers::sim {
     variable benches {
         leak {
             deck leak.sp
-            figure discharge_na
-            unit nA
-            limit {max 200}
+            rows {discharge_na {max 200 unit nA}}
             about "output held at 1.0 V, RF off"
             twin {
                 deck leak_slope.sp
@@ -25,17 +23,64 @@ namespace eval ::abers::sim {
         }
         latch {
             deck leak_latched.sp
-            figure latched_na
+            rows {latched_na {max 200 unit nA}}
             figures {latched_na latched_swing_v}
-            unit nA
-            limit {max 200}
             about "output held at 1.0 V, RF off, every stage cell started latched (a study bench)"
             require {latched_swing_v 0.08}
+        }
+        pce953 {
+            deck pce953.sp
+            rows {pce_peak_pct {min 30 unit %} vdc_m5dbm_v {min 0.8 unit V}}
+            about "953 MHz, R_L = 10 kOhm"
+            wall_s 3600
+        }
+        pce2g {
+            deck pce2g.sp
+            rows {pce_peak_pct {min 25 unit %}}
+            about "2 GHz, R_L = 2 kOhm"
+            wall_s 3600
+        }
+        sens50k {
+            deck sens50k.sp
+            rows {prcv_0v6_uw {max 100 unit uW}}
+            about "P_rcv for VDC = 0.6 V, 953 MHz, R_L = 50 kOhm"
+            wall_s 7200
+        }
+        timestep {
+            deck timestep.sp
+            rows {
+                pce953_step_pts {max 0.1 unit points}
+                vdc953_step_pct {max 0.1 unit %}
+                pce2g_step_pts {max 0.1 unit points}
+                vdc50k_step_pct {max 0.1 unit %}
+            }
+            figures {pce953_step_pts vdc953_step_pct pce2g_step_pts prcv50k_step_pct vdc50k_step_pct}
+            about "move of each figure when the maximum step of its deck is halved (T/150 at 953 MHz into 10 kOhm, T/100 elsewhere)"
+            wall_s 3600
+        }
+        cold {
+            deck cold.sp
+            cold 1
+            about "a plain transient from zero against points that continue, 953 MHz, 10 kOhm, PCE within 0.5 point"
+            wall_s 3600
+        }
+        pce {
+            deck study.sp
+            study 1
+            about "PCE and VDC against P_rcv, 953 MHz and 2 GHz, 2, 10 and 50 kOhm"
+            wall_s 14400
+        }
+        prcv_probe {
+            deck prcv_probe.sp
+            probe {prcv_953m_10k_w wave_curve0 prcv_2g_2k_w wave_curve1}
+            tol 0.02
+            about "P_rcv of the deck against a Tcl integral of the written waveforms"
+            wall_s 3600
         }
     }
 
     # Benches of the specification not built yet
-    variable planned {pce pce953 pce2g sens50k stress selflimit sbgain}
+    variable planned {stress selflimit sbgain}
 
     variable leaves {stage_ldcf stage_sb ccap scap}
     variable netlists {sch schematic ext extracted}
@@ -51,10 +96,14 @@ proc ::abers::sim::main {args} {
 proc ::abers::sim::options {argv} {
     set tokens [::abers::options "abers sim rect" [dict create -bench "" \
         -corners [::abers::corners::names] -netlist both -bias ldcf \
-        -cells [::abers::path cells] -config signoff/rect.toml] $argv]
+        -cells [::abers::path cells] -config signoff/rect.toml] $argv -short]
 
     set bench [dict get $tokens -bench]
-    bench $bench
+    set spec [bench $bench]
+    set short [dict get $tokens -short]
+    if {$short && ![dict exists $spec study]} {
+        ::abers::fail "abers sim rect: -short belongs to the study (-bench pce), not to -bench $bench"
+    }
 
     set corners [dict get $tokens -corners]
     if {![llength $corners]} {
@@ -91,7 +140,7 @@ proc ::abers::sim::options {argv} {
 
     return [dict create bench $bench corners $corners netlist $netlist kinds $kinds \
         bias $bias cell [expr {$bias eq "ldcf" ? "rect" : "rect_sb"}] \
-        cells [file normalize $cells] config $config]
+        cells [file normalize $cells] config $config short $short]
 }
 
 # Look up a bench
@@ -127,6 +176,33 @@ proc ::abers::sim::verdict {value limit} {
         return MISS
     }
     return met
+}
+
+# Pick the worst corner of a row
+# The worst is the least figure under a min bound and the greatest under a max
+# bound; of equal figures the first corner in the list is kept.
+proc ::abers::sim::worst {corners values limit} {
+    if {![llength $corners]} {
+        ::abers::fail "worst: no corners"
+    }
+    if {[dict exists $limit min] == [dict exists $limit max]} {
+        ::abers::fail "worst: limit '$limit' needs exactly one of min and max"
+    }
+    set sense [expr {[dict exists $limit min] ? -1 : 1}]
+    set pick ""
+    foreach corner $corners {
+        if {![dict exists $values $corner]} {
+            ::abers::fail "worst: no figure at corner $corner"
+        }
+        set value [dict get $values $corner]
+        if {![string is double -strict $value]} {
+            ::abers::fail "worst: figure '$value' at corner $corner is not a number"
+        }
+        if {$pick eq "" || $sense * ($value - [lindex $pick 1]) > 0} {
+            set pick [list $corner $value]
+        }
+    }
+    return $pick
 }
 
 # Check that a run held the state that its bench measures
@@ -184,8 +260,26 @@ proc ::abers::sim::body {text cell source} {
     return [join $lines \n]
 }
 
+# Copy the files that a deck includes from the project into its text
+# signoff reads `.include $ROOT/...` the same way, so the deck runs alike in both.
+proc ::abers::sim::inline {text source} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.include\s+\$ROOT/(\S+)\s*$} $line -> rel]} {
+            lappend lines "* $rel, copied in by abers sim" \
+                [string trimright [::abers::slurp [::abers::path $rel]] \n]
+            continue
+        }
+        if {[regexp {\$ROOT} $line]} {
+            ::abers::fail "$source: \$ROOT only in `.include \$ROOT/FILE`: '[string trim $line]'"
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
 # Write the deck of one run
-proc ::abers::sim::deck {cell deck corner kind includes} {
+proc ::abers::sim::deck {cell deck corner kind includes {edits {}}} {
     variable netlists
     set lines [list \
         "* $cell [file rootname $deck], corner $corner, [dict get $netlists $kind] netlist: written by abers sim from benches/$deck" \
@@ -195,7 +289,13 @@ proc ::abers::sim::deck {cell deck corner kind includes} {
         lappend lines ".include [file tail $path]"
     }
     set text [::abers::slurp [::abers::path benches $deck]]
-    lappend lines "" [body $text $cell benches/$deck]
+    dict for {from to} $edits {
+        if {[string first $from $text] < 0} {
+            ::abers::fail "benches/$deck holds no line '$from' to set"
+        }
+        set text [string map [list $from $to] $text]
+    }
+    lappend lines "" [inline [body $text $cell benches/$deck] benches/$deck]
     return [join $lines \n]
 }
 
@@ -205,7 +305,13 @@ proc ::abers::sim::expected {spec deck} {
         if {[dict exists $spec figures]} {
             return [dict get $spec figures]
         }
-        return [list [dict get $spec figure]]
+        if {[dict exists $spec probe]} {
+            return [dict keys [dict get $spec probe]]
+        }
+        if {[dict exists $spec rows]} {
+            return [dict keys [dict get $spec rows]]
+        }
+        return {}
     }
     if {[dict exists $spec twin] && $deck eq [dict get $spec twin deck]} {
         return [dict get $spec twin figures]
@@ -227,27 +333,37 @@ proc ::abers::sim::schematic {cell dir} {
     return $paths
 }
 
-# Extract the layout through signoff
+# Extract the layout through signoff and merge its fingers
+# Magic writes each finger as a device, which makes a transient five times
+# slower than the schematic; the merged netlist is the one that signoff judges
+# (extracted in signoff/rect.toml) and abers sim simulates.
 proc ::abers::sim::extract {cell config} {
     if {[auto_execok signoff] eq ""} {
-        ::abers::fail "signoff is not on PATH; abers sim needs signoff extract for -netlist ext"
+        ::abers::fail "signoff is not on PATH; abers needs signoff extract for the extracted netlist"
     }
     set path [file join [::abers::path] $config]
     if {![file isfile $path]} {
-        ::abers::fail "no signoff configuration $config; abers sim needs it for -netlist ext"
+        ::abers::fail "no signoff configuration $config; abers needs it for the extracted netlist"
     }
     set to [::abers::build extracted]
     set netlist [file join $to $cell.spice]
+    set merged [::abers::build merged $cell.spice]
     set logs [::abers::build extract $cell]
 
-    # Remove the old netlist so that a failed extraction cannot leave it for the runs
-    file delete $netlist
+    # Remove the old netlists so that a failed extraction cannot leave them for the runs
+    file delete $netlist $merged
     file mkdir $to
 
     # Keep the logs out of build/signoff, which signoff run empties and owns
+    # Where the configuration names the merged netlist as the cell's
+    # extracted one, ${cell}_extracted is set empty to have Magic extract it.
+    set vars {}
+    if {[regexp "\\m${cell}_extracted\\s*=" [::abers::slurp $path]]} {
+        set vars [list -D ${cell}_extracted=]
+    }
     set here [pwd]
     cd [::abers::path]
-    set failed [catch {exec signoff extract $path $cell --out $logs --to $to 2>@1} out]
+    set failed [catch {exec signoff extract {*}$vars $path $cell --out $logs --to $to 2>@1} out]
     cd $here
     if {$failed} {
         ::abers::fail "signoff extract of $cell failed: [reason $out] (configuration $config, logs in [::abers::relative $logs])"
@@ -255,10 +371,29 @@ proc ::abers::sim::extract {cell config} {
     if {![file isfile $netlist]} {
         ::abers::fail "signoff extract of $cell wrote no [::abers::relative $netlist]"
     }
-    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\M" [::abers::slurp $netlist]]} {
+    set text [::abers::slurp $netlist]
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\M" $text]} {
         ::abers::fail "[::abers::relative $netlist] holds no .subckt $cell"
     }
-    return $netlist
+    set lines [split [::abers::spice::merge $text [::abers::relative $netlist]] \n]
+    set lines [linsert $lines 1 "* fingers merged by abers extract from [::abers::relative $netlist]"]
+    ::abers::spit $merged [join $lines \n]
+    return $merged
+}
+
+# Run abers extract rect
+proc ::abers::sim::extract_main {args} {
+    set argv [::abers::block extract $args rect "(rect_sb is -bias sb)"]
+    set tokens [::abers::options "abers extract rect" [dict create -bias ldcf -config signoff/rect.toml] $argv]
+    set bias [dict get $tokens -bias]
+    if {$bias ni {ldcf sb}} {
+        ::abers::fail "bias '$bias' is neither ldcf nor sb"
+    }
+    set cell [expr {$bias eq "ldcf" ? "rect" : "rect_sb"}]
+    puts "extracting $cell with signoff extract [dict get $tokens -config]"
+    set merged [extract $cell [dict get $tokens -config]]
+    puts "wrote [::abers::relative $merged]"
+    return
 }
 
 # Pick the reason out of signoff's output
@@ -291,6 +426,7 @@ proc ::abers::sim::rect {args} {
     set spec [bench [dict get $options bench]]
     set corners [dict get $options corners]
     set kinds [dict get $options kinds]
+    set wall [expr {[dict exists $spec wall_s] ? [dict get $spec wall_s] : $::abers::spice::wall_s}]
 
     # Check the kit and its corners
     set kit [::abers::spice::kit]
@@ -305,7 +441,9 @@ proc ::abers::sim::rect {args} {
 
     # Name every run and refuse them all before writing any
     # The twin needs the figure at its own corner, so that run is added when the corners leave it out.
+    # The short study is index 1, so that it never takes the name of the whole one.
     set commit [::abers::spice::commit]
+    set index [dict get $options short]
     set runs {}
     foreach kind $kinds {
         set ops $corners
@@ -319,11 +457,16 @@ proc ::abers::sim::rect {args} {
             lappend runs [list $kind [dict get $twin corner] [dict get $twin deck]]
         }
     }
+    set bench_name [dict get $options bench]
     set dirs [dict create]
     foreach run $runs {
         lassign $run kind corner deck
-        set folder [::abers::spice::run_name $cell [file rootname $deck] $kind $corner 0 $commit]
+        set name [expr {$deck eq [dict get $spec deck] ? $bench_name : [file rootname $deck]}]
+        set folder [::abers::spice::run_name $cell $name $kind $corner $index $commit]
         dict set dirs $run [::abers::spice::fresh [::abers::build runs $folder]]
+    }
+    if {[dict exists $spec study]} {
+        set summary [::abers::spice::fresh [::abers::build runs "$cell-$bench_name-study-$index-$commit"]]
     }
 
     # Gather the netlists
@@ -338,16 +481,32 @@ proc ::abers::sim::rect {args} {
     }
 
     # Prepare and run
+    set edits {}
+    if {[dict get $options short]} {
+        set edits [dict create ".param study_short=0" ".param study_short=1"]
+    }
     dict for {run dir} $dirs {
         lassign $run kind corner deck
         set includes [dict get $sources $kind]
-        ::abers::spice::prepare $dir [deck $cell $deck $corner $kind $includes] $kit
+        ::abers::spice::prepare $dir [deck $cell $deck $corner $kind $includes $edits] $kit
         foreach path $includes {
             file copy $path [file join $dir [file tail $path]]
         }
     }
     puts "running [dict size $dirs] ngspice runs"
-    ::abers::spice::run [dict values $dirs] $kit
+    ::abers::spice::run [dict values $dirs] $kit $wall
+
+    # Tabulate the study
+    if {[dict exists $spec study]} {
+        puts -nonewline [::abers::study::report $options $dirs $summary]
+        return
+    }
+
+    # Compare the point from zero with those that continue
+    if {[dict exists $spec cold]} {
+        puts -nonewline [::abers::study::cold $options $spec $dirs]
+        return
+    }
 
     # Read the figures
     set figures [dict create]
@@ -359,60 +518,83 @@ proc ::abers::sim::rect {args} {
         }
     }
 
+    # Compare the deck's P_rcv with the integral of its waveforms
+    if {[dict exists $spec probe]} {
+        lassign [::abers::study::probe $options $spec $dirs $figures] text missed
+        puts -nonewline $text
+        if {$missed} {
+            ::abers::fail "prcv_probe: twin MISS, the P_rcv of the deck and of the waveforms differ by more than [format %g [expr {100 * [dict get $spec tol]}]] %"
+        }
+        return
+    }
+
     puts -nonewline [report $options $spec $dirs $figures]
     return
 }
 
-# Format the table, the runs and the twin
+# Format the tables, the runs and the twin
 proc ::abers::sim::report {options spec dirs figures} {
     variable netlists
     set fmt ::abers::units::fmt
     set cell [dict get $options cell]
     set kinds [dict get $options kinds]
-    set figure [dict get $spec figure]
-    set unit [dict get $spec unit]
-    set limit [dict get $spec limit]
-    set bound [expr {[dict exists $limit max] ? "<= [dict get $limit max]" : ">= [dict get $limit min]"}]
+    set corners [dict get $options corners]
+    set deck [dict get $spec deck]
 
-    set text "abers sim rect -bench [dict get $options bench] -corners {[dict get $options corners]}\
+    set text "abers sim rect -bench [dict get $options bench] -corners {$corners}\
 -netlist [dict get $options netlist] -bias [dict get $options bias]\n"
-    append text "$cell [dict get $options bench].$figure, [dict get $spec about]\n\n"
 
-    # Tabulate the corners
-    set row "%-7s %15s %15s %11s %10s %10s\n"
-    append text [format $row corner "schematic ($unit)" "extracted ($unit)" "limit ($unit)" schematic extracted]
-    foreach corner [dict get $options corners] {
-        set cols {}
-        set verdicts {}
+    # Tabulate each row over the corners
+    dict for {figure row} [dict get $spec rows] {
+        set unit [dict get $row unit]
+        set limit [dict remove $row unit]
+        set bound [expr {[dict exists $limit max] ? "<= [dict get $limit max]" : ">= [dict get $limit min]"}]
+        append text "$cell [dict get $options bench].$figure, [dict get $spec about]\n\n"
+        set line "%-7s %15s %15s %11s %10s %10s\n"
+        append text [format $line corner "schematic ($unit)" "extracted ($unit)" "limit ($unit)" schematic extracted]
+        foreach corner $corners {
+            set cols {}
+            set verdicts {}
+            foreach kind {sch ext} {
+                if {$kind in $kinds} {
+                    set value [dict get $figures [list $kind $corner $deck] $figure]
+                    lappend cols [$fmt $value]
+                    lappend verdicts [verdict $value $limit]
+                } else {
+                    lappend cols -
+                    lappend verdicts -
+                }
+            }
+            append text [format $line $corner {*}$cols $bound {*}$verdicts]
+        }
+
+        # Name the worst corner of each netlist
+        foreach kind $kinds {
+            set values [dict create]
+            foreach corner $corners {
+                dict set values $corner [dict get $figures [list $kind $corner $deck] $figure]
+            }
+            lassign [worst $corners $values $limit] corner value
+            append text "worst [dict get $netlists $kind]: $corner [$fmt $value] $unit\n"
+        }
         foreach kind {sch ext} {
-            set run [list $kind $corner [dict get $spec deck]]
-            if {$kind in $kinds} {
-                set value [dict get $figures $run $figure]
-                lappend cols [$fmt $value]
-                lappend verdicts [verdict $value $limit]
-            } else {
-                lappend cols -
-                lappend verdicts -
+            if {$kind ni $kinds} {
+                append text "[dict get $netlists $kind] netlist not run (-netlist [dict get $options netlist])\n"
             }
         }
-        append text [format $row $corner {*}$cols $bound {*}$verdicts]
-    }
-    foreach kind {sch ext} {
-        if {$kind ni $kinds} {
-            append text "[dict get $netlists $kind] netlist not run (-netlist [dict get $options netlist])\n"
-        }
+        append text \n
     }
 
     # List the other figures of each run
     if {[dict exists $spec figures]} {
         foreach name [dict get $spec figures] {
-            if {$name eq $figure} {
+            if {[dict exists $spec rows $name]} {
                 continue
             }
-            foreach corner [dict get $options corners] {
+            foreach corner $corners {
                 set values {}
                 foreach kind $kinds {
-                    lappend values "$kind [$fmt [dict get $figures [list $kind $corner [dict get $spec deck]] $name]]"
+                    lappend values "$kind [$fmt [dict get $figures [list $kind $corner $deck] $name]]"
                 }
                 append text "$name at $corner: [join $values {, }]\n"
             }
@@ -420,7 +602,7 @@ proc ::abers::sim::report {options spec dirs figures} {
     }
 
     # List the runs
-    append text "\nruns (in [::abers::relative [::abers::build runs]]):\n"
+    append text "runs (in [::abers::relative [::abers::build runs]]):\n"
     dict for {run dir} $dirs {
         append text "  [file tail $dir]\n"
     }
@@ -430,12 +612,14 @@ proc ::abers::sim::report {options spec dirs figures} {
         return $text
     }
     set twin [dict get $spec twin]
+    set figure [lindex [dict keys [dict get $spec rows]] 0]
+    set unit [dict get $spec rows $figure unit]
     append text \n
     set corner [dict get $twin corner]
     set percent [format %g [expr {100 * [dict get $twin tol]}]]
     set step_percent [format %g [expr {100 * [dict get $twin step_tol]}]]
     foreach kind $kinds {
-        set op [dict get $figures [list $kind $corner [dict get $spec deck]] $figure]
+        set op [dict get $figures [list $kind $corner $deck] $figure]
         set slope [dict get $figures [list $kind $corner [dict get $twin deck]]]
         set value [dict get $slope [dict get $twin figure]]
         set fine [dict get $slope [dict get $twin fine]]

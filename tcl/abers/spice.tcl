@@ -21,6 +21,8 @@ namespace eval ::abers::spice {
     variable kit ihp-sg13g2
     # Last guard on one ngspice run, in seconds (an operating point takes < 1 s).
     variable wall_s 600
+    # Transistors whose fingers merge joins
+    variable merged_models {sg13_lv_nmos sg13_lv_pmos}
 }
 
 # kit: check the environment and return {pdk_root .. kit .. spiceinit .. models ..}.
@@ -131,16 +133,20 @@ proc ::abers::spice::prepare {dir deck kit} {
 }
 
 # run: run the decks of the prepared folders through the pool; every run
-# must end with exit code 0 and no error line. Returns nothing.
-proc ::abers::spice::run {dirs kit} {
+# must end with exit code 0 and no error line. wall is the bench's own guard
+# in seconds, where it has one. Returns nothing.
+proc ::abers::spice::run {dirs kit {wall ""}} {
     variable wall_s
-    set argv [list timeout --kill-after=10 $wall_s \
+    if {$wall eq ""} {
+        set wall $wall_s
+    }
+    set argv [list timeout --kill-after=10 $wall \
         env PDK=[dict get $kit kit] OMP_NUM_THREADS=1 ngspice -b deck.sp]
     set jobs [lmap dir $dirs {list $dir $argv}]
-    set codes [::abers::pool::run $jobs [expr {$wall_s + 30}]]
+    set codes [::abers::pool::run $jobs [expr {$wall + 30}]]
     foreach dir $dirs code $codes {
         if {$code == 124 || $code == 137} {
-            ::abers::fail "ngspice in $dir hit the $wall_s s wall guard (exit $code)"
+            ::abers::fail "ngspice in $dir hit the $wall s wall guard (exit $code)"
         }
         if {$code != 0} {
             ::abers::fail "ngspice in $dir exited $code (see stderr.log there)"
@@ -202,4 +208,93 @@ proc ::abers::spice::figures {text expected {source output}} {
 proc ::abers::spice::read_run {dir expected} {
     set text [::abers::slurp [file join $dir stdout.log]]
     return [figures $text $expected "[file tail $dir]/stdout.log"]
+}
+
+# merge: join the fingers of each transistor in a netlist that Magic extracted.
+# Fingers with the same gate, body, model, width and length whose drain and
+# source are the same pair of nets become one device with m = their count and
+# the mean junction area and perimeter on each side. Junction charge and
+# current are linear in area and perimeter, so the device equals its fingers;
+# one device of ng fingers would not, because the model then shares the
+# diffusions and gives about a fifth less drain capacitance. Under mismatch
+# the merged device draws one sample of w and l for its m fingers, as the
+# schematic's device does, where the fingers draw one each.
+proc ::abers::spice::merge {text source} {
+    variable merged_models
+    set groups [dict create]
+    set order {}
+    set out {}
+    set n 0
+    foreach line [split [string trimright $text \n] \n] {
+        incr n
+        set words [regexp -all -inline {\S+} $line]
+        if {![regexp -nocase {^X} [lindex $words 0]] || [lindex $words 5] ni $merged_models} {
+            if {[regexp -nocase {^\.ends} $line]} {
+                set tail $line
+                continue
+            }
+            if {[info exists tail]} {
+                ::abers::fail "$source line $n: a line after .ends"
+            }
+            lappend out $line
+            continue
+        }
+        lassign $words name d g s b model
+        set params [dict create]
+        foreach word [lrange $words 6 end] {
+            if {![regexp {^([a-z_]+)=(\S+)$} $word -> key value]} {
+                ::abers::fail "$source line $n: '$word' is not key=value"
+            }
+            dict set params $key $value
+        }
+        foreach key {w l ad as pd ps} {
+            if {![dict exists $params $key]} {
+                ::abers::fail "$source line $n: $name has no $key"
+            }
+            dict set params $key [::abers::units::parse [dict get $params $key] "$name $key"]
+        }
+        if {[dict exists $params ng] || [dict exists $params m]} {
+            ::abers::fail "$source line $n: $name already has ng or m"
+        }
+
+        # Group by gate, body, model, length, the other keys and the pair of nets
+        set rest [dict remove $params w l ad as pd ps]
+        set pair [lsort [list $d $s]]
+        set key [list $g $b $model [dict get $params l] $rest $pair [dict get $params w]]
+        if {![dict exists $groups $key]} {
+            lappend order $key
+            dict set groups $key [dict create d $d s $s ad 0.0 as 0.0 pd 0.0 ps 0.0 m 0]
+        }
+        set group [dict get $groups $key]
+        set same [expr {$d eq [dict get $group d]}]
+        dict incr group m
+        foreach {mine theirs} {ad as as ad pd ps ps pd} {
+            set to [expr {$same ? $mine : $theirs}]
+            dict set group $to [expr {[dict get $group $to] + [dict get $params $mine]}]
+        }
+        dict set groups $key $group
+    }
+    if {![info exists tail]} {
+        ::abers::fail "$source: no .ends"
+    }
+
+    # Write one device a group, in the order of first appearance
+    set index 0
+    foreach key $order {
+        lassign $key g b model l rest pair w
+        set group [dict get $groups $key]
+        set m [dict get $group m]
+        set line [format "XM%d %s %s %s %s %s w=%.6gu l=%.6gu m=%d ad=%.6gp as=%.6gp pd=%.6gu ps=%.6gu" \
+            $index [dict get $group d] $g [dict get $group s] $b $model \
+            [expr {$w * 1e6}] [expr {$l * 1e6}] $m \
+            [expr {[dict get $group ad] * 1e12 / $m}] [expr {[dict get $group as] * 1e12 / $m}] \
+            [expr {[dict get $group pd] * 1e6 / $m}] [expr {[dict get $group ps] * 1e6 / $m}]]
+        dict for {k v} $rest {
+            append line " $k=$v"
+        }
+        lappend out $line
+        incr index
+    }
+    lappend out $tail
+    return [join $out \n]\n
 }

@@ -1,0 +1,453 @@
+* pce.inc: drive, load and settled points of the PCE decks
+
+* Antiphase sources and load
+* freq and r_load are set again for each curve of the plan.
+.param va=0.4 freq=953e6 r_load=10k
+VRFP rfp 0 sin(0 {va} {freq})
+VRFN rfn 0 sin(0 {-va} {freq})
+RL vdd 0 {r_load}
+
+* Start state
+* Each window ends on a whole period, where both sources are 0 V, so the node
+* voltages at its end are the start state of the next window.
+.param ic_vdd=0 ic_vmid=0 ic_p2=0 ic_p1=0 ic_n1=0 ic_n2=0
++ ic_x1=0 ic_y1=0 ic_x2=0 ic_y2=0 ic_x3=0 ic_y3=0
++ ic_x4=0 ic_y4=0 ic_x5=0 ic_y5=0 ic_x6=0 ic_y6=0
+.ic v(vdd)={ic_vdd} v(vmid)={ic_vmid} v(xdut.p2)={ic_p2} v(xdut.p1)={ic_p1}
++ v(xdut.n1)={ic_n1} v(xdut.n2)={ic_n2}
++ v(xdut.x1)={ic_x1} v(xdut.y1)={ic_y1} v(xdut.x2)={ic_x2} v(xdut.y2)={ic_y2}
++ v(xdut.x3)={ic_x3} v(xdut.y3)={ic_y3} v(xdut.x4)={ic_x4} v(xdut.y4)={ic_y4}
++ v(xdut.x5)={ic_x5} v(xdut.y5)={ic_y5} v(xdut.x6)={ic_x6} v(xdut.y6)={ic_y6}
+
+.control
+set num_threads=1
+setplot const
+
+* Nodes of the start state, with their share of VDC in the hand estimate
+* An RF node starts halfway between the two DC nodes of its cell.
+set state_top = ( vdd vmid )
+set state_dut = ( p2 p1 n1 n2 x1 y1 x2 y2 x3 y3 x4 y4 x5 y5 x6 y6 )
+let share_vdd = 1
+let share_vmid = 3/6
+let share_p2 = 5/6
+let share_p1 = 4/6
+let share_n1 = 2/6
+let share_n2 = 1/6
+let share_x1 = 0.5/6
+let share_y1 = 0.5/6
+let share_x2 = 1.5/6
+let share_y2 = 1.5/6
+let share_x3 = 2.5/6
+let share_y3 = 2.5/6
+let share_x4 = 3.5/6
+let share_y4 = 3.5/6
+let share_x5 = 4.5/6
+let share_y5 = 4.5/6
+let share_x6 = 5.5/6
+let share_y6 = 5.5/6
+
+* Size the result tables
+* ngspice cannot index a vector of length 1, so each curve's entries are
+* copied into cur_ scalars and every table has one spare entry.
+set plan_keys = ( freq r_load step_div window cap tol grid_n grid_lo grid_hi bis_kind bis_target bis_tol bis_start bis_ratio bis_tries bis_n )
+let n_curves = length(plan_freq)
+let n_max = 0
+let curve = 0
+while curve lt n_curves
+  foreach key $plan_keys
+    let tmp = plan_$key
+    if n_curves gt 1
+      let cur_$key = tmp[curve]
+    else
+      let cur_$key = tmp
+    end
+  end
+  let n_max = n_max + cur_grid_n + cur_bis_n + cur_bis_tries
+  let curve = curve + 1
+end
+let n_max = n_max + 1
+let res_curve = vector(n_max)*0
+let res_phase = vector(n_max)*0
+let res_va = vector(n_max)*0
+let res_vdc = vector(n_max)*0
+let res_vmid = vector(n_max)*0
+let res_prcv = vector(n_max)*0
+let res_dbm = vector(n_max)*0
+let res_pce = vector(n_max)*0
+let res_periods = vector(n_max)*0
+let res_settled = vector(n_max)*0
+let peak_ok = vector(n_curves + 1)*0
+let peak_pct = vector(n_curves + 1)*0
+let peak_dbm = vector(n_curves + 1)*0
+let bis_ok = vector(n_curves + 1)*0
+let bis_va = vector(n_curves + 1)*0
+let bis_vdc = vector(n_curves + 1)*0
+let bis_prcv = vector(n_curves + 1)*0
+let bis_dbm = vector(n_curves + 1)*0
+let h_vdc = vector(3)*0
+let h_prcv = vector(3)*0
+
+* Counters and the state of the search
+let n_pts = 0
+let first = 1
+let phase = 0
+let grid_i = 0
+let grid_start = 0
+let bis_step = 0
+let bis_start = 0
+let b_lo = 0
+let b_hi = 0
+let f_prev = 0
+let va_prev = 0
+let direction = 0
+let tries = 0
+let f_now = 0
+let b_ok = 0
+let va_now = 0
+let windows = 0
+let pt_state = 0
+let ok_vdc = 0
+let ok_prcv = 0
+let n_last = 0
+let tmp = 0
+let out_vdc = 0
+let out_vmid = 0
+let out_prcv = 0
+let out_dbm = 0
+let out_pce = 0
+let out_periods = 0
+let out_settled = 0
+let err = 0
+let best_err = 0
+let best = 0
+
+* Run each curve of the plan
+let curve = 0
+while curve lt n_curves
+  foreach key $plan_keys
+    let tmp = plan_$key
+    if n_curves gt 1
+      let cur_$key = tmp[curve]
+    else
+      let cur_$key = tmp
+    end
+  end
+  let period = 1/cur_freq
+  let t_step = period/cur_step_div
+  let t_win = cur_window*period
+  let win_cap = floor(cur_cap/cur_window)
+  let tol = cur_tol
+  let target = cur_bis_target
+  alterparam freq = $&cur_freq
+  alterparam r_load = $&cur_r_load
+  echo "curve $&curve: freq $&cur_freq Hz, r_load $&cur_r_load Ohm, window $&cur_window periods, cap $&cur_cap periods, step T/$&cur_step_div"
+
+  * Bisection first when the curve has one, then the grid
+  let phase = 4
+  if cur_bis_kind gt 0
+    let phase = 1
+    let bis_start = n_pts
+    let bis_step = 0
+    let tries = 0
+    let b_ok = 0
+  end
+  let grid_i = 0
+  let grid_start = -1
+
+  while phase lt 5
+
+    * Pick the amplitude of the point
+    if phase eq 1
+      let va_now = cur_bis_start
+      if tries gt 0
+        let va_now = va_prev*cur_bis_ratio^direction
+      end
+    end
+    if phase eq 3
+      let va_now = sqrt(b_lo*b_hi)
+    end
+    if phase eq 4
+      if grid_start lt 0
+        let grid_start = n_pts
+      end
+      let va_now = cur_grid_lo
+      if cur_grid_n gt 1
+        let va_now = cur_grid_lo*(cur_grid_hi/cur_grid_lo)^(grid_i/(cur_grid_n - 1))
+      end
+    end
+    alterparam va = $&va_now
+
+    * Start the first point from the hand estimate
+    if first eq 1
+      foreach node $state_top $state_dut
+        let tmp = plan_vdc_per_va*va_now*share_$node
+        alterparam ic_$node = $&tmp
+      end
+      let first = 0
+    end
+
+    * Run windows until three of them settle or the cap is reached
+    let windows = 0
+    let pt_state = 0
+    while pt_state eq 0
+      reset
+      tran $&t_step $&t_win 0 $&t_step
+      set run_plot = $curplot
+
+      * Average over the window, a whole number of periods
+      * A source's current flows into its + terminal, so the power it delivers is -v*i.
+      * The integrals are trapezoidal over the solver's own time points; meas
+      * would print each window's figures as name = value lines.
+      let n_last = length(time) - 1
+      let p_in = -(v(rfp)*i(vrfp) + v(rfn)*i(vrfn))
+      let w_vdc = integ(v(vdd))
+      let w_vdc = w_vdc[n_last]/time[n_last]
+      let w_vmid = integ(v(vmid))
+      let w_vmid = w_vmid[n_last]/time[n_last]
+      let w_prcv = integ(p_in)
+      let w_prcv = w_prcv[n_last]/time[n_last]
+
+      * Write the waveforms of the window for the P_rcv twin
+      if $?pce_dump
+        set wr_singlescale
+        set wr_vecnames
+        wrdata wave_curve$&curve v(rfp) i(vrfp) v(rfn) i(vrfn)
+      end
+
+      * Carry the end state into the next window
+      foreach node $state_top
+        let tmp = v($node)[n_last]
+        alterparam ic_$node = $&tmp
+      end
+      foreach node $state_dut
+        let tmp = v(xdut.$node)[n_last]
+        alterparam ic_$node = $&tmp
+      end
+
+      * Keep the last three windows
+      let h_vdc[0] = h_vdc[1]
+      let h_vdc[1] = h_vdc[2]
+      let h_vdc[2] = w_vdc
+      let h_prcv[0] = h_prcv[1]
+      let h_prcv[1] = h_prcv[2]
+      let h_prcv[2] = w_prcv
+      let windows = windows + 1
+      echo "window $&windows vdc $&w_vdc prcv $&w_prcv"
+      let tmp = w_vmid
+      destroy $run_plot
+      setplot const
+      let res_vmid[n_pts] = tmp
+
+      * Judge the settling of VDC and P_rcv
+      * Changes under a hundredth of the tolerance are the solver's noise, so they
+      * settle without the ratio test.
+      if windows ge 3
+        let ok_vdc = 0
+        let d1 = h_vdc[1] - h_vdc[0]
+        let d2 = h_vdc[2] - h_vdc[1]
+        let noise = tol/100*abs(h_vdc[2])
+        if abs(d1) le noise and abs(d2) le noise
+          let ok_vdc = 1
+        else
+          if d1 ne 0
+            let r = d2/d1
+            if r gt 0 and r lt 1
+              if abs(d2)*r/(1 - r) lt tol*abs(h_vdc[2])
+                let ok_vdc = 1
+              end
+            end
+          end
+        end
+        let ok_prcv = 0
+        let d1 = h_prcv[1] - h_prcv[0]
+        let d2 = h_prcv[2] - h_prcv[1]
+        let noise = tol/100*abs(h_prcv[2])
+        if abs(d1) le noise and abs(d2) le noise
+          let ok_prcv = 1
+        else
+          if d1 ne 0
+            let r = d2/d1
+            if r gt 0 and r lt 1
+              if abs(d2)*r/(1 - r) lt tol*abs(h_prcv[2])
+                let ok_prcv = 1
+              end
+            end
+          end
+        end
+        if ok_vdc eq 1 and ok_prcv eq 1
+          let pt_state = 1
+        end
+      end
+      if pt_state eq 0 and windows ge win_cap
+        let pt_state = 2
+      end
+    end
+
+    * Record the point
+    let res_curve[n_pts] = curve
+    let res_phase[n_pts] = phase
+    let res_va[n_pts] = va_now
+    let res_vdc[n_pts] = h_vdc[2]
+    let res_prcv[n_pts] = h_prcv[2]
+    let res_dbm[n_pts] = 10*log10(h_prcv[2]/1e-3)
+    let res_pce[n_pts] = 100*h_vdc[2]*h_vdc[2]/cur_r_load/h_prcv[2]
+    let res_periods[n_pts] = windows*cur_window
+    let res_settled[n_pts] = pt_state eq 1
+    let out_vdc = res_vdc[n_pts]
+    let out_vmid = res_vmid[n_pts]
+    let out_prcv = res_prcv[n_pts]
+    let out_dbm = res_dbm[n_pts]
+    let out_pce = res_pce[n_pts]
+    let out_periods = res_periods[n_pts]
+    let out_settled = res_settled[n_pts]
+    echo "point $&n_pts curve $&curve phase $&phase va $&va_now vdc $&out_vdc vmid $&out_vmid prcv $&out_prcv dbm $&out_dbm pce $&out_pce periods $&out_periods settled $&out_settled"
+    if cur_bis_kind eq 1
+      let f_now = res_dbm[n_pts]
+    else
+      let f_now = res_vdc[n_pts]
+    end
+    let n_pts = n_pts + 1
+
+    * Step the search
+    if phase eq 4
+      let grid_i = grid_i + 1
+      if grid_i ge cur_grid_n
+        let phase = 5
+      end
+    end
+    if phase eq 3
+      if pt_state ne 1
+        echo "curve $&curve: a bisection point did not settle, so no figure"
+        let b_ok = 0
+      end
+      if f_now lt target
+        let b_lo = va_now
+      else
+        let b_hi = va_now
+      end
+      let bis_step = bis_step + 1
+      if bis_step ge cur_bis_n or b_ok eq 0
+        let phase = 4
+      end
+    end
+    if phase eq 1
+      if pt_state ne 1
+        echo "curve $&curve: a point of the bracket search did not settle, so no figure"
+        let phase = 4
+      else
+        if tries eq 0
+          let direction = 1
+          if f_now gt target
+            let direction = -1
+          end
+        else
+          if (f_now - target)*(f_prev - target) le 0
+            let b_ok = 1
+            let b_lo = va_prev
+            let b_hi = va_now
+            if va_now lt va_prev
+              let b_lo = va_now
+              let b_hi = va_prev
+            end
+            let phase = 3
+          end
+        end
+        let va_prev = va_now
+        let f_prev = f_now
+        let tries = tries + 1
+        if phase eq 1 and tries ge cur_bis_tries
+          echo "curve $&curve: the target is not bracketed in $&tries points, so no figure"
+          let phase = 4
+        end
+      end
+    end
+    if phase eq 4 and cur_grid_n eq 0
+      let phase = 5
+    end
+  end
+
+  * Pick the bisection point nearest the target, within its tolerance
+  if cur_bis_kind gt 0 and b_ok eq 1
+    let best = -1
+    let best_err = 1e30
+    let j = bis_start
+    while j lt n_pts
+      if res_phase[j] lt 4
+        if cur_bis_kind eq 1
+          let err = abs(res_dbm[j] - target)
+        else
+          let err = abs(res_vdc[j] - target)/target
+        end
+        if err lt best_err
+          let best_err = err
+          let best = j
+        end
+      end
+      let j = j + 1
+    end
+    if best_err le cur_bis_tol
+      let bis_ok[curve] = 1
+      let bis_va[curve] = res_va[best]
+      let bis_vdc[curve] = res_vdc[best]
+      let bis_prcv[curve] = res_prcv[best]
+      let bis_dbm[curve] = res_dbm[best]
+    else
+      echo "curve $&curve: nearest bisection point misses the target by $&best_err, over $&cur_bis_tol, so no figure"
+    end
+  end
+
+  * Fit the peak PCE through the best grid point and its neighbours
+  if cur_grid_n ge 3
+    let g_ok = 1
+    let best = grid_start
+    let j = grid_start
+    while j lt grid_start + cur_grid_n
+      if res_settled[j] ne 1
+        let g_ok = 0
+      end
+      if res_pce[j] gt res_pce[best]
+        let best = j
+      end
+      let j = j + 1
+    end
+    if best eq grid_start or best eq grid_start + cur_grid_n - 1
+      let g_ok = 0
+      echo "curve $&curve: the best grid point is at an end of the grid, so no peak"
+    end
+    if g_ok eq 1
+      let x0 = res_dbm[best - 1]
+      let x1 = res_dbm[best]
+      let x2 = res_dbm[best + 1]
+      let y0 = res_pce[best - 1]
+      let y1 = res_pce[best]
+      let y2 = res_pce[best + 1]
+      if (x1 - x0)*(x2 - x1) le 0
+        let g_ok = 0
+        echo "curve $&curve: P_rcv does not move one way along the grid, so no peak"
+      end
+    end
+    * The first best point lies above the point before it and not below the
+    * one after, so with P_rcv moving one way the parabola opens downward and
+    * its vertex lies between the two neighbours.
+    if g_ok eq 1
+      let s01 = (y1 - y0)/(x1 - x0)
+      let s12 = (y2 - y1)/(x2 - x1)
+      let a = (s12 - s01)/(x2 - x0)
+      let b = s01 - a*(x0 + x1)
+      let xv = -b/(2*a)
+      let peak_ok[curve] = 1
+      let peak_dbm[curve] = xv
+      let peak_pct[curve] = y0 + s01*(xv - x0) + a*(xv - x0)*(xv - x1)
+    end
+  end
+  let out_peak_ok = peak_ok[curve]
+  let out_peak_pct = peak_pct[curve]
+  let out_peak_dbm = peak_dbm[curve]
+  let out_bis_ok = bis_ok[curve]
+  let out_bis_vdc = bis_vdc[curve]
+  let out_bis_dbm = bis_dbm[curve]
+  echo "curve $&curve: peak_ok $&out_peak_ok peak_pct $&out_peak_pct peak_dbm $&out_peak_dbm bis_ok $&out_bis_ok bis_vdc $&out_bis_vdc bis_dbm $&out_bis_dbm"
+
+  let curve = curve + 1
+end
+.endc

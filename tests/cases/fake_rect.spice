@@ -1,0 +1,36 @@
+* fake_rect: a linear stand-in for rect, to test the PCE driver benches/pce.inc
+* Each source of amplitude va sees fake_r_in, so P_rcv = va^2/fake_r_in. The
+* output settles to VDC = sqrt(PCE/100 R_L P_rcv), where PCE is the parabola
+* fake_p0 - fake_k (x - fake_x0)^2 in x = P_rcv in dBm, with the time constant
+* R_L fake_c.
+.param fake_r_in=1k fake_p0=10 fake_k=0 fake_x0=0 fake_c=1p
+.param fake_prcv={va*va/fake_r_in}
+.param fake_x={10*log10(fake_prcv/1e-3)}
+.param fake_pce={fake_p0 - fake_k*(fake_x - fake_x0)*(fake_x - fake_x0)}
+.param fake_i={sqrt(fake_pce/100*r_load*fake_prcv)/r_load}
+
+.subckt rect RFP RFN VDD VMID VSS
+RP RFP VSS {fake_r_in}
+RN RFN VSS {fake_r_in}
+BOUT VSS VDD I={fake_i}
+COUT VDD VSS {fake_c}
+RM1 VDD VMID 1e12
+RM2 VMID VSS 1e12
+* nets of the start state
+RX1 X1 VSS 1meg
+RY1 Y1 VSS 1meg
+RX2 X2 VSS 1meg
+RY2 Y2 VSS 1meg
+RX3 X3 VSS 1meg
+RY3 Y3 VSS 1meg
+RX4 X4 VSS 1meg
+RY4 Y4 VSS 1meg
+RX5 X5 VSS 1meg
+RY5 Y5 VSS 1meg
+RX6 X6 VSS 1meg
+RY6 Y6 VSS 1meg
+RN1 N1 VSS 1meg
+RN2 N2 VSS 1meg
+RP1 P1 VSS 1meg
+RP2 P2 VSS 1meg
+.ends rect

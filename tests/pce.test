@@ -1,0 +1,333 @@
+# pce.test: the PCE driver, the worst corner, the study and the P_rcv twin
+
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require abers
+package require abers::testkit
+namespace import ::abers::testkit::*
+
+set tmp [scratch pce]
+
+# Plan of one curve at 953 MHz into 10 kOhm, with the keys given over it
+proc plan {args} {
+    set plan [dict create freq 953e6 r_load 10e3 step_div 100 window 30 cap 600 tol 0.005 \
+        bis_kind 0 bis_target 0 bis_tol 0 bis_start 0 bis_ratio 0 bis_tries 0 bis_n 0 \
+        grid_n 0 grid_lo 0 grid_hi 0 vdc_per_va 1]
+    return [dict merge $plan $args]
+}
+
+# Run benches/pce.inc on the fake rect of tests/cases; returns the output
+# params sets the .param lines of the fake rect.
+proc drive {name plan params} {
+    global tmp
+    set dir [file join $tmp $name]
+    file mkdir $dir
+    set lines [list "* $name: benches/pce.inc on tests/cases/fake_rect.spice" \
+        [slurp [root tests cases fake_rect.spice]] \
+        "XDUT rfp rfn vdd vmid 0 rect" \
+        ".param [join [lmap {k v} $params {set _ "$k=$v"}]]" \
+        ".control" "setplot const"]
+    dict for {key value} $plan {
+        if {$key eq "vdc_per_va"} {
+            lappend lines "let plan_vdc_per_va = $value"
+        } else {
+            lappend lines "compose plan_$key values $value"
+        }
+    }
+    lappend lines ".endc" \
+        [abers::sim::inline ".include \$ROOT/benches/pce.inc" $name] ".end"
+    spit [file join $dir deck.sp] [join $lines \n]\n
+    puts "pce.test: ngspice on $name"
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec timeout 120 ngspice -b deck.sp 2>@1} out]
+    cd $here
+    if {$failed} {
+        return -code error "ngspice on $name failed: $out"
+    }
+    set bad [abers::spice::errors $out]
+    if {$bad ne ""} {
+        return -code error "ngspice on $name: $bad"
+    }
+    return $out
+}
+
+# Peak and bisection figures of curve 0
+proc peak {out} {
+    dict get [abers::study::points $out drive] curves 0 peak
+}
+
+# Settled flags of the points
+proc settled {out} {
+    lmap p [dict get [abers::study::points $out drive] points] {dict get $p settled}
+}
+
+# --- settling: one window of exactly one time constant -----------------------
+# The fake output starts at V0 and settles to 1 V with tau = R_L C = 30 periods,
+# the window. The error left after window 3 is (V0 - 1) e^-2 (1 - e^-1) over
+# 1 plus that, 0.45 % for V0 = 1.052840 and 0.55 % for V0 = 1.064647; the cap
+# of 90 periods allows exactly three windows.
+
+set tau_c [expr {30 / 953e6 / 10e3}]
+
+test pce-settle-inside {0.45 % left after three windows: the point settles} -body {
+    set out [drive settle_in [plan cap 90 grid_n 1 grid_lo 1 grid_hi 1 vdc_per_va 1.052840] \
+        [list fake_c $tau_c]]
+    settled $out
+} -result 1
+
+test pce-settle-past {0.55 % left after three windows: the point fails at the cap} -body {
+    set out [drive settle_past [plan cap 90 grid_n 1 grid_lo 1 grid_hi 1 vdc_per_va 1.064647] \
+        [list fake_c $tau_c]]
+    settled $out
+} -result 0
+
+test pce-settle-value {a settled point reads the window mean, within 0.5 % of 1 V} -body {
+    set out [drive settle_value [plan cap 600 grid_n 1 grid_lo 1 grid_hi 1 vdc_per_va 1.3] \
+        [list fake_c $tau_c]]
+    set point [lindex [dict get [abers::study::points $out drive] points] 0]
+    list [dict get $point settled] [expr {abs([dict get $point vdc] - 1.0) < 0.005}] \
+        [expr {abs([dict get $point prcv] - 1e-3) < 1e-9}]
+} -result {1 1 1}
+
+# --- peak: a parabola in dBm ------------------------------------------------
+# PCE = 50 - 0.5 (x - 2)^2 with x in dBm; the grid 0.5 V to 2 V spans
+# -6.02 dBm to +6.02 dBm, so the fit of three points of the parabola gives 50 %
+# at 2 dBm.
+
+set fast [expr {6 / 953e6 / 10e3}]
+
+test pce-peak-hand {the peak of an exact parabola is its vertex, 50 % at 2 dBm} -body {
+    set out [drive peak_hand [plan grid_n 6 grid_lo 0.5 grid_hi 2] \
+        [list fake_p0 50 fake_k 0.5 fake_x0 2 fake_c $fast]]
+    set p [peak $out]
+    list [dict get $p peak_ok] [expr {abs([dict get $p peak_pct] - 50) < 0.05}] \
+        [expr {abs([dict get $p peak_dbm] - 2) < 0.05}]
+} -result {1 1 1}
+
+test pce-peak-descending {a grid that runs down gives the same peak} -body {
+    set out [drive peak_down [plan grid_n 6 grid_lo 2 grid_hi 0.5 vdc_per_va 2] \
+        [list fake_p0 50 fake_k 0.5 fake_x0 2 fake_c $fast]]
+    set p [peak $out]
+    list [dict get $p peak_ok] [expr {abs([dict get $p peak_pct] - 50) < 0.05}]
+} -result {1 1}
+
+test pce-peak-end {a peak past the grid's end gives no figure} -body {
+    set out [drive peak_end [plan grid_n 6 grid_lo 0.5 grid_hi 2] \
+        [list fake_p0 50 fake_k 0.1 fake_x0 9 fake_c $fast]]
+    list [dict get [peak $out] peak_ok] [regexp {the best grid point is at an end of the grid} $out]
+} -result {0 1}
+
+test pce-peak-start {a peak before the grid's start gives no figure} -body {
+    set out [drive peak_start [plan grid_n 6 grid_lo 0.5 grid_hi 2] \
+        [list fake_p0 50 fake_k 0.1 fake_x0 -9 fake_c $fast]]
+    dict get [peak $out] peak_ok
+} -result 0
+
+# --- bisection -------------------------------------------------------------
+# With PCE = 10 % and r_in = 1 kOhm, VDC = va into 10 kOhm and P_rcv = va^2/1 kOhm:
+# VDC = 0.6 V at 0.36 mW, and P_rcv = -5 dBm at VDC = 0.5623 V.
+
+test pce-bisect-vdc {VDC = 0.6 V is found within 1 %, at P_rcv 0.36 mW} -body {
+    set out [drive bisect_vdc [plan bis_kind 2 bis_target 0.6 bis_tol 0.01 bis_start 0.5 \
+        bis_ratio 1.08 bis_tries 6 bis_n 6] [list fake_c $fast]]
+    set p [peak $out]
+    list [dict get $p bis_ok] [expr {abs([dict get $p bis_vdc] / 0.6 - 1) < 0.01}] \
+        [expr {abs([dict get $p bis_dbm] - 10 * log10(0.36)) < 0.1}]
+} -result {1 1 1}
+
+test pce-bisect-dbm {P_rcv = -5 dBm is found within 0.05 dB, at VDC 0.5623 V} -body {
+    set out [drive bisect_dbm [plan bis_kind 1 bis_target -5 bis_tol 0.05 bis_start 0.7 \
+        bis_ratio 1.08 bis_tries 6 bis_n 5] [list fake_c $fast]]
+    set p [peak $out]
+    list [dict get $p bis_ok] [expr {abs([dict get $p bis_dbm] + 5) <= 0.05}] \
+        [expr {abs([dict get $p bis_vdc] / 0.56234 - 1) < 0.01}]
+} -result {1 1 1}
+
+test pce-bisect-no-bracket {a target not bracketed within the tries gives no figure} -body {
+    set out [drive bisect_none [plan bis_kind 2 bis_target 0.6 bis_tol 0.01 bis_start 0.3 \
+        bis_ratio 1.08 bis_tries 3 bis_n 6] [list fake_c $fast]]
+    list [dict get [peak $out] bis_ok] [regexp {the target is not bracketed in 3 points} $out]
+} -result {0 1}
+
+test pce-bisect-short {too few steps to meet the tolerance give no figure} -body {
+    set out [drive bisect_short [plan bis_kind 2 bis_target 0.6 bis_tol 0.001 bis_start 0.5 \
+        bis_ratio 1.08 bis_tries 6 bis_n 1] [list fake_c $fast]]
+    list [dict get [peak $out] bis_ok] [regexp {misses the target by} $out]
+} -result {0 1}
+
+# --- worst corner ----------------------------------------------------------
+
+test pce-worst-min {under a min bound the least figure is the worst, in either order} -body {
+    list [abers::sim::worst {tt ss ff} {tt 73.5 ss 55.2 ff 72.3} {min 30}] \
+         [abers::sim::worst {ff ss tt} {tt 73.5 ss 55.2 ff 72.3} {min 30}] \
+         [abers::sim::worst {tt ss} {tt 55.2 ss 73.5} {min 30}]
+} -result {{ss 55.2} {ss 55.2} {tt 55.2}}
+
+test pce-worst-max {under a max bound the greatest figure is the worst, in either order} -body {
+    list [abers::sim::worst {tt ss ff} {tt 30.1 ss 44.0 ff 25.2} {max 100}] \
+         [abers::sim::worst {ff tt ss} {tt 30.1 ss 44.0 ff 25.2} {max 100}] \
+         [abers::sim::worst {tt ss} {tt 44.0 ss 30.1} {max 100}]
+} -result {{ss 44.0} {ss 44.0} {tt 44.0}}
+
+test pce-worst-tie {of equal figures the first corner listed is kept} -body {
+    list [abers::sim::worst {tt ss ff} {tt 60 ss 55 ff 55} {min 25}] \
+         [abers::sim::worst {tt ff ss} {tt 60 ss 55 ff 55} {min 25}]
+} -result {{ss 55} {ff 55}}
+
+test pce-worst-missing {a corner without a figure is an error} -body {
+    abers::sim::worst {tt ss ff} {tt 60 ff 55} {min 25}
+} -returnCodes error -result {worst: no figure at corner ss}
+
+test pce-worst-garbled {a figure that is not a number is an error} -body {
+    abers::sim::worst {tt ss} {tt 60 ss 5x5} {min 25}
+} -returnCodes error -result {worst: figure '5x5' at corner ss is not a number}
+
+test pce-worst-limit {a limit with neither or both bounds is an error} -body {
+    list [catch {abers::sim::worst {tt} {tt 1} {}} a] $a \
+         [catch {abers::sim::worst {tt} {tt 1} {min 1 max 2}}]
+} -result {1 {worst: limit '' needs exactly one of min and max} 1}
+
+# --- study output ----------------------------------------------------------
+
+set curve0 "curve 0: freq 9.53E+08 Hz, r_load 10000 Ohm, window 30 periods, cap 600 periods, step T/100"
+set windows "window 1 vdc 2.0 prcv 0.001\nwindow 2 vdc 2.6 prcv 0.001\nwindow 3 vdc 2.7 prcv 0.001"
+set point0 "$windows\npoint 0 curve 0 phase 4 va 0.5 vdc 2.7 vmid 1.35 prcv 0.001 dbm 0 pce 72.9 periods 90 settled 1"
+set point1 "$windows\npoint 1 curve 0 phase 4 va 0.6 vdc 3.3 vmid 1.65 prcv 0.0016 dbm 2.04 pce 68.1 periods 90 settled 0"
+set peak0 "curve 0: peak_ok 0 peak_pct 0 peak_dbm 0 bis_ok 0 bis_vdc 0 bis_dbm 0"
+
+test pce-points {curve and point lines are read, with the settled flag} -body {
+    set data [abers::study::points [join [list $curve0 $point0 $point1 $peak0] \n] case]
+    list [dict get $data curves 0 freq] [dict get $data curves 0 r_load] \
+        [lmap p [dict get $data points] {dict get $p settled}] [dict get $data curves 0 peak peak_ok]
+} -result {953000000.0 10000.0 {1 0} 0}
+
+test pce-points-garbled {a point line with a garbled number is an error} -body {
+    abers::study::points [join [list $curve0 [string map {"pce 72.9" "pce 72.9x"} $point0] $peak0] \n] case
+} -returnCodes error -result {case line 5: '72.9x' is not a number}
+
+test pce-points-key {a point line with a key missing is an error} -body {
+    abers::study::points [join [list $curve0 [string map {"vmid 1.35 " ""} $point0] $peak0] \n] case
+} -returnCodes error -match glob -result {case line 5: point line does not parse: *}
+
+test pce-points-unfinished {a curve without its peak line is a run that did not finish} -body {
+    abers::study::points [join [list $curve0 $point0] \n] case
+} -returnCodes error -result {case: curve 0 has no peak line, so the run did not finish}
+
+test pce-points-order {a point out of order is an error} -body {
+    abers::study::points [join [list $curve0 $point1 $peak0] \n] case
+} -returnCodes error -result {case line 5: point 1 out of order}
+
+test pce-points-windows {a point whose windows do not add up to its periods is an error} -body {
+    abers::study::points [join [list $curve0 [string map {"periods 90" "periods 120"} $point0] $peak0] \n] case
+} -returnCodes error -result {case line 5: point 0 has 3 windows for 120 periods}
+
+test pce-points-window-garbled {a garbled window line is an error} -body {
+    abers::study::points [join [list $curve0 "window 1 vdc 2.0 prcv" $point0 $peak0] \n] case
+} -returnCodes error -result {case line 2: window line does not parse: 'window 1 vdc 2.0 prcv'}
+
+test pce-points-none {output without a curve line is an error} -body {
+    abers::study::points "nothing here\n" case
+} -returnCodes error -result {case: no curve line}
+
+# --- a transient from zero ---------------------------------------------------
+# PCE per window = 100 VDC^2 / R_L / P_rcv with R_L = 10 kOhm and P_rcv = 1 mW:
+# 2.0 V gives 40 %, 2.6 V 67.6 %, 2.69 V 72.36 %, 2.695 V 72.63 %, 2.7 V 72.9 %.
+
+proc cold_point {vdcs} {
+    set windows [lmap v $vdcs {list $v 0.001}]
+    set final [lindex $vdcs end]
+    dict create pce [expr {100.0 * $final * $final / 1e4 / 0.001}] windows $windows
+}
+
+test pce-cold-hand {within 0.5 point from the third window on: three windows} -body {
+    abers::study::cold_periods [cold_point {2.0 2.6 2.695 2.7}] 1e4 30 0.5
+} -result {90 72.9}
+
+test pce-cold-past {a window 0.54 point off keeps the count going} -body {
+    # 2.69 V gives 72.361 %, 0.539 point under 72.9 %
+    lindex [abers::study::cold_periods [cold_point {2.0 2.695 2.6 2.69 2.7}] 1e4 30 0.5] 0
+} -result 150
+
+test pce-cold-inside {a window 0.27 point off counts as settled} -body {
+    # 2.695 V gives 72.630 %, 0.270 point under 72.9 %
+    lindex [abers::study::cold_periods [cold_point {2.0 2.695 2.7}] 1e4 30 0.5] 0
+} -result 60
+
+test pce-cpu {the CPU time is user plus system of the job} -body {
+    spit [file join $tmp cpu times.txt] "0m0.01s 0m0.00s\n1m2.50s 0m0.25s\n"
+    abers::pool::cpu [file join $tmp cpu]
+} -result 62.75
+
+test pce-cpu-garbled {a times file of one line is an error} -body {
+    spit [file join $tmp cpu1 times.txt] "1m2.50s 0m0.25s\n"
+    abers::pool::cpu [file join $tmp cpu1]
+} -returnCodes error -match glob -result {pool: *cpu1/times.txt does not hold the two lines of times}
+
+# --- P_rcv from written waveforms ------------------------------------------
+# Each source drives v = A sin(wt) with i = -I sin(wt) into its + terminal, so
+# each delivers A I / 2; two sources of A = 0.5 V, I = 2 mA deliver 1 mW.
+
+proc wave {path rows} {
+    spit $path "time v(rfp) i(vrfp) v(rfn) i(vrfn)\n[join $rows \n]\n"
+}
+proc sine {n} {
+    set rows {}
+    for {set k 0} {$k <= $n} {incr k} {
+        set t [expr {$k / double($n) * 1e-9}]
+        set s [expr {sin(2 * acos(-1) * $t / 1e-9)}]
+        lappend rows [format "%.9e %.9e %.9e %.9e %.9e" $t [expr {0.5 * $s}] [expr {-2e-3 * $s}] \
+            [expr {-0.5 * $s}] [expr {2e-3 * $s}]]
+    }
+    return $rows
+}
+
+test pce-power-hand {two sources of 0.5 V and 2 mA deliver 1 mW over a whole period} -body {
+    wave [file join $tmp wave_sine] [sine 400]
+    format %.5f [expr {1e3 * [abers::study::mean_power [file join $tmp wave_sine]]}]
+} -result 1.00000
+
+test pce-power-sign {a current out of the + terminal is power taken, so the mean is negative} -body {
+    wave [file join $tmp wave_back] [lmap row [sine 400] {
+        lassign $row t v1 i1 v2 i2
+        list $t $v1 [expr {-$i1}] $v2 [expr {-$i2}]}]
+    expr {[abers::study::mean_power [file join $tmp wave_back]] < 0}
+} -result 1
+
+test pce-power-twin {the twin misses a factor of 2 and the peak of v*i} -body {
+    list [abers::sim::twin 1e-3 2e-3 0.02] [abers::sim::twin 1e-3 1.019e-3 0.02] \
+         [abers::sim::twin 1e-3 1.021e-3 0.02] [abers::sim::twin 1e-3 0.5e-3 0.02]
+} -result {miss met miss miss}
+
+test pce-power-garbled {a garbled number is an error} -body {
+    wave [file join $tmp wave_garbled] [list "0 0 0 0 0" "1e-10 0.1 x 0 0"]
+    abers::study::mean_power [file join $tmp wave_garbled]
+} -returnCodes error -match glob -result {*wave_garbled line 3: 'x' is not a number}
+
+test pce-power-truncated {a row cut short is an error} -body {
+    wave [file join $tmp wave_cut] [list "0 0 0 0 0" "1e-10 0.1 0.2 0.3"]
+    abers::study::mean_power [file join $tmp wave_cut]
+} -returnCodes error -match glob -result {*wave_cut line 3: 4 columns, not 5}
+
+test pce-power-header {a file of other vectors is an error} -body {
+    spit [file join $tmp wave_other] "time v(vdd)\n0 1\n1e-9 1\n"
+    abers::study::mean_power [file join $tmp wave_other]
+} -returnCodes error -match glob -result {*wave_other: header 'time v(vdd)' is not 'time v(rfp) i(vrfp) v(rfn) i(vrfn)'}
+
+test pce-power-one {a single sample gives no mean} -body {
+    wave [file join $tmp wave_one] [list "0 0 0 0 0"]
+    abers::study::mean_power [file join $tmp wave_one]
+} -returnCodes error -match glob -result {*wave_one: fewer than two samples}
+
+test pce-power-time {time that does not rise is an error} -body {
+    wave [file join $tmp wave_back_time] [list "0 0 0 0 0" "1e-10 0 0 0 0" "1e-10 0 0 0 0"]
+    abers::study::mean_power [file join $tmp wave_back_time]
+} -returnCodes error -match glob -result {*line 4: time 1e-10 does not rise}
+
+test pce-power-missing {a missing file is an error} -body {
+    abers::study::mean_power [file join $tmp wave_none]
+} -returnCodes error -match glob -result {no file *wave_none}
+
+file delete -force $tmp
+cleanupTests

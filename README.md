@@ -7,7 +7,7 @@ console, together with the blocks that it builds:
 
 | block | what it is | state |
 |---|---|---|
-| `rect` | three-stage, double-rail DDCCB rectifier, PMOS bodies on LDCF bias | tiled, clean in DRC, LVS and extraction, area and discharge rows met |
+| `rect` | three-stage, double-rail DDCCB rectifier, PMOS bodies on LDCF bias | tiled, clean in DRC, LVS and extraction; area, discharge, PCE, VDC and sensitivity rows met after extraction |
 | `rect_sb` | the same with source-to-body (SB) PMOS bias, the reference variant | tiled, clean in DRC, LVS and extraction |
 | `por` | nanowatt power-on reset and brown-out monitor | not built yet |
 
@@ -18,21 +18,24 @@ of eqs. 2.21 and 2.22 from an ngspice operating point and writes the cell and
 block netlists. The four leaf layouts `stage_ldcf`, `stage_sb`, `ccap` and
 `scap` are drawn in Magic Tcl with the kit's device generators, and
 `abers tile rect` places them into the blocks. `abers sim rect -bench leak`
-runs the discharge testbench on the schematic and the extracted netlist.
-Every other part of the plan is a row of `signoff/pending`.
+runs the discharge testbench on the schematic and the extracted netlist, and
+`-bench pce953`, `pce2g` and `sens50k` run the PCE, VDC and sensitivity decks
+that signoff judges. `-bench pce` sweeps PCE and VDC against P_rcv at two
+frequencies and three loads and plots them. Every other part of the plan is a
+row of `signoff/pending`.
 
 ## Set-up on a fresh machine
 
 Clone the repository, set `PDK_ROOT` to the folder that holds `ihp-sg13g2`,
 and run:
 
-    make demo    # the main job: abers size rect on the thesis sizes
+    make demo    # the main job: abers size rect on the thesis sizes, then the short study at tt
     make test    # the tcltest suite; its last line is `N passed, N failed`
 
 Both first run `.ci/deps`, which installs the Debian packages that Abers uses
-(Tcl 8.6, tcllib, make, git) where they are missing, and checks for the tools
-that the machine provides (ngspice, Magic, netgen, KLayout and `signoff`).
-`make demo` prints a summary like this one:
+(Tcl 8.6, tcllib, make, git, gnuplot) where they are missing, and checks for
+the tools that the machine provides (ngspice, Magic, netgen, KLayout and
+`signoff`). `make demo` first prints a summary like this one:
 
     abers size rect -f 953e6 -rl 10k -stages 3 -bias ldcf
     stage_ldcf, 3 stages a rail (6 cells), NMOS 25 um, PMOS 40 um, 5 fingers, L 0.13 um
@@ -56,6 +59,11 @@ that the machine provides (ngspice, Magic, netgen, KLayout and `signoff`).
     cells:   cells/stage_ldcf.spice, cells/stage_sb.spice, cells/ccap.spice, cells/scap.spice
     figures: build/size/report (abers size rect -v prints them)
 
+It then runs `abers sim rect -bench pce -short -corners tt -netlist sch`, the
+two binding curves (953 MHz into 10 kOhm, 2 GHz into 2 kOhm) at 12 amplitudes
+each, and writes `results.csv` and one plot of PCE and VDC against P_rcv for
+each curve into `build/runs/rect-pce-study-1-<commit>/`.
+
 ## Tools that the project needs
 
 - ngspice with the kit's `.spiceinit`, which loads the PSP and r3_cmc models.
@@ -74,12 +82,20 @@ that the machine provides (ngspice, Magic, netgen, KLayout and `signoff`).
 | `bin/abers size rect -f 953e6 -rl 10k -stages 3 -bias ldcf` | hand estimates and cell netlists; `-bias sb` for the SB variant, `-out DIR` for another folder than `cells/`, `-v` for every figure |
 | `bin/abers tile rect -stages 3 -bias ldcf` | draws `layout/rect.mag` from the leaf cells in Magic; `-bias sb` for `rect_sb`, `-out DIR` for another folder |
 | `bin/abers sim rect -bench leak -corners "tt ss ff"` | the discharge testbench on the schematic and the extracted netlist, side by side, with its twin check; `-bench latch` starts every cell latched; in the Magic console write the corners as `{tt ss ff}` |
+| `bin/abers sim rect -bench pce953` | a spec deck on both netlists, with each row's worst corner; also `pce2g` and `sens50k` |
+| `bin/abers sim rect -bench pce -short` | the study: PCE and VDC against P_rcv, `results.csv` and plots; without `-short`, six curves of 16 points |
+| `bin/abers sim rect -bench prcv_probe` | the P_rcv twin: the deck's P_rcv against a Tcl integral of the waveforms that it writes, within 2 % |
+| `bin/abers sim rect -bench timestep` | each spec deck's figure with its maximum step halved |
+| `bin/abers sim rect -bench cold` | a transient from zero against points that continue, in CPU seconds |
+| `bin/abers extract rect` | `signoff extract` of the layout, then the fingers merged into `build/merged/rect.spice`, the netlist that signoff judges; `-bias sb` for `rect_sb` |
 | `make size` | `abers size` into `cells/`, the committed views |
 | `make cells` | redraws `layout/*.mag`, the committed views, from `layout/*.tcl` and `cells/` |
-| `make build` | builds every netlist and layout from source into `build/cells/` and `build/layout/` |
+| `make build` | builds every netlist and layout from source into `build/cells/` and `build/layout/`, then `abers extract` for both blocks |
+| `make views` | `make build` without the extraction |
+| `make prcv-probe` | `abers sim rect -bench prcv_probe` at tt on the committed cells, in `build/prcv_probe/` |
 | `make signoff` | `make build`, then `signoff run signoff/rect.toml` on the built files |
 | `make test` | `tests/all.tcl` |
-| `.ci/run` | the CI gate: tests, build, sign-off (must end OPEN or PASS), the pending list |
+| `.ci/run` | the CI gate: tests, build, the short study at tt, sign-off (must end OPEN or PASS), the pending list |
 
 Signoff judges what `make build` has just written. The committed `cells/` and
 `layout/` are readable views, and signoff's `rebuilt` check holds them equal
@@ -93,7 +109,20 @@ From the Magic console:
     abers size rect -f 953e6 -rl 10k -stages 3 -bias ldcf
 
 Runs go to `build/runs/<cell>-<bench>-<netlist>-<corner>-<index>-<commit>`.
-Abers refuses to write into a run folder that exists.
+The index is 0, or 1 for the short study, whose table and plots go to
+`build/runs/<cell>-pce-study-<index>-<commit>`. Abers refuses to write into a
+run folder that exists.
+
+Magic writes each finger of a transistor as a device of its own, which makes
+a transient about eight times slower than the schematic. `abers extract`
+joins the fingers of each transistor into one device with `m` set to their
+count and the mean junction area and perimeter on each side, which simulates
+the same to 1e-9 (`spice.test spice-merge-ngspice`). `signoff/rect.toml`
+names that netlist as the extracted one of `rect` and `rect_sb`, and signoff
+holds it to the schematic and to Magic's capacitance. Note that under
+mismatch a merged device draws one sample of its width and length for all its
+fingers, as the schematic's device does, so its spread is wider than that of
+fingers that each draw their own (`doc/rect.md`).
 
 ## Repository
 
@@ -108,7 +137,8 @@ Abers refuses to write into a run folder that exists.
 | `tests/` | tcltest files, cases and fixtures |
 | `build/` | everything generated (ignored) |
 
-Reports: `doc/rect.md` gives the block, its sign-off, discharge and faults,
+Reports: `doc/rect.md` gives the block, its sign-off, discharge, PCE benches
+and faults,
 `doc/leaf-cells.md` the areas and sign-off of the leaf cells,
 `doc/design_review.rst` the findings of the design reviews and what covers
 each, and `doc/perf.md` the run times.
