@@ -124,9 +124,10 @@ You can run every test named here with ``make test``. Tests are written as
      - Six-point spec grids and periods counted per load, about 150 points
        and 18 at 50 kOhm.
      - ``signoff run signoff/rect.toml`` with the three decks, the leak rows
-       and eleven faults, timed in ``doc/perf.md``. The decks run 15, 6 and
-       about 10 points a corner, and the fingers of the extracted netlist are
-       merged so that a point costs what it costs on the schematic.
+       and nine faults took 25 min 56 s on 2 cores (commit 5d7f20a,
+       ``doc/perf.md``). The decks ran 13 to 14, 6 and 8 to 11 points a
+       corner, and the fingers of the extracted netlist are merged so that a
+       point costs what it costs on the schematic.
    * - B2
      - Four faults on PCE rows re-run 144 points each.
      - medium

@@ -72,14 +72,15 @@ that the Metal5 and TopMetal1 spacing rules need.
 The leak testbench (`benches/leak.sp`) holds the output at VDC = 1.0 V with
 the RF sources at 0 V and prints the current drawn from the output. Signoff
 runs it on the extracted netlist at each corner, and over 30 mismatch samples
-at tt (`signoff run signoff/rect.toml` on commit 81a6217).
+at tt (`signoff run signoff/rect.toml` on commit 5d7f20a, with merged fingers;
+the corner figures equal those of commit 81a6217).
 
 | row | corner | figure (nA) | limit (nA) | state |
 |---|---|---|---|---|
 | discharge_1v0 | tt | 9.914 | 200 | met |
 | discharge_1v0 | ss | 0.725 | 200 | met |
 | discharge_1v0 | ff | 68.37 | 200 | met |
-| discharge_1v0_mc | tt, 30 samples | 9.880 to 10.13 (greatest at sample 14) | 200 | met |
+| discharge_1v0_mc | tt, 30 samples | 9.729 to 10.25 (greatest at sample 2) | 200 | met |
 
 `abers sim rect -bench leak -corners "tt ss ff"` runs the same deck on the
 schematic and on the netlist that `signoff extract` writes. The extracted
@@ -130,12 +131,193 @@ time step is halved. By hand, 20 nA / (9146 - 3031) V/s = 3.271 pF, about Cs
 3.271 pF x 3031 V/s = 9.914 nA. Note that both figures come from the same
 balanced point, so the twin checks the measurement, not the state.
 
+## PCE, VDC and sensitivity
+
+Three decks hold the binding RF rows of the specification. Each runs one
+frequency into one load and prints each figure once, and signoff runs them on
+the extracted netlist at every corner.
+
+| deck | drive and load | figure | row | limit |
+|---|---|---|---|---|
+| `benches/pce953.sp` | 953 MHz, 10 kOhm | `pce_peak_pct` | pce_953m_10k | >= 30 % |
+| | | `vdc_m5dbm_v` | vdc_953m_10k_m5dbm | >= 0.8 V |
+| `benches/pce2g.sp` | 2 GHz, 2 kOhm | `pce_peak_pct` | pce_2g_2k | >= 25 % |
+| `benches/sens50k.sp` | 953 MHz, 50 kOhm | `prcv_0v6_uw` | prcv_0v6_953m_50k | <= 100 uW |
+
+The block is driven by two antiphase sine sources of amplitude va from RFP
+and RFN to VSS. P_rcv is the mean of -v*i of both sources over a whole number
+of periods, since ngspice's source current flows into the + terminal, and
+PCE = VDC^2 / R_L / P_rcv over the same window. The three decks share one
+driver, `benches/pce.inc`, which each deck includes after its plan.
+
+- **Points.** A point runs in windows of whole periods, about one R_L Cs
+  long (30 periods at 10 kOhm, 13 at 2 GHz into 2 kOhm, 150 at 50 kOhm). Each
+  window starts from the node voltages at the end of the one before, taken at
+  a period boundary where both sources are at 0 V, and the first window of a
+  point starts from the last state of the point before it. A point is settled
+  when, for VDC and for P_rcv, the geometric extrapolation of the last three
+  windows leaves under 0.5 %. Changes under a hundredth of that are taken as
+  the solver's noise. A point that reaches its cap (600 periods at 10 kOhm and
+  2 kOhm, 4,000 at 50 kOhm) is not settled.
+- **Peak.** Six amplitudes spaced evenly on a log scale, 0.42 to 0.95 V at
+  953 MHz and 0.62 to 1.4 V at 2 GHz. A parabola in P_rcv (dBm) goes through
+  the best point and its two neighbours, and its vertex is the figure. The
+  best point must be interior and every grid point settled, or no figure is
+  printed.
+- **Bisection.** Steps of 8 % (6 % at 50 kOhm) in the amplitude, from 0.36 V
+  (0.30 V at 50 kOhm), run until the target lies between two settled points,
+  then five (six at 50 kOhm) bisection steps follow. The printed figure is
+  that of the settled point nearest the target, which must lie within
+  0.05 dB of -5 dBm, or within 1 % of VDC = 0.6 V. A target that is not
+  bracketed within eight points, an unsettled point or a miss of the
+  tolerance leaves the figure unprinted. The VDC at -5 dBm is thus read at a
+  settled point, never interpolated (second review, case 2).
+- **Step.** The maximum step is T/150 at 953 MHz into 10 kOhm and T/100
+  elsewhere. The time-step table below gives the reason.
+
+The figures below come from `signoff run signoff/rect.toml` on commit
+5d7f20a (the CI run on a clean clone), and the schematic column from
+`abers sim rect -bench pce953` (and `pce2g`, `sens50k`) on the same commit,
+runs `rect-{pce953,pce2g,sens50k}-{sch,ext}-{tt,ss,ff}-0-5d7f20a`. The
+extracted figures of `abers sim` equal signoff's.
+
+| row | corner | schematic | extracted | limit | state |
+|---|---|---|---|---|---|
+| pce_953m_10k (%) | tt | 73.51 | 73.43 | >= 30 | met |
+| | ss | 74.39 | 74.49 | | met |
+| | ff | 72.36 | 72.22 (worst) | | met |
+| vdc_953m_10k_m5dbm (V) | tt | 1.021 | 1.025 | >= 0.8 | met |
+| | ss | 0.941 | 0.930 (worst) | | met |
+| | ff | 1.125 | 1.119 | | met |
+| pce_2g_2k (%) | tt | 59.58 | 59.14 | >= 25 | met |
+| | ss | 55.79 | 55.93 (worst) | | met |
+| | ff | 63.04 | 63.01 | | met |
+| prcv_0v6_953m_50k (uW) | tt | 28.33 | 28.44 | <= 100 | met |
+| | ss | 33.12 | 32.84 (worst) | | met |
+| | ff | 24.69 | 24.54 | | met |
+
+The worst corner of each row is marked. ss is the binding corner of the VDC
+and sensitivity rows, and ff of the 953 MHz peak.
+
+### Extracted netlist with merged fingers
+
+Magic writes each of the five fingers of a transistor as a device of its own,
+so the extracted block has 120 transistors where the schematic has 24, and a
+transient runs about eight times slower. `abers extract` (in `make build`)
+joins the fingers of each transistor into one device with `m = 5` and the
+mean junction area and perimeter on each side, and signoff judges that
+netlist (`extracted` in `signoff/rect.toml`). Signoff's LVS holds it to the
+schematic, and its pex check to Magic's capacitance, but signoff does not
+write it, so run `make build` after every change to a layout. Two checks show
+that the merge changes nothing but speed:
+
+- `spice.test spice-merge-ngspice` puts five fingers and their merged device
+  side by side in ngspice, and the drain current and the drain admittance at
+  1 GHz agree to 1e-9.
+- `benches/pce2g.sp` on both netlists, at tt, ss and ff, gave the same peak
+  PCE to the seven digits printed: 59.14477, 55.93094 and 63.01267 %. Each
+  run took 146 to 180 s with the fingers and 18 to 22 s merged (twelve runs
+  on 8 cores, decks built by hand outside abers, before commit 5d7f20a).
+
+Note that one device of m = 5 draws one mismatch sample of its width and
+length where the five fingers draw five, as the schematic's device of five
+fingers does. The spread of `discharge_1v0_mc` is therefore wider on the
+merged netlist, 9.729 to 10.25 nA over the 30 samples, against 9.880 to
+10.13 nA finger by finger (commit 81a6217), and both lie far under 200 nA.
+
+### The P_rcv twin
+
+`benches/prcv_probe.sp` settles one point near the peak of each binding curve
+and has `pce.inc` write the source voltages and currents of the last window
+with `wrdata`. `abers sim rect -bench prcv_probe` integrates -v*i of those
+waveforms in Tcl, trapezoid by trapezoid, and compares the result with the
+deck's P_rcv. The two agree within the 2 % tolerance, and a check that misses
+it makes the command fail (runs `rect-prcv_probe-{sch,ext}-tt-0-5d7f20a`).
+
+| netlist | point | deck P_rcv (uW) | waveform P_rcv (uW) | ratio | twin |
+|---|---|---|---|---|---|
+| schematic | 953 MHz, 10 kOhm, va 0.58 V | 1540 | 1540 | 1.0000 | met |
+| schematic | 2 GHz, 2 kOhm, va 0.86 V | 9997 | 9997 | 1.0000 | met |
+| extracted | 953 MHz, 10 kOhm, va 0.58 V | 1471 | 1471 | 1.0000 | met |
+| extracted | 2 GHz, 2 kOhm, va 0.86 V | 9675 | 9675 | 1.0000 | met |
+
+Both figures integrate the same samples, so they agree to the digits printed.
+The twin checks the sign, the window and the factor of the deck's P_rcv,
+which a peak of v*i in place of its mean (the fault `prcv_peak`, below) or a
+factor of 2 would break.
+
+### Time step
+
+`benches/timestep.sp` settles one point of each deck at the deck's step and
+again at half of it, both to 0.05 % so that the move is not lost in what the
+0.5 % rule leaves (`abers sim rect -bench timestep -netlist ext`, tt, runs
+`rect-timestep-ext-tt-0-5d7f20a` and `rect_sb-timestep-ext-tt-0-5d7f20a`).
+
+| point | figure | rect | rect_sb | limit |
+|---|---|---|---|---|
+| 953 MHz, 10 kOhm, va 0.58 V, T/150 to T/300 | PCE (points) | 0.03927 | 0.00274 | 0.1 |
+| | VDC (%) | 0.0218 | 0.007707 | 0.1 |
+| 2 GHz, 2 kOhm, va 0.86 V, T/100 to T/200 | PCE (points) | 0.02347 | 0.04243 | 0.1 |
+| 953 MHz, 50 kOhm, va 0.275 V, T/100 to T/200 | VDC (%) | 0.08432 | 0.06499 | 0.1 |
+| | P_rcv (%) | 0.006569 | 0.07781 | |
+
+At T/100 the 953 MHz point moved by 0.117 point of PCE from T/100 to T/200
+(run `rect-timestep-ext-tt-0-a933100-dirty`), over the 0.1 point that the
+rule allows, so `pce953.sp` runs at T/150.
+
+### Cost of a settled point
+
+`benches/cold.sp` starts one point at va = 0.58 V from 0 V on every node and
+runs it to 0.05 %, then runs the grid of `pce953` on from its state, both at
+T/100. The transient from zero is as good as a settled point once every later
+window lies within 0.5 point of its final PCE. CPU seconds come from the run's
+own CPU time, shared out by periods (`abers sim rect -bench cold`, extracted,
+tt, run `rect-cold-ext-tt-0-5d7f20a`).
+
+| point | periods | CPU s |
+|---|---|---|
+| from zero, until PCE stays within 0.5 point | 150 | 7.549 |
+| settled by the rule, each from the point before (mean of six) | 140.0 | 7.045 |
+| one period | | 0.05032 |
+
+At 10 kOhm the output settles within a few R_L Cs, so continuation saves
+little at this load. It matters at 50 kOhm, whose slow tail needs thousands of
+periods from a distant state.
+
+### The study
+
+`abers sim rect -bench pce` sweeps PCE and VDC against P_rcv with
+`benches/study.sp`: 953 MHz and 2 GHz, into 2, 10 and 50 kOhm, 16 amplitudes
+a curve, one ngspice session a corner and netlist that loads the models once.
+It writes `results.csv` and one plot a curve, schematic beside extracted, into
+`build/runs/<cell>-pce-study-<index>-<commit>/`. With `-short` it runs the two
+binding curves at 12 amplitudes, as `make demo` (schematic) and `.ci/run`
+(both netlists, tt) do. A point that did not settle is listed in
+`results.csv` with `settled` 0 and left out of the plot.
+
+The short study of the CI run on commit 5d7f20a (`.ci/run` on a clean
+clone, runs `rect-pce-{sch,ext}-tt-1-5d7f20a`, table and plots in
+`rect-pce-study-1-5d7f20a`) gave these peaks, each through the best of its 12
+points:
+
+| curve | corner | schematic (%) | extracted (%) | points settled |
+|---|---|---|---|---|
+| 953 MHz, 10 kOhm | tt | 73.54 | 73.51 | 12 of 12, both |
+| 2 GHz, 2 kOhm | tt | 60.88 | 61.02 | 12 of 12, both |
+
+The six-point grids of the spec decks read lower, by 0.03 to 0.08 point at
+953 MHz and 1.3 to 1.9 points at 2 GHz (73.51 and 73.43 %, 59.58 and
+59.14 %), since a parabola through points farther apart sits under a sharp
+peak. The rows judge the lower figure.
+
 ## Faults
 
 Each fault is a patch in `tests/faults/` that signoff plants in a copy of the
-project, rebuilds with `make build` and judges on one check. The figures are
-those of the extracted block in `signoff run signoff/rect.toml` on commit
-81a6217 (`build/signoff/rect/faults/<fault>/run`).
+project, rebuilds (`make build`, or `make views` for the LVS and DRC faults,
+whose extraction would stop at the planted mismatch) and judges on one check
+or command. The figures of the body faults are those of the extracted block in
+`signoff run signoff/rect.toml` on commit 81a6217, and the others those of
+commit 5d7f20a (`build/signoff/rect/faults/<fault>/run`).
 
 | fault | what the patch does | check | result |
 |---|---|---|---|
@@ -145,6 +327,15 @@ those of the extracted block in `signoff run signoff/rect.toml` on commit
 | `s1_body_to_vss` | the same body fault in S1, whose LO is VSS | spec:discharge_1v0 | listed miss: 9.914 nA tt, 0.725 nA ss, 68.37 nA ff, the healthy figures |
 | `s2_body_to_vss` | the same in S2, whose LO is N2 | spec:discharge_1v0 | listed miss: 10.81 nA tt, 0.812 nA ss, 73.95 nA ff |
 | `s4_body_to_vss` | the same in S4, whose LO is VMID | spec:discharge_1v0 | listed miss: 25.72 nA tt, 3.642 nA ss, 123.3 nA ff |
+| `pmos_tenth_width_953m` | MP1 of S4 at a tenth of its width (4 um in five fingers), in schematic and layout | spec:pce_953m_10k | listed miss: 69.12 % tt, 68.25 % ss, 69.27 % ff (healthy 73.43, 74.49, 72.22 %) |
+| `pmos_tenth_width_2g` | the same patch | spec:pce_2g_2k | listed miss: 46.43 % tt, 41.16 % ss, 51.22 % ff (healthy 59.14, 55.93, 63.01 %) |
+| `prcv_peak` | the Tcl integral keeps the peak of v*i in place of its mean | `make prcv-probe` must fail and print `twin MISS` | caught: ratios 4.576 (953 MHz) and 3.587 (2 GHz), schematic, tt |
+
+The weak PMOS of `pmos_tenth_width` matches its schematic, but its short
+fingers leave less room than the drawn routing needs, so the faulted layout
+breaks DRC. Only its netlist bears on the two rows. With it the PCE rows keep
+38 points of margin at 953 MHz and 16 at 2 GHz, so both entries stay on
+`signoff/pending` with these figures.
 
 The body fault is caught only where the moved body lies far from its old
 node. In S6 the PMOS source-to-well junction is forward biased by the whole
