@@ -57,7 +57,7 @@ views: deps
 	$(ABERS) tile rect -stages 4 -name rect_s4 -out build/layout/s4 -cells build/layout
 
 signoff: build
-	signoff run signoff/rect.toml
+	$(ABERS) signoff rect
 
 # the P_rcv twin check on the committed cells, in a folder of its own
 prcv-probe:

@@ -77,5 +77,29 @@ test cli-no-run-written {none of the failing runs wrote a run folder} -body {
     file exists [file join $tmp build runs]
 } -result 0
 
+# --- abers signoff passes signoff through -------------------------------------
+
+test cli-signoff-through {abers signoff: signoff's stdout, stderr and exit code, untouched} -setup {
+    set bad [spit [file join $tmp signoff bad.toml] "include = \"nowhere.toml\"\n"]
+} -body {
+    set mine [run $tmp [list $build] signoff rect -config $bad]
+    set here [pwd]
+    cd [root]
+    set code [catch {exec signoff run $bad >[file join $tmp signoff out.txt] 2>[file join $tmp signoff err.txt]} msg opts]
+    cd $here
+    set theirs [lindex [dict get $opts -errorcode] 2]
+    list [dict get $mine code] $theirs [expr {[dict get $mine out] eq [slurp [file join $tmp signoff out.txt]]}] \
+        [expr {[string trim [dict get $mine err]] eq [string trim [slurp [file join $tmp signoff err.txt]]]}] \
+        [string match {SIGNOFF ERROR*} [string trim [dict get $mine out]]]
+} -result {2 2 1 1 1}
+
+test cli-signoff-block {abers signoff of an unknown block: one line, exit 1} -body {
+    result [run $tmp [list $build] signoff por]
+} -result {1 {abers: abers signoff: unknown block 'por'; abers signoff knows rect}}
+
+test cli-signoff-option {abers signoff with an unknown option: one line, exit 1} -body {
+    result [run $tmp [list $build] signoff rect -only lvs]
+} -result {1 {abers: abers signoff rect: unknown option '-only' (takes -config)}}
+
 file delete -force $tmp
 cleanupTests

@@ -25,6 +25,7 @@ namespace eval ::abers {
         sim  ::abers::sim::main
         tile ::abers::tile::main
         extract ::abers::sim::extract_main
+        signoff ::abers::signoff::main
     }
 }
 
@@ -120,7 +121,7 @@ proc ::abers::spit {path text} {
 }
 
 namespace eval ::abers {
-    foreach file {units.tcl corners.tcl pool.tcl spice.tcl size.tcl sim.tcl study.tcl tile.tcl} {
+    foreach file {units.tcl corners.tcl pool.tcl spice.tcl size.tcl sim.tcl study.tcl tile.tcl signoff.tcl} {
         source [file join $here $file]
     }
     unset file

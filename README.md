@@ -88,12 +88,13 @@ each curve into `build/runs/rect-pce-study-1-<commit>/`.
 | `bin/abers sim rect -bench timestep` | each spec deck's figure with its maximum step halved |
 | `bin/abers sim rect -bench cold` | a transient from zero against points that continue, in CPU seconds |
 | `bin/abers extract rect` | `signoff extract` of the layout, then the fingers merged into `build/merged/rect.spice`, the netlist that signoff judges; `-bias sb` for `rect_sb` |
+| `bin/abers signoff rect` | `signoff run signoff/rect.toml`, its output and exit code passed through untouched; `-config FILE` for another configuration |
 | `make size` | `abers size` into `cells/`, the committed views |
 | `make cells` | redraws `layout/*.mag`, the committed views, from `layout/*.tcl` and `cells/` |
 | `make build` | builds every netlist and layout from source into `build/cells/` and `build/layout/`, then `abers extract` for both blocks |
 | `make views` | `make build` without the extraction |
 | `make prcv-probe` | `abers sim rect -bench prcv_probe` at tt on the committed cells, in `build/prcv_probe/` |
-| `make signoff` | `make build`, then `signoff run signoff/rect.toml` on the built files |
+| `make signoff` | `make build`, then `abers signoff rect` on the built files |
 | `make test` | `tests/all.tcl` |
 | `.ci/run` | the CI gate: tests, build, the short study at tt, sign-off (must end OPEN or PASS), the pending list |
 

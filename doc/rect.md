@@ -196,8 +196,8 @@ extracted figures of `abers sim` equal signoff's.
 | | ss | 33.12 | 32.84 (worst) | | met |
 | | ff | 24.69 | 24.54 | | met |
 
-The worst corner of each row is marked. ss is the binding corner of the VDC
-and sensitivity rows, and ff of the 953 MHz peak.
+The worst corner of each row is marked. ss is the binding corner of the VDC,
+2 GHz and sensitivity rows, and ff of the 953 MHz peak.
 
 ### Extracted netlist with merged fingers
 

@@ -23,7 +23,7 @@ One file alone: `tclsh tests/units.test` (there a known miss counts as failed).
 | `spice.test` | the figure reader on real ngspice output (`fixtures/`) and faulty copies (`cases/`), run folders, corners, the pool, the merge of extracted fingers (by hand, each refusal, and in ngspice against the fingers) | about 1 s |
 | `pce.test` | the PCE driver `benches/pce.inc` on a linear stand-in for `rect` (`cases/fake_rect.spice`): the settling rule just inside and just past 0.5 %, the peak of a parabola by hand, a peak past either end of the grid, both bisections by hand, no bracket and too few steps; the worst corner both ways, a tie and a missing corner; the point reader; the transient from zero; P_rcv of written waveforms by hand, its sign, and garbled, cut and missing files | about 25 s |
 | `size.test` | eqs. 2.21 and 2.22 on the fixture against hand figures, C_X, Cc, MIM squares, the listed misses, options | < 1 s |
-| `cli.test` | `bin/abers` as a subprocess: PDK unset, `nokit`, PDK_ROOT unset, empty or missing, no `.spiceinit`, bad options | about 1 s |
+| `cli.test` | `bin/abers` as a subprocess: PDK unset, `nokit`, PDK_ROOT unset, empty or missing, no `.spiceinit`, bad options; `abers signoff` against `signoff run` on the same failing configuration (stdout, stderr and exit code alike) | about 2 s |
 | `e2e.test` | `abers size rect` end to end with ngspice (tclsh and Magic console): figures, run folders, the cell and block files byte for byte, the summary, `-blocks`, a refused existing run folder | about 3 s |
 | `tile.test` | `abers tile rect`: option errors, two and four stages a rail (instances and ports), no time stamps, the same bytes from tclsh and from the Magic console | about 2 s |
 | `sim.test` | `abers sim rect -bench leak`: the twin comparison just inside and just past its tolerance, a factor of 2 both ways and a wrong sign, the limit verdict, garbled and missing `discharge_na`, the decks, bad options, `-short` off the study, `-netlist ext` without a layout, and one run with ngspice (table row, run folders, a refused second run) | about 4 s |
