@@ -310,6 +310,28 @@ The six-point grids of the spec decks read lower, by 0.03 to 0.08 point at
 59.14 %), since a parabola through points farther apart sits under a sharp
 peak. The rows judge the lower figure.
 
+The whole study at tt (`abers sim rect -bench pce -corners tt`, runs
+`rect-pce-{sch,ext}-tt-0-c6cc339`, table and plots in
+`rect-pce-study-0-c6cc339`) took 44 and 40 CPU minutes for the schematic and
+the extracted netlist, most of them in the two 50 kOhm curves.
+
+| curve | peak, schematic (%) | at (dBm) | peak, extracted (%) | at (dBm) | points settled, sch and ext |
+|---|---|---|---|---|---|
+| 953 MHz, 10 kOhm | 73.46 | +1.9 | 73.33 | +1.9 | 16, 16 |
+| 953 MHz, 50 kOhm | 77.00 | -7.2 | none | | 16, 15 |
+| 953 MHz, 2 kOhm | 62.43 | +10.4 | 62.22 | +10.4 | 16, 16 |
+| 2 GHz, 2 kOhm | 61.01 | +10.3 | 61.03 | +10.3 | 16, 16 |
+| 2 GHz, 10 kOhm | 72.52 | +1.9 | 72.50 | +2.0 | 16, 16 |
+| 2 GHz, 50 kOhm | 76.24 | -7.2 | none | | 16, 15 |
+
+At 50 kOhm the extracted block did not settle at the lowest amplitude,
+0.24 V (-21 dBm), within the cap (3,900 of 4,000 periods at 953 MHz, 8,320 of
+8,400 at 2 GHz), so those two curves give no peak by the rule. Their other 15
+points are in `results.csv` and the plots, and their best points lie at
+76.81 % (953 MHz, -6.8 dBm) and 74.69 % (2 GHz, -8.1 dBm). Into 10 and
+50 kOhm, VDC levels off at 5.0 to 5.2 V at the top of the grid, where PCE
+falls to 19 % and under (1.3 % at 2 GHz into 50 kOhm).
+
 ## Faults
 
 Each fault is a patch in `tests/faults/` that signoff plants in a copy of the
