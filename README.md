@@ -115,15 +115,11 @@ The index is 0, or 1 for the short study, whose table and plots go to
 run folder that exists.
 
 Magic writes each finger of a transistor as a device of its own, which makes
-a transient about eight times slower than the schematic. `abers extract`
-joins the fingers of each transistor into one device with `m` set to their
-count and the mean junction area and perimeter on each side, which simulates
-the same to 1e-9 (`spice.test spice-merge-ngspice`). `signoff/rect.toml`
-names that netlist as the extracted one of `rect` and `rect_sb`, and signoff
-holds it to the schematic and to Magic's capacitance. Note that under
-mismatch a merged device draws one sample of its width and length for all its
-fingers, as the schematic's device does, so its spread is wider than that of
-fingers that each draw their own (`doc/rect.md`).
+a transient several times slower than the schematic. `abers extract` joins
+the fingers of each transistor into one device with `m` set to their count,
+and `signoff/rect.toml` names that netlist as the extracted one of `rect` and
+`rect_sb`. `doc/rect.md` gives the checks that it simulates like the fingers,
+and the one way it differs, under mismatch.
 
 ## Repository
 

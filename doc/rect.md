@@ -215,9 +215,13 @@ that the merge changes nothing but speed:
   side by side in ngspice, and the drain current and the drain admittance at
   1 GHz agree to 1e-9.
 - `benches/pce2g.sp` on both netlists, at tt, ss and ff, gave the same peak
-  PCE to the seven digits printed: 59.14477, 55.93094 and 63.01267 %. Each
-  run took 146 to 180 s with the fingers and 18 to 22 s merged (twelve runs
-  on 8 cores, decks built by hand outside abers, before commit 5d7f20a).
+  PCE to the seven digits printed: 59.14477, 55.93094 and 63.01267 %. A run
+  took 146 to 180 s of wall time with the fingers and 18 to 22 s merged, on
+  8 cores shared with 3 to 11 other runs. These runs were made before commit
+  5d7f20a by a shell script outside abers, which put the corner's model lines
+  and the netlist before the deck; they lie outside the repository, in
+  `/tmp/proto/runs/pce2g-ext-{tt,ss,ff}-b` (fingers) and `-m2` (merged), and
+  abers has no command that repeats them.
 
 Note that one device of m = 5 draws one mismatch sample of its width and
 length where the five fingers draw five, as the schematic's device of five
