@@ -25,6 +25,8 @@ let plan_bis_start = vector(n_plan)*0
 let plan_bis_ratio = vector(n_plan)*0
 let plan_bis_tries = vector(n_plan)*0
 let plan_bis_n = vector(n_plan)*0
+let plan_cycles = 0*plan_freq
+let plan_lane = 0*plan_freq
 let plan_vdc_per_va = 0
 .endc
 

@@ -1,10 +1,11 @@
 * pce.inc: drive, load and settled points of the PCE decks
 
 * Antiphase sources and load
-* freq and r_load are set again for each curve of the plan.
-.param va=0.4 freq=953e6 r_load=10k
-VRFP rfp 0 sin(0 {va} {freq})
-VRFN rfn 0 sin(0 {-va} {freq})
+* freq, r_load and drive are set again for each curve of the plan; drive is 0
+* while a curve drives the second block of a deck (lane 1, suffix _sb).
+.param va=0.4 freq=953e6 r_load=10k drive=1
+VRFP rfp 0 sin(0 {va*drive} {freq})
+VRFN rfn 0 sin(0 {-va*drive} {freq})
 RL vdd 0 {r_load}
 
 * Start state
@@ -49,7 +50,7 @@ let share_y6 = 5.5/6
 * Size the result tables
 * ngspice cannot index a vector of length 1, so each curve's entries are
 * copied into cur_ scalars and every table has one spare entry.
-set plan_keys = ( freq r_load step_div window cap tol grid_n grid_lo grid_hi bis_kind bis_target bis_tol bis_start bis_ratio bis_tries bis_n )
+set plan_keys = ( freq r_load step_div window cap tol cycles lane grid_n grid_lo grid_hi bis_kind bis_target bis_tol bis_start bis_ratio bis_tries bis_n )
 let n_curves = length(plan_freq)
 let n_max = 0
 let curve = 0
@@ -86,6 +87,25 @@ let bis_prcv = vector(n_curves + 1)*0
 let bis_dbm = vector(n_curves + 1)*0
 let h_vdc = vector(3)*0
 let h_prcv = vector(3)*0
+let res_pair = vector(n_max)*0
+let res_fwd = vector(n_max)*0
+let res_stressed = vector(n_max)*0
+
+* Per-period P_rcv of a point, for the cycle rule
+let cap_max = vecmax(plan_cap)
+let hist = vector(cap_max + 1)*0
+
+* Stage nets of the stress rule, from VSS up (architecture 1.1)
+set st_lo = ( vss n2 n1 vmid p1 p2 )
+set st_hi = ( n2 n1 vmid p1 p2 vdd )
+set st_name = ( xs1. xs2. xs3. xs4. xs5. xs6. )
+let st_n = 0
+let st_pair = -1
+let st_fwd = -1e30
+let st_pair_pt = -1
+let st_fwd_pt = -1
+set st_pair_at = none
+set st_fwd_at = none
 
 * Counters and the state of the search
 let n_pts = 0
@@ -120,6 +140,11 @@ let out_settled = 0
 let err = 0
 let best_err = 0
 let best = 0
+let periods = 0
+let win_len = 0
+let cyc_len = 0
+let n_hist = 0
+let lane_prev = -1
 
 * Run each curve of the plan
 let curve = 0
@@ -135,11 +160,24 @@ while curve lt n_curves
   let period = 1/cur_freq
   let t_step = period/cur_step_div
   let t_win = cur_window*period
-  let win_cap = floor(cur_cap/cur_window)
   let tol = cur_tol
   let target = cur_bis_target
   alterparam freq = $&cur_freq
   alterparam r_load = $&cur_r_load
+
+  * Lane of the curve: the block that its sources drive
+  set sfx = ""
+  set inst = "xdut."
+  if cur_lane eq 1
+    set sfx = "_sb"
+    set inst = "xdut_sb."
+  end
+  let tmp = 1 - cur_lane
+  alterparam drive = $&tmp
+  if cur_lane ne lane_prev
+    let first = 1
+  end
+  let lane_prev = cur_lane
   echo "curve $&curve: freq $&cur_freq Hz, r_load $&cur_r_load Ohm, window $&cur_window periods, cap $&cur_cap periods, step T/$&cur_step_div"
 
   * Bisection first when the curve has one, then the grid
@@ -177,18 +215,23 @@ while curve lt n_curves
     end
     alterparam va = $&va_now
 
-    * Start the first point from the hand estimate
+    * Start the first point of a lane from the hand estimate
     if first eq 1
       foreach node $state_top $state_dut
         let tmp = plan_vdc_per_va*va_now*share_$node
-        alterparam ic_$node = $&tmp
+        alterparam ic_$node$sfx = $&tmp
       end
       let first = 0
     end
 
     * Run windows until three of them settle or the cap is reached
     let windows = 0
+    let periods = 0
     let pt_state = 0
+    let win_len = cur_window
+    let t_win = win_len*period
+    let cyc_len = 0
+    let n_hist = 0
     while pt_state eq 0
       reset
       tran $&t_step $&t_win 0 $&t_step
@@ -199,13 +242,33 @@ while curve lt n_curves
       * The integrals are trapezoidal over the solver's own time points; meas
       * would print each window's figures as name = value lines.
       let n_last = length(time) - 1
-      let p_in = -(v(rfp)*i(vrfp) + v(rfn)*i(vrfn))
-      let w_vdc = integ(v(vdd))
+      let p_in = -(v(rfp$sfx)*i(vrfp$sfx) + v(rfn$sfx)*i(vrfn$sfx))
+      let w_vdc = integ(v(vdd$sfx))
       let w_vdc = w_vdc[n_last]/time[n_last]
-      let w_vmid = integ(v(vmid))
+      let w_vmid = integ(v(vmid$sfx))
       let w_vmid = w_vmid[n_last]/time[n_last]
       let w_prcv = integ(p_in)
       let w_prcv = w_prcv[n_last]/time[n_last]
+
+      * Per-period P_rcv of the window, while no cycle is known
+      * linearize puts step_div samples in each period.
+      if cur_cycles gt 0 and cyc_len eq 0
+        linearize p_in
+        set lin_plot = $curplot
+        let k = 0
+        while k lt win_len
+          let ia = k*cur_step_div
+          let ib = ia + cur_step_div - 1
+          let tmp = mean(p_in[ia, ib])
+          if n_hist lt cap_max
+            let hist[n_hist] = tmp
+            let n_hist = n_hist + 1
+          end
+          let k = k + 1
+        end
+        setplot $run_plot
+        destroy $lin_plot
+      end
 
       * Write the waveforms of the window for the P_rcv twin
       if $?pce_dump
@@ -216,12 +279,12 @@ while curve lt n_curves
 
       * Carry the end state into the next window
       foreach node $state_top
-        let tmp = v($node)[n_last]
-        alterparam ic_$node = $&tmp
+        let tmp = v($node$sfx)[n_last]
+        alterparam ic_$node$sfx = $&tmp
       end
       foreach node $state_dut
-        let tmp = v(xdut.$node)[n_last]
-        alterparam ic_$node = $&tmp
+        let tmp = v($inst$node)[n_last]
+        alterparam ic_$node$sfx = $&tmp
       end
 
       * Keep the last three windows
@@ -232,20 +295,104 @@ while curve lt n_curves
       let h_prcv[1] = h_prcv[2]
       let h_prcv[2] = w_prcv
       let windows = windows + 1
-      echo "window $&windows vdc $&w_vdc prcv $&w_prcv"
+      let periods = periods + win_len
+      echo "window $&windows vdc $&w_vdc prcv $&w_prcv periods $&win_len"
       let tmp = w_vmid
       destroy $run_plot
       setplot const
       let res_vmid[n_pts] = tmp
 
+      * Find a cycle in the last three windows' per-period P_rcv
+      * Only windows whose P_rcv turns back by more than the noise floor are
+      * searched, so a settling that runs one way never sets a cycle. A turning
+      * point of the per-period P_rcv counts once it has moved back by a quarter
+      * of the tolerance. Three turning points span a whole cycle; the window
+      * then becomes a whole number of cycles.
+      let turned = 0
+      if windows ge 3
+        let d1 = h_prcv[1] - h_prcv[0]
+        let d2 = h_prcv[2] - h_prcv[1]
+        let noise = tol/100*abs(h_prcv[2])
+        if d1*d2 lt 0 and abs(d1) gt noise and abs(d2) gt noise
+          let turned = 1
+        end
+      end
+      if cur_cycles gt 0 and cyc_len eq 0 and turned eq 1 and n_hist ge 3*cur_window
+        let j0 = n_hist - 3*cur_window
+        let j1 = n_hist - 1
+        let hyst = tol/4*abs(mean(hist[j0, j1]))
+        let ex_hi = hist[j0]
+        let ex_lo = hist[j0]
+        let ex_hi_i = j0
+        let ex_lo_i = j0
+        let ex_dir = 0
+        let ex_n = 0
+        let ex_first = 0
+        let ex_last = 0
+        let j = j0
+        while j le j1
+          let x = hist[j]
+          if x gt ex_hi
+            let ex_hi = x
+            let ex_hi_i = j
+          end
+          if x lt ex_lo
+            let ex_lo = x
+            let ex_lo_i = j
+          end
+          if ex_dir ge 0 and x lt ex_hi - hyst
+            if ex_hi_i gt j0
+              if ex_n eq 0
+                let ex_first = ex_hi_i
+              end
+              let ex_last = ex_hi_i
+              let ex_n = ex_n + 1
+            end
+            let ex_dir = -1
+            let ex_lo = x
+            let ex_lo_i = j
+          else
+            if ex_dir le 0 and x gt ex_lo + hyst
+              if ex_lo_i gt j0
+                if ex_n eq 0
+                  let ex_first = ex_lo_i
+                end
+                let ex_last = ex_lo_i
+                let ex_n = ex_n + 1
+              end
+              let ex_dir = 1
+              let ex_hi = x
+              let ex_hi_i = j
+            end
+          end
+          let j = j + 1
+        end
+        if ex_n ge 3
+          let cyc_len = 2*(ex_last - ex_first)/(ex_n - 1)
+          let tmp = floor(cur_window/cyc_len + 0.5)
+          if tmp lt 1
+            let tmp = 1
+          end
+          let win_len = floor(tmp*cyc_len + 0.5)
+          let t_win = win_len*period
+          let windows = 0
+          echo "cycle of $&cyc_len periods: windows of $&win_len periods"
+        end
+      end
+
       * Judge the settling of VDC and P_rcv
       * Changes under a hundredth of the tolerance are the solver's noise, so they
-      * settle without the ratio test.
+      * settle without the ratio test; over whole cycles, changes under the
+      * tolerance are the cycle's, so that is the floor.
+      let floor_frac = tol/100
+      if cyc_len gt 0
+        let floor_frac = tol
+      end
       if windows ge 3
         let ok_vdc = 0
         let d1 = h_vdc[1] - h_vdc[0]
         let d2 = h_vdc[2] - h_vdc[1]
-        let noise = tol/100*abs(h_vdc[2])
+        let noise = floor_frac*abs(h_vdc[2])
         if abs(d1) le noise and abs(d2) le noise
           let ok_vdc = 1
         else
@@ -261,7 +408,7 @@ while curve lt n_curves
         let ok_prcv = 0
         let d1 = h_prcv[1] - h_prcv[0]
         let d2 = h_prcv[2] - h_prcv[1]
-        let noise = tol/100*abs(h_prcv[2])
+        let noise = floor_frac*abs(h_prcv[2])
         if abs(d1) le noise and abs(d2) le noise
           let ok_prcv = 1
         else
@@ -278,7 +425,7 @@ while curve lt n_curves
           let pt_state = 1
         end
       end
-      if pt_state eq 0 and windows ge win_cap
+      if pt_state eq 0 and periods + win_len gt cur_cap
         let pt_state = 2
       end
     end
@@ -291,7 +438,7 @@ while curve lt n_curves
     let res_prcv[n_pts] = h_prcv[2]
     let res_dbm[n_pts] = 10*log10(h_prcv[2]/1e-3)
     let res_pce[n_pts] = 100*h_vdc[2]*h_vdc[2]/cur_r_load/h_prcv[2]
-    let res_periods[n_pts] = windows*cur_window
+    let res_periods[n_pts] = periods
     let res_settled[n_pts] = pt_state eq 1
     let out_vdc = res_vdc[n_pts]
     let out_vmid = res_vmid[n_pts]
@@ -301,6 +448,130 @@ while curve lt n_curves
     let out_periods = res_periods[n_pts]
     let out_settled = res_settled[n_pts]
     echo "point $&n_pts curve $&curve phase $&phase va $&va_now vdc $&out_vdc vmid $&out_vmid prcv $&out_prcv dbm $&out_dbm pce $&out_pce periods $&out_periods settled $&out_settled"
+
+    * Stress over one more period of a settled point (decks that set pce_stress)
+    * Every pair of terminals of the four devices of a stage is a pair of its
+    * nets X, Y, LO and HI, with the PMOS body on LO (stress_body_lo = 1) or HI.
+    * A strictly larger value takes the lead, so a tie keeps the first device.
+    if $?pce_stress
+      if pt_state eq 1 and out_dbm le stress_dbm_max
+        reset
+        tran $&t_step $&period 0 $&t_step
+        set run_plot = $curplot
+        let nd_vss = 0*time
+        foreach node $state_top
+          let nd_$node = v($node$sfx)
+        end
+        foreach node $state_dut
+          let nd_$node = v($inst$node)
+        end
+        let pt_pair = -1
+        let pt_fwd = -1e30
+        set pt_pair_at = none
+        set pt_fwd_at = none
+        foreach s 1 2 3 4 5 6
+          set lo = $st_lo[$s]
+          set hi = $st_hi[$s]
+          let tmp = vecmax(abs(nd_x$s - nd_y$s))
+          if tmp gt pt_pair
+            let pt_pair = tmp
+            set pt_pair_at = "$st_name[$s]xmn1 d-g (x$s y$s)"
+          end
+          let tmp = vecmax(abs(nd_x$s - nd_$lo))
+          if tmp gt pt_pair
+            let pt_pair = tmp
+            set pt_pair_at = "$st_name[$s]xmn1 d-s (x$s $lo)"
+          end
+          let tmp = vecmax(abs(nd_y$s - nd_$lo))
+          if tmp gt pt_pair
+            let pt_pair = tmp
+            set pt_pair_at = "$st_name[$s]xmn1 g-s (y$s $lo)"
+          end
+          let tmp = vecmax(abs(nd_x$s - nd_$hi))
+          if tmp gt pt_pair
+            let pt_pair = tmp
+            set pt_pair_at = "$st_name[$s]xmp1 d-s (x$s $hi)"
+          end
+          let tmp = vecmax(abs(nd_y$s - nd_$hi))
+          if tmp gt pt_pair
+            let pt_pair = tmp
+            set pt_pair_at = "$st_name[$s]xmp1 g-s (y$s $hi)"
+          end
+          if stress_body_lo eq 1
+            let tmp = vecmax(abs(nd_$hi - nd_$lo))
+            if tmp gt pt_pair
+              let pt_pair = tmp
+              set pt_pair_at = "$st_name[$s]xmp1 s-b ($hi $lo)"
+            end
+            let tmp = vecmax(nd_$hi - nd_$lo)
+            if tmp gt pt_fwd
+              let pt_fwd = tmp
+              set pt_fwd_at = "$st_name[$s]xmp1 s-b ($hi $lo)"
+            end
+            let tmp = vecmax(nd_x$s - nd_$lo)
+            if tmp gt pt_fwd
+              let pt_fwd = tmp
+              set pt_fwd_at = "$st_name[$s]xmp1 d-b (x$s $lo)"
+            end
+            let tmp = vecmax(nd_y$s - nd_$lo)
+            if tmp gt pt_fwd
+              let pt_fwd = tmp
+              set pt_fwd_at = "$st_name[$s]xmp2 d-b (y$s $lo)"
+            end
+          else
+            let tmp = vecmax(nd_x$s - nd_$hi)
+            if tmp gt pt_fwd
+              let pt_fwd = tmp
+              set pt_fwd_at = "$st_name[$s]xmp1 d-b (x$s $hi)"
+            end
+            let tmp = vecmax(nd_y$s - nd_$hi)
+            if tmp gt pt_fwd
+              let pt_fwd = tmp
+              set pt_fwd_at = "$st_name[$s]xmp2 d-b (y$s $hi)"
+            end
+          end
+        end
+
+        * Write the period's node voltages for the twin in Tcl
+        set wr_singlescale
+        set wr_vecnames
+        wrdata stress_pt$&n_pts nd_vdd nd_vmid nd_p2 nd_p1 nd_n1 nd_n2 nd_x1 nd_y1 nd_x2 nd_y2 nd_x3 nd_y3 nd_x4 nd_y4 nd_x5 nd_y5 nd_x6 nd_y6
+
+        * Carry the end state on
+        let n_last = length(time) - 1
+        foreach node $state_top
+          let tmp = v($node$sfx)[n_last]
+          alterparam ic_$node$sfx = $&tmp
+        end
+        foreach node $state_dut
+          let tmp = v($inst$node)[n_last]
+          alterparam ic_$node$sfx = $&tmp
+        end
+
+        * Keep the point's figures and the largest so far
+        * Vectors made while the run's plot is current go with it, so the
+        * figures pass through the tables of the const plot.
+        let res_pair[n_pts] = pt_pair
+        let res_fwd[n_pts] = pt_fwd
+        let res_stressed[n_pts] = 1
+        destroy $run_plot
+        setplot const
+        let pt_pair = res_pair[n_pts]
+        let pt_fwd = res_fwd[n_pts]
+        let st_n = st_n + 1
+        echo "stress $&n_pts pair $&pt_pair at $pt_pair_at fwd $&pt_fwd at $pt_fwd_at"
+        if pt_pair gt st_pair
+          let st_pair = pt_pair
+          let st_pair_pt = n_pts
+          set st_pair_at = "$pt_pair_at"
+        end
+        if pt_fwd gt st_fwd
+          let st_fwd = pt_fwd
+          let st_fwd_pt = n_pts
+          set st_fwd_at = "$pt_fwd_at"
+        end
+      end
+    end
     if cur_bis_kind eq 1
       let f_now = res_dbm[n_pts]
     else

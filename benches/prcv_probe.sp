@@ -25,6 +25,8 @@ compose plan_bis_n values 0 0
 compose plan_grid_n values 1 1
 compose plan_grid_lo values 0.58 0.86
 compose plan_grid_hi values 0.58 0.86
+let plan_cycles = 0*plan_freq
+let plan_lane = 0*plan_freq
 let plan_vdc_per_va = 5.6
 .endc
 

@@ -90,8 +90,11 @@ You can run every test named here with ``make test``. Tests are written as
      - Row ``stress``: the largest pair voltage up to +10 dBm at most 1.6 V.
        The bench also prints the largest forward bias, and the study states
        where the models stop.
-     - open: bench ``stress`` (``rect:spec:stress``, ``brief:bench:stress``)
-       and the study (``brief:study:junction_limit``)
+     - ``benches/stress.sp`` on both netlists at every corner, its figure
+       taken again in Tcl from the waveforms that the deck writes
+       (``stress.test``). The forward bias against P_rcv and the limit of
+       the models are in ``doc/rect.md`` (Stress, self-limit and the LDCF
+       gain).
    * - L2
      - Two equal windows within 0.5 % accepted points 13 %, 7 % and 2.5 %
        low at 50 kOhm.
@@ -169,8 +172,9 @@ You can run every test named here with ``make test``. Tests are written as
      - high
      - Both blocks are tiled before the figure counts, and the report shows
        both netlists extracted.
-     - Both blocks are tiled and extracted (``doc/rect.md``). The bench is
-       open (``brief:bench:sbgain``).
+     - ``benches/sbgain.sp`` runs ``rect`` and ``rect_sb`` side by side,
+       and signoff's run folders hold both extracted netlists
+       (``doc/rect.md``).
    * - D3
      - An own sampler in ``abers mc`` would judge ``discharge_1v0_mc`` a
        second time with other draws, so the two verdicts could differ on one
@@ -194,7 +198,10 @@ You can run every test named here with ``make test``. Tests are written as
      - Windows of whole cycles, found from the per-period P_rcv, accepted
        when three agree. The time step is checked at an SB point. The rule
        is tested on a synthetic cycle and a constant series.
-     - open: bench ``sbgain`` (``brief:bench:sbgain``)
+     - ``benches/pce.inc`` with ``plan_cycles``, used by
+       ``benches/sbgain.sp``; ``pce.test pce-cycle-found``,
+       ``pce-cycle-short``, ``pce-cycle-constant`` and ``pce-cycle-off``.
+       The SB point of ``benches/timestep.sp`` checks the step.
    * - case 1
      - RSTN can follow the rail at 0.3 to 0.7 V before the bias starts, or
        fall again at 2.5 V, while ``trip_rise_v`` and ``hyst_mv`` still pass.
@@ -217,8 +224,9 @@ You can run every test named here with ``make test``. Tests are written as
        tolerance, and VDC of that settled point is printed. The +5 and
        +10 dBm points of ``selflimit`` and ``stress`` are found the same way.
      - ``benches/pce953.sp`` bisects to -5 dBm within 0.05 dB and prints
-       VDC of that settled point (``pce.test pce-bisect-dbm``). Open:
-       ``rect:spec:stress`` and ``brief:bench:selflimit``. The case held in the
+       VDC of that settled point (``pce.test pce-bisect-dbm``).
+       ``benches/selflimit.sp`` and ``benches/stress.sp`` bisect to +5 and
+       +10 dBm within 0.05 dB the same way. The case held in the
        probe deck ``benches/probe_m5dbm.sp`` (mos_ss, cap_wcs, 600 periods at
        T/60, the last 100 averaged), runs
        ``rect-probe_m5dbm-sch-ss-{5,4,7}-e4be4f7-dirty`` at va 0.355, 0.4068

@@ -12,20 +12,20 @@ set tmp [scratch pce]
 # Plan of one curve at 953 MHz into 10 kOhm, with the keys given over it
 proc plan {args} {
     set plan [dict create freq 953e6 r_load 10e3 step_div 100 window 30 cap 600 tol 0.005 \
-        bis_kind 0 bis_target 0 bis_tol 0 bis_start 0 bis_ratio 0 bis_tries 0 bis_n 0 \
+        cycles 0 lane 0 bis_kind 0 bis_target 0 bis_tol 0 bis_start 0 bis_ratio 0 bis_tries 0 bis_n 0 \
         grid_n 0 grid_lo 0 grid_hi 0 vdc_per_va 1]
     return [dict merge $plan $args]
 }
 
 # Run benches/pce.inc on the fake rect of tests/cases; returns the output
 # params sets the .param lines of the fake rect.
-proc drive {name plan params} {
+proc drive {name plan params {extra {}}} {
     global tmp
     set dir [file join $tmp $name]
     file mkdir $dir
     set lines [list "* $name: benches/pce.inc on tests/cases/fake_rect.spice" \
         [slurp [root tests cases fake_rect.spice]] \
-        "XDUT rfp rfn vdd vmid 0 rect" \
+        "XDUT rfp rfn vdd vmid 0 rect" {*}$extra \
         ".param [join [lmap {k v} $params {set _ "$k=$v"}]]" \
         ".control" "setplot const"]
     dict for {key value} $plan {
@@ -90,6 +90,72 @@ test pce-settle-value {a settled point reads the window mean, within 0.5 % of 1 
     list [dict get $point settled] [expr {abs([dict get $point vdc] - 1.0) < 0.005}] \
         [expr {abs([dict get $point prcv] - 1e-3) < 1e-9}]
 } -result {1 1 1}
+
+# --- settling over a slow cycle -----------------------------------------------
+# The fake's P_rcv and output swing by fake_m = 5 % over a cycle of 40 periods
+# around P_rcv = va^2/1 kOhm = 1 mW; the output settles within 3 periods
+# (R_L C). A window of 30 periods holds three quarters of a cycle, so its mean
+# moves by up to 2 % from window to window, four times the tolerance. Three
+# windows of exactly one cycle each read 1 mW within 0.1 %.
+
+set quick [expr {3 / 953e6 / 10e3}]
+
+# Cycle line of a run: its length and window, or {} when none was found
+proc cycle {out} {
+    if {![regexp {cycle of (\S+) periods: windows of (\S+) periods} $out -> length window]} {
+        return {}
+    }
+    list $length $window
+}
+
+test pce-cycle-found {a cycle of 40 periods is found, and windows of one cycle read its mean} -body {
+    set out [drive cycle_found [plan cycles 1 grid_n 1 grid_lo 1 grid_hi 1 vdc_per_va 1] \
+        [list fake_c $quick fake_m 0.05 fake_cyc 40]]
+    lassign [cycle $out] length window
+    set point [lindex [dict get [abers::study::points $out drive] points] 0]
+    list [expr {abs($length - 40) <= 1}] $window [dict get $point settled] \
+        [expr {abs([dict get $point prcv] / 1e-3 - 1) < 0.001}]
+} -result {1 40 1 1}
+
+test pce-cycle-short {a cycle of 12 periods gives windows of three cycles, 36 periods (30/12 rounded)} -body {
+    set out [drive cycle_short [plan cycles 1 grid_n 1 grid_lo 1 grid_hi 1 vdc_per_va 1] \
+        [list fake_c $quick fake_m 0.05 fake_cyc 12]]
+    lassign [cycle $out] length window
+    set point [lindex [dict get [abers::study::points $out drive] points] 0]
+    list [expr {abs($length - 12) <= 0.5}] $window [dict get $point settled] \
+        [expr {abs([dict get $point prcv] / 1e-3 - 1) < 0.001}]
+} -result {1 36 1 1}
+
+test pce-cycle-constant {a constant series finds no cycle and settles in three windows} -body {
+    set out [drive cycle_constant [plan cycles 1 grid_n 1 grid_lo 1 grid_hi 1 vdc_per_va 1] \
+        [list fake_c $quick]]
+    set point [lindex [dict get [abers::study::points $out drive] points] 0]
+    list [cycle $out] [dict get $point settled] [dict get $point periods] \
+        [expr {abs([dict get $point prcv] / 1e-3 - 1) < 1e-6}]
+} -result {{} 1 90 1}
+
+test pce-cycle-off {without the cycle rule, windows of 30 periods read the cycle as noise} -body {
+    set out [drive cycle_off [plan cycles 0 grid_n 1 grid_lo 1 grid_hi 1 vdc_per_va 1] \
+        [list fake_c $quick fake_m 0.05 fake_cyc 40]]
+    set point [lindex [dict get [abers::study::points $out drive] points] 0]
+    list [cycle $out] [dict get $point settled] [dict get $point periods]
+} -result {{} 0 600}
+
+# --- lanes: a second block with its own sources ------------------------------
+# Curve 0 drives rect, whose sources see 1 kOhm; curve 1 drives the rect_sb of
+# benches/lane_sb.inc, whose sources see 2 kOhm. At va = 1 V the two read
+# P_rcv = 1 mW and 0.5 mW.
+
+test pce-lane {each curve reads P_rcv from the block of its own lane} -body {
+    set lane [abers::sim::inline ".include \$ROOT/benches/lane_sb.inc" lane]
+    set out [drive lane [plan freq {953e6 953e6} r_load {10e3 10e3} step_div {100 100} window {30 30} \
+        cap {600 600} tol {0.005 0.005} cycles {0 0} lane {0 1} bis_kind {0 0} bis_target {0 0} \
+        bis_tol {0 0} bis_start {0 0} bis_ratio {0 0} bis_tries {0 0} bis_n {0 0} \
+        grid_n {1 1} grid_lo {1 1} grid_hi {1 1}] [list fake_c $quick] [list $lane]]
+    lmap p [dict get [abers::study::points $out drive] points] {
+        format %.4f [expr {[dict get $p prcv] * 1e3}]
+    }
+} -result {1.0000 0.5000}
 
 # --- peak: a parabola in dBm ------------------------------------------------
 # PCE = 50 - 0.5 (x - 2)^2 with x in dBm; the grid 0.5 V to 2 V spans
@@ -192,7 +258,7 @@ test pce-worst-limit {a limit with neither or both bounds is an error} -body {
 # --- study output ----------------------------------------------------------
 
 set curve0 "curve 0: freq 9.53E+08 Hz, r_load 10000 Ohm, window 30 periods, cap 600 periods, step T/100"
-set windows "window 1 vdc 2.0 prcv 0.001\nwindow 2 vdc 2.6 prcv 0.001\nwindow 3 vdc 2.7 prcv 0.001"
+set windows "window 1 vdc 2.0 prcv 0.001 periods 30\nwindow 2 vdc 2.6 prcv 0.001 periods 30\nwindow 3 vdc 2.7 prcv 0.001 periods 30"
 set point0 "$windows\npoint 0 curve 0 phase 4 va 0.5 vdc 2.7 vmid 1.35 prcv 0.001 dbm 0 pce 72.9 periods 90 settled 1"
 set point1 "$windows\npoint 1 curve 0 phase 4 va 0.6 vdc 3.3 vmid 1.65 prcv 0.0016 dbm 2.04 pce 68.1 periods 90 settled 0"
 set peak0 "curve 0: peak_ok 0 peak_pct 0 peak_dbm 0 bis_ok 0 bis_vdc 0 bis_dbm 0"
@@ -221,7 +287,7 @@ test pce-points-order {a point out of order is an error} -body {
 
 test pce-points-windows {a point whose windows do not add up to its periods is an error} -body {
     abers::study::points [join [list $curve0 [string map {"periods 90" "periods 120"} $point0] $peak0] \n] case
-} -returnCodes error -result {case line 5: point 0 has 3 windows for 120 periods}
+} -returnCodes error -result {case line 5: point 0 has 3 windows of 90 periods for 120 periods}
 
 test pce-points-window-garbled {a garbled window line is an error} -body {
     abers::study::points [join [list $curve0 "window 1 vdc 2.0 prcv" $point0 $peak0] \n] case

@@ -10,7 +10,7 @@ namespace import ::abers::testkit::*
 set tmp [scratch sim]
 set kit PDK=ihp-sg13g2
 set leak [abers::sim::bench leak]
-set built "leak, latch, pce953, pce2g, sens50k, timestep, cold, pce, prcv_probe"
+set built "leak, latch, pce953, pce2g, sens50k, stress, selflimit, sbgain, timestep, cold, pce, prcv_probe"
 
 # Return {code stderr} of a failing run; stdout must be empty
 proc refused {r} {
@@ -177,11 +177,9 @@ test sim-bad-netlist {an unknown netlist kind: one line, exit 1} -body {
     refused [run $tmp [list $kit $build] sim rect -bench leak -netlist lay]
 } -result {1 {abers: netlist 'lay' is none of sch, ext, both}}
 
-test sim-bench-not-built {a bench of the specification not built yet says so} -body {
-    list [refused [run $tmp [list $kit $build] sim rect -bench stress]] \
-         [refused [run $tmp [list $kit $build] sim rect -bench sbgain]]
-} -result [list [list 1 "abers: bench 'stress' is not built yet; abers sim runs $built"] \
-    [list 1 "abers: bench 'sbgain' is not built yet; abers sim runs $built"]]
+test sim-bench-both-blocks {a bench of both blocks refuses -bias sb} -body {
+    refused [run $tmp [list $kit $build] sim rect -bench sbgain -bias sb -corners tt]
+} -result {1 {abers: abers sim rect: -bench sbgain runs rect and rect_sb together, so it takes no -bias sb}}
 
 test sim-bench-unknown {an unknown bench: one line, exit 1} -body {
     refused [run $tmp [list $kit $build] sim rect -bench weld]

@@ -46,6 +46,29 @@ namespace eval ::abers::sim {
             about "P_rcv for VDC = 0.6 V, 953 MHz, R_L = 50 kOhm"
             wall_s 7200
         }
+        stress {
+            deck stress.sp
+            rows {max_pair_v {max 1.6 unit V}}
+            figures {max_pair_v max_fwd_v}
+            about "largest voltage between two terminals of a transistor, P_rcv up to +10 dBm, 953 MHz, 10 kOhm"
+            stress {tol 0.001}
+            wall_s 3600
+        }
+        selflimit {
+            deck selflimit.sp
+            rows {vdc_rise_v {max 0.35 unit V stretch 1}}
+            figures {vdc_5dbm_v vdc_10dbm_v vdc_rise_v}
+            about "rise of VDC from P_rcv = +5 dBm to +10 dBm, 953 MHz, 10 kOhm"
+            wall_s 3600
+        }
+        sbgain {
+            deck sbgain.sp
+            rows {ldcf_minus_sb_pts {min 2 unit points stretch 1}}
+            figures {pce_ldcf_pct pce_sb_pct ldcf_minus_sb_pts}
+            blocks {rect rect_sb}
+            about "peak PCE of rect minus peak PCE of rect_sb, 953 MHz, 10 kOhm"
+            wall_s 3600
+        }
         timestep {
             deck timestep.sp
             rows {
@@ -53,9 +76,14 @@ namespace eval ::abers::sim {
                 vdc953_step_pct {max 0.1 unit %}
                 pce2g_step_pts {max 0.1 unit points}
                 vdc50k_step_pct {max 0.1 unit %}
+                pce953sb_step_pts {max 0.1 unit points}
+                vdc10dbm_step_pct {max 0.1 unit %}
+                stress_step_pct {max 0.1 unit %}
             }
-            figures {pce953_step_pts vdc953_step_pct pce2g_step_pts prcv50k_step_pct vdc50k_step_pct}
-            about "move of each figure when the maximum step of its deck is halved (T/150 at 953 MHz into 10 kOhm, T/100 elsewhere)"
+            figures {pce953_step_pts vdc953_step_pct pce2g_step_pts prcv50k_step_pct vdc50k_step_pct
+                pce953sb_step_pts vdc10dbm_step_pct stress_step_pct}
+            blocks {rect rect_sb}
+            about "move of each figure when the maximum step of its deck is halved (T/150 at 953 MHz into 10 kOhm for rect and rect_sb, T/100 elsewhere)"
             wall_s 3600
         }
         cold {
@@ -79,8 +107,6 @@ namespace eval ::abers::sim {
         }
     }
 
-    # Benches of the specification not built yet
-    variable planned {stress selflimit sbgain}
 
     variable leaves {stage_ldcf stage_sb ccap scap}
     variable netlists {sch schematic ext extracted}
@@ -146,16 +172,12 @@ proc ::abers::sim::options {argv} {
 # Look up a bench
 proc ::abers::sim::bench {name} {
     variable benches
-    variable planned
     set built [join [dict keys $benches] {, }]
     if {$name eq ""} {
         ::abers::fail "abers sim rect needs -bench ($built)"
     }
     if {[dict exists $benches $name]} {
         return [dict get $benches $name]
-    }
-    if {$name in $planned} {
-        ::abers::fail "bench '$name' is not built yet; abers sim runs $built"
     }
     ::abers::fail "unknown bench '$name'; abers sim runs $built"
 }
@@ -320,10 +342,10 @@ proc ::abers::sim::expected {spec deck} {
 }
 
 # Gather the schematic netlists
-proc ::abers::sim::schematic {cell dir} {
+proc ::abers::sim::schematic {blocks dir} {
     variable leaves
     set paths {}
-    foreach name [list {*}$leaves $cell] {
+    foreach name [list {*}$leaves {*}$blocks] {
         set path [file join $dir $name.spice]
         if {![file isfile $path]} {
             ::abers::fail "no schematic netlist $path (abers size writes it)"
@@ -428,6 +450,15 @@ proc ::abers::sim::rect {args} {
     set kinds [dict get $options kinds]
     set wall [expr {[dict exists $spec wall_s] ? [dict get $spec wall_s] : $::abers::spice::wall_s}]
 
+    # A bench of both blocks runs them side by side, whatever -bias says
+    set blocks [list $cell]
+    if {[dict exists $spec blocks]} {
+        if {[dict get $options bias] ne "ldcf"} {
+            ::abers::fail "abers sim rect: -bench [dict get $options bench] runs rect and rect_sb together, so it takes no -bias sb"
+        }
+        set blocks [dict get $spec blocks]
+    }
+
     # Check the kit and its corners
     set kit [::abers::spice::kit]
     set needed $corners
@@ -473,10 +504,14 @@ proc ::abers::sim::rect {args} {
     set sources [dict create]
     foreach kind $kinds {
         if {$kind eq "sch"} {
-            dict set sources sch [schematic $cell [dict get $options cells]]
+            dict set sources sch [schematic $blocks [dict get $options cells]]
         } else {
-            puts "extracting $cell with signoff extract [dict get $options config]"
-            dict set sources ext [list [extract $cell [dict get $options config]]]
+            set paths {}
+            foreach block $blocks {
+                puts "extracting $block with signoff extract [dict get $options config]"
+                lappend paths [extract $block [dict get $options config]]
+            }
+            dict set sources ext $paths
         }
     }
 
@@ -529,7 +564,46 @@ proc ::abers::sim::rect {args} {
     }
 
     puts -nonewline [report $options $spec $dirs $figures]
+
+    # Take the largest pair voltage again in Tcl from the written waveforms
+    if {[dict exists $spec stress]} {
+        lassign [stress_twin $options $spec $dirs $figures $sources] text missed
+        puts -nonewline $text
+        if {$missed} {
+            ::abers::fail "stress: twin MISS, the largest pair voltage of the deck and of the waveforms differ by more than [format %g [expr {100 * [dict get $spec stress tol]}]] %"
+        }
+    }
     return
+}
+
+# Compare the deck's largest pair voltage with the Tcl one of each run
+# The Tcl figure reads the devices from the netlist that the run simulated, so
+# it checks the deck's table of stage nets as well as its arithmetic.
+proc ::abers::sim::stress_twin {options spec dirs figures sources} {
+    variable netlists
+    set fmt ::abers::units::fmt
+    set tol [dict get $spec stress tol]
+    set text "\nstress twin: the largest pair voltage from the stress_pt* waveforms, tolerance [format %g [expr {100 * $tol}]] %\n"
+    set line "%-10s %-7s %11s %11s %8s %7s  %s\n"
+    append text [format $line netlist corner "deck (V)" "Tcl (V)" ratio twin "set by (Tcl)"]
+    set missed 0
+    dict for {run dir} $dirs {
+        lassign $run kind corner
+        set paths [dict get $sources $kind]
+        set texts [lmap path $paths {::abers::slurp $path}]
+        set names [lmap path $paths {::abers::relative $path}]
+        set tcl [::abers::stress::twin $dir $texts [dict get $options cell] $names]
+        set deck [dict get $figures $run max_pair_v]
+        set result [twin $deck [dict get $tcl pair] $tol]
+        if {$result ne "met"} {
+            set missed 1
+        }
+        lassign [dict get $tcl pair_at] device pair file
+        append text [format $line [dict get $netlists $kind] $corner [$fmt $deck] [$fmt [dict get $tcl pair]] \
+            [format %.5f [ratio $deck [dict get $tcl pair]]] [expr {$result eq "met" ? "met" : "MISS"}] \
+            "$device $pair in $file, [dict get $tcl files] points"]
+    }
+    return [list $text $missed]
 }
 
 # Format the tables, the runs and the twin
@@ -547,9 +621,10 @@ proc ::abers::sim::report {options spec dirs figures} {
     # Tabulate each row over the corners
     dict for {figure row} [dict get $spec rows] {
         set unit [dict get $row unit]
-        set limit [dict remove $row unit]
+        set limit [dict remove $row unit stretch]
         set bound [expr {[dict exists $limit max] ? "<= [dict get $limit max]" : ">= [dict get $limit min]"}]
-        append text "$cell [dict get $options bench].$figure, [dict get $spec about]\n\n"
+        set kind [expr {[dict exists $row stretch] ? ", a stretch row (printed, gates nothing)" : ""}]
+        append text "$cell [dict get $options bench].$figure, [dict get $spec about]$kind\n\n"
         set line "%-7s %15s %15s %11s %10s %10s\n"
         append text [format $line corner "schematic ($unit)" "extracted ($unit)" "limit ($unit)" schematic extracted]
         foreach corner $corners {

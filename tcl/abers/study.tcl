@@ -25,6 +25,7 @@ proc ::abers::study::points {text source} {
     set curves [dict create]
     set points {}
     set windows {}
+    set window_periods 0
     set n 0
     foreach line [split $text \n] {
         incr n
@@ -55,11 +56,12 @@ proc ::abers::study::points {text source} {
             continue
         }
         if {[regexp {^window } $line]} {
-            if {![regexp {^window ([0-9]+) vdc (\S+) prcv (\S+)$} $line -> k vdc prcv]} {
+            if {![regexp {^window ([0-9]+) vdc (\S+) prcv (\S+) periods ([0-9]+)$} $line -> k vdc prcv length]} {
                 ::abers::fail "$where: window line does not parse: '$line'"
             }
             numbers [list $vdc $prcv] $where
             lappend windows [list $vdc $prcv]
+            incr window_periods $length
             continue
         }
         if {[regexp {^point } $line]} {
@@ -73,11 +75,12 @@ proc ::abers::study::points {text source} {
             if {![dict exists $curves [dict get $point curve]]} {
                 ::abers::fail "$where: point of curve [dict get $point curve] before its curve line"
             }
-            if {[llength $windows] * [dict get [dict get $curves [dict get $point curve]] window] != [dict get $point periods]} {
-                ::abers::fail "$where: point $index has [llength $windows] windows for [dict get $point periods] periods"
+            if {$window_periods != [dict get $point periods]} {
+                ::abers::fail "$where: point $index has [llength $windows] windows of $window_periods periods for [dict get $point periods] periods"
             }
             dict set point windows $windows
             set windows {}
+            set window_periods 0
             if {$index != [llength $points]} {
                 ::abers::fail "$where: point $index out of order"
             }

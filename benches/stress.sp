@@ -1,0 +1,54 @@
+* stress: largest terminal-pair voltage and forward PMOS junction bias, rect, 953 MHz, 10 kOhm
+
+* Device under test
+XDUT rfp rfn vdd vmid 0 rect
+
+* Plan of the one sweep
+* Steps of 30 % in the amplitude of each source sweep P_rcv up from about
+* 0 dBm until +10 dBm is passed; five bisection steps then find +10 dBm
+* within 0.05 dB. Every settled point at or under +10.05 dBm counts, and its
+* stress is taken over one more period.
+* The step is T/100: at these drives the figures move less than 0.1 % with
+* it halved (benches/timestep.sp).
+.control
+setplot const
+compose plan_freq values 953e6
+compose plan_r_load values 10e3
+compose plan_step_div values 100
+compose plan_window values 30
+compose plan_cap values 600
+compose plan_tol values 0.005
+compose plan_bis_kind values 1
+compose plan_bis_target values 10
+compose plan_bis_tol values 0.05
+compose plan_bis_start values 0.5
+compose plan_bis_ratio values 1.3
+compose plan_bis_tries values 8
+compose plan_bis_n values 5
+compose plan_grid_n values 0
+compose plan_grid_lo values 0
+compose plan_grid_hi values 0
+let plan_cycles = 0*plan_freq
+let plan_lane = 0*plan_freq
+let plan_vdc_per_va = 5
+set pce_stress
+let stress_body_lo = 1
+let stress_dbm_max = 10.05
+.endc
+
+* Drive, load and settled points
+.include $ROOT/benches/pce.inc
+
+* Print the figures
+* A check that failed leaves its figure unprinted, so the row fails.
+.control
+if bis_ok[0] eq 1 and st_n ge 1
+  let max_pair_v = st_pair
+  let max_fwd_v = st_fwd
+  print max_pair_v max_fwd_v
+  echo "max_pair_v set by $st_pair_at at point $&st_pair_pt, over $&st_n points"
+  echo "max_fwd_v set by $st_fwd_at at point $&st_fwd_pt"
+end
+.endc
+
+.end

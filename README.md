@@ -85,6 +85,9 @@ each curve into `build/runs/rect-pce-study-1-<commit>/`.
 | `bin/abers sim rect -bench pce953` | a spec deck on both netlists, with each row's worst corner; also `pce2g` and `sens50k` |
 | `bin/abers sim rect -bench pce -short` | the study: PCE and VDC against P_rcv, `results.csv` and plots; without `-short`, six curves of 16 points |
 | `bin/abers sim rect -bench prcv_probe` | the P_rcv twin: the deck's P_rcv against a Tcl integral of the waveforms that it writes, within 2 % |
+| `bin/abers sim rect -bench stress` | the largest voltage between two terminals of any transistor up to +10 dBm, and the largest forward PMOS junction bias, with the figure taken again in Tcl from the waveforms that the deck writes |
+| `bin/abers sim rect -bench selflimit` | the rise of VDC from +5 to +10 dBm |
+| `bin/abers sim rect -bench sbgain` | peak PCE of `rect` against `rect_sb`, both blocks in one deck |
 | `bin/abers sim rect -bench timestep` | each spec deck's figure with its maximum step halved |
 | `bin/abers sim rect -bench cold` | a transient from zero against points that continue, in CPU seconds |
 | `bin/abers extract rect` | `signoff extract` of the layout, then the fingers merged into `build/merged/rect.spice`, the netlist that signoff judges; `-bias sb` for `rect_sb` |

@@ -19,9 +19,42 @@ Copies of `../fixtures/leak-tt.stdout.txt`, each with one deliberate fault:
 Netlists written for the tests:
 
 - `fake_rect.spice`: a linear stand-in for `rect`, with the ports and inner
-  nets of the block. Each source sees a resistor, so P_rcv is known by hand,
+  nets of the block. Each source sees a resistance, so P_rcv is known by hand,
   and the output settles with a set time constant to the VDC that a chosen
-  parabola of PCE in dBm gives. `tests/pce.test` drives `benches/pce.inc` on it.
+  parabola of PCE in dBm gives. An oscillator on X1 and Y1 can scale both
+  currents over a slow cycle, and a second block `rect_sb`, whose sources see
+  2 kOhm, stands in for the second lane. `tests/pce.test` drives
+  `benches/pce.inc` on it.
 - `fingers.spice`: five fingers of one NMOS as Magic writes them, two of them
   with drain and source swapped, beside a MIM cap and a wiring cap.
   `tests/spice.test` merges it by hand and in ngspice.
+
+Netlists and waves of the stress twin (`tests/stress.test`):
+
+- `stress_pair.spice`: a block `pair` of two levels with three MOS. The
+  instance `XH1` of `half` holds an NMOS and a PMOS whose body is on LO, as in
+  `stage_ldcf`. The top PMOS `XMP3` has its body on its own port `WELL` and its
+  model on a continuation line, beside a MIM cap that the twin leaves out.
+- `stress_flat.spice`: a few lines of `build/merged/rect.spice` (two MIM caps,
+  two wiring caps and four MOS), with the line of `XM2` split over continuation
+  lines. The flat netlist must give its four MOS in order.
+- `stress_wave_hand.txt`: three rows of the nets of `stress_pair.spice` in the
+  format of `wrdata`. The largest pair (1.5 V on g-s of `xh1.xmp1`) and forward
+  bias (1.3 V on s-b of `xmp3`) are worked out by hand in the test.
+- `stress_wave_order.txt` and `stress_wave_tie.txt`: two rows each, with the
+  largest pair in one device (0.9 V against 0.5 V) or equal in two (0.7 V).
+  The twin is run with the two devices in both orders.
+- `stress_wave_drain.txt` and `stress_wave_reverse.txt`: two rows each, with a
+  PMOS drain above its body (0.6 V) and with every junction reverse biased
+  (the least negative, -0.2 V, is the figure).
+
+Copies of `stress_wave_hand.txt`, each with one deliberate fault, which the
+wave reader must refuse:
+
+- `stress_wave_garbled.txt`: the value 0.9 of `nd_mid` garbled to `9.0000x000e-01`.
+- `stress_wave_cut.txt`: the last row cut after four columns.
+- `stress_wave_notime.txt`: `time` removed from the header.
+- `stress_wave_single.txt`: the header and the first row only.
+- `stress_wave_back.txt`: the time of the last row set back to 0.5 ns.
+- `stress_wave_missing.txt`: the column `nd_well` removed, so `xmp3` has a net
+  without a column.
