@@ -50,7 +50,7 @@ let share_y6 = 5.5/6
 * Size the result tables
 * ngspice cannot index a vector of length 1, so each curve's entries are
 * copied into cur_ scalars and every table has one spare entry.
-set plan_keys = ( freq r_load step_div window cap tol cycles lane grid_n grid_lo grid_hi bis_kind bis_target bis_tol bis_start bis_ratio bis_tries bis_n )
+set plan_keys = ( freq r_load step_div window cap tol cycles lane grid_n grid_lo grid_hi bis_kind bis_target bis_tol bis_start bis_ratio bis_power bis_width bis_tries bis_n )
 let n_curves = length(plan_freq)
 let n_max = 0
 let curve = 0
@@ -121,6 +121,11 @@ let f_prev = 0
 let va_prev = 0
 let direction = 0
 let tries = 0
+let va_prev2 = 0
+let f_prev2 = 0
+let g_lo = 0
+let g_hi = 1e30
+let k_fit = 0
 let f_now = 0
 let b_ok = 0
 let va_now = 0
@@ -188,6 +193,8 @@ while curve lt n_curves
     let bis_step = 0
     let tries = 0
     let b_ok = 0
+    let g_lo = 0
+    let g_hi = 1e30
   end
   let grid_i = 0
   let grid_start = -1
@@ -197,8 +204,32 @@ while curve lt n_curves
     * Pick the amplitude of the point
     if phase eq 1
       let va_now = cur_bis_start
-      if tries gt 0
+      if tries gt 0 and cur_bis_power eq 0
         let va_now = va_prev*cur_bis_ratio^direction
+      end
+
+      * Aim past the target along VDC ~ va^k (bis_power > 0, VDC targets)
+      * k comes from the last two points once they give a rising VDC, else
+      * from the plan. The aim lies a step of bis_ratio past the target, so
+      * that points fall on both sides of it close together.
+      if tries gt 0 and cur_bis_power gt 0
+        let k_fit = cur_bis_power
+        if tries gt 1 and va_prev ne va_prev2
+          let tmp = ln(f_prev/f_prev2)/ln(va_prev/va_prev2)
+          if tmp gt 0
+            let k_fit = tmp
+          end
+        end
+        let direction = 1
+        if f_prev gt target
+          let direction = -1
+        end
+        let va_now = va_prev*(target/f_prev)^(1/k_fit)*cur_bis_ratio^direction
+        if g_lo gt 0 and g_hi lt 1e30
+          if va_now le g_lo or va_now ge g_hi
+            let va_now = sqrt(g_lo*g_hi)
+          end
+        end
       end
     end
     if phase eq 3
@@ -606,12 +637,31 @@ while curve lt n_curves
         echo "curve $&curve: a point of the bracket search did not settle, so no figure"
         let phase = 4
       else
-        if tries eq 0
+        if cur_bis_power gt 0
+
+          * Keep the nearest points on each side; a close pair starts the bisection
+          if f_now lt target and va_now gt g_lo
+            let g_lo = va_now
+          end
+          if f_now ge target and va_now lt g_hi
+            let g_hi = va_now
+          end
+          if g_lo gt 0 and g_hi lt 1e30
+            if g_hi/g_lo le cur_bis_width or tries + 1 ge cur_bis_tries
+              let b_ok = 1
+              let b_lo = g_lo
+              let b_hi = g_hi
+              let phase = 3
+            end
+          end
+        end
+        if tries eq 0 and cur_bis_power eq 0
           let direction = 1
           if f_now gt target
             let direction = -1
           end
-        else
+        end
+        if tries gt 0 and cur_bis_power eq 0
           if (f_now - target)*(f_prev - target) le 0
             let b_ok = 1
             let b_lo = va_prev
@@ -623,6 +673,8 @@ while curve lt n_curves
             let phase = 3
           end
         end
+        let va_prev2 = va_prev
+        let f_prev2 = f_prev
         let va_prev = va_now
         let f_prev = f_now
         let tries = tries + 1

@@ -19,6 +19,8 @@ compose plan_cap values 600 600
 compose plan_tol values 0.005 0.005
 compose plan_cycles values 1 1
 compose plan_lane values 0 1
+let plan_bis_power = 0*plan_freq
+let plan_bis_width = 0*plan_freq
 compose plan_grid_n values 6 6
 compose plan_grid_lo values 0.42 0.42
 compose plan_grid_hi values 0.95 0.95

@@ -30,6 +30,8 @@ compose plan_grid_lo values 0
 compose plan_grid_hi values 0
 let plan_cycles = 0*plan_freq
 let plan_lane = 0*plan_freq
+let plan_bis_power = 0*plan_freq
+let plan_bis_width = 0*plan_freq
 let plan_vdc_per_va = 5
 set pce_stress
 let stress_body_lo = 1

@@ -44,6 +44,8 @@ let plan_bis_tries = vector(n_plan)*0
 let plan_bis_n = vector(n_plan)*0
 let plan_cycles = 0*plan_freq
 let plan_lane = 0*plan_freq
+let plan_bis_power = 0*plan_freq
+let plan_bis_width = 0*plan_freq
 let plan_vdc_per_va = 2
 .endc
 

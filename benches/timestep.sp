@@ -32,6 +32,8 @@ let plan_bis_tries = vector(n_plan)*0
 let plan_bis_n = vector(n_plan)*0
 compose plan_cycles values 0 0 0 0 0 0 1 1 0 0
 compose plan_lane values 0 0 0 0 0 0 1 1 0 0
+let plan_bis_power = 0*plan_freq
+let plan_bis_width = 0*plan_freq
 let plan_vdc_per_va = 5.6
 set pce_stress
 let stress_body_lo = 1

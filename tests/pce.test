@@ -12,7 +12,7 @@ set tmp [scratch pce]
 # Plan of one curve at 953 MHz into 10 kOhm, with the keys given over it
 proc plan {args} {
     set plan [dict create freq 953e6 r_load 10e3 step_div 100 window 30 cap 600 tol 0.005 \
-        cycles 0 lane 0 bis_kind 0 bis_target 0 bis_tol 0 bis_start 0 bis_ratio 0 bis_tries 0 bis_n 0 \
+        cycles 0 lane 0 bis_kind 0 bis_target 0 bis_tol 0 bis_start 0 bis_ratio 0 bis_power 0 bis_width 0 bis_tries 0 bis_n 0 \
         grid_n 0 grid_lo 0 grid_hi 0 vdc_per_va 1]
     return [dict merge $plan $args]
 }
@@ -150,7 +150,7 @@ test pce-lane {each curve reads P_rcv from the block of its own lane} -body {
     set lane [abers::sim::inline ".include \$ROOT/benches/lane_sb.inc" lane]
     set out [drive lane [plan freq {953e6 953e6} r_load {10e3 10e3} step_div {100 100} window {30 30} \
         cap {600 600} tol {0.005 0.005} cycles {0 0} lane {0 1} bis_kind {0 0} bis_target {0 0} \
-        bis_tol {0 0} bis_start {0 0} bis_ratio {0 0} bis_tries {0 0} bis_n {0 0} \
+        bis_tol {0 0} bis_start {0 0} bis_ratio {0 0} bis_power {0 0} bis_width {0 0} bis_tries {0 0} bis_n {0 0} \
         grid_n {1 1} grid_lo {1 1} grid_hi {1 1}] [list fake_c $quick] [list $lane]]
     lmap p [dict get [abers::study::points $out drive] points] {
         format %.4f [expr {[dict get $p prcv] * 1e3}]
@@ -222,6 +222,38 @@ test pce-bisect-short {too few steps to meet the tolerance give no figure} -body
         bis_ratio 1.08 bis_tries 6 bis_n 1] [list fake_c $fast]]
     list [dict get [peak $out] bis_ok] [regexp {misses the target by} $out]
 } -result {0 1}
+
+# --- aimed bracket search ------------------------------------------------------
+# VDC = va on the fake, so VDC ~ va^k with k = 1, while the plan's prior is 8.
+# From 0.5 V the first aim, 0.5 (0.6/0.5)^(1/8) 1.005 = 0.5141 V, stays under the
+# target; the two points then give k = 1, whose aim 0.6030 V lies over it, and
+# the next aim back, 0.5970 V, closes a bracket of 1.010, inside the width of
+# 1.015. Steps of 6 % from 0.5 V need five points for the same bracket.
+
+# Phase-1 amplitudes of a run, rounded to 0.1 mV
+proc bracket {out} {
+    set points [dict get [abers::study::points $out drive] points]
+    lmap p [lsearch -all -inline -index 3 $points 1] {format %.4f [dict get $p va]}
+}
+
+test pce-aim-hand {three aimed points close the bracket, and VDC = 0.6 V is found within 1 %} -body {
+    set out [drive aim_hand [plan bis_kind 2 bis_target 0.6 bis_tol 0.01 bis_start 0.5 \
+        bis_ratio 1.005 bis_power 8 bis_width 1.015 bis_tries 6 bis_n 4] [list fake_c $fast]]
+    set p [peak $out]
+    list [bracket $out] [dict get $p bis_ok] [expr {abs([dict get $p bis_vdc] / 0.6 - 1) < 0.01}]
+} -result {{0.5000 0.5141 0.6030 0.5970} 1 1}
+
+test pce-aim-steps {steps of 6 % from the same start need five points} -body {
+    set out [drive aim_steps [plan bis_kind 2 bis_target 0.6 bis_tol 0.01 bis_start 0.5 \
+        bis_ratio 1.06 bis_tries 6 bis_n 4] [list fake_c $fast]]
+    llength [bracket $out]
+} -result 5
+
+test pce-aim-none {an aimed search that sees one side only within its tries gives no figure} -body {
+    set out [drive aim_none [plan bis_kind 2 bis_target 60 bis_tol 0.01 bis_start 0.5 \
+        bis_ratio 1.005 bis_power 8 bis_width 1.015 bis_tries 2 bis_n 4] [list fake_c $fast]]
+    list [bracket $out] [dict get [peak $out] bis_ok] [regexp {the target is not bracketed in 2 points} $out]
+} -result {{0.5000 0.9142} 0 1}
 
 # --- worst corner ----------------------------------------------------------
 

@@ -159,14 +159,30 @@ driver, `benches/pce.inc`, which each deck includes after its plan.
   windows leaves under 0.5 %. Changes under a hundredth of that are taken as
   the solver's noise. A point that reaches its cap (600 periods at 10 kOhm and
   2 kOhm, 4,000 at 50 kOhm) is not settled.
+- **Cycles.** A deck can turn on the cycle rule (`plan_cycles`), which
+  `sbgain` does because `rect_sb` can fall into a slow cycle of 20 to 80
+  periods, in which P_rcv swings by several percent from period to period. A
+  window shorter than the cycle then reads a different part of it each time,
+  and the ratio test either fails to the cap or settles by chance. Once the
+  window means turn back by more than the noise floor, the driver looks at
+  the per-period P_rcv of the last three windows. Turning points count where
+  P_rcv moves back by more than a quarter of the tolerance, and three of them
+  give the cycle's length. Windows then run a whole number of cycles (the
+  nearest to one R_L Cs, at least one), and three of them must agree within
+  0.5 %, with the ratio test above that floor.
 - **Peak.** Six amplitudes spaced evenly on a log scale, 0.42 to 0.95 V at
   953 MHz and 0.62 to 1.4 V at 2 GHz. A parabola in P_rcv (dBm) goes through
   the best point and its two neighbours, and its vertex is the figure. The
   best point must be interior and every grid point settled, or no figure is
   printed.
-- **Bisection.** Steps of 8 % (6 % at 50 kOhm) in the amplitude, from 0.36 V
-  (0.30 V at 50 kOhm), run until the target lies between two settled points,
-  then five (six at 50 kOhm) bisection steps follow. The printed figure is
+- **Bisection.** Steps of 8 % in the amplitude, from 0.36 V, run until the
+  target lies between two settled points, then five bisection steps follow.
+  At 50 kOhm every jump of VDC costs a slow tail of about a thousand periods,
+  so there the points aim at the target instead (`plan_bis_power`). From
+  0.30 V each point aims 0.5 % past VDC = 0.6 V along VDC ~ va^k, with k = 8
+  until the last two points give their own k. Once the nearest points on
+  either side of the target lie within 1.5 % of each other in amplitude, four
+  bisection steps follow. The printed figure is
   that of the settled point nearest the target, which must lie within
   0.05 dB of -5 dBm, or within 1 % of VDC = 0.6 V. A target that is not
   bracketed within eight points, an unsettled point or a miss of the
@@ -254,20 +270,30 @@ factor of 2 would break.
 
 `benches/timestep.sp` settles one point of each deck at the deck's step and
 again at half of it, both to 0.05 % so that the move is not lost in what the
-0.5 % rule leaves (`abers sim rect -bench timestep -netlist ext`, tt, runs
-`rect-timestep-ext-tt-0-5d7f20a` and `rect_sb-timestep-ext-tt-0-5d7f20a`).
+0.5 % rule leaves. The point of `sbgain` is on `rect_sb`, the block whose
+figures move most with the step, in the second lane with the cycle rule. The
+figures come from `abers sim rect -bench timestep -netlist ext` at tt, run
+`rect-timestep-ext-tt-0-fbe2341-dirty` (the tree differed from commit fbe2341
+only in this file; 7 min 52 s of CPU). The column for `rect_sb` at the other
+points comes from the older run `rect_sb-timestep-ext-tt-0-5d7f20a`, made
+with `-bias sb`, which the bench now refuses because it holds both blocks.
 
 | point | figure | rect | rect_sb | limit |
 |---|---|---|---|---|
-| 953 MHz, 10 kOhm, va 0.58 V, T/150 to T/300 | PCE (points) | 0.03927 | 0.00274 | 0.1 |
+| 953 MHz, 10 kOhm, va 0.58 V, T/150 to T/300 (pce953) | PCE (points) | 0.03927 | 0.00274 | 0.1 |
 | | VDC (%) | 0.0218 | 0.007707 | 0.1 |
-| 2 GHz, 2 kOhm, va 0.86 V, T/100 to T/200 | PCE (points) | 0.02347 | 0.04243 | 0.1 |
-| 953 MHz, 50 kOhm, va 0.275 V, T/100 to T/200 | VDC (%) | 0.08432 | 0.06499 | 0.1 |
-| | P_rcv (%) | 0.006569 | 0.07781 | |
+| 2 GHz, 2 kOhm, va 0.86 V, T/100 to T/200 (pce2g) | PCE (points) | 0.02367 | 0.04243 | 0.1 |
+| 953 MHz, 50 kOhm, va 0.275 V, T/100 to T/200 (sens50k) | VDC (%) | 0.08434 | 0.06499 | 0.1 |
+| | P_rcv (%) | 0.006568 | 0.07781 | |
+| 953 MHz, 10 kOhm, va 0.62 V, T/150 to T/300 (sbgain) | PCE (points) | | 0.02326 | 0.1 |
+| 953 MHz, 10 kOhm, va 1.4 V (+9.9 dBm), T/100 to T/200 (stress, selflimit) | VDC (%) | 0.001657 | | 0.1 |
+| | max_pair_v (%) | 0.03383 | | 0.1 |
 
 At T/100 the 953 MHz point moved by 0.117 point of PCE from T/100 to T/200
 (run `rect-timestep-ext-tt-0-a933100-dirty`), over the 0.1 point that the
-rule allows, so `pce953.sp` runs at T/150.
+rule allows, so `pce953.sp` and `sbgain.sp` run at T/150. Near +10 dBm the
+output is clamped and the figures hardly move, so `stress.sp` and
+`selflimit.sp` run at T/100.
 
 ### Cost of a settled point
 
@@ -335,6 +361,133 @@ points are in `results.csv` and the plots, and their best points lie at
 76.81 % (953 MHz, -6.8 dBm) and 74.69 % (2 GHz, -8.1 dBm). Into 10 and
 50 kOhm, VDC levels off at 5.0 to 5.2 V at the top of the grid, where PCE
 falls to 19 % and under (1.3 % at 2 GHz into 50 kOhm).
+
+## Stress, self-limit and the LDCF gain
+
+Three more decks hold the last rows of the specification. They use the same
+driver, `benches/pce.inc`, at 953 MHz into 10 kOhm.
+
+| deck | figures | row | limit | kind |
+|---|---|---|---|---|
+| `benches/stress.sp` | `max_pair_v`, `max_fwd_v` | stress | <= 1.6 V | binding |
+| `benches/selflimit.sp` | `vdc_5dbm_v`, `vdc_10dbm_v`, `vdc_rise_v` | self_limit | <= 0.35 V | stretch |
+| `benches/sbgain.sp` | `pce_ldcf_pct`, `pce_sb_pct`, `ldcf_minus_sb_pts` | ldcf_gain | >= 2 points | stretch |
+
+The figures below come from `abers sim rect -bench stress -netlist both`
+(and `selflimit`, `sbgain`) at tt, ss and ff, runs
+`rect-stress-{sch,ext}-{tt,ss,ff}-0-fbe2341`,
+`rect-selflimit-{sch,ext}-{tt,ss,ff}-0-fbe2341-dirty` and
+`rect-sbgain-{sch,ext}-{tt,ss,ff}-0-fbe2341-dirty` (the tree differed from
+commit fbe2341 only in this file). The extracted figures equal those of
+`signoff run signoff/rect.toml` in the CI run on a clean clone of fbe2341,
+which prints the two stretch rows as notes and gates on `stress` alone.
+
+### Stress
+
+The sweep starts at va = 0.5 V (about 0 dBm) and steps the amplitude up by
+30 % until P_rcv passes +10 dBm. Five bisection steps then find +10 dBm
+within 0.05 dB, and the end point is read at a settled point, never
+interpolated. Every settled point at or under +10.05 dBm counts. From its
+settled state the deck runs one more period and takes, in each stage, the
+largest |V| over that period between each two of the nets X, Y, LO and HI.
+These six pairs hold every terminal pair of the stage's four transistors,
+since the PMOS well is on LO. The log names the first device of the pair in
+the order MN1, MN2, MP1, MP2, from S1 up. `max_fwd_v` is the largest
+V(source) - V(well) or V(drain) - V(well) of any PMOS, the forward bias of
+its p+ junctions. The step is T/100 (time-step table above).
+
+The deck writes each counted period's node voltages (`stress_ptN` in the run
+folder), and `abers sim` takes the largest pair voltage again in Tcl. It reads
+the devices from the netlist that the run simulated, so the twin also checks
+the deck's table of stage nets. The two agree within 0.1 %, or the command
+fails with `twin MISS` (`tcl/abers/stress.tcl`, `tests/stress.test`).
+
+| corner | max_pair_v sch (V) | max_pair_v ext (V) | set by (ext, deck) | max_fwd_v sch (V) | max_fwd_v ext (V) | limit | state |
+|---|---|---|---|---|---|---|---|
+| tt | 1.090 | 1.091 | S3 MN1 d-g (X3, Y3) | 0.9319 | 0.9322 | <= 1.6 V | met |
+| ss | 1.105 | 1.106 (worst) | S3 MN1 d-g (X3, Y3) | 0.9328 | 0.9331 | | met |
+| ff | 1.085 | 1.087 | S1 MN1 d-g (X1, Y1) | 0.9306 | 0.9310 | | met |
+
+The largest pair is always X against Y of one stage, the gate-to-drain
+voltage of its devices, with 0.49 V of margin. The Tcl twin met at every run
+with a ratio of 1.00000. On the extracted netlist it names Magic's devices
+(for example `xm4 d-g` at tt).
+
+The forward bias grows with P_rcv as follows (tt):
+
+| P_rcv sch (dBm) | fwd sch (V) | P_rcv ext (dBm) | fwd ext (V) | junction (ext) |
+|---|---|---|---|---|
+| 0.48 | 0.5703 | 0.19 | 0.5519 | S3 MP2 drain (Y3 to N1) |
+| 2.81 | 0.7268 | 2.62 | 0.8060 | S4 MP2 drain (Y4 to VMID) |
+| 4.84 | 0.8526 | 4.73 | 0.8462 | S1 MP2 drain (Y1 to VSS) |
+| 7.49 | 0.9128 | 7.39 | 0.9117 | S1 MP2 drain |
+| 9.52 | 0.9291 | 9.45 | 0.9289 | S1 MP2 drain |
+| 9.99 | 0.9319 | 10.01 | 0.9322 | S1 MP2 drain |
+
+### Where the models stop
+
+LDCF puts each PMOS well on its cell's LO, so the source junction of every
+PMOS is forward biased by the stage voltage, VDC/6, and its drain junction by
+the upper swing of X or Y above LO. Above about 0 dBm the largest of them
+sits at 0.55 V or more, at 0.73 to 0.81 V near +2.7 dBm and at 0.93 V at
++10 dBm. The kit's PSP models hold each junction as a diode from source or
+drain to the device's bulk terminal, the well, but the holes
+injected there reach the p-substrate (VSS) and the isolated p-wells of the
+NMOS through vertical and lateral PNPs that no model here holds. Their
+current leaves through other nodes than the models assume, so every figure
+taken where `max_fwd_v` exceeds about 0.5 V is a figure of the models, not a
+prediction of silicon. That covers the peak PCE (about +2 dBm), the whole
+stress sweep and the self-limit. VDC at -5 dBm and the 50 kOhm sensitivity
+point lie lower in drive; the stress sweep does not reach down to them, so
+their forward bias is not measured here. No bench here measures the PNP
+current, and the extracted netlist has no device for the well and nBuLay
+junctions.
+
+### Self-limit
+
+| corner | VDC at +5 dBm sch / ext (V) | VDC at +10 dBm sch / ext (V) | rise sch (V) | rise ext (V) | limit | state |
+|---|---|---|---|---|---|---|
+| tt | 4.432 / 4.422 | 4.961 / 4.958 | 0.529 | 0.5358 | <= 0.35 V | missed |
+| ss | 4.491 / 4.494 | 4.959 / 4.958 | 0.468 | 0.4636 | | missed |
+| ff | 4.308 / 4.296 | 4.972 / 4.971 | 0.6635 | 0.6751 (worst) | | missed |
+
+Each point is bisected on P_rcv (steps of 8 % from 0.85 V and 1.4 V, then
+four bisection steps) to within 0.05 dB, at T/100. The forward-biased
+junctions hold VDC near 4.96 V at +10 dBm at every corner, 0.83 V a stage,
+but the output still rises by 0.46 to 0.68 V over the last 5 dB, so the
+stretch row is missed at every corner. It stands on `signoff/pending` as
+`miss:spec:self_limit`.
+
+### LDCF gain
+
+`benches/sbgain.sp` holds both blocks, `rect` on the sources of
+`benches/pce.inc` and `rect_sb` on those of `benches/lane_sb.inc`. Curve 0
+drives `rect` and curve 1 drives `rect_sb` over pce953's grid (six amplitudes
+from 0.42 to 0.95 V) at T/150, each with the cycle rule, while the other
+block rests undriven. Both peaks follow pce953's rule. Under signoff, the
+bench's `cells.spice` holds both blocks as extracted by the project (its
+header reads "rect, extracted by the project" and "rect_sb, extracted by the
+project"), so neither is the schematic.
+
+| corner | rect sch (%) | rect ext (%) | rect_sb sch (%) | rect_sb ext (%) | gain sch (points) | gain ext (points) | limit | state |
+|---|---|---|---|---|---|---|---|---|
+| tt | 73.51 | 73.43 | 75.37 | 74.81 | -1.857 | -1.373 (worst) | >= 2 points | missed |
+| ss | 74.39 | 74.49 | 75.01 | 74.89 | -0.6169 | -0.3941 | | missed |
+| ff | 72.36 | 72.22 | 73.16 | 72.71 | -0.8003 | -0.4859 | | missed |
+
+The LDCF peaks equal those of `pce953` to four digits. `rect_sb` reaches the
+higher peak at every corner, as the plan's probe foresaw (73.3 % against
+73.8 % at tt on the schematic), so the stretch row is missed and stands on
+`signoff/pending` as `miss:spec:ldcf_gain`. The cycle
+rule found one cycle in each run, always on the `rect_sb` curve past its best
+point: 40 periods at va 0.807 V (tt), 37 at 0.95 V (ss) and 74 at 0.685 V
+(ff, two cycles of about 37 read as one) on the extracted netlist, 32 to
+36 periods on the schematic. Past that point the SB curve falls steeply, so
+its parabola's vertex lies 0.83 point (tt, extracted) to 1.58 points (tt,
+schematic) above its best grid point. The best grid points alone give the
+same answer: `rect_sb` leads by 0.63, 1.23 and 0.73 points (extracted, tt,
+ss, ff). A `sbgain` run takes about 5 CPU minutes a corner, because the
+undriven block is still simulated and doubles the cost of every period.
 
 ## Faults
 

@@ -21,7 +21,7 @@ One file alone: `tclsh tests/units.test` (there a known miss counts as failed).
 |---|---|---|
 | `units.test` | engineering numbers, dBm, each range just past its end, garbled input | < 1 s |
 | `spice.test` | the figure reader on real ngspice output (`fixtures/`) and faulty copies (`cases/`), run folders, corners, the pool, the merge of extracted fingers (by hand, each refusal, and in ngspice against the fingers) | about 1 s |
-| `pce.test` | the PCE driver `benches/pce.inc` on a linear stand-in for `rect` (`cases/fake_rect.spice`): the settling rule just inside and just past 0.5 %, the cycle rule on a synthetic cycle of 40 and of 12 periods, on a constant series and with the rule off, the second lane (`benches/lane_sb.inc`), the peak of a parabola by hand, a peak past either end of the grid, both bisections by hand, no bracket and too few steps; the worst corner both ways, a tie and a missing corner; the point reader; the transient from zero; P_rcv of written waveforms by hand, its sign, and garbled, cut and missing files | about 25 s |
+| `pce.test` | the PCE driver `benches/pce.inc` on a linear stand-in for `rect` (`cases/fake_rect.spice`): the settling rule just inside and just past 0.5 %, the cycle rule on a synthetic cycle of 40 and of 12 periods, on a constant series and with the rule off, the second lane (`benches/lane_sb.inc`), the peak of a parabola by hand, a peak past either end of the grid, both bisections by hand, no bracket and too few steps, the aimed bracket search by hand against steps of 6 % and with one side only; the worst corner both ways, a tie and a missing corner; the point reader; the transient from zero; P_rcv of written waveforms by hand, its sign, and garbled, cut and missing files | about 25 s |
 | `size.test` | eqs. 2.21 and 2.22 on the fixture against hand figures, C_X, Cc, MIM squares, the listed misses, options | < 1 s |
 | `cli.test` | `bin/abers` as a subprocess: PDK unset, `nokit`, PDK_ROOT unset, empty or missing, no `.spiceinit`, bad options; `abers signoff` against `signoff run` on the same failing configuration (stdout, stderr and exit code alike) | about 2 s |
 | `e2e.test` | `abers size rect` end to end with ngspice (tclsh and Magic console): figures, run folders, the cell and block files byte for byte, the summary, `-blocks`, a refused existing run folder | about 3 s |
