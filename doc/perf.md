@@ -7,6 +7,8 @@ machine of 2 cores.
 
 | what | time | run |
 |---|---|---|
+| `.ci/run` on a clean clone, empty HOME, 2 cores | 37 min 45 s | commit 50be6c5: `make test` (283 passed, 0 failed, 2 known misses), `make build` 8 s, `abers sim rect -bench pce -short -corners tt` 217 s, `signoff run signoff/rect.toml` 2001 s (SIGNOFF OPEN: drc 288 s, lvs 186 s and pex 185 s, run side by side; spec 1416 s; faults 583 s), last line `286 passed, 0 failed`; six `abers sim` runs of `sens50k` shared the other six cores during its first 15 minutes |
+| `signoff run signoff/rect.toml`, 2 cores | 33 min 21 s | the same run, over the 30 minutes of the budget (`brief:budget:signoff_run`) |
 | `.ci/run` on a clean clone, empty HOME, 2 cores | 37 min 49 s | commit fbe2341: `make test` (280 passed, 0 failed, 2 known misses), `make build` 12 s, `abers sim rect -bench pce -short -corners tt` 225 s, `signoff run signoff/rect.toml` 1988 s (SIGNOFF OPEN: drc 211 s, lvs and pex 201 s, run side by side; spec 1537 s with six decks at three corners and 30 leak samples; faults 449 s), last line `283 passed, 0 failed` |
 | `signoff run signoff/rect.toml`, 2 cores | 33 min 8 s | the same run, over the 30 minutes of the budget |
 | spec decks of that run, one corner each | stress 57 to 68 s, selflimit 62 to 73 s, sbgain 244 to 276 s, sens50k 383 to 421 s, pce953 163 to 242 s, pce2g 17 to 20 s | `build/signoff/rect/spec/<deck>/<corner>` of the run above, from the deck's start to its log's last write, two decks at a time |

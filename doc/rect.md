@@ -215,6 +215,11 @@ extracted figures of `abers sim` equal signoff's.
 The worst corner of each row is marked. ss is the binding corner of the VDC,
 2 GHz and sensitivity rows, and ff of the 953 MHz peak.
 
+Since commit 50be6c5 the 50 kOhm deck aims its points, and its figure moved
+within the tolerance of the search: 28.56, 33.04 and 24.67 uW on the
+schematic and 28.53, 32.97 (worst) and 24.74 uW extracted at tt, ss and ff
+(runs `rect-sens50k-{sch,ext}-{tt,ss,ff}-0-50be6c5`).
+
 ### Extracted netlist with merged fingers
 
 Magic writes each of the five fingers of a transistor as a device of its own,
