@@ -160,10 +160,10 @@ driver, `benches/pce.inc`, which each deck includes after its plan.
   the solver's noise. A point that reaches its cap (600 periods at 10 kOhm and
   2 kOhm, 4,000 at 50 kOhm) is not settled.
 - **Cycles.** A deck can turn on the cycle rule (`plan_cycles`), which
-  `sbgain` does because `rect_sb` can fall into a slow cycle of 20 to 80
-  periods, in which P_rcv swings by several percent from period to period. A
+  `sbgain` does because `rect_sb` can fall into a slow cycle of about 30 to
+  40 periods, in which P_rcv swings by several percent from period to period. A
   window shorter than the cycle then reads a different part of it each time,
-  and the ratio test either fails to the cap or settles by chance. Once the
+  and the ratio test either runs to the cap or settles by chance. Once the
   window means turn back by more than the noise floor, the driver looks at
   the per-period P_rcv of the last three windows. Turning points count where
   P_rcv moves back by more than a quarter of the tolerance, and three of them
@@ -396,8 +396,8 @@ interpolated. Every settled point at or under +10.05 dBm counts. From its
 settled state the deck runs one more period and takes, in each stage, the
 largest |V| over that period between each two of the nets X, Y, LO and HI.
 These six pairs hold every terminal pair of the stage's four transistors,
-since the PMOS well is on LO. The log names the first device of the pair in
-the order MN1, MN2, MP1, MP2, from S1 up. `max_fwd_v` is the largest
+since the PMOS well is on LO. Of the devices that share a pair, the log names
+the first in the order MN1, MN2, MP1, MP2, from S1 up. `max_fwd_v` is the largest
 V(source) - V(well) or V(drain) - V(well) of any PMOS, the forward bias of
 its p+ junctions. The step is T/100 (time-step table above).
 
