@@ -89,7 +89,6 @@ let h_vdc = vector(3)*0
 let h_prcv = vector(3)*0
 let res_pair = vector(n_max)*0
 let res_fwd = vector(n_max)*0
-let res_stressed = vector(n_max)*0
 
 * Per-period P_rcv of a point, for the cycle rule
 let cap_max = vecmax(plan_cap)
@@ -584,7 +583,6 @@ while curve lt n_curves
         * figures pass through the tables of the const plot.
         let res_pair[n_pts] = pt_pair
         let res_fwd[n_pts] = pt_fwd
-        let res_stressed[n_pts] = 1
         destroy $run_plot
         setplot const
         let pt_pair = res_pair[n_pts]

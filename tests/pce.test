@@ -416,7 +416,7 @@ test pce-power-header {a file of other vectors is an error} -body {
 test pce-power-one {a single sample gives no mean} -body {
     wave [file join $tmp wave_one] [list "0 0 0 0 0"]
     abers::study::mean_power [file join $tmp wave_one]
-} -returnCodes error -match glob -result {*wave_one: fewer than two samples}
+} -returnCodes error -match glob -result {*wave_one: fewer than two rows}
 
 test pce-power-time {time that does not rise is an error} -body {
     wave [file join $tmp wave_back_time] [list "0 0 0 0 0" "1e-10 0 0 0 0" "1e-10 0 0 0 0"]

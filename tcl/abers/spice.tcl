@@ -210,6 +210,46 @@ proc ::abers::spice::read_run {dir expected} {
     return [figures $text $expected "[file tail $dir]/stdout.log"]
 }
 
+# Read a file that wrdata wrote with wr_singlescale and wr_vecnames
+# Returns a dict file (relative path), names (the header) and rows of doubles.
+# Every row must hold a number under each name, and time must rise.
+proc ::abers::spice::wrdata {path} {
+    set source [::abers::relative $path]
+    if {![file isfile $path] || ![file readable $path]} {
+        ::abers::fail "no file $source"
+    }
+    set lines [split [string trim [::abers::slurp $path]] \n]
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[lindex $names 0] ne "time"} {
+        ::abers::fail "$source line 1: header does not start with time"
+    }
+
+    # Read the rows
+    set rows {}
+    set n 1
+    foreach line [lrange $lines 1 end] {
+        incr n
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $names]} {
+            ::abers::fail "$source line $n: [llength $values] columns, not [llength $names]"
+        }
+        foreach value $values {
+            if {![regexp $::abers::units::number_re $value]} {
+                ::abers::fail "$source line $n: '$value' is not a number"
+            }
+        }
+        set values [lmap value $values {expr {double($value)}}]
+        if {[llength $rows] && [lindex $values 0] <= [lindex $rows end 0]} {
+            ::abers::fail "$source line $n: time [lindex $values 0] does not rise"
+        }
+        lappend rows $values
+    }
+    if {[llength $rows] < 2} {
+        ::abers::fail "$source: fewer than two rows"
+    }
+    return [dict create file $source names $names rows $rows]
+}
+
 # merge: join the fingers of each transistor in a netlist that Magic extracted.
 # Fingers with the same gate, body, model, width and length whose drain and
 # source are the same pair of nets become one device with m = their count and

@@ -157,17 +157,11 @@ proc ::abers::stress::flatten {defs name nets prefix stack} {
 # Read the node voltages that wrdata wrote for one point
 # Returns a dict file (relative), nets (column 1 onward) and rows of doubles.
 proc ::abers::stress::wave {path} {
-    set source [::abers::relative $path]
-    if {![file isfile $path] || ![file readable $path]} {
-        ::abers::fail "no file $source"
-    }
-    set lines [split [string trimright [::abers::slurp $path]] \n]
+    set wave [::abers::spice::wrdata $path]
+    set source [dict get $wave file]
 
     # Check the header
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[lindex $names 0] ne "time"} {
-        ::abers::fail "$source line 1: header does not start with time"
-    }
+    set names [dict get $wave names]
     if {[llength $names] < 2} {
         ::abers::fail "$source line 1: header has no node column"
     }
@@ -182,31 +176,7 @@ proc ::abers::stress::wave {path} {
         }
         lappend nets $net
     }
-
-    # Read the rows
-    set rows {}
-    set n 1
-    foreach line [lrange $lines 1 end] {
-        incr n
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != [llength $names]} {
-            ::abers::fail "$source line $n: [llength $values] columns, not [llength $names]"
-        }
-        foreach value $values {
-            if {![regexp $::abers::units::number_re $value]} {
-                ::abers::fail "$source line $n: '$value' is not a number"
-            }
-        }
-        set values [lmap value $values {expr {double($value)}}]
-        if {[llength $rows] && [lindex $values 0] <= [lindex $rows end 0]} {
-            ::abers::fail "$source line $n: time [lindex $values 0] does not rise"
-        }
-        lappend rows $values
-    }
-    if {[llength $rows] < 2} {
-        ::abers::fail "$source: fewer than two rows"
-    }
-    return [dict create file $source nets $nets rows $rows]
+    return [dict create file $source nets $nets rows [dict get $wave rows]]
 }
 
 # Find the row column of every terminal of a device

@@ -223,38 +223,26 @@ proc ::abers::study::plot {summary name record kinds corners} {
 # A source's current flows into its + terminal, so the power it delivers is -v*i.
 proc ::abers::study::mean_power {path} {
     variable wave_names
-    set source [::abers::relative $path]
-    set rows [split [string trim [::abers::slurp $path]] \n]
-    set names [regexp -all -inline {\S+} [lindex $rows 0]]
+    set wave [::abers::spice::wrdata $path]
+    set source [dict get $wave file]
+    set names [dict get $wave names]
     if {$names ne $wave_names} {
         ::abers::fail "$source: header '[join $names]' is not '[join $wave_names]'"
     }
+
+    # Integrate v*i by trapezoids
     set energy 0.0
-    set n 1
-    foreach row [lrange $rows 1 end] {
-        incr n
-        set values [regexp -all -inline {\S+} $row]
-        if {[llength $values] != [llength $wave_names]} {
-            ::abers::fail "$source line $n: [llength $values] columns, not [llength $wave_names]"
-        }
-        numbers $values "$source line $n"
-        lassign $values t v1 i1 v2 i2
+    set rows [dict get $wave rows]
+    foreach row $rows {
+        lassign $row t v1 i1 v2 i2
         set p [expr {-($v1 * $i1 + $v2 * $i2)}]
         if {[info exists t_last]} {
-            if {$t <= $t_last} {
-                ::abers::fail "$source line $n: time $t does not rise"
-            }
             set energy [expr {$energy + 0.5 * ($p + $p_last) * ($t - $t_last)}]
-        } else {
-            set t_first $t
         }
         set t_last $t
         set p_last $p
     }
-    if {![info exists t_first] || $t_last == $t_first} {
-        ::abers::fail "$source: fewer than two samples"
-    }
-    return [expr {$energy / ($t_last - $t_first)}]
+    return [expr {$energy / ($t_last - [lindex $rows 0 0])}]
 }
 
 # Compare the P_rcv of each probe point with the integral of its waveforms

@@ -12,7 +12,7 @@ machine of 2 cores.
 | `.ci/run` on a clean clone, empty HOME, 2 cores | 37 min 49 s | commit fbe2341: `make test` (280 passed, 0 failed, 2 known misses), `make build` 12 s, `abers sim rect -bench pce -short -corners tt` 225 s, `signoff run signoff/rect.toml` 1988 s (SIGNOFF OPEN: drc 211 s, lvs and pex 201 s, run side by side; spec 1537 s with six decks at three corners and 30 leak samples; faults 449 s), last line `283 passed, 0 failed` |
 | `signoff run signoff/rect.toml`, 2 cores | 33 min 8 s | the same run, over the 30 minutes of the budget |
 | spec decks of that run, one corner each | stress 57 to 68 s, selflimit 62 to 73 s, sbgain 244 to 276 s, sens50k 383 to 421 s, pce953 163 to 242 s, pce2g 17 to 20 s | `build/signoff/rect/spec/<deck>/<corner>` of the run above, from the deck's start to its log's last write, two decks at a time |
-| `benches/sens50k.sp` with aimed points, extracted, three corners | 219 s tt, 344 s ss, 287 s ff (848 CPU s, against 1191 s with steps of 6 %) | `signoff sim signoff/rect.toml sens50k -j 3` on the tree of the commit after fbe2341, before it was made; 7, 8 and 9 points |
+| `benches/sens50k.sp` with aimed points, extracted, one corner | 269 s tt, 409 s ss, 310 s ff (7, 8 and 9 points; 988 s for the three, against 1191 s with steps of 6 %) | `build/signoff/rect/spec/sens50k/<corner>` of the 50be6c5 run above, against those of the fbe2341 run, from the deck's start to its log's last write, two decks at a time |
 | `.ci/run` on a clean clone, empty HOME, 2 cores | 29 min 22 s | commit 5d7f20a: `make test` (235 passed, 0 failed, 2 known misses), `make build` 8 s, `abers sim rect -bench pce -short -corners tt` on both netlists 185 s, `signoff run signoff/rect.toml` 1556 s (SIGNOFF OPEN: drc 218 s, lvs 158 s and pex 157 s, run side by side; spec 1072 s with the three PCE decks at three corners and 30 leak samples; faults 484 s for nine faults), last line `238 passed, 0 failed` |
 | `signoff run signoff/rect.toml`, 2 cores | 25 min 56 s | the same run; the budget is 30 minutes |
 | one settled point, 953 MHz into 10 kOhm, extracted, tt | 7.0 s (140 periods) continued, 7.5 s (150 periods) from zero | `abers sim rect -bench cold`, run `rect-cold-ext-tt-0-5d7f20a`, 0.0503 CPU s a period at T/100 (`doc/rect.md`) |

@@ -472,7 +472,8 @@ from 0.42 to 0.95 V) at T/150, each with the cycle rule, while the other
 block rests undriven. Both peaks follow pce953's rule. Under signoff, the
 bench's `cells.spice` holds both blocks as extracted by the project (its
 header reads "rect, extracted by the project" and "rect_sb, extracted by the
-project"), so neither is the schematic.
+project" at every corner of the CI runs of fbe2341 and later), so neither is
+the schematic.
 
 | corner | rect sch (%) | rect ext (%) | rect_sb sch (%) | rect_sb ext (%) | gain sch (points) | gain ext (points) | limit | state |
 |---|---|---|---|---|---|---|---|---|
