@@ -10,17 +10,29 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 ABERS   := bin/abers
 SIZE_ARGS := rect -f 953e6 -rl 10k -stages 3 -bias ldcf
 
-.PHONY: deps size cells views build signoff prcv-probe test demo clean
+.PHONY: deps size size-sweep size-check cells views build signoff prcv-probe test demo clean
 
 # install and check the tools
 deps:
 	.ci/deps
 
-# size into cells/, the committed views
-# abers refuses a run folder that exists, so the job's own devop runs go first.
+# size into cells/, the committed views, with the hand figures against ngspice
+# abers refuses a run folder that exists, so the job's own runs go first.
+PROOF_RUNS := rect-devop-* rect-cinac-* rect-cintran-* rect*-stages-* rect-cc_*
 size:
-	rm -rf build/runs/rect-devop-*
+	rm -rf $(addprefix build/runs/,$(PROOF_RUNS))
 	$(ABERS) size $(SIZE_ARGS)
+
+# sweep the candidate sizes at ss and write the choice to cells/sizes.txt
+# Run `make size cells` after it to redraw the views. Outside CI.
+size-sweep:
+	rm -rf build/runs/rect-devop-* build/runs/rect-sweep*
+	$(ABERS) size $(SIZE_ARGS) -sweep
+
+# judge the committed sizes as one candidate of the sweep
+size-check:
+	rm -rf build/runs/rect-recheck-*
+	$(ABERS) size $(SIZE_ARGS) -recheck
 
 # draw layout/*.mag from cells/, the committed views
 # Magic stamps each .mag with the time; the stamp is set to 0 so that a
@@ -45,7 +57,7 @@ build: views
 # netlists, which those checks do not read.
 views: deps
 	rm -rf build/runs/rect-devop-* build/cells build/layout
-	$(ABERS) size $(SIZE_ARGS) -out build/cells
+	$(ABERS) size $(SIZE_ARGS) -noproof -out build/cells
 	$(ABERS) size rect -stages 2 -name rect_s2 -blocks -out build/cells/s2
 	$(ABERS) size rect -stages 4 -name rect_s4 -blocks -out build/cells/s4
 	mkdir -p build/layout
@@ -67,7 +79,7 @@ prcv-probe:
 test: deps
 	tclsh tests/all.tcl
 
-# the main job: size on the thesis sizes, then the short study at tt
+# the main job: size on the committed sizes with the proof, then the short study at tt
 demo: deps size
 	$(ABERS) sim rect -bench pce -short -corners tt -netlist sch
 

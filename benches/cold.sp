@@ -2,6 +2,7 @@
 
 * Device under test
 XDUT rfp rfn vdd vmid 0 rect
+.include $ROOT/benches/start_s3.inc
 
 * Plan: the first point starts with every node at 0 V and settles to 0.05 %,
 * so its windows show how long a plain transient takes to come within 0.5

@@ -97,6 +97,10 @@ print pmos_tox_nm pmos_toxov_nm pmos_lov_nm pmos_epsrox
 let nmos_lin_cgg_ff = 1e15*@n.xmn_lin.nsg13_lv_nmos[cgg]
 let pmos_lin_cgg_ff = 1e15*@n.xmp_lin.nsg13_lv_pmos[cgg]
 print nmos_lin_cgg_ff pmos_lin_cgg_ff
+* threshold of the off devices (Vsb = 0), for the hand VDC of the stage count
+let nmos_off_vth_v = @n.xmn_off.nsg13_lv_nmos[vth]
+let pmos_off_vth_v = @n.xmp_off.nsg13_lv_pmos[vth]
+print nmos_off_vth_v pmos_off_vth_v
 * MIM squares
 let mim10_ff = 1e15*@c.xcm10.c1[capacitance]
 let mim20_ff = 1e15*@c.xcm20.c1[capacitance]

@@ -2,6 +2,7 @@
 
 * Device under test
 XDUT rfp rfn vdd vmid 0 rect
+.include $ROOT/benches/start_s3.inc
 
 * Plan of the one curve
 * The grid of six amplitudes spans the peak PCE at every corner. The first

@@ -2,6 +2,7 @@
 
 * Device under test
 XDUT rfp rfn vdd vmid 0 rect
+.include $ROOT/benches/start_s3.inc
 
 * Plan of the one curve
 * Steps of 8 % in the amplitude of each source bracket P_rcv = -5 dBm, five

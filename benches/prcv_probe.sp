@@ -2,6 +2,7 @@
 
 * Device under test
 XDUT rfp rfn vdd vmid 0 rect
+.include $ROOT/benches/start_s3.inc
 
 * Plan of the two binding curves, one point each near the peak PCE
 * pce_dump makes pce.inc write the source voltages and currents of every

@@ -4,6 +4,7 @@
 * Curve 0 drives rect through benches/pce.inc's sources; curve 1 drives
 * rect_sb through those of benches/lane_sb.inc, the _sb lane of pce.inc.
 XDUT rfp rfn vdd vmid 0 rect
+.include $ROOT/benches/start_s3.inc
 .include $ROOT/benches/lane_sb.inc
 
 * Plan of the two curves

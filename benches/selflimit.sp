@@ -2,6 +2,7 @@
 
 * Device under test
 XDUT rfp rfn vdd vmid 0 rect
+.include $ROOT/benches/start_s3.inc
 
 * Plan of the two points
 * Steps of 8 % in the amplitude bracket each target, and four bisection

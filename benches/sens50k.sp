@@ -2,6 +2,7 @@
 
 * Device under test
 XDUT rfp rfn vdd vmid 0 rect
+.include $ROOT/benches/start_s3.inc
 
 * Plan of the one curve
 * From 0.30 V each point aims 0.5 % past VDC = 0.6 V along VDC ~ va^k, with

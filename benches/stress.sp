@@ -2,6 +2,7 @@
 
 * Device under test
 XDUT rfp rfn vdd vmid 0 rect
+.include $ROOT/benches/start_s3.inc
 
 * Plan of the one sweep
 * Steps of 30 % in the amplitude of each source sweep P_rcv up from about

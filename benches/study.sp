@@ -2,6 +2,7 @@
 
 * Device under test
 XDUT rfp rfn vdd vmid 0 rect
+.include $ROOT/benches/start_s3.inc
 
 * Plan of the curves
 * abers sim -short sets study_short to 1, which keeps the two binding curves

@@ -2,6 +2,7 @@
 
 * Blocks under test
 XDUT rfp rfn vdd vmid 0 rect
+.include $ROOT/benches/start_s3.inc
 .include $ROOT/benches/lane_sb.inc
 
 * Plan of one point of each spec deck, at its own step and again at half of it

@@ -25,7 +25,8 @@ proc drive {name plan params {extra {}}} {
     file mkdir $dir
     set lines [list "* $name: benches/pce.inc on tests/cases/fake_rect.spice" \
         [slurp [root tests cases fake_rect.spice]] \
-        "XDUT rfp rfn vdd vmid 0 rect" {*}$extra \
+        "XDUT rfp rfn vdd vmid 0 rect" \
+        [abers::sim::inline ".include \$ROOT/benches/start_s3.inc" $name] {*}$extra \
         ".param [join [lmap {k v} $params {set _ "$k=$v"}]]" \
         ".control" "setplot const"]
     dict for {key value} $plan {

@@ -198,7 +198,7 @@ test size-opt-rl {a garbled -rl is an error} -body {
 
 test size-opt-unknown {an unknown option is an error} -body {
     abers size rect -freq 953e6
-} -returnCodes error -result {abers size rect: unknown option '-freq' (takes -f -rl -stages -bias -name -out -blocks -v)}
+} -returnCodes error -result {abers size rect: unknown option '-freq' (takes -f -rl -stages -bias -name -out -wn -wp -fingers -blocks -v -noproof -sweep -recheck)}
 
 test size-opt-out-empty {an empty -out is an error} -body {
     abers size rect -out {}
@@ -274,7 +274,8 @@ test size-miss-fixture {the fixture at every corner: the two eq. 2.22 ratios of 
 # the summary's Cc line for fixtures at tt, ss and ff
 proc cc_line {Ft Fs Ff} {
     lassign [abers::size::options {}] tokens parsed
-    set report [abers::size::figures [dict create tt $Ft ss $Fs ff $Ff] {/r/tt /r/ss /r/ff} $tokens $parsed]
+    set report [abers::size::figures [dict create tt $Ft ss $Fs ff $Ff] {tt /r/tt ss /r/ss ff /r/ff} $tokens $parsed]
+    lappend report misses 0
     lsearch -inline -regexp [split [abers::size::summary $report {}] \n] {^Cc }
 }
 

@@ -121,7 +121,7 @@ proc ::abers::spit {path text} {
 }
 
 namespace eval ::abers {
-    foreach file {units.tcl corners.tcl pool.tcl spice.tcl size.tcl sim.tcl study.tcl stress.tcl tile.tcl signoff.tcl} {
+    foreach file {units.tcl corners.tcl limits.tcl pool.tcl spice.tcl size.tcl proof.tcl sim.tcl study.tcl stress.tcl tile.tcl signoff.tcl} {
         source [file join $here $file]
     }
     unset file

@@ -19,6 +19,10 @@
 namespace eval ::abers::size {
     # Thesis, section 4.2.1, Table 4.1.
     variable thesis {cc_ff 600.0 cs_ff 3200.0 wn_um 25.0 wp_um 40.0 ng 5 l_um 0.13}
+    # Sizes of the run: cells/sizes.txt, which make size-sweep writes, or the options
+    variable sizes {wn_um 25.0 wp_um 40.0 ng 5 l_um 0.13}
+    variable sizes_from "the thesis's"
+    variable sizes_file cells/sizes.txt
     # Cc at least k_cc times C_X
     variable k_cc 5.0
     # Bias of the devop bench's on and off devices (V); see benches/devop.sp.
@@ -43,12 +47,19 @@ proc ::abers::size::main {args} {
     return
 }
 
-# options: parse the options of abers size rect. Returns {tokens parsed};
-# the tokens keep -f -rl -stages -bias as typed, for the cell headers.
+# Parse the options of abers size rect
+# Returns {tokens parsed}; the tokens keep -f -rl -stages -bias and the sizes
+# as typed, for the cell headers.
 proc ::abers::size::options {argv} {
     set o [::abers::options "abers size rect" [dict create -f 953e6 -rl 10k -stages 3 \
-        -bias ldcf -name rect -out [::abers::path cells]] $argv {-blocks -v}]
+        -bias ldcf -name rect -out [::abers::path cells] -wn "" -wp "" -fingers ""] $argv \
+        {-blocks -v -noproof -sweep -recheck}]
     set tokens [dict filter $o key -f -rl -stages -bias]
+    foreach key {-wn -wp -fingers} {
+        if {[dict get $o $key] ne ""} {
+            dict set tokens $key [dict get $o $key]
+        }
+    }
     if {[dict get $o -out] eq ""} {
         ::abers::fail "abers size rect: -out needs a folder"
     }
@@ -58,22 +69,102 @@ proc ::abers::size::options {argv} {
     if {$bias ni {ldcf sb}} {
         ::abers::fail "bias '$bias' is neither ldcf nor sb"
     }
+
+    # One mode at a time
+    set modes {}
+    foreach flag {-blocks -noproof -sweep -recheck} {
+        if {[dict get $o $flag]} {
+            lappend modes $flag
+        }
+    }
+    if {[llength $modes] > 1} {
+        ::abers::fail "abers size rect: [join $modes { and }] do not go together"
+    }
     set parsed [dict create \
         f_hz   [::abers::units::freq [dict get $tokens -f]] \
         rl_ohm [::abers::units::ohm [dict get $tokens -rl]] \
         stages [::abers::units::stages [dict get $tokens -stages]] \
         bias   $bias out $out name $name \
-        verbose [dict get $o -v] blocks [dict get $o -blocks]]
+        verbose [dict get $o -v] blocks [dict get $o -blocks] \
+        proof [expr {![dict get $o -noproof]}] \
+        sweep [dict get $o -sweep] recheck [dict get $o -recheck] \
+        sizes [size_options $tokens]]
     block_name $name $bias
     return [list $tokens $parsed]
 }
 
-# command: the command line of one bias variant, from the tokens as typed
+# Check the size options; returns a dict of those given (wn_um wp_um ng)
+proc ::abers::size::size_options {tokens} {
+    set given [dict create]
+    foreach {key name} {-wn wn_um -wp wp_um} {
+        if {![dict exists $tokens $key]} {
+            continue
+        }
+        set text [dict get $tokens $key]
+        set w [::abers::units::parse $text "width $key"]
+        ::abers::units::range "width $key" $text $w 0.15e-6 1e-3 1 m
+        dict set given $name [expr {$w * 1e6}]
+    }
+    if {[dict exists $tokens -fingers]} {
+        set text [dict get $tokens -fingers]
+        if {![regexp {^[0-9]+$} $text]} {
+            ::abers::fail "fingers '$text' is not a whole number (1 to 64)"
+        }
+        scan $text %d ng
+        ::abers::units::range fingers $text $ng 1 64 1
+        dict set given ng $ng
+    }
+    return $given
+}
+
+# Read the chosen sizes, a file of `name = value` lines
+proc ::abers::size::read_sizes {path} {
+    set source [::abers::relative $path]
+    set values [::abers::spice::figures [::abers::slurp $path] {wn_um wp_um fingers} $source]
+    foreach key {wn_um wp_um fingers} {
+        if {!([dict get $values $key] > 0)} {
+            ::abers::fail "$source: $key is [dict get $values $key], not above 0"
+        }
+    }
+    set ng [dict get $values fingers]
+    if {$ng != int($ng)} {
+        ::abers::fail "$source: fingers is $ng, not a whole number"
+    }
+    return [dict create wn_um [dict get $values wn_um] wp_um [dict get $values wp_um] \
+        ng [expr {int($ng)}] l_um 0.13 values $values]
+}
+
+# Set the sizes of this run from cells/sizes.txt and the options
+proc ::abers::size::set_sizes {given} {
+    variable sizes
+    variable sizes_from
+    variable sizes_file
+    set chosen [read_sizes [::abers::path $sizes_file]]
+    set sizes [dict remove $chosen values]
+    set sizes_from $sizes_file
+    if {[dict size $given]} {
+        set sizes [dict merge $sizes $given]
+        set sizes_from "the options [join [lmap {key value} $given {format %s=%g $key $value}]]"
+    }
+    foreach d {wn_um wp_um} {
+        if {[dict get $sizes $d] / [dict get $sizes ng] < 0.15} {
+            ::abers::fail "$d [dict get $sizes $d] um in [dict get $sizes ng] fingers is under the 0.15 um of a finger (Act.a)"
+        }
+    }
+    return $sizes
+}
+
+# The command line of one bias variant, from the tokens as typed
 proc ::abers::size::command {tokens bias {name rect}} {
     set text "abers size rect -f [dict get $tokens -f] -rl [dict get $tokens -rl]\
 -stages [dict get $tokens -stages] -bias $bias"
     if {$name ne "rect"} {
         append text " -name $name"
+    }
+    foreach key {-wn -wp -fingers} {
+        if {[dict exists $tokens $key]} {
+            append text " $key [dict get $tokens $key]"
+        }
     }
     return $text
 }
@@ -90,7 +181,7 @@ proc ::abers::size::expected {} {
                 lappend names ${d}_${s}_${q}_ff
             }
         }
-        foreach q {tox_nm toxov_nm lov_nm epsrox lin_cgg_ff} {
+        foreach q {tox_nm toxov_nm lov_nm epsrox lin_cgg_ff off_vth_v} {
             lappend names ${d}_$q
         }
     }
@@ -100,17 +191,18 @@ proc ::abers::size::expected {} {
 
 # deck: the devop deck of one corner.
 proc ::abers::size::deck {corner} {
-    variable thesis
+    variable sizes
+    variable sizes_from
     variable v_on_v
     variable bench
     set text [::abers::slurp [::abers::path benches $bench.sp]]
     return [join [list \
         "* rect $bench, corner $corner: written by abers size from benches/$bench.sp" \
         [::abers::corners::lines $corner] \
-        "* sizes: thesis, section 4.2.1, Table 4.1; bias: see below" \
+        "* sizes: $sizes_from; bias: see below" \
         [format ".param p_wn=%gu p_wp=%gu p_l=%gu p_ng=%d p_von=%g" \
-            [dict get $thesis wn_um] [dict get $thesis wp_um] \
-            [dict get $thesis l_um] [dict get $thesis ng] $v_on_v] \
+            [dict get $sizes wn_um] [dict get $sizes wp_um] \
+            [dict get $sizes l_um] [dict get $sizes ng] $v_on_v] \
         "" $text] \n]
 }
 
@@ -264,53 +356,93 @@ proc ::abers::size::um {steps grid_um} {
 
 # --- the command ------------------------------------------------------------
 
-# rect: `abers size rect ...`.
+# Run abers size rect
 proc ::abers::size::rect {args} {
-    variable corners
-    variable bench
     lassign [options $args] tokens parsed
     set bias [dict get $parsed bias]
     set cell [block_name [dict get $parsed name] $bias]
 
-    # write only the block netlists, which need no operating point
+    # Write only the block netlists, which need no operating point
     if {[dict get $parsed blocks]} {
         foreach path [write_blocks [dict get $parsed out] $tokens $parsed] {
             puts "wrote [::abers::relative $path]"
         }
         return
     }
+
+    # Sweep the candidates, or judge the committed sizes as one of them
+    if {[dict get $parsed sweep]} {
+        ::abers::proof::sweep $tokens $parsed
+        return
+    }
+    if {[dict get $parsed recheck]} {
+        ::abers::proof::recheck $parsed
+        return
+    }
+
+    # Take the operating point at each corner
+    set_sizes [dict get $parsed sizes]
     set kit [::abers::spice::kit]
-    foreach c $corners {
-        ::abers::corners::check [dict get $kit models] $c
-    }
-
-    # One run folder per corner; refuse them all before writing any.
     set commit [::abers::spice::commit]
-    set dirs {}
-    foreach c $corners {
-        set name [::abers::spice::run_name $cell $bench sch $c 0 $commit]
-        lappend dirs [::abers::spice::fresh [::abers::build runs $name]]
-    }
-    foreach c $corners dir $dirs {
-        ::abers::spice::prepare $dir [deck $c] $kit
-    }
-    ::abers::spice::run $dirs $kit
-    set F [dict create]
-    foreach c $corners dir $dirs {
-        dict set F $c [::abers::spice::read_run $dir [expected]]
-    }
+    set dirs [op_dirs $cell 0 $commit $kit]
+    op_prepare $dirs $kit
+    ::abers::spice::run [dict values $dirs] $kit
+    set F [op_read $dirs]
 
+    # Size and write the cells, then simulate them against the hand figures
     set report [figures $F $dirs $tokens $parsed]
     set written [write_cells [dict get $parsed out] $tokens $parsed $report]
+    set lines [misses [checks $F [design $F]]]
+    set proof ""
+    if {[dict get $parsed proof]} {
+        lassign [::abers::proof::rect $tokens $parsed $F $report $kit $commit] extra proof more
+        lappend report {*}$extra
+        lappend lines {*}$more
+    }
+    set i 0
+    foreach line $lines {
+        lappend report miss_[incr i] $line
+    }
+    lappend report misses $i
     write_report $report
     if {[dict get $parsed verbose]} {
         foreach {name value} $report {
             puts "$name = $value"
         }
     } else {
-        puts -nonewline [summary $report $written]
+        puts -nonewline [summary $report $written $proof]
     }
     return
+}
+
+# Name the devop run folders of one candidate, one a corner, refusing any that exists
+proc ::abers::size::op_dirs {cell index commit kit} {
+    variable corners
+    variable bench
+    set dirs [dict create]
+    foreach c $corners {
+        ::abers::corners::check [dict get $kit models] $c
+        set name [::abers::spice::run_name $cell $bench sch $c $index $commit]
+        dict set dirs $c [::abers::spice::fresh [::abers::build runs $name]]
+    }
+    return $dirs
+}
+
+# Write the devop decks of the sizes set now
+proc ::abers::size::op_prepare {dirs kit} {
+    dict for {c dir} $dirs {
+        ::abers::spice::prepare $dir [deck $c] $kit
+    }
+    return
+}
+
+# Read the devop figures of each corner
+proc ::abers::size::op_read {dirs} {
+    set F [dict create]
+    dict for {c dir} $dirs {
+        dict set F $c [::abers::spice::read_run $dir [expected]]
+    }
+    return $F
 }
 
 # figures: every figure of the report, as an ordered name value list.
@@ -319,7 +451,8 @@ proc ::abers::size::figures {F dirs tokens parsed} {
     variable devices
     set D [design $F]
     set r [header $tokens $parsed]
-    foreach c $corners dir $dirs {
+    foreach c $corners {
+        set dir [dict get $dirs $c]
         set f [dict get $F $c]
         lappend r $c.run [file tail $dir]
         foreach d $devices {
@@ -328,11 +461,6 @@ proc ::abers::size::figures {F dirs tokens parsed} {
         lappend r {*}[corner_figures $c $f $D $parsed]
     }
     lappend r {*}[design_figures $D]
-    set i 0
-    foreach line [misses [checks $F $D]] {
-        lappend r miss_[incr i] $line
-    }
-    lappend r misses $i
     return $r
 }
 
@@ -391,7 +519,8 @@ proc ::abers::size::misses {checks} {
 
 # header: the command and the inputs.
 proc ::abers::size::header {tokens parsed} {
-    variable thesis
+    variable sizes
+    variable sizes_from
     variable k_cc
     variable v_on_v
     set fmt ::abers::units::fmt
@@ -399,22 +528,23 @@ proc ::abers::size::header {tokens parsed} {
     return [list \
         command [command $tokens $bias] \
         design stage_$bias \
+        sizes_from $sizes_from \
         f_hz [$fmt [dict get $parsed f_hz]] \
         rl_ohm [$fmt [dict get $parsed rl_ohm]] \
         stages [dict get $parsed stages] \
         cells_parallel [expr {2 * [dict get $parsed stages]}] \
         k_cc [$fmt $k_cc] \
         bias_von_v [$fmt $v_on_v] \
-        wn_um [$fmt [dict get $thesis wn_um]] \
-        wp_um [$fmt [dict get $thesis wp_um]] \
-        l_um [$fmt [dict get $thesis l_um]] \
-        fingers [dict get $thesis ng]]
+        wn_um [$fmt [dict get $sizes wn_um]] \
+        wp_um [$fmt [dict get $sizes wp_um]] \
+        l_um [$fmt [dict get $sizes l_um]] \
+        fingers [dict get $sizes ng]]
 }
 
 # width: a device's total width (um).
 proc ::abers::size::width {d} {
-    variable thesis
-    return [dict get $thesis [expr {$d eq "nmos" ? "wn_um" : "wp_um"}]]
+    variable sizes
+    return [dict get $sizes [expr {$d eq "nmos" ? "wn_um" : "wp_um"}]]
 }
 
 # terms: the two terms of eq. 2.22 for one device at one corner, fitted to
@@ -424,9 +554,9 @@ proc ::abers::size::width {d} {
 # linear-region cgg gives (cgg = Cox W L_cv); on_hand_lcv is eq. 2.22's
 # on-term with L_cv in place of the drawn L.
 proc ::abers::size::terms {f d} {
-    variable thesis
+    variable sizes
     set w [width $d]
-    set l [dict get $thesis l_um]
+    set l [dict get $sizes l_um]
     set cox_hand [cox [dict get $f ${d}_epsrox] [dict get $f ${d}_tox_nm]]
     set coxov [cox [dict get $f ${d}_epsrox] [dict get $f ${d}_toxov_nm]]
     set cox_fit [on_fit [dict get $f ${d}_on_cgs_ff] $w $l]
@@ -579,7 +709,7 @@ proc ::abers::size::design_figures {D} {
 # --- outputs ----------------------------------------------------------------
 
 # summary: the designer's table of a report; every figure stays in the report.
-proc ::abers::size::summary {report written} {
+proc ::abers::size::summary {report written {proof ""}} {
     variable corners
     set get [list dict get $report]
     set text "[{*}$get command]\n"
@@ -599,6 +729,7 @@ NMOS [{*}$get wn_um] um, PMOS [{*}$get wp_um] um, [{*}$get fingers] fingers, L [
     }
     append text "\nCc [{*}$get cc_ff] fF, $why, a [{*}$get cc_side_um] um square\n"
     append text "Cs [{*}$get cs_ff] fF, [{*}$get cs_units] squares of [{*}$get cs_unit_side_um] um\n\n"
+    append text $proof
     for {set i 1} {$i <= [{*}$get misses]} {incr i} {
         append text "miss [{*}$get miss_$i]\n"
     }
@@ -612,11 +743,12 @@ NMOS [{*}$get wn_um] um, PMOS [{*}$get wp_um] um, [{*}$get fingers] fingers, L [
 
 # stage_text: the netlist of one stage cell (architecture 1.1).
 proc ::abers::size::stage_text {tokens bias} {
-    variable thesis
-    set wn [format %gu [dict get $thesis wn_um]]
-    set wp [format %gu [dict get $thesis wp_um]]
-    set l [format %gu [dict get $thesis l_um]]
-    set ng [dict get $thesis ng]
+    variable sizes
+    variable sizes_from
+    set wn [format %gu [dict get $sizes wn_um]]
+    set wp [format %gu [dict get $sizes wp_um]]
+    set l [format %gu [dict get $sizes l_um]]
+    set ng [dict get $sizes ng]
     if {$bias eq "ldcf"} {
         set title "LDCF PMOS body bias (BODY = LO)"
         set body LO
@@ -628,8 +760,9 @@ proc ::abers::size::stage_text {tokens bias} {
     return [join [list \
         "* $name: one DDCCB stage cell, $title" \
         "* generated by: [command $tokens $bias]" \
-        "* do not edit: abers size writes this file. Sizes: Table 4.1 (section 4.2.1) of the thesis" \
-        "* \"Ultra low power CMOS rectifier design for RF energy harvesting systems using self-body-biasing techniques\"" \
+        "* do not edit: abers size writes this file. Sizes from $sizes_from, starting from Table 4.1" \
+        "* (section 4.2.1) of the thesis \"Ultra low power CMOS rectifier design for RF energy harvesting" \
+        "* systems using self-body-biasing techniques\"" \
         ".subckt $name X Y LO HI" \
         "XMN1 X Y LO LO sg13_lv_nmos w=$wn l=$l ng=$ng" \
         "XMN2 Y X LO LO sg13_lv_nmos w=$wn l=$l ng=$ng" \
@@ -651,6 +784,62 @@ proc ::abers::size::chain {stages} {
     }
     lappend nodes VDD
     return $nodes
+}
+
+# Write the start state of a block of `stages` stages a rail for the PCE decks
+# The text matches benches/start_s3.inc for three stages. Each DC node starts
+# at its place in the chain as a share of VDC, each RF node halfway between
+# the DC nodes of its cell.
+proc ::abers::size::start_text {stages} {
+    set cells [expr {2 * $stages}]
+    set nodes [lmap node [chain $stages] {string tolower $node}]
+    set dc [lreverse [lrange $nodes 1 end-1]]
+    set dc [lsearch -all -inline -not -exact $dc vmid]
+    set rf {}
+    for {set i 1} {$i <= $cells} {incr i} {
+        lappend rf x$i y$i
+    }
+    set state [list {*}$dc {*}$rf]
+
+    # Netlist part: a parameter and an .ic for every node
+    set params [list ic_vdd=0 ic_vmid=0 {*}[lmap node $state {set _ ic_$node=0}]]
+    set ics [list "v(vdd)=\{ic_vdd\}" "v(vmid)=\{ic_vmid\}"]
+    foreach node $state {
+        lappend ics "v(xdut.$node)=\{ic_$node\}"
+    }
+    set lines [list "* start_s$stages.inc: start state of a $stages-stage block, the XDUT of the PCE decks" \
+        "* written by ::abers::size::start_text $stages (tcl/abers/size.tcl)" "" \
+        "* Node voltages at the start of a window" \
+        "* Each window ends on a whole period, where both sources are 0 V, so the node" \
+        "* voltages at its end are the start state of the next window."]
+    lappend lines {*}[continued .param $params 6] {*}[continued .ic $ics 4]
+
+    # Control part: the node lists and each node's share of VDC
+    lappend lines "" .control "setplot const" "" \
+        "* Nodes of the start state, with their share of VDC in the hand estimate" \
+        "* An RF node starts halfway between the two DC nodes of its cell." \
+        "set state_top = ( vdd vmid )" "set state_dut = ( $state )" \
+        "let share_vdd = 1" "let share_vmid = $stages/$cells"
+    foreach node $dc {
+        lappend lines "let share_$node = [lsearch -exact $nodes $node]/$cells"
+    }
+    for {set i 1} {$i <= $cells} {incr i} {
+        foreach side {x y} {
+            lappend lines "let share_$side$i = [expr {$i - 0.5}]/$cells"
+        }
+    }
+    lappend lines .endc ""
+    return [join $lines \n]
+}
+
+# Break a netlist line into continuation lines of `per` items each
+proc ::abers::size::continued {head items per} {
+    set lines {}
+    for {set i 0} {$i < [llength $items]} {incr i $per} {
+        set chunk [join [lrange $items $i [expr {$i + $per - 1}]]]
+        lappend lines [expr {$i == 0 ? "$head $chunk" : "+ $chunk"}]
+    }
+    return $lines
 }
 
 # block_name: the cell name of a block, NAME for LDCF and NAME_sb for SB
@@ -708,15 +897,9 @@ proc ::abers::size::write_cells {out tokens parsed report} {
     # The capacitors do not depend on -bias; their header says so.
     set cmd "abers size rect -f [dict get $tokens -f] -rl [dict get $tokens -rl]\
 -stages [dict get $tokens -stages] (the same for -bias ldcf and -bias sb)"
-    set cc_side [{*}$get cc_side_um]u
-    lappend written [::abers::spit [file join $out ccap.spice] [join [list \
-        "* ccap: coupling capacitor Cc, one cap_cmim square (PLUS = top plate on X or Y, MINUS = bottom plate on the RF feed)" \
-        "* generated by: $cmd" \
-        "* do not edit: abers size writes this file. Cc = [{*}$get cc_ff] fF = max(thesis [{*}$get cc_thesis_ff] fF, k = [{*}$get k_cc] times" \
-        "* C_X = [{*}$get cx_ff] fF at [{*}$get cx_corner]); side: the smallest square on the $mim_grid_um um grid at cap_typ ([{*}$get cc_typ_ff] fF)" \
-        ".subckt ccap PLUS MINUS" \
-        "XC1 PLUS MINUS cap_cmim w=$cc_side l=$cc_side" \
-        ".ends ccap" ""] \n]]
+    set why [list "Cc = [{*}$get cc_ff] fF = max(thesis [{*}$get cc_thesis_ff] fF, k = [{*}$get k_cc] times" \
+        "C_X = [{*}$get cx_ff] fF at [{*}$get cx_corner]); side: the smallest square on the $mim_grid_um um grid at cap_typ ([{*}$get cc_typ_ff] fF)"]
+    lappend written [::abers::spit [file join $out ccap.spice] [ccap_text $cmd [{*}$get cc_side_um] $why]]
     set cs_side [{*}$get cs_unit_side_um]u
     set lines [list \
         "* scap: smoothing capacitor Cs, [{*}$get cs_units] equal cap_cmim squares in parallel (PLUS on VDD, MINUS on VSS)" \
@@ -730,6 +913,19 @@ proc ::abers::size::write_cells {out tokens parsed report} {
     lappend lines ".ends scap" ""
     lappend written [::abers::spit [file join $out scap.spice] [join $lines \n]]
     return $written
+}
+
+# Write the netlist of Cc, one square of `side_um`
+proc ::abers::size::ccap_text {cmd side_um why} {
+    set side ${side_um}u
+    return [join [list \
+        "* ccap: coupling capacitor Cc, one cap_cmim square (PLUS = top plate on X or Y, MINUS = bottom plate on the RF feed)" \
+        "* generated by: $cmd" \
+        "* do not edit: abers size writes this file. [lindex $why 0]" \
+        {*}[lmap line [lrange $why 1 end] {set _ "* $line"}] \
+        ".subckt ccap PLUS MINUS" \
+        "XC1 PLUS MINUS cap_cmim w=$side l=$side" \
+        ".ends ccap" ""] \n]
 }
 
 # write_report: build/size/report, `name = value` lines.

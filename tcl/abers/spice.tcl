@@ -132,10 +132,20 @@ proc ::abers::spice::prepare {dir deck kit} {
     return $dir
 }
 
-# run: run the decks of the prepared folders through the pool; every run
-# must end with exit code 0 and no error line. wall is the bench's own guard
-# in seconds, where it has one. Returns nothing.
+# Run the decks of the prepared folders through the pool
+# Every run must end with exit code 0 and no error line. wall is the bench's
+# own guard in seconds, where it has one. Returns nothing.
 proc ::abers::spice::run {dirs kit {wall ""}} {
+    dict for {dir reason} [run_each $dirs $kit $wall] {
+        if {$reason ne ""} {
+            ::abers::fail $reason
+        }
+    }
+    return
+}
+
+# Run the decks and return a dict dir -> "" for a clean run, else the reason
+proc ::abers::spice::run_each {dirs kit {wall ""}} {
     variable wall_s
     if {$wall eq ""} {
         set wall $wall_s
@@ -144,22 +154,28 @@ proc ::abers::spice::run {dirs kit {wall ""}} {
         env PDK=[dict get $kit kit] OMP_NUM_THREADS=1 ngspice -b deck.sp]
     set jobs [lmap dir $dirs {list $dir $argv}]
     set codes [::abers::pool::run $jobs [expr {$wall + 30}]]
+    set outcome [dict create]
     foreach dir $dirs code $codes {
-        if {$code == 124 || $code == 137} {
-            ::abers::fail "ngspice in $dir hit the $wall s wall guard (exit $code)"
-        }
-        if {$code != 0} {
-            ::abers::fail "ngspice in $dir exited $code (see stderr.log there)"
-        }
-        foreach log {stdout.log stderr.log} {
-            set text [::abers::slurp [file join $dir $log]]
-            set bad [errors $text]
-            if {$bad ne ""} {
-                ::abers::fail "ngspice in $dir, $log: $bad"
-            }
+        dict set outcome $dir [check $dir $code $wall]
+    }
+    return $outcome
+}
+
+# Give the reason a finished run failed, or ""
+proc ::abers::spice::check {dir code wall} {
+    if {$code == 124 || $code == 137} {
+        return "ngspice in $dir hit the $wall s wall guard (exit $code)"
+    }
+    if {$code != 0} {
+        return "ngspice in $dir exited $code (see stderr.log there)"
+    }
+    foreach log {stdout.log stderr.log} {
+        set bad [errors [::abers::slurp [file join $dir $log]]]
+        if {$bad ne ""} {
+            return "ngspice in $dir, $log: $bad"
         }
     }
-    return
+    return ""
 }
 
 # errors: the first error line of ngspice output, or "".

@@ -1,6 +1,6 @@
 # Cases: inputs the project writes
 
-Copies of `../fixtures/devop-tt.stdout.txt`, each with one deliberate fault:
+Copies of `../fixtures/devop-tt.stdout.txt` (the threshold lines included), each with one deliberate fault:
 
 - `devop-tt-garbled.stdout.txt`: the value of `nmos_on_cgs_ff` garbled to `1.11x525e+01`.
 - `devop-tt-missing.stdout.txt`: the line `nmos_off_cgsol_ff = ...` removed.
