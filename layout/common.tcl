@@ -92,10 +92,12 @@ proc lay::spice_device {file inst} {
     set f [open $file r]
     set text [read $f]
     close $f
+    # Split on blanks, not as a Tcl list, because a comment may hold one quote
     foreach line [split $text \n] {
-        if {[string toupper [lindex $line 0]] ne [string toupper $inst]} continue
+        set words [regexp -all -inline {\S+} $line]
+        if {[string toupper [lindex $words 0]] ne [string toupper $inst]} continue
         set d [dict create ng 1]
-        foreach tok [lrange $line 1 end] {
+        foreach tok [lrange $words 1 end] {
             if {[regexp {^(w|l|ng)=([0-9.eE+-]+)(u?)$} $tok -> k v u]} {
                 if {$u eq "u"} {set v [expr {$v * 1.0}]} elseif {$k ne "ng"} {set v [expr {$v * 1e6}]}
                 dict set d [expr {$k eq "ng" ? "ng" : "${k}_um"}] $v

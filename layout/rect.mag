@@ -3,19 +3,22 @@ tech ihp-sg13g2
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -6503 37215 7217 48240
-rect -6503 36215 8783 37215
-rect -8069 -615 8783 36215
-rect -8069 -1615 3953 -615
-rect -3239 -2000 3953 -1615
+rect -6503 43529 7217 54240
+rect -6503 42529 9411 43529
+rect -8697 71 9411 42529
+rect -8697 -929 3953 71
+rect -3239 -2000 3953 -929
 << psubdiff >>
-rect -1649 35190 -1529 35220
-rect -1649 330 -1619 35190
-rect -1559 330 -1529 35190
+rect -1649 41190 -1529 41220
+rect -1649 330 -1619 41190
+rect -1559 330 -1529 41190
 rect -1649 300 -1529 330
 << psubdiffcont >>
-rect -1619 330 -1559 35190
+rect -1619 330 -1559 41190
 << via1 >>
+rect -1609 40580 -1569 40620
+rect -1609 38580 -1569 38620
+rect -1609 36580 -1569 36620
 rect -1609 34580 -1569 34620
 rect -1609 32580 -1569 32620
 rect -1609 30580 -1569 30620
@@ -35,6 +38,18 @@ rect -1609 4580 -1569 4620
 rect -1609 2580 -1569 2620
 rect -1609 580 -1569 620
 << metal2 >>
+rect -1619 40620 -1559 40650
+rect -1619 40580 -1609 40620
+rect -1569 40580 -1559 40620
+rect -1619 40550 -1559 40580
+rect -1619 38620 -1559 38650
+rect -1619 38580 -1609 38620
+rect -1569 38580 -1559 38620
+rect -1619 38550 -1559 38580
+rect -1619 36620 -1559 36650
+rect -1619 36580 -1609 36620
+rect -1569 36580 -1559 36620
+rect -1619 36550 -1559 36580
 rect -1619 34620 -1559 34650
 rect -1619 34580 -1609 34620
 rect -1569 34580 -1559 34620
@@ -108,6 +123,9 @@ rect -1619 580 -1609 620
 rect -1569 580 -1559 620
 rect -1619 550 -1559 580
 << via2 >>
+rect -1609 40580 -1569 40620
+rect -1609 38580 -1569 38620
+rect -1609 36580 -1569 36620
 rect -1609 34580 -1569 34620
 rect -1609 32580 -1569 32620
 rect -1609 30580 -1569 30620
@@ -127,15 +145,24 @@ rect -1609 4580 -1569 4620
 rect -1609 2580 -1569 2620
 rect -1609 580 -1569 620
 << metal3 >>
-rect -1739 36040 -1439 36070
-rect -1739 36000 -1609 36040
-rect -1569 36000 -1439 36040
-rect -1739 34620 -1439 36000
-rect 1523 35440 1583 35470
-rect 1523 35400 1533 35440
-rect 1573 35400 1583 35440
-rect 1523 35370 1583 35400
-rect 1753 35320 1953 35520
+rect -1739 42040 -1439 42070
+rect -1739 42000 -1609 42040
+rect -1569 42000 -1439 42040
+rect -1739 40620 -1439 42000
+rect 1523 41440 1583 41470
+rect 1523 41400 1533 41440
+rect 1573 41400 1583 41440
+rect 1523 41370 1583 41400
+rect 1753 41320 1953 41520
+rect -1739 40580 -1609 40620
+rect -1569 40580 -1439 40620
+rect -1739 38620 -1439 40580
+rect -1739 38580 -1609 38620
+rect -1569 38580 -1439 38620
+rect -1739 36620 -1439 38580
+rect -1739 36580 -1609 36620
+rect -1569 36580 -1439 36620
+rect -1739 34620 -1439 36580
 rect -1739 34580 -1609 34620
 rect -1569 34580 -1439 34620
 rect -1739 32620 -1439 34580
@@ -157,13 +184,13 @@ rect -1739 22620 -1439 24580
 rect -1739 22580 -1609 22620
 rect -1569 22580 -1439 22620
 rect -1739 20620 -1439 22580
+rect 1753 20660 1953 20860
 rect -1739 20580 -1609 20620
 rect -1569 20580 -1439 20620
 rect -1739 18620 -1439 20580
 rect -1739 18580 -1609 18620
 rect -1569 18580 -1439 18620
 rect -1739 16620 -1439 18580
-rect 1753 17660 1953 17860
 rect -1739 16580 -1609 16620
 rect -1569 16580 -1439 16620
 rect -1739 14620 -1439 16580
@@ -193,296 +220,296 @@ rect -1569 580 -1439 620
 rect -1739 200 -1439 580
 rect -1739 0 -1139 200
 << via3 >>
-rect -1609 36000 -1569 36040
-rect 1533 35400 1573 35440
+rect -1609 42000 -1569 42040
+rect 1533 41400 1573 41440
 << metal4 >>
-rect -1619 36040 -1559 36070
-rect -1619 36000 -1609 36040
-rect -1569 36000 -1559 36040
-rect -1619 35970 -1559 36000
-rect 1503 36040 1603 36070
-rect 1503 36000 1533 36040
-rect 1573 36000 1603 36040
-rect 1503 35440 1603 36000
-rect 1503 35400 1533 35440
-rect 1573 35400 1603 35440
-rect 1503 35370 1603 35400
-rect 524 33120 584 33150
-rect 524 33080 534 33120
-rect 574 33080 584 33120
-rect 524 33050 584 33080
-rect -190 32120 -130 32150
-rect -190 32080 -180 32120
-rect -140 32080 -130 32120
-rect -190 32050 -130 32080
-rect 524 27200 584 27230
-rect 524 27160 534 27200
-rect 574 27160 584 27200
-rect 524 27130 584 27160
-rect -190 26200 -130 26230
-rect -190 26160 -180 26200
-rect -140 26160 -130 26200
-rect -190 26130 -130 26160
-rect 524 21280 584 21310
-rect 524 21240 534 21280
-rect 574 21240 584 21280
-rect 524 21210 584 21240
-rect -190 20280 -130 20310
-rect -190 20240 -180 20280
-rect -140 20240 -130 20280
-rect -190 20210 -130 20240
-rect 524 15360 584 15390
-rect 524 15320 534 15360
-rect 574 15320 584 15360
-rect 524 15290 584 15320
-rect -190 14360 -130 14390
-rect -190 14320 -180 14360
-rect -140 14320 -130 14360
-rect -190 14290 -130 14320
-rect 524 9440 584 9470
-rect 524 9400 534 9440
-rect 574 9400 584 9440
-rect 524 9370 584 9400
-rect -190 8440 -130 8470
-rect -190 8400 -180 8440
-rect -140 8400 -130 8440
-rect -190 8370 -130 8400
-rect 524 3520 584 3550
-rect 524 3480 534 3520
-rect 574 3480 584 3520
-rect 524 3450 584 3480
-rect -190 2520 -130 2550
-rect -190 2480 -180 2520
-rect -140 2480 -130 2520
-rect -190 2450 -130 2480
+rect -1619 42040 -1559 42070
+rect -1619 42000 -1609 42040
+rect -1569 42000 -1559 42040
+rect -1619 41970 -1559 42000
+rect 1503 42040 1603 42070
+rect 1503 42000 1533 42040
+rect 1573 42000 1603 42040
+rect 1503 41440 1603 42000
+rect 1503 41400 1533 41440
+rect 1573 41400 1603 41440
+rect 1503 41370 1603 41400
+rect 524 39120 584 39150
+rect 524 39080 534 39120
+rect 574 39080 584 39120
+rect 524 39050 584 39080
+rect -190 38120 -130 38150
+rect -190 38080 -180 38120
+rect -140 38080 -130 38120
+rect -190 38050 -130 38080
+rect 524 32200 584 32230
+rect 524 32160 534 32200
+rect 574 32160 584 32200
+rect 524 32130 584 32160
+rect -190 31200 -130 31230
+rect -190 31160 -180 31200
+rect -140 31160 -130 31200
+rect -190 31130 -130 31160
+rect 524 25280 584 25310
+rect 524 25240 534 25280
+rect 574 25240 584 25280
+rect 524 25210 584 25240
+rect -190 24280 -130 24310
+rect -190 24240 -180 24280
+rect -140 24240 -130 24280
+rect -190 24210 -130 24240
+rect 524 18360 584 18390
+rect 524 18320 534 18360
+rect 574 18320 584 18360
+rect 524 18290 584 18320
+rect -190 17360 -130 17390
+rect -190 17320 -180 17360
+rect -140 17320 -130 17360
+rect -190 17290 -130 17320
+rect 524 11440 584 11470
+rect 524 11400 534 11440
+rect 574 11400 584 11440
+rect 524 11370 584 11400
+rect -190 10440 -130 10470
+rect -190 10400 -180 10440
+rect -140 10400 -130 10440
+rect -190 10370 -130 10400
+rect 524 4520 584 4550
+rect 524 4480 534 4520
+rect 574 4480 584 4520
+rect 524 4450 584 4480
+rect -190 3520 -130 3550
+rect -190 3480 -180 3520
+rect -140 3480 -130 3520
+rect -190 3450 -130 3480
 << via4 >>
-rect -1609 36000 -1569 36040
-rect 1533 36000 1573 36040
-rect 534 33080 574 33120
-rect -180 32080 -140 32120
-rect 534 27160 574 27200
-rect -180 26160 -140 26200
-rect 534 21240 574 21280
-rect -180 20240 -140 20280
-rect 534 15320 574 15360
-rect -180 14320 -140 14360
-rect 534 9400 574 9440
-rect -180 8400 -140 8440
-rect 534 3480 574 3520
-rect -180 2480 -140 2520
+rect -1609 42000 -1569 42040
+rect 1533 42000 1573 42040
+rect 534 39080 574 39120
+rect -180 38080 -140 38120
+rect 534 32160 574 32200
+rect -180 31160 -140 31200
+rect 534 25240 574 25280
+rect -180 24240 -140 24280
+rect 534 18320 574 18360
+rect -180 17320 -140 17360
+rect 534 11400 574 11440
+rect -180 10400 -140 10440
+rect 534 4480 574 4520
+rect -180 3480 -140 3520
 << metal5 >>
-rect -1689 36040 -1489 36720
-rect -1689 36000 -1609 36040
-rect -1569 36000 -1489 36040
-rect -1689 35970 -1489 36000
-rect 1491 36040 1691 36082
-rect 1491 36000 1533 36040
-rect 1573 36000 1691 36040
-rect 1491 35958 1691 36000
-rect -6869 385 -5969 35215
-rect 492 33120 692 33162
-rect 492 33080 534 33120
-rect 574 33080 692 33120
-rect 492 33038 692 33080
-rect -298 32120 -98 32162
-rect -298 32080 -180 32120
-rect -140 32080 -98 32120
-rect -298 32038 -98 32080
-rect 492 27200 692 27242
-rect 492 27160 534 27200
-rect 574 27160 692 27200
-rect 492 27118 692 27160
-rect -298 26200 -98 26242
-rect -298 26160 -180 26200
-rect -140 26160 -98 26200
-rect -298 26118 -98 26160
-rect 492 21280 692 21322
-rect 492 21240 534 21280
-rect 574 21240 692 21280
-rect 492 21198 692 21240
-rect -298 20280 -98 20322
-rect -298 20240 -180 20280
-rect -140 20240 -98 20280
-rect -298 20198 -98 20240
-rect 492 15360 692 15402
-rect 492 15320 534 15360
-rect 574 15320 692 15360
-rect 492 15278 692 15320
-rect -298 14360 -98 14402
-rect -298 14320 -180 14360
-rect -140 14320 -98 14360
-rect -298 14278 -98 14320
-rect 492 9440 692 9482
-rect 492 9400 534 9440
-rect 574 9400 692 9440
-rect 492 9358 692 9400
-rect -298 8440 -98 8482
-rect -298 8400 -180 8440
-rect -140 8400 -98 8440
-rect -298 8358 -98 8400
-rect 492 3520 692 3562
-rect 492 3480 534 3520
-rect 574 3480 692 3520
-rect 492 3438 692 3480
-rect -298 2520 -98 2562
-rect -298 2480 -180 2520
-rect -140 2480 -98 2520
-rect -298 2438 -98 2480
-rect 6683 385 7583 35215
+rect -1689 42040 -1489 42720
+rect -1689 42000 -1609 42040
+rect -1569 42000 -1489 42040
+rect -1689 41970 -1489 42000
+rect 1491 42040 1691 42082
+rect 1491 42000 1533 42040
+rect 1573 42000 1691 42040
+rect 1491 41958 1691 42000
+rect -7497 1071 -6597 41529
+rect 492 39120 692 39162
+rect 492 39080 534 39120
+rect 574 39080 692 39120
+rect 492 39038 692 39080
+rect -298 38120 -98 38162
+rect -298 38080 -180 38120
+rect -140 38080 -98 38120
+rect -298 38038 -98 38080
+rect 492 32200 692 32242
+rect 492 32160 534 32200
+rect 574 32160 692 32200
+rect 492 32118 692 32160
+rect -298 31200 -98 31242
+rect -298 31160 -180 31200
+rect -140 31160 -98 31200
+rect -298 31118 -98 31160
+rect 492 25280 692 25322
+rect 492 25240 534 25280
+rect 574 25240 692 25280
+rect 492 25198 692 25240
+rect -298 24280 -98 24322
+rect -298 24240 -180 24280
+rect -140 24240 -98 24280
+rect -298 24198 -98 24240
+rect 492 18360 692 18402
+rect 492 18320 534 18360
+rect 574 18320 692 18360
+rect 492 18278 692 18320
+rect -298 17360 -98 17402
+rect -298 17320 -180 17360
+rect -140 17320 -98 17360
+rect -298 17278 -98 17320
+rect 492 11440 692 11482
+rect 492 11400 534 11440
+rect 574 11400 692 11440
+rect 492 11358 692 11400
+rect -298 10440 -98 10482
+rect -298 10400 -180 10440
+rect -140 10400 -98 10440
+rect -298 10358 -98 10400
+rect 492 4520 692 4562
+rect 492 4480 534 4520
+rect 574 4480 692 4520
+rect 492 4438 692 4480
+rect -298 3520 -98 3562
+rect -298 3480 -180 3520
+rect -140 3480 -98 3520
+rect -298 3438 -98 3480
+rect 7311 1071 8211 41529
 << via5 >>
-rect 1691 35958 1815 36082
-rect 692 33038 816 33162
-rect -422 32038 -298 32162
-rect 692 27118 816 27242
-rect -422 26118 -298 26242
-rect 692 21198 816 21322
-rect -422 20198 -298 20322
-rect 692 15278 816 15402
-rect -422 14278 -298 14402
-rect 692 9358 816 9482
-rect -422 8358 -298 8482
-rect 692 3438 816 3562
-rect -422 2438 -298 2562
+rect 1691 41958 1815 42082
+rect 692 39038 816 39162
+rect -422 38038 -298 38162
+rect 692 32118 816 32242
+rect -422 31118 -298 31242
+rect 692 25198 816 25322
+rect -422 24198 -298 24322
+rect 692 18278 816 18402
+rect -422 17278 -298 17402
+rect 692 11358 816 11482
+rect -422 10358 -298 10482
+rect 692 4438 816 4562
+rect -422 3438 -298 3562
 << metal6 >>
-rect 1553 36082 1953 39145
-rect 1553 35958 1691 36082
-rect 1815 35958 1953 36082
-rect 1553 35820 1953 35958
-rect 554 33162 4868 33300
-rect 554 33038 692 33162
-rect 816 33038 4868 33162
-rect 554 32900 4868 33038
-rect -4154 32162 -160 32300
-rect -4154 32038 -422 32162
-rect -298 32038 -160 32162
-rect -4154 31900 -160 32038
-rect 554 27242 4868 27380
-rect 554 27118 692 27242
-rect 816 27118 4868 27242
-rect 554 26980 4868 27118
-rect -4154 26242 -160 26380
-rect -4154 26118 -422 26242
-rect -298 26118 -160 26242
-rect -4154 25980 -160 26118
-rect 554 21322 4868 21460
-rect 554 21198 692 21322
-rect 816 21198 4868 21322
-rect 554 21060 4868 21198
-rect -4154 20322 -160 20460
-rect -4154 20198 -422 20322
-rect -298 20198 -160 20322
-rect -4154 20060 -160 20198
-rect 554 15402 4868 15540
-rect 554 15278 692 15402
-rect 816 15278 4868 15402
-rect 554 15140 4868 15278
-rect -4154 14402 -160 14540
-rect -4154 14278 -422 14402
-rect -298 14278 -160 14402
-rect -4154 14140 -160 14278
-rect 554 9482 4868 9620
-rect 554 9358 692 9482
-rect 816 9358 4868 9482
-rect 554 9220 4868 9358
-rect -4154 8482 -160 8620
-rect -4154 8358 -422 8482
-rect -298 8358 -160 8482
-rect -4154 8220 -160 8358
-rect 554 3562 4868 3700
-rect 554 3438 692 3562
-rect 816 3438 4868 3562
-rect 554 3300 4868 3438
-rect -4154 2562 -160 2700
-rect -4154 2438 -422 2562
-rect -298 2438 -160 2562
-rect -4154 2300 -160 2438
+rect 1553 42082 1953 45145
+rect 1553 41958 1691 42082
+rect 1815 41958 1953 42082
+rect 1553 41820 1953 41958
+rect 554 39162 5182 39300
+rect 554 39038 692 39162
+rect 816 39038 5182 39162
+rect 554 38900 5182 39038
+rect -4468 38162 -160 38300
+rect -4468 38038 -422 38162
+rect -298 38038 -160 38162
+rect -4468 37900 -160 38038
+rect 554 32242 5182 32380
+rect 554 32118 692 32242
+rect 816 32118 5182 32242
+rect 554 31980 5182 32118
+rect -4468 31242 -160 31380
+rect -4468 31118 -422 31242
+rect -298 31118 -160 31242
+rect -4468 30980 -160 31118
+rect 554 25322 5182 25460
+rect 554 25198 692 25322
+rect 816 25198 5182 25322
+rect 554 25060 5182 25198
+rect -4468 24322 -160 24460
+rect -4468 24198 -422 24322
+rect -298 24198 -160 24322
+rect -4468 24060 -160 24198
+rect 554 18402 5182 18540
+rect 554 18278 692 18402
+rect 816 18278 5182 18402
+rect 554 18140 5182 18278
+rect -4468 17402 -160 17540
+rect -4468 17278 -422 17402
+rect -298 17278 -160 17402
+rect -4468 17140 -160 17278
+rect 554 11482 5182 11620
+rect 554 11358 692 11482
+rect 816 11358 5182 11482
+rect 554 11220 5182 11358
+rect -4468 10482 -160 10620
+rect -4468 10358 -422 10482
+rect -298 10358 -160 10482
+rect -4468 10220 -160 10358
+rect 554 4562 5182 4700
+rect 554 4438 692 4562
+rect 816 4438 5182 4562
+rect 554 4300 5182 4438
+rect -4468 3562 -160 3700
+rect -4468 3438 -422 3562
+rect -298 3438 -160 3562
+rect -4468 3300 -160 3438
 use scap  CS
 timestamp 0
-transform 1 0 -2078 0 1 38945
+transform 1 0 -2078 0 1 44945
 box -2425 -2425 7295 7295
 use ccap  CX1
 timestamp 0
-transform 1 0 -3954 0 1 2500
-box -2115 -2115 2115 2115
+transform 1 0 -4268 0 1 3500
+box -2429 -2429 2429 2429
 use ccap  CX2
 timestamp 0
-transform 1 0 -3954 0 1 8420
-box -2115 -2115 2115 2115
+transform 1 0 -4268 0 1 10420
+box -2429 -2429 2429 2429
 use ccap  CX3
 timestamp 0
-transform 1 0 -3954 0 1 14340
-box -2115 -2115 2115 2115
+transform 1 0 -4268 0 1 17340
+box -2429 -2429 2429 2429
 use ccap  CX4
 timestamp 0
-transform 1 0 -3954 0 1 20260
-box -2115 -2115 2115 2115
+transform 1 0 -4268 0 1 24260
+box -2429 -2429 2429 2429
 use ccap  CX5
 timestamp 0
-transform 1 0 -3954 0 1 26180
-box -2115 -2115 2115 2115
+transform 1 0 -4268 0 1 31180
+box -2429 -2429 2429 2429
 use ccap  CX6
 timestamp 0
-transform 1 0 -3954 0 1 32100
-box -2115 -2115 2115 2115
+transform 1 0 -4268 0 1 38100
+box -2429 -2429 2429 2429
 use ccap  CY1
 timestamp 0
-transform 1 0 4668 0 1 3500
-box -2115 -2115 2115 2115
+transform 1 0 4982 0 1 4500
+box -2429 -2429 2429 2429
 use ccap  CY2
 timestamp 0
-transform 1 0 4668 0 1 9420
-box -2115 -2115 2115 2115
+transform 1 0 4982 0 1 11420
+box -2429 -2429 2429 2429
 use ccap  CY3
 timestamp 0
-transform 1 0 4668 0 1 15340
-box -2115 -2115 2115 2115
+transform 1 0 4982 0 1 18340
+box -2429 -2429 2429 2429
 use ccap  CY4
 timestamp 0
-transform 1 0 4668 0 1 21260
-box -2115 -2115 2115 2115
+transform 1 0 4982 0 1 25260
+box -2429 -2429 2429 2429
 use ccap  CY5
 timestamp 0
-transform 1 0 4668 0 1 27180
-box -2115 -2115 2115 2115
+transform 1 0 4982 0 1 32180
+box -2429 -2429 2429 2429
 use ccap  CY6
 timestamp 0
-transform 1 0 4668 0 1 33100
-box -2115 -2115 2115 2115
+transform 1 0 4982 0 1 39100
+box -2429 -2429 2429 2429
 use stage_ldcf  S1
 timestamp 0
-transform 1 0 0 0 1 1500
-box -1239 -1500 1953 4420
+transform 1 0 0 0 1 2000
+box -1239 -2000 1953 4920
 use stage_ldcf  S2
 timestamp 0
-transform 1 0 0 0 1 7420
-box -1239 -1500 1953 4420
+transform 1 0 0 0 1 8920
+box -1239 -2000 1953 4920
 use stage_ldcf  S3
 timestamp 0
-transform 1 0 0 0 1 13340
-box -1239 -1500 1953 4420
+transform 1 0 0 0 1 15840
+box -1239 -2000 1953 4920
 use stage_ldcf  S4
 timestamp 0
-transform 1 0 0 0 1 19260
-box -1239 -1500 1953 4420
+transform 1 0 0 0 1 22760
+box -1239 -2000 1953 4920
 use stage_ldcf  S5
 timestamp 0
-transform 1 0 0 0 1 25180
-box -1239 -1500 1953 4420
+transform 1 0 0 0 1 29680
+box -1239 -2000 1953 4920
 use stage_ldcf  S6
 timestamp 0
-transform 1 0 0 0 1 31100
-box -1239 -1500 1953 4420
+transform 1 0 0 0 1 36600
+box -1239 -2000 1953 4920
 << labels >>
-flabel metal5 -6869 385 -6669 585 0 FreeSans 800 0 0 0 RFP
+flabel metal5 -7497 1071 -7297 1271 0 FreeSans 800 0 0 0 RFP
 port 1 nsew
-flabel metal5 7383 385 7583 585 0 FreeSans 800 0 0 0 RFN
+flabel metal5 8011 1071 8211 1271 0 FreeSans 800 0 0 0 RFN
 port 2 nsew
-flabel metal3 1753 35320 1953 35520 0 FreeSans 800 0 0 0 VDD
+flabel metal3 1753 41320 1953 41520 0 FreeSans 800 0 0 0 VDD
 port 3 nsew
-flabel metal3 1753 17660 1953 17860 0 FreeSans 800 0 0 0 VMID
+flabel metal3 1753 20660 1953 20860 0 FreeSans 800 0 0 0 VMID
 port 4 nsew
 flabel metal3 -1739 0 -1439 200 0 FreeSans 800 0 0 0 VSS
 port 5 nsew
 << properties >>
-string FIXED_BBOX -6869 0 7583 46240
+string FIXED_BBOX -7497 0 8211 52240
 << end >>

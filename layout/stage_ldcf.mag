@@ -3,347 +3,347 @@ tech ihp-sg13g2
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -2449 -2710 3163 5970
+rect -2449 -3210 3163 6470
 << dnwell >>
-rect -789 -1050 1503 1050
+rect -789 -1550 1503 1550
 << nwell >>
-rect -449 1950 1163 3970
-rect -789 750 1503 1050
-rect -789 -750 -489 750
-rect 1203 -750 1503 750
-rect -789 -1050 1503 -750
+rect -449 2450 1163 4470
+rect -789 1250 1503 1550
+rect -789 -1250 -489 1250
+rect 1203 -1250 1503 1250
+rect -789 -1550 1503 -1250
 << pwell >>
-rect -489 -750 1203 750
+rect -489 -1250 1203 1250
 << nsubdiff >>
-rect -699 930 1413 960
-rect -699 -930 -669 930
-rect -609 840 1323 870
-rect -609 -840 -579 840
-rect 1293 -840 1323 840
-rect -609 -870 1323 -840
-rect 1383 -930 1413 930
-rect -699 -960 1413 -930
+rect -699 1430 1413 1460
+rect -699 -1430 -669 1430
+rect -609 1340 1323 1370
+rect -609 -1340 -579 1340
+rect 1293 -1340 1323 1340
+rect -609 -1370 1323 -1340
+rect 1383 -1430 1413 1430
+rect -699 -1460 1413 -1430
 << nsubdiffcont >>
-rect -669 870 1383 930
-rect -669 -870 -609 870
-rect 1323 -870 1383 870
-rect -669 -930 1383 -870
+rect -669 1370 1383 1430
+rect -669 -1370 -609 1370
+rect 1323 -1370 1383 1370
+rect -669 -1430 1383 -1370
 << metal1 >>
-rect 327 2980 387 3010
-rect 327 2940 337 2980
-rect 377 2940 387 2980
-rect 327 2910 387 2940
-rect 327 -230 387 -200
-rect 327 -270 337 -230
-rect 377 -270 387 -230
-rect 327 -300 387 -270
+rect 327 3480 387 3510
+rect 327 3440 337 3480
+rect 377 3440 387 3480
+rect 327 3410 387 3440
+rect 327 -480 387 -450
+rect 327 -520 337 -480
+rect 377 -520 387 -480
+rect 327 -550 387 -520
 << via1 >>
-rect 337 2940 377 2980
+rect 337 3440 377 3480
 rect -659 -20 -619 20
-rect 337 -270 377 -230
+rect 337 -520 377 -480
 << metal2 >>
-rect 327 2980 387 3010
-rect 327 2940 337 2980
-rect 377 2940 387 2980
-rect 327 2910 387 2940
+rect 327 3480 387 3510
+rect 327 3440 337 3480
+rect 377 3440 387 3480
+rect 327 3410 387 3440
 rect -669 20 -609 50
 rect -669 -20 -659 20
 rect -619 -20 -609 20
 rect -669 -50 -609 -20
-rect 327 -230 387 -200
-rect 327 -270 337 -230
-rect 377 -270 387 -230
-rect 327 -300 387 -270
+rect 327 -480 387 -450
+rect 327 -520 337 -480
+rect 377 -520 387 -480
+rect 327 -550 387 -520
 << via2 >>
-rect -173 3340 -133 3380
-rect 31 3340 71 3380
-rect 235 3340 275 3380
-rect 541 3340 581 3380
-rect 745 3340 785 3380
-rect 949 3340 989 3380
-rect 337 2940 377 2980
-rect -275 2540 -235 2580
-rect -71 2540 -31 2580
-rect 133 2540 173 2580
-rect 439 2540 479 2580
-rect 643 2540 683 2580
-rect 847 2540 887 2580
-rect -224 2096 -184 2136
-rect -122 2096 -82 2136
-rect -20 2096 20 2136
-rect 82 2096 122 2136
-rect 184 2096 224 2136
-rect 490 2096 530 2136
-rect 592 2096 632 2136
-rect 694 2096 734 2136
-rect 796 2096 836 2136
-rect 898 2096 938 2136
-rect -224 524 -184 564
-rect -122 524 -82 564
-rect -20 524 20 564
-rect 82 524 122 564
-rect 184 524 224 564
-rect 490 524 530 564
-rect 592 524 632 564
-rect 694 524 734 564
-rect 796 524 836 564
-rect 898 524 938 564
-rect -275 230 -235 270
-rect -71 230 -31 270
-rect 133 230 173 270
-rect 439 230 479 270
-rect 643 230 683 270
-rect 847 230 887 270
+rect -173 3840 -133 3880
+rect 31 3840 71 3880
+rect 235 3840 275 3880
+rect 541 3840 581 3880
+rect 745 3840 785 3880
+rect 949 3840 989 3880
+rect 337 3440 377 3480
+rect -275 3040 -235 3080
+rect -71 3040 -31 3080
+rect 133 3040 173 3080
+rect 439 3040 479 3080
+rect 643 3040 683 3080
+rect 847 3040 887 3080
+rect -224 2596 -184 2636
+rect -122 2596 -82 2636
+rect -20 2596 20 2636
+rect 82 2596 122 2636
+rect 184 2596 224 2636
+rect 490 2596 530 2636
+rect 592 2596 632 2636
+rect 694 2596 734 2636
+rect 796 2596 836 2636
+rect 898 2596 938 2636
+rect -224 1024 -184 1064
+rect -122 1024 -82 1064
+rect -20 1024 20 1064
+rect 82 1024 122 1064
+rect 184 1024 224 1064
+rect 490 1024 530 1064
+rect 592 1024 632 1064
+rect 694 1024 734 1064
+rect 796 1024 836 1064
+rect 898 1024 938 1064
+rect -275 480 -235 520
+rect -71 480 -31 520
+rect 133 480 173 520
+rect 439 480 479 520
+rect 643 480 683 520
+rect 847 480 887 520
 rect -659 -20 -619 20
-rect -173 -270 -133 -230
-rect 31 -270 71 -230
-rect 235 -270 275 -230
-rect 337 -270 377 -230
-rect 541 -270 581 -230
-rect 745 -270 785 -230
-rect 949 -270 989 -230
+rect -173 -520 -133 -480
+rect 31 -520 71 -480
+rect 235 -520 275 -480
+rect 337 -520 377 -480
+rect 541 -520 581 -480
+rect 745 -520 785 -480
+rect 949 -520 989 -480
 << metal3 >>
-rect -1239 4340 1953 4420
-rect -1239 4300 -659 4340
-rect -619 4300 -180 4340
-rect -140 4300 854 4340
-rect 894 4300 1953 4340
-rect -1239 4220 1953 4300
-rect -190 3380 999 3410
-rect -190 3340 -180 3380
-rect -133 3340 31 3380
-rect 71 3340 235 3380
-rect 275 3340 541 3380
-rect 581 3340 745 3380
-rect 785 3340 854 3380
-rect 894 3340 949 3380
-rect 989 3340 999 3380
-rect -190 3310 999 3340
-rect 327 2980 387 3010
-rect 327 2940 337 2980
-rect 377 2940 387 2980
-rect 327 2910 387 2940
-rect -285 2580 183 2610
-rect -285 2540 -275 2580
-rect -235 2540 -180 2580
-rect -140 2540 -71 2580
-rect -31 2540 133 2580
-rect 173 2540 183 2580
-rect -285 2510 183 2540
-rect 429 2580 897 2610
-rect 429 2540 439 2580
-rect 479 2540 534 2580
-rect 574 2540 643 2580
-rect 683 2540 847 2580
-rect 887 2540 897 2580
-rect 429 2510 897 2540
-rect -234 2096 -224 2136
-rect -184 2096 -122 2136
-rect -82 2096 -20 2136
-rect 20 2096 82 2136
-rect 122 2096 140 2136
-rect 180 2096 184 2136
-rect 224 2096 234 2136
-rect 480 2096 490 2136
-rect 530 2096 592 2136
-rect 632 2096 694 2136
-rect 734 2096 796 2136
-rect 836 2096 854 2136
-rect 894 2096 898 2136
-rect 938 2096 948 2136
-rect 110 1670 604 1700
-rect 110 1630 140 1670
-rect 180 1630 534 1670
-rect 574 1630 604 1670
-rect 110 1600 604 1630
-rect -210 1370 924 1400
-rect -210 1330 -180 1370
-rect -140 1330 854 1370
-rect 894 1330 924 1370
-rect -210 1300 924 1330
-rect -234 524 -224 564
-rect -184 524 -122 564
-rect -82 524 -20 564
-rect 20 524 82 564
-rect 122 524 140 564
-rect 180 524 184 564
-rect 224 524 234 564
-rect 480 524 490 564
-rect 530 524 592 564
-rect 632 524 694 564
-rect 734 524 796 564
-rect 836 524 854 564
-rect 894 524 898 564
-rect 938 524 948 564
-rect -285 270 183 300
-rect -285 230 -275 270
-rect -235 230 -180 270
-rect -140 230 -71 270
-rect -31 230 133 270
-rect 173 230 183 270
-rect -285 200 183 230
-rect 429 270 897 300
-rect 429 230 439 270
-rect 479 230 534 270
-rect 574 230 643 270
-rect 683 230 847 270
-rect 887 230 897 270
-rect 429 200 897 230
+rect -1239 4840 1953 4920
+rect -1239 4800 -659 4840
+rect -619 4800 -180 4840
+rect -140 4800 854 4840
+rect 894 4800 1953 4840
+rect -1239 4720 1953 4800
+rect -190 3880 999 3910
+rect -190 3840 -180 3880
+rect -133 3840 31 3880
+rect 71 3840 235 3880
+rect 275 3840 541 3880
+rect 581 3840 745 3880
+rect 785 3840 854 3880
+rect 894 3840 949 3880
+rect 989 3840 999 3880
+rect -190 3810 999 3840
+rect 327 3480 387 3510
+rect 327 3440 337 3480
+rect 377 3440 387 3480
+rect 327 3410 387 3440
+rect -285 3080 183 3110
+rect -285 3040 -275 3080
+rect -235 3040 -180 3080
+rect -140 3040 -71 3080
+rect -31 3040 133 3080
+rect 173 3040 183 3080
+rect -285 3010 183 3040
+rect 429 3080 897 3110
+rect 429 3040 439 3080
+rect 479 3040 534 3080
+rect 574 3040 643 3080
+rect 683 3040 847 3080
+rect 887 3040 897 3080
+rect 429 3010 897 3040
+rect -234 2596 -224 2636
+rect -184 2596 -122 2636
+rect -82 2596 -20 2636
+rect 20 2596 82 2636
+rect 122 2596 140 2636
+rect 180 2596 184 2636
+rect 224 2596 234 2636
+rect 480 2596 490 2636
+rect 530 2596 592 2636
+rect 632 2596 694 2636
+rect 734 2596 796 2636
+rect 836 2596 854 2636
+rect 894 2596 898 2636
+rect 938 2596 948 2636
+rect 110 2170 604 2200
+rect 110 2130 140 2170
+rect 180 2130 534 2170
+rect 574 2130 604 2170
+rect 110 2100 604 2130
+rect -210 1870 924 1900
+rect -210 1830 -180 1870
+rect -140 1830 854 1870
+rect 894 1830 924 1870
+rect -210 1800 924 1830
+rect -234 1024 -224 1064
+rect -184 1024 -122 1064
+rect -82 1024 -20 1064
+rect 20 1024 82 1064
+rect 122 1024 140 1064
+rect 180 1024 184 1064
+rect 224 1024 234 1064
+rect 480 1024 490 1064
+rect 530 1024 592 1064
+rect 632 1024 694 1064
+rect 734 1024 796 1064
+rect 836 1024 854 1064
+rect 894 1024 898 1064
+rect 938 1024 948 1064
+rect -285 520 183 550
+rect -285 480 -275 520
+rect -235 480 -180 520
+rect -140 480 -71 520
+rect -31 480 133 520
+rect 173 480 183 520
+rect -285 450 183 480
+rect 429 520 897 550
+rect 429 480 439 520
+rect 479 480 534 520
+rect 574 480 643 520
+rect 683 480 847 520
+rect 887 480 897 520
+rect 429 450 897 480
 rect -669 20 -609 50
 rect -669 -20 -659 20
 rect -619 -20 -609 20
 rect -669 -50 -609 -20
-rect -190 -230 999 -200
-rect -190 -270 -180 -230
-rect -133 -270 31 -230
-rect 71 -270 235 -230
-rect 275 -270 337 -230
-rect 377 -270 541 -230
-rect 581 -270 745 -230
-rect 785 -270 854 -230
-rect 894 -270 949 -230
-rect 989 -270 999 -230
-rect -190 -300 999 -270
-rect -1239 -1380 1953 -1300
-rect -1239 -1420 -180 -1380
-rect -140 -1420 854 -1380
-rect 894 -1420 1953 -1380
-rect -1239 -1500 1953 -1420
+rect -190 -480 999 -450
+rect -190 -520 -180 -480
+rect -133 -520 31 -480
+rect 71 -520 235 -480
+rect 275 -520 337 -480
+rect 377 -520 541 -480
+rect 581 -520 745 -480
+rect 785 -520 854 -480
+rect 894 -520 949 -480
+rect 989 -520 999 -480
+rect -190 -550 999 -520
+rect -1239 -1880 1953 -1800
+rect -1239 -1920 -180 -1880
+rect -140 -1920 854 -1880
+rect 894 -1920 1953 -1880
+rect -1239 -2000 1953 -1920
 << via3 >>
-rect -659 4300 -619 4340
-rect -180 4300 -140 4340
-rect 854 4300 894 4340
-rect -180 3340 -173 3380
-rect -173 3340 -140 3380
-rect 854 3340 894 3380
-rect 337 2940 377 2980
-rect -180 2540 -140 2580
-rect 534 2540 574 2580
-rect 140 2096 180 2136
-rect 854 2096 894 2136
-rect 140 1630 180 1670
-rect 534 1630 574 1670
-rect -180 1330 -140 1370
-rect 854 1330 894 1370
-rect 140 524 180 564
-rect 854 524 894 564
-rect -180 230 -140 270
-rect 534 230 574 270
+rect -659 4800 -619 4840
+rect -180 4800 -140 4840
+rect 854 4800 894 4840
+rect -180 3840 -173 3880
+rect -173 3840 -140 3880
+rect 854 3840 894 3880
+rect 337 3440 377 3480
+rect -180 3040 -140 3080
+rect 534 3040 574 3080
+rect 140 2596 180 2636
+rect 854 2596 894 2636
+rect 140 2130 180 2170
+rect 534 2130 574 2170
+rect -180 1830 -140 1870
+rect 854 1830 894 1870
+rect 140 1024 180 1064
+rect 854 1024 894 1064
+rect -180 480 -140 520
+rect 534 480 574 520
 rect -659 -20 -619 20
-rect -180 -270 -173 -230
-rect -173 -270 -140 -230
-rect 337 -270 377 -230
-rect 854 -270 894 -230
-rect -180 -1420 -140 -1380
-rect 854 -1420 894 -1380
+rect -180 -520 -173 -480
+rect -173 -520 -140 -480
+rect 337 -520 377 -480
+rect 854 -520 894 -480
+rect -180 -1920 -140 -1880
+rect 854 -1920 894 -1880
 << metal4 >>
-rect -689 4340 -589 4370
-rect -689 4300 -659 4340
-rect -619 4300 -589 4340
-rect -689 20 -589 4300
-rect -210 4340 -110 4370
-rect -210 4300 -180 4340
-rect -140 4300 -110 4340
-rect -210 3380 -110 4300
-rect -210 3340 -180 3380
-rect -140 3340 -110 3380
-rect -210 3310 -110 3340
-rect 824 4340 924 4370
-rect 824 4300 854 4340
-rect 894 4300 924 4340
-rect 824 3380 924 4300
-rect 824 3340 854 3380
-rect 894 3340 924 3380
-rect 824 3310 924 3340
-rect 307 2980 407 3010
-rect 307 2940 337 2980
-rect 377 2940 407 2980
-rect -210 2580 -110 2610
-rect -210 2540 -180 2580
-rect -140 2540 -110 2580
-rect -210 1370 -110 2540
-rect -210 1330 -180 1370
-rect -140 1330 -110 1370
-rect -210 270 -110 1330
-rect 110 2136 210 2166
-rect 110 2096 140 2136
-rect 180 2096 210 2136
-rect 110 1670 210 2096
-rect 110 1630 140 1670
-rect 180 1630 210 1670
-rect 110 564 210 1630
-rect 110 524 140 564
-rect 180 524 210 564
-rect 110 494 210 524
-rect -210 230 -180 270
-rect -140 230 -110 270
-rect -210 200 -110 230
+rect -689 4840 -589 4870
+rect -689 4800 -659 4840
+rect -619 4800 -589 4840
+rect -689 20 -589 4800
+rect -210 4840 -110 4870
+rect -210 4800 -180 4840
+rect -140 4800 -110 4840
+rect -210 3880 -110 4800
+rect -210 3840 -180 3880
+rect -140 3840 -110 3880
+rect -210 3810 -110 3840
+rect 824 4840 924 4870
+rect 824 4800 854 4840
+rect 894 4800 924 4840
+rect 824 3880 924 4800
+rect 824 3840 854 3880
+rect 894 3840 924 3880
+rect 824 3810 924 3840
+rect 307 3480 407 3510
+rect 307 3440 337 3480
+rect 377 3440 407 3480
+rect -210 3080 -110 3110
+rect -210 3040 -180 3080
+rect -140 3040 -110 3080
+rect -210 1870 -110 3040
+rect -210 1830 -180 1870
+rect -140 1830 -110 1870
+rect -210 520 -110 1830
+rect 110 2636 210 2666
+rect 110 2596 140 2636
+rect 180 2596 210 2636
+rect 110 2170 210 2596
+rect 110 2130 140 2170
+rect 180 2130 210 2170
+rect 110 1064 210 2130
+rect 110 1024 140 1064
+rect 180 1024 210 1064
+rect 110 994 210 1024
+rect -210 480 -180 520
+rect -140 480 -110 520
+rect -210 450 -110 480
 rect -689 -20 -659 20
 rect -619 -20 -589 20
 rect -689 -50 -589 -20
-rect -210 -230 -110 -200
-rect -210 -270 -180 -230
-rect -140 -270 -110 -230
-rect -210 -1380 -110 -270
-rect 307 -230 407 2940
-rect 504 2580 604 2610
-rect 504 2540 534 2580
-rect 574 2540 604 2580
-rect 504 1670 604 2540
-rect 504 1630 534 1670
-rect 574 1630 604 1670
-rect 504 270 604 1630
-rect 824 2136 924 2166
-rect 824 2096 854 2136
-rect 894 2096 924 2136
-rect 824 1370 924 2096
-rect 824 1330 854 1370
-rect 894 1330 924 1370
-rect 824 564 924 1330
-rect 824 524 854 564
-rect 894 524 924 564
-rect 824 494 924 524
-rect 504 230 534 270
-rect 574 230 604 270
-rect 504 200 604 230
-rect 307 -270 337 -230
-rect 377 -270 407 -230
-rect 307 -300 407 -270
-rect 824 -230 924 -200
-rect 824 -270 854 -230
-rect 894 -270 924 -230
-rect -210 -1420 -180 -1380
-rect -140 -1420 -110 -1380
-rect -210 -1450 -110 -1420
-rect 824 -1380 924 -270
-rect 824 -1420 854 -1380
-rect 894 -1420 924 -1380
-rect 824 -1450 924 -1420
-use sg13_lv_nmos_5JNZGE  mn1
+rect -210 -480 -110 -450
+rect -210 -520 -180 -480
+rect -140 -520 -110 -480
+rect -210 -1880 -110 -520
+rect 307 -480 407 3440
+rect 504 3080 604 3110
+rect 504 3040 534 3080
+rect 574 3040 604 3080
+rect 504 2170 604 3040
+rect 504 2130 534 2170
+rect 574 2130 604 2170
+rect 504 520 604 2130
+rect 824 2636 924 2666
+rect 824 2596 854 2636
+rect 894 2596 924 2636
+rect 824 1870 924 2596
+rect 824 1830 854 1870
+rect 894 1830 924 1870
+rect 824 1064 924 1830
+rect 824 1024 854 1064
+rect 894 1024 924 1064
+rect 824 994 924 1024
+rect 504 480 534 520
+rect 574 480 604 520
+rect 504 450 604 480
+rect 307 -520 337 -480
+rect 377 -520 407 -480
+rect 307 -550 407 -520
+rect 824 -480 924 -450
+rect 824 -520 854 -480
+rect 894 -520 924 -480
+rect -210 -1920 -180 -1880
+rect -140 -1920 -110 -1880
+rect -210 -1950 -110 -1920
+rect 824 -1880 924 -520
+rect 824 -1920 854 -1880
+rect 894 -1920 924 -1880
+rect 824 -1950 924 -1920
+use sg13_lv_nmos_T46Z3H  mn1
 timestamp 0
 transform 1 0 0 0 1 0
-box -449 -710 449 710
-use sg13_lv_nmos_5JNZGE  mn2
+box -449 -1210 449 1210
+use sg13_lv_nmos_T46Z3H  mn2
 timestamp 0
 transform 1 0 714 0 1 0
-box -449 -710 449 710
+box -449 -1210 449 1210
 use sg13_lv_pmos_7J6BB7  mp1
 timestamp 0
-transform 1 0 0 0 1 2960
+transform 1 0 0 0 1 3460
 box -449 -1010 449 1010
 use sg13_lv_pmos_7J6BB7  mp2
 timestamp 0
-transform 1 0 714 0 1 2960
+transform 1 0 714 0 1 3460
 box -449 -1010 449 1010
 << labels >>
-flabel metal4 -200 1460 -120 1540 0 FreeSans 800 0 0 0 X
+flabel metal4 -200 1960 -120 2040 0 FreeSans 800 0 0 0 X
 port 1 nsew
-flabel metal4 514 1460 594 1540 0 FreeSans 800 0 0 0 Y
+flabel metal4 514 1960 594 2040 0 FreeSans 800 0 0 0 Y
 port 2 nsew
-flabel metal3 -1239 -1500 1953 -1300 0 FreeSans 800 0 0 0 LO
+flabel metal3 -1239 -2000 1953 -1800 0 FreeSans 800 0 0 0 LO
 port 3 nsew
-flabel metal3 -1239 4220 1953 4420 0 FreeSans 800 0 0 0 HI
+flabel metal3 -1239 4720 1953 4920 0 FreeSans 800 0 0 0 HI
 port 4 nsew
 << properties >>
-string FIXED_BBOX -1239 -1500 1953 4420
+string FIXED_BBOX -1239 -2000 1953 4920
 << end >>

@@ -37,6 +37,11 @@ test layout-spice-metres {w and l in metres are turned into microns} -body {
     list [expr {abs([dict get $d w_um] - 25) < 1e-9}] [expr {abs([dict get $d l_um] - 0.13) < 1e-9}]
 } -result {1 1}
 
+test layout-spice-quote {a comment line with one double quote is read past} -body {
+    set path [spit [file join $::dir quote.spice] "* the thesis \"Ultra low power\n* CMOS\" title\n[slurp [stage_spice q $good_mn $good_mp]]"]
+    dict get [lay::spice_device $path XMP1] w_um
+} -result 40.0
+
 test layout-spice-missing-device {a device the netlist lacks is an error} -body {
     lay::spice_device [stage_spice c $good_mn $good_mp] XMN9
 } -returnCodes error -match glob -result {*no device XMN9*}
