@@ -53,8 +53,12 @@ You can run every test named here with ``make test``. Tests are written as
      - ``abers size`` sums ``cgs + cgsol`` and adds junction caps for node X.
        Eq. 2.21 is compared with the transient fundamental, and AC only with
        the all-off sum.
-     - ``size.test size-eq221-cin``, ``size-cin-hand``, ``size-cx``. The
-       comparison with transient and AC is open (``brief:size:cin_vs_sim``).
+     - ``size.test size-eq221-cin``, ``size-cin-hand``, ``size-cx``. ``abers
+       size rect`` compares eq. 2.21 with the transient fundamental at
+       953 MHz and 2 GHz (within 17 %) and the all-off sum with AC (30 %
+       short, ``miss:size:alloff_vs_ac``), ``doc/sizing-rect.md``; the
+       phasors are held to a hand case and to ngspice's AC in
+       ``proof.test proof-admittance-capacitor``, ``proof-admittance-ngspice``.
    * - O4, L5
      - The PMOS body short could not be drawn, because one tub made the body
        the cell's LO. Low in the chain the short changes nothing (9.9 nA
@@ -147,7 +151,10 @@ You can run every test named here with ``make test``. Tests are written as
      - CI runs ``sim -short`` at tt on the two binding curves. The size sweep
        is a make target outside CI, and CI re-checks the committed sizes.
      - ``.ci/run`` runs ``abers sim rect -bench pce -short -corners tt`` and
-       no sweep. Its time is in ``doc/perf.md``.
+       no sweep. ``make size-sweep`` runs the 32 candidates outside CI, and
+       ``.ci/run`` runs ``make size-check``, one ``pce953`` run at ss on the
+       committed cells against the figure that the sweep recorded
+       (``doc/sizing-rect.md``). The times are in ``doc/perf.md``.
    * - B4
      - At 50 kOhm the output's slow tail (600 to 650 periods) is within
        0.5 % only after about 2,250 periods, past the first cap.

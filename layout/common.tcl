@@ -136,7 +136,12 @@ proc lay::find {cell name} {
 # so that the layout follows the generator instead of copying its numbers.
 proc lay::device_pins {cell} {
     set pins [dict create]
-    foreach name {D0 S1 D2 S3 D4 S4 S5 D5 S2 D1 D3 S0 G B} {
+    # The generator labels the diffusions of finger k as D<k> and S<k>
+    set names {G B}
+    for {set k 0} {$k <= 64} {incr k} {
+        lappend names D$k S$k
+    }
+    foreach name $names {
         set b [lay::find $cell $name]
         if {![llength $b]} continue
         lassign $b x0 y0 x1 y1

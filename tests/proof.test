@@ -195,6 +195,15 @@ test proof-pick-tie {on a tie the first listed wins; none passing gives ""} -bod
          [abers::proof::pick {1 {ok 0 figure 1.0}}]
 } -result {4 {}}
 
+test proof-rank-orders {candidates rank by their figure, greatest first, in either order; a failed one drops out} -body {
+    list [abers::proof::rank {1 {why "" figure 0.9} 2 {why "" figure 1.1} 3 {why "no figure" figure ""}}] \
+         [abers::proof::rank {3 {why "no figure" figure ""} 2 {why "" figure 1.1} 1 {why "" figure 0.9}}]
+} -result {{2 1} {2 1}}
+
+test proof-rank-tie {equal figures keep their order} -body {
+    abers::proof::rank {7 {why "" figure 1.0} 4 {why "" figure 1.0} 5 {why "" figure 1.2}}
+} -result {5 7 4}
+
 test proof-candidates {the committed grid holds 32 candidates, the thesis sizes among them} -body {
     set list [abers::proof::candidates $abers::proof::grid $abers::proof::grid_max]
     set thesis [lsearch -all -inline [dict values $list] {wn_um 25 wp_um 40 ng 5 l_um 0.13}]

@@ -16,11 +16,17 @@ namespace eval ::abers::proof {
     variable cc_pce_pts 1.0
     variable cc_vdc_frac 0.02
 
-    # The row that judges a candidate, at its corner, and the row that guards it
+    # The row that judges a candidate, at its corner, and the rows that guard it
+    # A wider device leaks more, so every candidate runs the leak bench at ff.
+    # A larger Cc settles more slowly, and at NMOS 50 um the aimed search of
+    # sens50k at ff overshot into a point that took over 3,900 periods, so the
+    # best candidates run that deck at ff too, in order, until one passes.
     variable row vdc_953m_10k_m5dbm
     variable corner ss
-    variable guard discharge_1v0
-    variable guard_corner ff
+    variable guards {
+        discharge_1v0 {corner ff deck leak.sp bench sweep_leak lazy 0}
+        prcv_0v6_953m_50k {corner ff deck sens50k.sp bench sweep_sens lazy 1}
+    }
     # P_rcv and load of the row: pce953 bisects to -5 dBm into 10 kOhm.
     variable row_dbm -5.0
     variable row_ohm 10e3
@@ -502,31 +508,31 @@ proc ::abers::proof::sweep {tokens parsed} {
     variable grid_max
     variable row
     variable corner
-    variable guard
-    variable guard_corner
+    variable guards
     variable wall_s
-    set fmt ::abers::units::fmt
     set candidates [candidates $grid $grid_max]
     set count [dict size $candidates]
     set kit [::abers::spice::kit]
     set commit [::abers::spice::commit]
     set cell [::abers::size::block_name [dict get $parsed name] [dict get $parsed bias]]
     set limit [::abers::limits::row $row]
-    set guard_limit [::abers::limits::row $guard]
     set judge_figure [lindex [split [dict get $limit figure] .] 1]
-    set guard_figure [lindex [split [dict get $guard_limit figure] .] 1]
+    set limits [dict create]
+    dict for {name guard} $guards {
+        dict set limits $name [::abers::limits::row $name]
+    }
 
     # Name every run of every candidate and refuse them all before writing any
     set ops [dict create]
-    set judges [dict create]
+    set runs [dict create]
     dict for {index sizes} $candidates {
         dict set ops $index [::abers::size::op_dirs $cell $index $commit $kit]
-        set names {}
-        foreach {bench c} [list sweep $corner sweep_leak $guard_corner] {
-            set folder [::abers::spice::run_name $cell $bench sch $c $index $commit]
-            lappend names [::abers::spice::fresh [::abers::build runs $folder]]
+        set folder [::abers::spice::run_name $cell sweep sch $corner $index $commit]
+        dict set runs $index judge [::abers::spice::fresh [::abers::build runs $folder]]
+        dict for {name guard} $guards {
+            set folder [::abers::spice::run_name $cell [dict get $guard bench] sch [dict get $guard corner] $index $commit]
+            dict set runs $index $name [::abers::spice::fresh [::abers::build runs $folder]]
         }
-        dict set judges $index $names
     }
     set out [::abers::build size sweep]
     file delete -force $out
@@ -541,11 +547,11 @@ proc ::abers::proof::sweep {tokens parsed} {
     puts "abers size: the operating points of $count candidates"
     set done [::abers::spice::run_each $op_dirs $kit]
 
-    # Size and write each candidate's cells, then judge it
+    # Size and write each candidate's cells, then judge it and run its eager guards
     set records [dict create]
-    set judge_dirs {}
+    set dirs {}
     dict for {index sizes} $candidates {
-        set record [dict create sizes $sizes ok 0 figure "" guard "" pce "" cc "" why ""]
+        set record [dict create sizes $sizes ok 0 figure "" pce "" cc "" why "" guards {}]
         set failed [lsearch -all -inline -not -exact [lmap dir [dict values [dict get $ops $index]] {dict get $done $dir}] ""]
         if {[llength $failed]} {
             dict set record why [lindex $failed 0]
@@ -553,87 +559,162 @@ proc ::abers::proof::sweep {tokens parsed} {
             continue
         }
         set candidate_tokens [use $tokens $index $sizes $count]
-        set dirs [dict get $ops $index]
-        set F [::abers::size::op_read $dirs]
-        set report [::abers::size::figures $F $dirs $candidate_tokens $parsed]
+        set op [dict get $ops $index]
+        set F [::abers::size::op_read $op]
+        set report [::abers::size::figures $F $op $candidate_tokens $parsed]
         set folder [file join $out $index]
         ::abers::size::write_cells $folder $candidate_tokens [dict replace $parsed out $folder] $report
         dict set record cc [dict get $report cc_ff]
-        lassign [dict get $judges $index] judge leak
         set texts [netlists $folder $cell]
-        prepare $judge $cell pce953.sp $corner $texts {} $kit
-        prepare $leak $cell leak.sp $guard_corner $texts {} $kit
-        lappend judge_dirs $judge $leak
+        prepare [dict get $runs $index judge] $cell pce953.sp $corner $texts {} $kit
+        lappend dirs [dict get $runs $index judge]
+        dict for {name guard} $guards {
+            if {![dict get $guard lazy]} {
+                prepare [dict get $runs $index $name] $cell [dict get $guard deck] [dict get $guard corner] $texts {} $kit
+                lappend dirs [dict get $runs $index $name]
+            }
+        }
         dict set records $index $record
     }
-    puts "abers size: [llength $judge_dirs] runs judge the candidates"
-    set done [::abers::spice::run_each $judge_dirs $kit $wall_s]
+    puts "abers size: [llength $dirs] runs judge the candidates"
+    set done [::abers::spice::run_each $dirs $kit $wall_s]
 
-    # Read each candidate's figures; a run that failed or printed none fails it
+    # Read the judge and the eager guards; a run that failed or printed nothing fails its candidate
     dict for {index record} $records {
         if {[dict get $record why] ne ""} {
             continue
         }
-        lassign [dict get $judges $index] judge leak
-        foreach dir [list $judge $leak] {
-            if {[dict get $done $dir] ne ""} {
-                dict set record why [dict get $done $dir]
+        set dir [dict get $runs $index judge]
+        lassign [read_figure $dir $judge_figure $done] value why
+        dict set record figure $value
+        dict set record why $why
+        if {$why eq ""} {
+            set values [::abers::spice::read_run $dir {}]
+            if {[dict exists $values pce_peak_pct]} {
+                dict set record pce [dict get $values pce_peak_pct]
+            }
+            if {[::abers::limits::judge $limit $value] ne "met"} {
+                dict set record why "$row MISS"
             }
         }
-        if {[dict get $record why] eq ""} {
-            if {[catch {
-                set values [::abers::spice::read_run $judge [list $judge_figure]]
-                dict set record figure [dict get $values $judge_figure]
-                if {[dict exists $values pce_peak_pct]} {
-                    dict set record pce [dict get $values pce_peak_pct]
-                }
-                dict set record guard [dict get [::abers::spice::read_run $leak [list $guard_figure]] $guard_figure]
-            } message]} {
-                dict set record why $message
-            }
-        }
-        if {[dict get $record why] eq ""} {
-            set verdicts [list [::abers::limits::judge $limit [dict get $record figure]] \
-                [::abers::limits::judge $guard_limit [dict get $record guard]]]
-            dict set record ok [expr {$verdicts eq {met met}}]
-            if {![dict get $record ok]} {
-                dict set record why "$row [lindex $verdicts 0], $guard [lindex $verdicts 1]"
+        dict for {name guard} $guards {
+            if {![dict get $guard lazy]} {
+                set record [guard_record $record $name [dict get $limits $name] [dict get $runs $index $name] $done]
             }
         }
         dict set records $index $record
     }
 
-    # Tabulate, pick and write the choice
-    set best [pick $records]
-    set text [sweep_table $records $best $row $corner $guard $guard_corner]
-    ::abers::spit [file join $out table.csv] [sweep_csv $records]
+    # Run the lazy guards on the best candidates, a pool's width at a time, until one passes
+    set ranked [rank $records]
+    set width [::abers::pool::jobs]
+    set best ""
+    while {$best eq "" && [llength $ranked]} {
+        set batch [lrange $ranked 0 $width-1]
+        set ranked [lrange $ranked $width end]
+        set dirs {}
+        foreach index $batch {
+            set texts [netlists [file join $out $index] $cell]
+            dict for {name guard} $guards {
+                if {[dict get $guard lazy]} {
+                    prepare [dict get $runs $index $name] $cell [dict get $guard deck] [dict get $guard corner] $texts {} $kit
+                    lappend dirs [dict get $runs $index $name]
+                }
+            }
+        }
+        puts "abers size: [llength $dirs] runs guard candidates [join $batch {, }]"
+        set done [::abers::spice::run_each $dirs $kit $wall_s]
+        foreach index $batch {
+            set record [dict get $records $index]
+            dict for {name guard} $guards {
+                if {[dict get $guard lazy]} {
+                    set record [guard_record $record $name [dict get $limits $name] [dict get $runs $index $name] $done]
+                }
+            }
+            if {[dict get $record why] eq ""} {
+                dict set record ok 1
+            }
+            dict set records $index $record
+        }
+        set best [pick $records]
+    }
+
+    # Tabulate and write the choice
+    set text [sweep_table $records $best $row $corner $guards]
+    ::abers::spit [file join $out table.csv] [sweep_csv $records $guards]
     puts -nonewline $text
     if {$best eq ""} {
-        ::abers::fail "sweep: no candidate meets $row at $corner and $guard at $guard_corner"
+        ::abers::fail "sweep: no candidate meets $row at $corner and its guards"
     }
-    set judge [file tail [lindex [dict get $judges $best] 0]]
-    set path [write_sizes $best $count [dict get $records $best] $judge]
+    set path [write_sizes $best $count [dict get $records $best] [file tail [dict get $runs $best judge]]]
     puts "chosen: candidate $best, written to [::abers::relative $path]; run make size cells to redraw the views"
     return
 }
 
+# Read one figure of a run that the pool ran: {value ""} or {"" reason}
+proc ::abers::proof::read_figure {dir figure done} {
+    if {[dict get $done $dir] ne ""} {
+        return [list "" [dict get $done $dir]]
+    }
+    if {[catch {dict get [::abers::spice::read_run $dir [list $figure]] $figure} value]} {
+        return [list "" $value]
+    }
+    return [list $value ""]
+}
+
+# Add one guard's figure and verdict to a candidate's record
+proc ::abers::proof::guard_record {record name limit dir done} {
+    set figure [lindex [split [dict get $limit figure] .] 1]
+    lassign [read_figure $dir $figure $done] value why
+    dict set record guards $name $value
+    if {$why eq "" && [::abers::limits::judge $limit $value] ne "met"} {
+        set why "$name MISS"
+    }
+    if {$why ne "" && [dict get $record why] eq ""} {
+        dict set record why $why
+    }
+    return $record
+}
+
+# Order the candidates that have passed so far by their figure, greatest first
+# lsort is a merge sort, so equal figures keep their order.
+proc ::abers::proof::rank {records} {
+    set list {}
+    dict for {index record} $records {
+        if {[dict get $record why] eq ""} {
+            lappend list [list $index [dict get $record figure]]
+        }
+    }
+    return [lmap pair [lsort -real -decreasing -index 1 $list] {lindex $pair 0}]
+}
+
 # Format the sweep's table
-proc ::abers::proof::sweep_table {records best row corner guard guard_corner} {
+proc ::abers::proof::sweep_table {records best row corner guards} {
     set fmt ::abers::units::fmt
-    set text "abers size rect -sweep: [dict size $records] candidates, judged on $row at $corner,\
-guarded by $guard at $guard_corner (schematic)\n\n"
-    set line "%-5s %8s %8s %7s %8s %10s %12s %14s  %s\n"
-    append text [format $line cand "Wn (um)" "Wp (um)" fingers "Cc (fF)" "VDC (V)" "peak PCE (%)" "discharge (nA)" verdict]
+    set names [dict keys $guards]
+    set text "abers size rect -sweep: [dict size $records] candidates, judged on $row at $corner, guarded by\
+[join [lmap name $names {format "%s at %s" $name [dict get $guards $name corner]}] { and }] (schematic)\n\n"
+    set line "%-5s %8s %8s %7s %8s %9s %9s [join [lrepeat [llength $names] %12s]]  %s\n"
+    append text [format $line cand "Wn (um)" "Wp (um)" fingers "Cc (fF)" "VDC (V)" "PCE (%)" {*}[lmap name $names {lindex [split $name _] 0}] verdict]
     dict for {index record} $records {
         set sizes [dict get $record sizes]
         set cols [list $index [$fmt [dict get $sizes wn_um]] [$fmt [dict get $sizes wp_um]] [dict get $sizes ng]]
-        foreach key {cc figure pce guard} {
+        foreach key {cc figure pce} {
             set value [dict get $record $key]
             lappend cols [expr {$value eq "" ? "-" : [$fmt $value]}]
         }
-        set verdict [expr {[dict get $record ok] ? "met" : "FAIL: [dict get $record why]"}]
+        foreach name $names {
+            set value [expr {[dict exists $record guards $name] ? [dict get $record guards $name] : ""}]
+            lappend cols [expr {$value eq "" ? "-" : [$fmt $value]}]
+        }
         if {$index eq $best} {
             set verdict "met, chosen"
+        } elseif {[dict get $record ok]} {
+            set verdict met
+        } elseif {[dict get $record why] eq ""} {
+            set verdict "not guarded, a better candidate passed"
+        } else {
+            set verdict "FAIL: [dict get $record why]"
         }
         append text [format $line {*}$cols $verdict]
     }
@@ -641,13 +722,15 @@ guarded by $guard at $guard_corner (schematic)\n\n"
 }
 
 # Write the sweep's table as CSV
-proc ::abers::proof::sweep_csv {records} {
-    set lines [list "candidate,wn_um,wp_um,fingers,cc_ff,vdc_m5dbm_ss_v,pce_peak_ss_pct,discharge_ff_na,ok,why"]
+proc ::abers::proof::sweep_csv {records guards} {
+    set names [dict keys $guards]
+    set lines [list [join [list candidate wn_um wp_um fingers cc_ff vdc_m5dbm_ss_v pce_peak_ss_pct {*}$names ok why] ,]]
     dict for {index record} $records {
         set sizes [dict get $record sizes]
         set why [string map {, ; \n { }} [dict get $record why]]
+        set values [lmap name $names {expr {[dict exists $record guards $name] ? [dict get $record guards $name] : ""}}]
         lappend lines [join [list $index [dict get $sizes wn_um] [dict get $sizes wp_um] [dict get $sizes ng] \
-            [dict get $record cc] [dict get $record figure] [dict get $record pce] [dict get $record guard] \
+            [dict get $record cc] [dict get $record figure] [dict get $record pce] {*}$values \
             [dict get $record ok] $why] ,]
     }
     return [join $lines \n]\n

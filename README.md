@@ -14,8 +14,9 @@ console, together with the blocks that it builds:
 The circuit follows the thesis "Ultra low power CMOS rectifier design for RF
 energy harvesting systems using self-body-biasing techniques" (sections 2.5,
 2.6, 3.2, 3.4 and 4.2.1). Today `abers size rect` gives the hand estimates
-of eqs. 2.21 and 2.22 from an ngspice operating point and writes the cell and
-block netlists. The four leaf layouts `stage_ldcf`, `stage_sb`, `ccap` and
+of eqs. 2.21 and 2.22 from an ngspice operating point, writes the cell and
+block netlists, and checks its hand figures against ngspice (`doc/sizing-rect.md`).
+`make size-sweep` chose the transistor sizes from 32 candidates at ss. The four leaf layouts `stage_ldcf`, `stage_sb`, `ccap` and
 `scap` are drawn in Magic Tcl with the kit's device generators, and
 `abers tile rect` places them into the blocks. `abers sim rect -bench leak`
 runs the discharge testbench on the schematic and the extracted netlist, and
@@ -29,34 +30,83 @@ row of `signoff/pending`.
 Clone the repository, set `PDK_ROOT` to the folder that holds `ihp-sg13g2`,
 and run:
 
-    make demo    # the main job: abers size rect on the thesis sizes, then the short study at tt
+    make demo    # the main job: abers size rect on the committed sizes, then the short study at tt
     make test    # the tcltest suite; its last line is `N passed, N failed`
 
 Both first run `.ci/deps`, which installs the Debian packages that Abers uses
 (Tcl 8.6, tcllib, make, git, gnuplot) where they are missing, and checks for
 the tools that the machine provides (ngspice, Magic, netgen, KLayout and
-`signoff`). `make demo` first prints a summary like this one:
+`signoff`). `make demo` first runs `make size`, which prints a summary like
+this one (the runs of the proof at ss take about 5 minutes on 8 cores):
 
     abers size rect -f 953e6 -rl 10k -stages 3 -bias ldcf
-    stage_ldcf, 3 stages a rail (6 cells), NMOS 25 um, PMOS 40 um, 5 fingers, L 0.13 um
+    stage_ldcf, 3 stages a rail (6 cells), NMOS 50 um, PMOS 40 um, 5 fingers, L 0.13 um
 
     corner   C_in cell    eq. 2.22  C_in input       C_X        Cc        k
                   (fF)   hand (fF)        (fF)      (fF)      (fF)    drawn
-    tt           84.04       123.2       393.9     111.3     600.2    5.395
-    ss           81.09       118.5       390.6     108.9     659.9    6.061
-    ff           87.25       128.3       395.7     113.7     540.5    4.752
+    tt           118.6       167.9       549.4     157.2     803.1     5.11
+    ss           114.7       161.5       546.3     154.3       883    5.724
+    ff             123       174.9       550.7     160.6     723.1    4.504
 
-    Cc 600 fF, the thesis value, above k C_X = 568.7 fF (ff), a 19.95 um square
+    Cc 802.8 fF, k C_X at ff, above the thesis 600 fF, a 23.085 um square
     Cs 3200 fF, 4 squares of 23.045 um
 
-    miss tt: eq. 2.22 on-term with the drawn L, op fit over hand 0.3337 (NMOS), 0.2593 (PMOS), outside 25 %
-    miss ss: eq. 2.22 on-term with the drawn L, op fit over hand 0.3374 (NMOS), 0.2576 (PMOS), outside 25 %
-    miss ff: eq. 2.22 on-term with the drawn L, op fit over hand 0.3335 (NMOS), 0.2596 (PMOS), outside 25 %
-    miss ff: k of the drawn Cc is 4.752, under 5
-    4 misses
+    C_in of a cell: eq. 2.21 (op, two on, two off) against the fundamental of the transient input current at -5 dBm,
+    and the all-off sum against AC at the RF-off operating point (0 V), tolerance 25 %
+
+    corner   eq. 2.21      953 MHz   ratio        2 GHz   ratio   all-off        AC   ratio
+                 (fF)    tran (fF)            tran (fF)         hand (fF)      (fF)        
+    tt          118.6        127.4   0.931        117.8   1.007     77.08     111.7   0.690
+    ss          114.7        120.6   0.951        114.2   1.005     74.66     109.3   0.683
+    ff            123        137.2   0.896        122.7   1.003     79.69     114.1   0.698
+    A cell's figure is taken from the whole input through its two Cc in series (803.1 fF at tt).
+
+    Stage count for vdc_953m_10k_m5dbm (VDC >= 0.8 V at -5 dBm into 10 kOhm) at ss: eq. 2.12 per cell with the
+    energy balance, V_th 0.4669 V (the mean of the off NMOS and PMOS of the op), against pce953, tolerance 20 %
+
+    stages    hand (V)   tran (V)   ratio  drop (V) pce953 peak
+    2           0.7112      1.364   0.521    0.1192           -
+    3           0.5168     0.9927   0.521    0.1827     75.19 %
+    4           0.4017     0.7607   0.528    0.2123           -
+    drop: the V_th a device would need in the same equation to give the transient VDC
+    smallest stage count that meets the row: hand none, transient 2 (of 2, 3, 4)
+
+    Cc rule at ss: Cc >= 5 C_X, against pce953 with Cc halved and doubled
+
+    Cc           (fF) peak PCE (%) VDC -5 dBm (V)
+    0.5x        401.4        76.46       0.9781
+    1x          802.8        75.19       0.9927
+    2.0x         1606        74.76       0.9801
+    doubling Cc moves peak PCE by -0.426 points and VDC by -1.27 % (limits 1 point, 2 %)
+
+    proof runs (in build/runs):
+      rect-cinac-sch-tt-0-<commit>
+      rect-cintran-sch-tt-0-<commit>
+      rect-cinac-sch-ss-0-<commit>
+      rect-cintran-sch-ss-0-<commit>
+      rect-cinac-sch-ff-0-<commit>
+      rect-cintran-sch-ff-0-<commit>
+      rect_s2-stages-sch-ss-0-<commit>
+      rect-stages-sch-ss-0-<commit>
+      rect_s4-stages-sch-ss-0-<commit>
+      rect-cc_half-sch-ss-0-<commit>
+      rect-cc_double-sch-ss-0-<commit>
+
+    miss tt: eq. 2.22 on-term with the drawn L, op fit over hand 0.3396 (NMOS), 0.2593 (PMOS), outside 25 %
+    miss ss: eq. 2.22 on-term with the drawn L, op fit over hand 0.3452 (NMOS), 0.2576 (PMOS), outside 25 %
+    miss ff: eq. 2.22 on-term with the drawn L, op fit over hand 0.3376 (NMOS), 0.2596 (PMOS), outside 25 %
+    miss ff: k of the drawn Cc is 4.504, under 5
+    miss tt: the all-off sum of a cell over AC is 0.690 (77.08 against 111.7 fF), outside 25 %
+    miss ss: the all-off sum of a cell over AC is 0.683 (74.66 against 109.3 fF), outside 25 %
+    miss ff: the all-off sum of a cell over AC is 0.698 (79.69 against 114.1 fF), outside 25 %
+    miss ss: hand VDC of 2 stages over the transient is 0.521 (0.7112 against 1.364 V), outside 20 %
+    miss ss: hand VDC of 3 stages over the transient is 0.521 (0.5168 against 0.9927 V), outside 20 %
+    miss ss: hand VDC of 4 stages over the transient is 0.528 (0.4017 against 0.7607 V), outside 20 %
+    miss ss: the smallest stage count for vdc_953m_10k_m5dbm is none by hand and 2 in transient
+    11 misses
 
     runs:    rect-devop-sch-tt-0-<commit>, rect-devop-sch-ss-0-<commit>, rect-devop-sch-ff-0-<commit> (in build/runs)
-    cells:   cells/stage_ldcf.spice, cells/stage_sb.spice, cells/ccap.spice, cells/scap.spice
+    cells:   cells/stage_ldcf.spice, cells/stage_sb.spice, cells/rect.spice, cells/rect_sb.spice, cells/ccap.spice, cells/scap.spice
     figures: build/size/report (abers size rect -v prints them)
 
 It then runs `abers sim rect -bench pce -short -corners tt -netlist sch`, the
@@ -79,7 +129,9 @@ each curve into `build/runs/rect-pce-study-1-<commit>/`.
 
 | command | what it does |
 |---|---|
-| `bin/abers size rect -f 953e6 -rl 10k -stages 3 -bias ldcf` | hand estimates and cell netlists; `-bias sb` for the SB variant, `-out DIR` for another folder than `cells/`, `-v` for every figure |
+| `bin/abers size rect -f 953e6 -rl 10k -stages 3 -bias ldcf` | hand estimates, cell netlists and the hand figures against ngspice; `-bias sb` for the SB variant, `-out DIR` for another folder than `cells/`, `-v` for every figure, `-noproof` for the netlists alone, `-wn 50u -wp 40u -fingers 5` for other sizes than `cells/sizes.txt` |
+| `bin/abers size rect ... -sweep` | the 32 candidate sizes judged at ss on `vdc_953m_10k_m5dbm`, the choice written to `cells/sizes.txt` |
+| `bin/abers size rect ... -recheck` | the committed cells judged as one candidate, against the figure that the sweep recorded |
 | `bin/abers tile rect -stages 3 -bias ldcf` | draws `layout/rect.mag` from the leaf cells in Magic; `-bias sb` for `rect_sb`, `-out DIR` for another folder |
 | `bin/abers sim rect -bench leak -corners "tt ss ff"` | the discharge testbench on the schematic and the extracted netlist, side by side, with its twin check; `-bench latch` starts every cell latched; in the Magic console write the corners as `{tt ss ff}` |
 | `bin/abers sim rect -bench pce953` | a spec deck on both netlists, with each row's worst corner; also `pce2g` and `sens50k` |
@@ -92,14 +144,16 @@ each curve into `build/runs/rect-pce-study-1-<commit>/`.
 | `bin/abers sim rect -bench cold` | a transient from zero against points that continue, in CPU seconds |
 | `bin/abers extract rect` | `signoff extract` of the layout, then the fingers merged into `build/merged/rect.spice`, the netlist that signoff judges; `-bias sb` for `rect_sb` |
 | `bin/abers signoff rect` | `signoff run signoff/rect.toml`, its output and exit code passed through untouched; `-config FILE` for another configuration |
-| `make size` | `abers size` into `cells/`, the committed views |
+| `make size` | `abers size` into `cells/`, the committed views, with the sizing proof |
+| `make size-sweep` | `abers size rect -sweep`, outside CI; run `make size cells` after it |
+| `make size-check` | `abers size rect -recheck`, which `.ci/run` runs |
 | `make cells` | redraws `layout/*.mag`, the committed views, from `layout/*.tcl` and `cells/` |
 | `make build` | builds every netlist and layout from source into `build/cells/` and `build/layout/`, then `abers extract` for both blocks |
 | `make views` | `make build` without the extraction |
 | `make prcv-probe` | `abers sim rect -bench prcv_probe` at tt on the committed cells, in `build/prcv_probe/` |
 | `make signoff` | `make build`, then `abers signoff rect` on the built files |
 | `make test` | `tests/all.tcl` |
-| `.ci/run` | the CI gate: tests, build, the short study at tt, sign-off (must end OPEN or PASS), the pending list |
+| `.ci/run` | the CI gate: tests, build, the size re-check, the short study at tt, sign-off (must end OPEN or PASS), the pending list |
 
 Signoff judges what `make build` has just written. The committed `cells/` and
 `layout/` are readable views, and signoff's `rebuilt` check holds them equal
@@ -138,7 +192,7 @@ and the one way it differs, under mismatch.
 | `build/` | everything generated (ignored) |
 
 Reports: `doc/rect.md` gives the block, its sign-off, discharge, PCE benches
-and faults,
+and faults, `doc/sizing-rect.md` the hand equations against ngspice and the size sweep,
 `doc/leaf-cells.md` the areas and sign-off of the leaf cells,
 `doc/design_review.rst` the findings of the design reviews and what covers
 each, and `doc/perf.md` the run times.
