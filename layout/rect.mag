@@ -3,18 +3,18 @@ tech ihp-sg13g2
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -6503 43529 7217 54240
-rect -6503 42529 9411 43529
-rect -8697 71 9411 42529
-rect -8697 -929 3953 71
-rect -3239 -2000 3953 -929
+rect -6503 43118 7217 54480
+rect -6503 42118 9389 43118
+rect -8675 -518 9389 42118
+rect -8675 -1518 3953 -518
+rect -3239 -2000 3953 -1518
 << psubdiff >>
-rect -1649 41190 -1529 41220
-rect -1649 330 -1619 41190
-rect -1559 330 -1529 41190
+rect -1649 41430 -1529 41460
+rect -1649 330 -1619 41430
+rect -1559 330 -1529 41430
 rect -1649 300 -1529 330
 << psubdiffcont >>
-rect -1619 330 -1559 41190
+rect -1619 330 -1559 41430
 << via1 >>
 rect -1609 40580 -1569 40620
 rect -1609 38580 -1569 38620
@@ -145,15 +145,15 @@ rect -1609 4580 -1569 4620
 rect -1609 2580 -1569 2620
 rect -1609 580 -1569 620
 << metal3 >>
-rect -1739 42040 -1439 42070
-rect -1739 42000 -1609 42040
-rect -1569 42000 -1439 42040
-rect -1739 40620 -1439 42000
-rect 1523 41440 1583 41470
-rect 1523 41400 1533 41440
-rect 1573 41400 1583 41440
-rect 1523 41370 1583 41400
-rect 1753 41320 1953 41520
+rect -1739 42280 -1439 42310
+rect -1739 42240 -1609 42280
+rect -1569 42240 -1439 42280
+rect -1739 40620 -1439 42240
+rect 1523 41680 1583 41710
+rect 1523 41640 1533 41680
+rect 1573 41640 1583 41680
+rect 1523 41610 1583 41640
+rect 1753 41560 1953 41760
 rect -1739 40580 -1609 40620
 rect -1569 40580 -1439 40620
 rect -1739 38620 -1439 40580
@@ -184,7 +184,7 @@ rect -1739 22620 -1439 24580
 rect -1739 22580 -1609 22620
 rect -1569 22580 -1439 22620
 rect -1739 20620 -1439 22580
-rect 1753 20660 1953 20860
+rect 1753 20780 1953 20980
 rect -1739 20580 -1609 20620
 rect -1569 20580 -1439 20620
 rect -1739 18620 -1439 20580
@@ -220,296 +220,296 @@ rect -1569 580 -1439 620
 rect -1739 200 -1439 580
 rect -1739 0 -1139 200
 << via3 >>
-rect -1609 42000 -1569 42040
-rect 1533 41400 1573 41440
+rect -1609 42240 -1569 42280
+rect 1533 41640 1573 41680
 << metal4 >>
-rect -1619 42040 -1559 42070
-rect -1619 42000 -1609 42040
-rect -1569 42000 -1559 42040
-rect -1619 41970 -1559 42000
-rect 1503 42040 1603 42070
-rect 1503 42000 1533 42040
-rect 1573 42000 1603 42040
-rect 1503 41440 1603 42000
-rect 1503 41400 1533 41440
-rect 1573 41400 1603 41440
-rect 1503 41370 1603 41400
-rect 524 39120 584 39150
-rect 524 39080 534 39120
-rect 574 39080 584 39120
-rect 524 39050 584 39080
-rect -190 38120 -130 38150
-rect -190 38080 -180 38120
-rect -140 38080 -130 38120
-rect -190 38050 -130 38080
-rect 524 32200 584 32230
-rect 524 32160 534 32200
-rect 574 32160 584 32200
-rect 524 32130 584 32160
-rect -190 31200 -130 31230
-rect -190 31160 -180 31200
-rect -140 31160 -130 31200
-rect -190 31130 -130 31160
-rect 524 25280 584 25310
-rect 524 25240 534 25280
-rect 574 25240 584 25280
-rect 524 25210 584 25240
-rect -190 24280 -130 24310
-rect -190 24240 -180 24280
-rect -140 24240 -130 24280
-rect -190 24210 -130 24240
-rect 524 18360 584 18390
-rect 524 18320 534 18360
-rect 574 18320 584 18360
-rect 524 18290 584 18320
-rect -190 17360 -130 17390
-rect -190 17320 -180 17360
-rect -140 17320 -130 17360
-rect -190 17290 -130 17320
-rect 524 11440 584 11470
-rect 524 11400 534 11440
-rect 574 11400 584 11440
-rect 524 11370 584 11400
-rect -190 10440 -130 10470
-rect -190 10400 -180 10440
-rect -140 10400 -130 10440
-rect -190 10370 -130 10400
-rect 524 4520 584 4550
-rect 524 4480 534 4520
-rect 574 4480 584 4520
-rect 524 4450 584 4480
-rect -190 3520 -130 3550
-rect -190 3480 -180 3520
-rect -140 3480 -130 3520
-rect -190 3450 -130 3480
+rect -1619 42280 -1559 42310
+rect -1619 42240 -1609 42280
+rect -1569 42240 -1559 42280
+rect -1619 42210 -1559 42240
+rect 1503 42280 1603 42310
+rect 1503 42240 1533 42280
+rect 1573 42240 1603 42280
+rect 1503 41680 1603 42240
+rect 1503 41640 1533 41680
+rect 1573 41640 1603 41680
+rect 1503 41610 1603 41640
+rect 524 38720 584 38750
+rect 524 38680 534 38720
+rect 574 38680 584 38720
+rect 524 38650 584 38680
+rect -190 37720 -130 37750
+rect -190 37680 -180 37720
+rect -140 37680 -130 37720
+rect -190 37650 -130 37680
+rect 524 31760 584 31790
+rect 524 31720 534 31760
+rect 574 31720 584 31760
+rect 524 31690 584 31720
+rect -190 30760 -130 30790
+rect -190 30720 -180 30760
+rect -140 30720 -130 30760
+rect -190 30690 -130 30720
+rect 524 24800 584 24830
+rect 524 24760 534 24800
+rect 574 24760 584 24800
+rect 524 24730 584 24760
+rect -190 23800 -130 23830
+rect -190 23760 -180 23800
+rect -140 23760 -130 23800
+rect -190 23730 -130 23760
+rect 524 17840 584 17870
+rect 524 17800 534 17840
+rect 574 17800 584 17840
+rect 524 17770 584 17800
+rect -190 16840 -130 16870
+rect -190 16800 -180 16840
+rect -140 16800 -130 16840
+rect -190 16770 -130 16800
+rect 524 10880 584 10910
+rect 524 10840 534 10880
+rect 574 10840 584 10880
+rect 524 10810 584 10840
+rect -190 9880 -130 9910
+rect -190 9840 -180 9880
+rect -140 9840 -130 9880
+rect -190 9810 -130 9840
+rect 524 3920 584 3950
+rect 524 3880 534 3920
+rect 574 3880 584 3920
+rect 524 3850 584 3880
+rect -190 2920 -130 2950
+rect -190 2880 -180 2920
+rect -140 2880 -130 2920
+rect -190 2850 -130 2880
 << via4 >>
-rect -1609 42000 -1569 42040
-rect 1533 42000 1573 42040
-rect 534 39080 574 39120
-rect -180 38080 -140 38120
-rect 534 32160 574 32200
-rect -180 31160 -140 31200
-rect 534 25240 574 25280
-rect -180 24240 -140 24280
-rect 534 18320 574 18360
-rect -180 17320 -140 17360
-rect 534 11400 574 11440
-rect -180 10400 -140 10440
-rect 534 4480 574 4520
-rect -180 3480 -140 3520
+rect -1609 42240 -1569 42280
+rect 1533 42240 1573 42280
+rect 534 38680 574 38720
+rect -180 37680 -140 37720
+rect 534 31720 574 31760
+rect -180 30720 -140 30760
+rect 534 24760 574 24800
+rect -180 23760 -140 23800
+rect 534 17800 574 17840
+rect -180 16800 -140 16840
+rect 534 10840 574 10880
+rect -180 9840 -140 9880
+rect 534 3880 574 3920
+rect -180 2880 -140 2920
 << metal5 >>
-rect -1689 42040 -1489 42720
-rect -1689 42000 -1609 42040
-rect -1569 42000 -1489 42040
-rect -1689 41970 -1489 42000
-rect 1491 42040 1691 42082
-rect 1491 42000 1533 42040
-rect 1573 42000 1691 42040
-rect 1491 41958 1691 42000
-rect -7497 1071 -6597 41529
-rect 492 39120 692 39162
-rect 492 39080 534 39120
-rect 574 39080 692 39120
-rect 492 39038 692 39080
-rect -298 38120 -98 38162
-rect -298 38080 -180 38120
-rect -140 38080 -98 38120
-rect -298 38038 -98 38080
-rect 492 32200 692 32242
-rect 492 32160 534 32200
-rect 574 32160 692 32200
-rect 492 32118 692 32160
-rect -298 31200 -98 31242
-rect -298 31160 -180 31200
-rect -140 31160 -98 31200
-rect -298 31118 -98 31160
-rect 492 25280 692 25322
-rect 492 25240 534 25280
-rect 574 25240 692 25280
-rect 492 25198 692 25240
-rect -298 24280 -98 24322
-rect -298 24240 -180 24280
-rect -140 24240 -98 24280
-rect -298 24198 -98 24240
-rect 492 18360 692 18402
-rect 492 18320 534 18360
-rect 574 18320 692 18360
-rect 492 18278 692 18320
-rect -298 17360 -98 17402
-rect -298 17320 -180 17360
-rect -140 17320 -98 17360
-rect -298 17278 -98 17320
-rect 492 11440 692 11482
-rect 492 11400 534 11440
-rect 574 11400 692 11440
-rect 492 11358 692 11400
-rect -298 10440 -98 10482
-rect -298 10400 -180 10440
-rect -140 10400 -98 10440
-rect -298 10358 -98 10400
-rect 492 4520 692 4562
-rect 492 4480 534 4520
-rect 574 4480 692 4520
-rect 492 4438 692 4480
-rect -298 3520 -98 3562
-rect -298 3480 -180 3520
-rect -140 3480 -98 3520
-rect -298 3438 -98 3480
-rect 7311 1071 8211 41529
+rect -1689 42280 -1489 42960
+rect -1689 42240 -1609 42280
+rect -1569 42240 -1489 42280
+rect -1689 42210 -1489 42240
+rect 1491 42280 1691 42322
+rect 1491 42240 1533 42280
+rect 1573 42240 1691 42280
+rect 1491 42198 1691 42240
+rect -7475 482 -6575 41118
+rect 492 38720 692 38762
+rect 492 38680 534 38720
+rect 574 38680 692 38720
+rect 492 38638 692 38680
+rect -298 37720 -98 37762
+rect -298 37680 -180 37720
+rect -140 37680 -98 37720
+rect -298 37638 -98 37680
+rect 492 31760 692 31802
+rect 492 31720 534 31760
+rect 574 31720 692 31760
+rect 492 31678 692 31720
+rect -298 30760 -98 30802
+rect -298 30720 -180 30760
+rect -140 30720 -98 30760
+rect -298 30678 -98 30720
+rect 492 24800 692 24842
+rect 492 24760 534 24800
+rect 574 24760 692 24800
+rect 492 24718 692 24760
+rect -298 23800 -98 23842
+rect -298 23760 -180 23800
+rect -140 23760 -98 23800
+rect -298 23718 -98 23760
+rect 492 17840 692 17882
+rect 492 17800 534 17840
+rect 574 17800 692 17840
+rect 492 17758 692 17800
+rect -298 16840 -98 16882
+rect -298 16800 -180 16840
+rect -140 16800 -98 16840
+rect -298 16758 -98 16800
+rect 492 10880 692 10922
+rect 492 10840 534 10880
+rect 574 10840 692 10880
+rect 492 10798 692 10840
+rect -298 9880 -98 9922
+rect -298 9840 -180 9880
+rect -140 9840 -98 9880
+rect -298 9798 -98 9840
+rect 492 3920 692 3962
+rect 492 3880 534 3920
+rect 574 3880 692 3920
+rect 492 3838 692 3880
+rect -298 2920 -98 2962
+rect -298 2880 -180 2920
+rect -140 2880 -98 2920
+rect -298 2838 -98 2880
+rect 7289 482 8189 41118
 << via5 >>
-rect 1691 41958 1815 42082
-rect 692 39038 816 39162
-rect -422 38038 -298 38162
-rect 692 32118 816 32242
-rect -422 31118 -298 31242
-rect 692 25198 816 25322
-rect -422 24198 -298 24322
-rect 692 18278 816 18402
-rect -422 17278 -298 17402
-rect 692 11358 816 11482
-rect -422 10358 -298 10482
-rect 692 4438 816 4562
-rect -422 3438 -298 3562
+rect 1691 42198 1815 42322
+rect 692 38638 816 38762
+rect -422 37638 -298 37762
+rect 692 31678 816 31802
+rect -422 30678 -298 30802
+rect 692 24718 816 24842
+rect -422 23718 -298 23842
+rect 692 17758 816 17882
+rect -422 16758 -298 16882
+rect 692 10798 816 10922
+rect -422 9798 -298 9922
+rect 692 3838 816 3962
+rect -422 2838 -298 2962
 << metal6 >>
-rect 1553 42082 1953 45145
-rect 1553 41958 1691 42082
-rect 1815 41958 1953 42082
-rect 1553 41820 1953 41958
-rect 554 39162 5182 39300
-rect 554 39038 692 39162
-rect 816 39038 5182 39162
-rect 554 38900 5182 39038
-rect -4468 38162 -160 38300
-rect -4468 38038 -422 38162
-rect -298 38038 -160 38162
-rect -4468 37900 -160 38038
-rect 554 32242 5182 32380
-rect 554 32118 692 32242
-rect 816 32118 5182 32242
-rect 554 31980 5182 32118
-rect -4468 31242 -160 31380
-rect -4468 31118 -422 31242
-rect -298 31118 -160 31242
-rect -4468 30980 -160 31118
-rect 554 25322 5182 25460
-rect 554 25198 692 25322
-rect 816 25198 5182 25322
-rect 554 25060 5182 25198
-rect -4468 24322 -160 24460
-rect -4468 24198 -422 24322
-rect -298 24198 -160 24322
-rect -4468 24060 -160 24198
-rect 554 18402 5182 18540
-rect 554 18278 692 18402
-rect 816 18278 5182 18402
-rect 554 18140 5182 18278
-rect -4468 17402 -160 17540
-rect -4468 17278 -422 17402
-rect -298 17278 -160 17402
-rect -4468 17140 -160 17278
-rect 554 11482 5182 11620
-rect 554 11358 692 11482
-rect 816 11358 5182 11482
-rect 554 11220 5182 11358
-rect -4468 10482 -160 10620
-rect -4468 10358 -422 10482
-rect -298 10358 -160 10482
-rect -4468 10220 -160 10358
-rect 554 4562 5182 4700
-rect 554 4438 692 4562
-rect 816 4438 5182 4562
-rect 554 4300 5182 4438
-rect -4468 3562 -160 3700
-rect -4468 3438 -422 3562
-rect -298 3438 -160 3562
-rect -4468 3300 -160 3438
+rect 1553 42322 1953 45385
+rect 1553 42198 1691 42322
+rect 1815 42198 1953 42322
+rect 1553 42060 1953 42198
+rect 554 38762 5171 38900
+rect 554 38638 692 38762
+rect 816 38638 5171 38762
+rect 554 38500 5171 38638
+rect -4457 37762 -160 37900
+rect -4457 37638 -422 37762
+rect -298 37638 -160 37762
+rect -4457 37500 -160 37638
+rect 554 31802 5171 31940
+rect 554 31678 692 31802
+rect 816 31678 5171 31802
+rect 554 31540 5171 31678
+rect -4457 30802 -160 30940
+rect -4457 30678 -422 30802
+rect -298 30678 -160 30802
+rect -4457 30540 -160 30678
+rect 554 24842 5171 24980
+rect 554 24718 692 24842
+rect 816 24718 5171 24842
+rect 554 24580 5171 24718
+rect -4457 23842 -160 23980
+rect -4457 23718 -422 23842
+rect -298 23718 -160 23842
+rect -4457 23580 -160 23718
+rect 554 17882 5171 18020
+rect 554 17758 692 17882
+rect 816 17758 5171 17882
+rect 554 17620 5171 17758
+rect -4457 16882 -160 17020
+rect -4457 16758 -422 16882
+rect -298 16758 -160 16882
+rect -4457 16620 -160 16758
+rect 554 10922 5171 11060
+rect 554 10798 692 10922
+rect 816 10798 5171 10922
+rect 554 10660 5171 10798
+rect -4457 9922 -160 10060
+rect -4457 9798 -422 9922
+rect -298 9798 -160 9922
+rect -4457 9660 -160 9798
+rect 554 3962 5171 4100
+rect 554 3838 692 3962
+rect 816 3838 5171 3962
+rect 554 3700 5171 3838
+rect -4457 2962 -160 3100
+rect -4457 2838 -422 2962
+rect -298 2838 -160 2962
+rect -4457 2700 -160 2838
 use scap  CS
 timestamp 0
-transform 1 0 -2078 0 1 44945
+transform 1 0 -2078 0 1 45185
 box -2425 -2425 7295 7295
 use ccap  CX1
 timestamp 0
-transform 1 0 -4268 0 1 3500
-box -2429 -2429 2429 2429
+transform 1 0 -4257 0 1 2900
+box -2418 -2418 2418 2418
 use ccap  CX2
 timestamp 0
-transform 1 0 -4268 0 1 10420
-box -2429 -2429 2429 2429
+transform 1 0 -4257 0 1 9860
+box -2418 -2418 2418 2418
 use ccap  CX3
 timestamp 0
-transform 1 0 -4268 0 1 17340
-box -2429 -2429 2429 2429
+transform 1 0 -4257 0 1 16820
+box -2418 -2418 2418 2418
 use ccap  CX4
 timestamp 0
-transform 1 0 -4268 0 1 24260
-box -2429 -2429 2429 2429
+transform 1 0 -4257 0 1 23780
+box -2418 -2418 2418 2418
 use ccap  CX5
 timestamp 0
-transform 1 0 -4268 0 1 31180
-box -2429 -2429 2429 2429
+transform 1 0 -4257 0 1 30740
+box -2418 -2418 2418 2418
 use ccap  CX6
 timestamp 0
-transform 1 0 -4268 0 1 38100
-box -2429 -2429 2429 2429
+transform 1 0 -4257 0 1 37700
+box -2418 -2418 2418 2418
 use ccap  CY1
 timestamp 0
-transform 1 0 4982 0 1 4500
-box -2429 -2429 2429 2429
+transform 1 0 4971 0 1 3900
+box -2418 -2418 2418 2418
 use ccap  CY2
 timestamp 0
-transform 1 0 4982 0 1 11420
-box -2429 -2429 2429 2429
+transform 1 0 4971 0 1 10860
+box -2418 -2418 2418 2418
 use ccap  CY3
 timestamp 0
-transform 1 0 4982 0 1 18340
-box -2429 -2429 2429 2429
+transform 1 0 4971 0 1 17820
+box -2418 -2418 2418 2418
 use ccap  CY4
 timestamp 0
-transform 1 0 4982 0 1 25260
-box -2429 -2429 2429 2429
+transform 1 0 4971 0 1 24780
+box -2418 -2418 2418 2418
 use ccap  CY5
 timestamp 0
-transform 1 0 4982 0 1 32180
-box -2429 -2429 2429 2429
+transform 1 0 4971 0 1 31740
+box -2418 -2418 2418 2418
 use ccap  CY6
 timestamp 0
-transform 1 0 4982 0 1 39100
-box -2429 -2429 2429 2429
+transform 1 0 4971 0 1 38700
+box -2418 -2418 2418 2418
 use stage_ldcf  S1
 timestamp 0
-transform 1 0 0 0 1 2000
-box -1239 -2000 1953 4920
+transform 1 0 0 0 1 1700
+box -1239 -1700 1953 5260
 use stage_ldcf  S2
 timestamp 0
-transform 1 0 0 0 1 8920
-box -1239 -2000 1953 4920
+transform 1 0 0 0 1 8660
+box -1239 -1700 1953 5260
 use stage_ldcf  S3
 timestamp 0
-transform 1 0 0 0 1 15840
-box -1239 -2000 1953 4920
+transform 1 0 0 0 1 15620
+box -1239 -1700 1953 5260
 use stage_ldcf  S4
 timestamp 0
-transform 1 0 0 0 1 22760
-box -1239 -2000 1953 4920
+transform 1 0 0 0 1 22580
+box -1239 -1700 1953 5260
 use stage_ldcf  S5
 timestamp 0
-transform 1 0 0 0 1 29680
-box -1239 -2000 1953 4920
+transform 1 0 0 0 1 29540
+box -1239 -1700 1953 5260
 use stage_ldcf  S6
 timestamp 0
-transform 1 0 0 0 1 36600
-box -1239 -2000 1953 4920
+transform 1 0 0 0 1 36500
+box -1239 -1700 1953 5260
 << labels >>
-flabel metal5 -7497 1071 -7297 1271 0 FreeSans 800 0 0 0 RFP
+flabel metal5 -7475 482 -7275 682 0 FreeSans 800 0 0 0 RFP
 port 1 nsew
-flabel metal5 8011 1071 8211 1271 0 FreeSans 800 0 0 0 RFN
+flabel metal5 7989 482 8189 682 0 FreeSans 800 0 0 0 RFN
 port 2 nsew
-flabel metal3 1753 41320 1953 41520 0 FreeSans 800 0 0 0 VDD
+flabel metal3 1753 41560 1953 41760 0 FreeSans 800 0 0 0 VDD
 port 3 nsew
-flabel metal3 1753 20660 1953 20860 0 FreeSans 800 0 0 0 VMID
+flabel metal3 1753 20780 1953 20980 0 FreeSans 800 0 0 0 VMID
 port 4 nsew
 flabel metal3 -1739 0 -1439 200 0 FreeSans 800 0 0 0 VSS
 port 5 nsew
 << properties >>
-string FIXED_BBOX -7497 0 8211 52240
+string FIXED_BBOX -7475 0 8189 52480
 << end >>

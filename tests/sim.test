@@ -253,15 +253,15 @@ test sim-ext-no-run {the failed extractions wrote no run folder and no netlist} 
 set build ABERS_BUILD=[file join $tmp e2e]
 set command {sim rect -bench leak -corners tt -netlist sch}
 
-# The committed cells draw 16.87 nA at tt (abers sim rect -bench leak on the
-# cells of commit e62c473, NMOS 50 um, PMOS 40 um).
-test sim-e2e {tt on the schematic: a met row near 16.9 nA, a met twin, exit 0} -body {
+# The committed cells draw 15.04 nA at tt (abers sim rect -bench leak on the
+# cells of NMOS 35 um and PMOS 56 um, candidate 11 of make size-sweep).
+test sim-e2e {tt on the schematic: a met row near 15.0 nA, a met twin, exit 0} -body {
     puts "sim.test: abers $command"
     set r [run $tmp [list $kit $build] {*}$command]
     set ::out [dict get $r out]
     set row [regexp -line -inline {^tt +(\S+) +- +<= 200 +met +-$} $::out]
     set twin [regexp -line -inline {^twin tt schematic: op (\S+) nA, slope (\S+) nA, ratio \S+, tolerance 10 %: twin met$} $::out]
-    list [dict get $r code] [dict get $r err] [llength $row] [expr {abs([lindex $row 1] / 16.87 - 1) < 0.05}] \
+    list [dict get $r code] [dict get $r err] [llength $row] [expr {abs([lindex $row 1] / 15.04 - 1) < 0.05}] \
          [llength $twin] [expr {[lindex $twin 1] eq [lindex $row 1]}] \
          [regexp -line {^  step halved: .*tolerance 1 %: met$} $::out]
 } -result {0 {} 2 1 3 1 1}

@@ -1,24 +1,0 @@
-magic
-tech ihp-sg13g2
-magscale 1 2
-timestamp 0
-<< metal5 >>
-rect -2429 -2429 2429 2429
-<< mimcap >>
-rect -2309 2269 2309 2309
-rect -2309 -2269 -2269 2269
-rect 2269 -2269 2309 2269
-rect -2309 -2309 2309 -2269
-<< mimcapcontact >>
-rect -2269 -2269 2269 2269
-<< labels >>
-rlabel mimcapcontact 0 0 0 0 0 C1
-port 1 nsew
-rlabel metal5 2329 0 2329 0 0 C2
-port 2 nsew
-<< properties >>
-string FIXED_BBOX -2429 -2429 2429 2429
-string gencell cap_cmim
-string library sg13g2
-string parameters w 23.085 l 23.085 val 6.0 carea 1.50 cperi 0.19 class capacitor compatible {cap_cmim cap_rfcmim} nx 1 ny 1 dummy 0 square 0 lmin 2.00 wmin 2.00 lmax 30.0 wmax 30.0 dc 0 tabwidth 1.0 upcontact 0 bconnect 1 tconnect 1 ccov 100 doports 1
-<< end >>
