@@ -40,15 +40,15 @@ the tools that the machine provides (ngspice, Magic, netgen, KLayout and
 this one (the runs of the proof at ss take about 5 minutes on 8 cores):
 
     abers size rect -f 953e6 -rl 10k -stages 3 -bias ldcf
-    stage_ldcf, 3 stages a rail (6 cells), NMOS 50 um, PMOS 40 um, 5 fingers, L 0.13 um
+    stage_ldcf, 3 stages a rail (6 cells), NMOS 35 um, PMOS 56 um, 5 fingers, L 0.13 um
 
     corner   C_in cell    eq. 2.22  C_in input       C_X        Cc        k
                   (fF)   hand (fF)        (fF)      (fF)      (fF)    drawn
-    tt           118.6       167.9       549.4     157.2     803.1     5.11
-    ss           114.7       161.5       546.3     154.3       883    5.724
-    ff             123       174.9       550.7     160.6     723.1    4.504
+    tt           117.8       172.5       545.4     155.7     795.8    5.113
+    ss           113.7       165.8       541.5     152.3       875    5.744
+    ff           122.3       179.7         547     159.1     716.6    4.503
 
-    Cc 802.8 fF, k C_X at ff, above the thesis 600 fF, a 23.085 um square
+    Cc 795.7 fF, k C_X at ff, above the thesis 600 fF, a 22.98 um square
     Cs 3200 fF, 4 squares of 23.045 um
 
     C_in of a cell: eq. 2.21 (op, two on, two off) against the fundamental of the transient input current at -5 dBm,
@@ -56,28 +56,28 @@ this one (the runs of the proof at ss take about 5 minutes on 8 cores):
 
     corner   eq. 2.21      953 MHz   ratio        2 GHz   ratio   all-off        AC   ratio
                  (fF)    tran (fF)            tran (fF)         hand (fF)      (fF)        
-    tt          118.6        127.4   0.931        117.8   1.007     77.08     111.7   0.690
-    ss          114.7        120.6   0.951        114.2   1.005     74.66     109.3   0.683
-    ff            123        137.2   0.896        122.7   1.003     79.69     114.1   0.698
-    A cell's figure is taken from the whole input through its two Cc in series (803.1 fF at tt).
+    tt          117.8        127.4   0.925        117.6   1.002     76.79     111.5   0.689
+    ss          113.7        120.4   0.944        113.7   1.000     74.37     109.2   0.681
+    ff          122.3        137.1   0.892        122.4   0.999     79.39       114   0.697
+    A cell's figure is taken from the whole input through its two Cc in series (795.8 fF at tt).
 
     Stage count for vdc_953m_10k_m5dbm (VDC >= 0.8 V at -5 dBm into 10 kOhm) at ss: eq. 2.12 per cell with the
-    energy balance, V_th 0.4669 V (the mean of the off NMOS and PMOS of the op), against pce953, tolerance 20 %
+    energy balance, V_th 0.4715 V (the mean of the off NMOS and PMOS of the op), against pce953, tolerance 20 %
 
     stages    hand (V)   tran (V)   ratio  drop (V) pce953 peak
-    2           0.7112      1.364   0.521    0.1192           -
-    3           0.5168     0.9927   0.521    0.1827     75.19 %
-    4           0.4017     0.7607   0.528    0.2123           -
+    2           0.7062      1.365   0.517    0.1189           -
+    3           0.5125     0.9736   0.526    0.1895     75.97 %
+    4           0.3982     0.7552   0.527    0.2145           -
     drop: the V_th a device would need in the same equation to give the transient VDC
     smallest stage count that meets the row: hand none, transient 2 (of 2, 3, 4)
 
     Cc rule at ss: Cc >= 5 C_X, against pce953 with Cc halved and doubled
 
     Cc           (fF) peak PCE (%) VDC -5 dBm (V)
-    0.5x        401.4        76.46       0.9781
-    1x          802.8        75.19       0.9927
-    2.0x         1606        74.76       0.9801
-    doubling Cc moves peak PCE by -0.426 points and VDC by -1.27 % (limits 1 point, 2 %)
+    0.5x        397.9        76.81         0.98
+    1x          795.7        75.97       0.9736
+    2.0x         1591        75.11       0.9809
+    doubling Cc moves peak PCE by -0.853 points and VDC by +0.75 % (limits 1 point, 2 %)
 
     proof runs (in build/runs):
       rect-cinac-sch-tt-0-<commit>
@@ -92,16 +92,16 @@ this one (the runs of the proof at ss take about 5 minutes on 8 cores):
       rect-cc_half-sch-ss-0-<commit>
       rect-cc_double-sch-ss-0-<commit>
 
-    miss tt: eq. 2.22 on-term with the drawn L, op fit over hand 0.3396 (NMOS), 0.2593 (PMOS), outside 25 %
-    miss ss: eq. 2.22 on-term with the drawn L, op fit over hand 0.3452 (NMOS), 0.2576 (PMOS), outside 25 %
-    miss ff: eq. 2.22 on-term with the drawn L, op fit over hand 0.3376 (NMOS), 0.2596 (PMOS), outside 25 %
-    miss ff: k of the drawn Cc is 4.504, under 5
-    miss tt: the all-off sum of a cell over AC is 0.690 (77.08 against 111.7 fF), outside 25 %
-    miss ss: the all-off sum of a cell over AC is 0.683 (74.66 against 109.3 fF), outside 25 %
-    miss ff: the all-off sum of a cell over AC is 0.698 (79.69 against 114.1 fF), outside 25 %
-    miss ss: hand VDC of 2 stages over the transient is 0.521 (0.7112 against 1.364 V), outside 20 %
-    miss ss: hand VDC of 3 stages over the transient is 0.521 (0.5168 against 0.9927 V), outside 20 %
-    miss ss: hand VDC of 4 stages over the transient is 0.528 (0.4017 against 0.7607 V), outside 20 %
+    miss tt: eq. 2.22 on-term with the drawn L, op fit over hand 0.3366 (NMOS), 0.2594 (PMOS), outside 25 %
+    miss ss: eq. 2.22 on-term with the drawn L, op fit over hand 0.3412 (NMOS), 0.2577 (PMOS), outside 25 %
+    miss ff: eq. 2.22 on-term with the drawn L, op fit over hand 0.3355 (NMOS), 0.2597 (PMOS), outside 25 %
+    miss ff: k of the drawn Cc is 4.503, under 5
+    miss tt: the all-off sum of a cell over AC is 0.689 (76.79 against 111.5 fF), outside 25 %
+    miss ss: the all-off sum of a cell over AC is 0.681 (74.37 against 109.2 fF), outside 25 %
+    miss ff: the all-off sum of a cell over AC is 0.697 (79.39 against 114 fF), outside 25 %
+    miss ss: hand VDC of 2 stages over the transient is 0.517 (0.7062 against 1.365 V), outside 20 %
+    miss ss: hand VDC of 3 stages over the transient is 0.526 (0.5125 against 0.9736 V), outside 20 %
+    miss ss: hand VDC of 4 stages over the transient is 0.527 (0.3982 against 0.7552 V), outside 20 %
     miss ss: the smallest stage count for vdc_953m_10k_m5dbm is none by hand and 2 in transient
     11 misses
 

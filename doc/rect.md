@@ -49,6 +49,13 @@ that sets it.
 
 ## Sign-off
 
+The block's transistors are NMOS 35 um and PMOS 56 um in five fingers with
+Cc = 795.7 fF, the sizes that `make size-sweep` chose. The sections from here
+on were measured on the thesis sizes (NMOS 25 um, PMOS 40 um, Cc = 600 fF),
+and each figure names the run or commit that made it. `doc/sizing-rect.md`
+gives every binding row of both designs side by side, before and after the
+sweep.
+
 The figures below come from `signoff run signoff/rect.toml` on commit
 81a6217 (signoff 1.6c), on the files that `make build` wrote. Areas are the
 bounding box, and wiring is the capacitance of the wiring ("c" extraction).

@@ -11,12 +11,14 @@ its hand figures against ngspice. `make size-sweep` chooses the widths and the
 finger count on the tightest binding row at ss and writes them to
 `cells/sizes.txt`.
 
-The sizes in use are candidate 14 of the sweep:
+The sizes in use are candidate 11 of the sweep:
 
-| device | total width | fingers | L | Cc | Cs |
-|---|---|---|---|---|---|
-| NMOS (MN1, MN2) | 50 um | 5 | 130 nm | 802.8 fF (23.085 um square) | 3.2 pF (4 squares of 23.045 um) |
-| PMOS (MP1, MP2) | 40 um | 5 | 130 nm | | |
+| device | total width | fingers | L |
+|---|---|---|---|
+| NMOS (MN1, MN2) | 35 um | 5 | 130 nm |
+| PMOS (MP1, MP2) | 56 um | 5 | 130 nm |
+| Cc (each of twelve) | 795.7 fF, a 22.98 um square | | |
+| Cs | 3.2 pF, 4 squares of 23.045 um | | |
 
 ## Commands
 
@@ -53,7 +55,7 @@ Cc is at least k = 5 times the capacitance of node X, which the cell drives
 connected node"). Node X holds the drains of MN1 and MP1, the gates of MN2
 and MP2, both overlaps and both junctions. It is 111.3 fF at tt with the thesis
 sizes, so 5 C_X = 556.3 fF and the thesis's 600 fF stands. With the chosen
-sizes C_X is 160.6 fF at ff, so Cc = 802.8 fF.
+sizes C_X is 159.1 fF at ff, so Cc = 795.7 fF.
 
 The stage count follows eq. 2.12 of the thesis (section 2.3), V_DC = N (V_m - V_th),
 applied to each cell. A cell with the amplitude V_m at X gives 2 (V_m - V_th)
@@ -69,7 +71,7 @@ its own threshold.
 ## Hand figures against ngspice
 
 `abers size rect` runs these after the operating point. Every figure below is
-from `make size` on commit 914d687 (thesis sizes) and on commit 1b69144
+from `make size` on commit 914d687 (thesis sizes) and on commit 97ab724
 (chosen sizes), runs `build/runs/<cell>-<bench>-sch-<corner>-0-<commit>`.
 
 ### Input capacitance
@@ -87,9 +89,9 @@ through its two Cc. The tolerance is 25 %.
 | thesis | tt | 84.04 | 95.38 | 0.881 | 85.48 | 0.983 | 54.85 | 79.68 | 0.688 |
 | thesis | ss | 81.09 | 89.15 | 0.910 | 82.29 | 0.985 | 53.11 | 78.01 | 0.681 |
 | thesis | ff | 87.25 | 104.6 | 0.834 | 89.47 | 0.975 | 56.70 | 81.46 | 0.696 |
-| chosen | tt | 118.6 | 127.4 | 0.931 | 117.8 | 1.007 | 77.08 | 111.7 | 0.690 |
-| chosen | ss | 114.7 | 120.6 | 0.951 | 114.2 | 1.005 | 74.66 | 109.3 | 0.683 |
-| chosen | ff | 123.0 | 137.2 | 0.896 | 122.7 | 1.003 | 79.69 | 114.1 | 0.698 |
+| chosen | tt | 117.8 | 127.4 | 0.925 | 117.6 | 1.002 | 76.79 | 111.5 | 0.689 |
+| chosen | ss | 113.7 | 120.4 | 0.944 | 113.7 | 1.000 | 74.37 | 109.2 | 0.681 |
+| chosen | ff | 122.3 | 137.1 | 0.892 | 122.4 | 0.999 | 79.39 | 114.0 | 0.697 |
 
 Eq. 2.21 holds within 17 % against the transient at both frequencies. The
 all-off sum falls 30 % short of AC at every corner, a listed miss
@@ -113,9 +115,9 @@ give the transient's VDC.
 | thesis, V_th 0.4756 V | 2 | 0.7017 | 1.313 | 0.535 | 0.1371 |
 | thesis | 3 | 0.5088 | 0.941 | 0.541 | 0.2016 |
 | thesis | 4 | 0.3951 | 0.7247 | 0.545 | 0.2274 |
-| chosen, V_th 0.4669 V | 2 | 0.7112 | 1.364 | 0.521 | 0.1192 |
-| chosen | 3 | 0.5168 | 0.9927 | 0.521 | 0.1827 |
-| chosen | 4 | 0.4017 | 0.7607 | 0.528 | 0.2123 |
+| chosen, V_th 0.4715 V | 2 | 0.7062 | 1.365 | 0.517 | 0.1189 |
+| chosen | 3 | 0.5125 | 0.9736 | 0.526 | 0.1895 |
+| chosen | 4 | 0.3982 | 0.7552 | 0.527 | 0.2145 |
 
 The transient meets the row with two and three stages and misses it with
 four, so the smallest count that meets it is two. By hand no count meets it,
@@ -138,17 +140,17 @@ stages to give three to five times V_th at its output (section 2.6).
 | thesis | 300 fF (0.5x) | 75.74 | 0.9387 |
 | thesis | 600 fF (1x) | 74.39 | 0.941 |
 | thesis | 1200 fF (2x) | 73.79 | 0.940 |
-| chosen | 401.4 fF (0.5x) | 76.46 | 0.9781 |
-| chosen | 802.8 fF (1x) | 75.19 | 0.9927 |
-| chosen | 1606 fF (2x) | 74.76 | 0.9801 |
+| chosen | 397.9 fF (0.5x) | 76.81 | 0.9800 |
+| chosen | 795.7 fF (1x) | 75.97 | 0.9736 |
+| chosen | 1591 fF (2x) | 75.11 | 0.9809 |
 
 The rule holds while doubling Cc moves peak PCE by under 1 point and VDC by
 under 2 %, which is how `abers size` reads the thesis's "its effect on the
 conversion efficiency is not considerable" (section 4.2.1). Doubling moves
-them by -0.43 points and -1.27 % with the chosen sizes, so k = 5 leaves
+them by -0.85 points and +0.75 % with the chosen sizes, so k = 5 leaves
 nothing to gain. At ff the MIM is 10 % smaller, so the drawn Cc gives
-k = 4.50 there (`miss:size:cc_k_at_ff`). Halving Cc costs under 1.5 % of VDC, so
-Cc is kept at k C_X with the typical MIM rather than grown to hold k at ff.
+k = 4.50 there (`miss:size:cc_k_at_ff`). Halving Cc moves VDC by under 1 % either
+way, so Cc is kept at k C_X with the typical MIM rather than grown to hold k at ff.
 Twice the Cc also settles more slowly. With the thesis sizes the second point
 at 2x needed 720 periods (run `rect-cc_double-sch-ss-0-914d687`), past the 600
 that the spec deck allows.
@@ -160,8 +162,8 @@ The candidates are every combination of NMOS 15, 25, 35 and 50 um, PMOS 24, 40,
 two pairs in columns of equal fingers, so one count serves both. Each candidate
 gets its own operating point and its own Cc by the rule above, and is judged on
 the schematic by the spec deck `pce953` at ss, unchanged. The binding rows at
-ss with the thesis sizes leave these margins (schematic, runs of the table
-below):
+ss with the thesis sizes leave these margins (schematic, the runs of the
+table in the last section):
 
 | row | figure at ss | bound | margin |
 |---|---|---|---|
@@ -172,70 +174,82 @@ below):
 | pce_953m_10k | 74.39 % | >= 30 % | 148 % |
 | discharge_1v0 | 0.725 nA | <= 200 nA | 99.6 % |
 
-The VDC row is the tightest, as architecture section 7 expected. A wider
-device draws more leakage, so each candidate is also run on the `leak` bench
-at ff, where the discharge is greatest, and must meet `discharge_1v0` there.
-The candidate with the greatest VDC wins; a candidate whose run prints no
-figure fails.
+The VDC row is the tightest, as architecture section 7 expected. Two rows
+guard the choice, each at ff on the schematic. A wider device draws more
+leakage, so every candidate runs the `leak` bench, where `discharge_1v0` is
+greatest at ff. A larger Cc settles more slowly, so the best candidates run
+`sens50k` in order of their VDC, a pool's width at a time, until one meets
+`prcv_0v6_953m_50k`. The first sweep had no such guard and chose NMOS 50 um
+with PMOS 40 um (candidate 14). Its sign-off on commit 1b69144 failed
+`prcv_0v6_953m_50k` at ff: the aimed search of `sens50k` stepped from 1.18 V
+of VDC to 0.29 V, and that point had not settled after 3,900 periods, so the
+deck printed no figure. The schematic did the same (runs
+`rect-sens50k-{sch,ext}-ff-0-1b69144`).
 
-The last sweep ran on commit 914d687 (`make size-sweep`, runs
-`build/runs/rect-sweep-sch-ss-N-914d687` and `rect-sweep_leak-sch-ff-N-914d687`):
+The last sweep ran on commit 0951525 (`make size-sweep`, 26 minutes on 8 cores that
+other runs shared; runs `build/runs/rect-sweep-sch-ss-N-0951525`,
+`rect-sweep_leak-sch-ff-N-0951525` and `rect-sweep_sens-sch-ff-N-0951525`).
+"No VDC" and "no P_rcv" mark a deck that printed no figure, which fails the
+candidate as it would fail the row in `signoff run`. "Not guarded" marks a
+candidate that ranked below the chosen one, so `sens50k` did not run on it.
 
-| cand | NMOS (um) | PMOS (um) | fingers | Cc (fF) | VDC at -5 dBm, ss (V) | peak PCE, ss (%) | discharge, ff (nA) |
-|---|---|---|---|---|---|---|---|
-| 1 | 15 | 24 | 5 | 600 | 0.8781 | 70.50 | 37.59 |
-| 2 | 15 | 40 | 5 | 600 | 0.8880 | 72.19 | 46.68 |
-| 3 | 15 | 56 | 5 | 635.7 | 0.9039 | 72.49 | 53.70 |
-| 4 | 15 | 80 | 5 | 855.7 | 0.9029 | 71.42 | 55.93 |
-| 5 | 25 | 24 | 5 | 600 | 0.9002 | 72.11 | 54.34 |
-| 6 | 25 | 40 | 5 | 600 | 0.9410 | 74.39 | 68.37 |
-| 7 | 25 | 56 | 5 | 715.7 | 0.9425 | 74.91 | 79.50 |
-| 8 | 25 | 80 | 5 | 935.8 | 0.9493 | 74.90 | 83.05 |
-| 9 | 35 | 24 | 5 | 600 | 0.9264 | 72.51 | 69.61 |
-| 10 | 35 | 40 | 5 | 649.3 | 0.9542 | 75.37 | 88.20 |
-| 11 | 35 | 56 | 5 | 795.7 | 0.9736 | 75.97 | 103.1 |
-| 12 | 35 | 80 | 5 | 1016 | no figure | | |
-| 13 | 50 | 24 | 5 | 686.0 | 0.9328 | 72.49 | 90.73 |
-| **14** | **50** | **40** | **5** | **802.8** | **0.9927** | **75.19** | **115.7** |
-| 15 | 50 | 56 | 5 | 919.7 | no figure | | |
-| 16 | 50 | 80 | 5 | 1136 | no figure | | |
-| 17 | 15 | 24 | 10 | 600 | 0.8602 | 70.12 | 35.42 |
-| 18 | 15 | 40 | 10 | 600 | 0.8794 | 72.08 | 43.10 |
-| 19 | 15 | 56 | 10 | 614.7 | 0.8899 | 72.18 | 49.02 |
-| 20 | 15 | 80 | 10 | 828.8 | 0.8906 | 71.39 | 56.00 |
-| 21 | 25 | 24 | 10 | 600 | 0.9003 | 72.16 | 49.65 |
-| 22 | 25 | 40 | 10 | 600 | 0.9215 | 74.19 | 61.26 |
-| 23 | 25 | 56 | 10 | 690.7 | 0.9394 | 74.58 | 70.43 |
-| 24 | 25 | 80 | 10 | 904.8 | 0.9339 | 74.40 | 81.57 |
-| 25 | 35 | 24 | 10 | 600 | 0.9205 | 72.80 | 62.42 |
-| 26 | 35 | 40 | 10 | 623.9 | 0.9370 | 75.49 | 77.59 |
-| 27 | 35 | 56 | 10 | 766.6 | 0.9587 | 75.97 | 89.74 |
-| 28 | 35 | 80 | 10 | 980.7 | no figure | | |
-| 29 | 50 | 24 | 10 | 657.4 | 0.9297 | 72.94 | 80.03 |
-| 30 | 50 | 40 | 10 | 769.9 | 0.9669 | 75.78 | 100.2 |
-| 31 | 50 | 56 | 10 | 882.5 | no figure | | |
-| 32 | 50 | 80 | 10 | 1094 | no figure | | |
+| cand | NMOS (um) | PMOS (um) | fingers | Cc (fF) | VDC at -5 dBm, ss (V) | peak PCE, ss (%) | discharge, ff (nA) | P_rcv for 0.6 V, ff (uW) | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 15 | 24 | 5 | 600 | 0.8781 | 70.5 | 37.59 |  | not guarded |
+| 2 | 15 | 40 | 5 | 600 | 0.888 | 72.19 | 46.68 |  | not guarded |
+| 3 | 15 | 56 | 5 | 635.7 | 0.9039 | 72.49 | 53.7 |  | not guarded |
+| 4 | 15 | 80 | 5 | 855.7 | 0.9029 | 71.42 | 55.93 |  | not guarded |
+| 5 | 25 | 24 | 5 | 600 | 0.9002 | 72.11 | 54.34 |  | not guarded |
+| 6 | 25 | 40 | 5 | 600 | 0.941 | 74.39 | 68.37 |  | not guarded |
+| 7 | 25 | 56 | 5 | 715.7 | 0.9425 | 74.91 | 79.5 | 24.63 | met |
+| 8 | 25 | 80 | 5 | 935.8 | 0.9493 | 74.9 | 83.05 | 24.54 | met |
+| 9 | 35 | 24 | 5 | 600 | 0.9264 | 72.51 | 69.61 |  | not guarded |
+| 10 | 35 | 40 | 5 | 649.3 | 0.9542 | 75.37 | 88.2 | 23.56 | met |
+| **11** | **35** | **56** | **5** | **795.7** | **0.9736** | **75.97** | **103.1** | **23.38** | **chosen** |
+| 12 | 35 | 80 | 5 | 1016 |  |  | 107.9 |  | no VDC |
+| 13 | 50 | 24 | 5 | 686 | 0.9328 | 72.49 | 90.73 |  | not guarded |
+| 14 | 50 | 40 | 5 | 802.8 | 0.9927 | 75.19 | 115.7 |  | no P_rcv |
+| 15 | 50 | 56 | 5 | 919.7 |  |  | 135.9 |  | no VDC |
+| 16 | 50 | 80 | 5 | 1136 |  |  | 142.3 |  | no VDC |
+| 17 | 15 | 24 | 10 | 600 | 0.8602 | 70.12 | 35.42 |  | not guarded |
+| 18 | 15 | 40 | 10 | 600 | 0.8794 | 72.08 | 43.1 |  | not guarded |
+| 19 | 15 | 56 | 10 | 614.7 | 0.8899 | 72.18 | 49.02 |  | not guarded |
+| 20 | 15 | 80 | 10 | 828.8 | 0.8906 | 71.39 | 56 |  | not guarded |
+| 21 | 25 | 24 | 10 | 600 | 0.9003 | 72.16 | 49.65 |  | not guarded |
+| 22 | 25 | 40 | 10 | 600 | 0.9215 | 74.19 | 61.26 |  | not guarded |
+| 23 | 25 | 56 | 10 | 690.7 | 0.9394 | 74.58 | 70.43 |  | not guarded |
+| 24 | 25 | 80 | 10 | 904.8 | 0.9339 | 74.4 | 81.57 |  | not guarded |
+| 25 | 35 | 24 | 10 | 600 | 0.9205 | 72.8 | 62.42 |  | not guarded |
+| 26 | 35 | 40 | 10 | 623.9 | 0.937 | 75.49 | 77.59 |  | not guarded |
+| 27 | 35 | 56 | 10 | 766.6 | 0.9587 | 75.97 | 89.74 | 24.05 | met |
+| 28 | 35 | 80 | 10 | 980.7 |  |  | 104.7 |  | no VDC |
+| 29 | 50 | 24 | 10 | 657.4 | 0.9297 | 72.94 | 80.03 |  | not guarded |
+| 30 | 50 | 40 | 10 | 769.9 | 0.9669 | 75.78 | 100.2 |  | no P_rcv |
+| 31 | 50 | 56 | 10 | 882.5 |  |  | 116.5 |  | no VDC |
+| 32 | 50 | 80 | 10 | 1094 |  |  | 136.7 |  | no VDC |
 
 Candidate 6 is the thesis design. Every candidate whose Cc came out above
 880 fF printed no VDC: its first point of the bracket search did not settle
-within the 600 periods a point that the spec deck allows, so the row fails
-for it as it would in `signoff run`. Five fingers beat ten at every pair of
-widths. The chosen candidate lies on the edge of the grid in NMOS width. Wider
-NMOS is bounded by the discharge at ff, which rises about 1.9 nA per micron
-of NMOS at PMOS 40 um, and by the Cc that a wider device needs, which slows
-the settling past the spec deck's cap.
+within the 600 periods a point that the spec deck allows. Candidates 14 and
+30, with Cc of 803 and 770 fF and NMOS 50 um, printed no P_rcv at ff. Five
+fingers beat ten at every pair of widths. Candidate 11, NMOS 35 um and PMOS
+56 um, has the greatest VDC of those that pass, 3.5 % above the thesis
+design. A wider NMOS is bounded by the discharge at ff, which rises about
+1.9 nA a micron of NMOS at PMOS 40 um, and by the Cc that a wider device
+needs, which slows the settling past the spec decks' caps.
 
 CI does not sweep. `make size-check` runs `pce953` at ss on the committed
 cells and requires the VDC that the sweep recorded in `cells/sizes.txt`
-(0.992679 V) within the settling tolerance of 0.5 %, and the row's 0.8 V.
+(0.973572 V) within the settling tolerance of 0.5 %, and the row's 0.8 V.
 
-The stage layout is clean in DRC, LVS and extraction at five fingers: at the
-chosen sizes, and at NMOS 50 um with PMOS 80 um. At ten fingers it fails LVS
-(NMOS 50 um, PMOS 80 um, and NMOS 15 um, PMOS 24 um): the gates of the
-fingers are not joined into the ports, so the extracted cell holds twelve
-devices for the schematic's two (`miss:layout:stage_ten_fingers`). No
-ten-finger candidate won, so the choice stands, but the sweep would not know
-if one did.
+The stage layout is clean in DRC, LVS and extraction at five fingers only.
+Probe builds with `cells/sizes.txt` set by hand (`make views`, then
+`signoff run signoff/rect.toml --only drc,lvs`) found LVS failures at 6 and
+10 fingers (NMOS 35 um, PMOS 40 um), where one NMOS and one PMOS split off
+because a gate finger is not joined to the gate bar, and DRC failures as well
+at 4 fingers (`miss:layout:stage_fingers`). No ten-finger candidate won, so
+the choice stands, but the sweep judges ten-finger candidates that could not
+be drawn.
 
 ## Before and after the sweep
 
