@@ -67,12 +67,14 @@ test tile-no-leaf {a folder without leaf cells is a clear error} -body {
     list [dict get $r code] [string trim [dict get $r err]]
 } -result [list 1 "abers: magic exited 1: no leaf cell [file join $tmp empty stage_ldcf.mag]; draw the leaf cells first"]
 
+# The committed leaf cells (NMOS 35 um, PMOS 56 um, Cc 795.7 fF) tile two
+# stages a rail into 78.32 x 192.80 um.
 test tile-s2 {two stages a rail: four stages, eight Cc, one Cs, five ports in order} -body {
     set out [file join $tmp s2]
     set r [run $tmp [list $kit ABERS_BUILD=[file join $tmp b1]] tile rect -stages 2 -name rect_s2 -out $out -cells $leaves]
     set mag [file join $out rect_s2.mag]
     list [dict get $r code] [uses $mag stage_ldcf] [uses $mag ccap] [uses $mag scap] [ports $mag] \
-         [regexp {^tile rect_s2: 2 stages a rail, 72.26 x 172.00 um} [dict get $r out]]
+         [regexp {^tile rect_s2: 2 stages a rail, 78.32 x 192.80 um} [dict get $r out]]
 } -result {0 4 8 1 {{RFP 1 metal5} {RFN 2 metal5} {VDD 3 metal3} {VMID 4 metal3} {VSS 5 metal3}} 1}
 
 test tile-s4-sb {four stages a rail with SB cells: eight stage_sb, sixteen Cc} -body {
