@@ -174,6 +174,20 @@ test proof-vdc-hand-zero {a threshold of 0 is refused} -body {
 
 set vdc_row {figure pce953.vdc_m5dbm_v min 0.8}
 
+test proof-cc-holds-edges {the Cc rule: 1 point and 2 % hold, just past either fails, in either sense} -body {
+    list [abers::proof::cc_holds 1.0 0.02] [abers::proof::cc_holds -1.0 -0.02] \
+         [abers::proof::cc_holds 1.001 0] [abers::proof::cc_holds -1.001 0] \
+         [abers::proof::cc_holds 0 0.0201] [abers::proof::cc_holds 0 -0.0201]
+} -result {1 1 0 0 0 0}
+
+test proof-cc-holds-garbled {a garbled move is refused} -body {
+    abers::proof::cc_holds 0.4x 0.01
+} -returnCodes error -result {cc_holds: PCE move '0.4x' is not a number}
+
+test proof-counts {the block's own stage count joins 2, 3 and 4} -body {
+    list [abers::proof::counts 3] [abers::proof::counts 5] [abers::proof::counts 1]
+} -result {{2 3 4} {2 3 4 5} {1 2 3 4}}
+
 test proof-smallest-orders {the smallest count that meets, with the counts in either order} -body {
     list [abers::proof::smallest {2 1.31 3 0.94 4 0.72} $vdc_row] \
          [abers::proof::smallest {4 0.72 3 0.94 2 1.31} $vdc_row] \

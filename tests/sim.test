@@ -100,7 +100,7 @@ test sim-verdict {200 nA is met, just past it and any negative figure miss} -bod
 
 test sim-verdict-garbled {a figure that is not a number is an error} -body {
     abers::sim::verdict 9.9x {max 200}
-} -returnCodes error -result {verdict: figure '9.9x' is not a number}
+} -returnCodes error -result {judge: figure '9.9x' is not a number}
 
 # --- figures of real and faulty output --------------------------------------
 

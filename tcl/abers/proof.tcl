@@ -161,6 +161,18 @@ proc ::abers::proof::drop_implied {p_w r_load cells vdc} {
     return [expr {($p_w * $r_load - $vdc * $vdc) / (2.0 * $cells * $vdc)}]
 }
 
+# Check the Cc rule: doubling Cc moves peak PCE and VDC by no more than their limits
+proc ::abers::proof::cc_holds {dpce_pts dvdc_frac} {
+    variable cc_pce_pts
+    variable cc_vdc_frac
+    foreach {what value} [list "PCE move" $dpce_pts "VDC move" $dvdc_frac] {
+        if {![string is double -strict $value]} {
+            ::abers::fail "cc_holds: $what '$value' is not a number"
+        }
+    }
+    return [expr {abs($dpce_pts) <= $cc_pce_pts && abs($dvdc_frac) <= $cc_vdc_frac}]
+}
+
 # Smallest count whose figure meets a row; "" when none does
 proc ::abers::proof::smallest {values row} {
     set best ""
@@ -191,6 +203,12 @@ proc ::abers::proof::pick {candidates} {
 }
 
 # --- runs --------------------------------------------------------------------
+
+# The stage counts of the proof, the block's own among them
+proc ::abers::proof::counts {stages} {
+    variable stage_counts
+    return [lsort -integer -unique [list {*}$stage_counts $stages]]
+}
 
 # Write the deck of one proof run into its folder, with its netlists
 # netlists: file name -> text, copied into the folder; the block is the last.
@@ -246,12 +264,12 @@ proc ::abers::proof::last_points {dir} {
 # Run the sizing proof of abers size rect on the cells just written
 # Returns {figures text misses}.
 proc ::abers::proof::rect {tokens parsed F report kit commit} {
-    variable stage_counts
     variable cc_factors
     variable corner
     variable wall_s
     set corners $::abers::size::corners
     set stages [dict get $parsed stages]
+    set stage_counts [counts $stages]
     set base [dict get $parsed name]
     set bias [dict get $parsed bias]
     set cell [::abers::size::block_name $base $bias]
@@ -336,7 +354,6 @@ proc ::abers::proof::rect {tokens parsed F report kit commit} {
 proc ::abers::proof::judge {parsed F report results dirs} {
     variable cin_tol
     variable vdc_tol
-    variable stage_counts
     variable cc_factors
     variable cc_pce_pts
     variable cc_vdc_frac
@@ -348,6 +365,7 @@ proc ::abers::proof::judge {parsed F report results dirs} {
     set get [list dict get $report]
     set corners $::abers::size::corners
     set stages [dict get $parsed stages]
+    set stage_counts [counts $stages]
     set cells [expr {2 * $stages}]
     set figures {}
     set misses {}
@@ -455,7 +473,7 @@ transient input current at -5 dBm,\nand the all-off sum against AC at the RF-off
     lappend figures cc_double_pce_pts [$fmt $dpce] cc_double_vdc_frac [$fmt $dvdc]
     append text "doubling Cc moves peak PCE by [format %+.3f $dpce] points and VDC by [format %+.2f [expr {100 * $dvdc}]] %\
 (limits [format %g $cc_pce_pts] point, [format %g [expr {100 * $cc_vdc_frac}]] %)\n\n"
-    if {abs($dpce) > $cc_pce_pts || abs($dvdc) > $cc_vdc_frac} {
+    if {![cc_holds $dpce $dvdc]} {
         lappend misses "$corner: doubling Cc moves peak PCE by [format %+.3f $dpce] points and VDC at -5 dBm by\
 [format %+.2f [expr {100 * $dvdc}]] %, so k = [{*}$get k_cc] leaves Cc short"
     }

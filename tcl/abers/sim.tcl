@@ -183,21 +183,8 @@ proc ::abers::sim::bench {name} {
 }
 
 # Judge a figure against its limit
-# A negative figure never meets a bound, as in signoff.
 proc ::abers::sim::verdict {value limit} {
-    if {![string is double -strict $value]} {
-        ::abers::fail "verdict: figure '$value' is not a number"
-    }
-    if {$value < 0} {
-        return MISS
-    }
-    if {[dict exists $limit min] && $value < [dict get $limit min]} {
-        return MISS
-    }
-    if {[dict exists $limit max] && $value > [dict get $limit max]} {
-        return MISS
-    }
-    return met
+    return [::abers::limits::judge $limit $value]
 }
 
 # Pick the worst corner of a row

@@ -37,7 +37,7 @@ Both first run `.ci/deps`, which installs the Debian packages that Abers uses
 (Tcl 8.6, tcllib, make, git, gnuplot) where they are missing, and checks for
 the tools that the machine provides (ngspice, Magic, netgen, KLayout and
 `signoff`). `make demo` first runs `make size`, which prints a summary like
-this one (the runs of the proof at ss take about 5 minutes on 8 cores):
+this one (its eleven runs of the proof take about 10 minutes on three workers):
 
     abers size rect -f 953e6 -rl 10k -stages 3 -bias ldcf
     stage_ldcf, 3 stages a rail (6 cells), NMOS 35 um, PMOS 56 um, 5 fingers, L 0.13 um

@@ -7,6 +7,10 @@ machine of 2 cores.
 
 | what | time | run |
 |---|---|---|
+| `make size` with the sizing proof, 3 workers on 8 cores that other runs shared | 9 min 53 s | commit 97ab724, the eleven proof runs `build/runs/*-{cinac,cintran,stages,cc_half,cc_double}-sch-*-0-97ab724`; the longest are the `pce953` runs at ss with Cc doubled and four stages, with their cap of 2,000 periods |
+| `make size-sweep`, 7 workers on 8 cores that other runs shared | 26 min | commit 0951525: 96 operating points, 64 runs of `pce953` at ss and `leak` at ff, then one batch of 7 runs of `sens50k` at ff |
+| `make size-check`, 8 cores that other runs shared | 2 min 9 s | commit 97ab724, run `rect-recheck-sch-ss-0-97ab724` |
+| `signoff run signoff/rect.toml`, 8 cores that other runs shared | 12 min 51 s | commit 97ab724 (SIGNOFF OPEN: spec 463 s, faults 308 s) |
 | `.ci/run` on a clean clone, empty HOME, 2 cores | 37 min 45 s | commit 50be6c5: `make test` (283 passed, 0 failed, 2 known misses), `make build` 8 s, `abers sim rect -bench pce -short -corners tt` 217 s, `signoff run signoff/rect.toml` 2001 s (SIGNOFF OPEN: drc 288 s, lvs 186 s and pex 185 s, run side by side; spec 1416 s; faults 583 s), last line `286 passed, 0 failed`; six `abers sim` runs of `sens50k` shared the other six cores during its first 15 minutes |
 | `signoff run signoff/rect.toml`, 2 cores | 33 min 21 s | the same run, over the 30 minutes of the budget (`brief:budget:signoff_run`) |
 | `.ci/run` on a clean clone, empty HOME, 2 cores | 37 min 49 s | commit fbe2341: `make test` (280 passed, 0 failed, 2 known misses), `make build` 12 s, `abers sim rect -bench pce -short -corners tt` 225 s, `signoff run signoff/rect.toml` 1988 s (SIGNOFF OPEN: drc 211 s, lvs and pex 201 s, run side by side; spec 1537 s with six decks at three corners and 30 leak samples; faults 449 s), last line `283 passed, 0 failed` |

@@ -22,13 +22,15 @@ The sizes in use are candidate 11 of the sweep:
 
 ## Commands
 
-| command | what it does | time (8 cores) |
-|---|---|---|
-| `make size` | `abers size rect -f 953e6 -rl 10k -stages 3 -bias ldcf`: the cells into `cells/`, with every hand figure against ngspice | about 5 min |
-| `make size-sweep` | `abers size rect ... -sweep`: 32 candidates judged at ss, the choice written to `cells/sizes.txt` | about 15 min |
-| `make size-check` | `abers size rect ... -recheck`: the committed cells as one candidate, in CI | about 3 min |
-| `abers size rect ... -noproof` | the cells only, as `make build` writes them | under 1 s |
-| `abers size rect ... -wn 35u -wp 56u -fingers 5` | other sizes than `cells/sizes.txt` | |
+| command | what it does |
+|---|---|
+| `make size` | `abers size rect -f 953e6 -rl 10k -stages 3 -bias ldcf`: the cells into `cells/`, with every hand figure against ngspice |
+| `make size-sweep` | `abers size rect ... -sweep`: 32 candidates judged at ss, the choice written to `cells/sizes.txt` |
+| `make size-check` | `abers size rect ... -recheck`: the committed cells as one candidate, in CI |
+| `abers size rect ... -noproof` | the cells only, as `make build` writes them |
+| `abers size rect ... -wn 35u -wp 56u -fingers 5` | other sizes than `cells/sizes.txt` |
+
+The times of each are in `doc/perf.md`.
 
 After `make size-sweep`, run `make size cells` to write the netlists and redraw
 the layouts, and commit all three.
@@ -57,7 +59,7 @@ and MP2, both overlaps and both junctions. It is 111.3 fF at tt with the thesis
 sizes, so 5 C_X = 556.3 fF and the thesis's 600 fF stands. With the chosen
 sizes C_X is 159.1 fF at ff, so Cc = 795.7 fF.
 
-The stage count follows eq. 2.12 of the thesis (section 2.3), V_DC = N (V_m - V_th),
+The stage count follows eq. 2.12 of the thesis (section 2.4), V_DC = N (V_m - V_th),
 applied to each cell. A cell with the amplitude V_m at X gives 2 (V_m - V_th)
 and draws 2 V_m I_L from the sources. Over N cells that carry the load current
 I_L = V_DC / R_L,
@@ -128,8 +130,8 @@ The cross-coupled gates of a cell are driven by the opposite RF node, so a
 conducting device drops 0.12 to 0.23 V, well under its threshold.
 
 Three stages are the brief's. At the VDC row two stages would leave more
-margin, but the specification fixes the chain, and the thesis chose three
-stages to give three to five times V_th at its output (section 2.6).
+margin, but the specification fixes the chain, and the thesis asks of a
+far-field harvester three to five times V_th at its output (section 2.6).
 
 ### The Cc rule
 
@@ -253,10 +255,35 @@ be drawn.
 
 ## Before and after the sweep
 
-Each binding row at its worst corner, on the schematic and on the extracted
-netlist. Before: the thesis sizes, `abers sim rect -bench BENCH -netlist both`
-on a clone of commit 1c7fc10 whose only change was the untracked script that
-ran them (runs `rect-BENCH-{sch,ext}-CORNER-0-1c7fc10-dirty`). After: the same
-commands on commit 1b69144.
+Each binding row at its worst corner, with its margin over the bound, on the
+schematic and on the extracted netlist. Before: the thesis sizes, `abers sim
+rect -bench BENCH -corners "tt ss ff" -netlist both` on a clone of commit
+1c7fc10 whose only change was the untracked script that ran them (runs
+`rect-BENCH-{sch,ext}-CORNER-0-1c7fc10-dirty`); the mismatch row and the area
+are signoff's on commits 5d7f20a and 81a6217 (`doc/rect.md`). After: the same
+commands on commit 97ab724 (runs `rect-BENCH-{sch,ext}-CORNER-0-97ab724`), and
+`signoff run signoff/rect.toml` on that commit, whose extracted figures equal
+those of `abers sim` to the digits shown. That sign-off ended `SIGNOFF OPEN`,
+with every binding row met and only the listed fault misses open.
 
-AFTER_TABLE
+| row | bound | before, schematic | before, extracted | after, schematic | after, extracted |
+|---|---|---|---|---|---|
+| pce_953m_10k | >= 30 % | ff 72.36 % (141.2 %) | ff 72.22 % (140.7 %) | ff 73.02 % (143.4 %) | ff 73.17 % (143.9 %) |
+| pce_2g_2k | >= 25 % | ss 55.79 % (123.2 %) | ss 55.93 % (123.7 %) | ss 61.04 % (144.2 %) | ss 60.53 % (142.1 %) |
+| vdc_953m_10k_m5dbm | >= 0.8 V | ss 0.941 V (17.6 %) | ss 0.93 V (16.2 %) | ss 0.9736 V (21.7 %) | ss 0.9778 V (22.2 %) |
+| prcv_0v6_953m_50k | <= 100 uW | ss 33.04 uW (67.0 %) | ss 32.97 uW (67.0 %) | ss 31.95 uW (68.0 %) | ss 31.83 uW (68.2 %) |
+| discharge_1v0 | <= 200 nA | ff 68.37 nA (65.8 %) | ff 68.37 nA (65.8 %) | ff 103.1 nA (48.5 %) | ff 103.1 nA (48.5 %) |
+| stress | <= 1.6 V | ss 1.105 V (30.9 %) | ss 1.106 V (30.9 %) | ss 1.067 V (33.3 %) | ss 1.068 V (33.2 %) |
+| discharge_1v0_mc | <= 200 nA | | tt, sample 2: 10.25 nA (94.9 %) | | tt, sample 29: 15.46 nA (92.3 %) |
+| area | <= 40000 um2 | | 16707 um2 (58.2 %) | | 20551 um2 (48.6 %) |
+
+Five rows gain margin, the VDC row from 16.2 % to 22.2 % after extraction.
+Three lose it, as wider devices and larger capacitors must. The discharge at
+ff rises from 68.37 to 103.1 nA, because the NMOS and the PMOS are each 40 %
+wider and leak in proportion, and the mismatch row follows at tt. The block
+grows from 72.26 x 231.20 um to 78.32 x 262.40 um, because the stage cells
+are taller and the twelve Cc grow from 19.95 to 22.98 um squares. Each of the
+three keeps about half of its bound or more.
+
+The stretch rows stay missed after the sweep: `ldcf_gain` is -1.183 points at
+tt (-1.373 before) and `self_limit` 0.7914 V at ff (0.6751 V before).
