@@ -7,6 +7,7 @@ machine of 2 cores.
 
 | what | time | run |
 |---|---|---|
+| `make size` with the sizing proof, 5 workers on 6 cores | 5 min 56 s | commit 1e522db, the same figures as the run below |
 | `make size` with the sizing proof, 3 workers on 8 cores that other runs shared | 9 min 53 s | commit 97ab724, the eleven proof runs `build/runs/*-{cinac,cintran,stages,cc_half,cc_double}-sch-*-0-97ab724`; the longest are the `pce953` runs at ss with Cc doubled and four stages, with their cap of 2,000 periods |
 | `make size-sweep`, 7 workers on 8 cores that other runs shared | 26 min | commit 0951525: 96 operating points, 64 runs of `pce953` at ss and `leak` at ff, then one batch of 7 runs of `sens50k` at ff |
 | `make size-check`, 8 cores that other runs shared | 2 min 9 s | commit 97ab724, run `rect-recheck-sch-ss-0-97ab724` |

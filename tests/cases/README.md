@@ -58,3 +58,13 @@ wave reader must refuse:
 - `stress_wave_back.txt`: the time of the last row set back to 0.5 ns.
 - `stress_wave_missing.txt`: the column `nd_well` removed, so `xmp3` has a net
   without a column.
+
+Inputs of the sizing proof and sweep (`tests/proof.test`):
+
+- `cintran_wave_garbled.txt`: three rows of the source waveforms in the format
+  of `wrdata`, with the value 0.5 of `v(rfp)` garbled to `5.0000x000e-01`.
+- `limits_garbled.toml`: a `[[spec]]` row with the line `min 0.8`, which is not TOML.
+- `limits_unbounded.toml`: a `[[spec]]` row with neither `min` nor `max`.
+- `sizes_garbled.txt`, `sizes_fingers.txt`, `sizes_missing.txt`: copies of the
+  form of `cells/sizes.txt` with a garbled width (`2x5`), 5.5 fingers, and no
+  `wp_um`.
