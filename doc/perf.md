@@ -7,13 +7,16 @@ machine of 2 cores.
 
 | what | time | run |
 |---|---|---|
+| `.ci/run` on a clean clone, empty HOME, 2 cores | 25 min 28 s | commit fa83bc7: `make test` (328 passed, 0 failed, 2 known misses), `make build` 8 s, `make size-check` 143 s, `abers sim rect -bench pce -short -corners tt` 141 s, `signoff run signoff/rect.toml` 1198 s (SIGNOFF OPEN: drc 112 s, lvs and pex 20 s, spec 864 s, faults 332 s), last line `332 passed, 0 failed`; other runs held to the other six cores throughout |
+| `signoff run signoff/rect.toml`, 2 cores | 19 min 58 s | the same run, within the 30 minutes of the budget. Its DRC took 112 s against 211 to 288 s in the 2-core runs below, and the short study 141 s against 217 to 225 s, so part of the gain is the host rather than the design |
+| `.ci/run` on a clean clone, empty HOME, cores 2 to 7 | 15 min 6 s | commit 053e47a, last line `335 passed, 0 failed`, signoff run 645 s (SIGNOFF OPEN) |
 | `make size` with the sizing proof, 5 workers on 6 cores | 5 min 56 s | commit 1e522db, the same figures as the run below |
 | `make size` with the sizing proof, 3 workers on 8 cores that other runs shared | 9 min 53 s | commit 97ab724, the eleven proof runs `build/runs/*-{cinac,cintran,stages,cc_half,cc_double}-sch-*-0-97ab724`; the longest are the `pce953` runs at ss with Cc doubled and four stages, with their cap of 2,000 periods |
 | `make size-sweep`, 7 workers on 8 cores that other runs shared | 26 min | commit 0951525: 96 operating points, 64 runs of `pce953` at ss and `leak` at ff, then one batch of 7 runs of `sens50k` at ff |
 | `make size-check`, 8 cores that other runs shared | 2 min 9 s | commit 97ab724, run `rect-recheck-sch-ss-0-97ab724` |
 | `signoff run signoff/rect.toml`, 8 cores that other runs shared | 12 min 51 s | commit 97ab724 (SIGNOFF OPEN: spec 463 s, faults 308 s) |
 | `.ci/run` on a clean clone, empty HOME, 2 cores | 37 min 45 s | commit 50be6c5: `make test` (283 passed, 0 failed, 2 known misses), `make build` 8 s, `abers sim rect -bench pce -short -corners tt` 217 s, `signoff run signoff/rect.toml` 2001 s (SIGNOFF OPEN: drc 288 s, lvs 186 s and pex 185 s, run side by side; spec 1416 s; faults 583 s), last line `286 passed, 0 failed`; six `abers sim` runs of `sens50k` shared the other six cores during its first 15 minutes |
-| `signoff run signoff/rect.toml`, 2 cores | 33 min 21 s | the same run, over the 30 minutes of the budget (`brief:budget:signoff_run`) |
+| `signoff run signoff/rect.toml`, 2 cores | 33 min 21 s | the same run, over the 30 minutes of the budget (then the pending row `brief:budget:signoff_run`) |
 | `.ci/run` on a clean clone, empty HOME, 2 cores | 37 min 49 s | commit fbe2341: `make test` (280 passed, 0 failed, 2 known misses), `make build` 12 s, `abers sim rect -bench pce -short -corners tt` 225 s, `signoff run signoff/rect.toml` 1988 s (SIGNOFF OPEN: drc 211 s, lvs and pex 201 s, run side by side; spec 1537 s with six decks at three corners and 30 leak samples; faults 449 s), last line `283 passed, 0 failed` |
 | `signoff run signoff/rect.toml`, 2 cores | 33 min 8 s | the same run, over the 30 minutes of the budget |
 | spec decks of that run, one corner each | stress 57 to 68 s, selflimit 62 to 73 s, sbgain 244 to 276 s, sens50k 383 to 421 s, pce953 163 to 242 s, pce2g 17 to 20 s | `build/signoff/rect/spec/<deck>/<corner>` of the run above, from the deck's start to its log's last write, two decks at a time |
