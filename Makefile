@@ -10,7 +10,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 ABERS   := bin/abers
 SIZE_ARGS := rect -f 953e6 -rl 10k -stages 3 -bias ldcf
 
-.PHONY: deps size size-sweep size-check cells views build signoff prcv-probe test demo clean
+.PHONY: deps size size-sweep size-check cells views build signoff prcv-probe mc mc-long crossings test demo clean
 
 # install and check the tools
 deps:
@@ -75,6 +75,27 @@ signoff: build
 prcv-probe:
 	rm -rf build/prcv_probe
 	ABERS_BUILD=build/prcv_probe $(ABERS) sim rect -bench prcv_probe -corners tt -netlist sch
+
+# draw the leak bench's mismatch through signoff, schematic and extracted
+# Outside CI, where signoff run's own 30 samples stand; doc/mc-rect.md.
+MC_SEED := 11
+mc: build
+	rm -rf build/runs/rect-leak-*-tt-s$(MC_SEED)n30-*
+	$(ABERS) mc rect -n 30 -seed $(MC_SEED) -netlist sch
+	$(ABERS) mc rect -n 30 -seed $(MC_SEED) -netlist ext
+
+mc-long: build
+	rm -rf build/runs/rect-leak-*-tt-s$(MC_SEED)n300-*
+	$(ABERS) mc rect -n 300 -seed $(MC_SEED) -netlist sch
+	$(ABERS) mc rect -n 300 -seed $(MC_SEED) -netlist ext
+
+# run the leak bench and the pce953 deck where the locked corners cross
+# Outside CI; doc/crossings-rect.md. The leak bench's twin runs at tt as well.
+CROSSINGS := ss_bcs ff_wcs ss_m40 ff_85
+crossings: build
+	rm -rf $(foreach c,$(CROSSINGS) tt,build/runs/rect-leak*-$(c)-0-*) $(foreach c,$(CROSSINGS),build/runs/rect-pce953-*-$(c)-0-*)
+	$(ABERS) sim rect -bench leak -corners "$(CROSSINGS)" -netlist both
+	$(ABERS) sim rect -bench pce953 -corners "$(CROSSINGS)" -netlist both
 
 test: deps
 	tclsh tests/all.tcl

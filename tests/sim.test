@@ -167,7 +167,7 @@ set build ABERS_BUILD=[file join $tmp options]
 
 test sim-bad-corner {an unknown corner: one line, exit 1} -body {
     refused [run $tmp [list $kit $build] sim rect -bench leak -corners {tt sf}]
-} -result {1 {abers: unknown corner 'sf'; abers knows tt, ss, ff}}
+} -result {1 {abers: unknown corner 'sf'; abers knows tt, ss, ff and the crossings ss_bcs, ff_wcs, ss_m40, ff_85}}
 
 test sim-twice-corner {a corner listed twice: one line, exit 1} -body {
     refused [run $tmp [list $kit $build] sim rect -bench leak -corners {tt tt}]

@@ -104,12 +104,25 @@ test corners-lines {tt, ss, ff load mos_tt/cap_typ, mos_ss/cap_wcs, mos_ff/cap_b
 
 test corners-unknown {an unknown corner is an error} -body {
     abers::corners::lines sf
-} -returnCodes error -result {unknown corner 'sf'; abers knows tt, ss, ff}
+} -returnCodes error -result {unknown corner 'sf'; abers knows tt, ss, ff and the crossings ss_bcs, ff_wcs, ss_m40, ff_85}
 
 test corners-kit {every section that a corner names is in the kit's files} -body {
     set models [dict get [abers::spice::kit] models]
     lmap c {tt ss ff} {abers::corners::check $models $c}
 } -result {{} {} {}}
+
+test corners-crossed {the crossings: ss with cap_bcs, ff with cap_wcs, ss at -40 C, ff at 85 C} -body {
+    lmap c [abers::corners::crossings] {lrange [split [abers::corners::lines $c] \n] 1 end}
+} -result {{{.lib cornerMOSlv.lib mos_ss} {.lib cornerCAP.lib cap_bcs} {.temp 27}} {{.lib cornerMOSlv.lib mos_ff} {.lib cornerCAP.lib cap_wcs} {.temp 27}} {{.lib cornerMOSlv.lib mos_ss} {.lib cornerCAP.lib cap_wcs} {.temp -40}} {{.lib cornerMOSlv.lib mos_ff} {.lib cornerCAP.lib cap_bcs} {.temp 85}}}
+
+test corners-default {abers sim runs the locked corners unless told otherwise} -body {
+    abers::corners::names
+} -result {tt ss ff}
+
+test corners-crossed-kit {every section that a crossing names is in the kit's files} -body {
+    set models [dict get [abers::spice::kit] models]
+    lmap c [abers::corners::crossings] {abers::corners::check $models $c}
+} -result {{} {} {} {}}
 
 test corners-kit-missing-section {a kit file without the corner's section is an error} -setup {
     set models [file join $tmp models]

@@ -23,6 +23,7 @@ namespace eval ::abers {
     variable verbs {
         size ::abers::size::main
         sim  ::abers::sim::main
+        mc   ::abers::mc::main
         tile ::abers::tile::main
         extract ::abers::sim::extract_main
         signoff ::abers::signoff::main
@@ -121,7 +122,7 @@ proc ::abers::spit {path text} {
 }
 
 namespace eval ::abers {
-    foreach file {units.tcl corners.tcl limits.tcl pool.tcl spice.tcl size.tcl proof.tcl sim.tcl study.tcl stress.tcl tile.tcl signoff.tcl} {
+    foreach file {units.tcl corners.tcl limits.tcl pool.tcl spice.tcl size.tcl proof.tcl sim.tcl mc.tcl study.tcl stress.tcl tile.tcl signoff.tcl} {
         source [file join $here $file]
     }
     unset file

@@ -1,34 +1,47 @@
-# corners.tcl: process corner -> model lines of the kit.
-#
-# Corners of the plan (architecture, section 2): tt (cap typ), ss (cap wcs),
-# ff (cap bcs), all at 27 C, one model load per corner from the kit's
-# cornerMOSlv.lib and cornerCAP.lib (section names as in
-# $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models).
+# corners.tcl: process corners and their model lines
 
 namespace eval ::abers::corners {
+    # Locked corners, which abers sim runs unless told otherwise
+    # Sections are those of the kit's cornerMOSlv.lib and cornerCAP.lib.
     variable table {
         tt {mos mos_tt cap cap_typ temp_c 27}
         ss {mos mos_ss cap cap_wcs temp_c 27}
         ff {mos mos_ff cap cap_bcs temp_c 27}
     }
+    # Crossings, run by name only (doc/crossings-rect.md)
+    variable crossed {
+        ss_bcs {mos mos_ss cap cap_bcs temp_c 27}
+        ff_wcs {mos mos_ff cap cap_wcs temp_c 27}
+        ss_m40 {mos mos_ss cap cap_wcs temp_c -40}
+        ff_85  {mos mos_ff cap cap_bcs temp_c 85}
+    }
 }
 
-# names: the known corners, in order.
+# List the locked corners
 proc ::abers::corners::names {} {
     variable table
     return [dict keys $table]
 }
 
-# get: one corner's record; an unknown corner is an error.
-proc ::abers::corners::get {corner} {
-    variable table
-    if {![dict exists $table $corner]} {
-        ::abers::fail "unknown corner '$corner'; abers knows [join [names] {, }]"
-    }
-    return [dict get $table $corner]
+# List the crossed corners
+proc ::abers::corners::crossings {} {
+    variable crossed
+    return [dict keys $crossed]
 }
 
-# lines: the deck lines that load one corner's models.
+# Look up one corner
+proc ::abers::corners::get {corner} {
+    variable table
+    variable crossed
+    foreach known [list $table $crossed] {
+        if {[dict exists $known $corner]} {
+            return [dict get $known $corner]
+        }
+    }
+    ::abers::fail "unknown corner '$corner'; abers knows [join [names] {, }] and the crossings [join [crossings] {, }]"
+}
+
+# Write the deck lines that load a corner's models
 proc ::abers::corners::lines {corner} {
     set c [get $corner]
     return [join [list \
@@ -38,8 +51,7 @@ proc ::abers::corners::lines {corner} {
         ".temp [dict get $c temp_c]"] \n]
 }
 
-# check: every section that a corner names exists in the kit's files.
-# models: the kit's libs.tech/ngspice/models folder.
+# Check that the kit holds every section a corner names
 proc ::abers::corners::check {models corner} {
     set c [get $corner]
     foreach {file section} [list cornerMOSlv.lib [dict get $c mos] \

@@ -6,7 +6,8 @@ namespace eval ::abers::limits {
 
 # Read the [[spec]] rows of a limits file into a dict name -> row
 # The file is TOML as the specification writes it: tables, arrays of tables
-# and one key = value a line with a string, number, boolean or one-line array.
+# and one key = value a line with a string, number, boolean, or one-line array
+# or inline table.
 proc ::abers::limits::rows {path} {
     set source [::abers::relative $path]
     set text [::abers::slurp $path]
@@ -36,7 +37,7 @@ proc ::abers::limits::rows {path} {
     return [finish $rows $table $row $source]
 }
 
-# Take one value: a string, a number, a boolean or a one-line array
+# Take one value: a string, a number, a boolean, or a one-line array or table
 proc ::abers::limits::value {text where} {
     set text [string trim [regsub {\s+#[^\"]*$} $text ""]]
     if {[regexp {^"([^"]*)"$} $text -> inner]} {
@@ -48,7 +49,7 @@ proc ::abers::limits::value {text where} {
     if {[regexp $::abers::units::number_re $text]} {
         return [expr {double($text)}]
     }
-    if {[regexp {^\[.*\]$} $text]} {
+    if {[regexp {^\[.*\]$} $text] || [regexp {^\{.*\}$} $text]} {
         return $text
     }
     ::abers::fail "$where: value '$text' is neither a string, a number, a boolean nor an array"

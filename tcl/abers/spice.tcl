@@ -102,8 +102,8 @@ proc ::abers::spice::run_name {cell bench netlist corner index commit} {
         ::abers::fail "run netlist '$netlist' is neither sch nor ext"
     }
     ::abers::corners::get $corner
-    if {![regexp {^[0-9]+$} $index]} {
-        ::abers::fail "run index '$index' is not a whole number"
+    if {![regexp {^([0-9]+|s[0-9]+n[0-9]+)$} $index]} {
+        ::abers::fail "run index '$index' is neither a whole number nor a draw sNNnMM"
     }
     if {![regexp {^(nocommit|[0-9a-f]{4,40}(-dirty)?)$} $commit]} {
         ::abers::fail "run commit '$commit' is not a short hash or nocommit"

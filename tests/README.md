@@ -20,7 +20,7 @@ One file alone: `tclsh tests/units.test` (there a known miss counts as failed).
 | file | what it checks | time |
 |---|---|---|
 | `units.test` | engineering numbers, dBm, each range just past its end, garbled input | < 1 s |
-| `spice.test` | the figure reader on real ngspice output (`fixtures/`) and faulty copies (`cases/`), run folders, corners, the pool, the merge of extracted fingers (by hand, each refusal, and in ngspice against the fingers) | about 1 s |
+| `spice.test` | the figure reader on real ngspice output (`fixtures/`) and faulty copies (`cases/`), run folders, corners and the crossings, the pool, the merge of extracted fingers (by hand, each refusal, and in ngspice against the fingers) | about 1 s |
 | `pce.test` | the PCE driver `benches/pce.inc` on a linear stand-in for `rect` (`cases/fake_rect.spice`): the settling rule just inside and just past 0.5 %, the cycle rule on a synthetic cycle of 40 and of 12 periods, on a constant series and with the rule off, the second lane (`benches/lane_sb.inc`), the peak of a parabola by hand, a peak past either end of the grid, both bisections by hand, no bracket and too few steps, the aimed bracket search by hand against steps of 6 % and with one side only; the worst corner both ways, a tie and a missing corner; the point reader; the transient from zero; P_rcv of written waveforms by hand, its sign, and garbled, cut and missing files | about 25 s |
 | `size.test` | eqs. 2.21 and 2.22 on the fixture against hand figures, C_X, Cc, MIM squares, the listed misses, options | < 1 s |
 | `proof.test` | the sizing proof and sweep of `abers size`: phasors and input admittance of hand waveforms (capacitance and conductance, another phase, twice the current, a window of 2.5 periods, a wrong header, a garbled and a missing file) and of an ngspice transient against its own AC; a cell's capacitance from the input; each comparison just inside and past its tolerance and at a factor of 2; the hand VDC by hand and its implied drop; the Cc rule just past each limit; the smallest stage count, the ranking and the pick with unequal values in both orders and a tie; the grid's count; the re-check just past 0.5 % and the row; rows of the locked limits, a garbled, an unbounded and a missing file; `cells/sizes.txt` and garbled, half-finger and short copies; the start state of three stages against `benches/start_s3.inc` | about 2 s |
@@ -28,6 +28,7 @@ One file alone: `tclsh tests/units.test` (there a known miss counts as failed).
 | `e2e.test` | `abers size rect` end to end with ngspice (tclsh and Magic console): figures, run folders, the cell and block files byte for byte, the summary, `-blocks`, a refused existing run folder | about 3 s |
 | `tile.test` | `abers tile rect`: option errors, two and four stages a rail (instances and ports), no time stamps, the same bytes from tclsh and from the Magic console | about 2 s |
 | `sim.test` | `abers sim rect -bench leak`: the twin comparison just inside and just past its tolerance, a factor of 2 both ways and a wrong sign, the limit verdict, garbled and missing `discharge_na`, the decks, bad options, `-short` off the study, `-netlist ext` without a layout, and one run with ngspice (table row, run folders, a refused second run) | about 4 s |
+| `mc.test` | `abers mc rect`: mean and sigma of 14, 15 and 17 nA by hand, least and greatest in both orders and a tie, one value and none, sigma against signoff's three digits just inside and past half a step, the sample labels and run names of two seeds and two counts, the sampled rows; the three-sample draw of `cases/mc/draw3` (table, verdict, `mc.csv` byte for byte, sigma again by tcllib's `math::statistics`), with a garbled, a missing and an erroring sample, a garbled, unlike, undrawn and missing `values.csv`, a sigma unlike signoff's and no verdict; bad options; and signoff sim on the committed cells: seeds 11 and 12, `mc.csv` against signoff's values, `abers sim` then `abers mc`, a refused second draw | about 10 s |
 | `stress.test` | the Tcl twin of the stress bench: flattening netlists to their MOS (two levels by hand, the extracted lines, the 24 devices of the schematic, each refusal), the largest pair and forward bias by hand, unequal values in both orders and a tie, a missing node, garbled, cut, one-row, backward and missing wave files, the real fixture against the deck's figures, and `abers sim`'s twin just inside and past 0.1 % and at a factor of 2 both ways | about 1 s |
 | `layout.test` | the parameter checks of `layout/*.tcl`, each just inside and just past its rule, a comment with one double quote in a netlist, and a garbled netlist that stops Magic | about 1 s |
 

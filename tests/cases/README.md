@@ -68,3 +68,10 @@ Inputs of the sizing proof and sweep (`tests/proof.test`):
 - `sizes_garbled.txt`, `sizes_fingers.txt`, `sizes_missing.txt`: copies of the
   form of `cells/sizes.txt` with a garbled width (`2x5`), 5.5 fingers, and no
   `wp_um`.
+
+A draw of three samples as `signoff sim` leaves it, written for the tests:
+
+- `mc/draw3/`: `signoff.out` with signoff's verdict on `discharge_1v0_mc` and its
+  sigma (1.53), `signoff/spec/values.csv`, and one `run.log` per sample with
+  `discharge_na` at 14, 15 and 17 nA (mean 46/3, sigma sqrt(7/3) = 1.5275 by hand).
+  `tests/mc.test` garbles, removes and edits copies of it.
