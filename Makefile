@@ -10,7 +10,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 ABERS   := bin/abers
 SIZE_ARGS := rect -f 953e6 -rl 10k -stages 3 -bias ldcf
 
-.PHONY: deps size size-sweep size-check cells views build signoff prcv-probe mc mc-long crossings test demo clean
+.PHONY: deps size size-sweep size-check cells views build signoff prcv-probe mc mc-long crossings crossings-mend test demo clean
 
 # install and check the tools
 deps:
@@ -90,12 +90,34 @@ mc-long: build
 	$(ABERS) mc rect -n 300 -seed $(MC_SEED) -netlist ext
 
 # run the leak bench and the pce953 deck where the locked corners cross
-# Outside CI; doc/crossings-rect.md. The leak bench's twin runs at tt as well.
+# Outside CI; doc/crossings-rect.md. The leak bench's twin runs at tt as well,
+# and each corner of pce953 runs alone, so that one without a figure stops no other.
 CROSSINGS := ss_bcs ff_wcs ss_m40 ff_85
 crossings: build
-	rm -rf $(foreach c,$(CROSSINGS) tt,build/runs/rect-leak*-$(c)-0-*) $(foreach c,$(CROSSINGS),build/runs/rect-pce953-*-$(c)-0-*)
+	rm -rf $(foreach c,$(CROSSINGS) tt,build/runs/rect-leak*-$(c)-0-*) $(foreach c,$(CROSSINGS),build/runs/rect-pce953-*-$(c)-0-*) build/runs/rect-latch-*-ff_85-0-*
 	$(ABERS) sim rect -bench leak -corners "$(CROSSINGS)" -netlist both
-	$(ABERS) sim rect -bench pce953 -corners "$(CROSSINGS)" -netlist both
+	$(ABERS) sim rect -bench latch -corners ff_85 -netlist both
+	failed=; for corner in $(CROSSINGS); do \
+	    $(ABERS) sim rect -bench pce953 -corners $$corner -netlist both || failed="$$failed $$corner"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings: pce953 printed no figure at$$failed"; exit 1; fi
+
+# try the mends of the hot leak on the schematic, outside CI
+# Each width pair, and a longer channel, is sized without the proof into
+# build/mend/ beside the committed sizes; doc/crossings-rect.md.
+MEND_WIDTHS := 8u,13u 10u,16u 12u,20u 15u,24u 20u,32u
+MEND_LENGTH := 0.18u
+crossings-mend: deps
+	rm -rf build/mend
+	for pair in $(MEND_WIDTHS); do \
+	    wn=$${pair%,*}; wp=$${pair#*,}; dir=build/mend/w$$wn-$$wp; \
+	    ABERS_BUILD=$$dir $(ABERS) size $(SIZE_ARGS) -noproof -wn $$wn -wp $$wp -out $$dir/cells || exit 1; \
+	    ABERS_BUILD=$$dir $(ABERS) sim rect -bench leak -corners "ff ff_85" -netlist sch -cells $$dir/cells || exit 1; \
+	    ABERS_BUILD=$$dir $(ABERS) sim rect -bench pce953 -corners "tt ss ff ss_m40" -netlist sch -cells $$dir/cells || exit 1; \
+	done
+	ABERS_BUILD=build/mend/l$(MEND_LENGTH) $(ABERS) size $(SIZE_ARGS) -noproof -l $(MEND_LENGTH) -out build/mend/l$(MEND_LENGTH)/cells
+	ABERS_BUILD=build/mend/l$(MEND_LENGTH) $(ABERS) sim rect -bench leak -corners "ff ff_85" -netlist sch -cells build/mend/l$(MEND_LENGTH)/cells
+	ABERS_BUILD=build/mend/sb $(ABERS) sim rect -bench leak -bias sb -corners "ff ff_85" -netlist sch
 
 test: deps
 	tclsh tests/all.tcl

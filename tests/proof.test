@@ -275,6 +275,11 @@ test proof-limits-unbounded {a row with neither min nor max is refused} -body {
     abers::limits::rows [root tests cases limits_unbounded.toml]
 } -returnCodes error -result {tests/cases/limits_unbounded.toml line 1: row vdc has neither min nor max}
 
+test proof-limits-config {the project's own row of signoff/rect.toml, with its corner and its temperature} -body {
+    set row [abers::limits::row discharge_1v0_ff_85c [root signoff rect.toml]]
+    list [dict get $row figure] [dict get $row max] [dict get $row corners] [dict get $row at] [dict get $row stretch]
+} -result {leak.discharge_na 200.0 {["ff"]} {{temp = 85}} 1}
+
 test proof-limits-missing {a missing limits file is refused} -body {
     abers::limits::rows [file join $tmp nowhere.toml]
 } -returnCodes error -match glob -result {no file *nowhere.toml}

@@ -196,9 +196,15 @@ test size-opt-rl {a garbled -rl is an error} -body {
     abers size rect -rl 10kk
 } -returnCodes error -match glob -result {load '10kk' is not a number*}
 
+test size-opt-length {-l takes the kit's shortest 0.13 um and refuses just under it or over 10 um} -body {
+    list [format %g [dict get [abers::size::size_options {-l 0.13u}] l_um]] [format %g [dict get [abers::size::size_options {-l 0.2u}] l_um]] \
+         [catch {abers::size::size_options {-l 0.129u}} msg] $msg \
+         [catch {abers::size::size_options {-l 10.1u}} msg] $msg
+} -result {0.13 0.2 1 {length -l '0.129u' is out of range: needs 0.13e-6 <= length -l <= 10e-6 m} 1 {length -l '10.1u' is out of range: needs 0.13e-6 <= length -l <= 10e-6 m}}
+
 test size-opt-unknown {an unknown option is an error} -body {
     abers size rect -freq 953e6
-} -returnCodes error -result {abers size rect: unknown option '-freq' (takes -f -rl -stages -bias -name -out -wn -wp -fingers -blocks -v -noproof -sweep -recheck)}
+} -returnCodes error -result {abers size rect: unknown option '-freq' (takes -f -rl -stages -bias -name -out -wn -wp -fingers -l -blocks -v -noproof -sweep -recheck)}
 
 test size-opt-out-empty {an empty -out is an error} -body {
     abers size rect -out {}

@@ -314,7 +314,7 @@ proc ::abers::mc::histogram {dir figure values stats row title} {
         "set ylabel 'samples'" \
         "set style fill solid 0.5" \
         "set boxwidth $width" \
-        "set yrange \[0:*\]" \
+        "set yrange \[0:[expr {int(ceil(1.25 * [tcl::mathfunc::max {*}$counts])) + 1}]\]" \
         "set grid"]
 
     # Mark the limit, or name it where it lies off the scale

@@ -52,10 +52,10 @@ proc ::abers::size::main {args} {
 # as typed, for the cell headers.
 proc ::abers::size::options {argv} {
     set o [::abers::options "abers size rect" [dict create -f 953e6 -rl 10k -stages 3 \
-        -bias ldcf -name rect -out [::abers::path cells] -wn "" -wp "" -fingers ""] $argv \
+        -bias ldcf -name rect -out [::abers::path cells] -wn "" -wp "" -fingers "" -l ""] $argv \
         {-blocks -v -noproof -sweep -recheck}]
     set tokens [dict filter $o key -f -rl -stages -bias]
-    foreach key {-wn -wp -fingers} {
+    foreach key {-wn -wp -fingers -l} {
         if {[dict get $o $key] ne ""} {
             dict set tokens $key [dict get $o $key]
         }
@@ -93,9 +93,15 @@ proc ::abers::size::options {argv} {
     return [list $tokens $parsed]
 }
 
-# Check the size options; returns a dict of those given (wn_um wp_um ng)
+# Check the size options; returns a dict of those given (wn_um wp_um ng l_um)
 proc ::abers::size::size_options {tokens} {
     set given [dict create]
+    if {[dict exists $tokens -l]} {
+        set text [dict get $tokens -l]
+        set l [::abers::units::parse $text "length -l"]
+        ::abers::units::range "length -l" $text $l 0.13e-6 10e-6 1 m
+        dict set given l_um [expr {$l * 1e6}]
+    }
     foreach {key name} {-wn wn_um -wp wp_um} {
         if {![dict exists $tokens $key]} {
             continue
@@ -161,7 +167,7 @@ proc ::abers::size::command {tokens bias {name rect}} {
     if {$name ne "rect"} {
         append text " -name $name"
     }
-    foreach key {-wn -wp -fingers} {
+    foreach key {-wn -wp -fingers -l} {
         if {[dict exists $tokens $key]} {
             append text " $key [dict get $tokens $key]"
         }
