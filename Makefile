@@ -104,20 +104,25 @@ crossings: build
 
 # try the mends of the hot leak on the schematic, outside CI
 # Each width pair, and a longer channel, is sized without the proof into
-# build/mend/ beside the committed sizes; doc/crossings-rect.md.
+# build/mend/ beside the committed sizes; doc/crossings-rect.md. A deck that
+# prints no figure stops no other run, and the target fails at the end.
 MEND_WIDTHS := 8u,13u 10u,16u 12u,20u 15u,24u 20u,32u
 MEND_LENGTH := 0.18u
 crossings-mend: deps
 	rm -rf build/mend
-	for pair in $(MEND_WIDTHS); do \
+	failed=; for pair in $(MEND_WIDTHS); do \
 	    wn=$${pair%,*}; wp=$${pair#*,}; dir=build/mend/w$$wn-$$wp; \
 	    ABERS_BUILD=$$dir $(ABERS) size $(SIZE_ARGS) -noproof -wn $$wn -wp $$wp -out $$dir/cells || exit 1; \
-	    ABERS_BUILD=$$dir $(ABERS) sim rect -bench leak -corners "ff ff_85" -netlist sch -cells $$dir/cells || exit 1; \
-	    ABERS_BUILD=$$dir $(ABERS) sim rect -bench pce953 -corners "tt ss ff ss_m40" -netlist sch -cells $$dir/cells || exit 1; \
-	done
-	ABERS_BUILD=build/mend/l$(MEND_LENGTH) $(ABERS) size $(SIZE_ARGS) -noproof -l $(MEND_LENGTH) -out build/mend/l$(MEND_LENGTH)/cells
-	ABERS_BUILD=build/mend/l$(MEND_LENGTH) $(ABERS) sim rect -bench leak -corners "ff ff_85" -netlist sch -cells build/mend/l$(MEND_LENGTH)/cells
-	ABERS_BUILD=build/mend/sb $(ABERS) sim rect -bench leak -bias sb -corners "ff ff_85" -netlist sch
+	    ABERS_BUILD=$$dir $(ABERS) sim rect -bench leak -corners "ff ff_85" -netlist sch -cells $$dir/cells || failed="$$failed $$pair:leak"; \
+	    for corners in "tt ss ff" ss_m40; do \
+	        ABERS_BUILD=$$dir $(ABERS) sim rect -bench pce953 -corners "$$corners" -netlist sch -cells $$dir/cells || failed="$$failed $$pair:$${corners// /,}"; \
+	    done; \
+	done; \
+	dir=build/mend/l$(MEND_LENGTH); \
+	ABERS_BUILD=$$dir $(ABERS) size $(SIZE_ARGS) -noproof -l $(MEND_LENGTH) -out $$dir/cells || exit 1; \
+	ABERS_BUILD=$$dir $(ABERS) sim rect -bench leak -corners "ff ff_85" -netlist sch -cells $$dir/cells || failed="$$failed l$(MEND_LENGTH):leak"; \
+	ABERS_BUILD=build/mend/sb $(ABERS) sim rect -bench leak -bias sb -corners "ff ff_85" -netlist sch || failed="$$failed sb:leak"; \
+	if [ -n "$$failed" ]; then echo "crossings-mend: no figure from$$failed"; exit 1; fi
 
 test: deps
 	tclsh tests/all.tcl

@@ -22,8 +22,11 @@ block netlists, and checks its hand figures against ngspice (`doc/sizing-rect.md
 runs the discharge testbench on the schematic and the extracted netlist, and
 `-bench pce953`, `pce2g` and `sens50k` run the PCE, VDC and sensitivity decks
 that signoff judges. `-bench pce` sweeps PCE and VDC against P_rcv at two
-frequencies and three loads and plots them. Every other part of the plan is a
-row of `signoff/pending`.
+frequencies and three loads and plots them. `abers mc rect` draws mismatch
+samples of the leak bench through `signoff sim` and tabulates their spread
+(`doc/mc-rect.md`), and `make crossings` runs the leak bench and the `pce953`
+deck where the locked corners cross (`doc/crossings-rect.md`). Every other
+part of the plan is a row of `signoff/pending`.
 
 ## Set-up on a fresh machine
 
@@ -129,12 +132,13 @@ each curve into `build/runs/rect-pce-study-1-<commit>/`.
 
 | command | what it does |
 |---|---|
-| `bin/abers size rect -f 953e6 -rl 10k -stages 3 -bias ldcf` | hand estimates, cell netlists and the hand figures against ngspice; `-bias sb` for the SB variant, `-out DIR` for another folder than `cells/`, `-v` for every figure, `-noproof` for the netlists alone, `-wn 50u -wp 40u -fingers 5` for other sizes than `cells/sizes.txt` |
+| `bin/abers size rect -f 953e6 -rl 10k -stages 3 -bias ldcf` | hand estimates, cell netlists and the hand figures against ngspice; `-bias sb` for the SB variant, `-out DIR` for another folder than `cells/`, `-v` for every figure, `-noproof` for the netlists alone, `-wn 50u -wp 40u -fingers 5` for other sizes than `cells/sizes.txt`, `-l 0.18u` for a longer channel than the kit's shortest (netlists only, for probes; the layout draws 0.13 um) |
 | `bin/abers size rect ... -sweep` | the 32 candidate sizes judged at ss on `vdc_953m_10k_m5dbm`, the choice written to `cells/sizes.txt` |
 | `bin/abers size rect ... -recheck` | the committed cells judged as one candidate, against the figure that the sweep recorded |
 | `bin/abers tile rect -stages 3 -bias ldcf` | draws `layout/rect.mag` from the leaf cells in Magic; `-bias sb` for `rect_sb`, `-out DIR` for another folder |
 | `bin/abers sim rect -bench leak -corners "tt ss ff"` | the discharge testbench on the schematic and the extracted netlist, side by side, with its twin check; `-bench latch` starts every cell latched; in the Magic console write the corners as `{tt ss ff}` |
-| `bin/abers sim rect -bench pce953` | a spec deck on both netlists, with each row's worst corner; also `pce2g` and `sens50k` |
+| `bin/abers sim rect -bench pce953` | a spec deck on both netlists, with each row's worst corner; also `pce2g` and `sens50k`; `-corners "ss_bcs ff_wcs ss_m40 ff_85"` for the crossings (ss with cap_bcs, ff with cap_wcs, ss at -40 C, ff at 85 C), which abers runs only by name |
+| `bin/abers mc rect -n 30 -seed 11` | `signoff sim signoff/rect.toml leak --samples 30 --seed 11`, then `mc.csv` (one row per sample, failed ones included), mean, sigma, least and greatest with their samples, a histogram per figure with its limit, and signoff's verdict on `discharge_1v0_mc`; `-netlist sch` for the schematic (default `ext`); a failed sample fails the command |
 | `bin/abers sim rect -bench pce -short` | the study: PCE and VDC against P_rcv, `results.csv` and plots; without `-short`, six curves of 16 points |
 | `bin/abers sim rect -bench prcv_probe` | the P_rcv twin: the deck's P_rcv against a Tcl integral of the waveforms that it writes, within 2 % |
 | `bin/abers sim rect -bench stress` | the largest voltage between two terminals of any transistor up to +10 dBm, and the largest forward PMOS junction bias, with the figure taken again in Tcl from the waveforms that the deck writes |
@@ -150,6 +154,10 @@ each curve into `build/runs/rect-pce-study-1-<commit>/`.
 | `make cells` | redraws `layout/*.mag`, the committed views, from `layout/*.tcl` and `cells/` |
 | `make build` | builds every netlist and layout from source into `build/cells/` and `build/layout/`, then `abers extract` for both blocks |
 | `make views` | `make build` without the extraction |
+| `make mc` | `abers mc rect -n 30 -seed 11` on the schematic and the extracted netlist, outside CI |
+| `make mc-long` | the same with 300 samples (`doc/mc-rect.md`) |
+| `make crossings` | the leak bench, the latched leak at ff 85 C and `pce953` at the four crossings on both netlists, outside CI (`doc/crossings-rect.md`); it fails where a deck printed no figure |
+| `make crossings-mend` | the mends of the hot leak tried on the schematic (five width pairs, a longer channel, the SB body) into `build/mend/` |
 | `make prcv-probe` | `abers sim rect -bench prcv_probe` at tt on the committed cells, in `build/prcv_probe/` |
 | `make signoff` | `make build`, then `abers signoff rect` on the built files |
 | `make test` | `tests/all.tcl` |
@@ -168,8 +176,10 @@ From the Magic console:
 
 Runs go to `build/runs/<cell>-<bench>-<netlist>-<corner>-<index>-<commit>`.
 The index is 0, or 1 for the short study, whose table and plots go to
-`build/runs/<cell>-pce-study-<index>-<commit>`. Abers refuses to write into a
-run folder that exists.
+`build/runs/<cell>-pce-study-<index>-<commit>`, or the draw `sNNnMM` of
+`abers mc` (seed NN, MM samples), so that two seeds or two sample counts on
+one commit never share a folder. Abers refuses to write into a run folder that
+exists.
 
 Magic writes each finger of a transistor as a device of its own, which makes
 a transient several times slower than the schematic. `abers extract` joins
@@ -193,6 +203,8 @@ and the one way it differs, under mismatch.
 
 Reports: `doc/rect.md` gives the block, its sign-off, discharge, PCE benches
 and faults, `doc/sizing-rect.md` the hand equations against ngspice and the size sweep,
+`doc/mc-rect.md` the mismatch spread, `doc/crossings-rect.md` the crossed
+corners and the mends of the hot leak,
 `doc/leaf-cells.md` the areas and sign-off of the leaf cells,
 `doc/design_review.rst` the findings of the design reviews and what covers
 each, and `doc/perf.md` the run times.
