@@ -106,7 +106,7 @@ crossings: build
 # Each width pair, and a longer channel, is sized without the proof into
 # build/mend/ beside the committed sizes; doc/crossings-rect.md. A deck that
 # prints no figure stops no other run, and the target fails at the end.
-MEND_WIDTHS := 8u,13u 10u,16u 12u,20u 15u,24u 20u,32u
+MEND_WIDTHS := 8u,13u 10u,16u 11u,18u 12u,20u 15u,24u 20u,32u 35u,56u
 MEND_LENGTH := 0.18u
 crossings-mend: deps
 	rm -rf build/mend

@@ -170,8 +170,15 @@ You can run every test named here with ``make test``. Tests are written as
      - A kept crossing is a row limited to it (``corners``, ``at``), stretch
        where it passes at 27 C. MIM crossings are ``miss:`` rows. Crossings
        run outside CI.
-     - open: the crossings (issue 10). ``signoff/rect.toml`` has no
-       ``[[corner]]`` of its own.
+     - ``make crossings`` runs the leak bench and ``pce953`` at the four
+       crossings by ``abers sim`` (``doc/crossings-rect.md``). The hot leak
+       misses and stays the stretch row ``discharge_1v0_ff_85c`` of
+       ``signoff/rect.toml`` (``corners = ["ff"]``, ``at = {temp = 85}``),
+       which ``signoff run`` prints beside the locked rows; the MIM crossing
+       without a figure is ``miss:bench:pce953_grid_low_end``.
+       ``signoff/rect.toml`` has no ``[[corner]]`` of its own, and
+       ``spice.test corners-default`` holds the locked corners as the
+       default of ``abers sim``.
    * - D2
      - ``ldcf_gain`` could compare an extracted ``rect`` with a schematic
        ``rect_sb``, since signoff takes the schematic of a cell with no
@@ -189,14 +196,20 @@ You can run every test named here with ``make test``. Tests are written as
      - medium
      - ``abers mc`` draws through ``signoff sim --samples --seed`` and adds
        only the analysis. CI runs no ``abers mc``.
-     - open: ``abers mc`` (``brief:cmd:mc``)
+     - ``tcl/abers/mc.tcl`` runs ``signoff sim ... --samples N --seed S``
+       and reads signoff's own sample folders and ``values.csv``; it quotes
+       signoff's verdict and compares its sigma with signoff's
+       (``mc.test mc-analyse``, ``mc-sigma-differs``, ``mc-e2e-values``,
+       ``doc/mc-rect.md``). ``.ci/run`` runs no ``abers mc``.
    * - D4
      - Monte Carlo runs of two seeds, or of 30 and 300 samples, on one commit
        ask for one folder and are refused.
      - medium
      - The draw is in the name (``sNNnMM``), with tests of seed 11 then 12 and
        of ``sim`` then ``mc``.
-     - open: ``abers mc`` (``brief:cmd:mc``)
+     - ``mc.test mc-run-names``, ``mc-e2e-seeds``, ``mc-e2e-sim-then-mc``
+       and ``mc-e2e-refuse``; ``make mc`` and ``make mc-long`` leave 30- and
+       300-sample folders side by side (``doc/mc-rect.md``).
    * - D5
      - The ``rect_sb`` limit cycle (about 40 RF periods) makes the ratio
        test accept by chance or run to the cap. One R_L Cs window keeps 0.28

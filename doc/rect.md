@@ -89,6 +89,10 @@ the corner figures equal those of commit 81a6217).
 | discharge_1v0 | ff | 68.37 | 200 | met |
 | discharge_1v0_mc | tt, 30 samples | 9.729 to 10.25 (greatest at sample 2) | 200 | met |
 
+The spread over 300 samples, and the discharge where the corners cross (ff
+at 85 C misses, and is kept as the stretch row `discharge_1v0_ff_85c`), are in
+`doc/mc-rect.md` and `doc/crossings-rect.md`, with the sizes of today.
+
 `abers sim rect -bench leak -corners "tt ss ff"` runs the same deck on the
 schematic and on the netlist that `signoff extract` writes. The extracted
 figures equal signoff's.
