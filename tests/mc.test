@@ -203,9 +203,10 @@ test mc-bad-count {a sample count of 0 or over 9999 is refused} -body {
          [refused [run $tmp [list $kit ABERS_BUILD=[file join $tmp b0]] mc rect -n 10000]]
 } -result {{1 {abers: abers mc rect: sample count '0' is not a whole number from 1 to 9999}} {1 {abers: abers mc rect: sample count '10000' is not a whole number from 1 to 9999}}}
 
-test mc-bad-seed {a seed that is not a whole number is refused} -body {
-    refused [run $tmp [list $kit ABERS_BUILD=[file join $tmp b0]] mc rect -seed eleven]
-} -result {1 {abers: abers mc rect: seed 'eleven' is not a whole number from 0 to 99999}}
+test mc-bad-seed {a seed that is not a whole number, or just past 99999, is refused} -body {
+    list [refused [run $tmp [list $kit ABERS_BUILD=[file join $tmp b0]] mc rect -seed eleven]] \
+         [refused [run $tmp [list $kit ABERS_BUILD=[file join $tmp b0]] mc rect -seed 100000]]
+} -result {{1 {abers: abers mc rect: seed 'eleven' is not a whole number from 0 to 99999}} {1 {abers: abers mc rect: seed '100000' is not a whole number from 0 to 99999}}}
 
 test mc-bad-netlist {a netlist other than sch or ext is refused} -body {
     refused [run $tmp [list $kit ABERS_BUILD=[file join $tmp b0]] mc rect -netlist both]
@@ -241,15 +242,21 @@ deck = "benches/leak.sp"
 set build ABERS_BUILD=[file join $tmp e2e]
 set commit [abers::spice::commit]
 
-test mc-e2e-seeds {seed 11 then seed 12 on one commit: two run folders, each with its table} -body {
+test mc-e2e-sim-first {abers sim of the leak bench first, on the same commit} -body {
+    puts "mc.test: abers sim rect -bench leak -corners tt -netlist sch"
+    set r [run $tmp [list $kit $build] sim rect -bench leak -corners tt -netlist sch]
+    list [dict get $r code] [file isdirectory [file join $tmp e2e runs rect-leak-sch-tt-0-$commit]]
+} -result {0 1}
+
+test mc-e2e-seeds {then seed 11 and seed 12 of abers mc: a folder each beside the sim run, each with its table} -body {
     puts "mc.test: signoff sim, 3 samples of leak, seeds 11 and 12"
     set r11 [run $tmp [list $kit $build] mc rect -n 3 -seed 11 -netlist sch -config $config]
     set r12 [run $tmp [list $kit $build] mc rect -n 3 -seed 12 -netlist sch -config $config]
     list [dict get $r11 code] [dict get $r12 code] [dict get $r11 err] \
          [regexp -line {^samples: 3 drawn, 3 ran, 0 failed$} [dict get $r11 out]] \
          [regexp -line {^signoff on discharge_1v0_mc: met on the schematic} [dict get $r12 out]] \
-         [lsort [glob -tails -directory [file join $tmp e2e runs] *]]
-} -result [list 0 0 {} 1 1 [list rect-leak-sch-tt-s11n3-$commit rect-leak-sch-tt-s12n3-$commit]]
+         [lsort [glob -tails -directory [file join $tmp e2e runs] rect-leak-sch-tt-*]]
+} -result [list 0 0 {} 1 1 [list rect-leak-sch-tt-0-$commit rect-leak-sch-tt-s11n3-$commit rect-leak-sch-tt-s12n3-$commit]]
 
 test mc-e2e-values {mc.csv holds signoff's own values of the draw} -body {
     set dir [file join $tmp e2e runs rect-leak-sch-tt-s11n3-$commit]
@@ -265,12 +272,6 @@ test mc-e2e-values {mc.csv holds signoff's own values of the draw} -body {
     }
     list [expr {$csv eq $signoff}] [llength $csv]
 } -result {1 3}
-
-test mc-e2e-sim-then-mc {abers sim and abers mc of one bench on one commit do not collide} -body {
-    set r [run $tmp [list $kit $build] sim rect -bench leak -corners tt -netlist sch]
-    list [dict get $r code] [file isdirectory [file join $tmp e2e runs rect-leak-sch-tt-0-$commit]] \
-         [file isdirectory [file join $tmp e2e runs rect-leak-sch-tt-s11n3-$commit]]
-} -result {0 1 1}
 
 test mc-e2e-refuse {the same draw again on one commit is refused, by name} -body {
     refused [run $tmp [list $kit $build] mc rect -n 3 -seed 11 -netlist sch -config $config]

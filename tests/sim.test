@@ -152,6 +152,12 @@ test sim-deck-run {a run deck: title, corner, includes, then the bench without i
          [llength [lsearch -all -regexp $lines {^\* leak: }]]
 } -result {{* rect_sb leak, corner ss, schematic netlist: written by abers sim from benches/leak.sp} {{.lib cornerMOSlv.lib mos_ss} {.lib cornerCAP.lib cap_wcs} {.temp 27}} {{.include stage_ldcf.spice} {.include stage_sb.spice} {.include ccap.spice} {.include scap.spice} {.include rect_sb.spice}} {{XDUT rfp rfn vdd vmid 0 rect_sb}} 0}
 
+test sim-deck-crossing {a crossed corner's deck loads fast MOS with the smallest MIM at 85 C} -body {
+    set includes [lmap name {stage_ldcf stage_sb ccap scap rect} {file join cells $name.spice}]
+    set lines [split [abers::sim::deck rect pce953.sp ff_85 ext $includes] \n]
+    list [lindex $lines 0] [lrange $lines 1 4]
+} -result {{* rect pce953, corner ff_85, extracted netlist: written by abers sim from benches/pce953.sp} {{* corner ff_85: low-voltage MOS mos_ff, MIM cap_bcs, 85 C} {.lib cornerMOSlv.lib mos_ff} {.lib cornerCAP.lib cap_bcs} {.temp 85}}}
+
 test sim-deck-twin {the twin deck points both copies at the cell} -body {
     set body [abers::sim::body [slurp [root benches leak_slope.sp]] rect_sb leak_slope.sp]
     lsearch -all -inline -regexp [split $body \n] {^X}

@@ -331,15 +331,7 @@ proc ::abers::mc::histogram {dir figure values stats row title} {
             "set label 'limit: $sense $bound $unit, off the scale to the $side$off' at $at, graph 0.95 $side tc rgb 'red'"
     }
     lappend lines "plot 'hist_$figure.dat' using 1:2 with boxes lc rgb 'steelblue' notitle"
-    set script [::abers::spit [file join $dir hist_$figure.gp] [join $lines \n]\n]
-    set here [pwd]
-    cd $dir
-    set failed [catch {exec gnuplot [file tail $script] 2>@1} out]
-    cd $here
-    set png [file join $dir hist_$figure.png]
-    if {$failed || ![file isfile $png]} {
-        ::abers::fail "gnuplot did not write [::abers::relative $png]: $out"
-    }
+    set png [::abers::study::gnuplot $dir hist_$figure.gp $lines hist_$figure.png]
     return $png
 }
 

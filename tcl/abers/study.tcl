@@ -208,15 +208,21 @@ proc ::abers::study::plot {summary name record kinds corners} {
         }
     }
     lappend lines "unset multiplot"
-    set script [::abers::spit [file join $summary pce_$name.gp] [join $lines \n]\n]
+    return [gnuplot $summary pce_$name.gp $lines $png]
+}
+
+# Run a gnuplot script in its folder; returns the plot it must write
+proc ::abers::study::gnuplot {dir name lines png} {
+    set script [::abers::spit [file join $dir $name] [join $lines \n]\n]
     set here [pwd]
-    cd $summary
+    cd $dir
     set failed [catch {exec gnuplot [file tail $script] 2>@1} out]
     cd $here
-    if {$failed || ![file isfile [file join $summary $png]]} {
-        ::abers::fail "gnuplot did not write [::abers::relative [file join $summary $png]]: $out"
+    set path [file join $dir $png]
+    if {$failed || ![file isfile $path]} {
+        ::abers::fail "gnuplot did not write [::abers::relative $path]: $out"
     }
-    return [file join $summary $png]
+    return $path
 }
 
 # Mean power that the two sources deliver, from a wrdata file

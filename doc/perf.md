@@ -2,14 +2,16 @@
 
 These are wall-clock times, each from one run. The machine has 8 cores; the
 runs marked "2 cores" were held to two of them with `taskset -c 0,1`, as the
-budget of architecture section 6 counts. The older runs were made on a
-machine of 2 cores.
+CI budget counts. The older runs were made on a machine of 2 cores.
 
 | what | time | run |
 |---|---|---|
 | `.ci/run` on a clean clone, empty HOME, 2 cores | 25 min 28 s | commit fa83bc7: `make test` (328 passed, 0 failed, 2 known misses), `make build` 8 s, `make size-check` 143 s, `abers sim rect -bench pce -short -corners tt` 141 s, `signoff run signoff/rect.toml` 1198 s (SIGNOFF OPEN: drc 112 s, lvs and pex 20 s, spec 864 s, faults 332 s), last line `332 passed, 0 failed`; other runs held to the other six cores throughout |
 | `signoff run signoff/rect.toml`, 2 cores | 19 min 58 s | the same run, within the 30 minutes of the budget. Its DRC took 112 s against 211 to 288 s in the 2-core runs below, and the short study 141 s against 217 to 225 s, so part of the gain is the host rather than the design |
 | `.ci/run` on a clean clone, empty HOME, cores 2 to 7 | 15 min 6 s | commit 053e47a, last line `335 passed, 0 failed`, signoff run 645 s (SIGNOFF OPEN) |
+| `abers mc rect -n 300 -seed 13`, extracted, 2 cores | 41 s | commit fdb1391, run `rect-leak-ext-tt-s13n300-fdb1391` (300 samples and one corner run of `signoff sim`, then the table and the histogram) |
+| `make crossings`, 4 workers on 8 cores that other runs shared | 8 min 20 s | commit fdb1391: the leak bench at the four crossings and the latched leak at ff 85 C on both netlists, then `pce953` one crossing at a time on both (`doc/crossings-rect.md`) |
+| `make crossings-mend`, 4 workers on 8 cores that other runs shared | 17 min 55 s | commit 0971bc7: five width pairs with the leak bench at ff and ff 85 C and `pce953` at tt, ss, ff and ss -40 C, a longer channel and the SB body, all on the schematic |
 | `make size` with the sizing proof, 5 workers on 6 cores | 5 min 56 s | commit 1e522db, the same figures as the run below |
 | `make size` with the sizing proof, 3 workers on 8 cores that other runs shared | 9 min 53 s | commit 97ab724, the eleven proof runs `build/runs/*-{cinac,cintran,stages,cc_half,cc_double}-sch-*-0-97ab724`; the longest are the `pce953` runs at ss with Cc doubled and four stages, with their cap of 2,000 periods |
 | `make size-sweep`, 7 workers on 8 cores that other runs shared | 26 min | commit 0951525: 96 operating points, 64 runs of `pce953` at ss and `leak` at ff, then one batch of 7 runs of `sens50k` at ff |
@@ -33,8 +35,8 @@ machine of 2 cores.
 | `make demo` (`abers size rect`, 3 corners, 2 workers) | 0.58 s | commit 790c97e, runs `build/runs/rect-devop-sch-{tt,ss,ff}-0-790c97e` |
 | one point of `benches/probe_m5dbm.sp` (600 periods at 953 MHz, ss, schematic) | 14 to 16 s | runs `build/runs/rect-probe_m5dbm-sch-ss-{0..7}-e4be4f7-dirty` |
 
-The budget of architecture section 6 is 60 minutes for `.ci/run` and 30
-minutes for `signoff run` on 2 cores. The spec decks take most of it: the
+The budget is 60 minutes for `.ci/run` and 30 minutes for `signoff run` on
+2 cores. The spec decks take most of it: the
 50 kOhm deck needs 450 to 2,850 periods a point (7 to 9 points a corner with
 aimed points, 8 to 11 with steps of 6 %), `sbgain` simulates the undriven
 block beside the driven one, which doubles the cost of its every period, and

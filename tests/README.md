@@ -27,8 +27,8 @@ One file alone: `tclsh tests/units.test` (there a known miss counts as failed).
 | `cli.test` | `bin/abers` as a subprocess: PDK unset, `nokit`, PDK_ROOT unset, empty or missing, no `.spiceinit`, bad options; `abers signoff` against `signoff run` on the same failing configuration (stdout, stderr and exit code alike) | about 2 s |
 | `e2e.test` | `abers size rect` end to end with ngspice (tclsh and Magic console): figures, run folders, the cell and block files byte for byte, the summary, `-blocks`, a refused existing run folder | about 3 s |
 | `tile.test` | `abers tile rect`: option errors, two and four stages a rail (instances and ports), no time stamps, the same bytes from tclsh and from the Magic console | about 2 s |
-| `sim.test` | `abers sim rect -bench leak`: the twin comparison just inside and just past its tolerance, a factor of 2 both ways and a wrong sign, the limit verdict, garbled and missing `discharge_na`, the decks, bad options, `-short` off the study, `-netlist ext` without a layout, and one run with ngspice (table row, run folders, a refused second run) | about 4 s |
-| `mc.test` | `abers mc rect`: mean and sigma of 14, 15 and 17 nA by hand, least and greatest in both orders and a tie, one value and none, sigma against signoff's three digits just inside and past half a step, the sample labels and run names of two seeds and two counts, the sampled rows; the three-sample draw of `cases/mc/draw3` (table, verdict, `mc.csv` byte for byte, sigma again by tcllib's `math::statistics`), with a garbled, a missing and an erroring sample, a garbled, unlike, undrawn and missing `values.csv`, a sigma unlike signoff's and no verdict; bad options; and signoff sim on the committed cells: seeds 11 and 12, `mc.csv` against signoff's values, `abers sim` then `abers mc`, a refused second draw | about 10 s |
+| `sim.test` | `abers sim rect -bench leak`: the twin comparison just inside and just past its tolerance, a factor of 2 both ways and a wrong sign, the limit verdict, garbled and missing `discharge_na`, the decks, bad options, `-short` off the study, the deck of a crossed corner, `-netlist ext` without a layout, and one run with ngspice (table row, run folders, a refused second run) | about 4 s |
+| `mc.test` | `abers mc rect`: mean and sigma of 14, 15 and 17 nA by hand, least and greatest in both orders and a tie, one value and none, sigma against signoff's three digits just inside and past half a step, the sample labels and run names of two seeds and two counts, the sampled rows; the three-sample draw of `cases/mc/draw3` (table, verdict, `mc.csv` byte for byte, sigma again by tcllib's `math::statistics`), with a garbled, a missing and an erroring sample, a garbled, unlike, undrawn and missing `values.csv`, a sigma unlike signoff's and no verdict; bad options, each count and seed just past its end; and on the committed cells, one commit: `abers sim` of the leak bench, then seeds 11 and 12 of `abers mc` through signoff sim, `mc.csv` against signoff's values, a refused second draw | about 10 s |
 | `stress.test` | the Tcl twin of the stress bench: flattening netlists to their MOS (two levels by hand, the extracted lines, the 24 devices of the schematic, each refusal), the largest pair and forward bias by hand, unequal values in both orders and a tie, a missing node, garbled, cut, one-row, backward and missing wave files, the real fixture against the deck's figures, and `abers sim`'s twin just inside and past 0.1 % and at a factor of 2 both ways | about 1 s |
 | `layout.test` | the parameter checks of `layout/*.tcl`, each just inside and just past its rule, a comment with one double quote in a netlist, and a garbled netlist that stops Magic | about 1 s |
 
