@@ -71,7 +71,9 @@ differ by 1.4 %. The process corners move the figure far more than mismatch
 does (1.113 nA at ss, 103.1 nA at ff, `doc/sizing-rect.md`), so the row that
 binds the discharge is `discharge_1v0` at ff, not this one.
 
-The histograms of the two 300-sample runs, copied from their run folders:
+The `mc.csv` of the two 30-sample runs are copied from their run folders into
+`doc/mc/rect-leak-sch-tt-s11n30.csv` and `doc/mc/rect-leak-ext-tt-s11n30.csv`,
+and the histograms of the two 300-sample runs into `doc/img/`:
 
 ![schematic, 300 samples](img/mc-rect-leak-sch-s11n300.png)
 
