@@ -51,8 +51,10 @@ was still falling at the deck's cap of 600 periods (0.3926 V, about 0.5 mV a
 window), so the deck prints no VDC; the schematic settles there and gives
 0.9273 V. Both are limits of the deck at crossings it was not planned for,
 and both stand on `signoff/pending`. A probe that added a seventh grid point
-at 0.357 V found the peaks at `ff_wcs` and `ff_85` but left that point
-unsettled at `ss_m40` on the schematic, so the deck was not changed.
+at 0.357 V found the peaks at `ff_wcs` and `ff_85` (72.93 and 69.94 % on the
+schematic) but left that point unsettled at `ss_m40` on the schematic, so the
+deck was not changed (runs `rect-pce953-{sch,ext}-*-0-b8b0c1d-dirty`, made on
+a copy with the grid edited).
 
 The MIM crossings move little. With the smaller MIM at ss, VDC falls by
 0.015 V from the locked ss corner on the schematic. With the larger MIM at
