@@ -8,7 +8,7 @@ CI budget counts. The older runs were made on a machine of 2 cores.
 |---|---|---|
 | `.ci/run` on a clean clone, empty HOME, 2 cores | 25 min 32 s | commit 8970dfd: `make test` (369 passed, 0 failed, 2 known misses), `make build` 8 s, `make size-check` 120 s, `abers sim rect -bench pce -short -corners tt` 122 s, `signoff run signoff/rect.toml` 1248 s (SIGNOFF OPEN: drc 112 s, lvs 107 s and pex 106 s side by side, spec 922 s with the stretch row of ff at 85 C, faults 326 s), last line `373 passed, 0 failed`; no other run on the machine |
 | `signoff run signoff/rect.toml`, 2 cores | 20 min 48 s | the same run, within the 30 minutes of the budget |
-| `.ci/run` on a clean clone, empty HOME, 2 cores | 23 min 47 s | commit 857e344: `make test` (368 passed, 0 failed, 2 known misses), `make build` 9 s, `make size-check` 115 s, the short study 118 s, `signoff run` 1145 s (drc 110 s, lvs and pex 14 s, spec 815 s, faults 330 s), last line `372 passed, 0 failed`; `make crossings-mend` and `abers mc` runs held other cores during its first half |
+| `.ci/run` on a clean clone, empty HOME, 2 cores | 23 min 47 s | commit 857e344: `make test` (368 passed, 0 failed, 2 known misses), `make build` 9 s, `make size-check` 115 s, the short study 118 s, `signoff run` 1145 s (drc 110 s, lvs and pex 14 s, spec 815 s, faults 330 s), last line `372 passed, 0 failed`; a short study and test files ran on cores 2 to 7 at times |
 | `.ci/run` on a clean clone, empty HOME, 2 cores | 25 min 28 s | commit fa83bc7: `make test` (328 passed, 0 failed, 2 known misses), `make build` 8 s, `make size-check` 143 s, `abers sim rect -bench pce -short -corners tt` 141 s, `signoff run signoff/rect.toml` 1198 s (SIGNOFF OPEN: drc 112 s, lvs and pex 20 s, spec 864 s, faults 332 s), last line `332 passed, 0 failed`; other runs held to the other six cores throughout |
 | `signoff run signoff/rect.toml`, 2 cores | 19 min 58 s | the same run, within the 30 minutes of the budget. Its DRC took 112 s against 211 to 288 s in the 2-core runs below, and the short study 141 s against 217 to 225 s, so part of the gain is the host rather than the design |
 | `.ci/run` on a clean clone, empty HOME, cores 2 to 7 | 15 min 6 s | commit 053e47a, last line `335 passed, 0 failed`, signoff run 645 s (SIGNOFF OPEN) |
