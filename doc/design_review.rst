@@ -175,7 +175,7 @@ You can run every test named here with ``make test``. Tests are written as
        misses and stays the stretch row ``discharge_1v0_ff_85c`` of
        ``signoff/rect.toml`` (``corners = ["ff"]``, ``at = {temp = 85}``),
        which ``signoff run`` prints beside the locked rows; the MIM crossing
-       without a figure is ``miss:bench:pce953_grid_low_end``.
+       without a figure is ``miss:crossing:ff_wcs_pce_peak``.
        ``signoff/rect.toml`` has no ``[[corner]]`` of its own, and
        ``spice.test corners-default`` holds the locked corners as the
        default of ``abers sim``.

@@ -138,7 +138,7 @@ each curve into `build/runs/rect-pce-study-1-<commit>/`.
 | `bin/abers tile rect -stages 3 -bias ldcf` | draws `layout/rect.mag` from the leaf cells in Magic; `-bias sb` for `rect_sb`, `-out DIR` for another folder |
 | `bin/abers sim rect -bench leak -corners "tt ss ff"` | the discharge testbench on the schematic and the extracted netlist, side by side, with its twin check; `-bench latch` starts every cell latched; in the Magic console write the corners as `{tt ss ff}` |
 | `bin/abers sim rect -bench pce953` | a spec deck on both netlists, with each row's worst corner; also `pce2g` and `sens50k`; `-corners "ss_bcs ff_wcs ss_m40 ff_85"` for the crossings (ss with cap_bcs, ff with cap_wcs, ss at -40 C, ff at 85 C), which abers runs only by name |
-| `bin/abers mc rect -n 30 -seed 11` | `signoff sim signoff/rect.toml leak --samples 30 --seed 11`, then `mc.csv` (one row per sample, failed ones included), mean, sigma, least and greatest with their samples, a histogram per figure with its limit, and signoff's verdict on `discharge_1v0_mc`; `-netlist sch` for the schematic (default `ext`); a failed sample fails the command |
+| `bin/abers mc rect -n 30 -seed 11` | `signoff sim signoff/rect.toml leak --samples 30 --seed 11 --corner tt`, then `mc.csv` (one row per sample, failed ones included), mean, sigma, least and greatest with their samples, a histogram per figure with its limit, and signoff's verdict on `discharge_1v0_mc`; `-netlist sch` for the schematic (default `ext`); a failed sample fails the command |
 | `bin/abers sim rect -bench pce -short` | the study: PCE and VDC against P_rcv, `results.csv` and plots; without `-short`, six curves of 16 points |
 | `bin/abers sim rect -bench prcv_probe` | the P_rcv twin: the deck's P_rcv against a Tcl integral of the waveforms that it writes, within 2 % |
 | `bin/abers sim rect -bench stress` | the largest voltage between two terminals of any transistor up to +10 dBm, and the largest forward PMOS junction bias, with the figure taken again in Tcl from the waveforms that the deck writes |
