@@ -1,11 +1,11 @@
 * lane_sb.inc: rect_sb beside rect, the _sb lane of benches/pce.inc
 
 * Block, sources and load
-* Its sources run while pce.inc's drive parameter is 0, that is while a curve
-* of lane 1 runs, and rest at 0 V otherwise.
+* Its sources run while pce.inc's drive_sb parameter is 1, that is while a
+* curve of lane 1 or 2 runs, and rest at 0 V otherwise.
 XDUT_sb rfp_sb rfn_sb vdd_sb vmid_sb 0 rect_sb
-VRFP_sb rfp_sb 0 sin(0 {va*(1 - drive)} {freq})
-VRFN_sb rfn_sb 0 sin(0 {-va*(1 - drive)} {freq})
+VRFP_sb rfp_sb 0 sin(0 {va*drive_sb} {freq})
+VRFN_sb rfn_sb 0 sin(0 {-va*drive_sb} {freq})
 RL_sb vdd_sb 0 {r_load}
 
 * Start state

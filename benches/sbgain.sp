@@ -1,38 +1,38 @@
 * sbgain: peak PCE of rect (LDCF) against rect_sb (SB), 953 MHz, 10 kOhm
 
 * Blocks under test
-* Curve 0 drives rect through benches/pce.inc's sources; curve 1 drives
-* rect_sb through those of benches/lane_sb.inc, the _sb lane of pce.inc.
+* The one curve, of lane 2, drives rect through benches/pce.inc's sources and
+* rect_sb through those of benches/lane_sb.inc at the same amplitude, so both
+* blocks settle in one transient.
 XDUT rfp rfn vdd vmid 0 rect
 .include $ROOT/benches/start_s3.inc
 .include $ROOT/benches/lane_sb.inc
 
-* Plan of the two curves
-* Both take pce953's grid and step, and the cycle rule: rect_sb can fall into
-* a slow cycle of about 40 periods, which windows of whole cycles average.
+* Plan of the curve
+* pce953's grid and step, and the cycle rule: rect_sb can fall into a slow
+* cycle of about 40 periods, which windows of whole cycles average.
 .control
 setplot const
-compose plan_freq values 953e6 953e6
-compose plan_r_load values 10e3 10e3
-compose plan_step_div values 150 150
-compose plan_window values 30 30
-compose plan_cap values 600 600
-compose plan_tol values 0.005 0.005
-compose plan_cycles values 1 1
-compose plan_lane values 0 1
-let plan_bis_power = 0*plan_freq
-let plan_bis_width = 0*plan_freq
-compose plan_grid_n values 6 6
-compose plan_grid_lo values 0.42 0.42
-compose plan_grid_hi values 0.95 0.95
-let n_plan = length(plan_freq)
-let plan_bis_kind = vector(n_plan)*0
-let plan_bis_target = vector(n_plan)*0
-let plan_bis_tol = vector(n_plan)*0
-let plan_bis_start = vector(n_plan)*0
-let plan_bis_ratio = vector(n_plan)*0
-let plan_bis_tries = vector(n_plan)*0
-let plan_bis_n = vector(n_plan)*0
+compose plan_freq values 953e6
+compose plan_r_load values 10e3
+compose plan_step_div values 150
+compose plan_window values 30
+compose plan_cap values 600
+compose plan_tol values 0.005
+compose plan_cycles values 1
+compose plan_lane values 2
+compose plan_bis_power values 0
+compose plan_bis_width values 0
+compose plan_grid_n values 6
+compose plan_grid_lo values 0.42
+compose plan_grid_hi values 0.95
+compose plan_bis_kind values 0
+compose plan_bis_target values 0
+compose plan_bis_tol values 0
+compose plan_bis_start values 0
+compose plan_bis_ratio values 0
+compose plan_bis_tries values 0
+compose plan_bis_n values 0
 let plan_vdc_per_va = 3
 .endc
 
@@ -42,9 +42,9 @@ let plan_vdc_per_va = 3
 * Print the figures
 * A check that failed leaves its figure unprinted, so the row fails.
 .control
-if peak_ok[0] eq 1 and peak_ok[1] eq 1
+if peak_ok[0] eq 1 and peak_ok_b[0] eq 1
   let pce_ldcf_pct = peak_pct[0]
-  let pce_sb_pct = peak_pct[1]
+  let pce_sb_pct = peak_pct_b[0]
   let ldcf_minus_sb_pts = pce_ldcf_pct - pce_sb_pct
   print pce_ldcf_pct pce_sb_pct ldcf_minus_sb_pts
 end

@@ -66,20 +66,27 @@ proc settled {out} {
 
 # --- settling: one window of exactly one time constant -----------------------
 # The fake output starts at V0 and settles to 1 V with tau = R_L C = 30 periods,
-# the window. The error left after window 3 is (V0 - 1) e^-2 (1 - e^-1) over
-# 1 plus that, 0.45 % for V0 = 1.052840 and 0.55 % for V0 = 1.064647; the cap
-# of 90 periods allows exactly three windows.
+# the window, so both ratios of changes are e^-1 and the rule's extrapolation
+# is exact. The error left after window 4 is (V0 - 1) e^-3 (1 - e^-1) over
+# 1 plus that, 0.45 % for V0 = 1.143633 and 0.55 % for V0 = 1.175728; the cap
+# of 120 periods allows exactly four windows.
 
 set tau_c [expr {30 / 953e6 / 10e3}]
 
-test pce-settle-inside {0.45 % left after three windows: the point settles} -body {
-    set out [drive settle_in [plan cap 90 grid_n 1 grid_lo 1 grid_hi 1 vdc_per_va 1.052840] \
+test pce-settle-inside {0.45 % left after four windows: the point settles} -body {
+    set out [drive settle_in [plan cap 120 grid_n 1 grid_lo 1 grid_hi 1 vdc_per_va 1.143633] \
         [list fake_c $tau_c]]
     settled $out
 } -result 1
 
-test pce-settle-past {0.55 % left after three windows: the point fails at the cap} -body {
-    set out [drive settle_past [plan cap 90 grid_n 1 grid_lo 1 grid_hi 1 vdc_per_va 1.064647] \
+test pce-settle-past {0.55 % left after four windows: the point fails at the cap} -body {
+    set out [drive settle_past [plan cap 120 grid_n 1 grid_lo 1 grid_hi 1 vdc_per_va 1.175728] \
+        [list fake_c $tau_c]]
+    settled $out
+} -result 0
+
+test pce-settle-three {three windows give one ratio only: 0.45 % left after three does not settle at a cap of 90 periods} -body {
+    set out [drive settle_three [plan cap 90 grid_n 1 grid_lo 1 grid_hi 1 vdc_per_va 1.052840] \
         [list fake_c $tau_c]]
     settled $out
 } -result 0
@@ -91,6 +98,67 @@ test pce-settle-value {a settled point reads the window mean, within 0.5 % of 1 
     list [dict get $point settled] [expr {abs([dict get $point vdc] - 1.0) < 0.005}] \
         [expr {abs([dict get $point prcv] - 1e-3) < 1e-9}]
 } -result {1 1 1}
+
+# --- settling: a fast step followed by a slow tail -----------------------------
+# The output starts 28 % high and falls with tau = 10 periods, a third of the
+# window, while a slow part of 2.2 % (fake_bs 0.04 of X3, which starts at
+# 2.5/6 of 1.3 V) decays with tau = 300 periods (1 MOhm and 0.3148 pF). The
+# first ratio of changes is about 0.07 and the next about 0.29, so three
+# windows alone extrapolate under 0.1 % left while 1.6 % is left. The rule
+# takes the second ratio plus twice its rise, which reads several per cent
+# left, and runs on until the slow tail's remainder is under 0.5 %.
+
+set tau_fast [expr {10 / 953e6 / 10e3}]
+set tau_cs3 [expr {300 / 953e6 / 1e6}]
+
+# Replay the rule of three windows and one ratio on a series of window means
+proc one_ratio {values tol} {
+    for {set k 2} {$k < [llength $values]} {incr k} {
+        lassign [lrange $values [expr {$k - 2}] $k] a b c
+        set d1 [expr {$b - $a}]
+        set d2 [expr {$c - $b}]
+        if {$d1 != 0} {
+            set r [expr {$d2 / $d1}]
+            if {$r > 0 && $r < 1 && abs($d2) * $r / (1 - $r) < $tol * abs($c)} {
+                return [expr {$k + 1}]
+            }
+        }
+    }
+    return 0
+}
+
+test pce-settle-step-trap {the series is a trap: one ratio over three windows would accept window 3 with over 1 % left} -body {
+    set out [drive settle_step [plan cap 900 grid_n 1 grid_lo 1 grid_hi 1 vdc_per_va 1.3] \
+        [list fake_c $tau_fast fake_bs 0.04 fake_cs3 $tau_cs3]]
+    set point [lindex [dict get [abers::study::points $out drive] points] 0]
+    set vdcs [lmap w [dict get $point windows] {lindex $w 0}]
+    set k [one_ratio $vdcs 0.005]
+    list $k [expr {[lindex $vdcs [expr {$k - 1}]] - 1.0 > 0.01}]
+} -result {3 1}
+
+test pce-settle-step {a fast step followed by a slow tail does not settle inside the step, and settles within 0.5 % of 1 V} -body {
+    set out [drive settle_step [plan cap 900 grid_n 1 grid_lo 1 grid_hi 1 vdc_per_va 1.3] \
+        [list fake_c $tau_fast fake_bs 0.04 fake_cs3 $tau_cs3]]
+    set point [lindex [dict get [abers::study::points $out drive] points] 0]
+    list [dict get $point settled] [expr {[dict get $point periods] > 300}] \
+        [expr {abs([dict get $point vdc] - 1.0) < 0.005}]
+} -result {1 1 1}
+
+# --- the window: whole RF periods -----------------------------------------------
+
+test pce-window-half {a window of 29.5 periods fails its point, with the reason, and the reader refuses its window line} -body {
+    set out [drive window_half [plan window 29.5 grid_n 1 grid_lo 1 grid_hi 1 vdc_per_va 1] \
+        [list fake_c $tau_c]]
+    regexp -line {^point 0 .* settled (\S+)$} $out -> flag
+    list $flag [regexp {a window of 29.5 periods is not a whole number of RF periods, so no figure} $out] \
+        [catch {abers::study::points $out drive}]
+} -result {0 1 1}
+
+test pce-window-whole {a window of 30 periods passes the check} -body {
+    set out [drive window_whole [plan window 30 grid_n 1 grid_lo 1 grid_hi 1 vdc_per_va 1] \
+        [list fake_c $tau_c]]
+    list [settled $out] [regexp {not a whole number} $out]
+} -result {1 0}
 
 # --- settling over a slow cycle -----------------------------------------------
 # The fake's P_rcv and output swing by fake_m = 5 % over a cycle of 40 periods
@@ -157,6 +225,17 @@ test pce-lane {each curve reads P_rcv from the block of its own lane} -body {
         format %.4f [expr {[dict get $p prcv] * 1e3}]
     }
 } -result {1.0000 0.5000}
+
+test pce-lane-both {a curve of lane 2 drives both blocks at once: 1 mW beside 0.5 mW in one point} -body {
+    set lane [abers::sim::inline ".include \$ROOT/benches/lane_sb.inc" lane]
+    set out [drive lane_both [plan lane 2 grid_n 1 grid_lo 1 grid_hi 1] [list fake_c $quick] [list $lane]]
+    set points [dict get [abers::study::points $out drive] points]
+    if {![regexp -line {^point_b 0 vdc \S+ prcv (\S+) dbm} $out -> prcv_b]} {
+        error "no point_b line"
+    }
+    list [llength $points] [format %.4f [expr {[dict get [lindex $points 0] prcv] * 1e3}]] \
+        [format %.4f [expr {$prcv_b * 1e3}]]
+} -result {1 1.0000 0.5000}
 
 # --- peak: a parabola in dBm ------------------------------------------------
 # PCE = 50 - 0.5 (x - 2)^2 with x in dBm; the grid 0.5 V to 2 V spans
@@ -365,34 +444,60 @@ test pce-cpu-garbled {a times file of one line is an error} -body {
 } -returnCodes error -match glob -result {pool: *cpu1/times.txt does not hold the two lines of times}
 
 # --- P_rcv from written waveforms ------------------------------------------
-# Each source drives v = A sin(wt) with i = -I sin(wt) into its + terminal, so
-# each delivers A I / 2; two sources of A = 0.5 V, I = 2 mA deliver 1 mW.
+# Each source drives v = A sin(wt) with i = -I sin(wt - phi) into its + terminal,
+# so each delivers A I cos(phi) / 2 at the fundamental; two sources of
+# A = 0.5 V, I = 2 mA deliver 1 mW in phase and 0.5 mW at phi = 60 degrees.
 
 proc wave {path rows} {
     spit $path "time v(rfp) i(vrfp) v(rfn) i(vrfn)\n[join $rows \n]\n"
 }
-proc sine {n} {
+
+# Sample n points a period over the given periods; extra adds to each current
+proc sine {n {periods 1} {phi 0} {extra {}}} {
     set rows {}
-    for {set k 0} {$k <= $n} {incr k} {
+    set w [expr {2 * acos(-1) / 1e-9}]
+    for {set k 0} {$k <= $n * $periods} {incr k} {
         set t [expr {$k / double($n) * 1e-9}]
-        set s [expr {sin(2 * acos(-1) * $t / 1e-9)}]
-        lappend rows [format "%.9e %.9e %.9e %.9e %.9e" $t [expr {0.5 * $s}] [expr {-2e-3 * $s}] \
-            [expr {-0.5 * $s}] [expr {2e-3 * $s}]]
+        set s [expr {sin($w * $t)}]
+        set c [expr {sin($w * $t - $phi)}]
+        set e [expr {$extra eq "" ? 0.0 : [apply [list t $extra] $t]}]
+        lappend rows [format "%.9e %.9e %.9e %.9e %.9e" $t [expr {0.5 * $s}] [expr {-2e-3 * $c + $e}] \
+            [expr {-0.5 * $s}] [expr {2e-3 * $c - $e}]]
     }
     return $rows
 }
 
-test pce-power-hand {two sources of 0.5 V and 2 mA deliver 1 mW over a whole period} -body {
+test pce-power-hand {two sources of 0.5 V and 2 mA deliver 1 mW at the fundamental over a whole period} -body {
     wave [file join $tmp wave_sine] [sine 400]
-    format %.5f [expr {1e3 * [abers::study::mean_power [file join $tmp wave_sine]]}]
+    format %.5f [expr {1e3 * [abers::study::fundamental_power [file join $tmp wave_sine] 1e9]}]
 } -result 1.00000
 
-test pce-power-sign {a current out of the + terminal is power taken, so the mean is negative} -body {
+test pce-power-phase {a current 60 degrees behind its voltage gives half the power} -body {
+    wave [file join $tmp wave_phase] [sine 400 2 [expr {acos(-1) / 3}]]
+    format %.5f [expr {1e3 * [abers::study::fundamental_power [file join $tmp wave_phase] 1e9]}]
+} -result 0.50000
+
+test pce-power-lead {a current 60 degrees ahead gives the same half, so the sense of the phase cannot flip the sign} -body {
+    wave [file join $tmp wave_lead] [sine 400 2 [expr {-acos(-1) / 3}]]
+    format %.5f [expr {1e3 * [abers::study::fundamental_power [file join $tmp wave_lead] 1e9]}]
+} -result 0.50000
+
+test pce-power-harmonics {a DC and a second harmonic in the current carry no power at the fundamental} -body {
+    wave [file join $tmp wave_harm] [sine 400 3 0 {expr {1e-3 + 1e-3 * cos(4 * acos(-1) * $t / 1e-9)}}]
+    format %.5f [expr {1e3 * [abers::study::fundamental_power [file join $tmp wave_harm] 1e9]}]
+} -result 1.00000
+
+test pce-power-sign {a current out of the + terminal is power taken, so the figure is negative} -body {
     wave [file join $tmp wave_back] [lmap row [sine 400] {
         lassign $row t v1 i1 v2 i2
         list $t $v1 [expr {-$i1}] $v2 [expr {-$i2}]}]
-    expr {[abers::study::mean_power [file join $tmp wave_back]] < 0}
+    expr {[abers::study::fundamental_power [file join $tmp wave_back] 1e9] < 0}
 } -result 1
+
+test pce-power-half-period {a span of 1.5 periods is refused} -body {
+    wave [file join $tmp wave_half] [lrange [sine 400 2] 0 600]
+    abers::study::fundamental_power [file join $tmp wave_half] 1e9
+} -returnCodes error -match glob -result {*wave_half: the window holds 1.5000 periods, not a whole number}
 
 test pce-power-twin {the twin misses a factor of 2 and the peak of v*i} -body {
     list [abers::sim::twin 1e-3 2e-3 0.02] [abers::sim::twin 1e-3 1.019e-3 0.02] \
@@ -401,32 +506,37 @@ test pce-power-twin {the twin misses a factor of 2 and the peak of v*i} -body {
 
 test pce-power-garbled {a garbled number is an error} -body {
     wave [file join $tmp wave_garbled] [list "0 0 0 0 0" "1e-10 0.1 x 0 0"]
-    abers::study::mean_power [file join $tmp wave_garbled]
+    abers::study::fundamental_power [file join $tmp wave_garbled] 1e9
 } -returnCodes error -match glob -result {*wave_garbled line 3: 'x' is not a number}
 
 test pce-power-truncated {a row cut short is an error} -body {
     wave [file join $tmp wave_cut] [list "0 0 0 0 0" "1e-10 0.1 0.2 0.3"]
-    abers::study::mean_power [file join $tmp wave_cut]
+    abers::study::fundamental_power [file join $tmp wave_cut] 1e9
 } -returnCodes error -match glob -result {*wave_cut line 3: 4 columns, not 5}
 
 test pce-power-header {a file of other vectors is an error} -body {
     spit [file join $tmp wave_other] "time v(vdd)\n0 1\n1e-9 1\n"
-    abers::study::mean_power [file join $tmp wave_other]
+    abers::study::fundamental_power [file join $tmp wave_other] 1e9
 } -returnCodes error -match glob -result {*wave_other: header 'time v(vdd)' is not 'time v(rfp) i(vrfp) v(rfn) i(vrfn)'}
 
-test pce-power-one {a single sample gives no mean} -body {
+test pce-power-one {a single sample gives no power} -body {
     wave [file join $tmp wave_one] [list "0 0 0 0 0"]
-    abers::study::mean_power [file join $tmp wave_one]
+    abers::study::fundamental_power [file join $tmp wave_one] 1e9
 } -returnCodes error -match glob -result {*wave_one: fewer than two rows}
 
 test pce-power-time {time that does not rise is an error} -body {
     wave [file join $tmp wave_back_time] [list "0 0 0 0 0" "1e-10 0 0 0 0" "1e-10 0 0 0 0"]
-    abers::study::mean_power [file join $tmp wave_back_time]
+    abers::study::fundamental_power [file join $tmp wave_back_time] 1e9
 } -returnCodes error -match glob -result {*line 4: time 1e-10 does not rise}
 
 test pce-power-missing {a missing file is an error} -body {
-    abers::study::mean_power [file join $tmp wave_none]
+    abers::study::fundamental_power [file join $tmp wave_none] 1e9
 } -returnCodes error -match glob -result {no file *wave_none}
+
+test pce-power-freq {a frequency that is not a positive number is an error} -body {
+    wave [file join $tmp wave_freq] [sine 400]
+    list [catch {abers::study::fundamental_power [file join $tmp wave_freq] 0} msg] $msg
+} -match glob -result {1 {*wave_freq: frequency '0' is not a positive number}}
 
 file delete -force $tmp
 cleanupTests

@@ -126,6 +126,112 @@ test sim-missing {a missing discharge_na fails} -body {
     abers::spice::read_run $dir [abers::sim::expected $leak leak.sp]
 } -returnCodes error -result {missing/stdout.log: figure discharge_na missing}
 
+# --- rows from the locked limits ---------------------------------------------
+
+# Write a configuration that includes a copy of the locked limits with edits
+# Each edit is {row key value}: the key's line in that row is set to the value.
+proc limits_copy {name edits} {
+    global tmp
+    set text [slurp [root signoff rect.limits.toml]]
+    foreach {row key value} $edits {
+        set at [string first "name = \"$row\"" $text]
+        if {$at < 0} {
+            error "no row $row"
+        }
+        set end [string first "\n\[\[" $text $at]
+        if {$end < 0} {
+            set end [string length $text]
+        }
+        set block [string range $text $at $end]
+        if {![regsub -line "^$key = .*$" $block "$key = $value" block]} {
+            error "row $row has no $key"
+        }
+        set text [string replace $text $at $end $block]
+    }
+    set limits [file join $tmp $name.limits.toml]
+    spit $limits $text
+    set config [file join $tmp $name.toml]
+    spit $config "include = \"$limits\"\n"
+    return $config
+}
+
+test sim-rows-every {every row of the locked limits reaches a bench with its bound, or is named where it is judged} -body {
+    set out {}
+    dict for {name row} [abers::limits::rows [root signoff rect.limits.toml]] {
+        lassign [abers::sim::place $name $row] kind where
+        if {$kind eq "elsewhere"} {
+            lappend out "$name: $where"
+            continue
+        }
+        set found {}
+        dict for {bench spec} $abers::sim::benches {
+            if {![dict exists $spec spec]} {
+                continue
+            }
+            dict for {figure bound} [dict get [abers::sim::bench $bench] rows] {
+                if {[dict get $bound row] eq $name} {
+                    set limit [expr {[dict exists $bound min] ? ">= [format %g [dict get $bound min]]" : "<= [format %g [dict get $bound max]]"}]
+                    lappend found "$bench.$figure $limit [dict get $bound unit][expr {[dict exists $bound stretch] ? " stretch" : ""}]"
+                }
+            }
+        }
+        lappend out "$name: [join $found {, }]"
+    }
+    join $out \n
+} -result {pce_953m_10k: pce953.pce_peak_pct >= 30 %
+pce_2g_2k: pce2g.pce_peak_pct >= 25 %
+vdc_953m_10k_m5dbm: pce953.vdc_m5dbm_v >= 0.8 V
+prcv_0v6_953m_50k: sens50k.prcv_0v6_uw <= 100 uW
+discharge_1v0: leak.discharge_na <= 200 nA
+discharge_1v0_mc: abers mc rect, over 30 samples
+area: the layout's area, which signoff measures
+stress: stress.max_pair_v <= 1.6 V
+ldcf_gain: sbgain.ldcf_minus_sb_pts >= 2 points stretch
+self_limit: selflimit.vdc_rise_v <= 0.35 V stretch}
+
+test sim-rows-config {the project's configuration adds its row at 85 C, which abers sim leaves to signoff} -body {
+    set rows [abers::limits::config_rows signoff/rect.toml]
+    list [abers::sim::place discharge_1v0_ff_85c [dict get $rows discharge_1v0_ff_85c]] \
+        [dict get [abers::sim::bench leak] rows]
+} -result {{elsewhere {signoff alone, at {temp = 85}}} {discharge_na {row discharge_1v0 max 200.0 unit nA}}}
+
+test sim-rows-changed {a bound changed on a copy of the limits reaches abers sim's table} -body {
+    set config [limits_copy changed {pce_953m_10k min 31}]
+    set spec [abers::sim::bench pce953 $config]
+    set options [dict create bench pce953 cell rect kinds sch corners {tt} netlist sch bias ldcf]
+    set figures [dict create {sch tt pce953.sp} {pce_peak_pct 30.5 vdc_m5dbm_v 1.0}]
+    set text [abers::sim::report $options $spec {} $figures]
+    list [regexp -line {^tt +30\.5 +- +>= 31 +MISS +-$} $text] [regexp {row pce_953m_10k} $text] \
+        [dict get $spec rows vdc_m5dbm_v min]
+} -result {1 1 0.8}
+
+test sim-rows-borrowed {the latched bench takes discharge_1v0's bound, changed on a copy} -body {
+    set config [limits_copy borrowed {discharge_1v0 max 150}]
+    dict get [abers::sim::bench latch $config] rows latched_na
+} -result {row discharge_1v0 max 150.0 unit nA}
+
+test sim-rows-garbled {a garbled limits file fails, naming its line} -body {
+    set config [file join $tmp garbled.toml]
+    spit $config "include = \"[root tests cases limits_garbled.toml]\"\n"
+    abers::sim::bench pce953 $config
+} -returnCodes error -match glob -result {*limits_garbled.toml line 5: not a TOML line: 'min 0.8'}
+
+test sim-rows-unknown-deck {a row that reads a deck no bench runs is an error} -body {
+    abers::sim::bench leak [limits_copy unknown {stress figure "\"nodeck.max_pair_v\""}]
+} -returnCodes error -result {row stress reads deck nodeck, which no bench of abers sim runs}
+
+test sim-rows-twice {two rows that judge one figure are an error} -body {
+    abers::sim::bench pce953 [limits_copy twice {vdc_953m_10k_m5dbm figure "\"pce953.pce_peak_pct\""}]
+} -returnCodes error -match glob -result {*: rows pce_953m_10k and vdc_953m_10k_m5dbm both judge pce953.pce_peak_pct}
+
+test sim-rows-none {a deck that no row reads is an error} -body {
+    abers::sim::bench pce2g [limits_copy noread {pce_2g_2k figure "\"pce953.pce_2g_pct\""}]
+} -returnCodes error -match glob -result {*: no row of the specification reads the figures of pce2g}
+
+test sim-rows-unbounded {a row whose bound is not a number fails} -body {
+    abers::sim::bench pce953 [limits_copy unbounded {pce_953m_10k min "\"thirty\""}]
+} -returnCodes error -match glob -result {*row pce_953m_10k has min 'thirty', not a number}
+
 # --- decks --------------------------------------------------------------------
 
 test sim-deck-rules {the bench decks start with a title and hold no models or cells} -body {
@@ -244,10 +350,9 @@ test sim-ext-no-layout {-netlist ext on a configuration without a layout names t
 } -match glob -result [list 1 "abers: signoff extract of rect failed: rect has no layout: set it in \\\[library\\\] or its \\\[\\\[cell\\\]\\\] (configuration $tmp/nolayout.toml, logs in */extract/rect)" \
     "extracting rect with signoff extract $tmp/nolayout.toml"]
 
-test sim-ext-no-config {-netlist ext with a missing configuration is an error} -body {
+test sim-ext-no-config {a missing configuration is an error before any extraction, since the rows come from it} -body {
     outcome [run $tmp [list $kit $build] sim rect -bench leak -corners tt -netlist both -config [file join $tmp none.toml]]
-} -result [list 1 "abers: no signoff configuration [file join $tmp none.toml]; abers needs it for the extracted netlist" \
-    "extracting rect with signoff extract [file join $tmp none.toml]"]
+} -result [list 1 "abers: no signoff configuration [file join $tmp none.toml]" ""]
 
 test sim-ext-no-run {the failed extractions wrote no run folder and no netlist} -body {
     list [file exists [file join $tmp ext runs]] [file exists [file join $tmp ext extracted rect.spice]] \

@@ -245,5 +245,27 @@ test stress-sim-twin-edge {0.09 % off meets, 0.11 % off misses} -body {
     list [lindex [sim_twin [expr {1.090049 * 1.0009}]] 1] [lindex [sim_twin [expr {1.090049 * 1.0011}]] 1]
 } -result {0 1}
 
+# --- the 2 GHz drives of the stress deck ---------------------------------------
+
+# Read one plan vector of a deck: its compose line's values
+proc plan_values {deck key} {
+    set text [slurp [root benches $deck]]
+    if {![regexp -line "^compose plan_$key values (.+)\$" $text -> values]} {
+        error "benches/$deck has no plan_$key"
+    }
+    return $values
+}
+
+test stress-2g-drives {the stress deck's 2 GHz curve runs the two highest amplitudes of pce2g's grid, into its load} -body {
+    lassign [list [plan_values pce2g.sp grid_n] [plan_values pce2g.sp grid_lo] [plan_values pce2g.sp grid_hi]] n lo hi
+    set highest [lmap i [list [expr {$n - 2}] [expr {$n - 1}]] {expr {$lo * pow($hi / $lo, $i / ($n - 1.0))}}]
+    set freq [lindex [plan_values stress.sp freq] 1]
+    set r_load [lindex [plan_values stress.sp r_load] 1]
+    set grid [list [lindex [plan_values stress.sp grid_lo] 1] [lindex [plan_values stress.sp grid_hi] 1]]
+    list [expr {$freq == [plan_values pce2g.sp freq]}] [expr {$r_load == [plan_values pce2g.sp r_load]}] \
+        [lindex [plan_values stress.sp grid_n] 1] \
+        {*}[lmap a $grid b $highest {expr {abs($a / $b - 1) < 1e-6}}]
+} -result {1 1 2 1 1}
+
 file delete -force $tmp
 cleanupTests

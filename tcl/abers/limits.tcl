@@ -82,6 +82,19 @@ proc ::abers::limits::finish {rows table row source} {
     return $rows
 }
 
+# Read the rows of a configuration and of the files that it includes
+proc ::abers::limits::config_rows {config} {
+    set path [file join [::abers::path] $config]
+    if {![file isfile $path]} {
+        ::abers::fail "no signoff configuration $config"
+    }
+    set rows [rows $path]
+    foreach {- include} [regexp -all -line -inline {^\s*include\s*=\s*"([^"]+)"} [::abers::slurp $path]] {
+        set rows [dict merge $rows [rows [file join [::abers::path] $include]]]
+    }
+    return $rows
+}
+
 # Look up one row of the rectifier's limits: figure, min or max, unit
 proc ::abers::limits::row {name {path ""}} {
     variable file

@@ -335,19 +335,6 @@ proc ::abers::mc::histogram {dir figure values stats row title} {
     return $png
 }
 
-# Read the rows of a configuration and the files that it includes
-proc ::abers::mc::rows {config} {
-    set path [file join [::abers::path] $config]
-    if {![file isfile $path]} {
-        ::abers::fail "no signoff configuration $config"
-    }
-    set rows [::abers::limits::rows $path]
-    foreach {- include} [regexp -all -line -inline {^\s*include\s*=\s*"([^"]+)"} [::abers::slurp $path]] {
-        set rows [dict merge $rows [::abers::limits::rows [file join [::abers::path] $include]]]
-    }
-    return $rows
-}
-
 # Run abers mc rect
 proc ::abers::mc::rect {args} {
     variable netlists
@@ -358,7 +345,7 @@ proc ::abers::mc::rect {args} {
     set kind [dict get $options netlist]
 
     # Find the sampled rows and their corner
-    set rows [sampled [rows [dict get $options config]] $bench]
+    set rows [sampled [::abers::limits::config_rows [dict get $options config]] $bench]
     set corners [lsort -unique [lmap row [dict values $rows] {dict get $row corner}]]
     if {[llength $corners] != 1} {
         ::abers::fail "abers mc rect: the sampled rows of $bench lie at corners [join $corners {, }]; abers mc reads one"

@@ -2,6 +2,10 @@
 
 namespace eval ::abers::sim {
     # Benches that abers sim runs
+    # A bench with spec 1 takes its rows from the [[spec]] rows of the
+    # configuration's limits whose figure is DECK.NAME; borrow judges a figure
+    # by another row's bound; rule holds a bench's own tolerances, which are
+    # the time-step rule of doc/rect.md and no row of the specification.
     # The twin tolerance is 10 % because both figures come from the same
     # operating point and differ only by the output's 0.3 mV fall over the
     # window and the solver's error, each far under 1 %, while a factor of 2
@@ -9,7 +13,7 @@ namespace eval ::abers::sim {
     variable benches {
         leak {
             deck leak.sp
-            rows {discharge_na {max 200 unit nA}}
+            spec 1
             about "output held at 1.0 V, RF off"
             twin {
                 deck leak_slope.sp
@@ -23,47 +27,47 @@ namespace eval ::abers::sim {
         }
         latch {
             deck leak_latched.sp
-            rows {latched_na {max 200 unit nA}}
+            borrow {latched_na discharge_1v0}
             figures {latched_na latched_swing_v}
             about "output held at 1.0 V, RF off, every stage cell started latched (a study bench)"
             require {latched_swing_v 0.08}
         }
         pce953 {
             deck pce953.sp
-            rows {pce_peak_pct {min 30 unit %} vdc_m5dbm_v {min 0.8 unit V}}
+            spec 1
             about "953 MHz, R_L = 10 kOhm"
             wall_s 3600
         }
         pce2g {
             deck pce2g.sp
-            rows {pce_peak_pct {min 25 unit %}}
+            spec 1
             about "2 GHz, R_L = 2 kOhm"
             wall_s 3600
         }
         sens50k {
             deck sens50k.sp
-            rows {prcv_0v6_uw {max 100 unit uW}}
+            spec 1
             about "P_rcv for VDC = 0.6 V, 953 MHz, R_L = 50 kOhm"
             wall_s 7200
         }
         stress {
             deck stress.sp
-            rows {max_pair_v {max 1.6 unit V}}
-            figures {max_pair_v max_fwd_v}
-            about "largest voltage between two terminals of a transistor, P_rcv up to +10 dBm, 953 MHz, 10 kOhm"
+            spec 1
+            figures {max_pair_v max_fwd_v pair_953m_v pair_2g_v}
+            about "largest voltage between two terminals of a transistor, P_rcv up to +10 dBm at 953 MHz into 10 kOhm and the two highest drives of pce2g at 2 GHz into 2 kOhm"
             stress {tol 0.001}
             wall_s 3600
         }
         selflimit {
             deck selflimit.sp
-            rows {vdc_rise_v {max 0.35 unit V stretch 1}}
+            spec 1
             figures {vdc_5dbm_v vdc_10dbm_v vdc_rise_v}
             about "rise of VDC from P_rcv = +5 dBm to +10 dBm, 953 MHz, 10 kOhm"
             wall_s 3600
         }
         sbgain {
             deck sbgain.sp
-            rows {ldcf_minus_sb_pts {min 2 unit points stretch 1}}
+            spec 1
             figures {pce_ldcf_pct pce_sb_pct ldcf_minus_sb_pts}
             blocks {rect rect_sb}
             about "peak PCE of rect minus peak PCE of rect_sb, 953 MHz, 10 kOhm"
@@ -71,7 +75,7 @@ namespace eval ::abers::sim {
         }
         timestep {
             deck timestep.sp
-            rows {
+            rule {
                 pce953_step_pts {max 0.1 unit points}
                 vdc953_step_pct {max 0.1 unit %}
                 pce2g_step_pts {max 0.1 unit points}
@@ -100,13 +104,22 @@ namespace eval ::abers::sim {
         }
         prcv_probe {
             deck prcv_probe.sp
-            probe {prcv_953m_10k_w wave_curve0 prcv_2g_2k_w wave_curve1}
+            probe {
+                prcv_953m_50k_w {file wave_curve0 freq 953e6}
+                prcv_953m_10k_w {file wave_curve1 freq 953e6}
+                prcv_2g_2k_w {file wave_curve2 freq 2e9}
+            }
             tol 0.02
-            about "P_rcv of the deck against a Tcl integral of the written waveforms"
+            about "P_rcv of the deck against the power at the fundamental of the written waveforms, 1/2 Re(V I*) summed over both sources"
             wall_s 3600
         }
     }
 
+
+    # Rows of the specification that no bench of abers sim judges
+    variable elsewhere {
+        rect.area_um2 "the layout's area, which signoff measures"
+    }
 
     variable leaves {stage_ldcf stage_sb ccap scap}
     variable netlists {sch schematic ext extracted}
@@ -125,7 +138,11 @@ proc ::abers::sim::options {argv} {
         -cells [::abers::path cells] -config signoff/rect.toml] $argv -short]
 
     set bench [dict get $tokens -bench]
-    set spec [bench $bench]
+    set config [dict get $tokens -config]
+    if {$config eq ""} {
+        ::abers::fail "abers sim rect: -config needs a signoff configuration"
+    }
+    set spec [bench $bench $config]
     set short [dict get $tokens -short]
     if {$short && ![dict exists $spec study]} {
         ::abers::fail "abers sim rect: -short belongs to the study (-bench pce), not to -bench $bench"
@@ -159,27 +176,116 @@ proc ::abers::sim::options {argv} {
     if {$cells eq ""} {
         ::abers::fail "abers sim rect: -cells needs a folder"
     }
-    set config [dict get $tokens -config]
-    if {$config eq ""} {
-        ::abers::fail "abers sim rect: -config needs a signoff configuration"
-    }
-
     return [dict create bench $bench corners $corners netlist $netlist kinds $kinds \
         bias $bias cell [expr {$bias eq "ldcf" ? "rect" : "rect_sb"}] \
         cells [file normalize $cells] config $config short $short]
 }
 
-# Look up a bench
-proc ::abers::sim::bench {name} {
+# Look up a bench, with its rows from the configuration's limits
+proc ::abers::sim::bench {name {config signoff/rect.toml}} {
     variable benches
     set built [join [dict keys $benches] {, }]
     if {$name eq ""} {
         ::abers::fail "abers sim rect needs -bench ($built)"
     }
-    if {[dict exists $benches $name]} {
-        return [dict get $benches $name]
+    if {![dict exists $benches $name]} {
+        ::abers::fail "unknown bench '$name'; abers sim runs $built"
     }
-    ::abers::fail "unknown bench '$name'; abers sim runs $built"
+    set spec [dict get $benches $name]
+    set rows [rows $spec [::abers::limits::config_rows $config] $config]
+    if {[dict size $rows]} {
+        dict set spec rows $rows
+    }
+    return $spec
+}
+
+# Gather the rows that judge a bench's figures: figure -> {min|max unit row [stretch]}
+proc ::abers::sim::rows {spec limits config} {
+    set rows [dict create]
+    set deck [file rootname [dict get $spec deck]]
+
+    # Take the rows of the specification that read this deck
+    if {[dict exists $spec spec]} {
+        dict for {name row} $limits {
+            if {[place $name $row] ne [list bench $deck]} {
+                continue
+            }
+            set figure [lindex [split [dict get $row figure] .] 1]
+            if {[dict exists $rows $figure]} {
+                ::abers::fail "$config: rows [dict get $rows $figure row] and $name both judge $deck.$figure"
+            }
+            dict set rows $figure [bound $name $row $config]
+        }
+        if {![dict size $rows]} {
+            ::abers::fail "$config: no row of the specification reads the figures of $deck"
+        }
+    }
+
+    # Judge a study figure by another row's bound
+    if {[dict exists $spec borrow]} {
+        dict for {figure name} [dict get $spec borrow] {
+            if {![dict exists $limits $name]} {
+                ::abers::fail "$config: no spec row $name, whose bound $figure takes"
+            }
+            dict set rows $figure [bound $name [dict get $limits $name] $config]
+        }
+    }
+
+    # Keep the bench's own tolerances
+    if {[dict exists $spec rule]} {
+        dict for {figure row} [dict get $spec rule] {
+            dict set rows $figure [dict merge $row {row rule}]
+        }
+    }
+    return $rows
+}
+
+# Say where a row of the specification is judged: {bench DECK} or {elsewhere WHY}
+# A row that samples mismatch is abers mc's; a row at its own conditions
+# (at = {...}) is signoff's alone, since abers sim's corners are at 27 C.
+proc ::abers::sim::place {name row} {
+    variable benches
+    variable elsewhere
+    set figure [dict get $row figure]
+    if {[dict exists $elsewhere $figure]} {
+        return [list elsewhere [dict get $elsewhere $figure]]
+    }
+    if {[dict exists $row samples]} {
+        return [list elsewhere "abers mc rect, over [format %g [dict get $row samples]] samples"]
+    }
+    if {[dict exists $row at]} {
+        return [list elsewhere "signoff alone, at [dict get $row at]"]
+    }
+    if {![regexp {^([a-z0-9_]+)\.([A-Za-z0-9_]+)$} $figure -> deck -]} {
+        ::abers::fail "row $name: figure '$figure' is not DECK.NAME"
+    }
+    dict for {bench spec} $benches {
+        if {[dict exists $spec spec] && [file rootname [dict get $spec deck]] eq $deck} {
+            return [list bench $deck]
+        }
+    }
+    ::abers::fail "row $name reads deck $deck, which no bench of abers sim runs"
+}
+
+# Take a row's bound, unit and kind
+proc ::abers::sim::bound {name row config} {
+    set bound [dict create row $name]
+    foreach key {min max} {
+        if {[dict exists $row $key]} {
+            dict set bound $key [dict get $row $key]
+        }
+    }
+    if {[dict exists $bound min] == [dict exists $bound max]} {
+        ::abers::fail "$config: row $name needs exactly one of min and max"
+    }
+    if {![dict exists $row unit]} {
+        ::abers::fail "$config: row $name has no unit"
+    }
+    dict set bound unit [dict get $row unit]
+    if {[dict exists $row stretch] && [dict get $row stretch]} {
+        dict set bound stretch 1
+    }
+    return $bound
 }
 
 # Judge a figure against its limit
@@ -608,10 +714,11 @@ proc ::abers::sim::report {options spec dirs figures} {
     # Tabulate each row over the corners
     dict for {figure row} [dict get $spec rows] {
         set unit [dict get $row unit]
-        set limit [dict remove $row unit stretch]
-        set bound [expr {[dict exists $limit max] ? "<= [dict get $limit max]" : ">= [dict get $limit min]"}]
+        set limit [dict remove $row unit stretch row]
+        set bound [expr {[dict exists $limit max] ? "<= [format %g [dict get $limit max]]" : ">= [format %g [dict get $limit min]]"}]
         set kind [expr {[dict exists $row stretch] ? ", a stretch row (printed, gates nothing)" : ""}]
-        append text "$cell [dict get $options bench].$figure, [dict get $spec about]$kind\n\n"
+        set source [expr {[dict get $row row] eq "rule" ? "the bench's own rule" : "row [dict get $row row]"}]
+        append text "$cell [dict get $options bench].$figure, [dict get $spec about]$kind; $source\n\n"
         set line "%-7s %15s %15s %11s %10s %10s\n"
         append text [format $line corner "schematic ($unit)" "extracted ($unit)" "limit ($unit)" schematic extracted]
         foreach corner $corners {

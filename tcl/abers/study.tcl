@@ -225,9 +225,12 @@ proc ::abers::study::gnuplot {dir name lines png} {
     return $path
 }
 
-# Mean power that the two sources deliver, from a wrdata file
-# A source's current flows into its + terminal, so the power it delivers is -v*i.
-proc ::abers::study::mean_power {path} {
+# Power that the two sources deliver at the fundamental, from a wrdata file
+# P = -1/2 Re(V1 I1*) summed over both sources, since a source's current flows
+# into its + terminal. The sources are pure sines, so this is the mean of -v*i
+# over whole periods, found without the deck's integral of v*i; the phasors
+# refuse a span that is not a whole number of periods.
+proc ::abers::study::fundamental_power {path freq} {
     variable wave_names
     set wave [::abers::spice::wrdata $path]
     set source [dict get $wave file]
@@ -235,23 +238,22 @@ proc ::abers::study::mean_power {path} {
     if {$names ne $wave_names} {
         ::abers::fail "$source: header '[join $names]' is not '[join $wave_names]'"
     }
-
-    # Integrate v*i by trapezoids
-    set energy 0.0
-    set rows [dict get $wave rows]
-    foreach row $rows {
-        lassign $row t v1 i1 v2 i2
-        set p [expr {-($v1 * $i1 + $v2 * $i2)}]
-        if {[info exists t_last]} {
-            set energy [expr {$energy + 0.5 * ($p + $p_last) * ($t - $t_last)}]
-        }
-        set t_last $t
-        set p_last $p
+    if {![string is double -strict $freq] || $freq <= 0} {
+        ::abers::fail "$source: frequency '$freq' is not a positive number"
     }
-    return [expr {$energy / ($t_last - [lindex $rows 0 0])}]
+
+    # Sum -1/2 Re(V I*) over the sources
+    set rows [dict get $wave rows]
+    set power 0.0
+    foreach {v i} {1 2 3 4} {
+        lassign [::abers::proof::phasor $rows $v $freq $source] v_re v_im
+        lassign [::abers::proof::phasor $rows $i $freq $source] i_re i_im
+        set power [expr {$power - 0.5 * ($v_re * $i_re + $v_im * $i_im)}]
+    }
+    return $power
 }
 
-# Compare the P_rcv of each probe point with the integral of its waveforms
+# Compare the P_rcv of each probe point with the fundamental of its waveforms
 # Returns the text and whether any pair missed the tolerance.
 proc ::abers::study::probe {options spec dirs figures} {
     set fmt ::abers::units::fmt
@@ -260,21 +262,21 @@ proc ::abers::study::probe {options spec dirs figures} {
     set text "abers sim rect -bench prcv_probe -corners {[dict get $options corners]}\
 -netlist [dict get $options netlist] -bias [dict get $options bias]\n"
     append text "[dict get $options cell] [dict get $spec about]\n\n"
-    set line "%-9s %-7s %-16s %14s %14s %8s %7s\n"
-    append text [format $line netlist corner point "deck (uW)" "waveform (uW)" ratio twin]
+    set line "%-9s %-7s %-16s %14s %17s %10s %7s\n"
+    append text [format $line netlist corner point "deck (uW)" "fundamental (uW)" ratio twin]
     set missed 0
     dict for {run dir} $dirs {
         lassign $run kind corner
-        dict for {figure file} [dict get $spec probe] {
+        dict for {figure point} [dict get $spec probe] {
             set deck [dict get $figures $run $figure]
-            set wave [mean_power [file join $dir $file]]
+            set wave [fundamental_power [file join $dir [dict get $point file]] [dict get $point freq]]
             set result [::abers::sim::twin $deck $wave $tol]
             if {$result ne "met"} {
                 set missed 1
             }
             append text [format $line $kind $corner [regsub {_w$} [regsub {^prcv_} $figure ""] ""] \
                 [$fmt [expr {1e6 * $deck}]] [$fmt [expr {1e6 * $wave}]] \
-                [format %.4f [::abers::sim::ratio $deck $wave]] [expr {$result eq "met" ? "met" : "MISS"}]]
+                [format %.6f [::abers::sim::ratio $deck $wave]] [expr {$result eq "met" ? "met" : "MISS"}]]
         }
     }
     append text "tolerance $percent %\nruns (in [::abers::relative [::abers::build runs]]):\n"

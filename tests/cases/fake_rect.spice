@@ -7,8 +7,11 @@
 * va^2/fake_r_in over whole cycles. The phase is that of an oscillator on X1
 * and Y1, two capacitors that feed each other; the sources of a transient
 * restart at t = 0 in every window, but X1 and Y1 carry on through the start
-* state, as the nodes of the real block do.
+* state, as the nodes of the real block do. A slow tail scales the output
+* current by 1 + fake_bs V(X3), where X3 decays from its start state with
+* the time constant 1 MOhm fake_cs3.
 .param fake_r_in=1k fake_r_in_sb=2k fake_p0=10 fake_k=0 fake_x0=0 fake_c=1p fake_m=0 fake_cyc=40
+.param fake_bs=0 fake_cs3=1f
 .param fake_g={2*3.141592653589793*1e-12*freq/fake_cyc}
 .param fake_prcv={va*va/fake_r_in}
 .param fake_x={10*log10(fake_prcv/1e-3)}
@@ -18,10 +21,12 @@
 .subckt rect RFP RFN VDD VMID VSS
 BP RFP VSS I={V(RFP,VSS)/fake_r_in*(1 + fake_m*V(X1,VSS)/sqrt(V(X1,VSS)*V(X1,VSS) + V(Y1,VSS)*V(Y1,VSS) + 1e-30))}
 BN RFN VSS I={V(RFN,VSS)/fake_r_in*(1 + fake_m*V(X1,VSS)/sqrt(V(X1,VSS)*V(X1,VSS) + V(Y1,VSS)*V(Y1,VSS) + 1e-30))}
-BOUT VSS VDD I={fake_i*(1 + fake_m*V(X1,VSS)/sqrt(V(X1,VSS)*V(X1,VSS) + V(Y1,VSS)*V(Y1,VSS) + 1e-30))}
+BOUT VSS VDD I={fake_i*(1 + fake_m*V(X1,VSS)/sqrt(V(X1,VSS)*V(X1,VSS) + V(Y1,VSS)*V(Y1,VSS) + 1e-30))*(1 + fake_bs*V(X3,VSS))}
 COUT VDD VSS {fake_c}
 RM1 VDD VMID 1e12
 RM2 VMID VSS 1e12
+* slow tail
+CX3 X3 VSS {fake_cs3}
 * cycle oscillator
 CX1 X1 VSS 1p
 CY1 Y1 VSS 1p
