@@ -8,21 +8,22 @@ XDUT rfp rfn vdd vmid 0 rect
 * Plan of one point of each spec deck, at its own step and again at half of it
 * Each halved point starts from the settled state of the point before it.
 * The points lie near the peak PCE at 953 MHz and 2 GHz, near VDC = 0.6 V
-* into 50 kOhm, near the peak PCE of rect_sb (sbgain, lane 1) and near +10 dBm
-* at 953 MHz (stress and selflimit). They settle to 0.05 %, a tenth of the
+* into 50 kOhm, near the peak PCE of rect_sb (sbgain, lane 1), near +10 dBm
+* at 953 MHz (stress and selflimit) and at the highest 2 GHz drive of the
+* stress deck (va 1.4 V, about +15 dBm). They settle to 0.05 %, a tenth of the
 * spec decks' tolerance, because a move of 0.1 % could not be told from what
 * 0.5 % leaves.
 .control
 setplot const
-compose plan_freq values 953e6 953e6 2e9 2e9 953e6 953e6 953e6 953e6 953e6 953e6
-compose plan_r_load values 10e3 10e3 2e3 2e3 50e3 50e3 10e3 10e3 10e3 10e3
-compose plan_step_div values 150 300 100 200 100 200 150 300 100 200
-compose plan_window values 30 30 13 13 150 150 30 30 30 30
-compose plan_cap values 3000 3000 3000 3000 12000 12000 3000 3000 3000 3000
-compose plan_tol values 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005
-compose plan_grid_n values 1 1 1 1 1 1 1 1 1 1
-compose plan_grid_lo values 0.58 0.58 0.86 0.86 0.275 0.275 0.62 0.62 1.4 1.4
-compose plan_grid_hi values 0.58 0.58 0.86 0.86 0.275 0.275 0.62 0.62 1.4 1.4
+compose plan_freq values 953e6 953e6 2e9 2e9 953e6 953e6 953e6 953e6 953e6 953e6 2e9 2e9
+compose plan_r_load values 10e3 10e3 2e3 2e3 50e3 50e3 10e3 10e3 10e3 10e3 2e3 2e3
+compose plan_step_div values 150 300 100 200 100 200 150 300 100 200 100 200
+compose plan_window values 30 30 13 13 150 150 30 30 30 30 13 13
+compose plan_cap values 3000 3000 3000 3000 12000 12000 3000 3000 3000 3000 3000 3000
+compose plan_tol values 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005
+compose plan_grid_n values 1 1 1 1 1 1 1 1 1 1 1 1
+compose plan_grid_lo values 0.58 0.58 0.86 0.86 0.275 0.275 0.62 0.62 1.4 1.4 1.4 1.4
+compose plan_grid_hi values 0.58 0.58 0.86 0.86 0.275 0.275 0.62 0.62 1.4 1.4 1.4 1.4
 let n_plan = length(plan_freq)
 let plan_bis_kind = vector(n_plan)*0
 let plan_bis_target = vector(n_plan)*0
@@ -31,8 +32,8 @@ let plan_bis_start = vector(n_plan)*0
 let plan_bis_ratio = vector(n_plan)*0
 let plan_bis_tries = vector(n_plan)*0
 let plan_bis_n = vector(n_plan)*0
-compose plan_cycles values 0 0 0 0 0 0 1 1 0 0
-compose plan_lane values 0 0 0 0 0 0 1 1 0 0
+compose plan_cycles values 0 0 0 0 0 0 1 1 0 0 0 0
+compose plan_lane values 0 0 0 0 0 0 1 1 0 0 0 0
 let plan_bis_power = 0*plan_freq
 let plan_bis_width = 0*plan_freq
 let plan_vdc_per_va = 5.6
@@ -69,6 +70,10 @@ if res_settled[8] eq 1 and res_settled[9] eq 1
   let vdc10dbm_step_pct = 100*abs(res_vdc[9]/res_vdc[8] - 1)
   let stress_step_pct = 100*abs(res_pair[9]/res_pair[8] - 1)
   print vdc10dbm_step_pct stress_step_pct
+end
+if res_settled[10] eq 1 and res_settled[11] eq 1
+  let stress2g_step_pct = 100*abs(res_pair[11]/res_pair[10] - 1)
+  print stress2g_step_pct
 end
 .endc
 

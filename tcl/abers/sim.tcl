@@ -73,6 +73,12 @@ namespace eval ::abers::sim {
             about "peak PCE of rect minus peak PCE of rect_sb, 953 MHz, 10 kOhm"
             wall_s 3600
         }
+        settle50k {
+            deck settle50k.sp
+            figures {vdc_above_v ref_above_v left_above_pct periods_above vdc_below_v ref_below_v left_below_pct periods_below}
+            about "VDC that the settling rule accepts at va 0.30 V into 50 kOhm, from above and from below, against the same point run on for 6,000 periods (a study bench)"
+            wall_s 7200
+        }
         timestep {
             deck timestep.sp
             rule {
@@ -83,11 +89,12 @@ namespace eval ::abers::sim {
                 pce953sb_step_pts {max 0.1 unit points}
                 vdc10dbm_step_pct {max 0.1 unit %}
                 stress_step_pct {max 0.1 unit %}
+                stress2g_step_pct {max 0.1 unit %}
             }
             figures {pce953_step_pts vdc953_step_pct pce2g_step_pts prcv50k_step_pct vdc50k_step_pct
-                pce953sb_step_pts vdc10dbm_step_pct stress_step_pct}
+                pce953sb_step_pts vdc10dbm_step_pct stress_step_pct stress2g_step_pct}
             blocks {rect rect_sb}
-            about "move of each figure when the maximum step of its deck is halved (T/150 at 953 MHz into 10 kOhm for rect and rect_sb, T/100 elsewhere)"
+            about "move of each figure when the maximum step of its deck is halved (T/150 at 953 MHz into 10 kOhm for rect and rect_sb, T/100 elsewhere, the stress at 953 MHz and 2 GHz)"
             wall_s 3600
         }
         cold {
@@ -712,7 +719,8 @@ proc ::abers::sim::report {options spec dirs figures} {
 -netlist [dict get $options netlist] -bias [dict get $options bias]\n"
 
     # Tabulate each row over the corners
-    dict for {figure row} [dict get $spec rows] {
+    set rows [expr {[dict exists $spec rows] ? [dict get $spec rows] : {}}]
+    dict for {figure row} $rows {
         set unit [dict get $row unit]
         set limit [dict remove $row unit stretch row]
         set bound [expr {[dict exists $limit max] ? "<= [format %g [dict get $limit max]]" : ">= [format %g [dict get $limit min]]"}]
@@ -757,7 +765,7 @@ proc ::abers::sim::report {options spec dirs figures} {
     # List the other figures of each run
     if {[dict exists $spec figures]} {
         foreach name [dict get $spec figures] {
-            if {[dict exists $spec rows $name]} {
+            if {[dict exists $rows $name]} {
                 continue
             }
             foreach corner $corners {

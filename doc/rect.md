@@ -166,10 +166,17 @@ driver, `benches/pce.inc`, which each deck includes after its plan.
   window starts from the node voltages at the end of the one before, taken at
   a period boundary where both sources are at 0 V, and the first window of a
   point starts from the last state of the point before it. A point is settled
-  when, for VDC and for P_rcv, the geometric extrapolation of the last three
-  windows leaves under 0.5 %. Changes under a hundredth of that are taken as
-  the solver's noise. A point that reaches its cap (600 periods at 10 kOhm and
-  2 kOhm, 4,000 at 50 kOhm) is not settled.
+  when, for VDC and for P_rcv, the last four windows give two ratios of
+  successive changes, both between 0 and 1, and the error left, extrapolated
+  geometrically from the last change, is under 0.5 %. The extrapolation takes
+  the larger ratio, and where the ratio rose it takes the later ratio plus
+  twice its rise, as if it went on rising for two more windows (see
+  Settling, below). Three windows whose changes lie under a hundredth of the
+  tolerance are the solver's noise and settle without the ratio test. A
+  window that does not span a whole number of RF periods, within one time
+  step, fails its point, so the deck prints no figure from it. A point that
+  reaches its cap (600 periods at 10 kOhm and 2 kOhm, 4,000 at 50 kOhm) is
+  not settled.
 - **Cycles.** A deck can turn on the cycle rule (`plan_cycles`), which
   `sbgain` does because `rect_sb` can fall into a slow cycle of about 30 to
   40 periods, in which P_rcv swings by several percent from period to period. A
@@ -180,7 +187,9 @@ driver, `benches/pce.inc`, which each deck includes after its plan.
   P_rcv moves back by more than a quarter of the tolerance, and three of them
   give the cycle's length. Windows then run a whole number of cycles (the
   nearest to one R_L Cs, at least one), and three of them must agree within
-  0.5 %, with the ratio test above that floor.
+  0.5 %, with the ratio test above that floor. In a deck of two blocks
+  driven together (lane 2, `sbgain`), the first block to show a cycle sets
+  the window of both.
 - **Peak.** Six amplitudes spaced evenly on a log scale, 0.42 to 0.95 V at
   953 MHz and 0.62 to 1.4 V at 2 GHz. A parabola in P_rcv (dBm) goes through
   the best point and its two neighbours, and its vertex is the figure. The
