@@ -4,12 +4,13 @@
 XDUT rfp rfn vdd vmid 0 rect
 .include $ROOT/benches/start_s3.inc
 
-* Plan of three curves, one point each: near VDC = 0.6 V into 50 kOhm, then
-* near the peak PCE at 953 MHz into 10 kOhm and at 2 GHz into 2 kOhm
+* Plan of three curves, one point each: the first point of sens50k (va 0.30 V
+* into 50 kOhm, VDC = 0.6 V at ss), then near the peak PCE at 953 MHz into
+* 10 kOhm and at 2 GHz into 2 kOhm
 * pce_dump makes pce.inc write the source voltages and currents of every
-* window, so the files hold the last window of each point. The hand estimate
-* of 2.3 V per volt starts the 50 kOhm point near its VDC; the others carry on
-* from the point before.
+* window, so the files hold the last window of each point. The 50 kOhm point
+* starts from sens50k's hand estimate, 2.5 V per volt, which settles within
+* the cap at tt, ss and ff; the others carry on from the point before.
 .control
 setplot const
 set pce_dump
@@ -27,13 +28,13 @@ compose plan_bis_ratio values 0 0 0
 compose plan_bis_tries values 0 0 0
 compose plan_bis_n values 0 0 0
 compose plan_grid_n values 1 1 1
-compose plan_grid_lo values 0.265 0.58 0.86
-compose plan_grid_hi values 0.265 0.58 0.86
+compose plan_grid_lo values 0.30 0.58 0.86
+compose plan_grid_hi values 0.30 0.58 0.86
 let plan_cycles = 0*plan_freq
 let plan_lane = 0*plan_freq
 let plan_bis_power = 0*plan_freq
 let plan_bis_width = 0*plan_freq
-let plan_vdc_per_va = 2.3
+let plan_vdc_per_va = 2.5
 .endc
 
 * Drive, load and settled points

@@ -137,13 +137,14 @@ each curve into `build/runs/rect-pce-study-1-<commit>/`.
 | `bin/abers size rect ... -recheck` | the committed cells judged as one candidate, against the figure that the sweep recorded |
 | `bin/abers tile rect -stages 3 -bias ldcf` | draws `layout/rect.mag` from the leaf cells in Magic; `-bias sb` for `rect_sb`, `-out DIR` for another folder |
 | `bin/abers sim rect -bench leak -corners "tt ss ff"` | the discharge testbench on the schematic and the extracted netlist, side by side, with its twin check; `-bench latch` starts every cell latched; in the Magic console write the corners as `{tt ss ff}` |
-| `bin/abers sim rect -bench pce953` | a spec deck on both netlists, with each row's worst corner; also `pce2g` and `sens50k`; `-corners "ss_bcs ff_wcs ss_m40 ff_85"` for the crossings (ss with cap_bcs, ff with cap_wcs, ss at -40 C, ff at 85 C), which abers runs only by name |
+| `bin/abers sim rect -bench pce953` | a spec deck on both netlists, with each row's worst corner, judged by the rows of `signoff/rect.limits.toml` that read the deck (`-config` names another configuration); also `pce2g` and `sens50k`; `-corners "ss_bcs ff_wcs ss_m40 ff_85"` for the crossings (ss with cap_bcs, ff with cap_wcs, ss at -40 C, ff at 85 C), which abers runs only by name |
 | `bin/abers mc rect -n 30 -seed 11` | `signoff sim signoff/rect.toml leak --samples 30 --seed 11 --corner tt`, then `mc.csv` (one row per sample, failed ones included), mean, sigma, least and greatest with their samples, a histogram per figure with its limit, and signoff's verdict on `discharge_1v0_mc`; `-netlist sch` for the schematic (default `ext`); a failed sample fails the command |
 | `bin/abers sim rect -bench pce -short` | the study: PCE and VDC against P_rcv, `results.csv` and plots; without `-short`, six curves of 16 points |
-| `bin/abers sim rect -bench prcv_probe` | the P_rcv twin: the deck's P_rcv against a Tcl integral of the waveforms that it writes, within 2 % |
-| `bin/abers sim rect -bench stress` | the largest voltage between two terminals of any transistor up to +10 dBm, and the largest forward PMOS junction bias, with the figure taken again in Tcl from the waveforms that the deck writes |
+| `bin/abers sim rect -bench prcv_probe` | the P_rcv twin: the deck's P_rcv at three points (50 kOhm, 10 kOhm, 2 GHz) against the power at the fundamental of the waveforms that it writes, 1/2 Re(V I*) over both sources, within 2 % |
+| `bin/abers sim rect -bench stress` | the largest voltage between two terminals of any transistor up to +10 dBm at 953 MHz and at the two highest drives of `pce2g` at 2 GHz, and the largest forward PMOS junction bias, with the figure taken again in Tcl from the waveforms that the deck writes |
 | `bin/abers sim rect -bench selflimit` | the rise of VDC from +5 to +10 dBm |
-| `bin/abers sim rect -bench sbgain` | peak PCE of `rect` against `rect_sb`, both blocks in one deck |
+| `bin/abers sim rect -bench sbgain` | peak PCE of `rect` against `rect_sb`, both blocks driven together in one deck |
+| `bin/abers sim rect -bench settle50k` | what the settling rule leaves at 50 kOhm from above and from below, against the same point run on for 6,000 periods (a study bench) |
 | `bin/abers sim rect -bench timestep` | each spec deck's figure with its maximum step halved |
 | `bin/abers sim rect -bench cold` | a transient from zero against points that continue, in CPU seconds |
 | `bin/abers extract rect` | `signoff extract` of the layout, then the fingers merged into `build/merged/rect.spice`, the netlist that signoff judges; `-bias sb` for `rect_sb` |

@@ -21,15 +21,15 @@ One file alone: `tclsh tests/units.test` (there a known miss counts as failed).
 |---|---|---|
 | `units.test` | engineering numbers, dBm, each range just past its end, garbled input | < 1 s |
 | `spice.test` | the figure reader on real ngspice output (`fixtures/`) and faulty copies (`cases/`), run folders, corners and the crossings, the pool, the merge of extracted fingers (by hand, each refusal, and in ngspice against the fingers) | about 1 s |
-| `pce.test` | the PCE driver `benches/pce.inc` on a linear stand-in for `rect` (`cases/fake_rect.spice`): the settling rule just inside and just past 0.5 %, the cycle rule on a synthetic cycle of 40 and of 12 periods, on a constant series and with the rule off, the second lane (`benches/lane_sb.inc`), the peak of a parabola by hand, a peak past either end of the grid, both bisections by hand, no bracket and too few steps, the aimed bracket search by hand against steps of 6 % and with one side only; the worst corner both ways, a tie and a missing corner; the point reader; the transient from zero; P_rcv of written waveforms by hand, its sign, and garbled, cut and missing files | about 25 s |
+| `pce.test` | the PCE driver `benches/pce.inc` on a linear stand-in for `rect` (`cases/fake_rect.spice`): the settling rule just inside and just past 0.5 % after four windows, three windows that give one ratio only, a fast step followed by a slow tail (which the rule of one ratio would accept inside the step, replayed in the test), a window of 29.5 periods that fails its point and one of 30 that passes, the cycle rule on a synthetic cycle of 40 and of 12 periods, on a constant series and with the rule off, the second lane (`benches/lane_sb.inc`) alone and driven beside the first (lane 2), the peak of a parabola by hand, a peak past either end of the grid, both bisections by hand, no bracket and too few steps, the aimed bracket search by hand against steps of 6 % and with one side only; the worst corner both ways, a tie and a missing corner; the point reader; the transient from zero; P_rcv at the fundamental of written waveforms by hand, in phase, 60 degrees behind and ahead, with a DC and a second harmonic in the current, its sign, a span of 1.5 periods, a bad frequency, and garbled, cut and missing files | about 25 s |
 | `size.test` | eqs. 2.21 and 2.22 on the fixture against hand figures, C_X, Cc, MIM squares, the listed misses, options | < 1 s |
 | `proof.test` | the sizing proof and sweep of `abers size`: phasors and input admittance of hand waveforms (capacitance and conductance, another phase, twice the current, a window of 2.5 periods, a wrong header, a garbled and a missing file) and of an ngspice transient against its own AC; a cell's capacitance from the input; each comparison just inside and past its tolerance and at a factor of 2; the hand VDC by hand and its implied drop; the Cc rule just past each limit; the smallest stage count, the ranking and the pick with unequal values in both orders and a tie; the grid's count; the re-check just past 0.5 % and the row; rows of the locked limits, a garbled, an unbounded and a missing file; `cells/sizes.txt` and garbled, half-finger and short copies; the start state of three stages against `benches/start_s3.inc` | about 2 s |
 | `cli.test` | `bin/abers` as a subprocess: PDK unset, `nokit`, PDK_ROOT unset, empty or missing, no `.spiceinit`, bad options; `abers signoff` against `signoff run` on the same failing configuration (stdout, stderr and exit code alike) | about 2 s |
 | `e2e.test` | `abers size rect` end to end with ngspice (tclsh and Magic console): figures, run folders, the cell and block files byte for byte, the summary, `-blocks`, a refused existing run folder | about 3 s |
 | `tile.test` | `abers tile rect`: option errors, two and four stages a rail (instances and ports), no time stamps, the same bytes from tclsh and from the Magic console | about 2 s |
-| `sim.test` | `abers sim rect -bench leak`: the twin comparison just inside and just past its tolerance, a factor of 2 both ways and a wrong sign, the limit verdict, garbled and missing `discharge_na`, the decks, bad options, `-short` off the study, the deck of a crossed corner, `-netlist ext` without a layout, and one run with ngspice (table row, run folders, a refused second run) | about 4 s |
+| `sim.test` | `abers sim rect -bench leak`: the twin comparison just inside and just past its tolerance, a factor of 2 both ways and a wrong sign, the limit verdict, the rows of the locked limits (every row reaches a bench with its bound or is named where it is judged, the project's row at 85 C left to signoff, a bound changed on a copy reaching the table, a borrowed bound, a garbled file, a row of an unknown deck, two rows on one figure, a deck without rows, a bound that is not a number), garbled and missing `discharge_na`, the decks, bad options, `-short` off the study, the deck of a crossed corner, `-netlist ext` without a layout, and one run with ngspice (table row, run folders, a refused second run) | about 4 s |
 | `mc.test` | `abers mc rect`: mean and sigma of 14, 15 and 17 nA by hand, least and greatest in both orders and a tie, one value and none, sigma against signoff's three digits just inside and past half a step, the sample labels and run names of two seeds and two counts, the sampled rows; the three-sample draw of `cases/mc/draw3` (table, verdict, `mc.csv` byte for byte, sigma again by tcllib's `math::statistics`), with a garbled, a missing and an erroring sample, a garbled, unlike, undrawn and missing `values.csv`, a sigma unlike signoff's and no verdict; bad options, each count and seed just past its end; and on the committed cells, one commit: `abers sim` of the leak bench, then seeds 11 and 12 of `abers mc` through signoff sim, `mc.csv` against signoff's values, a refused second draw | about 10 s |
-| `stress.test` | the Tcl twin of the stress bench: flattening netlists to their MOS (two levels by hand, the extracted lines, the 24 devices of the schematic, each refusal), the largest pair and forward bias by hand, unequal values in both orders and a tie, a missing node, garbled, cut, one-row, backward and missing wave files, the real fixture against the deck's figures, and `abers sim`'s twin just inside and past 0.1 % and at a factor of 2 both ways | about 1 s |
+| `stress.test` | the Tcl twin of the stress bench: flattening netlists to their MOS (two levels by hand, the extracted lines, the 24 devices of the schematic, each refusal), the largest pair and forward bias by hand, unequal values in both orders and a tie, a missing node, garbled, cut, one-row, backward and missing wave files, the real fixture against the deck's figures, and `abers sim`'s twin just inside and past 0.1 % and at a factor of 2 both ways; the stress deck's 2 GHz drives against the two highest of `pce2g`'s grid | about 1 s |
 | `layout.test` | the parameter checks of `layout/*.tcl`, each just inside and just past its rule, a comment with one double quote in a netlist, and a garbled netlist that stops Magic | about 1 s |
 
 The faults of `tests/faults/` are not run here. Each is a patch that signoff

@@ -22,7 +22,9 @@ Netlists written for the tests:
   nets of the block. Each source sees a resistance, so P_rcv is known by hand,
   and the output settles with a set time constant to the VDC that a chosen
   parabola of PCE in dBm gives. An oscillator on X1 and Y1 can scale both
-  currents over a slow cycle, and a second block `rect_sb`, whose sources see
+  currents over a slow cycle, a node X3 that decays from its start state can
+  add a slow tail to the output (`fake_bs`, `fake_cs3`), and a second block
+  `rect_sb`, whose sources see
   2 kOhm, stands in for the second lane. `tests/pce.test` drives
   `benches/pce.inc` on it.
 - `fingers.spice`: five fingers of one NMOS as Magic writes them, two of them
