@@ -2,8 +2,9 @@ Design review
 =============
 
 This table follows every finding of the design review of the plan (ids O, L
-and B of its first round, D of its second) and every case of the later review
-of the plan (issue 7). Each row gives the failing case, its severity, the fix
+and B of its first round, D of its second, E of its third) and every case of
+the later review of the plan (issue 7) and of the review of the tiled
+rectifier and its benches (ids T). Each row gives the failing case, its severity, the fix
 or the reason for none, and the test or run that covers it. Where nothing
 covers it yet, the row says ``open`` and names the part that will, with its
 row of ``signoff/pending``.
@@ -251,3 +252,96 @@ You can run every test named here with ``make test``. Tests are written as
        T/60, the last 100 averaged), runs
        ``rect-probe_m5dbm-sch-ss-{5,4,7}-e4be4f7-dirty`` at va 0.355, 0.4068
        and 0.3776 V. Its time step was not halved.
+
+Third round: the tiled rectifier and its benches
+------------------------------------------------
+
+The review of the tiled rectifier ran a bench of its own on the extracted
+netlists and found the four cases T1 to T4; the third round of the design
+review of the plan adds E2 and E3. Rows E1, E4 and E5 belong to the views,
+the POR and the LDCF study, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - T1
+     - The settling rule took one ratio from three windows, which after an
+       amplitude step hold the fast part of the change. At ss, va 0.3097 V
+       into 50 kOhm, a point approached from above was accepted at 0.6061 V
+       after 600 periods and settled at 0.6010 V after 2,700, so 0.85 % was
+       left against 0.5 %. On the present sizes the rule left 0.78 % at va
+       0.30 V approached from below.
+     - high
+     - Four windows give two ratios of successive changes, both in 0 to 1,
+       and the error left is extrapolated with the larger, a rising ratio
+       taken to rise for two windows more. At most 0.44 % is left at the
+       50 kOhm points from above and below.
+     - ``pce.test pce-settle-inside``, ``pce-settle-past``,
+       ``pce-settle-three``, ``pce-settle-step-trap`` and
+       ``pce-settle-step`` (a fast step followed by a slow tail);
+       ``abers sim rect -bench settle50k`` and the table of
+       ``doc/rect.md`` (Settling); the sensitivity of ``signoff run`` before
+       and after (27.20, 31.83, 23.27 uW against 27.21, 31.83, 23.27 uW).
+   * - T2
+     - The P_rcv twin integrated the same samples over the same span as the
+       deck, so it shared every error of the deck's integral.
+     - medium
+     - The twin is the power at the fundamental, -1/2 Re(V1 I1*) summed over
+       both sources, from the written waveforms; the fault ``prcv_peak``
+       plants the peak of -v*i in it.
+     - ``benches/prcv_probe.sp`` at three points (50 kOhm, 10 kOhm, 2 GHz)
+       agrees within 2e-6 on both netlists at tt, ss and ff (runs
+       ``rect-prcv_probe-{sch,ext}-{tt,ss,ff}-0-78707de``);
+       ``pce.test pce-power-hand``, ``pce-power-phase``, ``pce-power-lead``,
+       ``pce-power-harmonics``; ``prcv_peak`` caught by ``signoff run``.
+   * - T3
+     - ``pce2g`` drives the block to about +14 to +16 dBm, where X against Y
+       reaches 1.25 V, but the ``stress`` row held only the 953 MHz sweep up
+       to +10 dBm (1.09 V).
+     - high
+     - The ``stress`` deck adds 2 GHz into 2 kOhm at the two highest
+       amplitudes of ``pce2g``'s grid, since the pair voltage rises with the
+       drive.
+     - ``benches/stress.sp`` in ``signoff run``: 1.302 V at ss, the least
+       margin, 0.298 V (``doc/rect.md``, Stress); ``stress.test
+       stress-2g-drives``; the 2 GHz point of ``benches/timestep.sp``.
+   * - T4
+     - ``tcl/abers/sim.tcl`` repeated the bounds of
+       ``signoff/rect.limits.toml``, so a changed bound would reach signoff
+       and not ``abers sim``.
+     - medium
+     - ``abers sim`` takes each bench's rows from the ``[[spec]]`` rows of
+       the configuration and its include, read by the project's TOML reader,
+       which fails on any line it cannot parse; the bench table names no
+       bound of the specification.
+     - ``sim.test sim-rows-every``, ``sim-rows-changed`` (a bound changed on
+       a copy reaching the table), ``sim-rows-borrowed``,
+       ``sim-rows-garbled``, ``sim-rows-unknown-deck``, ``sim-rows-twice``,
+       ``sim-rows-none``, ``sim-rows-unbounded``.
+   * - E2
+     - The budgets were not recounted: 2 GHz stress over the whole grid,
+       vertex points, one more 50 kOhm window, the POR and the views would
+       take CI to about 54 min and the rectifier's sign-off to about 43 min
+       on 2 cores.
+     - medium
+     - Stress at 2 GHz only at the two highest amplitudes; ``sbgain`` drives
+       both blocks in one pass (lane 2 of ``pce.inc``), which pays for the
+       new windows.
+     - CI_E2_FIGURES
+   * - E3
+     - The P_rcv twin cannot see a wrong window: over 29.5 periods the 2f
+       ripple of v*i cancels and deck and twin agree exactly.
+     - medium
+     - The planted window case is not put in the twin; ``pce.inc`` asserts
+       that each window starts and stops on RF period boundaries within one
+       time step, and a point that fails prints no figure.
+     - ``pce.test pce-window-half`` (29.5 periods fail) and
+       ``pce-window-whole``; a copy of ``prcv_probe.sp`` with a window of
+       29.5 periods printed no ``prcv_953m_10k_w`` and ``abers sim`` failed
+       (``doc/rect.md``, The P_rcv twin).

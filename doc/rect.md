@@ -240,6 +240,84 @@ within the tolerance of the search: 28.56, 33.04 and 24.67 uW on the
 schematic and 28.53, 32.97 (worst) and 24.74 uW extracted at tt, ss and ff
 (runs `rect-sens50k-{sch,ext}-{tt,ss,ff}-0-50be6c5`).
 
+### Settling
+
+An amplitude step moves VDC first quickly and then along a slow tail, the
+twelve Cc recharging through the load. The ratio of successive window changes
+therefore starts small and creeps up towards its last value over ten windows
+or more. A rule that takes one ratio from three windows reads the small
+early ratio as the whole tail and accepts a point with more than 0.5 % left.
+The rule of two ratios over four windows, with a rising ratio taken to rise
+for two more windows (the Points item above), holds the error under the
+tolerance at the hardest point of the decks, VDC = 0.6 V into 50 kOhm at ss.
+
+The table gives that point (extracted, ss, va 0.30 V, and va 0.3097 V where
+the review of the tiled rectifier found 0.85 % left on the sizes of its
+time), approached from a start above and from one below. Each row was run
+with the deck of `signoff run` at ss with its plan set to the one point,
+under the rule of commit 3711142 (one ratio) and that of commit 569c8b0 (two
+ratios). The reference is the same point run on for 6,000 periods under the
+old deck with a tolerance that never settles; from above and from below it
+ends at 0.601113 and 0.601062 V (va 0.30 V) and at 0.828682 and 0.828677 V
+(va 0.3097 V), and the left column is taken against their mean. These runs
+were made by a script outside abers, in `/tmp/p16/{old,new}_va*` and
+`/tmp/p16/va*` (outside the repository). `abers sim rect -bench settle50k`
+repeats the va 0.30 V rows of the new rule with its own reference (below).
+
+| va (V) | start | rule | windows | periods | VDC (V) | left |
+|---|---|---|---|---|---|---|
+| 0.30 | above (0.75 V) | one ratio | 15 | 2,250 | 0.6037 | +0.44 % |
+| | | two ratios | 15 | 2,250 | 0.6037 | +0.44 % |
+| 0.30 | below (0.51 V) | one ratio | 8 | 1,200 | 0.5964 | -0.78 % |
+| | | two ratios | 11 | 1,650 | 0.5985 | -0.44 % |
+| 0.3097 | above (1.05 V) | one ratio | 13 | 1,950 | 0.8322 | +0.43 % |
+| | | two ratios | 13 | 1,950 | 0.8322 | +0.43 % |
+| 0.3097 | below (0.68 V) | one ratio | 10 | 1,500 | 0.8248 | -0.47 % |
+| | | two ratios | 11 | 1,650 | 0.8257 | -0.36 % |
+
+The rule of one ratio left 0.78 % where the point was approached from below.
+The rule of two ratios leaves at most 0.44 % in these cases. A synthetic
+series of a fast step followed by a slow tail, which one ratio would accept
+at window 3 with 1.8 % left, is tested in `pce.test pce-settle-step-trap` and
+`pce-settle-step`.
+
+The rule costs one window a point at the least and more where the ratio
+creeps. Over the spec decks of `signoff run` it adds 11 % of simulated
+periods (45,284 against 40,978, runs of commits 569c8b0 and 3711142, table
+below). It moved the figures as follows (extracted):
+
+| row | corner | one ratio, 3711142 | two ratios, 569c8b0 | limit |
+|---|---|---|---|---|
+| pce_953m_10k (%) | tt | 74.30 | 74.66 | >= 30 |
+| | ss | 75.93 | 75.93 | |
+| | ff | 73.17 | 73.17 (worst) | |
+| vdc_953m_10k_m5dbm (V) | tt | 1.062 | 1.063 | >= 0.8 |
+| | ss | 0.9778 | 0.9706 (worst) | |
+| | ff | 1.189 | 1.186 | |
+| pce_2g_2k (%) | tt | 64.51 | 64.50 | >= 25 |
+| | ss | 60.53 | 61.05 (worst) | |
+| | ff | 65.64 | 65.64 | |
+| prcv_0v6_953m_50k (uW) | tt | 27.20 | 27.21 | <= 100 |
+| | ss | 31.83 | 31.83 (worst) | |
+| | ff | 23.27 | 23.27 | |
+
+The 953 MHz peak at tt rose by 0.37 points: its grid point next to the peak
+now runs 150 periods where it ran 120 and reads 73.90 % where it read
+73.43 %. The sensitivity did not move beyond its fourth digit, because its
+bisection ends on steps of under 0.1 % in amplitude, where each point moves
+little and settles from close by.
+
+`abers sim rect -bench settle50k -corners ss -netlist ext` runs the va
+0.30 V point from above and from below under the deck's rule and again for
+6,000 periods, and prints what was left.
+
+| start | accepted VDC (V) | periods | after 6,000 more periods (V) | left |
+|---|---|---|---|---|
+| above, from the hand estimate 0.75 V | 0.6037 | 2,250 | 0.6011 | +0.440 % |
+| below, from the point settled at va 0.29 V (0.4202 V) | 0.5985 | 2,250 | 0.6011 | -0.422 % |
+
+(run `rect-settle50k-ext-ss-0-725977e`, 9 min 55 s of CPU.)
+
 ### Extracted netlist with merged fingers
 
 Magic writes each of the five fingers of a transistor as a device of its own,
@@ -272,24 +350,43 @@ merged netlist, 9.729 to 10.25 nA over the 30 samples, against 9.880 to
 
 ### The P_rcv twin
 
-`benches/prcv_probe.sp` settles one point near the peak of each binding curve
-and has `pce.inc` write the source voltages and currents of the last window
-with `wrdata`. `abers sim rect -bench prcv_probe` integrates -v*i of those
-waveforms in Tcl, trapezoid by trapezoid, and compares the result with the
-deck's P_rcv. The two agree within the 2 % tolerance, and a check that misses
-it makes the command fail (runs `rect-prcv_probe-{sch,ext}-tt-0-5d7f20a`).
+`benches/prcv_probe.sp` settles three points: the first point of `sens50k`
+(va 0.30 V into 50 kOhm) and one near the peak of each binding curve (va
+0.58 V at 953 MHz into 10 kOhm, 0.86 V at 2 GHz into 2 kOhm). `pce.inc`
+writes the source voltages and currents of each point's last window with
+`wrdata`. `abers sim rect -bench prcv_probe` takes from those waveforms the
+power at the fundamental, -1/2 Re(V1 I1*) summed over both sources, with the
+phasors of `tcl/abers/proof.tcl`, and compares it with the deck's P_rcv, the
+mean of -v*i over the window. The sources are pure sines, so the two are the
+same power found two ways: the twin uses neither the deck's integral nor the
+products of its samples, and a peak of v*i in place of its mean, a factor of
+2 or a wrong sign breaks it. A check that misses the 2 % tolerance makes the
+command fail (runs `rect-prcv_probe-{sch,ext}-{tt,ss,ff}-0-78707de`).
 
-| netlist | point | deck P_rcv (uW) | waveform P_rcv (uW) | ratio | twin |
-|---|---|---|---|---|---|
-| schematic | 953 MHz, 10 kOhm, va 0.58 V | 1540 | 1540 | 1.0000 | met |
-| schematic | 2 GHz, 2 kOhm, va 0.86 V | 9997 | 9997 | 1.0000 | met |
-| extracted | 953 MHz, 10 kOhm, va 0.58 V | 1471 | 1471 | 1.0000 | met |
-| extracted | 2 GHz, 2 kOhm, va 0.86 V | 9675 | 9675 | 1.0000 | met |
+| netlist | corner | 50 kOhm, va 0.30 V (uW) | ratio | 953 MHz, 10 kOhm, va 0.58 V (uW) | ratio | 2 GHz, 2 kOhm, va 0.86 V (uW) | ratio |
+|---|---|---|---|---|---|---|---|
+| schematic | tt | 89.03 | 0.999998 | 1709 | 1.000001 | 11,940 | 0.999998 |
+| schematic | ss | 47.71 | 0.999998 | 1852 | 1.000001 | 13,530 | 0.999999 |
+| schematic | ff | 107.9 | 0.999998 | 1471 | 1.000001 | 10,460 | 0.999998 |
+| extracted | tt | 72.40 | 0.999998 | 1647 | 1.000000 | 11,640 | 0.999999 |
+| extracted | ss | 31.95 | 0.999998 | 1770 | 1.000000 | 13,070 | 0.999998 |
+| extracted | ff | 96.59 | 0.999998 | 1424 | 1.000001 | 10,280 | 0.999999 |
 
-Both figures integrate the same samples, so they agree to the digits printed.
-The twin checks the sign, the window and the factor of the deck's P_rcv,
-which a peak of v*i in place of its mean (the fault `prcv_peak`, below) or a
-factor of 2 would break.
+The ratio is the fundamental's power over the deck's P_rcv; every one lies
+within 2e-6 of 1.
+
+No P_rcv twin can see a wrong window. Over n + 1/2 periods the 2f ripple of
+v*i cancels and both figures are exact; over n + 1/4 they differ by at most
+sqrt(1 + Q^2) / (2 pi N), about 1 % at the peak, inside the tolerance. So the
+window has its own check in `pce.inc`: a window that does not start at 0 and
+stop on an RF period boundary within one time step fails its point, which
+then prints no figure. On a copy of `prcv_probe.sp` with a window of 29.5
+periods at 953 MHz (tt, schematic), the deck printed "curve 1: a window of
+29.5 periods is not a whole number of RF periods, so no figure", left
+`prcv_953m_10k_w` unprinted, and `abers sim` failed with "figure
+prcv_953m_10k_w missing" (run `rect-prcv_probe-sch-tt-0-78707de-dirty`, the
+copy's only change). `pce.test pce-window-half` holds the same case on the
+linear stand-in.
 
 ### Time step
 
@@ -390,11 +487,12 @@ falls to 19 % and under (1.3 % at 2 GHz into 50 kOhm).
 ## Stress, self-limit and the LDCF gain
 
 Three more decks hold the last rows of the specification. They use the same
-driver, `benches/pce.inc`, at 953 MHz into 10 kOhm.
+driver, `benches/pce.inc`, at 953 MHz into 10 kOhm; the stress deck also
+drives the block at 2 GHz into 2 kOhm.
 
 | deck | figures | row | limit | kind |
 |---|---|---|---|---|
-| `benches/stress.sp` | `max_pair_v`, `max_fwd_v` | stress | <= 1.6 V | binding |
+| `benches/stress.sp` | `max_pair_v`, `max_fwd_v`, `pair_953m_v`, `pair_2g_v` | stress | <= 1.6 V | binding |
 | `benches/selflimit.sp` | `vdc_5dbm_v`, `vdc_10dbm_v`, `vdc_rise_v` | self_limit | <= 0.35 V | stretch |
 | `benches/sbgain.sp` | `pce_ldcf_pct`, `pce_sb_pct`, `ldcf_minus_sb_pts` | ldcf_gain | >= 2 points | stretch |
 
@@ -412,7 +510,14 @@ which prints the two stretch rows as notes and gates on `stress` alone.
 The sweep starts at va = 0.5 V (about 0 dBm) and steps the amplitude up by
 30 % until P_rcv passes +10 dBm. Five bisection steps then find +10 dBm
 within 0.05 dB, and the end point is read at a settled point, never
-interpolated. Every settled point at or under +10.05 dBm counts. From its
+interpolated. Every settled point at or under +10.05 dBm counts. A second
+curve then drives the block at 2 GHz into 2 kOhm at the two highest
+amplitudes of `pce2g`'s grid, 1.190 and 1.4 V, which reach +14 to +16 dBm.
+The pair voltage rises with the drive, so these two hold the largest that
+`pce2g` applies, and the `stress` row holds every drive of a spec deck
+(`stress.test stress-2g-drives` checks the amplitudes against `pce2g.sp`).
+The deck prints its figures only when the bisection closes and both 2 GHz
+points settle. From its
 settled state the deck runs one more period and takes, in each stage, the
 largest |V| over that period between each two of the nets X, Y, LO and HI.
 These six pairs hold every terminal pair of the stage's four transistors,
@@ -427,6 +532,23 @@ the devices from the netlist that the run simulated, so the twin also checks
 the deck's table of stage nets. The two agree within 0.1 %, or the command
 fails with `twin MISS` (`tcl/abers/stress.tcl`, `tests/stress.test`).
 
+With the 2 GHz points (extracted, `signoff run` on commit 569c8b0):
+
+| corner | 953 MHz, up to +10 dBm (V) | 2 GHz at va 1.190 V (V) | 2 GHz at va 1.4 V (V) | P_rcv at 1.4 V (dBm) | set by | margin to 1.6 V |
+|---|---|---|---|---|---|---|
+| tt | 1.056 | 1.168 | 1.232 | +15.26 | S4 MN1 d-g (X4, Y4) | 0.368 V |
+| ss | 1.068 | 1.225 | 1.302 (worst) | +15.96 | S4 MN1 d-g (X4, Y4) | 0.298 V |
+| ff | 1.054 | 1.120 | 1.181 | +14.41 | S3 MN1 d-g (X3, Y3) | 0.419 V |
+
+The margin is least at ss at the highest 2 GHz drive, 0.298 V (19 % of the
+limit), where X4 swings against Y4 by 1.302 V; at 953 MHz it is 0.53 V. The
+forward bias there is 0.955 V (S1 MP2, Y1 against VSS). The two 2 GHz points
+add 106 periods at 2 GHz a corner (52 each to settle from the +10 dBm state,
+and one for the stress), about 4 s of CPU a corner.
+
+Before the 2 GHz points, on commit fbe2341 and the sizes of its time, the
+953 MHz sweep gave on both netlists:
+
 | corner | max_pair_v sch (V) | max_pair_v ext (V) | set by (ext, deck) | max_fwd_v sch (V) | max_fwd_v ext (V) | limit | state |
 |---|---|---|---|---|---|---|---|
 | tt | 1.090 | 1.091 | S3 MN1 d-g (X3, Y3) | 0.9319 | 0.9322 | <= 1.6 V | met |
@@ -434,7 +556,7 @@ fails with `twin MISS` (`tcl/abers/stress.tcl`, `tests/stress.test`).
 | ff | 1.085 | 1.087 | S1 MN1 d-g (X1, Y1) | 0.9306 | 0.9310 | | met |
 
 The largest pair is always X against Y of one stage, the gate-to-drain
-voltage of its devices, with 0.49 V of margin. The Tcl twin met at every run
+voltage of its devices, with 0.49 V of margin at 953 MHz then. The Tcl twin met at every run
 with a ratio of 1.00000. On the extracted netlist it names Magic's devices
 (for example `xm4 d-g` at tt).
 
@@ -486,14 +608,34 @@ stretch row is missed at every corner. It stands on `signoff/pending` as
 ### LDCF gain
 
 `benches/sbgain.sp` holds both blocks, `rect` on the sources of
-`benches/pce.inc` and `rect_sb` on those of `benches/lane_sb.inc`. Curve 0
-drives `rect` and curve 1 drives `rect_sb` over pce953's grid (six amplitudes
-from 0.42 to 0.95 V) at T/150, each with the cycle rule, while the other
-block rests undriven. Both peaks follow pce953's rule. Under signoff, the
+`benches/pce.inc` and `rect_sb` on those of `benches/lane_sb.inc`. Its one
+curve (lane 2) drives both at the same amplitude in one transient over
+pce953's grid (six amplitudes from 0.42 to 0.95 V) at T/150, with the cycle
+rule. A point is settled when both blocks are, and where `rect_sb` falls into
+its slow cycle the windows become whole cycles of it for both. Both peaks
+follow pce953's rule. Under signoff, the
 bench's `cells.spice` holds both blocks as extracted by the project (its
 header reads "rect, extracted by the project" and "rect_sb, extracted by the
 project" at every corner of the CI runs of fbe2341 and later), so neither is
 the schematic.
+
+Both blocks in one pass (extracted, `signoff run` on commit 569c8b0):
+
+| corner | rect (%) | rect_sb (%) | gain (points) | cycle of rect_sb | limit | state |
+|---|---|---|---|---|---|---|
+| tt | 74.68 | 75.42 | -0.7413 | 75 periods | >= 2 points | missed |
+| ss | 76.03 | 76.27 | -0.2366 | 41 periods | | missed |
+| ff | 73.17 | 73.95 | -0.7823 (worst) | 35 periods | | missed |
+
+The LDCF peak of this pass lies within 0.10 point of `pce953`'s (74.66,
+75.93 and 73.17 %): its windows follow the cycle of `rect_sb` and it runs on
+until both blocks settle, so its points sit a little closer to their end.
+The pass simulated 3,543 periods over the three corners against 5,325 for
+the two curves of commit 3711142, and took 365 s against 501 s of deck time
+(two runs, table in `doc/perf.md`).
+
+Before, on commit fbe2341 and the sizes of its time, curve 0 drove `rect`
+and curve 1 `rect_sb` while the other block rested undriven:
 
 | corner | rect sch (%) | rect ext (%) | rect_sb sch (%) | rect_sb ext (%) | gain sch (points) | gain ext (points) | limit | state |
 |---|---|---|---|---|---|---|---|---|
@@ -501,7 +643,7 @@ the schematic.
 | ss | 74.39 | 74.49 | 75.01 | 74.89 | -0.6169 | -0.3941 | | missed |
 | ff | 72.36 | 72.22 | 73.16 | 72.71 | -0.8003 | -0.4859 | | missed |
 
-The LDCF peaks equal those of `pce953` to four digits. `rect_sb` reaches the
+There the LDCF peaks equal those of `pce953` to four digits. `rect_sb` reaches the
 higher peak at every corner, as the plan's probe foresaw (73.3 % against
 73.8 % at tt on the schematic), so the stretch row is missed and stands on
 `signoff/pending` as `miss:spec:ldcf_gain`. The cycle
@@ -512,8 +654,8 @@ point: 40 periods at va 0.807 V (tt), 37 at 0.95 V (ss) and 74 at 0.685 V
 its parabola's vertex lies 0.83 point (tt, extracted) to 1.58 points (tt,
 schematic) above its best grid point. The best grid points alone give the
 same answer: `rect_sb` leads by 0.63, 1.23 and 0.73 points (extracted, tt,
-ss, ff). A `sbgain` run takes about 5 CPU minutes a corner, because the
-undriven block is still simulated and doubles the cost of every period.
+ss, ff). That run took about 5 CPU minutes a corner, because the undriven
+block was still simulated and doubled the cost of every period.
 
 ## Faults
 
@@ -534,7 +676,7 @@ commit 5d7f20a (`build/signoff/rect/faults/<fault>/run`).
 | `s4_body_to_vss` | the same in S4, whose LO is VMID | spec:discharge_1v0 | listed miss: 25.72 nA tt, 3.642 nA ss, 123.3 nA ff |
 | `pmos_tenth_width_953m` | MP1 of S4 at a tenth of its width (4 um in five fingers), in schematic and layout | spec:pce_953m_10k | listed miss: 69.12 % tt, 68.25 % ss, 69.27 % ff (healthy 73.43, 74.49, 72.22 %) |
 | `pmos_tenth_width_2g` | the same patch | spec:pce_2g_2k | listed miss: 46.43 % tt, 41.16 % ss, 51.22 % ff (healthy 59.14, 55.93, 63.01 %) |
-| `prcv_peak` | the Tcl integral keeps the peak of v*i in place of its mean | `make prcv-probe` must fail and print `twin MISS` | caught: ratios 4.576 (953 MHz) and 3.587 (2 GHz), schematic, tt |
+| `prcv_peak` | the twin keeps the peak of -v*i in place of the power at the fundamental | `make prcv-probe` must fail and print `twin MISS` | caught: ratios 12.13 (50 kOhm), 5.285 (953 MHz) and 3.904 (2 GHz), schematic, tt (commit 569c8b0) |
 
 The weak PMOS of `pmos_tenth_width` matches its schematic, but its short
 fingers leave less room than the drawn routing needs, so the faulted layout
