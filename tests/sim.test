@@ -232,6 +232,13 @@ test sim-rows-unbounded {a row whose bound is not a number fails} -body {
     abers::sim::bench pce953 [limits_copy unbounded {pce_953m_10k min "\"thirty\""}]
 } -returnCodes error -match glob -result {*row pce_953m_10k has min 'thirty', not a number}
 
+test sim-rows-cli {a bound changed on a copy reaches the table that abers sim prints} -body {
+    set config [limits_copy cli {discharge_1v0 max 150}]
+    set r [run $tmp [list $kit ABERS_BUILD=[file join $tmp rows_cli]] sim rect -bench leak -corners tt -netlist sch -config $config]
+    list [dict get $r code] [regexp -line {^tt +\S+ +- +<= 150 +met +-$} [dict get $r out]] \
+        [regexp {row discharge_1v0} [dict get $r out]]
+} -result {0 1 1}
+
 # --- decks --------------------------------------------------------------------
 
 test sim-deck-rules {the bench decks start with a title and hold no models or cells} -body {

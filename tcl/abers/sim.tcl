@@ -545,7 +545,7 @@ proc ::abers::sim::reason {text} {
 proc ::abers::sim::rect {args} {
     set options [options $args]
     set cell [dict get $options cell]
-    set spec [bench [dict get $options bench]]
+    set spec [bench [dict get $options bench] [dict get $options config]]
     set corners [dict get $options corners]
     set kinds [dict get $options kinds]
     set wall [expr {[dict exists $spec wall_s] ? [dict get $spec wall_s] : $::abers::spice::wall_s}]
