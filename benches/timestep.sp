@@ -8,22 +8,26 @@ XDUT rfp rfn vdd vmid 0 rect
 * Plan of one point of each spec deck, at its own step and again at half of it
 * Each halved point starts from the settled state of the point before it.
 * The points lie near the peak PCE at 953 MHz and 2 GHz, near VDC = 0.6 V
-* into 50 kOhm, near the peak PCE of rect_sb (sbgain, lane 1), near +10 dBm
-* at 953 MHz (stress and selflimit) and at the highest 2 GHz drive of the
-* stress deck (va 1.4 V, about +15 dBm). They settle to 0.05 %, a tenth of the
-* spec decks' tolerance, because a move of 0.1 % could not be told from what
-* 0.5 % leaves.
+* into 50 kOhm, near +10 dBm at 953 MHz (stress and selflimit), at the
+* highest 2 GHz drive of the stress deck (va 1.4 V, about +15 dBm) and near
+* the peak PCE of rect_sb (sbgain, lane 1). They settle to 0.05 %, a tenth of
+* the spec decks' tolerance, because a move of 0.1 % could not be told from
+* what 0.5 % leaves.
+* The first point of a lane starts from the hand estimate and can be taken
+* for settled on a state that moves once the drive changes (0.54 % of VDC at
+* the 953 MHz point, tt, extracted; doc/rect.md, Time step), so each lane
+* begins with a warm-up point at another amplitude whose figures are not used.
 .control
 setplot const
-compose plan_freq values 953e6 953e6 2e9 2e9 953e6 953e6 953e6 953e6 953e6 953e6 2e9 2e9
-compose plan_r_load values 10e3 10e3 2e3 2e3 50e3 50e3 10e3 10e3 10e3 10e3 2e3 2e3
-compose plan_step_div values 150 300 100 200 100 200 150 300 100 200 100 200
-compose plan_window values 30 30 13 13 150 150 30 30 30 30 13 13
-compose plan_cap values 3000 3000 3000 3000 12000 12000 3000 3000 3000 3000 3000 3000
-compose plan_tol values 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005
-compose plan_grid_n values 1 1 1 1 1 1 1 1 1 1 1 1
-compose plan_grid_lo values 0.58 0.58 0.86 0.86 0.275 0.275 0.62 0.62 1.4 1.4 1.4 1.4
-compose plan_grid_hi values 0.58 0.58 0.86 0.86 0.275 0.275 0.62 0.62 1.4 1.4 1.4 1.4
+compose plan_freq values 953e6 953e6 953e6 2e9 2e9 953e6 953e6 953e6 953e6 2e9 2e9 953e6 953e6 953e6
+compose plan_r_load values 10e3 10e3 10e3 2e3 2e3 50e3 50e3 10e3 10e3 2e3 2e3 10e3 10e3 10e3
+compose plan_step_div values 150 150 300 100 200 100 200 100 200 100 200 150 150 300
+compose plan_window values 30 30 30 13 13 150 150 30 30 13 13 30 30 30
+compose plan_cap values 3000 3000 3000 3000 3000 12000 12000 3000 3000 3000 3000 3000 3000 3000
+compose plan_tol values 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005
+compose plan_grid_n values 1 1 1 1 1 1 1 1 1 1 1 1 1 1
+compose plan_grid_lo values 0.5 0.58 0.58 0.86 0.86 0.275 0.275 1.4 1.4 1.4 1.4 0.55 0.62 0.62
+compose plan_grid_hi values 0.5 0.58 0.58 0.86 0.86 0.275 0.275 1.4 1.4 1.4 1.4 0.55 0.62 0.62
 let n_plan = length(plan_freq)
 let plan_bis_kind = vector(n_plan)*0
 let plan_bis_target = vector(n_plan)*0
@@ -32,8 +36,8 @@ let plan_bis_start = vector(n_plan)*0
 let plan_bis_ratio = vector(n_plan)*0
 let plan_bis_tries = vector(n_plan)*0
 let plan_bis_n = vector(n_plan)*0
-compose plan_cycles values 0 0 0 0 0 0 1 1 0 0 0 0
-compose plan_lane values 0 0 0 0 0 0 1 1 0 0 0 0
+compose plan_cycles values 0 0 0 0 0 0 0 0 0 0 0 1 1 1
+compose plan_lane values 0 0 0 0 0 0 0 0 0 0 0 1 1 1
 let plan_bis_power = 0*plan_freq
 let plan_bis_width = 0*plan_freq
 let plan_vdc_per_va = 5.6
@@ -48,32 +52,32 @@ let stress_dbm_max = 100
 * Print how far each figure moved
 * A point that did not settle leaves its figures unprinted.
 .control
-if res_settled[0] eq 1 and res_settled[1] eq 1
-  let pce953_step_pts = abs(res_pce[1] - res_pce[0])
-  let vdc953_step_pct = 100*abs(res_vdc[1]/res_vdc[0] - 1)
+if res_settled[1] eq 1 and res_settled[2] eq 1
+  let pce953_step_pts = abs(res_pce[2] - res_pce[1])
+  let vdc953_step_pct = 100*abs(res_vdc[2]/res_vdc[1] - 1)
   print pce953_step_pts vdc953_step_pct
 end
-if res_settled[2] eq 1 and res_settled[3] eq 1
-  let pce2g_step_pts = abs(res_pce[3] - res_pce[2])
+if res_settled[3] eq 1 and res_settled[4] eq 1
+  let pce2g_step_pts = abs(res_pce[4] - res_pce[3])
   print pce2g_step_pts
 end
-if res_settled[4] eq 1 and res_settled[5] eq 1
-  let prcv50k_step_pct = 100*abs(res_prcv[5]/res_prcv[4] - 1)
-  let vdc50k_step_pct = 100*abs(res_vdc[5]/res_vdc[4] - 1)
+if res_settled[5] eq 1 and res_settled[6] eq 1
+  let prcv50k_step_pct = 100*abs(res_prcv[6]/res_prcv[5] - 1)
+  let vdc50k_step_pct = 100*abs(res_vdc[6]/res_vdc[5] - 1)
   print prcv50k_step_pct vdc50k_step_pct
 end
-if res_settled[6] eq 1 and res_settled[7] eq 1
-  let pce953sb_step_pts = abs(res_pce[7] - res_pce[6])
-  print pce953sb_step_pts
-end
-if res_settled[8] eq 1 and res_settled[9] eq 1
-  let vdc10dbm_step_pct = 100*abs(res_vdc[9]/res_vdc[8] - 1)
-  let stress_step_pct = 100*abs(res_pair[9]/res_pair[8] - 1)
+if res_settled[7] eq 1 and res_settled[8] eq 1
+  let vdc10dbm_step_pct = 100*abs(res_vdc[8]/res_vdc[7] - 1)
+  let stress_step_pct = 100*abs(res_pair[8]/res_pair[7] - 1)
   print vdc10dbm_step_pct stress_step_pct
 end
-if res_settled[10] eq 1 and res_settled[11] eq 1
-  let stress2g_step_pct = 100*abs(res_pair[11]/res_pair[10] - 1)
+if res_settled[9] eq 1 and res_settled[10] eq 1
+  let stress2g_step_pct = 100*abs(res_pair[10]/res_pair[9] - 1)
   print stress2g_step_pct
+end
+if res_settled[12] eq 1 and res_settled[13] eq 1
+  let pce953sb_step_pts = abs(res_pce[13] - res_pce[12])
+  print pce953sb_step_pts
 end
 .endc
 

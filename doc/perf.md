@@ -40,11 +40,21 @@ CI budget counts. The older runs were made on a machine of 2 cores.
 
 The budget is 60 minutes for `.ci/run` and 30 minutes for `signoff run` on
 2 cores. The spec decks take most of it: the
-50 kOhm deck needs 450 to 2,850 periods a point (7 to 9 points a corner with
-aimed points, 8 to 11 with steps of 6 %), `sbgain` simulates the undriven
-block beside the driven one, which doubles the cost of its every period, and
+50 kOhm deck needs 600 to 2,250 periods a point (6 to 9 points a corner with
+aimed points), `sbgain` simulates both blocks in every period, and
 the two faults of the tenth-width PMOS run the 953 MHz and 2 GHz decks again
 at three corners.
+
+The settling rule of two ratios (commit 569c8b0) needs four windows a point
+where one ratio needed three, and more where the ratio creeps up. Over the
+spec decks other than `sbgain` it added 16 % of simulated periods (41,741
+against 35,653 at three corners, of which 318 are the new 2 GHz stress
+points). `sbgain` driving both blocks in one pass simulates 3,543 periods of
+both where its two curves took 5,325, a third less. The spec decks' time
+rose by 10 % in all (1,903 s against 1,733 s, summed over decks and
+corners). The 50 kOhm point added to `prcv_probe` costs about 20 s of the
+fault `prcv_peak`, which runs it at tt on the schematic (32 s in all,
+run `rect-prcv_probe-sch-tt-0-78707de`).
 Merging the fingers of the extracted netlist is what brings the run within
 the budget; with Magic's netlist as it is written, the spec decks alone would
 take about eight times as long.
