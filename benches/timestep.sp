@@ -13,21 +13,22 @@ XDUT rfp rfn vdd vmid 0 rect
 * the peak PCE of rect_sb (sbgain, lane 1). They settle to 0.05 %, a tenth of
 * the spec decks' tolerance, because a move of 0.1 % could not be told from
 * what 0.5 % leaves.
-* The first point of a lane starts from the hand estimate and can be taken
-* for settled on a state that moves once the drive changes (0.54 % of VDC at
-* the 953 MHz point, tt, extracted; doc/rect.md, Time step), so each lane
-* begins with a warm-up point at another amplitude whose figures are not used.
+* A point at 953 MHz into 10 kOhm can be taken for settled and then drop by
+* half a per cent a few windows later (doc/rect.md, Time step), so each lane
+* begins with a hold point at its pair's amplitude and step that runs 600
+* periods whatever it reads (a tolerance that never settles); its figures
+* are not used.
 .control
 setplot const
 compose plan_freq values 953e6 953e6 953e6 2e9 2e9 953e6 953e6 953e6 953e6 2e9 2e9 953e6 953e6 953e6
 compose plan_r_load values 10e3 10e3 10e3 2e3 2e3 50e3 50e3 10e3 10e3 2e3 2e3 10e3 10e3 10e3
 compose plan_step_div values 150 150 300 100 200 100 200 100 200 100 200 150 150 300
 compose plan_window values 30 30 30 13 13 150 150 30 30 13 13 30 30 30
-compose plan_cap values 3000 3000 3000 3000 3000 12000 12000 3000 3000 3000 3000 3000 3000 3000
-compose plan_tol values 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005
+compose plan_cap values 600 3000 3000 3000 3000 12000 12000 3000 3000 3000 3000 600 3000 3000
+compose plan_tol values 1e-9 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 1e-9 0.0005 0.0005
 compose plan_grid_n values 1 1 1 1 1 1 1 1 1 1 1 1 1 1
-compose plan_grid_lo values 0.5 0.58 0.58 0.86 0.86 0.275 0.275 1.4 1.4 1.4 1.4 0.55 0.62 0.62
-compose plan_grid_hi values 0.5 0.58 0.58 0.86 0.86 0.275 0.275 1.4 1.4 1.4 1.4 0.55 0.62 0.62
+compose plan_grid_lo values 0.58 0.58 0.58 0.86 0.86 0.275 0.275 1.4 1.4 1.4 1.4 0.62 0.62 0.62
+compose plan_grid_hi values 0.58 0.58 0.58 0.86 0.86 0.275 0.275 1.4 1.4 1.4 1.4 0.62 0.62 0.62
 let n_plan = length(plan_freq)
 let plan_bis_kind = vector(n_plan)*0
 let plan_bis_target = vector(n_plan)*0
@@ -36,7 +37,7 @@ let plan_bis_start = vector(n_plan)*0
 let plan_bis_ratio = vector(n_plan)*0
 let plan_bis_tries = vector(n_plan)*0
 let plan_bis_n = vector(n_plan)*0
-compose plan_cycles values 0 0 0 0 0 0 0 0 0 0 0 1 1 1
+compose plan_cycles values 0 0 0 0 0 0 0 0 0 0 0 0 1 1
 compose plan_lane values 0 0 0 0 0 0 0 0 0 0 0 1 1 1
 let plan_bis_power = 0*plan_freq
 let plan_bis_width = 0*plan_freq

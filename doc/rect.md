@@ -392,30 +392,56 @@ linear stand-in.
 
 `benches/timestep.sp` settles one point of each deck at the deck's step and
 again at half of it, both to 0.05 % so that the move is not lost in what the
-0.5 % rule leaves. The point of `sbgain` is on `rect_sb`, the block whose
-figures move most with the step, in the second lane with the cycle rule. The
-figures come from `abers sim rect -bench timestep -netlist ext` at tt, run
-`rect-timestep-ext-tt-0-fbe2341-dirty` (the tree differed from commit fbe2341
-only in this file; 7 min 52 s of CPU). The column for `rect_sb` at the other
-points comes from the older run `rect_sb-timestep-ext-tt-0-5d7f20a`, made
-with `-bias sb`, which the bench now refuses because it holds both blocks.
+0.5 % rule leaves. Each lane begins with a warm-up point at another
+amplitude, so that no pair starts from the hand estimate. The point of
+`sbgain` is on `rect_sb`, the block whose figures move most with the step,
+in the second lane with the cycle rule. The figures come from
+`abers sim rect -bench timestep -netlist both` at tt, runs
+`rect-timestep-{sch,ext}-tt-0-c58b5a1` (8 min 37 s and 7 min 30 s of CPU).
 
-| point | figure | rect | rect_sb | limit |
-|---|---|---|---|---|
-| 953 MHz, 10 kOhm, va 0.58 V, T/150 to T/300 (pce953) | PCE (points) | 0.03927 | 0.00274 | 0.1 |
-| | VDC (%) | 0.0218 | 0.007707 | 0.1 |
-| 2 GHz, 2 kOhm, va 0.86 V, T/100 to T/200 (pce2g) | PCE (points) | 0.02367 | 0.04243 | 0.1 |
-| 953 MHz, 50 kOhm, va 0.275 V, T/100 to T/200 (sens50k) | VDC (%) | 0.08434 | 0.06499 | 0.1 |
-| | P_rcv (%) | 0.006568 | 0.07781 | |
-| 953 MHz, 10 kOhm, va 0.62 V, T/150 to T/300 (sbgain) | PCE (points) | | 0.02326 | 0.1 |
-| 953 MHz, 10 kOhm, va 1.4 V (+9.9 dBm), T/100 to T/200 (stress, selflimit) | VDC (%) | 0.001657 | | 0.1 |
-| | max_pair_v (%) | 0.03383 | | 0.1 |
+| point | figure | schematic | extracted | limit | state |
+|---|---|---|---|---|---|
+| 953 MHz, 10 kOhm, va 0.58 V, T/150 to T/300 (pce953, sbgain) | PCE (points) | 0.007888 | 0.1784 | 0.1 | missed, extracted |
+| | VDC (%) | 0.003851 | 0.5423 | 0.1 | missed, extracted |
+| 2 GHz, 2 kOhm, va 0.86 V, T/100 to T/200 (pce2g) | PCE (points) | 0.04873 | 0.001813 | 0.1 | met |
+| 953 MHz, 50 kOhm, va 0.275 V, T/100 to T/200 (sens50k) | VDC (%) | 0.1155 | 0.1004 | 0.1 | missed |
+| | P_rcv (%) | 0.03327 | 0.0006899 | | |
+| 953 MHz, 10 kOhm, va 0.62 V, rect_sb, T/150 to T/300 (sbgain) | PCE (points) | 0.1526 | 0.0298 | 0.1 | missed, schematic |
+| 953 MHz, 10 kOhm, va 1.4 V (+10.9 dBm), T/100 to T/200 (stress, selflimit) | VDC (%) | 0.001717 | 0.0009867 | 0.1 | met |
+| | max_pair_v (%) | 0.008258 | 0.01527 | 0.1 | met |
+| 2 GHz, 2 kOhm, va 1.4 V (+15.3 dBm), T/100 to T/200 (stress) | max_pair_v (%) | 0.001954 | 0.0204 | 0.1 | met |
 
-At T/100 the 953 MHz point moved by 0.117 point of PCE from T/100 to T/200
-(run `rect-timestep-ext-tt-0-a933100-dirty`), over the 0.1 point that the
-rule allows, so `pce953.sp` and `sbgain.sp` run at T/150. Near +10 dBm the
-output is clamped and the figures hardly move, so `stress.sp` and
-`selflimit.sp` run at T/100.
+The rule held at every point on the sizes of commit fbe2341 (run
+`rect-timestep-ext-tt-0-fbe2341-dirty`); on the present sizes (commit
+97ab724 and later) three points miss it, and they stand on
+`signoff/pending`:
+
+- At the 953 MHz point on the extracted netlist, T/150 holds two states.
+  Approached from a lower amplitude the point settles at VDC 3.4803 V; run
+  on at T/300 it falls to 3.4614 V, and a probe run back at T/150 from that
+  state stays at 3.4619 V. T/200, T/300 and T/600 all give 3.4613 to
+  3.4616 V, and T/200 started from the upper state falls to 3.4616 V. The
+  spec decks at T/150 read the upper state: `pce953`'s grid point at
+  0.582 V gives 3.491 V. This is worth 0.18 point of PCE against a margin
+  of 43 points (`miss:bench:timestep_pce953_ext`). The probe ran the deck of
+  the extracted run with its plan set to those steps, by a script outside
+  abers (`/tmp/p16/stepprobe`, outside the repository).
+- At the 50 kOhm point VDC moves by 0.1155 % (schematic) and 0.1004 %
+  (extracted). Two points settled to 0.05 % each can differ by 0.1 %, so
+  this move cannot be told from settling (`miss:bench:timestep_vdc50k`).
+- At the `rect_sb` point the schematic moves 0.15 point; the extracted
+  block, which signoff judges, moves 0.03 point
+  (`miss:bench:timestep_sb_sch`).
+
+On the sizes of commit fbe2341 the 953 MHz point moved by 0.117 point from
+T/100 to T/200 (run `rect-timestep-ext-tt-0-a933100-dirty`), so `pce953.sp`
+and `sbgain.sp` run at T/150. Near +10 dBm the output is clamped and the
+figures hardly move, so `stress.sp` and `selflimit.sp` run at T/100.
+
+The first run of the deck without warm-up points (commit 8304ff2) showed
+how a first point can mislead: the 953 MHz point, started from the hand
+estimate at T/150, was taken for settled at 3.4803 V and then fell by
+0.54 % at the next point (`miss:bench:first_point_state`).
 
 ### Cost of a settled point
 
