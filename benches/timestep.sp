@@ -15,20 +15,20 @@ XDUT rfp rfn vdd vmid 0 rect
 * what 0.5 % leaves.
 * A point at 953 MHz into 10 kOhm can be taken for settled and then drop by
 * half a per cent a few windows later (doc/rect.md, Time step), so each lane
-* begins with a hold point at its pair's amplitude and step that runs 600
-* periods whatever it reads (a tolerance that never settles); its figures
-* are not used.
+* and the 50 kOhm pair begin with a hold point at the pair's amplitude and
+* step, which runs 600 periods (3,000 at 50 kOhm) whatever it reads: its
+* tolerance never settles, and its figures are not used.
 .control
 setplot const
-compose plan_freq values 953e6 953e6 953e6 2e9 2e9 953e6 953e6 953e6 953e6 2e9 2e9 953e6 953e6 953e6
-compose plan_r_load values 10e3 10e3 10e3 2e3 2e3 50e3 50e3 10e3 10e3 2e3 2e3 10e3 10e3 10e3
-compose plan_step_div values 150 150 300 100 200 100 200 100 200 100 200 150 150 300
-compose plan_window values 30 30 30 13 13 150 150 30 30 13 13 30 30 30
-compose plan_cap values 600 3000 3000 3000 3000 12000 12000 3000 3000 3000 3000 600 3000 3000
-compose plan_tol values 1e-9 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 1e-9 0.0005 0.0005
-compose plan_grid_n values 1 1 1 1 1 1 1 1 1 1 1 1 1 1
-compose plan_grid_lo values 0.58 0.58 0.58 0.86 0.86 0.275 0.275 1.4 1.4 1.4 1.4 0.62 0.62 0.62
-compose plan_grid_hi values 0.58 0.58 0.58 0.86 0.86 0.275 0.275 1.4 1.4 1.4 1.4 0.62 0.62 0.62
+compose plan_freq values 953e6 953e6 953e6 2e9 2e9 953e6 953e6 953e6 953e6 953e6 2e9 2e9 953e6 953e6 953e6
+compose plan_r_load values 10e3 10e3 10e3 2e3 2e3 50e3 50e3 50e3 10e3 10e3 2e3 2e3 10e3 10e3 10e3
+compose plan_step_div values 150 150 300 100 200 100 100 200 100 200 100 200 150 150 300
+compose plan_window values 30 30 30 13 13 150 150 150 30 30 13 13 30 30 30
+compose plan_cap values 600 3000 3000 3000 3000 3000 12000 12000 3000 3000 3000 3000 600 3000 3000
+compose plan_tol values 1e-9 0.0005 0.0005 0.0005 0.0005 1e-9 0.0005 0.0005 0.0005 0.0005 0.0005 0.0005 1e-9 0.0005 0.0005
+compose plan_grid_n values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1
+compose plan_grid_lo values 0.58 0.58 0.58 0.86 0.86 0.275 0.275 0.275 1.4 1.4 1.4 1.4 0.62 0.62 0.62
+compose plan_grid_hi values 0.58 0.58 0.58 0.86 0.86 0.275 0.275 0.275 1.4 1.4 1.4 1.4 0.62 0.62 0.62
 let n_plan = length(plan_freq)
 let plan_bis_kind = vector(n_plan)*0
 let plan_bis_target = vector(n_plan)*0
@@ -37,8 +37,8 @@ let plan_bis_start = vector(n_plan)*0
 let plan_bis_ratio = vector(n_plan)*0
 let plan_bis_tries = vector(n_plan)*0
 let plan_bis_n = vector(n_plan)*0
-compose plan_cycles values 0 0 0 0 0 0 0 0 0 0 0 0 1 1
-compose plan_lane values 0 0 0 0 0 0 0 0 0 0 0 1 1 1
+compose plan_cycles values 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1
+compose plan_lane values 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1
 let plan_bis_power = 0*plan_freq
 let plan_bis_width = 0*plan_freq
 let plan_vdc_per_va = 5.6
@@ -62,22 +62,22 @@ if res_settled[3] eq 1 and res_settled[4] eq 1
   let pce2g_step_pts = abs(res_pce[4] - res_pce[3])
   print pce2g_step_pts
 end
-if res_settled[5] eq 1 and res_settled[6] eq 1
-  let prcv50k_step_pct = 100*abs(res_prcv[6]/res_prcv[5] - 1)
-  let vdc50k_step_pct = 100*abs(res_vdc[6]/res_vdc[5] - 1)
+if res_settled[6] eq 1 and res_settled[7] eq 1
+  let prcv50k_step_pct = 100*abs(res_prcv[7]/res_prcv[6] - 1)
+  let vdc50k_step_pct = 100*abs(res_vdc[7]/res_vdc[6] - 1)
   print prcv50k_step_pct vdc50k_step_pct
 end
-if res_settled[7] eq 1 and res_settled[8] eq 1
-  let vdc10dbm_step_pct = 100*abs(res_vdc[8]/res_vdc[7] - 1)
-  let stress_step_pct = 100*abs(res_pair[8]/res_pair[7] - 1)
+if res_settled[8] eq 1 and res_settled[9] eq 1
+  let vdc10dbm_step_pct = 100*abs(res_vdc[9]/res_vdc[8] - 1)
+  let stress_step_pct = 100*abs(res_pair[9]/res_pair[8] - 1)
   print vdc10dbm_step_pct stress_step_pct
 end
-if res_settled[9] eq 1 and res_settled[10] eq 1
-  let stress2g_step_pct = 100*abs(res_pair[10]/res_pair[9] - 1)
+if res_settled[10] eq 1 and res_settled[11] eq 1
+  let stress2g_step_pct = 100*abs(res_pair[11]/res_pair[10] - 1)
   print stress2g_step_pct
 end
-if res_settled[12] eq 1 and res_settled[13] eq 1
-  let pce953sb_step_pts = abs(res_pce[13] - res_pce[12])
+if res_settled[13] eq 1 and res_settled[14] eq 1
+  let pce953sb_step_pts = abs(res_pce[14] - res_pce[13])
   print pce953sb_step_pts
 end
 .endc
