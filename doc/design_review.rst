@@ -288,6 +288,8 @@ the POR and the LDCF study, which are not built yet.
        ``abers sim rect -bench settle50k`` and the table of
        ``doc/rect.md`` (Settling); the sensitivity of ``signoff run`` before
        and after (27.20, 31.83, 23.27 uW against 27.21, 31.83, 23.27 uW).
+       Open: a point near the 953 MHz peak can fall by half a per cent after
+       it was taken for settled (``miss:bench:late_drop``).
    * - T2
      - The P_rcv twin integrated the same samples over the same span as the
        deck, so it shared every error of the deck's integral.
@@ -333,7 +335,10 @@ the POR and the LDCF study, which are not built yet.
      - Stress at 2 GHz only at the two highest amplitudes; ``sbgain`` drives
        both blocks in one pass (lane 2 of ``pce.inc``), which pays for the
        new windows.
-     - CI_E2_FIGURES
+     - ``doc/perf.md``: ``.ci/run`` on 2 cores 30 min 24 s and
+       ``signoff run`` 24 min 58 s at commit 8304ff2, within 60 and 30
+       minutes; ``sbgain`` 3,543 periods in 365 s against 5,325 in 501 s;
+       the 2 GHz stress points about 106 periods a corner.
    * - E3
      - The P_rcv twin cannot see a wrong window: over 29.5 periods the 2f
        ripple of v*i cancels and deck and twin agree exactly.

@@ -6,6 +6,12 @@ CI budget counts. The older runs were made on a machine of 2 cores.
 
 | what | time | run |
 |---|---|---|
+| `.ci/run` on a clean clone, empty HOME, 2 cores | 30 min 24 s | commit 8304ff2: `make test` (391 passed, 0 failed, 2 known misses), `make build` 6 s, `make size-check` 132 s, `abers sim rect -bench pce -short -corners tt` 142 s, `signoff run signoff/rect.toml` 1498 s (SIGNOFF OPEN: drc 160 s, lvs and pex 148 s side by side, spec 993 s, faults 505 s), last line `395 passed, 0 failed`; `abers sim rect -bench timestep` and probe decks ran on cores 2 to 6 throughout |
+| `signoff run signoff/rect.toml`, 2 cores | 24 min 58 s | the same run, within the 30 minutes of the budget. Against commit 8970dfd the spec decks took 71 s more and the faults 179 s more: the tenth-width PMOS runs `pce953` and `pce2g` again under the rule of two ratios, and `prcv_peak` runs the new 50 kOhm point |
+| `signoff run signoff/rect.toml`, cores 2 to 7 of 8 | 12 min 52 s | commit 569c8b0 (SIGNOFF OPEN: spec 353 s, faults 419 s); other runs on cores 0 and 1 |
+| spec decks of that run, three corners each, against the CI run of commit 3711142 on 8 cores | `pce953` 7,350 periods in 374 s (6,360 in 305 s), `pce2g` 1,144 in 56 s (1,014 in 45 s), `sens50k` 24,300 in 768 s (20,550 in 617 s), `stress` 4,177 in 156 s (3,559 in 124 s), `selflimit` 4,770 in 184 s (4,170 in 142 s), `sbgain` 3,543 in 365 s (5,325 in 501 s) | periods counted from the window lines of `build/signoff/rect/spec/<deck>/<corner>/run.log` (a stress period counts one), time from the deck's start to its log's last write |
+| `abers sim rect -bench settle50k -corners ss -netlist ext` | 9 min 55 s of CPU | run `rect-settle50k-ext-ss-0-725977e` (five points, two of 6,000 periods) |
+| `abers sim rect -bench prcv_probe -corners "tt ss ff"`, both netlists | 32 to 74 s of CPU a run | runs `rect-prcv_probe-{sch,ext}-{tt,ss,ff}-0-78707de` |
 | `.ci/run` on a clean clone, empty HOME, 2 cores | 25 min 32 s | commit 8970dfd: `make test` (369 passed, 0 failed, 2 known misses), `make build` 8 s, `make size-check` 120 s, `abers sim rect -bench pce -short -corners tt` 122 s, `signoff run signoff/rect.toml` 1248 s (SIGNOFF OPEN: drc 112 s, lvs 107 s and pex 106 s side by side, spec 922 s with the stretch row of ff at 85 C, faults 326 s), last line `373 passed, 0 failed`; no other run on the machine |
 | `signoff run signoff/rect.toml`, 2 cores | 20 min 48 s | the same run, within the 30 minutes of the budget |
 | `.ci/run` on a clean clone, empty HOME, 2 cores | 23 min 47 s | commit 857e344: `make test` (368 passed, 0 failed, 2 known misses), `make build` 9 s, `make size-check` 115 s, the short study 118 s, `signoff run` 1145 s (drc 110 s, lvs and pex 14 s, spec 815 s, faults 330 s), last line `372 passed, 0 failed`; a short study and test files ran on cores 2 to 7 at times |

@@ -307,6 +307,17 @@ now runs 150 periods where it ran 120 and reads 73.90 % where it read
 bisection ends on steps of under 0.1 % in amplitude, where each point moves
 little and settles from close by.
 
+One case stays open. Near the 953 MHz peak a point can be taken for settled
+and then fall by about half a per cent a few windows later, at the same
+amplitude and step, with no change in the windows before the fall that a
+ratio could read. `pce953`'s grid point at va 0.582 V (tt, extracted) was
+accepted at 3.4914 V and 73.48 % after 120 periods; held on, it fell to
+3.4699 V and 73.33 % within 300 periods, while the grid point at 0.494 V
+rose by 0.13 point. The peak at tt may therefore be off by a few tenths of a
+point, against 43 points of margin (`miss:bench:late_drop`; probe decks made
+from the decks of the runs named here by a script outside abers, which
+the repository does not keep).
+
 `abers sim rect -bench settle50k -corners ss -netlist ext` runs the va
 0.30 V point from above and from below under the deck's rule and again for
 6,000 periods, and prints what was left.
@@ -392,56 +403,42 @@ linear stand-in.
 
 `benches/timestep.sp` settles one point of each deck at the deck's step and
 again at half of it, both to 0.05 % so that the move is not lost in what the
-0.5 % rule leaves. Each lane begins with a warm-up point at another
-amplitude, so that no pair starts from the hand estimate. The point of
-`sbgain` is on `rect_sb`, the block whose figures move most with the step,
-in the second lane with the cycle rule. The figures come from
+0.5 % rule leaves. Each lane, and the 50 kOhm pair, begins with a hold point
+at the pair's amplitude and step, which runs 600 periods (3,000 at
+50 kOhm) whatever it reads, so that both points of a pair start from a
+state that has had time to fall (Settling, `miss:bench:late_drop`). The
+point of `sbgain` is on `rect_sb`, the block whose figures move most with
+the step, in the second lane with the cycle rule. The figures come from
 `abers sim rect -bench timestep -netlist both` at tt, runs
-`rect-timestep-{sch,ext}-tt-0-c58b5a1` (8 min 37 s and 7 min 30 s of CPU).
+`rect-timestep-{sch,ext}-tt-0-bfa6670` (8 min 9 s and 6 min 58 s of CPU).
 
 | point | figure | schematic | extracted | limit | state |
 |---|---|---|---|---|---|
-| 953 MHz, 10 kOhm, va 0.58 V, T/150 to T/300 (pce953, sbgain) | PCE (points) | 0.007888 | 0.1784 | 0.1 | missed, extracted |
-| | VDC (%) | 0.003851 | 0.5423 | 0.1 | missed, extracted |
+| 953 MHz, 10 kOhm, va 0.58 V, T/150 to T/300 (pce953, sbgain) | PCE (points) | 0.007888 | 0.05276 | 0.1 | met |
+| | VDC (%) | 0.003851 | 0.01327 | 0.1 | met |
 | 2 GHz, 2 kOhm, va 0.86 V, T/100 to T/200 (pce2g) | PCE (points) | 0.04873 | 0.001813 | 0.1 | met |
-| 953 MHz, 50 kOhm, va 0.275 V, T/100 to T/200 (sens50k) | VDC (%) | 0.1155 | 0.1004 | 0.1 | missed |
-| | P_rcv (%) | 0.03327 | 0.0006899 | | |
-| 953 MHz, 10 kOhm, va 0.62 V, rect_sb, T/150 to T/300 (sbgain) | PCE (points) | 0.1526 | 0.0298 | 0.1 | missed, schematic |
+| 953 MHz, 50 kOhm, va 0.275 V, T/100 to T/200 (sens50k) | VDC (%) | 0.08817 | 0.07709 | 0.1 | met |
+| | P_rcv (%) | 0.02373 | 0.00387 | | |
+| 953 MHz, 10 kOhm, va 0.62 V, rect_sb, T/150 to T/300 (sbgain) | PCE (points) | 0.003542 | 0.02957 | 0.1 | met |
 | 953 MHz, 10 kOhm, va 1.4 V (+10.9 dBm), T/100 to T/200 (stress, selflimit) | VDC (%) | 0.001717 | 0.0009867 | 0.1 | met |
 | | max_pair_v (%) | 0.008258 | 0.01527 | 0.1 | met |
 | 2 GHz, 2 kOhm, va 1.4 V (+15.3 dBm), T/100 to T/200 (stress) | max_pair_v (%) | 0.001954 | 0.0204 | 0.1 | met |
 
-The rule held at every point on the sizes of commit fbe2341 (run
-`rect-timestep-ext-tt-0-fbe2341-dirty`); on the present sizes (commit
-97ab724 and later) three points miss it, and they stand on
-`signoff/pending`:
-
-- At the 953 MHz point on the extracted netlist, T/150 holds two states.
-  Approached from a lower amplitude the point settles at VDC 3.4803 V; run
-  on at T/300 it falls to 3.4614 V, and a probe run back at T/150 from that
-  state stays at 3.4619 V. T/200, T/300 and T/600 all give 3.4613 to
-  3.4616 V, and T/200 started from the upper state falls to 3.4616 V. The
-  spec decks at T/150 read the upper state: `pce953`'s grid point at
-  0.582 V gives 3.491 V. This is worth 0.18 point of PCE against a margin
-  of 43 points (`miss:bench:timestep_pce953_ext`). The probe ran the deck of
-  the extracted run with its plan set to those steps, by a script outside
-  abers (`/tmp/p16/stepprobe`, outside the repository).
-- At the 50 kOhm point VDC moves by 0.1155 % (schematic) and 0.1004 %
-  (extracted). Two points settled to 0.05 % each can differ by 0.1 %, so
-  this move cannot be told from settling (`miss:bench:timestep_vdc50k`).
-- At the `rect_sb` point the schematic moves 0.15 point; the extracted
-  block, which signoff judges, moves 0.03 point
-  (`miss:bench:timestep_sb_sch`).
+The late drop is not an effect of the step. At T/150 a point accepted at
+VDC 3.4803 V and held on at the same step fell to 3.4619 V; from the held
+state, T/150 and T/300 differ by 0.013 % of VDC and 0.053 point of PCE. T/200
+approached from below also holds the upper value for a while (3.4797 V) and
+falls to 3.4613 V at T/400. Without the hold points the deck read a move of
+0.54 % of VDC and 0.18 point of PCE at the 953 MHz point (extracted) and
+0.15 point at the `rect_sb` point (schematic), each a comparison of a state
+before the drop with one after it (runs `rect-timestep-{sch,ext}-tt-0-c58b5a1`).
+At the 50 kOhm point the hold point brought the move from 0.116 % and 0.100 %
+(run of commit 5d70ec5) to 0.088 % and 0.077 %.
 
 On the sizes of commit fbe2341 the 953 MHz point moved by 0.117 point from
 T/100 to T/200 (run `rect-timestep-ext-tt-0-a933100-dirty`), so `pce953.sp`
 and `sbgain.sp` run at T/150. Near +10 dBm the output is clamped and the
 figures hardly move, so `stress.sp` and `selflimit.sp` run at T/100.
-
-The first run of the deck without warm-up points (commit 8304ff2) showed
-how a first point can mislead: the 953 MHz point, started from the hand
-estimate at T/150, was taken for settled at 3.4803 V and then fell by
-0.54 % at the next point (`miss:bench:first_point_state`).
 
 ### Cost of a settled point
 
