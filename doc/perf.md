@@ -6,6 +6,7 @@ CI budget counts. The older runs were made on a machine of 2 cores.
 
 | what | time | run |
 |---|---|---|
+| `.ci/run` on a clean clone, empty HOME, 2 cores | 34 min 12 s | commit de5f1f6: `make test` (391 passed, 0 failed, 2 known misses), `make build` 9 s, `make size-check` 147 s, `abers sim rect -bench pce -short -corners tt` 155 s, `signoff run signoff/rect.toml` 1687 s (SIGNOFF OPEN: drc 159 s, lvs 13 s and pex 12 s side by side, spec 1174 s, faults 512 s), last line `395 passed, 0 failed`; probe runs and three test writers' ngspice runs used cores 2 to 7 throughout, which slowed the spec decks against the run of commit 8304ff2 |
 | `.ci/run` on a clean clone, empty HOME, 2 cores | 30 min 24 s | commit 8304ff2: `make test` (391 passed, 0 failed, 2 known misses), `make build` 6 s, `make size-check` 132 s, `abers sim rect -bench pce -short -corners tt` 142 s, `signoff run signoff/rect.toml` 1498 s (SIGNOFF OPEN: drc 160 s, lvs and pex 148 s side by side, spec 993 s, faults 505 s), last line `395 passed, 0 failed`; `abers sim rect -bench timestep` and probe decks ran on cores 2 to 6 throughout |
 | `signoff run signoff/rect.toml`, 2 cores | 24 min 58 s | the same run, within the 30 minutes of the budget. Against commit 8970dfd the spec decks took 71 s more and the faults 179 s more: the tenth-width PMOS runs `pce953` and `pce2g` again under the rule of two ratios, and `prcv_peak` runs the new 50 kOhm point |
 | `signoff run signoff/rect.toml`, cores 2 to 7 of 8 | 12 min 52 s | commit 569c8b0 (SIGNOFF OPEN: spec 353 s, faults 419 s); other runs on cores 0 and 1 |
