@@ -9,8 +9,9 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 ABERS   := bin/abers
 SIZE_ARGS := rect -f 953e6 -rl 10k -stages 3 -bias ldcf
+POR_ARGS  := por -rail vdc -trip 1.0 -iq 100n
 
-.PHONY: deps size size-sweep size-check cells views build signoff prcv-probe mc mc-long crossings crossings-mend test demo clean
+.PHONY: deps size size-por size-sweep size-check cells views build signoff signoff-por prcv-probe iq-twin refs-mc mc mc-long crossings crossings-mend crossings-por test demo clean
 
 # install and check the tools
 deps:
@@ -19,9 +20,14 @@ deps:
 # size into cells/, the committed views, with the hand figures against ngspice
 # abers refuses a run folder that exists, so the job's own runs go first.
 PROOF_RUNS := rect-devop-* rect-cinac-* rect-cintran-* rect*-stages-* rect-cc_*
-size:
+size: size-por
 	rm -rf $(addprefix build/runs/,$(PROOF_RUNS))
 	$(ABERS) size $(SIZE_ARGS)
+
+# size the POR into cells/, with its hand figures against ngspice at three corners
+size-por: deps
+	rm -rf build/runs/por-size*
+	$(ABERS) size $(POR_ARGS)
 
 # sweep the candidate sizes at ss and write the choice to cells/sizes.txt
 # Run `make size cells` after it to redraw the views. Outside CI.
@@ -56,8 +62,9 @@ build: views
 # the mismatch that such a fault plants; their copy keeps the healthy merged
 # netlists, which those checks do not read.
 views: deps
-	rm -rf build/runs/rect-devop-* build/cells build/layout
+	rm -rf build/runs/rect-devop-* build/runs/por-size* build/cells build/layout
 	$(ABERS) size $(SIZE_ARGS) -noproof -out build/cells
+	$(ABERS) size $(POR_ARGS) -noproof -out build/cells
 	$(ABERS) size rect -stages 2 -name rect_s2 -blocks -out build/cells/s2
 	$(ABERS) size rect -stages 4 -name rect_s4 -blocks -out build/cells/s4
 	mkdir -p build/layout
@@ -71,10 +78,23 @@ views: deps
 signoff: build
 	$(ABERS) signoff rect
 
+signoff-por: build
+	$(ABERS) signoff por
+
 # the P_rcv twin check on the committed cells, in a folder of its own
 prcv-probe:
 	rm -rf build/prcv_probe
 	ABERS_BUILD=build/prcv_probe $(ABERS) sim rect -bench prcv_probe -corners tt -netlist sch
+
+# the POR's DC current against its ramp twin at tt, in a folder of its own
+iq-twin: deps
+	rm -rf build/iq_twin
+	ABERS_BUILD=build/iq_twin $(ABERS) sim por -bench iq -corners tt
+
+# the POR's candidate references over 30 mismatch samples through signoff
+# Outside CI; doc/por.md.
+refs-mc: build
+	signoff sim signoff/por.toml refs --samples 30 --schematic
 
 # draw the leak bench's mismatch through signoff, schematic and extracted
 # Outside CI, where signoff run's own 30 samples stand; doc/mc-rect.md.
@@ -101,6 +121,17 @@ crossings: build
 	    $(ABERS) sim rect -bench pce953 -corners $$corner -netlist both || failed="$$failed $$corner"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings: pce953 printed no figure at$$failed"; exit 1; fi
+
+# run the POR's benches at -40 C and 85 C and where the MOS corner crosses
+# the resistor and bipolar corners; outside CI, doc/por.md
+POR_CROSSINGS := tt_m40 tt_85 ss_m40 ss_85 ff_m40 ff_85 ss_rbcs ff_rwcs
+crossings-por: build
+	rm -rf $(foreach c,$(POR_CROSSINGS),build/runs/por-trip-sch-$(c)-0-* build/runs/por-iq-sch-$(c)-0-* build/runs/por-iq_ramp-sch-$(c)-0-*)
+	failed=; for corner in $(POR_CROSSINGS); do \
+	    $(ABERS) sim por -bench trip -corners $$corner || failed="$$failed $$corner:trip"; \
+	    $(ABERS) sim por -bench iq -corners $$corner || failed="$$failed $$corner:iq"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings-por: no figure from$$failed"; exit 1; fi
 
 # try the mends of the hot leak on the schematic, outside CI
 # Each width pair, and a longer channel, is sized without the proof into

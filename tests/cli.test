@@ -94,8 +94,8 @@ test cli-signoff-through {abers signoff: signoff's stdout, stderr and exit code,
 } -result {2 2 1 1 1}
 
 test cli-signoff-block {abers signoff of an unknown block: one line, exit 1} -body {
-    result [run $tmp [list $build] signoff por]
-} -result {1 {abers: abers signoff: unknown block 'por'; abers signoff knows rect}}
+    result [run $tmp [list $build] signoff ldo]
+} -result {1 {abers: abers signoff: unknown block 'ldo'; abers signoff knows rect, por}}
 
 test cli-signoff-option {abers signoff with an unknown option: one line, exit 1} -body {
     result [run $tmp [list $build] signoff rect -only lvs]

@@ -321,8 +321,8 @@ test sim-short-leak {-short belongs to the study alone} -body {
 } -result {1 {abers: abers sim rect: -short belongs to the study (-bench pce), not to -bench leak}}
 
 test sim-bad-block {an unknown block: one line, exit 1} -body {
-    refused [run $tmp [list $kit $build] sim por -bench leak]
-} -result {1 {abers: abers sim: unknown block 'por'; abers sim knows rect (rect_sb is -bias sb)}}
+    refused [run $tmp [list $kit $build] sim ldo -bench leak]
+} -result {1 {abers: abers sim: unknown block 'ldo'; abers sim knows rect, por (rect_sb is -bias sb)}}
 
 test sim-no-cells {a -cells folder without the netlists is an error} -setup {
     file mkdir [file join $tmp nocells]

@@ -231,7 +231,7 @@ test size-opt-novalue {an option without a value is an error} -body {
 
 test size-block {an unknown block is an error} -body {
     abers size ldo
-} -returnCodes error -result {abers size: unknown block 'ldo'; abers size knows rect}
+} -returnCodes error -result {abers size: unknown block 'ldo'; abers size knows rect, por}
 
 # --- listed misses ------------------------------------------------------------
 

@@ -6,8 +6,9 @@ namespace eval ::abers::signoff {}
 # signoff's output goes straight to this process's own, and its exit code
 # leaves through an ABERS EXIT error, which bin/abers turns into its own exit.
 proc ::abers::signoff::main {args} {
-    set argv [::abers::block signoff $args rect]
-    set tokens [::abers::options "abers signoff rect" [dict create -config signoff/rect.toml] $argv]
+    set argv [::abers::block signoff $args {rect por}]
+    set block [lindex $args 0]
+    set tokens [::abers::options "abers signoff $block" [dict create -config signoff/$block.toml] $argv]
     if {[auto_execok signoff] eq ""} {
         ::abers::fail "signoff is not on PATH"
     }

@@ -134,7 +134,12 @@ namespace eval ::abers::sim {
 
 # Dispatch on the block
 proc ::abers::sim::main {args} {
-    rect {*}[::abers::block sim $args rect "(rect_sb is -bias sb)"]
+    set rest [::abers::block sim $args {rect por} "(rect_sb is -bias sb)"]
+    if {[lindex $args 0] eq "por"} {
+        ::abers::por::sim {*}$rest
+    } else {
+        rect {*}$rest
+    }
     return
 }
 

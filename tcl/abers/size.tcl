@@ -43,7 +43,12 @@ namespace eval ::abers::size {
 
 # main: `abers size BLOCK ...`.
 proc ::abers::size::main {args} {
-    rect {*}[::abers::block size $args]
+    set rest [::abers::block size $args {rect por}]
+    if {[lindex $args 0] eq "por"} {
+        ::abers::por::size {*}$rest
+    } else {
+        rect {*}$rest
+    }
     return
 }
 

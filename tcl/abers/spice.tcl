@@ -101,7 +101,9 @@ proc ::abers::spice::run_name {cell bench netlist corner index commit} {
     if {$netlist ni {sch ext}} {
         ::abers::fail "run netlist '$netlist' is neither sch nor ext"
     }
-    ::abers::corners::get $corner
+    if {![::abers::corners::known $corner]} {
+        ::abers::corners::get $corner
+    }
     if {![regexp {^([0-9]+|s[0-9]+n[0-9]+)$} $index]} {
         ::abers::fail "run index '$index' is neither a whole number nor a draw sNNnMM"
     }

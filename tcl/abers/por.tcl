@@ -1,0 +1,728 @@
+# por.tcl: abers size por and abers sim por
+
+namespace eval ::abers::por {
+    # Rails that the POR can watch
+    variable rails {vdc}
+
+    # Trips and budgets that abers size por takes
+    # The junction and trip PMOS reach about 0.82 V with the widest trip PMOS
+    # (200 um) and 1.4 V with the narrowest (2 um) at tt.
+    variable trip_range {0.8 1.4}
+    variable iq_range {20e-9 1e-6}
+    variable trip_w_range {2e-6 200e-6}
+
+    # Unit counts of the circuit (doc/por.md, Circuit)
+    # The core pair is 4 to 16 units, so its resistor takes UT ln 4. The trip
+    # PMOS passes md + mh sink units before the trip and md after, a ratio
+    # of 8 that sets the hysteresis.
+    variable units {
+        mn1 4 mn2 16 mp1 2 mp2 2 msp 1 msn 4 me 1 mq 8 md 1 mh 7
+    }
+
+    # Fixed sizes
+    variable fixed {
+        r_w 0.5e-6
+        r_step 10e-6
+        sw_l 1e-6
+        sw_ref_w 20e-6
+        q_a 20e-12
+        q_p 24e-6
+    }
+
+    # The largest hand Iq, just under the trip, is 5 I0; it takes a third of
+    # the budget, which leaves the rest for ff and for mismatch.
+    variable iq_share 3.0
+
+    # Tolerances of each hand figure against the simulated one
+    variable tolerance {
+        i0_na          {rel 0.10 "10 %"}
+        iq_top_na      {rel 0.10 "10 %"}
+        trip_dc_rise_v {abs 0.03 "30 mV"}
+        trip_dc_fall_v {abs 0.03 "30 mV"}
+        hyst_dc_mv     {abs 20 "20 mV"}
+    }
+
+    # rhigh of the kit: width lost at the edges and head resistance of each end
+    variable rhigh_dw 0.04e-6
+    variable rhigh_rz 80e-6
+
+    variable kelvin 273.15
+    variable boltzmann_over_q 8.617333262e-5
+}
+
+# --- abers size por -----------------------------------------------------------
+
+# Parse the options of abers size por
+proc ::abers::por::size_options {argv} {
+    variable rails
+    variable trip_range
+    variable iq_range
+    set o [::abers::options "abers size por" [dict create -rail vdc -trip 1.0 -iq 100n \
+        -name por -out [::abers::path cells]] $argv {-noproof}]
+
+    set rail [dict get $o -rail]
+    if {$rail ni $rails} {
+        ::abers::fail "abers size por: unknown rail '$rail'; the POR watches [join $rails {, }]"
+    }
+    set trip [::abers::units::parse [dict get $o -trip] trip]
+    lassign $trip_range lo hi
+    if {$trip < $lo || $trip > $hi} {
+        ::abers::fail "abers size por: trip [dict get $o -trip] V is out of reach; the junction and trip PMOS give $lo to $hi V"
+    }
+    set iq [::abers::units::parse [dict get $o -iq] iq]
+    if {$iq <= 0} {
+        ::abers::fail "abers size por: iq [dict get $o -iq] must be a positive current"
+    }
+    lassign $iq_range lo hi
+    if {$iq < $lo || $iq > $hi} {
+        ::abers::fail "abers size por: iq [dict get $o -iq] is out of range: needs [::abers::units::fmt $lo] to [::abers::units::fmt $hi] A"
+    }
+    set name [dict get $o -name]
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        ::abers::fail "abers size por: name '$name' is not a cell name (a-z, 0-9, _)"
+    }
+    if {[dict get $o -out] eq ""} {
+        ::abers::fail "abers size por: -out needs a folder"
+    }
+    set tokens [list -rail $rail -trip [dict get $o -trip] -iq [dict get $o -iq]]
+    return [dict create rail $rail trip $trip iq $iq name $name tokens $tokens \
+        out [file normalize [dict get $o -out]] proof [expr {![dict get $o -noproof]}]]
+}
+
+# Size the POR, write its netlist, and compare the hand figures with ngspice
+proc ::abers::por::size {args} {
+    set options [size_options $args]
+    set kit [::abers::spice::kit]
+    set corners [::abers::corners::por_names]
+    foreach corner $corners {
+        ::abers::corners::por_check [dict get $kit models] $corner
+    }
+    set commit [::abers::spice::commit]
+
+    # Measure the reference devices
+    puts "abers size por: reference devices at [join $corners {, }]"
+    set facts [facts $kit $corners $commit]
+
+    # Size and write the cell
+    set sizes [choose $options $facts [dict get $kit models]]
+    set path [file join [dict get $options out] [dict get $options name].spice]
+    ::abers::spit $path [netlist $options $sizes]
+    puts "wrote [::abers::relative $path]"
+
+    # Print the hand figures, and the simulated ones beside them
+    set hand [dict create]
+    foreach corner $corners {
+        dict set hand $corner [hand [dict get $facts $corner] $sizes \
+            [sheet [dict get $kit models] $corner] [::abers::corners::por_get $corner]]
+    }
+    if {![dict get $options proof]} {
+        puts -nonewline [report $options $sizes $hand {}]
+        return
+    }
+    puts "abers size por: proof runs at [join $corners {, }]"
+    set simulated [proof $kit $corners $commit $path]
+    set text [report $options $sizes $hand $simulated]
+    puts -nonewline $text
+    ::abers::spit [::abers::build size por.txt] $text
+    return
+}
+
+# Run the reference deck at each corner; returns corner -> figures
+# The cell is not written yet, so its lines are left out of the deck.
+proc ::abers::por::facts {kit corners commit} {
+    set without_cell {
+        "XDUT vdd 0 rstn por" "* XDUT left out: abers size por runs this deck before it writes the cell"
+        "let por_veb_v = v(xdut.e)\nprint por_veb_v" "* por_veb_v left out with XDUT"
+    }
+    set dirs [dict create]
+    foreach corner $corners {
+        set folder [::abers::spice::run_name por sizerefs sch $corner 0 $commit]
+        set dir [::abers::spice::fresh [::abers::build runs $folder]]
+        ::abers::spice::prepare $dir [deck refs.sp $corner {} $without_cell] $kit
+        dict set dirs $corner $dir
+    }
+    ::abers::spice::run [dict values $dirs] $kit
+    set facts [dict create]
+    dict for {corner dir} $dirs {
+        dict set facts $corner [::abers::spice::read_run $dir \
+            {pnp_veb_v pnp_veb_tenth_v sw_vsg_v sw_vsg_fall_v}]
+    }
+    return $facts
+}
+
+# Run the proof deck on the written cell; returns corner -> figures
+proc ::abers::por::proof {kit corners commit cell} {
+    set dirs [dict create]
+    foreach corner $corners {
+        set folder [::abers::spice::run_name por sizeproof sch $corner 0 $commit]
+        set dir [::abers::spice::fresh [::abers::build runs $folder]]
+        ::abers::spice::prepare $dir [deck por_proof.sp $corner [list $cell]] $kit
+        file copy $cell [file join $dir [file tail $cell]]
+        dict set dirs $corner $dir
+    }
+    ::abers::spice::run [dict values $dirs] $kit
+    set simulated [dict create]
+    dict for {corner dir} $dirs {
+        dict set simulated $corner [::abers::spice::read_run $dir \
+            {i0_na iq_top_na trip_dc_rise_v trip_dc_fall_v hyst_dc_mv}]
+    }
+    return $simulated
+}
+
+# Write a deck of benches/ at a POR corner, with the top rail of the locked corners
+proc ::abers::por::deck {bench corner includes {edits {}}} {
+    set lines [list \
+        "* por [file rootname $bench], corner $corner: written by abers from benches/$bench" \
+        [::abers::corners::por_lines $corner] \
+        ".param vdd=3.0"]
+    foreach path $includes {
+        lappend lines ".include [file tail $path]"
+    }
+    set text [::abers::slurp [::abers::path benches $bench]]
+    dict for {from to} $edits {
+        if {[string first $from $text] < 0} {
+            ::abers::fail "benches/$bench holds no line '$from' to set"
+        }
+        set text [string map [list $from $to] $text]
+    }
+    set body [join [lrange [split $text \n] 1 end] \n]
+    lappend lines "" [::abers::sim::inline $body benches/$bench]
+    return [join $lines \n]
+}
+
+# Read the rhigh sheet resistance of a corner from the kit's cornerRES.lib
+proc ::abers::por::sheet {models corner} {
+    set section [dict get [::abers::corners::por_get $corner] res]
+    set path [file join $models cornerRES.lib]
+    set text [::abers::slurp $path]
+    set pattern "(?wi)^\\s*\\.lib\\s+$section\\s*\$(.*?)^\\s*\\.endl"
+    if {![regexp $pattern $text -> body]} {
+        ::abers::fail "corner $corner: no section $section in $path"
+    }
+    if {![regexp -line {rsh_rhigh\s*=\s*([0-9.eE+-]+)} $body -> rsh]} {
+        ::abers::fail "corner $corner: section $section of $path sets no rsh_rhigh"
+    }
+    return [expr {double($rsh)}]
+}
+
+# Compute the thermal voltage at a temperature in C
+proc ::abers::por::ut {temp_c} {
+    variable kelvin
+    variable boltzmann_over_q
+    return [expr {$boltzmann_over_q * ($temp_c + $kelvin)}]
+}
+
+# Compute the resistance of one rhigh bar
+proc ::abers::por::rhigh {rsh w l} {
+    variable rhigh_dw
+    variable rhigh_rz
+    return [expr {$rsh * $l / ($w - $rhigh_dw) + 2.0 * $rhigh_rz / $w}]
+}
+
+# Compute the hand figures of one corner
+# The core's pair shares its gate and body, so in weak inversion its source
+# resistor holds UT ln(K) whatever the slope factor (doc/por.md).
+proc ::abers::por::hand {facts sizes rsh corner_spec} {
+    variable units
+    variable fixed
+    set ut [ut [dict get $corner_spec temp_c]]
+    set k [expr {double([dict get $units mn2]) / [dict get $units mn1]}]
+    set r [rhigh $rsh [dict get $fixed r_w] [dict get $sizes r_l]]
+    set i0 [expr {$ut * log($k) / $r}]
+
+    # Branch currents
+    set i_e [expr {$i0 * [dict get $units me] / [dict get $units mp1]}]
+    set i_unit [expr {$i0 / [dict get $units mn1]}]
+    set i_rise [expr {$i_unit * ([dict get $units md] + [dict get $units mh])}]
+    set i_fall [expr {$i_unit * [dict get $units md]}]
+    set i_qmax [expr {$i0 * [dict get $units mq] / [dict get $units mp1]}]
+
+    # Junction and trip PMOS, scaled from the reference devices
+    set veb_slope [expr {([dict get $facts pnp_veb_v] - [dict get $facts pnp_veb_tenth_v]) / log(10.0)}]
+    set p_i_q 3.33e-9
+    set p_i_sw 13.3e-9
+    set p_i_fall 1.67e-9
+    set vsg_slope [expr {([dict get $facts sw_vsg_v] - [dict get $facts sw_vsg_fall_v]) / log($p_i_sw / $p_i_fall)}]
+    set veb [expr {[dict get $facts pnp_veb_v] + $veb_slope * log($i_e / $p_i_q)}]
+    set density [expr {[dict get $fixed sw_ref_w] / [dict get $sizes sw_w]}]
+    set vsg_rise [expr {[dict get $facts sw_vsg_v] + $vsg_slope * log($i_rise / $p_i_sw * $density)}]
+    set vsg_fall [expr {[dict get $facts sw_vsg_v] + $vsg_slope * log($i_fall / $p_i_sw * $density)}]
+
+    # Drop of the up path's current source, in weak inversion
+    set drop_rise [expr {$ut * log(1.0 / (1.0 - $i_rise / $i_qmax))}]
+    set drop_fall [expr {$ut * log(1.0 / (1.0 - $i_fall / $i_qmax))}]
+
+    set rise [expr {$veb + $vsg_rise + $drop_rise}]
+    set fall [expr {$veb + $vsg_fall + $drop_fall}]
+
+    # Supply current: core, start-up branch, junction, and the sink through the trip PMOS
+    set core [expr {$i0 * ([dict get $units mp1] + [dict get $units mp2] + [dict get $units msp]) / [dict get $units mp1]}]
+    set iq_top [expr {$core + $i_e + $i_fall}]
+    set iq_max [expr {$core + $i_e + $i_rise}]
+    return [dict create r_ohm $r i0_na [expr {$i0 * 1e9}] iq_top_na [expr {$iq_top * 1e9}] \
+        iq_max_na [expr {$iq_max * 1e9}] veb_v $veb vsg_rise_v $vsg_rise vsg_fall_v $vsg_fall \
+        trip_dc_rise_v $rise trip_dc_fall_v $fall hyst_dc_mv [expr {1000 * ($rise - $fall)}]]
+}
+
+# Choose the resistor and the trip PMOS
+# I0 comes from the budget at tt. The trip PMOS centres the rising trip
+# between ss and ff, where it spreads most.
+proc ::abers::por::choose {options facts models} {
+    variable units
+    variable fixed
+    variable iq_share
+    variable trip_w_range
+    set tt [::abers::corners::por_get tt]
+    set ut [ut [dict get $tt temp_c]]
+
+    # Resistor from the budget
+    set per_i0 [expr {([dict get $units mp1] + [dict get $units mp2] + [dict get $units msp] \
+        + [dict get $units me]) / double([dict get $units mp1]) \
+        + ([dict get $units md] + [dict get $units mh]) / double([dict get $units mn1])}]
+    set i0 [expr {[dict get $options iq] / ($iq_share * $per_i0)}]
+    set k [expr {double([dict get $units mn2]) / [dict get $units mn1]}]
+    set r [expr {$ut * log($k) / $i0}]
+    set rsh [sheet $models tt]
+    set w [dict get $fixed r_w]
+    set step [dict get $fixed r_step]
+    set l [expr {$step * round(($r - [rhigh $rsh $w 0]) * ($w - 0.04e-6) / $rsh / $step)}]
+    if {$l < $step} {
+        ::abers::fail "abers size por: iq [dict get $options iq] A needs a resistor under one step of [::abers::units::fmt $step] m"
+    }
+
+    # Trip PMOS width from the mean of ss and ff
+    set sizes [dict create r_l $l sw_w [dict get $fixed sw_ref_w]]
+    set sum 0.0
+    set slope 0.0
+    foreach corner {ss ff} {
+        set figures [hand [dict get $facts $corner] $sizes [sheet $models $corner] \
+            [::abers::corners::por_get $corner]]
+        set sum [expr {$sum + [dict get $figures trip_dc_rise_v]}]
+        set f [dict get $facts $corner]
+        set slope [expr {$slope + ([dict get $f sw_vsg_v] - [dict get $f sw_vsg_fall_v]) / log(13.3 / 1.67)}]
+    }
+    set sw_w [expr {[dict get $fixed sw_ref_w] * exp(($sum / 2.0 - [dict get $options trip]) / ($slope / 2.0))}]
+    set sw_w [expr {1e-6 * round($sw_w / 1e-6)}]
+    lassign $trip_w_range lo hi
+    if {$sw_w < $lo || $sw_w > $hi} {
+        ::abers::fail "abers size por: trip [dict get $options trip] V needs a trip PMOS of [::abers::units::fmt $sw_w] m, outside [::abers::units::fmt $lo] to [::abers::units::fmt $hi] m"
+    }
+    dict set sizes sw_w $sw_w
+    return $sizes
+}
+
+# Write the netlist of the POR
+proc ::abers::por::netlist {options sizes} {
+    variable units
+    variable fixed
+    set name [dict get $options name]
+    set um [list apply {{value} {format %gu [expr {$value * 1e6}]}}]
+    set lines [list \
+        "* $name: power-on reset and brown-out monitor on the rail [dict get $options rail]" \
+        "* generated by: abers size por [dict get $options tokens]" \
+        "* do not edit: abers size writes this file. Circuit and hand figures: doc/por.md" \
+        ".subckt $name vdd vss rstn" \
+        "* core: weak-inversion beta multiplier" \
+        "xmn1 nb nb vss vss sg13_hv_nmos w=1u l=4u m=[dict get $units mn1]" \
+        "xmn2 pb nb ns vss sg13_hv_nmos w=1u l=4u m=[dict get $units mn2]" \
+        "xr ns vss vss rhigh w=[{*}$um [dict get $fixed r_w]] l=[{*}$um [dict get $sizes r_l]]" \
+        "xmp1 pb pb vdd vdd sg13_hv_pmos w=1u l=8u m=[dict get $units mp1]" \
+        "xmp2 nb pb vdd vdd sg13_hv_pmos w=1u l=8u m=[dict get $units mp2]" \
+        "* start-up, and the core-off flag su" \
+        "xms pb su vss vss sg13_hv_nmos w=0.5u l=1u" \
+        "xmsp su pb vdd vdd sg13_hv_pmos w=1u l=8u m=[dict get $units msp]" \
+        "xmsn su nb vss vss sg13_hv_nmos w=1u l=4u m=[dict get $units msn]" \
+        "xcsu vdd su cap_cmim w=5u l=5u" \
+        "* junction reference" \
+        "xme e pb vdd vdd sg13_hv_pmos w=1u l=8u m=[dict get $units me]" \
+        "xq vss vss e pnpMPA a=[format %gp [expr {[dict get $fixed q_a] * 1e12}]] p=[{*}$um [dict get $fixed q_p]]" \
+        "* detector: up path" \
+        "xmq t pb vdd vdd sg13_hv_pmos w=1u l=8u m=[dict get $units mq]" \
+        "xmsw y e t t sg13_hv_pmos w=[{*}$um [dict get $sizes sw_w]] l=[{*}$um [dict get $fixed sw_l]]" \
+        "* detector: sink and switched leg" \
+        "xmd y nb vss vss sg13_hv_nmos w=1u l=4u m=[dict get $units md]" \
+        "xmh h nb vss vss sg13_hv_nmos w=1u l=4u m=[dict get $units mh]" \
+        "xmhs y x h vss sg13_hv_nmos w=1u l=1u" \
+        "* core-off reset" \
+        "xmrst y su vss vss sg13_hv_nmos w=4u l=0.6u" \
+        "xmrst2 rstn su vss vss sg13_hv_nmos w=2u l=0.6u" \
+        "* output" \
+        "xi1p x y vdd vdd sg13_hv_pmos w=2u l=1u" \
+        "xi1n x y vss vss sg13_hv_nmos w=0.3u l=4u" \
+        "xi2p rstn x vdd vdd sg13_hv_pmos w=0.3u l=2u" \
+        "xi2n rstn x vss vss sg13_hv_nmos w=2u l=0.6u" \
+        ".ends"]
+    return "[join $lines \n]\n"
+}
+
+# Judge one hand figure against the simulated one: met or MISS
+proc ::abers::por::within {figure hand simulated} {
+    variable tolerance
+    if {![dict exists $tolerance $figure]} {
+        ::abers::fail "no tolerance for $figure"
+    }
+    lassign [dict get $tolerance $figure] kind limit
+    foreach value [list $hand $simulated] {
+        if {![string is double -strict $value]} {
+            ::abers::fail "$figure: '$value' is not a number"
+        }
+    }
+    if {$kind eq "rel"} {
+        if {$simulated == 0} {
+            return MISS
+        }
+        set off [expr {abs($hand / $simulated - 1.0)}]
+    } else {
+        set off [expr {abs($hand - $simulated)}]
+    }
+    return [expr {$off <= $limit ? "met" : "MISS"}]
+}
+
+# Write the report of abers size por
+proc ::abers::por::report {options sizes hand simulated} {
+    variable tolerance
+    set fmt ::abers::units::fmt
+    set text "abers size por [dict get $options tokens]\n"
+    append text "resistor: rhigh [format %g [expr {[dict get $sizes r_l] * 1e6}]] um long; trip PMOS: [format %g [expr {[dict get $sizes sw_w] * 1e6}]] um wide\n\n"
+    set line "%-16s %-7s %12s %12s %-12s %s\n"
+    append text [format $line figure corner hand simulated tolerance verdict]
+    set misses {}
+    dict for {figure spec} $tolerance {
+        lassign $spec kind limit stated
+        dict for {corner figures} $hand {
+            set value [dict get $figures $figure]
+            if {![dict size $simulated]} {
+                append text [format $line $figure $corner [$fmt $value] - $stated "not run (-noproof)"]
+                continue
+            }
+            set sim [dict get $simulated $corner $figure]
+            set verdict [within $figure $value $sim]
+            append text [format $line $figure $corner [$fmt $value] [$fmt $sim] $stated $verdict]
+            if {$verdict ne "met"} {
+                lappend misses "$figure at $corner: hand [$fmt $value], simulated [$fmt $sim], tolerance $stated"
+            }
+        }
+    }
+    append text "\n"
+    dict for {corner figures} $hand {
+        append text [format "hand at %s: R %.4g MOhm, I0 %.4g nA, largest Iq %.4g nA (under the trip), VEB %.4f V, VSG %.4f V rising and %.4f V falling\n" \
+            $corner [expr {[dict get $figures r_ohm] * 1e-6}] [dict get $figures i0_na] \
+            [dict get $figures iq_max_na] [dict get $figures veb_v] [dict get $figures vsg_rise_v] [dict get $figures vsg_fall_v]]
+    }
+    if {[dict size $simulated]} {
+        append text "misses beyond tolerance: [llength $misses]\n"
+        foreach miss $misses {
+            append text "  miss: $miss\n"
+        }
+    }
+    return $text
+}
+
+# --- abers sim por ------------------------------------------------------------
+
+namespace eval ::abers::por {
+    # Benches that abers sim por runs
+    # A bench with spec 1 takes its rows from the [[spec]] rows of
+    # signoff/por.toml's limits whose figure is DECK.NAME; post runs after the
+    # deck in its folder, as signoff runs it.
+    variable benches {
+        trip {
+            deck trip.sp
+            post benches/trip_post.tcl
+            spec 1
+            about "rail 0 to 3.0 V and back at a 1 ms and then a 100 ms ramp, figures printed only under the one-transition rule"
+        }
+        iq {
+            deck iq.sp
+            spec 1
+            about "largest DC current from the rail, DC sweeps 0 to 3.0 V and back"
+            twin iq_ramp.sp
+        }
+        por_stress {
+            deck por_stress.sp
+            post benches/por_stress_post.tcl
+            spec 1
+            about "largest voltage across each terminal pair over the 100 ms ramp, against the kit's model files and the process specification"
+        }
+        slowramp {
+            deck slowramp.sp
+            about "largest RSTN up to 0.6 V of rail on rails that rise in 1 s to 60 s, and the rail where it is largest (a study bench)"
+            study 1
+            figures {rstn_low_max_v_1 rstn_low_max_v_3 rstn_low_max_v_5 rstn_low_max_v_7 rstn_low_max_v_10 rstn_low_max_v_60
+                rstn_low_rail_v_1 rstn_low_rail_v_3 rstn_low_rail_v_5 rstn_low_rail_v_7 rstn_low_rail_v_10 rstn_low_rail_v_60}
+        }
+        refs {
+            deck refs.sp
+            about "candidate trip references, each diode-connected at its planned current (a study bench)"
+            study 1
+        }
+    }
+    variable config signoff/por.toml
+}
+
+# Parse the options of abers sim por
+proc ::abers::por::sim_options {argv} {
+    variable benches
+    variable config
+    set tokens [::abers::options "abers sim por" [dict create -bench "" \
+        -corners [::abers::corners::por_names] -netlist sch \
+        -cells [::abers::path cells] -config $config] $argv]
+    set bench [dict get $tokens -bench]
+    if {$bench eq ""} {
+        ::abers::fail "abers sim por needs -bench ([join [dict keys $benches] {, }])"
+    }
+    if {![dict exists $benches $bench]} {
+        ::abers::fail "unknown bench '$bench'; abers sim por runs [join [dict keys $benches] {, }]"
+    }
+    set corners [dict get $tokens -corners]
+    if {![llength $corners]} {
+        ::abers::fail "abers sim por: -corners needs at least one corner"
+    }
+    foreach corner $corners {
+        ::abers::corners::por_get $corner
+        if {[llength [lsearch -all -exact $corners $corner]] > 1} {
+            ::abers::fail "abers sim por: corner '$corner' is listed twice"
+        }
+    }
+    if {[dict get $tokens -netlist] ne "sch"} {
+        ::abers::fail "abers sim por: -netlist [dict get $tokens -netlist]: the POR has no layout yet, so only sch"
+    }
+    set cell [file join [file normalize [dict get $tokens -cells]] por.spice]
+    return [dict create bench $bench corners $corners cell $cell config [dict get $tokens -config]]
+}
+
+# Gather the rows of the locked limits that read a deck: figure -> row
+proc ::abers::por::rows {deck config} {
+    set rows [dict create]
+    dict for {name row} [::abers::limits::config_rows $config] {
+        if {![regexp {^([a-z0-9_]+)\.([A-Za-z0-9_]+)$} [dict get $row figure] -> from figure]} {
+            ::abers::fail "$config: row $name: figure '[dict get $row figure]' is not DECK.NAME"
+        }
+        if {$from ne $deck} {
+            continue
+        }
+        if {![dict exists $row unit]} {
+            ::abers::fail "$config: row $name has no unit"
+        }
+        if {![dict exists $row min] && ![dict exists $row max]} {
+            ::abers::fail "$config: row $name has no bound"
+        }
+        dict lappend rows $figure [dict merge $row [list row $name]]
+    }
+    return $rows
+}
+
+# Parse `name = number` lines; a name may be printed more than once
+# Returns name -> list of values, in the order printed.
+proc ::abers::por::values {text source} {
+    set re $::abers::units::number_re
+    set found [dict create]
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$} $line -> name rest]} {
+            continue
+        }
+        set value [string trim $rest]
+        # A meas line carries its point after the value (`at= 0.995`, `with= 30.8`).
+        regexp {^(\S+)\s+(at|with)=\s*\S+$} $value -> value
+        if {![regexp $re $value]} {
+            ::abers::fail "$source line $n: figure $name does not parse: '[string trim $line]'"
+        }
+        dict lappend found $name [expr {double($value)}]
+    }
+    return $found
+}
+
+# Run a bench's post script in a run folder, as signoff does
+proc ::abers::por::post {script dir corner} {
+    set argv [list env SIGNOFF_DIR=$dir SIGNOFF_CORNER=$corner SIGNOFF_VDD=3.0 tclsh [::abers::path $script]]
+    if {[catch {exec {*}$argv 2>@1} out]} {
+        ::abers::fail "$script in [file tail $dir]: [string map {\n { }} $out]"
+    }
+    ::abers::spit [file join $dir post.log] "$out\n"
+    return $out
+}
+
+# Run abers sim por
+proc ::abers::por::sim {args} {
+    variable benches
+    set options [sim_options $args]
+    set name [dict get $options bench]
+    set spec [dict get $benches $name]
+    set corners [dict get $options corners]
+    set kit [::abers::spice::kit]
+    foreach corner $corners {
+        ::abers::corners::por_check [dict get $kit models] $corner
+    }
+    set cell [dict get $options cell]
+    if {![file isfile $cell]} {
+        ::abers::fail "no schematic netlist $cell (abers size por writes it)"
+    }
+
+    # Name every run and refuse them all before writing any
+    set commit [::abers::spice::commit]
+    set decks [list [dict get $spec deck]]
+    if {[dict exists $spec twin]} {
+        lappend decks [dict get $spec twin]
+    }
+    set dirs [dict create]
+    foreach deck $decks {
+        foreach corner $corners {
+            set folder [::abers::spice::run_name por [file rootname $deck] sch $corner 0 $commit]
+            dict set dirs [list $deck $corner] [::abers::spice::fresh [::abers::build runs $folder]]
+        }
+    }
+
+    # Prepare and run
+    dict for {run dir} $dirs {
+        lassign $run deck corner
+        ::abers::spice::prepare $dir [deck $deck $corner [list cells.spice]] $kit
+        file copy $cell [file join $dir cells.spice]
+    }
+    puts "running [dict size $dirs] ngspice runs"
+    ::abers::spice::run [dict values $dirs] $kit
+
+    # Read the figures, the post's after the deck's
+    set figures [dict create]
+    dict for {run dir} $dirs {
+        lassign $run deck corner
+        set text [::abers::slurp [file join $dir stdout.log]]
+        if {$deck eq [dict get $spec deck] && [dict exists $spec post]} {
+            append text \n [post [dict get $spec post] $dir $corner]
+        }
+        dict set figures $run [values $text [file tail $dir]]
+    }
+    if {[dict exists $spec study]} {
+        puts -nonewline [study $options $spec $figures]
+    } else {
+        puts -nonewline [table $options $spec $figures]
+    }
+    puts "runs (in [::abers::relative [::abers::build runs]]):"
+    dict for {run dir} $dirs {
+        puts "  [file tail $dir]"
+    }
+    if {[dict exists $spec twin]} {
+        twin $options $spec $dirs
+    }
+    return
+}
+
+# Tabulate each row of a bench over the corners
+# A figure printed twice (the trip of both ramps) is judged at each print.
+proc ::abers::por::table {options spec figures} {
+    set deck [file rootname [dict get $spec deck]]
+    set rows [rows $deck [dict get $options config]]
+    if {![dict size $rows]} {
+        ::abers::fail "[dict get $options config]: no row of the specification reads $deck"
+    }
+    set text "abers sim por -bench [dict get $options bench] -corners {[dict get $options corners]}\n"
+    dict for {figure list} $rows {
+        foreach row $list {
+            if {[dict exists $row samples]} {
+                append text "row [dict get $row row] ($deck.$figure over [format %g [dict get $row samples]] samples): judged by signoff run\n\n"
+                continue
+            }
+            set unit [dict get $row unit]
+            set bound {}
+            foreach {key op} {min >= max <=} {
+                if {[dict exists $row $key]} {
+                    lappend bound "$op [format %g [dict get $row $key]]"
+                }
+            }
+            set kind [expr {[dict exists $row stretch] && [dict get $row stretch] ? ", a stretch row" : ""}]
+            append text "por $deck.$figure, [dict get $spec about]$kind; row [dict get $row row]\n"
+            set line "%-7s %-24s %12s %10s\n"
+            append text [format $line corner "values ($unit)" "limit" verdict]
+            set worst ""
+            foreach corner [dict get $options corners] {
+                set values {}
+                if {[dict exists $figures [list [dict get $spec deck] $corner] $figure]} {
+                    set values [dict get $figures [list [dict get $spec deck] $corner] $figure]
+                }
+                if {![llength $values]} {
+                    append text [format $line $corner "none printed" [join $bound " and "] MISS]
+                    set worst [list $corner none -inf]
+                    continue
+                }
+                set verdict met
+                foreach value $values {
+                    if {[::abers::limits::judge $row $value] ne "met"} {
+                        set verdict MISS
+                    }
+                    set margin [::abers::limits::margin $row $value]
+                    if {$worst eq "" || ([lindex $worst 2] ne "-inf" && $margin < [lindex $worst 2])} {
+                        set worst [list $corner $value $margin]
+                    }
+                }
+                append text [format $line $corner [join [lmap value $values {format %.4g $value}] ", "] [join $bound " and "] $verdict]
+            }
+            lassign $worst corner value
+            append text "least margin: $corner [expr {$value eq "none" ? "none printed" : [format %.4g $value]}] $unit\n\n"
+        }
+    }
+    return $text
+}
+
+# Tabulate a study bench: each figure at each corner and its spread
+proc ::abers::por::study {options spec figures} {
+    set corners [dict get $options corners]
+    set deck [dict get $spec deck]
+    if {[dict exists $spec figures]} {
+        set names [dict get $spec figures]
+    } else {
+        set names [dict keys [dict get $figures [list $deck [lindex $corners 0]]]]
+    }
+    set text "abers sim por -bench [dict get $options bench] -corners {$corners}: [dict get $spec about]\n"
+    set line "%-18s[string repeat " %10s" [llength $corners]] %12s\n"
+    append text [format $line figure {*}$corners "half spread"]
+    foreach name $names {
+        set values {}
+        foreach corner $corners {
+            set list {}
+            if {[dict exists $figures [list $deck $corner] $name]} {
+                set list [dict get $figures [list $deck $corner] $name]
+            }
+            if {[llength $list] != 1} {
+                ::abers::fail "$deck at $corner: figure $name printed [llength $list] times"
+            }
+            lappend values [lindex $list 0]
+        }
+        set spread [spread $values]
+        append text [format $line $name {*}[lmap value $values {format %.4f $value}] [format "%.2f %%" $spread]]
+    }
+    return $text
+}
+
+# Half the spread of a list as a per cent of its middle
+proc ::abers::por::spread {values} {
+    if {![llength $values]} {
+        ::abers::fail "spread: no values"
+    }
+    set lo [tcl::mathfunc::min {*}$values]
+    set hi [tcl::mathfunc::max {*}$values]
+    set middle [expr {($lo + $hi) / 2.0}]
+    if {$middle == 0} {
+        ::abers::fail "spread: values centred on zero"
+    }
+    return [expr {100.0 * ($hi - $lo) / 2.0 / abs($middle)}]
+}
+
+# Compare the DC current with its ramp twin at each corner
+# The ramp deck repeats the DC sweeps, so each twin reads one folder.
+proc ::abers::por::twin {options spec dirs} {
+    set missed {}
+    foreach corner [dict get $options corners] {
+        set dir [dict get $dirs [list [dict get $spec twin] $corner]]
+        set result [::abers::iq::folder $dir]
+        puts "\niq twin at $corner ([file tail $dir]), the 100 ms ramp over 10 mV windows against the DC sweeps, tolerance 10 %:"
+        puts [::abers::iq::report $result]
+        if {[dict get $result verdict] ne "met"} {
+            lappend missed $corner
+        }
+    }
+    if {[llength $missed]} {
+        ::abers::fail "iq: twin MISS at [join $missed {, }], the ramp's current and the DC current differ by more than 10 %"
+    }
+    return
+}
