@@ -127,15 +127,16 @@ proc ::abers::limits::judge {row value} {
 
 # Margin of a figure over its bound, as a fraction of the bound (negative when missed)
 # A row with both bounds takes the nearer one.
+# A bound of zero has no fraction, so its margin is in the figure's own unit.
 proc ::abers::limits::margin {row value} {
     set margins {}
-    if {[dict exists $row min]} {
-        set bound [dict get $row min]
-        lappend margins [expr {($value - $bound) / abs(double($bound))}]
-    }
-    if {[dict exists $row max]} {
-        set bound [dict get $row max]
-        lappend margins [expr {($bound - $value) / abs(double($bound))}]
+    foreach {key sense} {min 1 max -1} {
+        if {![dict exists $row $key]} {
+            continue
+        }
+        set bound [dict get $row $key]
+        set scale [expr {$bound == 0 ? 1.0 : abs(double($bound))}]
+        lappend margins [expr {$sense * ($value - $bound) / $scale}]
     }
     return [tcl::mathfunc::min {*}$margins]
 }

@@ -585,11 +585,14 @@ proc ::abers::por::sim {args} {
 
     # Read the figures, the post's after the deck's
     set figures [dict create]
+    set words [dict create]
     dict for {run dir} $dirs {
         lassign $run deck corner
         set text [::abers::slurp [file join $dir stdout.log]]
         if {$deck eq [dict get $spec deck] && [dict exists $spec post]} {
-            append text \n [post [dict get $spec post] $dir $corner]
+            set out [post [dict get $spec post] $dir $corner]
+            append text \n $out
+            dict set words $corner [lsearch -all -inline -not -regexp [split $out \n] {^\s*[A-Za-z_][A-Za-z0-9_]*\s*=}]
         }
         dict set figures $run [values $text [file tail $dir]]
     }
@@ -597,6 +600,15 @@ proc ::abers::por::sim {args} {
         puts -nonewline [study $options $spec $figures]
     } else {
         puts -nonewline [table $options $spec $figures]
+    }
+
+    # Print what the post said in words
+    dict for {corner lines} $words {
+        puts "[dict get $spec post] at $corner:"
+        foreach line $lines {
+            puts "  $line"
+        }
+        puts ""
     }
     puts "runs (in [::abers::relative [::abers::build runs]]):"
     dict for {run dir} $dirs {
