@@ -332,10 +332,11 @@ proc ::abers::por::netlist {options sizes} {
         "xms pb su vss vss sg13_hv_nmos w=0.5u l=1u" \
         "xmsp su pb vdd vdd sg13_hv_pmos w=1u l=8u m=[dict get $units msp]" \
         "xmsn su nb vss vss sg13_hv_nmos w=1u l=4u m=[dict get $units msn]" \
-        "xcsu vdd su cap_cmim w=5u l=5u" \
+        "xcsu vdd su cap_cmim w=10u l=10u" \
         "* junction reference" \
         "xme e pb vdd vdd sg13_hv_pmos w=1u l=8u m=[dict get $units me]" \
         "xq vss vss e pnpMPA a=[format %gp [expr {[dict get $fixed q_a] * 1e12}]] p=[{*}$um [dict get $fixed q_p]]" \
+        "xce vdd e cap_cmim w=5u l=5u" \
         "* detector: up path" \
         "xmq t pb vdd vdd sg13_hv_pmos w=1u l=8u m=[dict get $units mq]" \
         "xmsw y e t t sg13_hv_pmos w=[{*}$um [dict get $sizes sw_w]] l=[{*}$um [dict get $fixed sw_l]]" \
