@@ -542,4 +542,5 @@ test iq-fault-rail-cap {10 pF on the rail and a 1 ms ramp make the twin report t
         [expr {[dict get $found iq_twin_up_ratio] > 1.1}] [expr {[dict get $found iq_twin_down_ratio] < 0.9}]
 } -result {1 0 1 1}
 
+file delete -force $tmp
 cleanupTests

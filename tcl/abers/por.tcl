@@ -5,8 +5,9 @@ namespace eval ::abers::por {
     variable rails {vdc}
 
     # Trips and budgets that abers size por takes
-    # The junction and trip PMOS reach about 0.82 V with the widest trip PMOS
-    # (200 um) and 1.4 V with the narrowest (2 um) at tt.
+    # These bound the options only. What a trip PMOS of 2 to 200 um reaches
+    # depends on the budget and on the corners, so choose refuses a trip or a
+    # budget that it cannot size, with the width that it would need.
     variable trip_range {0.8 1.4}
     variable iq_range {20e-9 1e-6}
     variable trip_w_range {2e-6 200e-6}
@@ -42,6 +43,10 @@ namespace eval ::abers::por {
         hyst_dc_mv     {abs 20 "20 mV"}
     }
 
+    # Currents of the reference devices in benches/refs.sp
+    # abers size por checks the deck's .param lines against these.
+    variable reference {p_i_q 3.33e-9 p_i_sw 13.3e-9 p_i_fall 1.67e-9}
+
     # rhigh of the kit: width lost at the edges and head resistance of each end
     variable rhigh_dw 0.04e-6
     variable rhigh_rz 80e-6
@@ -67,7 +72,7 @@ proc ::abers::por::size_options {argv} {
     set trip [::abers::units::parse [dict get $o -trip] trip]
     lassign $trip_range lo hi
     if {$trip < $lo || $trip > $hi} {
-        ::abers::fail "abers size por: trip [dict get $o -trip] V is out of reach; the junction and trip PMOS give $lo to $hi V"
+        ::abers::fail "abers size por: trip [dict get $o -trip] V is out of range: needs $lo to $hi V"
     }
     set iq [::abers::units::parse [dict get $o -iq] iq]
     if {$iq <= 0} {
@@ -134,6 +139,7 @@ proc ::abers::por::facts {kit corners commit} {
         "XDUT vdd 0 rstn por" "* XDUT left out: abers size por runs this deck before it writes the cell"
         "let por_veb_v = v(xdut.e)\nprint por_veb_v" "* por_veb_v left out with XDUT"
     }
+    reference_check [::abers::slurp [::abers::path benches refs.sp]]
     set dirs [dict create]
     foreach corner $corners {
         set folder [::abers::spice::run_name por sizerefs sch $corner 0 $commit]
@@ -195,10 +201,14 @@ proc ::abers::por::sheet {models corner} {
     set section [dict get [::abers::corners::por_get $corner] res]
     set path [file join $models cornerRES.lib]
     set text [::abers::slurp $path]
-    set pattern "(?wi)^\\s*\\.lib\\s+$section\\s*\$(.*?)^\\s*\\.endl"
-    if {![regexp $pattern $text -> body]} {
+    if {![regexp -indices -nocase -line "^\\s*\\.lib\\s+$section\\s*\$" $text where]} {
         ::abers::fail "corner $corner: no section $section in $path"
     }
+    set rest [string range $text [lindex $where 1]+1 end]
+    if {![regexp -indices -nocase -line {^\s*\.endl} $rest end]} {
+        ::abers::fail "corner $corner: section $section of $path has no .endl"
+    }
+    set body [string range $rest 0 [lindex $end 0]-1]
     if {![regexp -line {rsh_rhigh\s*=\s*([0-9.eE+-]+)} $body -> rsh]} {
         ::abers::fail "corner $corner: section $section of $path sets no rsh_rhigh"
     }
@@ -225,6 +235,7 @@ proc ::abers::por::rhigh {rsh w l} {
 proc ::abers::por::hand {facts sizes rsh corner_spec} {
     variable units
     variable fixed
+    variable reference
     set ut [ut [dict get $corner_spec temp_c]]
     set k [expr {double([dict get $units mn2]) / [dict get $units mn1]}]
     set r [rhigh $rsh [dict get $fixed r_w] [dict get $sizes r_l]]
@@ -239,10 +250,8 @@ proc ::abers::por::hand {facts sizes rsh corner_spec} {
 
     # Junction and trip PMOS, scaled from the reference devices
     set veb_slope [expr {([dict get $facts pnp_veb_v] - [dict get $facts pnp_veb_tenth_v]) / log(10.0)}]
-    set p_i_q 3.33e-9
-    set p_i_sw 13.3e-9
-    set p_i_fall 1.67e-9
-    set vsg_slope [expr {([dict get $facts sw_vsg_v] - [dict get $facts sw_vsg_fall_v]) / log($p_i_sw / $p_i_fall)}]
+    dict with reference {}
+    set vsg_slope [slope $facts]
     set veb [expr {[dict get $facts pnp_veb_v] + $veb_slope * log($i_e / $p_i_q)}]
     set density [expr {[dict get $fixed sw_ref_w] / [dict get $sizes sw_w]}]
     set vsg_rise [expr {[dict get $facts sw_vsg_v] + $vsg_slope * log($i_rise / $p_i_sw * $density)}]
@@ -264,12 +273,35 @@ proc ::abers::por::hand {facts sizes rsh corner_spec} {
         trip_dc_rise_v $rise trip_dc_fall_v $fall hyst_dc_mv [expr {1000 * ($rise - $fall)}]]
 }
 
+# Compute the weak-inversion slope of the trip PMOS, V per e-fold of current
+proc ::abers::por::slope {facts} {
+    variable reference
+    set ratio [expr {[dict get $reference p_i_sw] / [dict get $reference p_i_fall]}]
+    return [expr {([dict get $facts sw_vsg_v] - [dict get $facts sw_vsg_fall_v]) / log($ratio)}]
+}
+
+# Check that the reference deck sets the currents that the hand figures assume
+proc ::abers::por::reference_check {text} {
+    variable reference
+    dict for {name value} $reference {
+        if {![regexp -line "^\\.param\\s+$name\\s*=\\s*(\\S+)\\s*\$" $text -> set]} {
+            ::abers::fail "benches/refs.sp sets no .param $name"
+        }
+        set got [::abers::units::parse $set $name]
+        if {abs($got / $value - 1.0) > 1e-9} {
+            ::abers::fail "benches/refs.sp sets $name=$set, where abers size por assumes [::abers::units::fmt $value]"
+        }
+    }
+    return
+}
+
 # Choose the resistor and the trip PMOS
 # I0 comes from the budget at tt. The trip PMOS centres the rising trip
 # between ss and ff, where it spreads most.
 proc ::abers::por::choose {options facts models} {
     variable units
     variable fixed
+    variable rhigh_dw
     variable iq_share
     variable trip_w_range
     set tt [::abers::corners::por_get tt]
@@ -285,7 +317,7 @@ proc ::abers::por::choose {options facts models} {
     set rsh [sheet $models tt]
     set w [dict get $fixed r_w]
     set step [dict get $fixed r_step]
-    set l [expr {$step * round(($r - [rhigh $rsh $w 0]) * ($w - 0.04e-6) / $rsh / $step)}]
+    set l [expr {$step * round(($r - [rhigh $rsh $w 0]) * ($w - $rhigh_dw) / $rsh / $step)}]
     if {$l < $step} {
         ::abers::fail "abers size por: iq [dict get $options iq] A needs a resistor under one step of [::abers::units::fmt $step] m"
     }
@@ -298,8 +330,7 @@ proc ::abers::por::choose {options facts models} {
         set figures [hand [dict get $facts $corner] $sizes [sheet $models $corner] \
             [::abers::corners::por_get $corner]]
         set sum [expr {$sum + [dict get $figures trip_dc_rise_v]}]
-        set f [dict get $facts $corner]
-        set slope [expr {$slope + ([dict get $f sw_vsg_v] - [dict get $f sw_vsg_fall_v]) / log(13.3 / 1.67)}]
+        set slope [expr {$slope + [slope [dict get $facts $corner]]}]
     }
     set sw_w [expr {[dict get $fixed sw_ref_w] * exp(($sum / 2.0 - [dict get $options trip]) / ($slope / 2.0))}]
     set sw_w [expr {1e-6 * round($sw_w / 1e-6)}]
@@ -488,8 +519,12 @@ proc ::abers::por::sim_options {argv} {
     if {[dict get $tokens -netlist] ne "sch"} {
         ::abers::fail "abers sim por: -netlist [dict get $tokens -netlist]: the POR has no layout yet, so only sch"
     }
+    set config [dict get $tokens -config]
+    if {![file isfile [::abers::path $config]] && ![file isfile $config]} {
+        ::abers::fail "no signoff configuration $config"
+    }
     set cell [file join [file normalize [dict get $tokens -cells]] por.spice]
-    return [dict create bench $bench corners $corners cell $cell config [dict get $tokens -config]]
+    return [dict create bench $bench corners $corners cell $cell config $config]
 }
 
 # Gather the rows of the locked limits that read a deck: figure -> row
@@ -636,6 +671,18 @@ proc ::abers::por::table {options spec figures} {
                 append text "row [dict get $row row] ($deck.$figure over [format %g [dict get $row samples]] samples): judged by signoff run\n\n"
                 continue
             }
+            if {[dict exists $row at]} {
+                append text "row [dict get $row row] ($deck.$figure at [dict get $row at]): judged by signoff run, at its own conditions\n\n"
+                continue
+            }
+            set judged [dict get $options corners]
+            if {[dict exists $row corners]} {
+                set judged [lmap corner $judged {expr {$corner in [dict get $row corners] ? $corner : [continue]}}]
+                if {![llength $judged]} {
+                    append text "row [dict get $row row] ($deck.$figure): only at [join [dict get $row corners] {, }], none of which ran\n\n"
+                    continue
+                }
+            }
             set unit [dict get $row unit]
             set bound {}
             foreach {key op} {min >= max <=} {
@@ -648,7 +695,7 @@ proc ::abers::por::table {options spec figures} {
             set line "%-7s %-24s %12s %10s\n"
             append text [format $line corner "values ($unit)" "limit" verdict]
             set worst ""
-            foreach corner [dict get $options corners] {
+            foreach corner $judged {
                 set values {}
                 if {[dict exists $figures [list [dict get $spec deck] $corner] $figure]} {
                     set values [dict get $figures [list [dict get $spec deck] $corner] $figure]

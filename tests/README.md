@@ -31,6 +31,10 @@ One file alone: `tclsh tests/units.test` (there a known miss counts as failed).
 | `mc.test` | `abers mc rect`: mean and sigma of 14, 15 and 17 nA by hand, least and greatest in both orders and a tie, one value and none, sigma against signoff's three digits just inside and past half a step, the sample labels and run names of two seeds and two counts, the sampled rows; the three-sample draw of `cases/mc/draw3` (table, verdict, `mc.csv` byte for byte, sigma again by tcllib's `math::statistics`), with a garbled, a missing and an erroring sample, a garbled, unlike, undrawn and missing `values.csv`, a sigma unlike signoff's and no verdict; bad options, each count and seed just past its end; and on the committed cells, one commit: `abers sim` of the leak bench, then seeds 11 and 12 of `abers mc` through signoff sim, `mc.csv` against signoff's values, a refused second draw | about 10 s |
 | `stress.test` | the Tcl twin of the stress bench: flattening netlists to their MOS (two levels by hand, the extracted lines, the 24 devices of the schematic, each refusal), the largest pair and forward bias by hand, unequal values in both orders and a tie, a missing node, garbled, cut, one-row, backward and missing wave files, the real fixture against the deck's figures, and `abers sim`'s twin just inside and past 0.1 % and at a factor of 2 both ways; the stress deck's 2 GHz drives against the two highest of `pce2g`'s grid | about 1 s |
 | `layout.test` | the parameter checks of `layout/*.tcl`, each just inside and just past its rule, a comment with one double quote in a netlist, and a garbled netlist that stops Magic | about 1 s |
+| `trip.test` | the trip rule of `tcl/abers/trip.tcl` on hand waveforms (`cases/por/trip_*`, held equal to their generator): the trips and hysteresis of a clean ramp by hand, one transition each way, RSTN under 0.2 V below the trip and within 50 mV of the rail above it, each just inside and past, the 10 mV edges around each trip, a ramp cut short at its top, start or end, the top that splits the halves, garbled, columnless and missing files, the lines of a run folder with either ramp failing, `benches/trip_post.tcl` passing and exiting 1, and the real 1 ms and 100 ms waveforms of tt against the deck's measures within 1 mV, with their rail steps of 1 mV | < 1 s |
+| `iq.test` | the current bench and its ramp twin (`tcl/abers/iq.tcl`): 10 mV windows by hand (weighted by time, with RSTN edges and RSTN at half the rail), the twin just inside and past 10 %, a factor of 2 and a wrong sign, the largest point and sweep in both orders and a tie, synthetic ramps with edges in and beside the peak window, the report and its figures, garbled, cut, backward and missing ramps and sweeps, the script as a post, and the fixtures of tt; with ngspice on the committed cell, the largest current against the deck's files, the rail current at 3.0 V as the sum of the PMOS drain currents within 2 %, and the planted fault `faults/iq_rail_cap.patch`, which must give twin MISS | about 6 s |
+| `porstress.test` | the stress check of the POR (`tcl/abers/porstress.tcl`): flattening with the pnp, the resistor and the MIM (two levels by hand, the 11 NMOS, 8 PMOS and three other devices of the fixture's netlist, each refusal), every terminal pair by hand, the leaders in both orders and a tie, the kit's limits from copies of its model cards (`cases/por/stress_*`, held equal to their generator) and from the kit itself, every limit of the process specification and of the kit 10 mV past, at and 10 mV inside, the rail at its peak and end, faulty waves, the fixture run of tt against the deck's own measures, and the post script with each input missing or wrong | < 1 s |
+| `por.test` | `abers size por` and `abers sim por` (`tcl/abers/por.tcl` and the POR corners of `corners.tcl`): each option error just past its end, the thermal voltage, the rhigh bar and the hand figures of made-up facts by hand, the sheet resistance of each corner and of faulty copies of the kit's corner files (`cases/por/por_*`, held equal to their generator), the resistor and trip PMOS that `choose` picks (the mean of the ss and ff trips on the target, each width limit just inside and past), each tolerance of the proof just inside and past and at a factor of 2, the report, the printed figures, the half spread, the rows of `signoff/por.toml` and a garbled copy of the limits, the least margin of a table in both orders and on the nearer bound, a corner with no value, the study, the model lines and sections of each POR corner, the decks, the post and the options of `abers sim por`; with ngspice, `abers size por` writing `cells/por.spice` byte for byte with every hand figure met, the 100 ms ramp against the DC trips of the proof within 10 mV, a refused second run, and the iq twin at tt | about 17 s |
 
 The faults of `tests/faults/` are not run here. Each is a patch that signoff
 plants in a copy of the project (`[[fault]]` in `signoff/rect.toml`).
