@@ -11,7 +11,7 @@ ABERS   := bin/abers
 SIZE_ARGS := rect -f 953e6 -rl 10k -stages 3 -bias ldcf
 POR_ARGS  := por -rail vdc -trip 1.0 -iq 100n
 
-.PHONY: deps size size-por size-sweep size-check cells views build signoff signoff-por prcv-probe iq-twin refs-mc mc mc-long crossings crossings-mend crossings-por test demo clean
+.PHONY: deps size size-por size-por-check size-sweep size-check cells views build signoff signoff-por prcv-probe iq-twin refs-mc mc mc-long crossings crossings-mend crossings-por test demo clean
 
 # install and check the tools
 deps:
@@ -28,6 +28,11 @@ size: size-por
 size-por: deps
 	rm -rf build/runs/por-size*
 	$(ABERS) size $(POR_ARGS)
+
+# the same into build/size-por/, which .ci/run runs
+size-por-check: deps
+	rm -rf build/runs/por-size* build/size-por
+	$(ABERS) size $(POR_ARGS) -out build/size-por
 
 # sweep the candidate sizes at ss and write the choice to cells/sizes.txt
 # Run `make size cells` after it to redraw the views. Outside CI.
