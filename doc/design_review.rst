@@ -85,8 +85,16 @@ You can run every test named here with ``make test``. Tests are written as
        specification (2.4, 2.5). ``cornerMOShv``, ``cornerHBT`` and
        ``cornerRES`` are loaded for ``por``. The rail limiter of the top tile
        holds the rail.
-     - open: the POR block and its benches (``brief:por:block``,
-       ``brief:por:stress``); the limiter (``brief:release:top_tile``)
+     - ``benches/por_stress.sp`` with ``benches/por_stress_post.tcl`` prints
+       every pair of every device against the kit's files (read from
+       ``sg13g2_moshv_parm.lib``) and the process specification, and the
+       rows ``por_stress_process`` and ``por_stress_kit`` of
+       ``signoff/por.toml`` count the pairs over each (``porstress.test``;
+       ``doc/por.md``, Benches and rows). ``abers`` loads the hv, HBT and
+       resistor corners for ``por`` (``por.test por-corners-lines``). Open:
+       eleven drain-to-body junctions over the kit's 1.6 V
+       (``por:spec:por_stress_kit*``) and the limiter
+       (``brief:release:top_tile``).
    * - L1
      - The stress figure was undefined. The hazard is the forward-biased
        PMOS junction (0.6 V at peak PCE, 0.88 V at +13 dBm) through parasitic
@@ -231,7 +239,14 @@ You can run every test named here with ``make test``. Tests are written as
      - The trip bench sweeps the rail 0 to 3.0 V and back, and prints its
        figures only if RSTN switches exactly once each way, stays below
        0.2 V under the trip and near the rail above it.
-     - open: the POR is not built. The rule is in ``brief:por:trip_bench``.
+     - ``benches/trip.sp`` and ``tcl/abers/trip.tcl``: RSTN must cross
+       half the rail exactly once each way, stay under 0.2 V under the trip
+       and within 50 mV of the rail above it, outside an edge of 10 mV of
+       rail, on a waveform that is whole, or no figure is printed for either
+       ramp (``trip.test trip-second-rise``, ``trip-low-rise-021``,
+       ``trip-margin-rise-060``, ``trip-cut`` and the rest). Open: on
+       rails that rise over seconds RSTN follows the rail at a few tenths of
+       a volt (``miss:por:slow_ramp_low_rail``, ``doc/por.md``).
    * - case 2
      - With six fixed amplitudes, VDC at -5 dBm would be read by interpolation
        between grid points. That reads high, because VDC grows faster than
@@ -258,8 +273,8 @@ Third round: the tiled rectifier and its benches
 
 The review of the tiled rectifier ran a bench of its own on the extracted
 netlists and found the four cases T1 to T4; the third round of the design
-review of the plan adds E2 and E3. Rows E1, E4 and E5 belong to the views,
-the POR and the LDCF study, which are not built yet.
+review of the plan adds E2, E3 and E4. Rows E1 and E5 belong to the views
+and the LDCF study, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -350,3 +365,18 @@ the POR and the LDCF study, which are not built yet.
        ``pce-window-whole``; a copy of ``prcv_probe.sp`` with a window of
        29.5 periods printed no ``prcv_953m_10k_w`` and ``abers sim`` failed
        (``doc/rect.md``, The P_rcv twin).
+   * - E4
+     - On a slow transient ramp an output inverter that is not
+       current-starved draws crowbar current at each RSTN edge, which does
+       not slow with the ramp; a POR of 40 nA DC would fail ``por_iq`` and its
+       twin, and a faster ramp planted as the fault adds under 10 nA.
+     - medium
+     - ``iq_max_na`` comes from DC sweeps up and down. The twin is the
+       100 ms ramp averaged over 10 mV windows, each window with an RSTN edge
+       left out, within 10 % of the DC sweep where the DC current is
+       largest. The planted case is a stated 10 pF on the rail at a 1 ms
+       ramp (30 nA).
+     - ``benches/iq.sp``, ``benches/iq_ramp.sp`` and ``tcl/abers/iq.tcl``
+       (``iq.test``); the fault ``iq_rail_cap`` of ``signoff/por.toml``
+       (``make iq-twin`` says ``twin MISS``: 59.4 against 29.1 nA at tt). The
+       twin agrees within 0.1 % at tt, ss and ff (``doc/por.md``).

@@ -9,7 +9,7 @@ console, together with the blocks that it builds:
 |---|---|---|
 | `rect` | three-stage, double-rail DDCCB rectifier, PMOS bodies on LDCF bias | tiled, clean in DRC, LVS and extraction; area, discharge, PCE, VDC and sensitivity rows met after extraction |
 | `rect_sb` | the same with source-to-body (SB) PMOS bias, the reference variant | tiled, clean in DRC, LVS and extraction |
-| `por` | nanowatt power-on reset and brown-out monitor | not built yet |
+| `por` | nanowatt power-on reset and brown-out monitor on the rectified rail | schematic; trip, hysteresis and DC current rows met at every corner and over 30 mismatch samples; not laid out yet (`doc/por.md`) |
 
 The circuit follows the thesis "Ultra low power CMOS rectifier design for RF
 energy harvesting systems using self-body-biasing techniques" (sections 2.5,
@@ -25,8 +25,11 @@ that signoff judges. `-bench pce` sweeps PCE and VDC against P_rcv at two
 frequencies and three loads and plots them. `abers mc rect` draws mismatch
 samples of the leak bench through `signoff sim` and tabulates their spread
 (`doc/mc-rect.md`), and `make crossings` runs the leak bench and the `pce953`
-deck where the locked corners cross (`doc/crossings-rect.md`). Every other
-part of the plan is a row of `signoff/pending`.
+deck where the locked corners cross (`doc/crossings-rect.md`). `abers size
+por` sizes the power-on reset from a study of its reference devices and
+checks its hand figures against ngspice, and `abers sim por` runs its trip,
+iq and stress benches (`doc/por.md`). Every other part of the plan is a row
+of `signoff/pending`.
 
 ## Set-up on a fresh machine
 
@@ -147,10 +150,15 @@ each curve into `build/runs/rect-pce-study-1-<commit>/`.
 | `bin/abers sim rect -bench settle50k` | what the settling rule leaves at 50 kOhm from above and from below, against the same point run on for 6,000 periods (a study bench) |
 | `bin/abers sim rect -bench timestep` | each spec deck's figure with its maximum step halved |
 | `bin/abers sim rect -bench cold` | a transient from zero against points that continue, in CPU seconds |
+| `bin/abers size por -rail vdc -trip 1.0 -iq 100n` | the reference devices at tt, ss and ff, the hand sizing, `cells/por.spice`, and each hand figure (I0, Iq at 3.0 V, DC trips, hysteresis) beside ngspice's at three corners, with the misses beyond tolerance; `-out DIR`, `-noproof` for the netlist alone |
+| `bin/abers sim por -bench trip` | the POR's trip bench at tt, ss and ff on the schematic, judged by the rows of `signoff/por.limits.toml`; also `-bench iq` (with its ramp twin), `por_stress`, and the study benches `refs` (candidate references) and `slowramp` (RSTN on rails rising in 1 s to 60 s); `-corners "tt_m40 ss_85 ss_rbcs"` and the other POR crossings by name |
 | `bin/abers extract rect` | `signoff extract` of the layout, then the fingers merged into `build/merged/rect.spice`, the netlist that signoff judges; `-bias sb` for `rect_sb` |
 | `bin/abers signoff rect` | `signoff run signoff/rect.toml`, its output and exit code passed through untouched; `-config FILE` for another configuration |
+| `bin/abers signoff por` | `signoff run signoff/por.toml`, passed through the same way |
 | `make size` | `abers size` into `cells/`, the committed views, with the sizing proof |
 | `make size-sweep` | `abers size rect -sweep`, outside CI; run `make size cells` after it |
+| `make size-por` | `abers size por` into `cells/`, with its proof |
+| `make size-por-check` | the same into `build/size-por/`, which `.ci/run` runs |
 | `make size-check` | `abers size rect -recheck`, which `.ci/run` runs |
 | `make cells` | redraws `layout/*.mag`, the committed views, from `layout/*.tcl` and `cells/` |
 | `make build` | builds every netlist and layout from source into `build/cells/` and `build/layout/`, then `abers extract` for both blocks |
@@ -160,9 +168,13 @@ each curve into `build/runs/rect-pce-study-1-<commit>/`.
 | `make crossings` | the leak bench, the latched leak at ff 85 C and `pce953` at the four crossings on both netlists, outside CI (`doc/crossings-rect.md`); it fails where a deck printed no figure |
 | `make crossings-mend` | the mends of the hot leak tried on the schematic (five width pairs, a longer channel, the SB body) into `build/mend/` |
 | `make prcv-probe` | `abers sim rect -bench prcv_probe` at tt on the committed cells, in `build/prcv_probe/` |
+| `make iq-twin` | `abers sim por -bench iq` at tt in `build/iq_twin/`; it fails with `twin MISS` when the ramp and the DC current differ by more than 10 % |
+| `make refs-mc` | `signoff sim signoff/por.toml refs --samples 30`, the reference study over mismatch |
+| `make crossings-por` | the POR's trip and iq benches at -40 C and 85 C and where the MOS corner crosses the resistor and bipolar corners, outside CI |
+| `make signoff-por` | `make build`, then `abers signoff por` |
 | `make signoff` | `make build`, then `abers signoff rect` on the built files |
 | `make test` | `tests/all.tcl` |
-| `.ci/run` | the CI gate: tests, build, the size re-check, the short study at tt, sign-off (must end OPEN or PASS), the pending list |
+| `.ci/run` | the CI gate: tests, build, the size re-check, the POR's sizing with its proof, the short study at tt, sign-off of `rect` and of `por` (each must end OPEN or PASS), the pending list |
 
 Signoff judges what `make build` has just written. The committed `cells/` and
 `layout/` are readable views, and signoff's `rebuilt` check holds them equal
@@ -197,7 +209,7 @@ and the one way it differs, under mismatch.
 | `cells/` | SPICE netlist of each cell, written by `abers size` |
 | `layout/` | Magic Tcl of the leaf cells and the `.mag` files that it writes |
 | `benches/` | ngspice decks |
-| `signoff/` | `rect.toml`, the locked limits and `signoff/pending` |
+| `signoff/` | `rect.toml`, `por.toml`, the locked limits and `signoff/pending` |
 | `doc/` | reports and the review table |
 | `tests/` | tcltest files, cases and fixtures |
 | `build/` | everything generated (ignored) |
@@ -207,5 +219,7 @@ and faults, `doc/sizing-rect.md` the hand equations against ngspice and the size
 `doc/mc-rect.md` the mismatch spread, `doc/crossings-rect.md` the crossed
 corners and the mends of the hot leak,
 `doc/leaf-cells.md` the areas and sign-off of the leaf cells,
+`doc/por.md` the power-on reset, its reference study, hand figures, rows,
+crossings and limits,
 `doc/design_review.rst` the findings of the design reviews and what covers
 each, and `doc/perf.md` the run times.

@@ -69,3 +69,8 @@ equal to a fresh `make build` by signoff's `rebuilt` check, not by a test.
   run's linear-region gate capacitance gives the model's charge length
   L_cv = 0.042 um (NMOS) and 0.034 um (PMOS); with L_cv in place of L the 2/3
   holds within 4 % (`size-eq222-on-lcv-*`, which pass).
+- `por.test por-size-trip-inside-sized`, `por-size-iq-inside-sized`: the
+  options of `abers size por` take trips of 0.8 to 1.4 V and budgets of 20 nA
+  to 1 uA, but a trip PMOS of 2 to 200 um reaches only about 0.91 to 1.09 V
+  at tt on 100 nA, and at 1.0 V a budget of 20 nA or 1 uA would need a trip
+  PMOS of 1 um or 933 um. `choose` refuses each with the width it would need.

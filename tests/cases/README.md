@@ -77,3 +77,20 @@ A draw of three samples as `signoff sim` leaves it, written for the tests:
   sigma (1.53), `signoff/spec/values.csv`, and one `run.log` per sample with
   `discharge_na` at 14, 15 and 17 nA (mean 46/3, sigma sqrt(7/3) = 1.5275 by hand).
   `tests/mc.test` garbles, removes and edits copies of it.
+
+The power-on reset, in `por/`, each file written by the generator that its
+first line names:
+
+- `make_trip_cases.tcl` writes `trip_*.txt`: a clean ramp of the rail in
+  steps of 0.1 V with RSTN by hand, and copies with one fault each (a second
+  edge, RSTN 0.21 and 0.19 V under the trip, 60 and 40 mV under the rail
+  above it, the edges of 10 mV, a waveform cut short, a garbled value, a
+  missing column). `tests/trip.test` judges them.
+- `make_iq_cases.tcl` writes `iq_*.txt`: DC sweeps and ramps with known
+  currents, for the window averaging and the twin of `tests/iq.test`.
+- `make_stress_cases.tcl` writes `stress_*`: a two-level netlist with a PNP,
+  an rhigh bar and a MIM, waves with known pairs, and copies of the kit's
+  model files with and without their SOA limits, for `tests/porstress.test`.
+- `make_por_cases.tcl` writes `por_*`: copies of the kit's `cornerRES.lib`
+  and `cornerHBT.lib` with a section or a sheet resistance removed, and the
+  locked `por.limits.toml` with one garbled line, for `tests/por.test`.
