@@ -20,7 +20,7 @@ The netlist is `cells/por.spice`, written by
 
 The trip is the sum of two junction-like drops: the emitter-base voltage of
 the PNP and the source-gate voltage of a wide PMOS in weak inversion. The PNP
-holds its voltage over process (0.06 % of half spread), and the PMOS moves
+holds its voltage over process (a half spread of 0.06 %), and the PMOS moves
 with the MOS corner, so the trip spreads by about 5 % against the 10 % of
 the window.
 
@@ -28,8 +28,7 @@ the window.
   (16 units) share their gate and body, and `xr` (rhigh, 0.5 um by
   1,820 um) sits under `xmn2`. The PMOS mirror `xmp1`, `xmp2` forces equal
   currents, so the resistor holds UT ln 4 and I0 = UT ln 4 / R, about
-  6.7 nA at tt. The slope factor drops out because both devices share gate
-  and body.
+  6.7 nA at tt, whatever the slope factor.
 - **Start-up.** `xms` pulls the PMOS gates low while the flag `su` is high.
   `su` is pulled up by a half-unit PMOS mirror and down by a full-unit NMOS
   mirror, so it sits low once the core runs; `xcsu` (100 um2 MIM to VDD)
@@ -165,9 +164,8 @@ signoff/por.toml` on commit 618a09a, 30 samples at tt for both ramps.
 | por_stress_kit, pairs over the kit's model files | 0 | 11 | 11 | 11 | |
 
 The least trip margin is ss at the 1 ms ramp, 41 mV under 1.1 V. The 1 ms
-ramp reads 20 to 27 mV higher than the 100 ms ramp, because each internal node
-of a nanoamp circuit takes microseconds to swing while the rail moves 3 mV a
-microsecond.
+ramp reads 20 to 27 mV higher than the 100 ms ramp; at 3 mV of rail a
+microsecond, that is a delay of 7 to 9 us in the nanoamp nodes.
 
 The largest DC current sits just under the rising trip, where the trip PMOS
 passes the whole sink of 2 I0 before RSTN rises. The twin, the 100 ms ramp
@@ -214,15 +212,15 @@ corners with `make crossings-por`. The figures below are the 100 ms ramp
 | ss MOS, res and hbt bcs | 1.067 | 0.961 | 106.3 | 41.28 |
 | ff MOS, res and hbt wcs | 0.931 | 0.827 | 104.3 | 23.98 |
 
-The crossings of the resistor and bipolar corners stay inside the window,
-because the resistor moves I0 and the trip by only UT ln(1.33) in each
-junction. Temperature does not: the trip falls by about 3.8 mV/K, because VEB
-and the VSG of the trip PMOS in weak inversion both fall with temperature,
-and the rise of I0 with temperature (UT up, the rhigh bar down by 2300 ppm/K)
-gives back only about 0.4 mV/K of it by hand. A PTAT drop that cancels the
-rest across an rhigh bar in the trip path would be about 32 times the core's
-UT ln 4, some 1.15 V at 27 C, which the 1.0 V trip leaves no room for. The rows `por_trip_cold` and `por_trip_hot` of `signoff/por.toml`
-hold these cases as stretch rows. At -40 C the DC sweeps show a single
+The crossings of the resistor and bipolar corners stay inside the window.
+Temperature does not: the trip falls by about 3.8 mV/K, because VEB and the
+VSG of the trip PMOS in weak inversion both fall with temperature, and the
+rise of I0 with temperature (UT up, the rhigh bar down by 2300 ppm/K) gives
+back only about 0.4 mV/K of it by hand. A PTAT drop that cancels the rest
+across an rhigh bar in the trip path would be about 32 times the core's
+UT ln 4, some 1.15 V at 27 C, which the 1.0 V trip leaves no room for. The
+rows `por_trip_cold` and `por_trip_hot` of `signoff/por.toml` hold these
+cases as stretch rows. At -40 C the DC sweeps show a single
 point of high current where the DC state changes under 0.3 V, and the twin
 refuses its own sweeps there, because ngspice leaves the swept source at
 another value at such a point.
@@ -246,6 +244,8 @@ slowramp` measures the largest RSTN up to 0.6 V of rail for rises of 1 s to
 | ss, 85 C | 1 s | 0.461 |
 | ff, 85 C | none up to 60 s | 0.001 |
 | tt, -40 C | 60 s | 0.417 |
+| ss, -40 C | 60 s | 0.467 |
+| ff, -40 C | 60 s | 0.369 |
 
 The trip bench's ramps of 1 ms and 100 ms pass at every corner and crossing.
 The case stands on `signoff/pending` as `miss:por:slow_ramp_low_rail`.
