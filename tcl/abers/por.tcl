@@ -551,21 +551,9 @@ proc ::abers::por::rows {deck config} {
 # Parse `name = number` lines; a name may be printed more than once
 # Returns name -> list of values, in the order printed.
 proc ::abers::por::values {text source} {
-    set re $::abers::units::number_re
     set found [dict create]
-    set n 0
-    foreach line [split $text \n] {
-        incr n
-        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$} $line -> name rest]} {
-            continue
-        }
-        set value [string trim $rest]
-        # A meas line carries its point after the value (`at= 0.995`, `with= 30.8`).
-        regexp {^(\S+)\s+(at|with)=\s*\S+$} $value -> value
-        if {![regexp $re $value]} {
-            ::abers::fail "$source line $n: figure $name does not parse: '[string trim $line]'"
-        }
-        dict lappend found $name [expr {double($value)}]
+    foreach {name value n} [::abers::spice::lines $text $source] {
+        dict lappend found $name $value
     }
     return $found
 }

@@ -192,13 +192,31 @@ proc ::abers::spice::errors {text} {
 }
 
 
-# figures: parse `name = number` lines of a deck's output, strictly.
-# A line that starts `identifier =` is a figure; if its value is not one
-# plain number, that is an error, and so is a name printed twice. Every name
-# in `expected` must be there. Returns a dict name -> double.
+# Read the figures of a deck's output into a dict name -> double
+# A name printed twice is an error, and every name in `expected` must be there.
 proc ::abers::spice::figures {text expected {source output}} {
-    set re $::abers::units::number_re
     set found [dict create]
+    foreach {name value n} [lines $text $source] {
+        if {[dict exists $found $name]} {
+            ::abers::fail "$source line $n: figure $name printed twice"
+        }
+        dict set found $name $value
+    }
+    foreach name $expected {
+        if {![dict exists $found $name]} {
+            ::abers::fail "$source: figure $name missing"
+        }
+    }
+    return $found
+}
+
+# Parse the `name = number` lines of a deck's output, strictly
+# Returns a flat list of name, value and line number, in the order printed.
+# A line that starts `identifier =` is a figure, and its value must be one
+# plain number; when meas prints it, the point may follow (`at= 0.995`).
+proc ::abers::spice::lines {text source} {
+    set re $::abers::units::number_re
+    set found {}
     set n 0
     foreach line [split $text \n] {
         incr n
@@ -206,18 +224,11 @@ proc ::abers::spice::figures {text expected {source output}} {
             continue
         }
         set value [string trim $rest]
+        regexp {^(\S+)\s+(at|with)=\s*\S+$} $value -> value
         if {![regexp $re $value]} {
             ::abers::fail "$source line $n: figure $name does not parse: '[string trim $line]'"
         }
-        if {[dict exists $found $name]} {
-            ::abers::fail "$source line $n: figure $name printed twice"
-        }
-        dict set found $name [expr {double($value)}]
-    }
-    foreach name $expected {
-        if {![dict exists $found $name]} {
-            ::abers::fail "$source: figure $name missing"
-        }
+        lappend found $name [expr {double($value)}] $n
     }
     return $found
 }

@@ -260,8 +260,8 @@ ratios). The reference is the same point run on for 6,000 periods under the
 old deck with a tolerance that never settles; from above and from below it
 ends at 0.601113 and 0.601062 V (va 0.30 V) and at 0.828682 and 0.828677 V
 (va 0.3097 V), and the left column is taken against their mean. These runs
-were made by a script outside abers, in `/tmp/p16/{old,new}_va*` and
-`/tmp/p16/va*` (outside the repository). `abers sim rect -bench settle50k`
+were made by a script outside abers, which the repository does not keep.
+`abers sim rect -bench settle50k`
 repeats the va 0.30 V rows of the new rule with its own reference (below).
 
 | va (V) | start | rule | windows | periods | VDC (V) | left |
