@@ -378,5 +378,6 @@ and the LDCF study, which are not built yet.
        ramp (30 nA).
      - ``benches/iq.sp``, ``benches/iq_ramp.sp`` and ``tcl/abers/iq.tcl``
        (``iq.test``); the fault ``iq_rail_cap`` of ``signoff/por.toml``
-       (``make iq-twin`` says ``twin MISS``: 59.4 against 29.1 nA at tt). The
+       (``make iq-twin`` says ``twin MISS``; ``iq.test iq-fault-rail-cap``
+       reads 59.4 against 29.1 nA at tt). The
        twin agrees within 0.1 % at tt, ss and ff (``doc/por.md``).

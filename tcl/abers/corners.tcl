@@ -146,18 +146,7 @@ proc ::abers::corners::lines {corner} {
 # Check that the kit holds every section a corner names
 proc ::abers::corners::check {models corner} {
     set c [get $corner]
-    foreach {file section} [list cornerMOSlv.lib [dict get $c mos] \
-                                 cornerCAP.lib [dict get $c cap]] {
-        set path [file join $models $file]
-        if {![file readable $path]} {
-            ::abers::fail "no $file at $path"
-        }
-        set fd [open $path r]
-        set text [read $fd]
-        close $fd
-        if {![regexp -nocase -line "^\\s*\\.lib\\s+$section\\s*\$" $text]} {
-            ::abers::fail "corner $corner: no section '.LIB $section' in $path"
-        }
-    }
+    section $models $corner cornerMOSlv.lib [dict get $c mos]
+    section $models $corner cornerCAP.lib [dict get $c cap]
     return
 }

@@ -7,27 +7,17 @@ namespace eval ::abers::porstress {
     # reverse bias is positive in either type: NMOS vdb is V(d) - V(b), PMOS
     # vdb is V(b) - V(d), and each has a _fwd twin of the opposite sense.
     # key names the parameter of the kit's model that bounds the pair.
-    variable classes {
-        sg13_hv_nmos {label hv_nmos terminals {d g s b} required 1 pairs {
-            vgs {g s abs vgs_max} vgd {g d abs vgd_max} vgb {g b abs vgb_max}
-            vds {d s abs vds_max}
-            vdb {d b signed vdb_max} vdb_fwd {b d signed vdb_max}
-            vsb {s b signed vsb_max} vsb_fwd {b s signed vsb_max}}}
-        sg13_hv_pmos {label hv_pmos terminals {d g s b} required 1 pairs {
-            vgs {g s abs vgs_max} vgd {g d abs vgd_max} vgb {g b abs vgb_max}
-            vds {d s abs vds_max}
-            vdb {b d signed vdb_max} vdb_fwd {d b signed vdb_max}
-            vsb {b s signed vsb_max} vsb_fwd {s b signed vsb_max}}}
-        sg13_lv_nmos {label lv_nmos terminals {d g s b} required 1 pairs {
-            vgs {g s abs vgs_max} vgd {g d abs vgd_max} vgb {g b abs vgb_max}
-            vds {d s abs vds_max}
-            vdb {d b signed vdb_max} vdb_fwd {b d signed vdb_max}
-            vsb {s b signed vsb_max} vsb_fwd {b s signed vsb_max}}}
-        sg13_lv_pmos {label lv_pmos terminals {d g s b} required 1 pairs {
-            vgs {g s abs vgs_max} vgd {g d abs vgd_max} vgb {g b abs vgb_max}
-            vds {d s abs vds_max}
-            vdb {b d signed vdb_max} vdb_fwd {d b signed vdb_max}
-            vsb {b s signed vsb_max} vsb_fwd {s b signed vsb_max}}}
+    set gate {vgs {g s abs vgs_max} vgd {g d abs vgd_max} vgb {g b abs vgb_max}
+        vds {d s abs vds_max}}
+    set nmos [concat $gate {vdb {d b signed vdb_max} vdb_fwd {b d signed vdb_max}
+        vsb {s b signed vsb_max} vsb_fwd {b s signed vsb_max}}]
+    set pmos [concat $gate {vdb {b d signed vdb_max} vdb_fwd {d b signed vdb_max}
+        vsb {b s signed vsb_max} vsb_fwd {s b signed vsb_max}}]
+    variable classes [dict create]
+    foreach {cell pairs} [list sg13_hv_nmos $nmos sg13_hv_pmos $pmos sg13_lv_nmos $nmos sg13_lv_pmos $pmos] {
+        dict set classes $cell [list label [string range $cell 5 end] terminals {d g s b} required 1 pairs $pairs]
+    }
+    foreach {cell spec} {
         pnpmpa {label pnpmpa terminals {c b e} required 0 pairs {
             vcb {c b abs vbc_max} vbe {b e abs vbe_max} vce {c e abs vce_max}}}
         npn13g2 {label npn13g2 terminals {c b e bn} required 1 pairs {
@@ -40,7 +30,10 @@ namespace eval ::abers::porstress {
             vbn1 {bn 1 abs {}} vbn2 {bn 2 abs {}}}}
         cap_cmim {label cmim terminals {plus minus} required 0 pairs {
             vpm {plus minus abs {}}}}
+    } {
+        dict set classes $cell $spec
     }
+    unset gate nmos pmos cell pairs spec
 
     # Model card of each class in the kit's ngspice models
     variable models {

@@ -38,7 +38,7 @@ the window.
   `xce` (25 um2 MIM to VDD) carries `e` up with a rising rail until the core
   has started. Without it, `e` lags near 0 V while the core starts, the trip
   PMOS sees the whole rail, and at 85 C the 100 ms ramp released RSTN at
-  0.26 V.
+  0.26 V (run `por-trip-sch-tt_85-0-b16d442`, before `xce`).
 - **Detector.** The trip PMOS `xmsw` (20 um by 1 um, source on `t`, gate on
   `e`) feeds node `y` from the current-limited source `xmq` (4 I0). The sink
   on `y` is `xmd` (I0/4) and, while RSTN is low, the switched leg `xmh`
@@ -173,7 +173,8 @@ averaged over 10 mV windows, agrees within 0.1 % at tt, ss and ff, once the
 windows that hold an RSTN edge (on the way up) or that the ramp never reaches
 (3.0 V, on the way down) are replaced by their nearest neighbour. A 10 pF
 capacitor on the rail with a 1 ms ramp (`tests/faults/iq_rail_cap.patch`)
-makes the twin read 59.4 against 29.1 nA on the way up, and `make iq-twin`
+makes the twin read 59.4 against 29.1 nA on the way up (`iq.test
+iq-fault-rail-cap`, the patched deck at tt on a copy), and `make iq-twin`
 fails with `twin MISS`; signoff plants it as the fault `iq_rail_cap`. At
 3.0 V the DC current, 21.065 nA at tt, equals the sum of the drain currents
 of the seven PMOS on VDD within 0.006 % (`iq.test`).
