@@ -11,7 +11,7 @@ ABERS   := bin/abers
 SIZE_ARGS := rect -f 953e6 -rl 10k -stages 3 -bias ldcf
 POR_ARGS  := por -rail vdc -trip 1.0 -iq 100n
 
-.PHONY: deps size size-por size-por-check size-sweep size-check cells views build signoff signoff-por prcv-probe iq-twin refs-mc mc mc-long crossings crossings-mend crossings-por test demo clean
+.PHONY: deps size size-por size-por-check size-sweep size-check cells views build signoff signoff-por prcv-probe iq-twin refs-mc mc mc-long crossings crossings-mend crossings-por por-floor por-cell test demo clean
 
 # install and check the tools
 deps:
@@ -131,12 +131,24 @@ crossings: build
 # the resistor and bipolar corners; outside CI, doc/por.md
 POR_CROSSINGS := tt_m40 tt_85 ss_m40 ss_85 ff_m40 ff_85 ss_rbcs ff_rwcs
 crossings-por: build
-	rm -rf $(foreach c,$(POR_CROSSINGS),build/runs/por-trip-sch-$(c)-0-* build/runs/por-iq-sch-$(c)-0-* build/runs/por-iq_ramp-sch-$(c)-0-*)
+	rm -rf $(foreach c,$(POR_CROSSINGS),build/runs/por-trip-sch-$(c)-0-* build/runs/por-iq-sch-$(c)-0-* build/runs/por-iq_ramp-sch-$(c)-0-* build/runs/por-lowrail-sch-$(c)-0-*)
 	failed=; for corner in $(POR_CROSSINGS); do \
 	    $(ABERS) sim por -bench trip -corners $$corner || failed="$$failed $$corner:trip"; \
 	    $(ABERS) sim por -bench iq -corners $$corner || failed="$$failed $$corner:iq"; \
+	    $(ABERS) sim por -bench lowrail -corners $$corner || failed="$$failed $$corner:lowrail"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings-por: no figure from$$failed"; exit 1; fi
+
+# the low-rail figures with the step halved and with gmin ten times lower
+# Outside CI; doc/por.md, Slow rails.
+por-floor: deps
+	rm -rf build/runs/por-floor*-sch-tt-0-* build/runs/por-floor*-sch-ss_85-0-*
+	$(ABERS) sim por -bench floor -corners "tt ss_85"
+
+# build the POR's netlist alone into build/cells, which the POR's faults rebuild
+por-cell: deps
+	rm -rf build/runs/por-size*
+	$(ABERS) size $(POR_ARGS) -noproof -out build/cells
 
 # try the mends of the hot leak on the schematic, outside CI
 # Each width pair, and a longer channel, is sized without the proof into

@@ -638,9 +638,9 @@ test por-study-missing {a figure missing at a later corner is an error} -body {
     study_table $refs_spec {tt ss ff} {tt {a_v 1.0 b_v 0.9} ss {a_v 1.1 b_v 1.1} ff {a_v 1.2}}
 } -returnCodes error -result {refs.sp at ff: figure b_v printed 0 times}
 
-test por-study-listed {a listed figure of slowramp missing at the first corner is an error} -body {
-    study_table [dict get $abers::por::benches slowramp] {tt ss} {tt {} ss {}}
-} -returnCodes error -result {slowramp.sp at tt: figure rstn_low_max_v_1 printed 0 times}
+test por-study-listed {a listed figure missing at the first corner is an error} -body {
+    study_table [dict merge $refs_spec {figures {c_v a_v}}] {tt ss} {tt {a_v 1.0} ss {a_v 1.1 c_v 1.0}}
+} -returnCodes error -result {refs.sp at tt: figure c_v printed 0 times}
 
 # --- corners ---------------------------------------------------------------------------
 
@@ -726,7 +726,7 @@ test por-post-fails {a post script that exits 1 is an error naming it and the fo
 
 # --- options of abers sim por ------------------------------------------------------------
 
-set benches "trip, iq, por_stress, slowramp, refs"
+set benches "trip, iq, por_stress, lowrail, floor, refs"
 
 test por-sim-no-bench {no -bench is refused with the list of benches} -body {
     refused [sim_por options -corners tt]

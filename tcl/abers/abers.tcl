@@ -122,7 +122,7 @@ proc ::abers::spit {path text} {
 }
 
 namespace eval ::abers {
-    foreach file {units.tcl corners.tcl limits.tcl pool.tcl spice.tcl size.tcl proof.tcl sim.tcl mc.tcl study.tcl stress.tcl tile.tcl signoff.tcl por.tcl trip.tcl iq.tcl porstress.tcl} {
+    foreach file {units.tcl corners.tcl limits.tcl pool.tcl spice.tcl size.tcl proof.tcl sim.tcl mc.tcl study.tcl stress.tcl tile.tcl signoff.tcl por.tcl trip.tcl lowrail.tcl iq.tcl porstress.tcl} {
         source [file join $here $file]
     }
     unset file

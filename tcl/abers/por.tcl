@@ -21,7 +21,12 @@ namespace eval ::abers::por {
     }
 
     # Fixed sizes
+    # The mirror PMOS are wide (W/L 2 a unit) so that on a rail too low for
+    # the core the sink, which mirrors them, outpulls the trip PMOS of W/L 20
+    # (doc/por.md, Slow rails).
     variable fixed {
+        p_w 8e-6
+        p_l 4e-6
         r_w 0.5e-6
         r_step 10e-6
         sw_l 1e-6
@@ -357,19 +362,19 @@ proc ::abers::por::netlist {options sizes} {
         "xmn1 nb nb vss vss sg13_hv_nmos w=1u l=4u m=[dict get $units mn1]" \
         "xmn2 pb nb ns vss sg13_hv_nmos w=1u l=4u m=[dict get $units mn2]" \
         "xr ns vss vss rhigh w=[{*}$um [dict get $fixed r_w]] l=[{*}$um [dict get $sizes r_l]]" \
-        "xmp1 pb pb vdd vdd sg13_hv_pmos w=1u l=8u m=[dict get $units mp1]" \
-        "xmp2 nb pb vdd vdd sg13_hv_pmos w=1u l=8u m=[dict get $units mp2]" \
+        "xmp1 pb pb vdd vdd sg13_hv_pmos w=[{*}$um [dict get $fixed p_w]] l=[{*}$um [dict get $fixed p_l]] m=[dict get $units mp1]" \
+        "xmp2 nb pb vdd vdd sg13_hv_pmos w=[{*}$um [dict get $fixed p_w]] l=[{*}$um [dict get $fixed p_l]] m=[dict get $units mp2]" \
         "* start-up, and the core-off flag su" \
         "xms pb su vss vss sg13_hv_nmos w=0.5u l=1u" \
-        "xmsp su pb vdd vdd sg13_hv_pmos w=1u l=8u m=[dict get $units msp]" \
+        "xmsp su pb vdd vdd sg13_hv_pmos w=[{*}$um [dict get $fixed p_w]] l=[{*}$um [dict get $fixed p_l]] m=[dict get $units msp]" \
         "xmsn su nb vss vss sg13_hv_nmos w=1u l=4u m=[dict get $units msn]" \
         "xcsu vdd su cap_cmim w=10u l=10u" \
         "* junction reference" \
-        "xme e pb vdd vdd sg13_hv_pmos w=1u l=8u m=[dict get $units me]" \
+        "xme e pb vdd vdd sg13_hv_pmos w=[{*}$um [dict get $fixed p_w]] l=[{*}$um [dict get $fixed p_l]] m=[dict get $units me]" \
         "xq vss vss e pnpMPA a=[format %gp [expr {[dict get $fixed q_a] * 1e12}]] p=[{*}$um [dict get $fixed q_p]]" \
         "xce vdd e cap_cmim w=5u l=5u" \
         "* detector: up path" \
-        "xmq t pb vdd vdd sg13_hv_pmos w=1u l=8u m=[dict get $units mq]" \
+        "xmq t pb vdd vdd sg13_hv_pmos w=[{*}$um [dict get $fixed p_w]] l=[{*}$um [dict get $fixed p_l]] m=[dict get $units mq]" \
         "xmsw y e t t sg13_hv_pmos w=[{*}$um [dict get $sizes sw_w]] l=[{*}$um [dict get $fixed sw_l]]" \
         "* detector: sink and switched leg" \
         "xmd y nb vss vss sg13_hv_nmos w=1u l=4u m=[dict get $units md]" \
@@ -476,12 +481,22 @@ namespace eval ::abers::por {
             spec 1
             about "largest voltage across each terminal pair over the 100 ms ramp, against the kit's model files and the process specification"
         }
-        slowramp {
-            deck slowramp.sp
-            about "largest RSTN up to 0.6 V of rail on rails that rise in 1 s to 60 s, and the rail where it is largest (a study bench)"
-            study 1
-            figures {rstn_low_max_v_1 rstn_low_max_v_3 rstn_low_max_v_5 rstn_low_max_v_7 rstn_low_max_v_10 rstn_low_max_v_60
-                rstn_low_rail_v_1 rstn_low_rail_v_3 rstn_low_rail_v_5 rstn_low_rail_v_7 rstn_low_rail_v_10 rstn_low_rail_v_60}
+        lowrail {
+            deck lowrail.sp
+            post benches/lowrail_post.tcl
+            spec 1
+            about "RSTN under the trip on DC sweeps up from 0 V and down from 3.0 V and on rises of 0 to 1.5 V in 1 s, 10 s and 60 s"
+        }
+        floor {
+            deck lowrail.sp
+            post benches/lowrail_post.tcl
+            about "the low-rail figures with the step halved, and with gmin and abstol ten times lower, against the deck as it stands (a study bench)"
+            variants {
+                step {"let sweep_step = 2e-3" "let sweep_step = 1e-3" "let step = $ramp / 2000" "let step = $ramp / 4000"}
+                gmin {"gmin=1e-18 abstol=1e-19" "gmin=1e-19 abstol=1e-20"}
+            }
+            figures {rstn_low_max_v rstn_low_ramp_max_v trip_rise_dc_v trip_fall_dc_v}
+            limit_v 0.01
         }
         refs {
             deck refs.sp
@@ -590,18 +605,34 @@ proc ::abers::por::sim {args} {
     if {[dict exists $spec twin]} {
         lappend decks [dict get $spec twin]
     }
+    set variants {}
+    if {[dict exists $spec variants]} {
+        set variants [dict get $spec variants]
+    }
+    foreach variant [dict keys $variants] {
+        lappend decks ${name}_$variant
+    }
     set dirs [dict create]
     foreach deck $decks {
+        set label [expr {$deck eq [dict get $spec deck] ? $name : [file rootname $deck]}]
         foreach corner $corners {
-            set folder [::abers::spice::run_name por [file rootname $deck] sch $corner 0 $commit]
+            set folder [::abers::spice::run_name por $label sch $corner 0 $commit]
             dict set dirs [list $deck $corner] [::abers::spice::fresh [::abers::build runs $folder]]
         }
     }
 
     # Prepare and run
+    # A variant is the bench's own deck with the edits of its list.
     dict for {run dir} $dirs {
         lassign $run deck corner
-        ::abers::spice::prepare $dir [deck $deck $corner [list cells.spice]] $kit
+        set edits {}
+        foreach {variant list} $variants {
+            if {$deck eq "${name}_$variant"} {
+                set edits $list
+                set deck [dict get $spec deck]
+            }
+        }
+        ::abers::spice::prepare $dir [deck $deck $corner [list cells.spice] $edits] $kit
         file copy $cell [file join $dir cells.spice]
     }
     puts "running [dict size $dirs] ngspice runs"
@@ -613,22 +644,27 @@ proc ::abers::por::sim {args} {
     dict for {run dir} $dirs {
         lassign $run deck corner
         set text [::abers::slurp [file join $dir stdout.log]]
-        if {$deck eq [dict get $spec deck] && [dict exists $spec post]} {
+        set main [expr {$deck eq [dict get $spec deck] || $deck in [lmap variant [dict keys $variants] {string cat ${name}_ $variant}]}]
+        if {$main && [dict exists $spec post]} {
             set out [post [dict get $spec post] $dir $corner]
             append text \n $out
-            dict set words $corner [lsearch -all -inline -not -regexp [split $out \n] {^\s*[A-Za-z_][A-Za-z0-9_]*\s*=}]
+            dict set words [list $deck $corner] [lsearch -all -inline -not -regexp [split $out \n] {^\s*[A-Za-z_][A-Za-z0-9_]*\s*=}]
         }
         dict set figures $run [values $text [file tail $dir]]
     }
-    if {[dict exists $spec study]} {
+    if {[llength $variants]} {
+        puts -nonewline [floor_table $options $spec $figures]
+    } elseif {[dict exists $spec study]} {
         puts -nonewline [study $options $spec $figures]
     } else {
         puts -nonewline [table $options $spec $figures]
     }
 
     # Print what the post said in words
-    dict for {corner lines} $words {
-        puts "[dict get $spec post] at $corner:"
+    dict for {run lines} $words {
+        lassign $run deck corner
+        set label [expr {$deck eq [dict get $spec deck] ? "" : ", [file rootname $deck]"}]
+        puts "[dict get $spec post] at $corner$label:"
         foreach line $lines {
             puts "  $line"
         }
@@ -641,7 +677,63 @@ proc ::abers::por::sim {args} {
     if {[dict exists $spec twin]} {
         twin $options $spec $dirs
     }
+    if {[llength $variants] && [regexp {MISS} [floor_table $options $spec $figures]]} {
+        ::abers::fail "abers sim por -bench [dict get $options bench]: a figure moves by more than [format %g [expr {1000 * [dict get $spec limit_v]}]] mV, or a run printed none"
+    }
     return
+}
+
+# Tabulate each figure of the deck against its variants
+# A variant that moves a figure by more than limit_v, or a figure that any run
+# left unprinted, is a MISS.
+proc ::abers::por::floor_table {options spec figures} {
+    set name [dict get $options bench]
+    set deck [dict get $spec deck]
+    set limit [dict get $spec limit_v]
+    set variants [dict keys [dict get $spec variants]]
+    set text "abers sim por -bench $name -corners {[dict get $options corners]}: [dict get $spec about]\n"
+    set header [list figure corner deck]
+    foreach variant $variants {
+        lappend header $variant "change (mV)"
+    }
+    lappend header verdict
+    set line "%-22s %-7s[string repeat " %12s" [expr {[llength $header] - 3}]] %s\n"
+    append text [format $line {*}$header]
+    foreach figure [dict get $spec figures] {
+        foreach corner [dict get $options corners] {
+            set base [one $figures [list $deck $corner] $figure]
+            set row [list $figure $corner [expr {$base eq "" ? "none" : [format %.6f $base]}]]
+            set verdict met
+            foreach variant $variants {
+                set value [one $figures [list ${name}_$variant $corner] $figure]
+                if {$base eq "" || $value eq ""} {
+                    lappend row [expr {$value eq "" ? "none" : [format %.6f $value]}] -
+                    set verdict MISS
+                    continue
+                }
+                set change [expr {$value - $base}]
+                lappend row [format %.6f $value] [format %.3f [expr {1000 * $change}]]
+                if {abs($change) >= $limit} {
+                    set verdict MISS
+                }
+            }
+            append text [format $line {*}$row $verdict]
+        }
+    }
+    append text "limit: each change under [format %g [expr {1000 * $limit}]] mV\n"
+    return $text
+}
+
+# Give the one value of a figure in a run, or nothing
+proc ::abers::por::one {figures run figure} {
+    if {![dict exists $figures $run $figure]} {
+        return ""
+    }
+    set values [dict get $figures $run $figure]
+    if {[llength $values] != 1} {
+        ::abers::fail "[lindex $run 0] at [lindex $run 1]: figure $figure printed [llength $values] times"
+    }
+    return [lindex $values 0]
 }
 
 # Tabulate each row of a bench over the corners

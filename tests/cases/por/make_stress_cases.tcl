@@ -1,6 +1,6 @@
 # make_stress_cases.tcl: netlists, waves and model copies of the POR stress check
 #
-#   PDK_ROOT=/opt/pdk tclsh tests/cases/por/make_stress_cases.tcl ?FOLDER?
+#   tclsh tests/cases/por/make_stress_cases.tcl ?FOLDER?
 #
 # writes the stress_* files into FOLDER (by default the folder of this
 # script). The model copies are cut from the kit under $PDK_ROOT.

@@ -39,7 +39,7 @@ CI budget counts. The older runs were made on a machine of 2 cores.
 | `.ci/run` on a clean clone, empty HOME, 2 cores | 29 min 22 s | commit 5d7f20a: `make test` (235 passed, 0 failed, 2 known misses), `make build` 8 s, `abers sim rect -bench pce -short -corners tt` on both netlists 185 s, `signoff run signoff/rect.toml` 1556 s (SIGNOFF OPEN: drc 218 s, lvs 158 s and pex 157 s, run side by side; spec 1072 s with the three PCE decks at three corners and 30 leak samples; faults 484 s for nine faults), last line `238 passed, 0 failed` |
 | `signoff run signoff/rect.toml`, 2 cores | 25 min 56 s | the same run; the budget is 30 minutes |
 | one settled point, 953 MHz into 10 kOhm, extracted, tt | 7.0 s (140 periods) continued, 7.5 s (150 periods) from zero | `abers sim rect -bench cold`, run `rect-cold-ext-tt-0-5d7f20a`, 0.0503 CPU s a period at T/100 (`doc/rect.md`) |
-| `benches/pce2g.sp`, extracted, one corner | 146 to 180 s with Magic's fingers, 18 to 22 s merged | six runs on 8 cores shared with other runs, made before commit 5d7f20a by a shell script outside abers (`/tmp/proto/runs/pce2g-ext-{tt,ss,ff}-{b,m2}`, outside the repository); the figures agree to seven digits (`doc/rect.md`) |
+| `benches/pce2g.sp`, extracted, one corner | 146 to 180 s with Magic's fingers, 18 to 22 s merged | six runs on 8 cores shared with other runs, made before commit 5d7f20a by a probe that is not in the repository; the figures agree to seven digits (`doc/rect.md`) |
 | `.ci/run` on a clean clone, empty HOME | 76 s | commit 57fa65f: `make test` (183 passed, 0 failed, 2 known misses), `make build` 4 s, `signoff run signoff/rect.toml` 62 s (SIGNOFF OPEN, drc 17 s, lvs 4 s, pex 4 s, spec 9 s with 30 mismatch samples, faults 44 s for six faults), last line `185 passed, 0 failed` |
 | `signoff run signoff/rect.toml` | 60 s | commit 81a6217, the same checks |
 | `abers sim rect -bench leak -corners "tt ss ff"` (8 runs on 2 workers, both netlists, with `signoff extract`) | 6.1 s | runs `build/runs/rect-leak-*-57fa65f-dirty` (a change to this file only) |

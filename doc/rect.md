@@ -348,10 +348,10 @@ that the merge changes nothing but speed:
   PCE to the seven digits printed: 59.14477, 55.93094 and 63.01267 %. A run
   took 146 to 180 s of wall time with the fingers and 18 to 22 s merged, on
   8 cores shared with 3 to 11 other runs. These runs were made before commit
-  5d7f20a by a shell script outside abers, which put the corner's model lines
-  and the netlist before the deck; they lie outside the repository, in
-  `/tmp/proto/runs/pce2g-ext-{tt,ss,ff}-b` (fingers) and `-m2` (merged), and
-  abers has no command that repeats them.
+  5d7f20a by a shell script that put the corner's model lines and the netlist
+  before the deck. The probe that made these figures is not in the
+  repository, and no command of abers repeats it, because `abers sim`
+  simulates only the merged netlist.
 
 Note that one device of m = 5 draws one mismatch sample of its width and
 length where the five fingers draw five, as the schematic's device of five

@@ -94,3 +94,9 @@ first line names:
 - `make_por_cases.tcl` writes `por_*`: copies of the kit's `cornerRES.lib`
   and `cornerHBT.lib` with a section or a sheet resistance removed, and the
   locked `por.limits.toml` with one garbled line, for `tests/por.test`.
+- `make_lowrail_cases.tcl` writes `lowrail_*.txt`: DC sweeps of the rail up
+  and down in 2 mV steps and rises of 0 to 1.5 V with RSTN by hand, and copies
+  with one fault each (RSTN 0.21 and 0.19 V under the trip, RSTN that follows
+  the rail from 0.14 to 0.27 V, a fall above the rise, the 10 mV edges and the
+  50 mV level, steps of 2.5 mV and steps back, waveforms cut short, a garbled
+  value, a missing column). `tests/lowrail.test` judges them.
