@@ -2,7 +2,8 @@ Design review
 =============
 
 This table follows every finding of the design review of the plan (ids O, L
-and B of its first round, D of its second, E of its third) and every case of
+and B of its first round, D of its second, E of its third, F of its fourth)
+and every case of
 the later review of the plan (issue 7) and of the review of the tiled
 rectifier and its benches (ids T). Each row gives the failing case, its severity, the fix
 or the reason for none, and the test or run that covers it. Where nothing
@@ -381,3 +382,79 @@ and the LDCF study, which are not built yet.
        (``make iq-twin`` says ``twin MISS``; ``iq.test iq-fault-rail-cap``
        reads 59.4 against 29.1 nA at tt). The
        twin agrees within 0.1 % at tt, ss and ff (``doc/por.md``).
+
+Fourth round: the POR's slowest rail
+------------------------------------
+
+The fourth round read the repair of the POR at low rails. Its evidence was
+the sign-off sweeps of the schematic before the repair, where RSTN followed
+the rail from 0.14 to 0.46 V on DC sweeps and slow rises.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - F1
+     - The sweep's own trip lets the unmended circuit pass: an up sweep that
+       crosses half the rail at 0.145 V, follows it to 0.269 V and falls
+       reads 0.145 V as the trip, so the window under it ends at 0.135 V.
+     - high
+     - The DC trip is the one crossing of half the rail after which RSTN
+       stays within 50 mV of the rail up to 3.0 V; a second crossing prints
+       no figure, and ``por_trip_dc`` holds the trip to the window of
+       ``por_trip``.
+     - ``lowrail.test lowrail-up-follow``, ``lowrail-half-over`` and
+       ``lowrail-lines-up-follow``; the netlist before the mend prints no
+       figure at tt and ss, 85 C (``doc/por.md``, Slow rails).
+   * - F2
+     - The falling direction is not judged: a down sweep that follows the
+       rail from 0.22 V to 0.145 V releases reset on a slow brown-out.
+     - high
+     - Both sweeps run, each to 10 mV under its own trip, and
+       ``rstn_low_max_v`` is the larger of the two; a fall above the rise
+       prints no figure.
+     - ``lowrail.test lowrail-down-follow``, ``lowrail-lines-low-down``,
+       ``lowrail-lines-fall-above``; before the mend the down sweep
+       followed the rail from 0.230 V (tt) and 0.278 V (ss) at 85 C.
+   * - F3
+     - The low state is decided below the simulator's floor: under 0.1 V a
+       sweep draws about 1 pS, ngspice's default gmin.
+     - high
+     - ``benches/lowrail.sp`` sets gmin to 1e-18 S and abstol to 1e-19 A, a
+       hundred times and more below the 5.6e-17 A (ss, -40 C) to 7.4e-14 A
+       (ss, 27 C) that the low state rests on at 0.2 V of rail. Every figure
+       moves by under 1 mV with the step halved and with gmin and abstol ten
+       times lower.
+     - ``make por-floor`` (``abers sim por -bench floor`` at tt and ss,
+       85 C), ``por.test por-floor-just-inside-past``; a sample of 30 in
+       which the 1 s rise stops at the trip stays open as
+       ``miss:bench:lowrail_mc_timestep``.
+   * - F4
+     - The DC twin is not the worst case and cannot fail: a slow rise can
+       read higher than the DC sweep, and at -40 C the DC sweeps skip
+       points.
+     - high
+     - The row ``por_low_rail_ramp`` holds the largest RSTN under the trip of
+       rises of 0 to 1.5 V in 1 s, 10 s and 60 s, at the locked corners and,
+       as stretch rows, at -40 C and 85 C. A sweep that is not whole prints
+       no figure, so at -40 C ``por_low_rail_cold`` stays open and the ramp
+       row stands beside it (at most 64.5 mV, ss, 1 s).
+     - ``lowrail.test lowrail-up-step-25``, ``lowrail-lines-rise-fails`` and
+       ``lowrail-lines-ramp-first``; ``signoff run signoff/por.toml``;
+       ``miss:spec:por_low_rail_cold``.
+   * - F5
+     - The crossings cannot be rows: ``at`` sets temperature, supply and
+       deck parameters, not model sections, and a ``[[corner]]`` would run
+       every locked row there.
+     - medium
+     - ``make crossings-por`` runs the lowrail bench at the two crossings of
+       the resistor and bipolar corners and at both temperature ends; both
+       crossings meet the rule (``doc/por.md``, Slow rails). A miss there
+       would be a row of ``signoff/pending`` of its own.
+     - ``make crossings-por`` on commit af2c30a, runs
+       ``por-lowrail-sch-{ss_rbcs,ff_rwcs}-0-af2c30a``.

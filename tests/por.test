@@ -642,6 +642,52 @@ test por-study-listed {a listed figure missing at the first corner is an error} 
     study_table [dict merge $refs_spec {figures {c_v a_v}}] {tt ss} {tt {a_v 1.0} ss {a_v 1.1 c_v 1.0}}
 } -returnCodes error -result {refs.sp at tt: figure c_v printed 0 times}
 
+# --- the floor study ---------------------------------------------------------------------
+
+# Tabulate made-up figures of the floor bench: run -> {figure value ...}
+# The deck's runs are keyed by lowrail.sp, the variants' by floor_step and floor_gmin.
+set floor_spec [dict get $abers::por::benches floor]
+proc floor_rows {figures} {
+    global floor_spec
+    set options [dict create bench floor corners {tt ss_85} config unused]
+    set by_run [dict create]
+    dict for {run values} $figures {
+        dict set by_run $run $values
+    }
+    set text [abers::por::floor_table $options [dict merge $floor_spec {figures {a_v}}] $by_run]
+    lmap line [lrange [split [string trim $text] \n] 2 end-1] {lindex $line end}
+}
+
+# tt moves by 9.999 mV in the step variant (met); ss_85 by 10.001 mV (MISS).
+test por-floor-just-inside-past {a change of 9.999 mV is met and one of 10.001 mV is a MISS} -body {
+    floor_rows {
+        {lowrail.sp tt} {a_v 0.100000} {floor_step tt} {a_v 0.109999} {floor_gmin tt} {a_v 0.100000}
+        {lowrail.sp ss_85} {a_v 0.200000} {floor_step ss_85} {a_v 0.189999} {floor_gmin ss_85} {a_v 0.200000}
+    }
+} -result {met MISS}
+
+# The gmin variant of ss_85 prints nothing.
+test por-floor-missing {a variant that prints no figure is a MISS} -body {
+    floor_rows {
+        {lowrail.sp tt} {a_v 0.1} {floor_step tt} {a_v 0.1} {floor_gmin tt} {a_v 0.1}
+        {lowrail.sp ss_85} {a_v 0.2} {floor_step ss_85} {a_v 0.2} {floor_gmin ss_85} {}
+    }
+} -result {met MISS}
+
+test por-floor-deck-missing {a deck that prints no figure is a MISS even where its variants agree} -body {
+    floor_rows {
+        {lowrail.sp tt} {} {floor_step tt} {a_v 0.1} {floor_gmin tt} {a_v 0.1}
+        {lowrail.sp ss_85} {a_v 0.2} {floor_step ss_85} {a_v 0.2} {floor_gmin ss_85} {a_v 0.2}
+    }
+} -result {MISS met}
+
+test por-floor-twice {a figure printed twice in a run is an error} -body {
+    floor_rows {
+        {lowrail.sp tt} {a_v {0.1 0.1}} {floor_step tt} {a_v 0.1} {floor_gmin tt} {a_v 0.1}
+        {lowrail.sp ss_85} {a_v 0.2} {floor_step ss_85} {a_v 0.2} {floor_gmin ss_85} {a_v 0.2}
+    }
+} -returnCodes error -result {lowrail.sp at tt: figure a_v printed 2 times}
+
 # --- corners ---------------------------------------------------------------------------
 
 test por-corners-lines {the model lines of tt, ss, ff and the crossing ff_rwcs} -body {

@@ -9,7 +9,7 @@ console, together with the blocks that it builds:
 |---|---|---|
 | `rect` | three-stage, double-rail DDCCB rectifier, PMOS bodies on LDCF bias | tiled, clean in DRC, LVS and extraction; area, discharge, PCE, VDC and sensitivity rows met after extraction |
 | `rect_sb` | the same with source-to-body (SB) PMOS bias, the reference variant | tiled, clean in DRC, LVS and extraction |
-| `por` | nanowatt power-on reset and brown-out monitor on the rectified rail | schematic; trip, hysteresis and DC current rows met at every corner and over 30 mismatch samples; not laid out yet (`doc/por.md`) |
+| `por` | nanowatt power-on reset and brown-out monitor on the rectified rail | schematic; trip, hysteresis and DC current rows met at every corner and over 30 mismatch samples, RSTN held low under the trip on DC sweeps and rises of 1 s to 60 s at every corner at 27 C and 85 C; not laid out yet (`doc/por.md`) |
 
 The circuit follows the thesis "Ultra low power CMOS rectifier design for RF
 energy harvesting systems using self-body-biasing techniques" (sections 2.5,
@@ -28,7 +28,7 @@ samples of the leak bench through `signoff sim` and tabulates their spread
 deck where the locked corners cross (`doc/crossings-rect.md`). `abers size
 por` sizes the power-on reset from a study of its reference devices and
 checks its hand figures against ngspice, and `abers sim por` runs its trip,
-iq and stress benches (`doc/por.md`). Every other part of the plan is a row
+iq, low-rail and stress benches (`doc/por.md`). Every other part of the plan is a row
 of `signoff/pending`.
 
 ## Set-up on a fresh machine
@@ -151,7 +151,7 @@ each curve into `build/runs/rect-pce-study-1-<commit>/`.
 | `bin/abers sim rect -bench timestep` | each spec deck's figure with its maximum step halved |
 | `bin/abers sim rect -bench cold` | a transient from zero against points that continue, in CPU seconds |
 | `bin/abers size por -rail vdc -trip 1.0 -iq 100n` | the reference devices at tt, ss and ff, the hand sizing, `cells/por.spice`, and each hand figure (I0, Iq at 3.0 V, DC trips, hysteresis) beside ngspice's at three corners, with the misses beyond tolerance; `-out DIR`, `-noproof` for the netlist alone |
-| `bin/abers sim por -bench trip` | the POR's trip bench at tt, ss and ff on the schematic, judged by the rows of `signoff/por.limits.toml`; also `-bench iq` (with its ramp twin), `por_stress`, and the study benches `refs` (candidate references) and `slowramp` (RSTN on rails rising in 1 s to 60 s); `-corners "tt_m40 ss_85 ss_rbcs"` and the other POR crossings by name |
+| `bin/abers sim por -bench trip` | the POR's trip bench at tt, ss and ff on the schematic, judged by the rows of `signoff/por.limits.toml`; also `-bench iq` (with its ramp twin), `por_stress`, `lowrail` (RSTN under the trip on DC sweeps and on rises of 1 s, 10 s and 60 s), and the study benches `refs` (candidate references) and `floor` (the lowrail figures with the step halved and with gmin ten times lower); `-corners "tt_m40 ss_85 ss_rbcs"` and the other POR crossings by name |
 | `bin/abers extract rect` | `signoff extract` of the layout, then the fingers merged into `build/merged/rect.spice`, the netlist that signoff judges; `-bias sb` for `rect_sb` |
 | `bin/abers signoff rect` | `signoff run signoff/rect.toml`, its output and exit code passed through untouched; `-config FILE` for another configuration |
 | `bin/abers signoff por` | `signoff run signoff/por.toml`, passed through the same way |
@@ -170,7 +170,9 @@ each curve into `build/runs/rect-pce-study-1-<commit>/`.
 | `make prcv-probe` | `abers sim rect -bench prcv_probe` at tt on the committed cells, in `build/prcv_probe/` |
 | `make iq-twin` | `abers sim por -bench iq` at tt in `build/iq_twin/`; it fails with `twin MISS` when the ramp and the DC current differ by more than 10 % |
 | `make refs-mc` | `signoff sim signoff/por.toml refs --samples 30`, the reference study over mismatch |
-| `make crossings-por` | the POR's trip and iq benches at -40 C and 85 C and where the MOS corner crosses the resistor and bipolar corners, outside CI |
+| `make crossings-por` | the POR's trip, iq and lowrail benches at -40 C and 85 C and where the MOS corner crosses the resistor and bipolar corners, outside CI |
+| `make por-floor` | `abers sim por -bench floor` at tt and at ss 85 C, outside CI; it fails where a figure moves by 10 mV or more |
+| `make por-cell` | `abers size por -noproof` into `build/cells/` alone, the build of the POR's planted faults |
 | `make signoff-por` | `make build`, then `abers signoff por` |
 | `make signoff` | `make build`, then `abers signoff rect` on the built files |
 | `make test` | `tests/all.tcl` |

@@ -3,7 +3,7 @@
 `por` is the tag's power-on reset and brown-out monitor. It watches the
 rectified rail VDC and holds RSTN low while the rail is under the rising
 trip, releases it above, and pulls it low again when the rail falls under the
-falling trip. It draws about 21 nA at 3.0 V (tt) and at most 40 nA at the
+falling trip. It draws about 21 nA at 3.0 V (tt) and at most 41 nA at the
 locked corners (ff, just under the trip), and every device is a thick-oxide (hv) MOS,
 the `pnpMPA` substrate PNP, an `rhigh` resistor or a MIM capacitor.
 
@@ -28,7 +28,9 @@ the window.
   (16 units) share their gate and body, and `xr` (rhigh, 0.5 um by
   1,820 um) sits under `xmn2`. The PMOS mirror `xmp1`, `xmp2` forces equal
   currents, so the resistor holds UT ln 4 and I0 = UT ln 4 / R, about
-  6.7 nA at tt, whatever the slope factor.
+  6.7 nA at tt, whatever the slope factor. Every PMOS of the mirrors is a
+  unit of 8 um by 4 um (W/L 2), so that on a rail too low for the core the
+  sink still outpulls the trip PMOS (Slow rails, below).
 - **Start-up.** `xms` pulls the PMOS gates low while the flag `su` is high.
   `su` is pulled up by a half-unit PMOS mirror and down by a full-unit NMOS
   mirror, so it sits low once the core runs; `xcsu` (100 um2 MIM to VDD)
@@ -144,28 +146,37 @@ the simulated one at every corner.
 | bench | what it does |
 |---|---|
 | `benches/trip.sp` | the rail from 0 V to 3.0 V and back at a 1 ms ramp, then at a 100 ms ramp, each from 0 V (Gear, no `.ic`). `benches/trip_post.tcl` prints `trip_rise_v` and `hyst_mv` for each ramp only if, on both ramps, RSTN switches exactly once each way, stays under 0.2 V below the trip and within 50 mV of the rail above it, and the waveform is whole |
+| `benches/lowrail.sp` | DC sweeps of the rail up from 0 V and down from 3.0 V in 2 mV steps, each point solved from the last, then rises of 0 to 1.5 V in 1 s, 10 s and 60 s, with gmin at 1e-18 S and abstol at 1e-19 A. `benches/lowrail_post.tcl` gives each sweep and rise its own trip, the one crossing of half the rail after which RSTN stays within 50 mV of the rail, and the largest RSTN from 0 V to 10 mV under that trip (Slow rails, below) |
 | `benches/iq.sp` | DC sweeps up and down in 5 mV steps; `iq_max_na` is the larger peak |
 | `benches/iq_ramp.sp` | the twin: the same sweeps and the 100 ms ramp, its current averaged over 10 mV windows of rail, each window with an RSTN edge left out; it must agree with the DC sweep within 10 % where the DC current is largest |
 | `benches/por_stress.sp` | the 100 ms ramp; `benches/por_stress_post.tcl` takes the largest voltage across every terminal pair of every device |
 | `benches/refs.sp` | the reference study (above) |
 
 The figures below are on the schematic. Values are the 1 ms ramp, then the
-100 ms ramp (runs `por-trip-sch-*-0-3316b76`, `por-iq-sch-*-0-3316b76`,
-`por-por_stress-sch-*-0-3316b76`); the mismatch rows are from `signoff run
-signoff/por.toml` on commit 618a09a, 30 samples at tt for both ramps.
+100 ms ramp (`bin/abers sim por -bench trip`, `-bench iq`, `-bench
+por_stress` and `-bench lowrail` on commit af2c30a, runs
+`por-<bench>-sch-<corner>-0-af2c30a`); the mismatch rows are from `signoff
+run signoff/por.toml` on the same commit, 30 samples at tt for both ramps.
+The rows marked as the project's own are binding and held on the schematic
+until the layout exists.
 
 | row | bound | tt | ss | ff | 30 samples at tt |
 |---|---|---|---|---|---|
-| por_trip, rising trip (V) | 0.9 to 1.1 | 1.020, 0.997 | 1.059, 1.032 | 0.986, 0.966 | 0.987 to 1.032 |
-| falling trip (V), printed only | | 0.843, 0.891 | 0.864, 0.925 | 0.823, 0.861 | |
-| por_hyst (mV) | >= 50 | 177.2, 105.8 | 194.7, 107.0 | 162.7, 104.6 | 96.8 to 188.9 |
-| por_iq, largest DC current (nA) | <= 100 | 30.80 at 0.995 V | 24.58 at 1.030 V | 40.40 at 0.960 V | |
-| por_stress_process, pairs over the process specification | 0 | 0 | 0 | 0 | |
-| por_stress_kit, pairs over the kit's model files | 0 | 11 | 11 | 11 | |
+| por_trip, rising trip (V) | 0.9 to 1.1 | 1.018, 0.995 | 1.057, 1.031 | 0.982, 0.963 | 0.987 to 1.027 |
+| falling trip (V), printed only | | 0.842, 0.891 | 0.863, 0.925 | 0.822, 0.862 | |
+| por_hyst (mV) | >= 50 | 176.3, 103.8 | 194.4, 105.6 | 160.1, 101.3 | 94.4 to 187.0 |
+| por_iq, largest DC current (nA) | <= 100 | 30.39 at 0.990 V | 24.19 at 1.025 V | 41.18 at 0.960 V | |
+| por_trip_dc, DC rising trip (V), own | 0.9 to 1.1 | 0.993 | 1.029 | 0.961 | |
+| DC falling trip (V), printed only | | 0.895 | 0.929 | 0.863 | |
+| por_low_rail, largest RSTN under the trip, DC sweeps (mV), own | <= 200 | 1.4 | 2.0 | 0.9 | |
+| por_low_rail_ramp, largest RSTN under the trip, rises (mV), own | <= 200 | 2.8 | 6.9 | 1.2 | |
+| por_stress_process, pairs over the process specification, own | 0 | 0 | 0 | 0 | |
+| por_stress_kit, pairs over the kit's model files, own | 0 | 11 | 11 | 11 | |
 
-The least trip margin is ss at the 1 ms ramp, 41 mV under 1.1 V. The 1 ms
-ramp reads 20 to 27 mV higher than the 100 ms ramp; at 3 mV of rail a
-microsecond, that is a delay of 7 to 9 us in the nanoamp nodes.
+The least trip margin is ss at the 1 ms ramp, 43 mV under 1.1 V. The 1 ms
+ramp reads 19 to 26 mV higher than the 100 ms ramp; at 3 mV of rail a
+microsecond, that is a delay of 6 to 9 us in the nanoamp nodes. The DC trips
+of `benches/lowrail.sp` lie within 2 mV of the 100 ms ramp's.
 
 The largest DC current sits just under the rising trip, where the trip PMOS
 passes the whole sink of 2 I0 before RSTN rises. The twin, the 100 ms ramp
@@ -176,42 +187,43 @@ capacitor on the rail with a 1 ms ramp (`tests/faults/iq_rail_cap.patch`)
 makes the twin read 59.4 against 29.1 nA on the way up (`iq.test
 iq-fault-rail-cap`, the patched deck at tt on a copy), and `make iq-twin`
 fails with `twin MISS`; signoff plants it as the fault `iq_rail_cap`. At
-3.0 V the DC current, 21.065 nA at tt, equals the sum of the drain currents
-of the seven PMOS on VDD within 0.006 % (`iq.test`).
+3.0 V the DC current, 21.22 nA at tt, equals the sum of the drain currents
+of the seven PMOS on VDD (`iq.test`).
 
 Every thick-oxide device stays within 3.0 V for VGS, VGD, VGB and VDS, the
 kit's limit, and the process specification's 3.3 V for the gate. Several sit
 exactly at 3.0 V, so a rail above 3.0 V would overstress them. Eleven devices
-whose drain reaches the rail see 2.38 to 3.0 V from drain to body, against
+whose drain reaches the rail see up to 3.0 V from drain to body, against
 the 1.6 V of VDB_MAX in the kit's `sg13g2_moshv_parm.lib` and under the 12 V
 of well junction breakdown in the process specification (2.4, 2.5). No NMOS
 in the p-substrate can keep its drain within 1.6 V of VSS once it drives a
 node to a 3.0 V rail, so `por_stress_kit` stays on `signoff/pending` with that
 reasoning, and the bench prints the disagreement of the two sources.
 
-`signoff run signoff/por.toml` takes 1 min 16 s on 2 cores (commit 618a09a)
-and ends `SIGNOFF OPEN`: the layout is not drawn, so each binding row is held
-on the schematic, and `por_stress_kit` misses.
+`signoff run signoff/por.toml` ends `SIGNOFF OPEN`: the layout is not drawn,
+so each binding row is held on the schematic, and `por_stress_kit` misses.
+Both faults are caught. Its time on 2 cores is in `doc/perf.md`.
 
 ## Limits
 
 ### Temperature and the crossed corners
 
-The locked corners are at 27 C. You can run the trip and iq benches at
--40 C and 85 C and where the MOS corner crosses the resistor and bipolar
-corners with `make crossings-por`. The figures below are the 100 ms ramp
-(runs `por-trip-sch-<corner>-0-3316b76`, `por-iq-sch-<corner>-0-3316b76`).
+The locked corners are at 27 C. You can run the trip, iq and lowrail benches
+at -40 C and 85 C and where the MOS corner crosses the resistor and bipolar
+corners with `make crossings-por`. The figures below are the 100 ms ramp and
+the DC sweeps (runs `por-trip-sch-<corner>-0-af2c30a`,
+`por-iq-sch-<corner>-0-af2c30a`).
 
 | corner | rising trip (V) | falling trip (V) | hysteresis (mV) | largest DC current (nA) |
 |---|---|---|---|---|
-| tt, -40 C | 1.245 | 1.163 | 82.3 | 14.16 |
-| ss, -40 C | 1.285 | 1.201 | 83.1 | 11.45 |
-| ff, -40 C | 1.209 | 1.127 | 81.7 | 52.34 (one DC point at 0.14 V) |
-| tt, 85 C | 0.772 | 0.635 | 136.8 | 41.95 |
-| ss, 85 C | 0.803 | 0.663 | 140.2 | 33.23 |
-| ff, 85 C | 0.746 | 0.612 | 133.8 | 55.31 |
-| ss MOS, res and hbt bcs | 1.067 | 0.961 | 106.3 | 41.28 |
-| ff MOS, res and hbt wcs | 0.931 | 0.827 | 104.3 | 23.98 |
+| tt, -40 C | 1.243 | 1.163 | 80.3 | 116.0 (one DC point at 0.105 V) |
+| ss, -40 C | 1.284 | 1.201 | 82.8 | 11.34 |
+| ff, -40 C | 1.207 | 1.127 | 79.6 | 19.17 |
+| tt, 85 C | 0.769 | 0.645 | 123.8 | 41.68 |
+| ss, 85 C | 0.801 | 0.675 | 125.8 | 32.93 |
+| ff, 85 C | 0.742 | 0.619 | 122.8 | 56.55 |
+| ss MOS, res and hbt bcs | 1.064 | 0.960 | 103.5 | 40.92 |
+| ff MOS, res and hbt wcs | 0.929 | 0.827 | 102.4 | 24.29 |
 
 The crossings of the resistor and bipolar corners stay inside the window.
 Temperature does not: the trip falls by about 3.8 mV/K, because VEB and the
@@ -220,33 +232,125 @@ rise of I0 with temperature (UT up, the rhigh bar down by 2300 ppm/K) gives
 back only about 0.4 mV/K of it by hand. A PTAT drop that cancels the rest
 across an rhigh bar in the trip path would be about 32 times the core's
 UT ln 4, some 1.15 V at 27 C, which the 1.0 V trip leaves no room for. The
-rows `por_trip_cold` and `por_trip_hot` of `signoff/por.toml` hold these
-cases as stretch rows. At -40 C the DC sweeps show a single
-point of high current where the DC state changes under 0.3 V, and the twin
-refuses its own sweeps there, because ngspice leaves the swept source at
-another value at such a point.
+rows `por_trip_cold`, `por_trip_hot`, `por_trip_dc_cold` and
+`por_trip_dc_hot` of `signoff/por.toml` hold these cases as stretch rows. At
+-40 C the DC sweeps show single points of high current where the DC state
+changes under 0.3 V (116 nA at tt), and the twin refuses its own sweeps
+there, because ngspice leaves the swept source at another value at such a
+point.
 
 ### Slow rails
 
-Under about 0.3 V of rail the core runs on under a picoampere, and the trip
-PMOS at zero VSG leaks about as much as the sink pulls. On a rail that rises
-slowly enough for leakage to win over the charging of the nodes, the
-detector then reads the rail as above the trip and RSTN follows the rail at a
-few tenths of a volt, over the 0.2 V of the rule. `abers sim por -bench
-slowramp` measures the largest RSTN up to 0.6 V of rail for rises of 1 s to
-60 s (runs `por-slowramp-sch-<corner>-0-3316b76`).
+RSTN must stay under 0.2 V at every rail under the trip, on a rail that rises
+over seconds as well as on the 1 ms and 100 ms ramps. Under about 0.3 V the
+core cannot carry I0. Its diode-connected PMOS `xmp1` then sits at a VSG of
+nearly the whole rail (`pb` within 10 mV of VSS), and every mirror carries a
+current that falls steeply as the rail falls. The detector still compares
+the trip PMOS `xmsw` (W/L 20, VSG = V(t) - V(e)) with the sink, which is two
+units of the current of `xmp2` while RSTN is low. Node `e` is the VEB of a
+starved PNP, 0.1 to 0.2 V under the rail, so the trip PMOS keeps some VSG. In
+weak inversion, `y` stays low while
 
-| corner | first rise (0 to 3.0 V) with RSTN over 0.2 V | RSTN there (V) |
-|---|---|---|
-| tt | 60 s | 0.273 |
-| ss | 60 s | 0.309 |
-| ff | 7 s | 0.254 |
-| tt, 85 C | 1 s | 0.410 |
-| ss, 85 C | 1 s | 0.461 |
-| ff, 85 C | none up to 60 s | 0.001 |
-| tt, -40 C | 60 s | 0.417 |
-| ss, -40 C | 60 s | 0.467 |
-| ff, -40 C | 60 s | 0.369 |
+    VEB + (VDD - V(t)) > n UT ln(W/L of xmsw / (2 W/L of xmp2)),
 
-The trip bench's ramps of 1 ms and 100 ms pass at every corner and crossing.
-The case stands on `signoff/pending` as `miss:por:slow_ramp_low_rail`.
+the VSG that the trip PMOS lacks against the mirror, against its advantage in
+width. No current of the core enters this, so it holds from a rail of a few
+tenths of a volt up to the region where the core runs and the trip bench's
+rule takes over.
+
+With the former mirror PMOS of 1 um by 8 um (`xmp2` of W/L 1/4) the ratio is
+40, so VEB had to exceed n UT ln 40, about 0.17 V at 85 C. A hot PNP at a
+starved current of a few picoamperes gives less (0.15 V at 0.2 V of rail, tt,
+85 C), so `y` rose to the rail, RSTN followed it, and once RSTN was high the
+switched sink was off and the state held up to 0.41 V (tt) and 0.46 V (ss).
+The mend sets every mirror PMOS to 8 um by 4 um (W/L 2, `xmp2` of W/L 4). The
+ratio is then 2.5, so VEB needs only n UT ln 2.5, about 0.04 V at 85 C. The
+mend adds no device and no branch. Each mirror unit grows from 8 to 32 um2 of
+gate, 448 um2 for the 14 units.
+
+Under 0.1 V of rail no device is biased, and the state is a ratio of
+zero-bias leakage: the first inverter has a strong PMOS and a weak long NMOS,
+so `x` stays at the rail and RSTN at VSS even where `y` reaches 0.7 of the
+rail (ss, 0.1 V). RSTN cannot exceed the rail there, so the 0.2 V of the rule
+is not at stake under 0.2 V.
+
+The table gives the project's bench on the netlist before the mend (`git show
+6657879:cells/por.spice`, `ABERS_BUILD=build/before bin/abers sim por -bench
+lowrail -cells FOLDER -corners ...` on commit af2c30a) and after it (`bin/abers
+sim por -bench lowrail` and `make crossings-por` on commit af2c30a), runs
+`por-lowrail-sch-<corner>-0-af2c30a`. A figure is the largest RSTN up to
+10 mV under that waveform's own trip; "not whole" means ngspice wrote the rail
+4 mV or more past the swept value at some point, where it fell back on source
+stepping.
+
+| corner | DC sweeps, before | rises 1, 10, 60 s, before | DC sweeps, after (mV) | DC trips after (V) | rises, after (mV) |
+|---|---|---|---|---|---|
+| tt | not whole (up) | 2.8 mV | 1.4 | 0.993, 0.895 | 2.8 |
+| ss | not whole (up) | 7.0 mV | 2.0 | 1.029, 0.929 | 6.9 |
+| ff | 1.0 mV | 1.2 mV | 0.9 | 0.961, 0.863 | 1.2 |
+| tt, 85 C | RSTN follows the rail to 0.408 V up and from 0.230 V down | follows to 0.409 V | 1.5 | 0.767, 0.647 | 1.5 |
+| ss, 85 C | RSTN follows the rail to 0.458 V up and from 0.278 V down | follows to 0.461 V | 2.0 | 0.799, 0.677 | 2.0 |
+| ff, 85 C | 1.1 mV | 1.1 mV | 1.1 | 0.741, 0.621 | 1.1 |
+| tt, -40 C | not whole | 46.2 mV | not whole | | 46.5 |
+| ss, -40 C | not whole | 64.2 mV | not whole | | 64.5 |
+| ff, -40 C | not whole | 27.4 mV | not whole | | 27.6 |
+| ss MOS, res and hbt bcs | not whole (up) | 7.0 mV | 2.0 | 1.063, 0.963 | 6.9 |
+| ff MOS, res and hbt wcs | 1.0 mV | 1.2 mV | 0.9 | 0.929, 0.829 | 1.2 |
+
+Before the mend the hot end of tt and ss failed on every sweep and rise. At
+27 C the DC sweeps of tt and ss were not whole: the junction node `e` then
+had under 1e-16 S to either rail below 50 mV of rail, and ngspice left it
+where an early point had put it. The mended netlist gives whole sweeps at
+every corner and crossing at 27 C and 85 C. At -40 C the sweeps of both
+netlists are not whole, so `por_low_rail_cold` and `por_trip_dc_cold` print
+no figure and stay on `signoff/pending`, and the rises of the same runs
+(`por_low_rail_ramp_cold`, at most 64.5 mV at ss) stand beside them. On
+those rises a faster rail lifts RSTN more (64.5, 39.8 and 26.2 mV at ss for
+1, 10 and 60 s), because the output nodes lag a rail that the leakage of
+-40 C can barely follow.
+
+The low state rests on small currents: in a probe outside the repository
+(operating points of the mended netlist at 0.2 V of rail) the trip PMOS
+carried 7.4e-14 A at ss and 27 C and 5.6e-17 A at ss and -40 C, the node `y`
+sat at 4.1 mV and 118 mV. The deck therefore sets gmin to 1e-18 S and abstol
+to 1e-19 A, a hundred times and more below those currents; ngspice's default
+gmin of 1e-12 S alone carries 2e-13 A at 0.2 V. `make por-floor` (`bin/abers
+sim por -bench floor -corners "tt ss_85"`) runs the deck again with the rail
+step halved (1 mV in the sweeps, a four-thousandth of each rise) and again
+with gmin and abstol ten times lower, runs `por-floor*-sch-{tt,ss_85}-0-af2c30a`:
+
+| figure | corner | deck | step halved | change (mV) | gmin / 10 | change (mV) |
+|---|---|---|---|---|---|---|
+| rstn_low_max_v (V) | tt | 0.001383 | 0.001383 | 0.000 | 0.001383 | 0.000 |
+| | ss, 85 C | 0.001983 | 0.001981 | -0.002 | 0.001983 | 0.000 |
+| rstn_low_ramp_max_v (V) | tt | 0.002824 | 0.002823 | -0.001 | 0.002824 | 0.000 |
+| | ss, 85 C | 0.001988 | 0.001988 | 0.000 | 0.001988 | 0.000 |
+| trip_rise_dc_v (V) | tt | 0.992999 | 0.993500 | 0.501 | 0.992999 | 0.000 |
+| | ss, 85 C | 0.798999 | 0.799500 | 0.501 | 0.798999 | 0.000 |
+| trip_fall_dc_v (V) | tt | 0.894999 | 0.894500 | -0.499 | 0.894999 | 0.000 |
+| | ss, 85 C | 0.676999 | 0.677500 | 0.501 | 0.676999 | 0.000 |
+
+Every figure moves by under 1 mV against the 10 mV that the study allows;
+the trips move by the half step of the finer sweep.
+
+Over mismatch, `signoff sim signoff/por.toml lowrail --samples 30
+--schematic` on commit af2c30a (seed of signoff, tt) gave, over the 29
+samples that ran through, DC rising trips of 0.985 to 1.003 V, at most 2.4 mV
+of RSTN under the trip on the DC sweeps and at most 4.1 mV on the rises. In
+sample 27 the 1 s rise stopped at 0.665 s (a rail of 0.997 V, at the trip)
+with ngspice's "Timestep too small" in the PNP, so signoff voided the run.
+The same deck with abstol at 1e-18 A, or with gmin at 1e-17 S, runs through
+and trips at 0.997 V. No row samples the lowrail bench, and the case stands
+on `signoff/pending` as `miss:bench:lowrail_mc_timestep`.
+
+The fault `por_mirror_narrow` of `signoff/por.toml`
+(`tests/faults/por_mirror_narrow.patch`) puts the mirror PMOS back at 1 um by
+8 um. `por_low_rail` then prints no figure at tt and ss, whose up sweeps are
+not whole, and signoff counts the fault as caught. Its hot end, where the
+circuit itself fails, is a stretch row, which a fault does not gate.
+
+No row bounds the falling trip. Hysteresis has only a least value, so a
+brown-out that asserts RSTN only at a rail of 0.15 V passes every row; a
+probe outside the repository, the mended netlist without the always-on sink
+`xmd`, does exactly that. The case stands on `signoff/pending` as
+`miss:por:fall_trip_unbounded`.
