@@ -652,8 +652,10 @@ proc ::abers::por::sim {args} {
         }
         dict set figures $run [values $text [file tail $dir]]
     }
+    set floor ""
     if {[llength $variants]} {
-        puts -nonewline [floor_table $options $spec $figures]
+        set floor [floor_table $options $spec $figures]
+        puts -nonewline $floor
     } elseif {[dict exists $spec study]} {
         puts -nonewline [study $options $spec $figures]
     } else {
@@ -677,8 +679,8 @@ proc ::abers::por::sim {args} {
     if {[dict exists $spec twin]} {
         twin $options $spec $dirs
     }
-    if {[llength $variants] && [regexp {MISS} [floor_table $options $spec $figures]]} {
-        ::abers::fail "abers sim por -bench [dict get $options bench]: a figure moves by more than [format %g [expr {1000 * [dict get $spec limit_v]}]] mV, or a run printed none"
+    if {[regexp {MISS} $floor]} {
+        ::abers::fail "abers sim por -bench [dict get $options bench]: a figure moves by [format %g [expr {1000 * [dict get $spec limit_v]}]] mV or more, or a run printed none"
     }
     return
 }

@@ -260,8 +260,8 @@ rule takes over.
 
 With the former mirror PMOS of 1 um by 8 um (`xmp2` of W/L 1/4) the ratio is
 40, so VEB had to exceed n UT ln 40, about 0.17 V at 85 C. A hot PNP at a
-starved current of a few picoamperes gives less (0.15 V at 0.2 V of rail, tt,
-85 C), so `y` rose to the rail, RSTN followed it, and once RSTN was high the
+starved current of a few picoamperes gives no more than that (0.166 V at
+0.2 V of rail, tt, 85 C, in the probe named below), so `y` rose to the rail, RSTN followed it, and once RSTN was high the
 switched sink was off and the state held up to 0.41 V (tt) and 0.46 V (ss).
 The mend sets every mirror PMOS to 8 um by 4 um (W/L 2, `xmp2` of W/L 4). The
 ratio is then 2.5, so VEB needs only n UT ln 2.5, about 0.04 V at 85 C. The
@@ -271,7 +271,8 @@ gate, 448 um2 for the 14 units.
 Under 0.1 V of rail no device is biased, and the state is a ratio of
 zero-bias leakage: the first inverter has a strong PMOS and a weak long NMOS,
 so `x` stays at the rail and RSTN at VSS even where `y` reaches 0.7 of the
-rail (ss, 0.1 V). RSTN cannot exceed the rail there, so the 0.2 V of the rule
+rail (ss, 0.1 V, in a probe outside the repository that ramped the rail over
+1e6 s). RSTN cannot exceed the rail there, so the 0.2 V of the rule
 is not at stake under 0.2 V.
 
 The table gives the project's bench on the netlist before the mend (`git show
@@ -309,10 +310,10 @@ those rises a faster rail lifts RSTN more (64.5, 39.8 and 26.2 mV at ss for
 1, 10 and 60 s), because the output nodes lag a rail that the leakage of
 -40 C can barely follow.
 
-The low state rests on small currents: in a probe outside the repository
-(operating points of the mended netlist at 0.2 V of rail) the trip PMOS
-carried 7.4e-14 A at ss and 27 C and 5.6e-17 A at ss and -40 C, the node `y`
-sat at 4.1 mV and 118 mV. The deck therefore sets gmin to 1e-18 S and abstol
+The low state rests on small currents. In a probe outside the repository
+(operating points of both netlists at 0.2 V of rail) the trip PMOS of the
+mended netlist carried 7.4e-14 A at ss and 27 C and 5.6e-17 A at ss and
+-40 C, and the node `y` sat at 4.1 mV and 118 mV. The deck therefore sets gmin to 1e-18 S and abstol
 to 1e-19 A, a hundred times and more below those currents; ngspice's default
 gmin of 1e-12 S alone carries 2e-13 A at 0.2 V. `make por-floor` (`bin/abers
 sim por -bench floor -corners "tt ss_85"`) runs the deck again with the rail
