@@ -119,26 +119,26 @@ rising trips on the target.
 
 | figure | corner | hand | simulated | tolerance |
 |---|---|---|---|---|
-| I0 (nA) | tt | 6.663 | 6.448 | 10 % |
-| | ss | 5.331 | 5.132 | |
-| | ff | 8.884 | 8.658 | |
-| Iq at 3.0 V (nA) | tt | 21.66 | 21.07 | 10 % |
-| | ss | 17.32 | 16.76 | |
-| | ff | 28.87 | 28.29 | |
-| DC rising trip (V) | tt | 0.9984 | 0.995 | 30 mV |
-| | ss | 1.034 | 1.031 | |
-| | ff | 0.9663 | 0.965 | |
+| I0 (nA) | tt | 6.663 | 6.500 | 10 % |
+| | ss | 5.331 | 5.172 | |
+| | ff | 8.884 | 8.736 | |
+| Iq at 3.0 V (nA) | tt | 21.66 | 21.22 | 10 % |
+| | ss | 17.32 | 16.88 | |
+| | ff | 28.87 | 28.52 | |
+| DC rising trip (V) | tt | 0.9984 | 0.993 | 30 mV |
+| | ss | 1.034 | 1.029 | |
+| | ff | 0.9663 | 0.961 | |
 | DC falling trip (V) | tt | 0.8994 | 0.895 | 30 mV |
 | | ss | 0.9341 | 0.929 | |
 | | ff | 0.868 | 0.863 | |
-| DC hysteresis (mV) | tt | 99.04 | 100 | 20 mV |
-| | ss | 99.8 | 102 | |
-| | ff | 98.28 | 102 | |
+| DC hysteresis (mV) | tt | 99.04 | 98 | 20 mV |
+| | ss | 99.8 | 100 | |
+| | ff | 98.28 | 98 | |
 
 Every figure is within its tolerance (`abers size por -rail vdc -trip 1.0
--iq 100n` on commit 3316b76, runs `por-sizerefs-sch-*-0-3316b76` and
-`por-sizeproof-sch-*-0-3316b76`). The sizing gave an rhigh bar of 1,820 um
-(5.38 MOhm at tt) and a trip PMOS of 20 um. The hand I0 is 3 % to 4 % above
+-iq 100n` on commit af2c30a, runs `por-sizerefs-sch-*-0-af2c30a` and
+`por-sizeproof-sch-*-0-af2c30a`). The sizing gave an rhigh bar of 1,820 um
+(5.38 MOhm at tt) and a trip PMOS of 20 um. The hand I0 is 1.7 % to 3.1 % above
 the simulated one at every corner.
 
 ## Benches and rows
@@ -267,6 +267,35 @@ The mend sets every mirror PMOS to 8 um by 4 um (W/L 2, `xmp2` of W/L 4). The
 ratio is then 2.5, so VEB needs only n UT ln 2.5, about 0.04 V at 85 C. The
 mend adds no device and no branch. Each mirror unit grows from 8 to 32 um2 of
 gate, 448 um2 for the 14 units.
+
+The mend leaves the other rows where they were. Before it, the figures are
+those of the same benches on the netlist of commit 6657879 (runs
+`por-trip-sch-*-0-3316b76`, `por-iq-sch-*-0-3316b76`, whose netlist is the
+same, and `signoff run signoff/por.toml` on commit 618a09a for the 30
+samples); after it, the runs of commit af2c30a named above. Trips are the
+1 ms ramp, then the 100 ms ramp.
+
+| figure | corner | before | after |
+|---|---|---|---|
+| rising trip (V) | tt | 1.020, 0.997 | 1.018, 0.995 |
+| | ss | 1.059, 1.032 | 1.057, 1.031 |
+| | ff | 0.986, 0.966 | 0.982, 0.963 |
+| | 30 samples at tt | 0.987 to 1.032 | 0.987 to 1.027 |
+| hysteresis (mV) | tt | 177.2, 105.8 | 176.3, 103.8 |
+| | ss | 194.7, 107.0 | 194.4, 105.6 |
+| | ff | 162.7, 104.6 | 160.1, 101.3 |
+| | 30 samples at tt | 96.8 to 188.9 | 94.4 to 187.0 |
+| largest DC current (nA) | tt | 30.80 | 30.39 |
+| | ss | 24.58 | 24.19 |
+| | ff | 40.40 | 41.18 |
+| DC current at 3.0 V (nA) | tt | 21.07 | 21.22 |
+| | ss | 16.76 | 16.88 |
+| | ff | 28.29 | 28.52 |
+
+The mend costs 0.15 nA at 3.0 V at tt (0.7 %) and 0.78 nA of the largest DC
+current at ff. It adds no branch: the mirror PMOS of 4 um length have more
+channel-length modulation than those of 8 um, which raises I0 by 0.8 % (6.500
+against 6.448 nA at tt, `make size-por` on commit af2c30a).
 
 Under 0.1 V of rail no device is biased, and the state is a ratio of
 zero-bias leakage: the first inverter has a strong PMOS and a weak long NMOS,
