@@ -81,6 +81,10 @@ The corners come from `abers sim por -bench refs` (runs
 `por-refs-sch-{tt,ss,ff}-0-3316b76`), the mismatch from `signoff sim
 signoff/por.toml refs --samples 30 --schematic` on commit 618a09a.
 
+The table is of the netlist before the low-rail mend (Slow rails). With the
+mirror PMOS of the mend, the in-place VEB reads 0.5265, 0.5205 and 0.5336 V
+at tt, ss and ff (runs `por-refs-sch-*-0-490aebf`), within 0.2 mV of its row.
+
 The kit has no mismatch model for `pnpMPA`, so its sigma of zero is a gap of
 the kit, not a property of the device. The trip leans on it, so the trip's
 spread over mismatch is understated by whatever VEB mismatch the PNP has.
