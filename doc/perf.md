@@ -6,9 +6,11 @@ CI budget counts. The older runs were made on a machine of 2 cores.
 
 | what | time | run |
 |---|---|---|
+| `.ci/run` on a clean clone, empty HOME, 2 cores | 32 min 40 s | commit 881f385: `make test` (781 passed, 0 failed, 4 known misses), `make build` 8 s, `make size-check` 149 s, `make size-por-check` 3 s, `abers sim rect -bench pce -short -corners tt` 148 s, `signoff run signoff/rect.toml` 1448 s (SIGNOFF OPEN: drc 150 s, lvs 142 s, spec 1040 s, faults 407 s), `signoff run signoff/por.toml` 129 s, last line `787 passed, 0 failed` |
+| `signoff run signoff/por.toml`, 2 cores | 2 min 9 s | the same run, within the 5 minutes of the budget (SIGNOFF OPEN: spec 116 s, faults 12 s): the lowrail deck adds 2 s a run at 27 C and 85 C and 17 to 40 s at -40 C, where ngspice's DC sweeps fall back on source stepping |
 | `.ci/run` on a clean clone, empty HOME, 2 cores | 27 min 27 s | commit 00d8e96: `make test` (667 passed, 0 failed, 4 known misses), `make build` 7 s, `make size-check` 117 s, `make size-por-check` 2 s, `abers sim rect -bench pce -short -corners tt` 138 s, `signoff run signoff/rect.toml` 1249 s (SIGNOFF OPEN: drc 149 s, lvs and pex 128 s side by side, spec 900 s, faults 348 s), `signoff run signoff/por.toml` 74 s (SIGNOFF OPEN: spec 67 s, faults 7 s), last line `673 passed, 0 failed`; no other run on the machine |
 | `signoff run signoff/por.toml`, 2 cores | 1 min 16 s | commit 618a09a, within the 5 minutes of the budget: the trip, iq and stress decks at tt, ss and ff, the trip deck over 30 samples at tt and at -40 C and 85 C at each corner, and the fault `iq_rail_cap` |
-| POR decks, one run each on one core | trip 3.0 s, iq 0.7 s, iq_ramp 4.3 s, por_stress 8.9 s of ngspice and 3.7 s of post, refs under 1 s, slowramp about 2 s | tt, commit de5f1f6 (test writers' runs) and 3316b76 |
+| POR decks, one run each on one core | trip 3.0 s, iq 0.7 s, iq_ramp 4.3 s, por_stress 8.9 s of ngspice and 3.7 s of post, refs under 1 s, slowramp about 2 s (a bench since replaced by lowrail) | tt, commit de5f1f6 (test writers' runs) and 3316b76 |
 | `.ci/run` on a clean clone, empty HOME, 2 cores | 34 min 12 s | commit de5f1f6: `make test` (391 passed, 0 failed, 2 known misses), `make build` 9 s, `make size-check` 147 s, `abers sim rect -bench pce -short -corners tt` 155 s, `signoff run signoff/rect.toml` 1687 s (SIGNOFF OPEN: drc 159 s, lvs 13 s and pex 12 s side by side, spec 1174 s, faults 512 s), last line `395 passed, 0 failed`; probe runs and three test writers' ngspice runs used cores 2 to 7 throughout, which slowed the spec decks against the run of commit 8304ff2 |
 | `.ci/run` on a clean clone, empty HOME, 2 cores | 30 min 24 s | commit 8304ff2: `make test` (391 passed, 0 failed, 2 known misses), `make build` 6 s, `make size-check` 132 s, `abers sim rect -bench pce -short -corners tt` 142 s, `signoff run signoff/rect.toml` 1498 s (SIGNOFF OPEN: drc 160 s, lvs and pex 148 s side by side, spec 993 s, faults 505 s), last line `395 passed, 0 failed`; `abers sim rect -bench timestep` and probe decks ran on cores 2 to 6 throughout |
 | `signoff run signoff/rect.toml`, 2 cores | 24 min 58 s | the same run, within the 30 minutes of the budget. Against commit 8970dfd the spec decks took 71 s more and the faults 179 s more: the tenth-width PMOS runs `pce953` and `pce2g` again under the rule of two ratios, and `prcv_peak` runs the new 50 kOhm point |
