@@ -313,9 +313,9 @@ The table gives the project's bench on the netlist before the mend (`git show
 lowrail -cells FOLDER -corners ...` on commit af2c30a) and after it (`bin/abers
 sim por -bench lowrail` and `make crossings-por` on commit af2c30a), runs
 `por-lowrail-sch-<corner>-0-af2c30a`. A figure is the largest RSTN up to
-10 mV under that waveform's own trip; "not whole" means ngspice wrote the rail
-4 mV or more past the swept value at some point, where it fell back on source
-stepping.
+10 mV under that waveform's own trip. "Not whole" means that the rail column
+of a sweep repeats a value or moves by more than its 2 mV step at some point,
+where ngspice fell back on source stepping.
 
 | corner | DC sweeps, before | rises 1, 10, 60 s, before | DC sweeps, after (mV) | DC trips after (V) | rises, after (mV) |
 |---|---|---|---|---|---|
