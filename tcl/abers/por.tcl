@@ -644,8 +644,8 @@ proc ::abers::por::sim {args} {
     dict for {run dir} $dirs {
         lassign $run deck corner
         set text [::abers::slurp [file join $dir stdout.log]]
-        set main [expr {$deck eq [dict get $spec deck] || $deck in [lmap variant [dict keys $variants] {string cat ${name}_ $variant}]}]
-        if {$main && [dict exists $spec post]} {
+        set twin [expr {[dict exists $spec twin] && $deck eq [dict get $spec twin]}]
+        if {!$twin && [dict exists $spec post]} {
             set out [post [dict get $spec post] $dir $corner]
             append text \n $out
             dict set words [list $deck $corner] [lsearch -all -inline -not -regexp [split $out \n] {^\s*[A-Za-z_][A-Za-z0-9_]*\s*=}]
