@@ -1,6 +1,7 @@
 # all.tcl: run every tests/*.test, each in a child interpreter.
 #
 #   tclsh tests/all.tcl
+#   tclsh tests/all.tcl -file por.test
 #
 # The last line printed is `N passed, N failed` with the totals; the exit
 # code is 1 when a case failed, 0 otherwise. A case marked as a known miss
@@ -54,9 +55,26 @@ proc report {file total passed skipped failed} {
     dict set ::counts $file [list $total $passed $skipped $failed]
 }
 
-set files [lsort [glob -nocomplain -directory $here *.test]]
+# Take -file PATTERNS, as tcltest does, to run some files alone
+set patterns *.test
+foreach {key value} $argv {
+    if {$key ne "-file" || $value eq ""} {
+        puts "all.tcl takes -file PATTERNS only, not '$key $value'"
+        exit 1
+    }
+    set patterns $value
+}
+set files {}
+foreach path [lsort [glob -nocomplain -directory $here *.test]] {
+    foreach pattern $patterns {
+        if {[string match $pattern [file tail $path]]} {
+            lappend files $path
+            break
+        }
+    }
+}
 if {![llength $files]} {
-    puts "no tests/*.test found in $here"
+    puts "no tests/$patterns found in $here"
     dict incr totals failed
 }
 foreach file $files {

@@ -217,9 +217,391 @@ test mc-bad-bench {a bench with no sampled row is refused before signoff runs} -
          [file exists [file join $tmp b0 runs]]
 } -result {{1 {abers: abers mc rect: signoff samples no row of bench pce953}} 0}
 
-test mc-bad-block {abers mc knows rect only} -body {
-    refused [run $tmp [list $kit ABERS_BUILD=[file join $tmp b0]] mc por]
-} -result {1 {abers: abers mc: unknown block 'por'; abers mc knows rect}}
+test mc-bad-block {abers mc knows rect and por} -body {
+    refused [run $tmp [list $kit ABERS_BUILD=[file join $tmp b0]] mc weld]
+} -result {1 {abers: abers mc: unknown block 'weld'; abers mc knows rect, por}}
+
+test mc-bad-both {both netlists belong to -doc, not to a draw} -body {
+    refused [run $tmp [list $kit ABERS_BUILD=[file join $tmp b0]] mc por -netlist both]
+} -result {1 {abers: abers mc por: netlist 'both' is neither sch nor ext}}
+
+test mc-bad-commit {-commit names the draws of -doc only} -body {
+    refused [run $tmp [list $kit ABERS_BUILD=[file join $tmp b0]] mc por -netlist sch -commit abc1234]
+} -result {1 {abers: abers mc por: -commit names the draws of -doc; a draw takes the commit of the tree}}
+
+test mc-bad-doc-netlist {-doc takes sch, ext or both} -body {
+    refused [run $tmp [list $kit ABERS_BUILD=[file join $tmp b0]] mc por -doc [file join $tmp d.md] -netlist all]
+} -result {1 {abers: abers mc por: netlist 'all' is none of sch, ext, both}}
+
+test mc-bad-por-count {a count just past 9999 is refused for the POR as well, before signoff runs} -body {
+    list [refused [run $tmp [list $kit ABERS_BUILD=[file join $tmp b0]] mc por -n 10000 -netlist sch]] \
+         [file exists [file join $tmp b0 runs]]
+} -result {{1 {abers: abers mc por: sample count '10000' is not a whole number from 1 to 9999}} 0}
+
+# --- the POR's trip draw ---------------------------------------------------------
+
+set por_rows [abers::mc::sampled [abers::limits::config_rows signoff/por.toml] trip por]
+set por_options {block por n 3 seed 11 bench trip netlist sch config signoff/por.toml
+    logs {run.log post.log} prints {1ms 100ms}}
+
+# Write a draw of the trip bench by hand, as signoff sim leaves it
+# Each sample is {trip_1ms trip_100ms hyst_1ms hyst_100ms}; the post prints
+# the trip and the hysteresis once for each ramp, as benches/trip_post.tcl does.
+proc trip_draw {name samples {netlist schematic} {said ""}} {
+    global tmp
+    set dir [file join $tmp $name]
+    file delete -force $dir
+    set csv "row,where,value,unit,netlist\npor_trip,tt,1.0,V,$netlist\n"
+    set index 0
+    foreach sample $samples {
+        incr index
+        lassign $sample rise1 rise100 hyst1 hyst100
+        set label [abers::mc::label 11 $index]
+        set folder [file join $dir signoff spec trip tt_sample_$label]
+        spit [file join $folder run.log] "Circuit: * run at tt, 3 v, 27 c\ntrip_rise_meas_1ms_v=  $rise1\ntrip_rise_meas_100ms_v=  $rise100\n"
+        spit [file join $folder post.log] [join [list "ramp 1ms: RSTN switches once each way" \
+            "trip_rise_1ms_v = $rise1" "ramp 100ms: RSTN switches once each way" "trip_rise_100ms_v = $rise100" \
+            "trip_rise_v = $rise1" "hyst_mv = $hyst1" "trip_rise_v = $rise100" "hyst_mv = $hyst100"] \n]\n
+        append csv "por_trip_mc,tt sample $label,$rise1,V,$netlist\npor_trip_mc,tt sample $label,$rise100,V,$netlist\n"
+        append csv "por_hyst_mc,tt sample $label,$hyst1,mV,$netlist\npor_hyst_mc,tt sample $label,$hyst100,mV,$netlist\n"
+    }
+    spit [file join $dir signoff spec values.csv] $csv
+    if {$said eq ""} {
+        set said "trip tt mismatch: trip_rise_v=0.98..1.06(sigma 0.0281), hyst_mv=90..170(sigma 34.1)
+row por_trip_mc, met on the $netlist: 1.06 V (at least 0.9, at most 1.1) at tt sample 110001; 6 values from 0.98 to 1.06
+row por_hyst_mc, met on the $netlist: 90 mV (at least 50) at tt sample 110002; 6 values from 90 to 170
+"
+    }
+    spit [file join $dir signoff.out] $said
+    return $dir
+}
+
+# The hand draw: the 1 ms trip is greatest in sample 1 and least in sample 2,
+# the 100 ms trip least in sample 1 and greatest in sample 3.
+set hand {{1.06 0.98 150 100} {1.00 1.00 170 90} {1.02 1.03 160 110}}
+
+# Analyse a draw of the trip bench with the POR's options
+proc trip_analyse {dir {more {}}} {
+    global por_options por_rows
+    abers::mc::analyse $dir [dict merge $por_options $more] $por_rows tt
+}
+
+# Give the stats line of a column in a report: ran mean sigma least sample greatest sample
+proc column_line {text column} {
+    if {![regexp -line "^[string map {. \\.} $column]\\s+\\S+\\s+(.*)\$" $text -> rest]} {
+        return "no line $column"
+    }
+    lrange $rest 0 6
+}
+
+test mc-por-logs {the trip bench has a post, so its samples read post.log; the leak bench has none} -body {
+    list [abers::mc::logs signoff/por.toml trip] [abers::mc::logs signoff/rect.toml leak] \
+         [catch {abers::mc::logs signoff/por.toml weld} message] $message
+} -result {{run.log post.log} run.log 1 {signoff/por.toml has no [[bench]] named weld}}
+
+test mc-por-sampled {the locked POR rows sample trip_rise_v and hyst_mv of trip, at tt} -body {
+    set found {}
+    dict for {name row} $por_rows {
+        lappend found $name [dict get $row name] [dict get $row corner]
+    }
+    list $found [abers::mc::prints por trip] [abers::mc::prints rect leak]
+} -result {{por_trip_mc trip_rise_v tt por_hyst_mc hyst_mv tt} {1ms 100ms} {}}
+
+# 1 ms: 1.06, 1.00, 1.02, mean 3.08 / 3, sigma sqrt(0.0018667 / 2) = 0.030551
+# 100 ms: 0.98, 1.00, 1.03, mean 3.01 / 3, sigma sqrt(0.0012667 / 2) = 0.025166
+# hysteresis: 150, 170, 160 and 100, 90, 110, each sigma 10
+test mc-por-hand {each ramp's mean, sigma, least and greatest of the hand draw, by hand} -body {
+    set text [dict get [trip_analyse [trip_draw hand $hand]] text]
+    lmap column {trip_rise_v.1ms trip_rise_v.100ms hyst_mv.1ms hyst_mv.100ms} {column_line $text $column}
+} -result {{3 1.027 0.03055 1 2 1.06 1} {3 1.003 0.02517 0.98 1 1.03 3} {3 160 10 150 1 170 2} {3 100 10 90 2 110 3}}
+
+# mean +- 3 sigma: 1.026667 -+ 0.091652 (1 ms), 1.003333 -+ 0.075498 (100 ms),
+# 160 - 30 and 100 - 30 mV; the 1 ms trip reaches 1.118 V, past 1.1 V.
+test mc-por-three-sigma-hand {the extremes with their labels and mean +- 3 sigma of the hand draw, by hand} -body {
+    regexp -all -line -inline {^(?:trip_rise_v|hyst_mv)\.\S+: .*$} [dict get [trip_analyse [trip_draw three $hand]] text]
+} -result {{trip_rise_v.1ms: least 1 V at sample 2 (110002), greatest 1.06 V at sample 1 (110001); mean - 3 sigma 0.935, mean + 3 sigma 1.118 V: outside >= 0.9 and <= 1.1} {trip_rise_v.100ms: least 0.98 V at sample 1 (110001), greatest 1.03 V at sample 3 (110003); mean - 3 sigma 0.9278, mean + 3 sigma 1.079 V: inside >= 0.9 and <= 1.1} {hyst_mv.1ms: least 150 mV at sample 1 (110001), greatest 170 mV at sample 2 (110002); mean - 3 sigma 130, mean + 3 sigma 190 mV: inside >= 50} {hyst_mv.100ms: least 90 mV at sample 2 (110002), greatest 110 mV at sample 3 (110003); mean - 3 sigma 70, mean + 3 sigma 130 mV: inside >= 50}}
+
+# Pooled over both ramps: 1.06, 0.98, 1.00, 1.00, 1.02, 1.03, mean 1.015,
+# sigma sqrt(0.00395 / 5) = 0.028107; hysteresis mean 130, sigma sqrt(5800 / 5) = 34.059.
+test mc-por-pooled {signoff's sigma over both prints against abers' pooled one, by hand} -body {
+    set r [trip_analyse [trip_draw pooled $hand]]
+    list [dict get $r failed] [dict get $r differ] \
+         [regexp -all -line -inline {^sigma of (?:trip_rise_v|hyst_mv) .*$} [dict get $r text]]
+} -result {0 {} {{sigma of trip_rise_v (every print pooled): abers 0.02811, signoff 0.0281 (three digits): agree} {sigma of hyst_mv (every print pooled): abers 34.06, signoff 34.1 (three digits): agree}}}
+
+test mc-por-csv {mc.csv holds a column for each ramp of a figure printed twice} -body {
+    set dir [trip_draw csv $hand]
+    trip_analyse $dir
+    slurp [file join $dir mc.csv]
+} -result {seed,index,label,status,trip_rise_v.1ms,trip_rise_v.100ms,hyst_mv.1ms,hyst_mv.100ms,trip_rise_meas_1ms_v,trip_rise_meas_100ms_v,trip_rise_1ms_v,trip_rise_100ms_v,reason
+11,1,110001,ran,1.06,0.98,150,100,1.06,0.98,1.06,0.98,
+11,2,110002,ran,1,1,170,90,1,1,1,1,
+11,3,110003,ran,1.02,1.03,160,110,1.02,1.03,1.02,1.03,
+}
+
+test mc-por-verdicts {signoff's verdict on both rows is quoted} -body {
+    regexp -all -line -inline {^signoff on .*$} [dict get [trip_analyse [trip_draw verdicts $hand]] text]
+} -result {{signoff on por_trip_mc: met on the schematic: 1.06 V (at least 0.9, at most 1.1) at tt sample 110001; 6 values from 0.98 to 1.06} {signoff on por_hyst_mc: met on the schematic: 90 mV (at least 50) at tt sample 110002; 6 values from 90 to 170}}
+
+test mc-por-histograms {a histogram of each ramp of each row's figure} -body {
+    set dir [trip_draw plots $hand]
+    trip_analyse $dir
+    lsort [glob -tails -directory $dir hist_*.png]
+} -result {hist_hyst_mv.100ms.png hist_hyst_mv.1ms.png hist_trip_rise_v.100ms.png hist_trip_rise_v.1ms.png}
+
+test mc-por-one-ramp {a sample that prints the trip of one ramp only fails, keeps its row and fails the run} -body {
+    set dir [trip_draw oneramp $hand]
+    set log [file join $dir signoff spec trip tt_sample_110002 post.log]
+    spit $log [string map {"trip_rise_v = 1.00\nhyst_mv = 170" "hyst_mv = 170"} [slurp $log]]
+    spit [file join $dir signoff spec values.csv] "row,where,value,unit,netlist\n"
+    set r [trip_analyse $dir]
+    list [dict get $r failed] [regexp -line -inline {^failed: .*$} [dict get $r text]] [catch {abers::mc::judge $r 3}]
+} -result {1 {{failed: sample 2 (110002): tt_sample_110002: figure trip_rise_v printed once, not 2 times}} 1}
+
+test mc-por-no-post-log {a sample without its post.log fails} -body {
+    set dir [trip_draw nopost $hand]
+    file delete [file join $dir signoff spec trip tt_sample_110003 post.log]
+    spit [file join $dir signoff spec values.csv] "row,where,value,unit,netlist\n"
+    regexp -line -inline {^failed: .*$} [dict get [trip_analyse $dir] text]
+} -result {{failed: sample 3 (110003): no post.log in tt_sample_110003}}
+
+test mc-por-values-short {a values.csv with one of the two prints of a sample is an error} -body {
+    set dir [trip_draw short $hand]
+    set path [file join $dir signoff spec values.csv]
+    spit $path [string map {"por_trip_mc,tt sample 110003,1.03,V,schematic\n" ""} [slurp $path]]
+    trip_analyse $dir
+} -returnCodes error -match glob -result {*values.csv: sample 110003 has 1 values of row por_trip_mc, its logs 2}
+
+test mc-por-values-no-row {a values.csv without one row of a sample it holds is an error} -body {
+    set dir [trip_draw norow $hand]
+    set path [file join $dir signoff spec values.csv]
+    spit $path [string map {"por_hyst_mc,tt sample 110002,170,mV,schematic\npor_hyst_mc,tt sample 110002,90,mV,schematic\n" ""} [slurp $path]]
+    trip_analyse $dir
+} -returnCodes error -match glob -result {*values.csv: sample 110002 has 0 values of row por_hyst_mc, its logs 2}
+
+test mc-por-values-extra {a values.csv with a third print of a sample is an error} -body {
+    set dir [trip_draw extra $hand]
+    set path [file join $dir signoff spec values.csv]
+    spit $path "[slurp $path]por_hyst_mc,tt sample 110001,100,mV,schematic\n"
+    trip_analyse $dir
+} -returnCodes error -match glob -result {*values.csv line 15: sample 110001 has more values of hyst_mv than its logs print (2)}
+
+test mc-por-values-garbled {a garbled value in values.csv is an error} -body {
+    set dir [trip_draw garbled $hand]
+    set path [file join $dir signoff spec values.csv]
+    spit $path [string map {"110003,1.03,V" "110003,1.0x3,V"} [slurp $path]]
+    trip_analyse $dir
+} -returnCodes error -match glob -result {*values.csv line 12: value '1.0x3' is not a number}
+
+test mc-por-values-missing {a draw without values.csv is an error} -body {
+    set dir [trip_draw novalues $hand]
+    file delete [file join $dir signoff spec values.csv]
+    trip_analyse $dir
+} -returnCodes error -match glob -result {no file *novalues/signoff/spec/values.csv}
+
+test mc-por-values-swapped {values.csv with the ramps of a sample swapped is an error} -body {
+    set dir [trip_draw swapped $hand]
+    set path [file join $dir signoff spec values.csv]
+    spit $path [string map {"110001,1.06,V,schematic\npor_trip_mc,tt sample 110001,0.98," "110001,0.98,V,schematic\npor_trip_mc,tt sample 110001,1.06,"} [slurp $path]]
+    trip_analyse $dir
+} -returnCodes error -match glob -result {*values.csv line 3: sample 110001 has trip_rise_v = 0.98, its run.log 1.06}
+
+# signoff runs a cell without a layout on its schematic and says so in the
+# netlist column alone, so a draw of the extracted netlist must read it.
+test mc-por-ext-on-schematic {an extracted draw that signoff ran on the schematic is an error} -body {
+    trip_analyse [trip_draw fallback $hand] {netlist ext}
+} -returnCodes error -match glob -result {*values.csv line 3: sample 110001 ran on the 'schematic' netlist, where the draw asked for 'layout'}
+
+test mc-por-ext-on-layout {an extracted draw on the layout passes its netlist check} -body {
+    set said "trip tt mismatch: trip_rise_v=0.98..1.06(sigma 0.0281), hyst_mv=90..170(sigma 34.1)
+row por_trip_mc, met: 1.06 V (at least 0.9, at most 1.1) at tt sample 110001; 6 values from 0.98 to 1.06
+row por_hyst_mc, met: 90 mV (at least 50) at tt sample 110002; 6 values from 90 to 170
+"
+    dict get [trip_analyse [trip_draw layout $hand layout $said] {netlist ext}] failed
+} -result 0
+
+test mc-por-ext-verdict {an extracted draw whose verdict says schematic is an error} -body {
+    set said "row por_trip_mc, met on the schematic: 1.06 V (at least 0.9, at most 1.1) at tt sample 110001; 6 values from 0.98 to 1.06\n"
+    trip_analyse [trip_draw verdict_sch $hand layout $said] {netlist ext}
+} -returnCodes error -result {signoff judged row por_trip_mc on the schematic, where the draw asked for the extracted netlist}
+
+# mean 0.95 and 1.05 V: sigma 0.0166 V keeps 3 sigma 2 mV inside 0.9 or 1.1 V,
+# 0.01668 V puts it 0.04 mV past; mean 80 mV: 9.99 and 10.01 mV against 50 mV.
+test mc-three-sigma-edges {mean +- 3 sigma just inside and just past each edge of the window} -body {
+    set trip {min 0.9 max 1.1}
+    set hyst {min 50}
+    lmap {mean sigma row} [list 0.95 0.0166 $trip 0.95 0.01668 $trip 1.05 0.0166 $trip 1.05 0.01668 $trip \
+            80 9.99 $hyst 80 10.01 $hyst 15 0.1 {max 200} 1.0 "" $trip] {
+        lindex [abers::mc::three_sigma [dict create mean $mean sigma $sigma] $row] 2
+    }
+} -result {inside outside inside outside inside outside inside {no sigma}}
+
+test mc-three-sigma-hand {mean +- 3 sigma of mean 1.0 V and sigma 0.02 V, by hand} -body {
+    lmap value [lrange [abers::mc::three_sigma {mean 1.0 sigma 0.02} {min 0.9 max 1.1}] 0 1] {format %.6f $value}
+} -result {0.940000 1.060000}
+
+# --- the real draw of three samples ----------------------------------------------
+
+set real [root tests fixtures por mc-trip-sch-tt-s11n3]
+
+test mc-por-real {the real three-sample draw: mc.csv as the run wrote it, signoff's sigmas agree} -body {
+    set dir [file join $tmp real]
+    file delete -force $dir
+    file copy $real $dir
+    file delete [file join $dir mc.csv]
+    set r [trip_analyse $dir]
+    list [dict get $r failed] [dict get $r differ] \
+         [expr {[slurp [file join $dir mc.csv]] eq [slurp [file join $real mc.csv]]}] \
+         [regexp -all -line {^sigma of .*: agree$} [dict get $r text]] \
+         [regexp -line {^samples: 3 drawn, 3 ran, 0 failed$} [dict get $r text]]
+} -result {0 {} 1 13 1}
+
+test mc-por-real-tcllib {each ramp's sigma of the real draw again, by tcllib's math::statistics} -body {
+    set rows [lrange [split [string trim [slurp [file join $real mc.csv]]] \n] 1 end]
+    set text [dict get [trip_analyse [file join $tmp real]] text]
+    lmap {column field} {trip_rise_v.1ms 4 trip_rise_v.100ms 5 hyst_mv.1ms 6 hyst_mv.100ms 7} {
+        set values [lmap line $rows {lindex [csv::split $line] $field}]
+        list [format %.4g [math::statistics::stdev $values]] [lindex [column_line $text $column] 2]
+    }
+} -cleanup {
+    file delete -force [file join $tmp real]
+} -result {{0.003483 0.003483} {0.003664 0.003664} {8.5 8.5} {4.228 4.228}}
+
+# --- mc.csv read back -------------------------------------------------------------
+
+test mc-read-csv {mc.csv read back: columns, a failed sample and a quoted reason with a comma} -body {
+    set path [spit [file join $tmp read mc.csv] "seed,index,label,status,a_v,reason\n11,1,110001,ran,1.5,\n11,2,110002,failed,,\"no run.log in x, y\"\n"]
+    lassign [abers::mc::read_csv $path 11] columns records
+    list $columns [lmap record $records {list [dict get $record status] [dict get $record cells] [dict get $record reason]}]
+} -result {a_v {{ran {a_v 1.5} {}} {failed {} {no run.log in x, y}}}}
+
+test mc-read-csv-garbled {a garbled value, a sample out of order, a short line and a stray quote are errors} -body {
+    set head "seed,index,label,status,a_v,reason\n"
+    lmap body [list "11,1,110001,ran,1.x5,\n" "11,2,110002,ran,1.5,\n" "11,1,110001,ran,1.5\n" "11,1,110001,ran,1.5,a\"b\n" \
+            "11,1,110001,ran,,\n"] {
+        set path [spit [file join $tmp read bad.csv] $head$body]
+        catch {abers::mc::read_csv $path 11} message
+        string map [list [abers::relative [file join $tmp read]] TMP] $message
+    }
+} -result {{TMP/bad.csv line 2: a_v '1.x5' is not a number} {TMP/bad.csv line 2: sample '11,2,110002' is not sample 1 of seed 11} {TMP/bad.csv line 2: 5 fields, not 6} {TMP/bad.csv line 2: a quote inside an unquoted field: '11,1,110001,ran,1.5,a"b'} {TMP/bad.csv line 2: a_v '' is not a number}}
+
+test mc-read-csv-missing {a missing mc.csv is an error} -body {
+    abers::mc::read_csv [file join $tmp read none.csv] 11
+} -returnCodes error -match glob -result {no file *none.csv}
+
+# --- the kit's mismatch models ------------------------------------------------------
+
+set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+
+test mc-kit-facts {what the kit varies for each model of cells/por.spice, read from its files} -body {
+    set facts [abers::mc::kit_facts $models [slurp [root cells por.spice]]]
+    list [dict keys $facts] [string match "nothing: *" [dict get $facts pnpMPA]] \
+         [regexp {sigma of 7 mV .* 0.5 %.* 3 nm and 3 nm} [dict get $facts sg13_hv_nmos]] \
+         [regexp {sigma of 4.5 mV .* 0.4 %} [dict get $facts sg13_hv_pmos]] \
+         [regexp {smm_rsh = 5 .* 0.01 and 0.01 um} [dict get $facts rhigh]] \
+         [regexp {sigma of 1 % } [dict get $facts cap_cmim]]
+} -result {{cap_cmim pnpMPA rhigh sg13_hv_nmos sg13_hv_pmos} 1 1 1 1 1}
+
+# Copy the kit's model files that kit_facts reads, with one edit
+proc models_copy {name file from to} {
+    global tmp models
+    set dir [file join $tmp models $name]
+    file mkdir $dir
+    foreach each {sg13g2_moshv_mismatch.lib sg13g2_moshv_mod_mismatch.lib resistors_mod_mismatch.lib
+            capacitors_mod_mismatch.lib sg13g2_hbt_mod_mismatch.lib sg13g2_hbt_mod.lib} {
+        set text [slurp [file join $models $each]]
+        if {$each eq $file} {
+            if {[string first $from $text] < 0} {
+                error "$each holds no '$from'"
+            }
+            set text [string map [list $from $to] $text]
+        }
+        spit [file join $dir $each] $text
+    }
+    return $dir
+}
+
+test mc-kit-facts-pnp-drawn {a pnpMPA card with an agauss draw is said to vary} -body {
+    set dir [models_copy pnp sg13g2_hbt_mod_mismatch.lib "QpnpMPA c b e pnpMPA_mod area=dev_a" \
+        ".param qarea_pnp='agauss(1, 0.1, 1)'\nQpnpMPA c b e pnpMPA_mod area='dev_a*qarea_pnp'"]
+    dict get [abers::mc::kit_facts $dir [slurp [root cells por.spice]]] pnpMPA
+} -result {draws in `sg13g2_hbt_mod_mismatch.lib`: .param qarea_pnp='agauss(1, 0.1, 1)'}
+
+test mc-kit-facts-no-param {a mismatch file without the threshold sigma of the hv NMOS is an error} -body {
+    set dir [models_copy nodelvto sg13g2_moshv_mismatch.lib ".param sg13g2_hv_nmos_delvto_mm  = 0.007" ""]
+    abers::mc::kit_facts $dir [slurp [root cells por.spice]]
+} -returnCodes error -result {sg13g2_moshv_mismatch.lib sets no number .param sg13g2_hv_nmos_delvto_mm}
+
+test mc-kit-facts-unknown {a model that abers mc knows no mismatch of is an error} -body {
+    abers::mc::kit_facts $models "xq c b e npn13G2 Nx=1\n"
+} -returnCodes error -result {abers mc knows no mismatch model of 'npn13G2'}
+
+# --- the document ---------------------------------------------------------------
+
+# Place a copy of the real draw as the run folder of a netlist and a commit
+proc doc_runs {name kinds commit} {
+    global tmp real por_options por_rows
+    set build [file join $tmp doc $name build]
+    foreach kind $kinds {
+        set dir [file join $build runs por-trip-$kind-tt-s11n3-$commit]
+        file mkdir [file dirname $dir]
+        file copy $real $dir
+        if {$kind eq "ext"} {
+            foreach path [list [file join $dir signoff spec values.csv] [file join $dir signoff.out]] {
+                spit $path [string map {,schematic ,layout " on the schematic" ""} [slurp $path]]
+            }
+        }
+        abers::mc::analyse $dir [dict merge $por_options [list netlist $kind]] $por_rows tt
+    }
+    return $build
+}
+
+test mc-doc {the document of both draws: its first line, the figures side by side, the copies} -body {
+    set build [doc_runs both {sch ext} abc1234]
+    set doc [file join $tmp doc both mc-por.md]
+    set r [run $tmp [list $kit ABERS_BUILD=$build] mc por -n 3 -doc $doc -commit abc1234]
+    set text [slurp $doc]
+    set lines [split $text \n]
+    list [dict get $r code] [dict get $r err] [lindex $lines 0] [lindex $lines 1] \
+         [lsearch -inline $lines {| mean *}] [lsearch -inline $lines {| greatest, *}] \
+         [regexp {pnpMPA` \| nothing: } $text] [regexp {## What the draw leaves out} $text] \
+         [lsort [glob -tails -directory [file join $tmp doc both] mc/* img/*]]
+} -result [list 0 {} "<!-- generated by bin/abers mc por -n 3 -seed 11 -bench trip -netlist both -doc [abers::relative [file join $tmp doc both mc-por.md]] -commit abc1234; edit tcl/abers/mc.tcl, not this file -->" \
+    {# Mismatch of the power-on reset} {| mean | 1.024 | 1.024 |} {| greatest, sample (label) | 1.026, 1 (110001) | 1.026, 1 (110001) |} 1 1 \
+    {img/mc-por-trip-ext-tt-s11n3-hyst_mv.100ms.png img/mc-por-trip-ext-tt-s11n3-hyst_mv.1ms.png img/mc-por-trip-ext-tt-s11n3-trip_rise_v.100ms.png img/mc-por-trip-ext-tt-s11n3-trip_rise_v.1ms.png img/mc-por-trip-sch-tt-s11n3-hyst_mv.100ms.png img/mc-por-trip-sch-tt-s11n3-hyst_mv.1ms.png img/mc-por-trip-sch-tt-s11n3-trip_rise_v.100ms.png img/mc-por-trip-sch-tt-s11n3-trip_rise_v.1ms.png mc/por-trip-ext-tt-s11n3.csv mc/por-trip-sch-tt-s11n3.csv}]
+
+test mc-doc-again {the document is written again over its own first version} -body {
+    set build [file join $tmp doc both build]
+    set doc [file join $tmp doc both mc-por.md]
+    dict get [run $tmp [list $kit ABERS_BUILD=$build] mc por -n 3 -doc $doc -commit abc1234] code
+} -result 0
+
+test mc-doc-not-generated {a document that abers did not write is left alone} -body {
+    set doc [spit [file join $tmp doc hand mc-por.md] "# Mismatch of the power-on reset\n"]
+    list [refused [run $tmp [list $kit ABERS_BUILD=[file join $tmp doc both build]] mc por -n 3 -doc $doc -commit abc1234]] [slurp $doc]
+} -result [list [list 1 "abers: [abers::relative [file join $tmp doc hand mc-por.md]] was not written by abers mc -doc (its first line says otherwise); abers writes only over its own documents"] "# Mismatch of the power-on reset\n"]
+
+test mc-doc-no-run {a netlist without its draw is an error that names the command} -body {
+    set build [doc_runs schonly sch abc1234]
+    refused [run $tmp [list $kit ABERS_BUILD=$build] mc por -n 3 -doc [file join $tmp doc schonly mc-por.md] -commit abc1234]
+} -match glob -result {1 {abers: no run folder */runs/por-trip-ext-tt-s11n3-abc1234; run bin/abers mc por -n 3 -seed 11 -bench trip -netlist ext on commit abc1234 first}}
+
+test mc-doc-dirty {a document of draws on a changed tree is refused} -body {
+    refused [run $tmp [list $kit ABERS_BUILD=[file join $tmp doc both build]] mc por -n 3 -doc [file join $tmp doc d.md] -commit abc1234-dirty]
+} -result {1 {abers: abers mc por -doc: commit 'abc1234-dirty' is not a commit; a document names the commit of its draws, so draw on a clean tree or name one with -commit}}
+
+test mc-doc-ext-on-schematic {an extracted draw that signoff judged on the schematic gives no document} -body {
+    set build [doc_runs fallback sch abc1234]
+    file copy [file join $build runs por-trip-sch-tt-s11n3-abc1234] [file join $build runs por-trip-ext-tt-s11n3-abc1234]
+    refused [run $tmp [list $kit ABERS_BUILD=$build] mc por -n 3 -doc [file join $tmp doc fallback mc-por.md] -commit abc1234]
+} -result {1 {abers: por-trip-ext-tt-s11n3-abc1234: signoff judged row por_trip_mc on the schematic, so the draw is no draw of the extracted netlist}}
+
+test mc-doc-garbled-csv {a draw whose mc.csv is garbled gives no document} -body {
+    set build [doc_runs garbled sch abc1234]
+    set path [file join $build runs por-trip-sch-tt-s11n3-abc1234 mc.csv]
+    spit $path [string map {,ran,1.025887, ,ran,1.0258x87,} [slurp $path]]
+    refused [run $tmp [list $kit ABERS_BUILD=$build] mc por -n 3 -netlist sch -doc [file join $tmp doc garbled mc-por.md] -commit abc1234]
+} -match glob -result {1 {abers: */mc.csv line 2: trip_rise_v.1ms '1.0258x87' is not a number}}
 
 # --- signoff end to end, schematic -------------------------------------------------
 

@@ -461,12 +461,14 @@ namespace eval ::abers::por {
     # Benches that abers sim por runs
     # A bench with spec 1 takes its rows from the [[spec]] rows of
     # signoff/por.toml's limits whose figure is DECK.NAME; post runs after the
-    # deck in its folder, as signoff runs it.
+    # deck in its folder, as signoff runs it. prints names the repeated prints
+    # of each figure, in the order that the deck prints them.
     variable benches {
         trip {
             deck trip.sp
             post benches/trip_post.tcl
             spec 1
+            prints {1ms 100ms}
             about "rail 0 to 3.0 V and back at a 1 ms and then a 100 ms ramp, figures printed only under the one-transition rule"
         }
         iq {
@@ -505,6 +507,7 @@ namespace eval ::abers::por {
         }
     }
     variable config signoff/por.toml
+    variable netlists {sch schematic ext extracted}
 }
 
 # Parse the options of abers sim por
@@ -531,15 +534,23 @@ proc ::abers::por::sim_options {argv} {
             ::abers::fail "abers sim por: corner '$corner' is listed twice"
         }
     }
-    if {[dict get $tokens -netlist] ne "sch"} {
-        ::abers::fail "abers sim por: -netlist [dict get $tokens -netlist]: the POR has no layout yet, so only sch"
+    set netlist [dict get $tokens -netlist]
+    switch -- $netlist {
+        sch     { set kinds sch }
+        ext     { set kinds ext }
+        both    { set kinds {sch ext} }
+        default { ::abers::fail "abers sim por: netlist '$netlist' is none of sch, ext, both" }
+    }
+    set spec [dict get $benches $bench]
+    if {$kinds ne "sch" && ([dict exists $spec variants] || [dict exists $spec study])} {
+        ::abers::fail "abers sim por: -bench $bench is a study of the schematic, so it takes -netlist sch only"
     }
     set config [dict get $tokens -config]
     if {![file isfile [::abers::path $config]] && ![file isfile $config]} {
         ::abers::fail "no signoff configuration $config"
     }
     set cell [file join [file normalize [dict get $tokens -cells]] por.spice]
-    return [dict create bench $bench corners $corners cell $cell config $config]
+    return [dict create bench $bench corners $corners netlist $netlist kinds $kinds cell $cell config $config]
 }
 
 # Gather the rows of the locked limits that read a deck: figure -> row
@@ -586,10 +597,12 @@ proc ::abers::por::post {script dir corner} {
 # Run abers sim por
 proc ::abers::por::sim {args} {
     variable benches
+    variable netlists
     set options [sim_options $args]
     set name [dict get $options bench]
     set spec [dict get $benches $name]
     set corners [dict get $options corners]
+    set kinds [dict get $options kinds]
     set kit [::abers::spice::kit]
     foreach corner $corners {
         ::abers::corners::por_check [dict get $kit models] $corner
@@ -613,18 +626,30 @@ proc ::abers::por::sim {args} {
         lappend decks ${name}_$variant
     }
     set dirs [dict create]
-    foreach deck $decks {
-        set label [expr {$deck eq [dict get $spec deck] ? $name : [file rootname $deck]}]
-        foreach corner $corners {
-            set folder [::abers::spice::run_name por $label sch $corner 0 $commit]
-            dict set dirs [list $deck $corner] [::abers::spice::fresh [::abers::build runs $folder]]
+    foreach kind $kinds {
+        foreach deck $decks {
+            set label [expr {$deck eq [dict get $spec deck] ? $name : [file rootname $deck]}]
+            foreach corner $corners {
+                set folder [::abers::spice::run_name por $label $kind $corner 0 $commit]
+                dict set dirs [list $kind $deck $corner] [::abers::spice::fresh [::abers::build runs $folder]]
+            }
         }
+    }
+
+    # Gather the netlists
+    set sources [dict create sch $cell]
+    if {"ext" in $kinds} {
+        puts "extracting por with signoff extract [dict get $options config]"
+        set merged [::abers::sim::extract por [dict get $options config]]
+        ports_alike [::abers::slurp $cell] [::abers::slurp $merged] \
+            [::abers::relative $cell] [::abers::relative $merged]
+        dict set sources ext $merged
     }
 
     # Prepare and run
     # A variant is the bench's own deck with the edits of its list.
     dict for {run dir} $dirs {
-        lassign $run deck corner
+        lassign $run kind deck corner
         set edits {}
         foreach {variant list} $variants {
             if {$deck eq "${name}_$variant"} {
@@ -633,7 +658,7 @@ proc ::abers::por::sim {args} {
             }
         }
         ::abers::spice::prepare $dir [deck $deck $corner [list cells.spice] $edits] $kit
-        file copy $cell [file join $dir cells.spice]
+        file copy [dict get $sources $kind] [file join $dir cells.spice]
     }
     puts "running [dict size $dirs] ngspice runs"
     ::abers::spice::run [dict values $dirs] $kit
@@ -642,31 +667,34 @@ proc ::abers::por::sim {args} {
     set figures [dict create]
     set words [dict create]
     dict for {run dir} $dirs {
-        lassign $run deck corner
+        lassign $run kind deck corner
         set text [::abers::slurp [file join $dir stdout.log]]
         set twin [expr {[dict exists $spec twin] && $deck eq [dict get $spec twin]}]
         if {!$twin && [dict exists $spec post]} {
             set out [post [dict get $spec post] $dir $corner]
             append text \n $out
-            dict set words [list $deck $corner] [lsearch -all -inline -not -regexp [split $out \n] {^\s*[A-Za-z_][A-Za-z0-9_]*\s*=}]
+            dict set words $run [lsearch -all -inline -not -regexp [split $out \n] {^\s*[A-Za-z_][A-Za-z0-9_]*\s*=}]
         }
         dict set figures $run [values $text [file tail $dir]]
     }
     set floor ""
     if {[llength $variants]} {
-        set floor [floor_table $options $spec $figures]
+        set floor [floor_table $options $spec [of_kind $figures sch]]
         puts -nonewline $floor
     } elseif {[dict exists $spec study]} {
-        puts -nonewline [study $options $spec $figures]
+        puts -nonewline [study $options $spec [of_kind $figures sch]]
+    } elseif {[llength $kinds] > 1} {
+        puts -nonewline [side $options $spec $figures]
     } else {
-        puts -nonewline [table $options $spec $figures]
+        puts -nonewline [table $options $spec [of_kind $figures $kinds]]
     }
 
     # Print what the post said in words
     dict for {run lines} $words {
-        lassign $run deck corner
+        lassign $run kind deck corner
         set label [expr {$deck eq [dict get $spec deck] ? "" : ", [file rootname $deck]"}]
-        puts "[dict get $spec post] at $corner$label:"
+        set netlist [expr {$kinds eq "sch" ? "" : ", [dict get $netlists $kind]"}]
+        puts "[dict get $spec post] at $corner$label$netlist:"
         foreach line $lines {
             puts "  $line"
         }
@@ -677,10 +705,60 @@ proc ::abers::por::sim {args} {
         puts "  [file tail $dir]"
     }
     if {[dict exists $spec twin]} {
-        twin $options $spec $dirs
+        foreach kind $kinds {
+            twin $options $spec [of_kind $dirs $kind]
+        }
+    }
+    if {"ext" in $kinds && ![llength $variants] && ![dict exists $spec study]} {
+        set lost [unprinted $options $spec $figures]
+        if {[llength $lost]} {
+            ::abers::fail "abers sim por -bench $name: no [join $lost {, no }]"
+        }
     }
     if {[regexp {MISS} $floor]} {
         ::abers::fail "abers sim por -bench [dict get $options bench]: a figure moves by [format %g [expr {1000 * [dict get $spec limit_v]}]] mV or more, or a run printed none"
+    }
+    return
+}
+
+# Keep the entries of one netlist, keyed by deck and corner
+proc ::abers::por::of_kind {by_run kind} {
+    set kept [dict create]
+    dict for {run value} $by_run {
+        if {[lindex $run 0] eq $kind} {
+            dict set kept [lrange $run 1 end] $value
+        }
+    }
+    return $kept
+}
+
+# Give the ports of the first .subckt of a cell, in lower case
+proc ::abers::por::ports {text cell source} {
+    set lines [split [string map {"\n+" " "} $text] \n]
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt" && [string tolower [lindex $words 1]] eq $cell} {
+            set found {}
+            foreach port [lrange $words 2 end] {
+                if {[string match *=* $port]} {
+                    break
+                }
+                lappend found [string tolower $port]
+            }
+            return $found
+        }
+    }
+    ::abers::fail "$source holds no .subckt $cell"
+}
+
+# Check that the extracted cell has the schematic's ports in its order
+# The decks wire the cell by position, so a port order of Magic's own would
+# swap the rail and the output without a word from ngspice.
+proc ::abers::por::ports_alike {schematic extracted schematic_source extracted_source} {
+    set want [ports $schematic por $schematic_source]
+    set got [ports $extracted por $extracted_source]
+    if {$want ne $got} {
+        ::abers::fail "$extracted_source: ports of por are '[join $got]', the schematic's '[join $want]'"
     }
     return
 }
@@ -738,6 +816,61 @@ proc ::abers::por::one {figures run figure} {
     return [lindex $values 0]
 }
 
+# Say why a row gets no verdict from abers sim por, or nothing
+proc ::abers::por::aside {row deck figure corners} {
+    if {[dict exists $row samples]} {
+        return "row [dict get $row row] ($deck.$figure over [format %g [dict get $row samples]] samples): judged by signoff run\n\n"
+    }
+    if {[dict exists $row at]} {
+        return "row [dict get $row row] ($deck.$figure at [dict get $row at]): judged by signoff run, at its own conditions\n\n"
+    }
+    if {![llength [judged $row $corners]]} {
+        return "row [dict get $row row] ($deck.$figure): only at [join [dict get $row corners] {, }], none of which ran\n\n"
+    }
+    return ""
+}
+
+# Keep the corners that a row is judged at
+proc ::abers::por::judged {row corners} {
+    if {![dict exists $row corners]} {
+        return $corners
+    }
+    return [lmap corner $corners {expr {$corner in [dict get $row corners] ? $corner : [continue]}}]
+}
+
+# Write a row's bounds as ">= 0.9 and <= 1.1"
+proc ::abers::por::bounds {row} {
+    set bound {}
+    foreach {key op} {min >= max <=} {
+        if {[dict exists $row $key]} {
+            lappend bound "$op [format %g [dict get $row $key]]"
+        }
+    }
+    return [join $bound " and "]
+}
+
+# Name the least margin of a row over {corner values} pairs
+# A corner with no value is the least margin, and of those the first.
+proc ::abers::por::least {row pairs unit} {
+    set worst ""
+    foreach {corner values} $pairs {
+        if {![llength $values]} {
+            if {$worst eq "" || [lindex $worst 2] ne "-inf"} {
+                set worst [list $corner none -inf]
+            }
+            continue
+        }
+        foreach value $values {
+            set margin [::abers::limits::margin $row $value]
+            if {$worst eq "" || ([lindex $worst 2] ne "-inf" && $margin < [lindex $worst 2])} {
+                set worst [list $corner $value $margin]
+            }
+        }
+    }
+    lassign $worst corner value
+    return "$corner [expr {$value eq "none" ? "none printed" : [format %.4g $value]}] $unit"
+}
+
 # Tabulate each row of a bench over the corners
 # A figure printed twice (the trip of both ramps) is judged at each print.
 proc ::abers::por::table {options spec figures} {
@@ -746,45 +879,30 @@ proc ::abers::por::table {options spec figures} {
     if {![dict size $rows]} {
         ::abers::fail "[dict get $options config]: no row of the specification reads $deck"
     }
-    set text "abers sim por -bench [dict get $options bench] -corners {[dict get $options corners]}\n"
+    set netlist [expr {[dict exists $options netlist] && [dict get $options netlist] ne "sch" ? " -netlist [dict get $options netlist]" : ""}]
+    set text "abers sim por -bench [dict get $options bench] -corners {[dict get $options corners]}$netlist\n"
     dict for {figure list} $rows {
         foreach row $list {
-            if {[dict exists $row samples]} {
-                append text "row [dict get $row row] ($deck.$figure over [format %g [dict get $row samples]] samples): judged by signoff run\n\n"
+            set note [aside $row $deck $figure [dict get $options corners]]
+            if {$note ne ""} {
+                append text $note
                 continue
-            }
-            if {[dict exists $row at]} {
-                append text "row [dict get $row row] ($deck.$figure at [dict get $row at]): judged by signoff run, at its own conditions\n\n"
-                continue
-            }
-            set judged [dict get $options corners]
-            if {[dict exists $row corners]} {
-                set judged [lmap corner $judged {expr {$corner in [dict get $row corners] ? $corner : [continue]}}]
-                if {![llength $judged]} {
-                    append text "row [dict get $row row] ($deck.$figure): only at [join [dict get $row corners] {, }], none of which ran\n\n"
-                    continue
-                }
             }
             set unit [dict get $row unit]
-            set bound {}
-            foreach {key op} {min >= max <=} {
-                if {[dict exists $row $key]} {
-                    lappend bound "$op [format %g [dict get $row $key]]"
-                }
-            }
+            set bound [bounds $row]
             set kind [expr {[dict exists $row stretch] && [dict get $row stretch] ? ", a stretch row" : ""}]
             append text "por $deck.$figure, [dict get $spec about]$kind; row [dict get $row row]\n"
             set line "%-7s %-24s %12s %10s\n"
             append text [format $line corner "values ($unit)" "limit" verdict]
-            set worst ""
-            foreach corner $judged {
+            set pairs {}
+            foreach corner [judged $row [dict get $options corners]] {
                 set values {}
                 if {[dict exists $figures [list [dict get $spec deck] $corner] $figure]} {
                     set values [dict get $figures [list [dict get $spec deck] $corner] $figure]
                 }
+                lappend pairs $corner $values
                 if {![llength $values]} {
-                    append text [format $line $corner "none printed" [join $bound " and "] MISS]
-                    set worst [list $corner none -inf]
+                    append text [format $line $corner "none printed" $bound MISS]
                     continue
                 }
                 set verdict met
@@ -792,18 +910,116 @@ proc ::abers::por::table {options spec figures} {
                     if {[::abers::limits::judge $row $value] ne "met"} {
                         set verdict MISS
                     }
-                    set margin [::abers::limits::margin $row $value]
-                    if {$worst eq "" || ([lindex $worst 2] ne "-inf" && $margin < [lindex $worst 2])} {
-                        set worst [list $corner $value $margin]
-                    }
                 }
-                append text [format $line $corner [join [lmap value $values {format %.4g $value}] ", "] [join $bound " and "] $verdict]
+                append text [format $line $corner [join [lmap value $values {format %.4g $value}] ", "] $bound $verdict]
             }
-            lassign $worst corner value
-            append text "least margin: $corner [expr {$value eq "none" ? "none printed" : [format %.4g $value]}] $unit\n\n"
+            append text "least margin: [least $row $pairs $unit]\n\n"
         }
     }
     return $text
+}
+
+# Give the difference of two figures in the unit of the side table
+# Volts go to millivolts; every other unit stays its own.
+proc ::abers::por::change {unit} {
+    return [expr {$unit eq "V" ? {1000.0 mV} : [list 1.0 $unit]}]
+}
+
+# Tabulate each row on the schematic and the extracted netlist side by side
+# Each print of a figure (a ramp of the trip bench) has its line, named by the
+# bench's prints; a print that one netlist lacks is a MISS of that netlist.
+proc ::abers::por::side {options spec figures} {
+    variable netlists
+    set deck [file rootname [dict get $spec deck]]
+    set rows [rows $deck [dict get $options config]]
+    if {![dict size $rows]} {
+        ::abers::fail "[dict get $options config]: no row of the specification reads $deck"
+    }
+    set names [expr {[dict exists $spec prints] ? [dict get $spec prints] : {}}]
+    set text "abers sim por -bench [dict get $options bench] -corners {[dict get $options corners]} -netlist both\n"
+    dict for {figure list} $rows {
+        foreach row $list {
+            set note [aside $row $deck $figure [dict get $options corners]]
+            if {$note ne ""} {
+                append text $note
+                continue
+            }
+            set unit [dict get $row unit]
+            lassign [change $unit] scale step
+            set bound [bounds $row]
+            set kind [expr {[dict exists $row stretch] && [dict get $row stretch] ? ", a stretch row" : ""}]
+            append text "por $deck.$figure, [dict get $spec about]$kind; row [dict get $row row]\n"
+            set line "%-7s %-6s %15s %15s %15s %-20s %-9s %s\n"
+            append text [format $line corner print "schematic ($unit)" "extracted ($unit)" "ext - sch ($step)" limit schematic extracted]
+            set pairs {sch {} ext {}}
+            foreach corner [judged $row [dict get $options corners]] {
+                set values [dict create]
+                foreach kind {sch ext} {
+                    set key [list $kind [dict get $spec deck] $corner]
+                    dict set values $kind [expr {[dict exists $figures $key $figure] ? [dict get $figures $key $figure] : {}}]
+                    dict lappend pairs $kind $corner [dict get $values $kind]
+                }
+                set count [tcl::mathfunc::max 1 [llength $names] [llength [dict get $values sch]] [llength [dict get $values ext]]]
+                for {set index 0} {$index < $count} {incr index} {
+                    set print [expr {$index < [llength $names] ? [lindex $names $index] : $index + 1}]
+                    set cols {}
+                    set verdicts {}
+                    foreach kind {sch ext} {
+                        set value [lindex [dict get $values $kind] $index]
+                        if {$value eq ""} {
+                            lappend cols none
+                            lappend verdicts MISS
+                        } else {
+                            lappend cols [format %.4g $value]
+                            lappend verdicts [::abers::limits::judge $row $value]
+                        }
+                    }
+                    set sch [lindex [dict get $values sch] $index]
+                    set ext [lindex [dict get $values ext] $index]
+                    set moved -
+                    if {$sch ne "" && $ext ne ""} {
+                        set moved [format %+.2f [expr {$scale * ($ext - $sch)}]]
+                    }
+                    append text [format $line $corner $print {*}$cols $moved $bound {*}$verdicts]
+                }
+            }
+            foreach kind {sch ext} {
+                append text "least margin, [dict get $netlists $kind]: [least $row [dict get $pairs $kind] $unit]\n"
+            }
+            append text \n
+        }
+    }
+    return $text
+}
+
+# List the row figures that a run left unprinted, or printed short of the bench's prints
+# A comparison of the netlists needs every figure, so abers sim por fails
+# where the extracted netlist or the schematic beside it printed none.
+proc ::abers::por::unprinted {options spec figures} {
+    variable netlists
+    set deck [file rootname [dict get $spec deck]]
+    set want [expr {[dict exists $spec prints] ? [llength [dict get $spec prints]] : 1}]
+    set lost {}
+    dict for {figure list} [rows $deck [dict get $options config]] {
+        foreach row $list {
+            if {[aside $row $deck $figure [dict get $options corners]] ne ""} {
+                continue
+            }
+            foreach kind [dict get $options kinds] {
+                foreach corner [judged $row [dict get $options corners]] {
+                    set key [list $kind [dict get $spec deck] $corner]
+                    set count [expr {[dict exists $figures $key $figure] ? [llength [dict get $figures $key $figure]] : 0}]
+                    if {$count != $want} {
+                        set entry "$figure on the [dict get $netlists $kind] netlist at $corner"
+                        if {$entry ni $lost} {
+                            lappend lost $entry
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return $lost
 }
 
 # Tabulate a study bench: each figure at each corner and its spread

@@ -141,7 +141,8 @@ each curve into `build/runs/rect-pce-study-1-<commit>/`.
 | `bin/abers tile rect -stages 3 -bias ldcf` | draws `layout/rect.mag` from the leaf cells in Magic; `-bias sb` for `rect_sb`, `-out DIR` for another folder |
 | `bin/abers sim rect -bench leak -corners "tt ss ff"` | the discharge testbench on the schematic and the extracted netlist, side by side, with its twin check; `-bench latch` starts every cell latched; in the Magic console write the corners as `{tt ss ff}` |
 | `bin/abers sim rect -bench pce953` | a spec deck on both netlists, with each row's worst corner, judged by the rows of `signoff/rect.limits.toml` that read the deck (`-config` names another configuration); also `pce2g` and `sens50k`; `-corners "ss_bcs ff_wcs ss_m40 ff_85"` for the crossings (ss with cap_bcs, ff with cap_wcs, ss at -40 C, ff at 85 C), which abers runs only by name |
-| `bin/abers mc rect -n 30 -seed 11` | `signoff sim signoff/rect.toml leak --samples 30 --seed 11 --corner tt`, then `mc.csv` (one row per sample, failed ones included), mean, sigma, least and greatest with their samples, a histogram per figure with its limit, and signoff's verdict on `discharge_1v0_mc`; `-netlist sch` for the schematic (default `ext`); a failed sample fails the command |
+| `bin/abers mc rect -n 30 -seed 11` | `signoff sim signoff/rect.toml leak --samples 30 --seed 11 --corner tt`, then `mc.csv` (one row per sample, failed ones included), mean, sigma, least and greatest with their samples, mean minus and plus three sigma against the bounds, a histogram per figure with its limit, and signoff's verdict on `discharge_1v0_mc`; `-netlist sch` for the schematic (default `ext`); a failed sample fails the command |
+| `bin/abers mc por -n 30 -seed 11 -netlist sch` | the same for the POR's trip bench (`signoff/por.toml`, rows `por_trip_mc` and `por_hyst_mc`), each ramp of the trip and the hysteresis on its own; `-netlist ext` fails where signoff ran the samples on the schematic; `-doc doc/mc-por.md` writes the document from the draws of both netlists on one commit (`doc/mc-por.md`) |
 | `bin/abers sim rect -bench pce -short` | the study: PCE and VDC against P_rcv, `results.csv` and plots; without `-short`, six curves of 16 points |
 | `bin/abers sim rect -bench prcv_probe` | the P_rcv twin: the deck's P_rcv at three points (50 kOhm, 10 kOhm, 2 GHz) against the power at the fundamental of the waveforms that it writes, 1/2 Re(V I*) over both sources, within 2 % |
 | `bin/abers sim rect -bench stress` | the largest voltage between two terminals of any transistor up to +10 dBm at 953 MHz and at the two highest drives of `pce2g` at 2 GHz, and the largest forward PMOS junction bias, with the figure taken again in Tcl from the waveforms that the deck writes |
@@ -151,7 +152,7 @@ each curve into `build/runs/rect-pce-study-1-<commit>/`.
 | `bin/abers sim rect -bench timestep` | each spec deck's figure with its maximum step halved |
 | `bin/abers sim rect -bench cold` | a transient from zero against points that continue, in CPU seconds |
 | `bin/abers size por -rail vdc -trip 1.0 -iq 100n` | the reference devices at tt, ss and ff, the hand sizing, `cells/por.spice`, and each hand figure (I0, Iq at 3.0 V, DC trips, hysteresis) beside ngspice's at three corners, with the misses beyond tolerance; `-out DIR`, `-noproof` for the netlist alone |
-| `bin/abers sim por -bench trip` | the POR's trip bench at tt, ss and ff on the schematic, judged by the rows of `signoff/por.limits.toml`; also `-bench iq` (with its ramp twin), `por_stress`, `lowrail` (RSTN under the trip on DC sweeps and on rises of 1 s, 10 s and 60 s), and the study benches `refs` (candidate references) and `floor` (the lowrail figures with the step halved and with gmin ten times lower); `-corners "tt_m40 ss_85 ss_rbcs"` and the other POR crossings by name |
+| `bin/abers sim por -bench trip` | the POR's trip bench at tt, ss and ff on the schematic, judged by the rows of `signoff/por.limits.toml`; also `-bench iq` (with its ramp twin), `por_stress`, `lowrail` (RSTN under the trip on DC sweeps and on rises of 1 s, 10 s and 60 s), and the study benches `refs` (candidate references) and `floor` (the lowrail figures with the step halved and with gmin ten times lower); `-corners "tt_m40 ss_85 ss_rbcs"` and the other POR crossings by name; `-netlist ext` for the netlist that `signoff extract signoff/por.toml` writes, `-netlist both` for both side by side with the difference in mV, which fails where either netlist printed no figure of a row |
 | `bin/abers extract rect` | `signoff extract` of the layout, then the fingers merged into `build/merged/rect.spice`, the netlist that signoff judges; `-bias sb` for `rect_sb` |
 | `bin/abers signoff rect` | `signoff run signoff/rect.toml`, its output and exit code passed through untouched; `-config FILE` for another configuration |
 | `bin/abers signoff por` | `signoff run signoff/por.toml`, passed through the same way |
@@ -163,8 +164,8 @@ each curve into `build/runs/rect-pce-study-1-<commit>/`.
 | `make cells` | redraws `layout/*.mag`, the committed views, from `layout/*.tcl` and `cells/` |
 | `make build` | builds every netlist and layout from source into `build/cells/` and `build/layout/`, then `abers extract` for both blocks |
 | `make views` | `make build` without the extraction |
-| `make mc` | `abers mc rect -n 30 -seed 11` on the schematic and the extracted netlist, outside CI |
-| `make mc-long` | the same with 300 samples (`doc/mc-rect.md`) |
+| `make mc` | `abers mc rect -n 30 -seed 11` and `abers mc por -n 30 -seed 11` on the schematic and the extracted netlist, outside CI |
+| `make mc-long` | the same with 300 samples (`doc/mc-rect.md`, `doc/mc-por.md`) |
 | `make crossings` | the leak bench, the latched leak at ff 85 C and `pce953` at the four crossings on both netlists, outside CI (`doc/crossings-rect.md`); it fails where a deck printed no figure |
 | `make crossings-mend` | the mends of the hot leak tried on the schematic (five width pairs, a longer channel, the SB body) into `build/mend/` |
 | `make prcv-probe` | `abers sim rect -bench prcv_probe` at tt on the committed cells, in `build/prcv_probe/` |
