@@ -101,18 +101,23 @@ iq-twin: deps
 refs-mc: build
 	signoff sim signoff/por.toml refs --samples 30 --schematic
 
-# draw the leak bench's mismatch through signoff, schematic and extracted
-# Outside CI, where signoff run's own 30 samples stand; doc/mc-rect.md.
+# draw the mismatch of the leak bench and of the POR's trip bench through
+# signoff, schematic and extracted
+# Outside CI, where signoff run's own 30 samples stand; doc/mc-rect.md, doc/mc-por.md.
 MC_SEED := 11
 mc: build
-	rm -rf build/runs/rect-leak-*-tt-s$(MC_SEED)n30-*
+	rm -rf build/runs/rect-leak-*-tt-s$(MC_SEED)n30-* build/runs/por-trip-*-tt-s$(MC_SEED)n30-*
 	$(ABERS) mc rect -n 30 -seed $(MC_SEED) -netlist sch
 	$(ABERS) mc rect -n 30 -seed $(MC_SEED) -netlist ext
+	$(ABERS) mc por -n 30 -seed $(MC_SEED) -netlist sch
+	$(ABERS) mc por -n 30 -seed $(MC_SEED) -netlist ext
 
 mc-long: build
-	rm -rf build/runs/rect-leak-*-tt-s$(MC_SEED)n300-*
+	rm -rf build/runs/rect-leak-*-tt-s$(MC_SEED)n300-* build/runs/por-trip-*-tt-s$(MC_SEED)n300-*
 	$(ABERS) mc rect -n 300 -seed $(MC_SEED) -netlist sch
 	$(ABERS) mc rect -n 300 -seed $(MC_SEED) -netlist ext
+	$(ABERS) mc por -n 300 -seed $(MC_SEED) -netlist sch
+	$(ABERS) mc por -n 300 -seed $(MC_SEED) -netlist ext
 
 # run the leak bench and the pce953 deck where the locked corners cross
 # Outside CI; doc/crossings-rect.md. The leak bench's twin runs at tt as well,
