@@ -54,6 +54,7 @@ cells:
 	sed -i 's/^timestamp [0-9]*$$/timestamp 0/' layout/*.mag
 	$(ABERS) tile rect -stages 3 -bias ldcf
 	$(ABERS) tile rect -stages 3 -bias sb
+	$(ABERS) tile por
 
 # build every netlist and layout from source into build/, then extract
 build: views
@@ -79,6 +80,7 @@ views: deps
 	$(ABERS) tile rect -stages 3 -bias sb -out build/layout
 	$(ABERS) tile rect -stages 2 -name rect_s2 -out build/layout/s2 -cells build/layout
 	$(ABERS) tile rect -stages 4 -name rect_s4 -out build/layout/s4 -cells build/layout
+	$(ABERS) tile por -out build/layout -spice build/cells/por.spice
 
 signoff: build
 	$(ABERS) signoff rect
@@ -150,10 +152,12 @@ por-floor: deps
 	rm -rf build/runs/por-floor*-sch-tt-0-* build/runs/por-floor*-sch-ss_85-0-*
 	$(ABERS) sim por -bench floor -corners "tt ss_85"
 
-# build the POR's netlist alone into build/cells, which the POR's faults rebuild
+# build the POR's netlist and layout alone into build/, which the POR's
+# faults rebuild
 por-cell: deps
 	rm -rf build/runs/por-size*
 	$(ABERS) size $(POR_ARGS) -noproof -out build/cells
+	$(ABERS) tile por -out build/layout -spice build/cells/por.spice
 
 # try the mends of the hot leak on the schematic, outside CI
 # Each width pair, and a longer channel, is sized without the proof into

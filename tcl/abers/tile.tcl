@@ -4,16 +4,38 @@ namespace eval ::abers::tile {
     variable magicrc_path {libs.tech magic ihp-sg13g2.magicrc}
 }
 
-# main: `abers tile BLOCK ...`
+# Dispatch on the block, inside Magic or by launching it
 proc ::abers::tile::main {args} {
-    set args [::abers::block tile $args]
-    set o [options $args]
+    set rest [::abers::block tile $args {rect por}]
+    if {[lindex $args 0] eq "por"} {
+        set o [por_options $rest]
+    } else {
+        set o [options $rest]
+    }
     if {[llength [info commands ::magic::load]]} {
-        draw $o
+        if {[dict get $o block] eq "por"} {
+            draw_por $o
+        } else {
+            draw $o
+        }
     } else {
         launch $args $o
     }
     return
+}
+
+# Parse the options of abers tile por
+proc ::abers::tile::por_options {argv} {
+    set o [::abers::options "abers tile por" [dict create -out [::abers::path layout] \
+        -spice [::abers::path cells por.spice]] $argv]
+    if {[dict get $o -out] eq ""} {
+        ::abers::fail "abers tile por: -out needs a folder"
+    }
+    if {![file readable [dict get $o -spice]]} {
+        ::abers::fail "abers tile por: no netlist [dict get $o -spice] (abers size por writes it)"
+    }
+    return [dict create block por cell por out [file normalize [dict get $o -out]] \
+        spice [file normalize [dict get $o -spice]]]
 }
 
 # options: -stages N -bias ldcf|sb -name NAME -out DIR -cells DIR; returns
@@ -34,12 +56,12 @@ proc ::abers::tile::options {argv} {
     if {$cells eq ""} {
         set cells $out
     }
-    return [dict create \
+    return [dict create block rect \
         stages [::abers::units::stages [dict get $o -stages]] \
         bias $bias cell $name out [file normalize $out] cells [file normalize $cells]]
 }
 
-# launch: run the same command in headless Magic with the kit's magicrc
+# Run the same command in headless Magic with the kit's magicrc
 proc ::abers::tile::launch {args o} {
     global env
     variable magicrc_path
@@ -56,7 +78,7 @@ proc ::abers::tile::launch {args o} {
     set script [::abers::spit [file join $dir [dict get $o cell].tcl] [join [list \
         [list lappend auto_path [::abers::path tcl]] \
         {package require abers} \
-        "if {\[catch {[list abers tile rect {*}$args]} msg\]} {puts stderr \"abers: \$msg\"; exit 1}" \
+        "if {\[catch {[list abers tile {*}$args]} msg\]} {puts stderr \"abers: \$msg\"; exit 1}" \
         {quit -noprompt}] \n]]
     set log [file join $dir [dict get $o cell].log]
     set code 0
@@ -81,7 +103,7 @@ proc ::abers::tile::launch {args o} {
     return
 }
 
-# draw: inside Magic, draw the block from the leaf cells and save it
+# Draw the rectifier from the leaf cells inside Magic, and save it
 proc ::abers::tile::draw {o} {
     set out [dict get $o out]
     set cell [dict get $o cell]
@@ -119,5 +141,68 @@ proc ::abers::tile::draw {o} {
 proc ::abers::tile::zero_stamps {mag} {
     set text [::abers::slurp $mag]
     ::abers::spit $mag [regsub -all -line {^timestamp [0-9]+$} $text {timestamp 0}]
+    return
+}
+
+# Draw the POR inside Magic, and save it with every cell it holds
+# The rhigh and pnpMPA come from the kit's KLayout PCells through
+# layout/por_devices.py, read with "gds readonly true" so that Magic writes
+# their layers back unchanged; the GDS is read from the output folder, so
+# that the cells' GDS_FILE is relative to their .mag.
+proc ::abers::tile::draw_por {o} {
+    global env
+    set out [dict get $o out]
+    file mkdir $out
+    foreach file {common.tcl por.tcl} {
+        uplevel #0 [list source [::abers::path layout $file]]
+    }
+    set p [por::_check [dict create spice [dict get $o spice]]]
+
+    # write the kit's PCells
+    set python python3
+    if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
+        set python $env(PYTHON_EXE)
+    }
+    set gds [file join $out por_devices.gds]
+    if {[catch {exec $python [::abers::path layout por_devices.py] $gds \
+            [dict get $p res_w] [dict get $p res_l] [dict get $p pnp_w] [dict get $p pnp_l] 2>@1} msg]} {
+        ::abers::fail "layout/por_devices.py failed: $msg"
+    }
+    puts $msg
+
+    drc off
+    magic::units microns
+    snap internal
+    set here [pwd]
+    cd $out
+    gds readonly true
+    gds rescale false
+    gds read por_devices.gds
+    foreach cell {por_rhigh por_pnp} {
+        if {[cellname list exists $cell] in {0 ""}} {
+            cd $here
+            ::abers::fail "reading por_devices.gds gave no cell $cell"
+        }
+    }
+
+    # draw into a scratch name, so that no file on the path is read
+    set scratch abers_tile_[pid]
+    lay::begin $scratch
+    lassign [por::_draw por [dict create spice [dict get $o spice]]] bbox res_area
+    cellname rename $scratch por
+    save por.mag
+    foreach child [cellname list children por] {
+        load $child
+        save $child.mag
+    }
+    cd $here
+    foreach mag [glob -directory $out *.mag] {
+        zero_stamps $mag
+    }
+    lassign $bbox x0 y0 x1 y1
+    set area [expr {($x1 - $x0) * ($y1 - $y0)}]
+    puts [format "tile por: %.2f x %.2f um, %.0f um2, resistor %.0f um2 (%.1f %%), %s" \
+        [expr {$x1 - $x0}] [expr {$y1 - $y0}] $area $res_area [expr {100.0 * $res_area / $area}] \
+        [::abers::relative [file join $out por.mag]]]
     return
 }
