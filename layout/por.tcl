@@ -4,9 +4,11 @@
 # writes; this file reads its devices from there.  The block is drawn in
 # four rows, each with a routing channel below it:
 #
-#   P   PMOS mirror units (common centroid), inverters, the switch xmsw
+#   P   PMOS mirror units (common centroid)
 #   N1  beta-multiplier NMOS xmn1:xmn2 = 4:16 units (common centroid)
-#   N2  NMOS sinks xmsn, xmd, xmh (interleaved units), then the logic
+#   N2  NMOS sinks xmsn, xmd, xmh (interleaved units), the logic, then in
+#       NWells the inverters' PMOS and xmsw, so that the detector's
+#       nanoamp node y and the output stay in one channel with no spine
 #   R   rhigh in series segments, the pnpMPA, the two MIM capacitors
 #
 # Every pin rises to Metal3 and runs down as a stub to its net's Metal4
@@ -441,10 +443,17 @@ proc por::channel {row pins top p spines} {
     }
 
     # one track a net, in the order of first appearance
+    # RSTN takes the lowest track with VSS beside it: it floats at a rail
+    # under the threshold, where wiring that couples it to nets that rise
+    # with VDD lifted it over half the rail (doc/por.md, Layout).
     set nets {}
     foreach pin $sorted {
         set net [lindex $pin 0]
         if {$net ni $nets} {lappend nets $net}
+    }
+    foreach net {vss rstn} {
+        set at [lsearch -exact $nets $net]
+        if {$at >= 0} {set nets [linsert [lreplace $nets $at $at] end $net]}
     }
     set tracks {}
     set k 0
@@ -490,28 +499,30 @@ proc por::_draw {name params} {
     set p [por::_check $params]
     set gap [dict get $p gap]
 
-    # build the rows' items
+    # build the rows, each a list of groups; a group's MOS share one body
+    # bar, and a new group starts a new well (well_gap)
     set rows [dict create]
-    dict set rows P [concat [por::array_items $p P] [por::lone_items $p {xi1p xi2p}]]
-    set sw [lindex [por::lone_items $p xmsw] 0]
-    dict set sw gap [dict get $p well_gap]
-    dict set rows Psw [list $sw]
-    dict set rows N1 [por::array_items $p N1]
-    dict set rows N2 [concat [por::array_items $p N2] \
-        [por::lone_items $p {xms xmhs xmrst xmrst2 xi1n xi2n}]]
-    dict set rows R [list [por::resistor_item $p] [por::pnp_item $p] \
-        [por::cap_item $p xce] [por::cap_item $p xcsu]]
+    dict set rows P [list [por::array_items $p P]]
+    dict set rows N1 [list [por::array_items $p N1]]
+    dict set rows N2 [list [concat [por::array_items $p N2] \
+        [por::lone_items $p {xms xmhs xmrst xmrst2 xi1n xi2n}]] \
+        [por::lone_items $p {xi1p xi2p}] [por::lone_items $p xmsw]]
+    dict set rows R [list [list [por::resistor_item $p] [por::pnp_item $p] \
+        [por::cap_item $p xce] [por::cap_item $p xcsu]]]
+    dict for {row groups} $rows {
+        for {set k 1} {$k < [llength $groups]} {incr k} {
+            lset groups $k 0 [dict replace [lindex $groups $k 0] gap [dict get $p well_gap]]
+        }
+        dict set rows $row $groups
+    }
 
     # count each row's nets, for the channel heights
-    set rowpins [dict create P {} N1 {} N2 {} R {}]
     set nets_in [dict create]
-    foreach {row parts} {P {P Psw} N1 N1 N2 N2 R R} {
+    dict for {row groups} $rows {
         set nets {}
-        foreach part $parts {
-            foreach item [dict get $rows $part] {
-                foreach pin [dict get $item pins] {lappend nets [lindex $pin 0]}
-                if {[dict exists $item body]} {lappend nets [lindex [dict get $item body] 0]}
-            }
+        foreach item [concat {*}$groups] {
+            foreach pin [dict get $item pins] {lappend nets [lindex $pin 0]}
+            if {[dict exists $item body]} {lappend nets [lindex [dict get $item body] 0]}
         }
         dict set nets_in $row [lsort -unique $nets]
     }
@@ -525,7 +536,12 @@ proc por::_draw {name params} {
     dict for {net n} $count {
         if {$n > 1 || $net in {vdd vss rstn}} {lappend spined $net}
     }
+    # RSTN's spine is the last, beside that of VSS (see por::channel)
     set spined [lsort $spined]
+    foreach net {vdd vss rstn} {
+        set at [lsearch -exact $spined $net]
+        set spined [linsert [lreplace $spined $at $at] end $net]
+    }
 
     # stack rows upwards from the bottom channel
     set pitch [dict get $p track_pitch]
@@ -537,24 +553,23 @@ proc por::_draw {name params} {
         set top [expr {$y + [llength [dict get $nets_in $row]] * $pitch}]
         dict set channels $row [list $y $top]
         set y [lay::grid [expr {$top + $zone}]]
-        if {$row eq "P"} {
-            set items [por::place_row [dict get $rows P] 0 $y]
-            lassign [por::extent $items] -> -> xr
-            dict set placed Psw [por::place_row [dict get $rows Psw] $xr $y]
-        } else {
-            set items [por::place_row [dict get $rows $row] 0 $y]
+        set x 0
+        set placed_groups {}
+        foreach group [dict get $rows $row] {
+            set items [por::place_row $group $x $y]
+            lappend placed_groups $items
+            lassign [por::extent $items] -> -> x
         }
-        dict set placed $row $items
-        lassign [por::extent $items] -> -> -> ytop
-        if {$row eq "P"} {lassign [por::extent [dict get $placed Psw]] -> -> -> yt; set ytop [expr {max($ytop, $yt)}]}
+        dict set placed $row $placed_groups
+        lassign [por::extent [concat {*}$placed_groups]] -> -> -> ytop
         set y [lay::grid [expr {$ytop + $zone}]]
     }
     set ytop [expr {$y - $zone}]
 
     # spines right of every row
     set xmax 0
-    dict for {row items} $placed {
-        lassign [por::extent $items] -> -> x1
+    dict for {row groups} $placed {
+        lassign [por::extent [concat {*}$groups]] -> -> x1
         set xmax [expr {max($xmax, $x1)}]
     }
     set spines [dict create]
@@ -567,24 +582,21 @@ proc por::_draw {name params} {
     # draw the special items, body bars and channels
     set tracks {}
     foreach row {R N2 N1 P} {
-        set items [dict get $placed $row]
-        set pins [por::pins_of $items]
-        foreach item $items {
+        set groups [dict get $placed $row]
+        set pins [por::pins_of [concat {*}$groups]]
+        foreach item [concat {*}$groups] {
             switch -glob -- [dict get $item name] {
                 xr   {por::resistor_draw $item $p}
                 xq   {por::pnp_draw $item}
                 xc*  {por::cap_draw $item $p}
             }
         }
-        set mos [lmap item $items {expr {[dict exists $item body] ? $item : [continue]}}]
-        por::m2_patches $mos
-        if {$row eq "P"} {por::m2_patches [dict get $placed Psw]}
-        if {$row eq "P"} {
-            lappend pins [por::body_bar $mos $p]
-            set sw [dict get $placed Psw]
-            lappend pins [por::body_bar $sw $p] {*}[por::pins_of $sw]
-        } elseif {[llength $mos]} {
-            lappend pins [por::body_bar $mos $p]
+        foreach group $groups {
+            set mos [lmap item $group {expr {[dict exists $item body] ? $item : [continue]}}]
+            if {[llength $mos]} {
+                por::m2_patches $mos
+                lappend pins [por::body_bar $mos $p]
+            }
         }
         lassign [dict get $channels $row] -> top
         lappend tracks {*}[por::channel $row $pins $top $p $spines]
@@ -622,7 +634,7 @@ proc por::_draw {name params} {
     property FIXED_BBOX [magic::box values]
 
     # resistor share of the area
-    lassign [por::extent [list [lindex [dict get $placed R] 0]]] rx0 ry0 rx1 ry1
+    lassign [por::extent [list [lindex [dict get $placed R] 0 0]]] rx0 ry0 rx1 ry1
     dict set p res_area [expr {($rx1 - $rx0) * ($ry1 - $ry0)}]
     return [list $bbox [dict get $p res_area]]
 }

@@ -125,7 +125,54 @@ proc ::abers::porstress::devices {texts sources cell instance nets} {
     if {![llength $devices]} {
         ::abers::fail "no kit device under .subckt $cell in [join $sources {, }]"
     }
-    return $devices
+    return [series $devices $nets]
+}
+
+# Merge resistors drawn as segments in series into one device
+# A node that only two ends of resistors of one cell and body touch, and
+# that is no port, lies between the chain's ends in voltage, so the chain
+# as one device bounds every segment; the layout's nodes between segments
+# are in no waveform.
+proc ::abers::porstress::series {devices ports} {
+    set resistors {rhigh rppd rsil}
+    while 1 {
+        set touches [dict create]
+        foreach device $devices {
+            foreach net [dict get $device nets] {dict incr touches $net}
+        }
+        set merged 0
+        for {set i 0} {$i < [llength $devices] && !$merged} {incr i} {
+            set first [lindex $devices $i]
+            if {[dict get $first cell] ni $resistors} continue
+            lassign [dict get $first nets] a b body
+            for {set j [expr {$i + 1}]} {$j < [llength $devices]} {incr j} {
+                set second [lindex $devices $j]
+                if {[dict get $second cell] ne [dict get $first cell]} continue
+                lassign [dict get $second nets] c d other
+                if {$other ne $body} continue
+                foreach {mine keep} [list $a $b $b $a] {
+                    foreach {theirs far} [list $c $d $d $c] {
+                        if {$mine ne $theirs || $mine in $ports || $mine eq $body} continue
+                        if {[dict get $touches $mine] != 2 || $keep eq $mine || $far eq $mine} continue
+                        set count 0
+                        foreach part [list $first $second] {
+                            incr count [expr {[dict exists $part segments] ? [dict get $part segments] : 1}]
+                        }
+                        dict set first nets [list $keep $far $body]
+                        dict set first segments $count
+                        set devices [lreplace [lreplace $devices $j $j] $i $i $first]
+                        set merged 1
+                        break
+                    }
+                    if {$merged} break
+                }
+                if {$merged} break
+            }
+        }
+        if {!$merged} {
+            return $devices
+        }
+    }
 }
 
 # Walk one subckt with its ports bound to the caller's nets
