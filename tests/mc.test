@@ -358,6 +358,13 @@ test mc-por-one-ramp {a sample that prints the trip of one ramp only fails, keep
     list [dict get $r failed] [regexp -line -inline {^failed: .*$} [dict get $r text]] [catch {abers::mc::judge $r 3}]
 } -result {1 {{failed: sample 2 (110002): tt_sample_110002: figure trip_rise_v printed once, not 2 times}} 1}
 
+test mc-por-no-figures {a sample whose post prints no figure fails with the post's own words} -body {
+    set dir [trip_draw nofigures $hand]
+    spit [file join $dir signoff spec trip tt_sample_110001 post.log] "ramp 1ms fails: RSTN crosses half the rail 2 up\nramp 100ms: RSTN switches once each way\n"
+    spit [file join $dir signoff spec values.csv] "row,where,value,unit,netlist\n"
+    regexp -line -inline {^failed: .*$} [dict get [trip_analyse $dir] text]
+} -result {{failed: sample 1 (110001): tt_sample_110001/run.log and post.log: figures hyst_mv and trip_rise_v missing; post.log: ramp 1ms fails: RSTN crosses half the rail 2 up}}
+
 test mc-por-no-post-log {a sample without its post.log fails} -body {
     set dir [trip_draw nopost $hand]
     file delete [file join $dir signoff spec trip tt_sample_110003 post.log]
@@ -466,6 +473,36 @@ test mc-por-real-tcllib {each ramp's sigma of the real draw again, by tcllib's m
 } -cleanup {
     file delete -force [file join $tmp real]
 } -result {{0.003483 0.003483} {0.003664 0.003664} {8.5 8.5} {4.228 4.228}}
+
+set real_ext [root tests fixtures por mc-trip-ext-tt-s11n3]
+
+test mc-por-real-ext {the real draw on the extracted netlist of commit 8628702: every sample fails with the post's words} -body {
+    set dir [file join $tmp real_ext]
+    file delete -force $dir
+    file copy $real_ext $dir
+    set r [trip_analyse $dir {netlist ext}]
+    set text [dict get $r text]
+    list [dict get $r failed] [regexp -line {^samples: 3 drawn, 0 ran, 3 failed$} $text] \
+         [regexp -line -inline {^failed: sample 1 .*$} $text] \
+         [regexp -all -line {^signoff on por_(trip|hyst)_mc: not measured: 3 of 3 runs gave no value} $text] \
+         [catch {abers::mc::judge $r 3} message] $message
+} -cleanup {
+    file delete -force [file join $tmp real_ext]
+} -result {3 1 {{failed: sample 1 (110001): tt_sample_110001/run.log and post.log: figures hyst_mv and trip_rise_v missing; post.log: ramp 1ms fails: RSTN crosses half the rail 2 up and 1 down on the rising half, 0 up and 1 down on the falling half, not once each way; post.log: ramp 100ms fails: RSTN crosses half the rail 2 up and 1 down on the rising half, 0 up and 1 down on the falling half, not once each way}} 2 1 {abers mc: 3 of 3 samples failed (mc.csv lists them)}}
+
+test mc-doc-ext-failed {the document beside an extracted draw in which no sample ran: dashes, the reason, no histogram} -body {
+    set build [file join $tmp doc failed build]
+    file mkdir [file join $build runs]
+    file copy $real [file join $build runs por-trip-sch-tt-s11n3-abc1234]
+    file copy $real_ext [file join $build runs por-trip-ext-tt-s11n3-abc1234]
+    abers::mc::analyse [file join $build runs por-trip-sch-tt-s11n3-abc1234] $por_options $por_rows tt
+    set doc [file join $tmp doc failed mc-por.md]
+    set r [run $tmp [list $kit ABERS_BUILD=$build] mc por -n 3 -doc $doc -commit abc1234]
+    set lines [split [slurp $doc] \n]
+    list [dict get $r code] [dict get $r err] [lsearch -inline $lines {| samples that ran*}] [lsearch -inline $lines {| mean |*}] \
+         [lsearch -inline $lines {No sample of *}] [lsearch -inline $lines {On the extracted netlist *}] \
+         [llength [lsearch -all $lines {*| no sample ran |}]] [llength [glob -nocomplain -directory [file join $tmp doc failed img] *ext*]]
+} -result {0 {} {| samples that ran (failed) | 3 (0) | 0 (3) |} {| mean | 1.024 | - |} {No sample of the extracted netlist ran. The first, sample 1 (110001), gave:} {On the extracted netlist no sample printed a trip, so the draw says nothing of the margin there.} 4 0}
 
 # --- mc.csv read back -------------------------------------------------------------
 

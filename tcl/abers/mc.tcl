@@ -215,6 +215,7 @@ proc ::abers::mc::signoff_sigma {text bench corner figure} {
 # A figure must be printed once, or once for each name of prints.
 proc ::abers::mc::logged {dir logs needed prints} {
     set found [dict create]
+    set said {}
     foreach log $logs {
         set path [file join $dir $log]
         set source "[file tail $dir]/$log"
@@ -229,6 +230,13 @@ proc ::abers::mc::logged {dir logs needed prints} {
         foreach {name value n} [::abers::spice::lines $text $source] {
             dict lappend found $name $value
         }
+        if {$log ne "run.log"} {
+            foreach line [split $text \n] {
+                if {[regexp -nocase {\mfail} $line] && ![regexp {^\s*[A-Za-z_][A-Za-z0-9_]*\s*=} $line]} {
+                    lappend said "$log: [string trim $line]"
+                }
+            }
+        }
     }
     set counts [lsort -unique [list 1 [llength $prints]]]
     dict for {name values} $found {
@@ -238,10 +246,10 @@ proc ::abers::mc::logged {dir logs needed prints} {
             ::abers::fail "[file tail $dir]: figure $name printed $times, not [join $want { or }] times"
         }
     }
-    foreach name $needed {
-        if {![dict exists $found $name]} {
-            ::abers::fail "[file tail $dir]/[join $logs { and }]: figure $name missing"
-        }
+    set missing [lmap name $needed {expr {[dict exists $found $name] ? [continue] : $name}}]
+    if {[llength $missing]} {
+        set what [expr {[llength $missing] == 1 ? "figure" : "figures"}]
+        ::abers::fail [join [list "[file tail $dir]/[join $logs { and }]: $what [join $missing { and }] missing" {*}$said] "; "]
     }
     return $found
 }
@@ -491,7 +499,7 @@ proc ::abers::mc::read_csv {path seed} {
     set source [::abers::relative $path]
     set lines [split [string trimright [::abers::slurp $path] \n] \n]
     set header [split_line [lindex $lines 0] "$source line 1"]
-    if {[lrange $header 0 3] ne {seed index label status} || [lindex $header end] ne "reason" || [llength $header] < 6} {
+    if {[lrange $header 0 3] ne {seed index label status} || [lindex $header end] ne "reason" || [llength $header] < 5} {
         ::abers::fail "$source line 1: header '[lindex $lines 0]' is not seed,index,label,status,FIGURES...,reason"
     }
     set columns [lrange $header 4 end-1]
@@ -509,6 +517,9 @@ proc ::abers::mc::read_csv {path seed} {
         }
         if {$status ni {ran failed}} {
             ::abers::fail "$source line $number: status '$status' is neither ran nor failed"
+        }
+        if {$status eq "ran" && ![llength $columns]} {
+            ::abers::fail "$source line $number: sample $index ran, but mc.csv has no figure"
         }
         set cells [dict create]
         foreach column $columns value [lrange $fields 4 end-1] {
@@ -941,6 +952,11 @@ the trip one for one. The hysteresis is the difference of two trips on the same 
 that spread to first order.\n\n"
     foreach kind $kinds {
         set near ""
+        if {![dict exists $summaries $kind]} {
+            append text "On the [dict get {sch schematic ext extracted} $kind] netlist no sample printed a trip, so the\
+draw says nothing of the margin there.\n"
+            continue
+        }
         dict for {column stats} [dict get $summaries $kind] {
             if {[base $column] ne "trip_rise_v"} {
                 continue
@@ -996,6 +1012,7 @@ proc ::abers::mc::doc {options} {
     # Read each draw back from its run folder
     set dirs [dict create]
     set summaries [dict create]
+    set reasons [dict create]
     set quoted [dict create]
     set counts [dict create]
     set order {}
@@ -1012,6 +1029,19 @@ proc ::abers::mc::doc {options} {
         }
         set ran [lmap record $records {expr {[dict get $record status] eq "ran" ? $record : [continue]}}]
         dict set counts $kind [list [llength $ran] [expr {$n - [llength $ran]}]]
+        if {![llength $ran]} {
+            set first [lindex $records 0]
+            set reason [list [dict get $first reason]]
+            set post [file join $dir signoff spec $bench ${corner}_sample_[dict get $first label] post.log]
+            if {[file isfile $post]} {
+                foreach line [split [::abers::slurp $post] \n] {
+                    if {[regexp -nocase {\mfail} $line]} {
+                        lappend reason "post.log: [string trim $line]"
+                    }
+                }
+            }
+            dict set reasons $kind $reason
+        }
         foreach column $columns {
             if {[row_of $rows [base $column]] eq ""} {
                 continue
@@ -1021,7 +1051,7 @@ proc ::abers::mc::doc {options} {
             }
             set pairs [lmap record $ran {list [dict get $record index] [dict get $record cells $column]}]
             if {![llength $pairs]} {
-                ::abers::fail "[::abers::relative [file join $dir mc.csv]]: no sample of $column ran"
+                continue
             }
             dict set summaries $kind $column [stats $pairs]
             if {![file isfile [file join $dir hist_$column.png]]} {
@@ -1037,12 +1067,16 @@ proc ::abers::mc::doc {options} {
             dict set quoted $key $kind $words
         }
     }
+    # A draw may lack a column only where none of its samples ran
     foreach kind $kinds {
         foreach column $order {
-            if {![dict exists $summaries $kind $column]} {
+            if {![dict exists $summaries $kind $column] && [lindex [dict get $counts $kind] 0]} {
                 ::abers::fail "[::abers::relative [file join [dict get $dirs $kind] mc.csv]]: no column $column, which the other draw has"
             }
         }
+    }
+    if {![llength $order]} {
+        ::abers::fail "no sample of [join [lmap kind $kinds {dict get $netlists $kind}] { or }] ran, so there is no figure to write"
     }
     set schematic [::abers::path cells $block.spice]
     set facts [kit_facts [dict get [::abers::spice::kit] models] [::abers::slurp $schematic]]
@@ -1055,6 +1089,9 @@ proc ::abers::mc::doc {options} {
         file mkdir [file join $here mc] [file join $here img]
         file copy -force [file join [dict get $dirs $kind] mc.csv] [file join $here mc $stem.csv]
         foreach column $order {
+            if {![dict exists $summaries $kind $column]} {
+                continue
+            }
             set image [file join img mc-$stem-$column.png]
             file copy -force [file join [dict get $dirs $kind] hist_$column.png] [file join $here $image]
             dict set images $kind $column $image
@@ -1107,8 +1144,15 @@ Sigma is the sample standard deviation (n - 1); a sample is named by its index a
         append text "| | [join $heads { | }] |\n|---[string repeat |--- [llength $kinds]]|\n"
         set lines [dict create]
         foreach kind $kinds {
-            set stats [dict get $summaries $kind $column]
             lassign [dict get $counts $kind] ran lost
+            if {![dict exists $summaries $kind $column]} {
+                foreach what [list "samples that ran (failed)" mean sigma "least, sample (label)" "greatest, sample (label)" \
+                        "mean - 3 sigma" "mean + 3 sigma" "mean +- 3 sigma against [bounds $row]"] {
+                    dict lappend lines $what [expr {$what eq "samples that ran (failed)" ? "$ran ($lost)" : "-"}]
+                }
+                continue
+            }
+            set stats [dict get $summaries $kind $column]
             lassign [three_sigma $stats $row] low high inside
             dict lappend lines "samples that ran (failed)" "$ran ($lost)"
             dict lappend lines mean [$fmt [dict get $stats mean]]
@@ -1126,9 +1170,20 @@ Sigma is the sample standard deviation (n - 1); a sample is named by its index a
         }
         append text "\n| [join $heads { | }] |\n|[string repeat ---| [llength $kinds]]\n|"
         foreach kind $kinds {
-            append text " !\[$column, [dict get $netlists $kind]\]([dict get $images $kind $column]) |"
+            if {[dict exists $images $kind $column]} {
+                append text " !\[$column, [dict get $netlists $kind]\]([dict get $images $kind $column]) |"
+            } else {
+                append text " no sample ran |"
+            }
         }
         append text "\n\n"
+    }
+    dict for {kind reason} $reasons {
+        append text "No sample of the [dict get $netlists $kind] netlist ran. The first, sample 1 ([label $seed 1]), gave:\n\n"
+        foreach line $reason {
+            append text "    $line\n"
+        }
+        append text \n
     }
     append text "Signoff's verdicts, quoted:\n\n| row | [join $heads { | }] |\n|---[string repeat |--- [llength $kinds]]|\n"
     dict for {key said} $quoted {
