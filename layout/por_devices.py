@@ -6,8 +6,11 @@
 # refuse (no EXTBlock and nSD on the resistor, no device in the pnp), so
 # these two come from the kit's PCells and are read into Magic read-only.
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 
 # Load the kit's PCell library
@@ -20,6 +23,12 @@ def library():
         sys.exit(f"por_devices: no KLayout PCells under {python}")
     sys.path[:0] = [python, os.path.join(python, "pycell4klayout-api", "source", "python")]
     import klayout.db as db
+
+    # The library writes each preprocessed module to TMPDIR/<module>_pre.py
+    # and deletes it, so two builds at once break each other; each run
+    # takes a temporary folder of its own.
+    tempfile.tempdir = tempfile.mkdtemp(prefix="por_devices_")
+    atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
     # The PCells import pya, which the klayout module provides as klayout.db
     sys.modules["pya"] = db
@@ -66,6 +75,7 @@ def main(argv):
         out.delete_cell(index)
     options = db.SaveLayoutOptions()
     options.write_context_info = False
+    options.gds2_write_timestamps = False
     out.write(argv[1], options)
 
 

@@ -136,6 +136,49 @@ test porstress-devices-por {the fixture's netlist gives 11 NMOS, 8 PMOS, the pnp
     list [llength $devices] $count [brief [lindex $devices 0]]
 } -result {22 {sg13_hv_nmos 11 rhigh 1 sg13_hv_pmos 8 cap_cmim 1 pnpmpa 1} {xdut.xmn1 sg13_hv_nmos {xdut.nb xdut.nb 0 0} 4u}}
 
+# --- resistor segments in series ----------------------------------------------
+
+# A chain of rhigh segments as the layout draws it: a - n1 - n2 - b on body 0
+set chain {.subckt chain a b
+XR1 a n1 0 rhigh w=0.5u l=10u
+XR2 n2 n1 0 rhigh w=0.5u l=10u
+XR3 n2 b 0 rhigh w=0.5u l=10u
+C1 n1 n2 1f
+.ends
+}
+
+test porstress-series-chain {three segments in series become one rhigh between the chain's ends} -body {
+    set devices [flat $chain chain {a b}]
+    list [llength $devices] [dict get [lindex $devices 0] nets] [dict get [lindex $devices 0] segments]
+} -result {1 {a b 0} 3}
+
+test porstress-series-reversed {the chain merges whatever order the segments come in} -body {
+    set text [join [lreverse [split [string trim $chain] \n]] \n]
+    set text ".subckt chain a b\n[string map {".subckt chain a b" "" ".ends" ""} $text]\n.ends\n"
+    set devices [flat $text chain {a b}]
+    list [llength $devices] [lsort [lrange [dict get [lindex $devices 0] nets] 0 1]]
+} -result {1 {a b}}
+
+test porstress-series-tapped {a node that a third device touches is not merged through} -body {
+    set text [string map {".ends" "XM n1 a 0 0 sg13_hv_nmos w=1u l=1u\n.ends"} $chain]
+    set devices [flat $text chain {a b}]
+    lsort [lmap device $devices {dict get $device cell}]
+} -result {rhigh rhigh sg13_hv_nmos}
+
+test porstress-series-port {a port between two segments is not merged through} -body {
+    set text {.subckt two a m b
+XR1 a m 0 rhigh w=0.5u l=10u
+XR2 m b 0 rhigh w=0.5u l=10u
+.ends
+}
+    llength [flat $text two {a m b}]
+} -result 2
+
+test porstress-series-bodies {segments on different bodies are not merged} -body {
+    set text [string map {"XR3 n2 b 0 rhigh" "XR3 n2 b b rhigh"} $chain]
+    llength [flat $text chain {a b}]
+} -result 2
+
 test porstress-devices-m-card {a plain M card is an error} -body {
     flat [string map {"XMN a b k" "MN a b k"} $two_level] top {vdd 0 out}
 } -returnCodes error -result {top.spice line 3: mn is a plain M card; the stress check reads kit devices only as X instances}
