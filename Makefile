@@ -11,7 +11,7 @@ ABERS   := bin/abers
 SIZE_ARGS := rect -f 953e6 -rl 10k -stages 3 -bias ldcf
 POR_ARGS  := por -rail vdc -trip 1.0 -iq 100n
 
-.PHONY: deps size size-por size-por-check size-sweep size-check cells views build signoff signoff-por prcv-probe iq-twin refs-mc mc mc-long crossings crossings-mend crossings-por por-floor por-cell test demo clean
+.PHONY: deps size size-por size-por-check size-sweep size-check cells views build signoff signoff-por prcv-probe iq-twin refs-mc mc mc-long crossings crossings-mend crossings-por por-floor por-cell por-trip-ext test demo clean
 
 # install and check the tools
 deps:
@@ -158,6 +158,12 @@ por-cell: deps
 	rm -rf build/runs/por-size*
 	$(ABERS) size $(POR_ARGS) -noproof -out build/cells
 	$(ABERS) tile por -out build/layout -spice build/cells/por.spice
+
+# the POR's trip bench on its extracted netlist at tt, which the fault
+# por_no_pulldown_trip runs on a copy
+por-trip-ext: por-cell
+	rm -rf build/runs/por-trip-ext-tt-0-*
+	$(ABERS) sim por -bench trip -corners tt -netlist ext
 
 # try the mends of the hot leak on the schematic, outside CI
 # Each width pair, and a longer channel, is sized without the proof into
