@@ -28,7 +28,7 @@ Some files alone: `tclsh tests/all.tcl -file por.test` (a glob, as tcltest's `-f
 | `e2e.test` | `abers size rect` end to end with ngspice (tclsh and Magic console): figures, run folders, the cell and block files byte for byte, the summary, `-blocks`, a refused existing run folder | about 3 s |
 | `tile.test` | `abers tile rect`: option errors, two and four stages a rail (instances and ports), no time stamps, the same bytes from tclsh and from the Magic console | about 2 s |
 | `sim.test` | `abers sim rect -bench leak`: the twin comparison just inside and just past its tolerance, a factor of 2 both ways and a wrong sign, the limit verdict, the rows of the locked limits (every row reaches a bench with its bound or is named where it is judged, the project's row at 85 C left to signoff, a bound changed on a copy reaching the table, a borrowed bound, a garbled file, a row of an unknown deck, two rows on one figure, a deck without rows, a bound that is not a number), garbled and missing `discharge_na`, the decks, bad options, `-short` off the study, the deck of a crossed corner, `-netlist ext` without a layout, and one run with ngspice (table row, run folders, a refused second run) | about 4 s |
-| `mc.test` | `abers mc rect` and `abers mc por`: mean and sigma of 14, 15 and 17 nA by hand, least and greatest in both orders and a tie, one value and none, sigma against signoff's three digits just inside and past half a step, the sample labels and run names of two seeds and two counts, the sampled rows; the three-sample draw of `cases/mc/draw3` (table, verdict, `mc.csv` byte for byte, sigma again by tcllib's `math::statistics`), with a garbled, a missing and an erroring sample, a garbled, unlike, undrawn and missing `values.csv`, a sigma unlike signoff's and no verdict; bad options, each count and seed just past its end; the POR's trip draw written by hand in the test (each ramp's mean, sigma, least and greatest with their labels and mean plus and minus three sigma by hand, in both orders, the sigma pooled over both ramps against signoff's by hand, `mc.csv` with a column per ramp, a sample with one ramp, with no figure (the reason in the post's words) or with no `post.log`, a `values.csv` short of a print, of a row, with a third print, swapped ramps, a garbled value and none, an extracted draw that signoff ran on the schematic), mean plus and minus three sigma just inside and past each edge of both windows, the real three-sample draw of `fixtures/por/mc-trip-sch-tt-s11n3` (`mc.csv` byte for byte, thirteen sigmas against signoff's, each ramp's sigma by tcllib), the real three-sample draw on the extracted netlist of `fixtures/por/mc-trip-ext-tt-s11n3`, in which every sample fails, `mc.csv` read back with garbled, short and missing copies, the kit's mismatch facts of every model of `cells/por.spice` and of copies with a pnp draw and without a parameter, the document of both draws (first line, side-by-side figures, copies) and beside an extracted draw in which no sample ran, written again, a hand document left alone, a draw missing, a changed tree, an extracted draw on the schematic and a garbled `mc.csv`; and on the committed cells, one commit: `abers sim` of the leak bench, then seeds 11 and 12 of `abers mc` through signoff sim, `mc.csv` against signoff's values, a refused second draw | about 10 s |
+| `mc.test` | `abers mc rect` and `abers mc por`: mean and sigma of 14, 15 and 17 nA by hand, least and greatest in both orders and a tie, one value and none, sigma against signoff's three digits just inside and past half a step, the sample labels and run names of two seeds and two counts, the sampled rows; the three-sample draw of `cases/mc/draw3` (table, verdict, `mc.csv` byte for byte, sigma again by tcllib's `math::statistics`), with a garbled, a missing and an erroring sample, a garbled, unlike, undrawn and missing `values.csv`, a sigma unlike signoff's and no verdict; bad options, each count and seed just past its end; the POR's trip draw written by hand in the test (each ramp's mean, sigma, least and greatest with their labels and mean plus and minus three sigma by hand, in both orders, the sigma pooled over both ramps against signoff's by hand, `mc.csv` with a column per ramp, a sample with one ramp, with no figure (the reason in the post's words) or with no `post.log`, a `values.csv` short of a print, of a row, with a third print, swapped ramps, a garbled value and none, an extracted draw that signoff ran on the schematic), mean plus and minus three sigma just inside and past each edge of both windows, the real three-sample draw of `fixtures/por/mc-trip-sch-tt-s11n3` (`mc.csv` byte for byte, thirteen sigmas against signoff's, each ramp's sigma by tcllib), the real three-sample draws on the extracted netlist of `fixtures/por/mc-trip-ext-tt-s11n3` (commit 8628702, every sample fails) and `-99760e1` (`mc.csv` byte for byte), `mc.csv` read back with garbled, short and missing copies, the kit's mismatch facts of every model of `cells/por.spice` and of copies with a pnp draw and without a parameter, the document of both draws (first line, side-by-side figures, copies) and beside an extracted draw in which no sample ran, written again, a hand document left alone, a draw missing, a changed tree, an extracted draw on the schematic and a garbled `mc.csv`; and on the committed cells, one commit: `abers sim` of the leak bench, then seeds 11 and 12 of `abers mc` through signoff sim, `mc.csv` against signoff's values, a refused second draw | about 10 s |
 | `stress.test` | the Tcl twin of the stress bench: flattening netlists to their MOS (two levels by hand, the extracted lines, the 24 devices of the schematic, each refusal), the largest pair and forward bias by hand, unequal values in both orders and a tie, a missing node, garbled, cut, one-row, backward and missing wave files, the real fixture against the deck's figures, and `abers sim`'s twin just inside and past 0.1 % and at a factor of 2 both ways; the stress deck's 2 GHz drives against the two highest of `pce2g`'s grid | about 1 s |
 | `layout.test` | the parameter checks of `layout/*.tcl`, each just inside and just past its rule, a comment with one double quote in a netlist, and a garbled netlist that stops Magic | about 1 s |
 | `trip.test` | the trip rule of `tcl/abers/trip.tcl` on hand waveforms (`cases/por/trip_*`, held equal to their generator): the trips and hysteresis of a clean ramp by hand, one transition each way, RSTN under 0.2 V below the trip and within 50 mV of the rail above it, each just inside and past, the 10 mV edges around each trip, a ramp cut short at its top, start or end, the top that splits the halves, garbled, columnless and missing files, the lines of a run folder with either ramp failing, `benches/trip_post.tcl` passing and exiting 1, and the real 1 ms and 100 ms waveforms of tt against the deck's measures within 1 mV, with their rail steps of 1 mV | < 1 s |
