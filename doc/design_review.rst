@@ -2,7 +2,8 @@ Design review
 =============
 
 This table follows every finding of the design review of the plan (ids O, L
-and B of its first round, D of its second, E of its third, F of its fourth)
+and B of its first round, D of its second, E of its third, F of its fourth),
+the cases found while the POR was laid out (ids G)
 and every case of
 the later review of the plan (issue 7) and of the review of the tiled
 rectifier and its benches (ids T). Each row gives the failing case, its severity, the fix
@@ -458,3 +459,65 @@ the rail from 0.14 to 0.46 V on DC sweeps and slow rises.
        would be a row of ``signoff/pending`` of its own.
      - ``make crossings-por`` on commit af2c30a, runs
        ``por-lowrail-sch-{ss_rbcs,ff_rwcs}-0-af2c30a``.
+
+Fifth part: the POR's layout
+----------------------------
+
+These cases came up while the POR was laid out and taken through
+extraction (ids G). Each was seen in a run of ``signoff run
+signoff/por.toml`` on the extracted netlist or of a fault copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - G1
+     - On the first draw the trip bench printed no trip on the extracted
+       netlist: RSTN floats under the threshold, and its wiring to ``su``,
+       ``x`` and ``pb`` lifted it to 0.506 of the rail at the start of a
+       ramp, so it crossed half the rail twice.
+     - high
+     - RSTN takes the lowest track of each channel with VSS beside it and
+       the last spine, beside that of VSS; the inverters' PMOS and ``xmsw``
+       moved into the third row, so that RSTN stays in one channel.
+     - ``signoff run signoff/por.toml`` (``por_trip`` and ``por_hyst`` met
+       after extraction); ``doc/por.md``, Layout.
+   * - G2
+     - The wiring on the nanoamp node ``y`` and on ``pb`` moves the 1 ms
+       ramp's falling trip by up to -76 mV and its hysteresis by up to
+       +97 mV.
+     - medium
+     - ``y`` needs no spine (53 to 36 fF); the rest stays, because ``xmd``
+       must stay among the ``xmh`` units it is matched to. The 100 ms ramp
+       moves by under 3.5 mV and every row holds.
+     - ``abers sim por -bench trip -netlist both`` (``doc/por.md``,
+       Extraction).
+   * - G3
+     - Two builds of the kit's KLayout PCells at once break each other: the
+       library writes each preprocessed module to the same file of the
+       temporary folder and deletes it, so one of the parallel fault builds
+       stopped with a traceback.
+     - medium
+     - ``layout/por_devices.py`` gives each run a temporary folder of its
+       own.
+     - the faults of ``signoff/por.toml``, which signoff builds at once.
+   * - G4
+     - The stress bench's post refused the extracted netlist: the nodes
+       between the 40 bodies of ``xr`` are in no waveform.
+     - medium
+     - ``porstress`` merges resistor bodies in series through a node that
+       only they touch, which bounds every body by the chain.
+     - ``porstress.test porstress-series-chain``, ``-reversed``,
+       ``-tapped``, ``-port``, ``-bodies``.
+   * - G5
+     - signoff judges no stretch row for a fault, so the fault that leaves
+       out ``xi2n`` cannot fail ``spec:por_trip``.
+     - medium
+     - The command fault ``por_no_pulldown_trip`` runs the trip bench on the
+       extracted netlist of the copy (``make por-trip-ext``), which exits 1.
+     - ``por:faults:por_no_pulldown`` in ``signoff/pending`` (tool row).

@@ -41,7 +41,15 @@ test tile-bias {an unknown bias is an error} -body {
 
 test tile-block {an unknown block is an error} -body {
     abers tile ldo
-} -returnCodes error -result {abers tile: unknown block 'ldo'; abers tile knows rect}
+} -returnCodes error -result {abers tile: unknown block 'ldo'; abers tile knows rect, por}
+
+test tile-por-unknown {an unknown option of abers tile por is an error} -body {
+    abers tile por -stages 3
+} -returnCodes error -result {abers tile por: unknown option '-stages' (takes -out -spice)}
+
+test tile-por-no-netlist {abers tile por without its netlist is an error} -body {
+    abers tile por -spice [file join $::tmp nokit.spice]
+} -returnCodes error -match glob -result {abers tile por: no netlist */nokit.spice (abers size por writes it)}
 
 test tile-unknown {an unknown option is an error} -body {
     abers tile rect -rows 3

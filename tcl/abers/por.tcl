@@ -709,7 +709,7 @@ proc ::abers::por::sim {args} {
             twin $options $spec [of_kind $dirs $kind]
         }
     }
-    if {"ext" in $kinds && ![llength $variants] && ![dict exists $spec study]} {
+    if {![llength $variants] && ![dict exists $spec study]} {
         set lost [unprinted $options $spec $figures]
         if {[llength $lost]} {
             ::abers::fail "abers sim por -bench $name: no [join $lost {, no }]"

@@ -9,7 +9,7 @@ console, together with the blocks that it builds:
 |---|---|---|
 | `rect` | three-stage, double-rail DDCCB rectifier, PMOS bodies on LDCF bias | tiled, clean in DRC, LVS and extraction; area, discharge, PCE, VDC and sensitivity rows met after extraction |
 | `rect_sb` | the same with source-to-body (SB) PMOS bias, the reference variant | tiled, clean in DRC, LVS and extraction |
-| `por` | nanowatt power-on reset and brown-out monitor on the rectified rail | schematic; trip, hysteresis and DC current rows met at every corner and over 30 mismatch samples, RSTN held low under the trip on DC sweeps and rises of 1 s to 60 s at every corner at 27 C and 85 C; not laid out yet (`doc/por.md`) |
+| `por` | nanowatt power-on reset and brown-out monitor on the rectified rail | laid out, clean in DRC, LVS and extraction; trip, hysteresis and DC current rows met after extraction at every corner and over 30 mismatch samples, RSTN held low under the trip on DC sweeps and rises of 1 s to 60 s at every corner at 27 C and 85 C (`doc/por.md`, `doc/mc-por.md`) |
 
 The circuit follows the thesis "Ultra low power CMOS rectifier design for RF
 energy harvesting systems using self-body-biasing techniques" (sections 2.5,
@@ -139,6 +139,7 @@ each curve into `build/runs/rect-pce-study-1-<commit>/`.
 | `bin/abers size rect ... -sweep` | the 32 candidate sizes judged at ss on `vdc_953m_10k_m5dbm`, the choice written to `cells/sizes.txt` |
 | `bin/abers size rect ... -recheck` | the committed cells judged as one candidate, against the figure that the sweep recorded |
 | `bin/abers tile rect -stages 3 -bias ldcf` | draws `layout/rect.mag` from the leaf cells in Magic; `-bias sb` for `rect_sb`, `-out DIR` for another folder |
+| `bin/abers tile por` | draws `layout/por.mag` from `cells/por.spice` in Magic, with the rhigh and the pnpMPA from the kit's KLayout PCells (`layout/por_devices.py`, which needs the `klayout` Python module of `$PYTHON_EXE`); prints the outline, the area and the resistor's share; `-out DIR`, `-spice FILE` |
 | `bin/abers sim rect -bench leak -corners "tt ss ff"` | the discharge testbench on the schematic and the extracted netlist, side by side, with its twin check; `-bench latch` starts every cell latched; in the Magic console write the corners as `{tt ss ff}` |
 | `bin/abers sim rect -bench pce953` | a spec deck on both netlists, with each row's worst corner, judged by the rows of `signoff/rect.limits.toml` that read the deck (`-config` names another configuration); also `pce2g` and `sens50k`; `-corners "ss_bcs ff_wcs ss_m40 ff_85"` for the crossings (ss with cap_bcs, ff with cap_wcs, ss at -40 C, ff at 85 C), which abers runs only by name |
 | `bin/abers mc rect -n 30 -seed 11` | `signoff sim signoff/rect.toml leak --samples 30 --seed 11 --corner tt`, then `mc.csv` (one row per sample, failed ones included), mean, sigma, least and greatest with their samples, mean minus and plus three sigma against the bounds, a histogram per figure with its limit, and signoff's verdict on `discharge_1v0_mc`; `-netlist sch` for the schematic (default `ext`); a failed sample fails the command |
@@ -173,7 +174,8 @@ each curve into `build/runs/rect-pce-study-1-<commit>/`.
 | `make refs-mc` | `signoff sim signoff/por.toml refs --samples 30`, the reference study over mismatch |
 | `make crossings-por` | the POR's trip, iq and lowrail benches at -40 C and 85 C and where the MOS corner crosses the resistor and bipolar corners, outside CI |
 | `make por-floor` | `abers sim por -bench floor` at tt and at ss 85 C, outside CI; it fails where a figure moves by 10 mV or more |
-| `make por-cell` | `abers size por -noproof` into `build/cells/` alone, the build of the POR's planted faults |
+| `make por-cell` | `abers size por -noproof` into `build/cells/` and `abers tile por` into `build/layout/`, the build of the POR's planted faults |
+| `make por-trip-ext` | `make por-cell`, then the trip bench on the extracted netlist at tt; the command of the fault `por_no_pulldown_trip` |
 | `make signoff-por` | `make build`, then `abers signoff por` |
 | `make signoff` | `make build`, then `abers signoff rect` on the built files |
 | `make test` | `tests/all.tcl` |
@@ -210,7 +212,7 @@ and the one way it differs, under mismatch.
 |---|---|
 | `tcl/abers/` | the package (`abers.tcl` is the ensemble); `bin/abers` is the shell entry |
 | `cells/` | SPICE netlist of each cell, written by `abers size` |
-| `layout/` | Magic Tcl of the leaf cells and the `.mag` files that it writes |
+| `layout/` | Magic Tcl of the leaf cells and of the POR, the `.mag` files that it writes, and the KLayout Python of the POR's PCells and picture |
 | `benches/` | ngspice decks |
 | `signoff/` | `rect.toml`, `por.toml`, the locked limits and `signoff/pending` |
 | `doc/` | reports and the review table |

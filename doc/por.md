@@ -14,7 +14,9 @@ the `pnpMPA` substrate PNP, an `rhigh` resistor or a MIM capacitor.
 | RSTN | reset, active low: under 0.2 V below the trip, within 50 mV of VDD above it |
 
 The netlist is `cells/por.spice`, written by
-`abers size por -rail vdc -trip 1.0 -iq 100n`. The layout is not drawn yet.
+`abers size por -rail vdc -trip 1.0 -iq 100n`. The layout is
+`layout/por.mag`, drawn by `abers tile por` from that netlist (Layout,
+below).
 
 ## Circuit
 
@@ -144,6 +146,90 @@ Every figure is within its tolerance (`abers size por -rail vdc -trip 1.0
 `por-sizeproof-sch-*-0-af2c30a`). The sizing gave an rhigh bar of 1,820 um
 (5.38 MOhm at tt) and a trip PMOS of 20 um. The hand I0 is 1.7 % to 3.1 % above
 the simulated one at every corner.
+
+## Layout
+
+![The POR's layout](img/por_layout.png)
+
+`abers tile por` draws the block in Magic from `layout/por.tcl`, reading
+every size from the netlist, and `make build` writes it to
+`build/layout/por.mag`; the committed `layout/por.mag` and its cells are
+held equal to that build by `[[rebuilt]]` in `signoff/por.toml`. The MOS and
+MIM devices come from the kit's Magic generators. The `rhigh` and the
+`pnpMPA` come from the kit's KLayout PCells through `layout/por_devices.py`,
+read into Magic with `gds readonly true`, because Magic's own generators of
+these two write GDS that the kit's DRC and LVS decks refuse. The picture is
+`layout/por_view.py` on the GDS that `signoff run signoff/por.toml` writes.
+
+The block is four rows, each with a routing channel below it. Every pin
+rises to Metal3 and runs down to its net's Metal4 track in that channel, and
+a net in more than one channel, or a port, has a Metal5 spine at the right
+that joins its tracks. A ring of substrate ties on VSS closes the block, and
+every MOS has the generator's guard ring, joined along the row to its body
+net by a Metal1 bar.
+
+| row | devices | arrangement |
+|---|---|---|
+| top | `xmq` 8, `xmp1` 2, `xmp2` 2, `xme` 1, `xmsp` 1 (PMOS units of 8 um by 4 um) | one row, common centroid: dummy, q q q q, 1 2 e s 2 1, q q q q, dummy |
+| second | `xmn1` 4, `xmn2` 16 (NMOS units of 1 um by 4 um) | mirror-symmetric: dummy, b b b a b b b b a b, b a b b b b a b b b, dummy |
+| third | `xmsn` 4, `xmd` 1, `xmh` 7 (NMOS units of 1 um by 4 um), then `xms`, `xmhs`, `xmrst`, `xmrst2`, `xi1n`, `xi2n`, then `xi1p`, `xi2p` and `xmsw` in NWells of their own | interleaved: dummy, h s h h s d h s h h s h, dummy |
+| bottom | `xr` as 40 straight bodies of 45.5 um in series, `xq`, `xce`, `xcsu` | the resistor's ends both at the bottom |
+
+The units of a device with m > 1 are separate transistors, which LVS merges.
+The mirror pair `xmp1`, `xmp2` and the core pair `xmn1`, `xmn2` share their
+centroids; the single units `xme` and `xmsp` sit at the centre of the PMOS
+row, and the single sink `xmd`, which sets the hysteresis against `xmh`,
+sits among the `xmh` units. Each array ends in a dummy unit on its rail.
+
+| figure | value |
+|---|---|
+| outline (substrate ring) | 156.6 um by 136.8 um |
+| `por.area_um2` (signoff) | 21,437 um2 |
+| `xr`, 40 bodies with their links | 3,686 um2, 17.2 % of the block |
+
+`signoff run signoff/por.toml` passes `drc`, `lvs` and `pex` for `por`, and
+every row below is judged on the extracted netlist.
+
+### Extraction
+
+`bin/abers sim por -bench trip -netlist both` (commit bfbf3bb, runs
+`por-trip-{sch,ext}-<corner>-0-bfbf3bb`) gives the two netlists side by side.
+Values are the 1 ms ramp, then the 100 ms ramp.
+
+| corner | rising trip, schematic (V) | rising trip, extracted (V) | hysteresis, schematic (mV) | hysteresis, extracted (mV) |
+|---|---|---|---|---|
+| tt | 1.018, 0.9948 | 1.036, 0.9955 | 176.3, 103.8 | 249.1, 106.3 |
+| ss | 1.057, 1.031 | 1.078, 1.032 | 194.4, 105.6 | 291.1, 109.1 |
+| ff | 0.9824, 0.9628 | 0.9973, 0.9632 | 160.1, 101.3 | 213.1, 104.0 |
+
+On the 100 ms ramp nothing moves by more than 3.5 mV. On the 1 ms ramp
+the rising trip moves up by 15 to 21 mV and the falling trip down by 38 to
+76 mV, so the hysteresis grows by 53 to 97 mV. The cause is the wiring
+capacitance on the nanoamp nodes, which the 1 ms ramp (3 mV of rail a
+microsecond) leaves no time to charge. The extracted netlist puts 36.3 fF
+of wiring on `y`, the detector's output, which `xmq` charges and `xmd`
+discharges at a fraction of I0, and 187 fF on `pb`, the mirror gate line
+across the PMOS row (summed from the C cards of `build/extracted/por.spice`
+at bfbf3bb). A probe outside the repository, which added each net's wiring
+capacitance of an earlier draw (not committed) to VSS on the schematic, one
+net at a time,
+found that `y` alone (then 53 fF) moved the 1 ms falling trip by -66 mV and
+the rising trip by +14 mV, `pb` moved the falling trip by -19 mV, and every
+other net by under 4 mV; all of them together gave 1.043 and 0.729 V against
+1.036 and 0.756 V of that draw's extraction.
+
+The layout does two things about it. First, the inverters' PMOS and
+`xmsw` sit in the third row, beside the NMOS that drive `y` and `x`, so
+that `y`, `x` and RSTN each stay in one channel and `y` needs no spine; against
+the earlier draw that took `y` from 53 to 36 fF and the 1 ms falling trip at
+tt from 0.756 to 0.787 V. Second, RSTN takes the lowest track of its channel
+with VSS beside it and the last spine, beside that of VSS. Under the
+threshold RSTN floats, and in the first draw (commit 8628702) its wiring to nets that rise with VDD (`su`, `x`,
+`pb`) lifted it to 0.506 of the rail at the start of a ramp, so that it
+crossed half the rail twice and the trip bench printed no trip. The rest of
+the shift stays, because `xmd` must stay among the `xmh` units that it is
+matched to, and the 100 ms ramp, the slow rail that the tag sees, does not
+show it.
 
 ## Benches and rows
 
