@@ -247,8 +247,7 @@ The figures below are on the schematic. Values are the 1 ms ramp, then the
 por_stress` and `-bench lowrail` on commit af2c30a, runs
 `por-<bench>-sch-<corner>-0-af2c30a`); the mismatch rows are from `signoff
 run signoff/por.toml` on the same commit, 30 samples at tt for both ramps.
-The rows marked as the project's own are binding and held on the schematic
-until the layout exists.
+The rows marked as the project's own are binding.
 
 | row | bound | tt | ss | ff | 30 samples at tt |
 |---|---|---|---|---|---|
@@ -263,7 +262,26 @@ until the layout exists.
 | por_stress_process, pairs over the process specification, own | 0 | 0 | 0 | 0 | |
 | por_stress_kit, pairs over the kit's model files, own | 0 | 11 | 11 | 11 | |
 
-The least trip margin is ss at the 1 ms ramp, 43 mV under 1.1 V. The 1 ms
+`signoff run signoff/por.toml` judges every row on the extracted netlist. On
+a clean clone of commit bfbf3bb it gives the figures below.
+
+| row | bound | tt | ss | ff | 30 samples at tt |
+|---|---|---|---|---|---|
+| por_trip, rising trip (V) | 0.9 to 1.1 | 1.036, 0.9955 | 1.078, 1.032 | 0.9973, 0.9632 | 0.9856 to 1.048 |
+| por_hyst (mV) | >= 50 | 249.1, 106.3 | 291.1, 109.1 | 213.1, 104.0 | 100.5 to 280.2 |
+| por_iq, largest DC current (nA) | <= 100 | 30.35 | 24.16 | 41.11 | |
+| por_trip_dc, DC rising trip (V), own | 0.9 to 1.1 | 0.993 | 1.029 | 0.961 | |
+| por_low_rail, DC sweeps (mV), own | <= 200 | 1.4 | 2.0 | 0.9 | |
+| por_low_rail_ramp, rises (mV), own | <= 200 | 4.2 | 8.1 | 1.9 | |
+| por_stress_process, own | 0 | 0 | 0 | 0 | |
+| por_stress_kit, own | 0 | 27 | 27 | 27 | |
+
+The least trip margin is ss at the 1 ms ramp, 22 mV under 1.1 V after
+extraction and 43 mV on the schematic. Over 300 mismatch samples at tt the
+rising trip's sigma is 5.8 mV (1 ms) and 6.6 mV (100 ms) after extraction,
+against 6.1 and 6.7 mV on the schematic, and mean plus and minus three sigma
+lies within 0.975 to 1.053 V on both netlists (`doc/mc-por.md`, which also
+says what the kit's missing pnpMPA mismatch leaves out). The 1 ms
 ramp reads 19 to 26 mV higher than the 100 ms ramp; at 3 mV of rail a
 microsecond, that is a delay of 6 to 9 us in the nanoamp nodes. The DC trips
 of `benches/lowrail.sp` lie within 2 mV of the 100 ms ramp's.
@@ -290,9 +308,22 @@ in the p-substrate can keep its drain within 1.6 V of VSS once it drives a
 node to a 3.0 V rail, so `por_stress_kit` stays on `signoff/pending` with that
 reasoning, and the bench prints the disagreement of the two sources.
 
-`signoff run signoff/por.toml` ends `SIGNOFF OPEN`: the layout is not drawn,
-so each binding row is held on the schematic, and `por_stress_kit` misses.
-Both faults are caught. Its time on 2 cores is in `doc/perf.md`.
+On the extracted netlist the same junctions count 27 pairs, because each
+unit of a device with m > 1 is a transistor of its own there, 22 NMOS and 5
+PMOS units from 2.47 to 3.0 V at tt. Magic names the rail-side diffusion
+source or drain as it finds it, so most of them read `vsb`.
+
+`signoff run signoff/por.toml` ends `SIGNOFF OPEN`: `drc`, `lvs` and `pex`
+pass, every binding row but `por_stress_kit` is met after extraction, and
+the open items are the rows of `signoff/pending`. Its faults are the mirror
+PMOS put back at 1 um by 8 um (`por_mirror_narrow`, fails `por_low_rail`),
+the rail capacitor of the iq twin (`iq_rail_cap`), the output NMOS `xi2n`
+left out of netlist and layout (`por_no_pulldown`, see below) and the
+channel tracks drawn 0.2 um apart (`por_track_spacing`, fails `drc`).
+Without `xi2n` the trip bench prints no trip, but signoff judges no stretch
+row for a fault, so `por_no_pulldown` stays open as a `tool:` row and the
+command fault `por_no_pulldown_trip` (`make por-trip-ext`) stands in and is
+caught. Its time on 2 cores is in `doc/perf.md`.
 
 ## Limits
 
