@@ -26,7 +26,7 @@ Some files alone: `tclsh tests/all.tcl -file por.test` (a glob, as tcltest's `-f
 | `proof.test` | the sizing proof and sweep of `abers size`: phasors and input admittance of hand waveforms (capacitance and conductance, another phase, twice the current, a window of 2.5 periods, a wrong header, a garbled and a missing file) and of an ngspice transient against its own AC; a cell's capacitance from the input; each comparison just inside and past its tolerance and at a factor of 2; the hand VDC by hand and its implied drop; the Cc rule just past each limit; the smallest stage count, the ranking and the pick with unequal values in both orders and a tie; the grid's count; the re-check just past 0.5 % and the row; rows of the locked limits, a garbled, an unbounded and a missing file; `cells/sizes.txt` and garbled, half-finger and short copies; the start state of three stages against `benches/start_s3.inc` | about 2 s |
 | `cli.test` | `bin/abers` as a subprocess: PDK unset, `nokit`, PDK_ROOT unset, empty or missing, no `.spiceinit`, bad options; `abers signoff` against `signoff run` on the same failing configuration (stdout, stderr and exit code alike) | about 2 s |
 | `e2e.test` | `abers size rect` end to end with ngspice (tclsh and Magic console): figures, run folders, the cell and block files byte for byte, the summary, `-blocks`, a refused existing run folder | about 3 s |
-| `tile.test` | `abers tile rect`: option errors, two and four stages a rail (instances and ports), no time stamps, the same bytes from tclsh and from the Magic console | about 2 s |
+| `tile.test` | `abers tile rect`: option errors, two and four stages a rail (instances and ports), no time stamps, the same bytes from tclsh and from the Magic console; `abers tile por`: an unknown option and a missing netlist | about 2 s |
 | `sim.test` | `abers sim rect -bench leak`: the twin comparison just inside and just past its tolerance, a factor of 2 both ways and a wrong sign, the limit verdict, the rows of the locked limits (every row reaches a bench with its bound or is named where it is judged, the project's row at 85 C left to signoff, a bound changed on a copy reaching the table, a borrowed bound, a garbled file, a row of an unknown deck, two rows on one figure, a deck without rows, a bound that is not a number), garbled and missing `discharge_na`, the decks, bad options, `-short` off the study, the deck of a crossed corner, `-netlist ext` without a layout, and one run with ngspice (table row, run folders, a refused second run) | about 4 s |
 | `mc.test` | `abers mc rect` and `abers mc por`: mean and sigma of 14, 15 and 17 nA by hand, least and greatest in both orders and a tie, one value and none, sigma against signoff's three digits just inside and past half a step, the sample labels and run names of two seeds and two counts, the sampled rows; the three-sample draw of `cases/mc/draw3` (table, verdict, `mc.csv` byte for byte, sigma again by tcllib's `math::statistics`), with a garbled, a missing and an erroring sample, a garbled, unlike, undrawn and missing `values.csv`, a sigma unlike signoff's and no verdict; bad options, each count and seed just past its end; the POR's trip draw written by hand in the test (each ramp's mean, sigma, least and greatest with their labels and mean plus and minus three sigma by hand, in both orders, the sigma pooled over both ramps against signoff's by hand, `mc.csv` with a column per ramp, a sample with one ramp, with no figure (the reason in the post's words) or with no `post.log`, a `values.csv` short of a print, of a row, with a third print, swapped ramps, a garbled value and none, an extracted draw that signoff ran on the schematic), mean plus and minus three sigma just inside and past each edge of both windows, the real three-sample draw of `fixtures/por/mc-trip-sch-tt-s11n3` (`mc.csv` byte for byte, thirteen sigmas against signoff's, each ramp's sigma by tcllib), the real three-sample draws on the extracted netlist of `fixtures/por/mc-trip-ext-tt-s11n3` (commit 8628702, every sample fails) and `-99760e1` (`mc.csv` byte for byte), `mc.csv` read back with garbled, short and missing copies, the kit's mismatch facts of every model of `cells/por.spice` and of copies with a pnp draw and without a parameter, the document of both draws (first line, side-by-side figures, copies) and beside an extracted draw in which no sample ran, written again, a hand document left alone, a draw missing, a changed tree, an extracted draw on the schematic and a garbled `mc.csv`; and on the committed cells, one commit: `abers sim` of the leak bench, then seeds 11 and 12 of `abers mc` through signoff sim, `mc.csv` against signoff's values, a refused second draw | about 10 s |
 | `stress.test` | the Tcl twin of the stress bench: flattening netlists to their MOS (two levels by hand, the extracted lines, the 24 devices of the schematic, each refusal), the largest pair and forward bias by hand, unequal values in both orders and a tie, a missing node, garbled, cut, one-row, backward and missing wave files, the real fixture against the deck's figures, and `abers sim`'s twin just inside and past 0.1 % and at a factor of 2 both ways; the stress deck's 2 GHz drives against the two highest of `pce2g`'s grid | about 1 s |
@@ -34,11 +34,12 @@ Some files alone: `tclsh tests/all.tcl -file por.test` (a glob, as tcltest's `-f
 | `trip.test` | the trip rule of `tcl/abers/trip.tcl` on hand waveforms (`cases/por/trip_*`, held equal to their generator): the trips and hysteresis of a clean ramp by hand, one transition each way, RSTN under 0.2 V below the trip and within 50 mV of the rail above it, each just inside and past, the 10 mV edges around each trip, a ramp cut short at its top, start or end, the top that splits the halves, garbled, columnless and missing files, the lines of a run folder with either ramp failing, `benches/trip_post.tcl` passing and exiting 1, and the real 1 ms and 100 ms waveforms of tt against the deck's measures within 1 mV, with their rail steps of 1 mV | < 1 s |
 | `lowrail.test` | the low-rail rule of `tcl/abers/lowrail.tcl` on hand sweeps and rises (`cases/por/lowrail_*`, held equal to their generator): the trip and the largest RSTN under it of a clean up sweep, down sweep and rise by hand, RSTN of 0.21 and 0.19 V under each trip against the rows `por_low_rail` and `por_low_rail_ramp` of `signoff/por.toml`, RSTN at half the rail and 1 mV over it, RSTN following the rail under the trip on either sweep and on a rise, the 10 mV edges and the 50 mV level, each just inside and past, a trip with no sample 10 mV above or under it, sweeps and rises cut short at their start, top or end, steps of 2.5 mV, 2.01 mV, none and back, garbled, short, columnless, misplaced and missing files, the lines of a run folder (the larger low of the two sweeps and the largest of the three rises in both orders and a tie, a fall above, under and on the rise, rises printing while a sweep fails), `benches/lowrail_post.tcl` passing and exiting 1 on each input missing or wrong, every `lowrail` figure that a row of `signoff/por.toml` reads, and the real runs of tt and of ss at 85 C against the deck's own measures within 1 mV | about 2 s |
 | `iq.test` | the current bench and its ramp twin (`tcl/abers/iq.tcl`): 10 mV windows by hand (weighted by time, with RSTN edges and RSTN at half the rail), the twin just inside and past 10 %, a factor of 2 and a wrong sign, the largest point and sweep in both orders and a tie, synthetic ramps with edges in and beside the peak window, the report and its figures, garbled, cut, backward and missing ramps and sweeps, the script as a post, and the fixtures of tt; with ngspice on the committed cell, the largest current against the deck's files, the rail current at 3.0 V as the sum of the PMOS drain currents within 2 %, and the planted fault `faults/iq_rail_cap.patch`, which must give twin MISS | about 6 s |
-| `porstress.test` | the stress check of the POR (`tcl/abers/porstress.tcl`): flattening with the pnp, the resistor and the MIM (two levels by hand, the 11 NMOS, 8 PMOS and three other devices of the fixture's netlist, each refusal), every terminal pair by hand, the leaders in both orders and a tie, the kit's limits from copies of its model cards (`cases/por/stress_*`, held equal to their generator) and from the kit itself, every limit of the process specification and of the kit 10 mV past, at and 10 mV inside, the rail at its peak and end, faulty waves, the fixture run of tt against the deck's own measures, and the post script with each input missing or wrong | < 1 s |
+| `porstress.test` | the stress check of the POR (`tcl/abers/porstress.tcl`): flattening with the pnp, the resistor and the MIM (two levels by hand, the 11 NMOS, 8 PMOS and three other devices of the fixture's netlist, each refusal), every terminal pair by hand, the leaders in both orders and a tie, the kit's limits from copies of its model cards (`cases/por/stress_*`, held equal to their generator) and from the kit itself, every limit of the process specification and of the kit 10 mV past, at and 10 mV inside, the rail at its peak and end, faulty waves, the fixture run of tt against the deck's own measures, and the post script with each input missing or wrong; resistor bodies in series merged into one (in both orders), and not merged through a tapped node, a port or another body | < 1 s |
 | `por.test` | `abers size por` and `abers sim por` (`tcl/abers/por.tcl` and the POR corners of `corners.tcl`): each option error just past its end, the thermal voltage, the rhigh bar and the hand figures of made-up facts by hand, the sheet resistance of each corner and of faulty copies of the kit's corner files (`cases/por/por_*`, held equal to their generator), the resistor and trip PMOS that `choose` picks (the mean of the ss and ff trips on the target, each width limit just inside and past), each tolerance of the proof just inside and past and at a factor of 2, the report, the printed figures, the half spread, the rows of `signoff/por.toml` and a garbled copy of the limits, the least margin of a table in both orders and on the nearer bound, a corner with no value, the study, the model lines and sections of each POR corner, the decks, the post and the options of `abers sim por`, the floor study's table with a change just inside and past 10 mV and a run without its figure; the side-by-side table of both netlists (the difference in mV by hand, 0.9 V, 1.1 V and 50 mV met and 0.8999 V, 1.1001 V and 49.99 mV a MISS, the least margin of each netlist in both orders, a corner or a ramp that one netlist left unprinted, the rows left to signoff), the real post output of both netlists at tt, ss and ff (`fixtures/por/trip-*`), where the extracted netlist printed none, the extracted ports in the schematic's order, swapped, missing and with parameters, `-netlist ext` on a configuration without a layout; with ngspice, `abers size por` writing `cells/por.spice` byte for byte with every hand figure met, the 100 ms ramp against the DC trips of the proof within 10 mV, a refused second run, and the iq twin at tt | about 17 s |
 
 The faults of `tests/faults/` are not run here. Each is a patch that signoff
-plants in a copy of the project (`[[fault]]` in `signoff/rect.toml`).
+plants in a copy of the project (`[[fault]]` in `signoff/rect.toml` and
+`signoff/por.toml`).
 
 The peak rule of `benches/pce.inc` has no case of a parabola that opens
 upward, nor of a vertex outside its neighbours. With the first best grid point
