@@ -60,6 +60,7 @@ cells:
 build: views
 	$(ABERS) extract rect -bias ldcf
 	$(ABERS) extract rect -bias sb
+	$(ABERS) extract por
 
 # build every netlist and layout from source into build/
 # The two- and four-stage blocks are built for sign-off only, to show that
@@ -152,12 +153,13 @@ por-floor: deps
 	rm -rf build/runs/por-floor*-sch-tt-0-* build/runs/por-floor*-sch-ss_85-0-*
 	$(ABERS) sim por -bench floor -corners "tt ss_85"
 
-# build the POR's netlist and layout alone into build/, which the POR's
-# faults rebuild
+# build the POR's netlist, layout and merged extraction alone into build/,
+# which the POR's faults rebuild
 por-cell: deps
 	rm -rf build/runs/por-size*
 	$(ABERS) size $(POR_ARGS) -noproof -out build/cells
 	$(ABERS) tile por -out build/layout -spice build/cells/por.spice
+	$(ABERS) extract por
 
 # the POR's trip bench on its extracted netlist at tt, which the fault
 # por_no_pulldown_trip runs on a copy

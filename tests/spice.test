@@ -160,6 +160,68 @@ if {[llength $pdk_before]} {
 } else {
     unset env(PDK)
 }
+# --- joining resistor bodies in series -----------------------------------------
+# a - n1 - n2 - b on body 0, three rhigh bodies of 10, 20 and 15 um; the
+# capacitors on n1 and n2 move to a, and the one from n1 to a is dropped.
+
+set bodies {.subckt chain a b vss
+X1 a n1 vss rhigh l=10u w=0.5u b=0
+X2 n2 n1 vss rhigh l=20u w=0.5u b=0
+X3 n2 b vss rhigh l=15u w=0.5u b=0
+C1 n1 a 1e-17
+C2 n2 vss 2e-17
+C3 a b 3e-17
+.ends
+}
+
+proc chained {text} {
+    lsearch -all -inline -regexp [split [abers::spice::chain $text chain.spice] \n] {^[XC]}
+}
+
+test spice-chain-hand {three bodies become one of 45 um between a and b, with the capacitors moved} -body {
+    chained $bodies
+} -result {{X1 a b vss rhigh w=0.5u l=45u b=0} {C2 a vss 2e-17} {C3 a b 3e-17}}
+
+test spice-chain-reversed {the bodies join in the reverse order too} -body {
+    chained {.subckt chain a b vss
+X3 n2 b vss rhigh l=15u w=0.5u b=0
+X2 n2 n1 vss rhigh l=20u w=0.5u b=0
+X1 a n1 vss rhigh l=10u w=0.5u b=0
+C2 n2 vss 2e-17
+.ends
+}
+} -result {{X3 b a vss rhigh w=0.5u l=45u b=0} {C2 b vss 2e-17}}
+
+test spice-chain-tapped {a node that a transistor also touches is kept} -body {
+    set text [string map [list ".ends" "XM n1 a vss vss sg13_hv_nmos w=1u l=1u\n.ends"] $bodies]
+    llength [lsearch -all -regexp [chained $text] {rhigh}]
+} -result 2
+
+test spice-chain-port {a port between two bodies is kept} -body {
+    llength [lsearch -all -regexp [chained [string map [list ".subckt chain a b vss" ".subckt chain a b vss n2"] $bodies]] {rhigh}]
+} -result 2
+
+test spice-chain-width {bodies of another width stay apart} -body {
+    llength [lsearch -all -regexp [chained [string map [list "l=15u w=0.5u" "l=15u w=1u"] $bodies]] {rhigh}]
+} -result 2
+
+test spice-chain-body {bodies on another body net stay apart} -body {
+    llength [lsearch -all -regexp [chained [string map [list "X3 n2 b vss" "X3 n2 b b"] $bodies]] {rhigh}]
+} -result 2
+
+test spice-chain-no-length {a body without l is an error} -body {
+    chained [string map [list "l=20u " ""] $bodies]
+} -returnCodes error -result {chain.spice line 3: X2 has no l}
+
+test spice-chain-garbled {a garbled length is an error} -body {
+    chained [string map [list "l=20u" "l=2x0u"] $bodies]
+} -returnCodes error -match glob -result {*X2 l*}
+
+test spice-chain-none {a netlist without resistors comes back unchanged} -body {
+    set text [slurp [root tests cases fingers.spice]]
+    expr {[abers::spice::chain $text f] eq "[string trimright $text \n]\n"}
+} -result 1
+
 # --- merging the fingers of an extracted netlist ------------------------------
 # By hand, tests/cases/fingers.spice: on D the fingers put 0.95 p each (X1, X3
 # and X5 by ad, X2 and X4 by as), 4.75 p and 26.9 u in all; on S 1.7 + 0.95 +

@@ -502,21 +502,27 @@ proc ::abers::sim::extract {cell config} {
     if {![regexp -nocase -line "^\\.subckt\\s+$cell\\M" $text]} {
         ::abers::fail "[::abers::relative $netlist] holds no .subckt $cell"
     }
-    set lines [split [::abers::spice::merge $text [::abers::relative $netlist]] \n]
-    set lines [linsert $lines 1 "* fingers merged by abers extract from [::abers::relative $netlist]"]
+    set text [::abers::spice::merge $text [::abers::relative $netlist]]
+    set lines [split [::abers::spice::chain $text [::abers::relative $netlist]] \n]
+    set lines [linsert $lines 1 "* fingers and resistor bodies merged by abers extract from [::abers::relative $netlist]"]
     ::abers::spit $merged [join $lines \n]
     return $merged
 }
 
-# Run abers extract rect
+# Run abers extract rect or por
 proc ::abers::sim::extract_main {args} {
-    set argv [::abers::block extract $args rect "(rect_sb is -bias sb)"]
-    set tokens [::abers::options "abers extract rect" [dict create -bias ldcf -config signoff/rect.toml] $argv]
-    set bias [dict get $tokens -bias]
-    if {$bias ni {ldcf sb}} {
-        ::abers::fail "bias '$bias' is neither ldcf nor sb"
+    set argv [::abers::block extract $args {rect por} "(rect_sb is -bias sb)"]
+    if {[lindex $args 0] eq "por"} {
+        set tokens [::abers::options "abers extract por" [dict create -config signoff/por.toml] $argv]
+        set cell por
+    } else {
+        set tokens [::abers::options "abers extract rect" [dict create -bias ldcf -config signoff/rect.toml] $argv]
+        set bias [dict get $tokens -bias]
+        if {$bias ni {ldcf sb}} {
+            ::abers::fail "bias '$bias' is neither ldcf nor sb"
+        }
+        set cell [expr {$bias eq "ldcf" ? "rect" : "rect_sb"}]
     }
-    set cell [expr {$bias eq "ldcf" ? "rect" : "rect_sb"}]
     puts "extracting $cell with signoff extract [dict get $tokens -config]"
     set merged [extract $cell [dict get $tokens -config]]
     puts "wrote [::abers::relative $merged]"

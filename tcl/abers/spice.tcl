@@ -22,7 +22,8 @@ namespace eval ::abers::spice {
     # Last guard on one ngspice run, in seconds (an operating point takes < 1 s).
     variable wall_s 600
     # Transistors whose fingers merge joins
-    variable merged_models {sg13_lv_nmos sg13_lv_pmos}
+    variable merged_models {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
+    variable chained_models {rhigh rppd rsil}
 }
 
 # kit: check the environment and return {pdk_root .. kit .. spiceinit .. models ..}.
@@ -277,6 +278,130 @@ proc ::abers::spice::wrdata {path} {
         ::abers::fail "$source: fewer than two rows"
     }
     return [dict create file $source names $names rows $rows]
+}
+
+# Join resistor bodies drawn in series into one resistor
+# Two bodies of one model, width and body net that share a node which no
+# other device and no port touches become one body of the summed length, as
+# LVS merges them. The wiring capacitors on the removed node move to the
+# first body's other end; one that would join that end to itself is
+# dropped. The dropped contact resistance of the inner ends is about 160
+# Ohm each for a 0.5 um rhigh.
+proc ::abers::spice::chain {text source} {
+    variable chained_models
+    set lines [split [string trimright $text \n] \n]
+
+    # find the ports, the resistors and every device's nodes
+    set ports {}
+    set resistors [dict create]
+    set touches [dict create]
+    set n 0
+    foreach line $lines {
+        incr n
+        set words [regexp -all -inline {\S+} $line]
+        if {[regexp -nocase {^\.subckt} [lindex $words 0]]} {
+            set ports [lrange $words 2 end]
+            continue
+        }
+        if {![regexp -nocase {^X} [lindex $words 0]]} continue
+        set nodes [lsearch -all -inline -not -regexp [lrange $words 1 end] {=}]
+        set model [lindex $nodes end]
+        set nodes [lrange $nodes 0 end-1]
+        foreach node $nodes {dict incr touches $node}
+        if {$model in $chained_models} {
+            if {[llength $nodes] != 3} {
+                ::abers::fail "$source line $n: $model [lindex $words 0] has [llength $nodes] nodes, not 3"
+            }
+            set params [dict create]
+            foreach word [lsearch -all -inline -regexp [lrange $words 1 end] {=}] {
+                if {![regexp {^([a-z_]+)=(\S+)$} $word -> key value]} {
+                    ::abers::fail "$source line $n: '$word' is not key=value"
+                }
+                dict set params $key $value
+            }
+            foreach key {w l} {
+                if {![dict exists $params $key]} {
+                    ::abers::fail "$source line $n: [lindex $words 0] has no $key"
+                }
+                dict set params $key [::abers::units::parse [dict get $params $key] "[lindex $words 0] $key"]
+            }
+            dict set resistors [expr {$n - 1}] [dict create name [lindex $words 0] nodes $nodes model $model params $params]
+        }
+    }
+
+    # merge pairs until none is left
+    set moved [dict create]
+    while 1 {
+        set found 0
+        dict for {i first} $resistors {
+            lassign [dict get $first nodes] a b body
+            dict for {j second} $resistors {
+                if {$j == $i} continue
+                lassign [dict get $second nodes] c d other
+                if {$other ne $body || [dict get $second model] ne [dict get $first model]} continue
+                if {abs([dict get $first params w] - [dict get $second params w]) > 1e-12} continue
+                foreach {inner keep} [list $b $a $a $b] {
+                    if {$inner ni [list $c $d] || $inner in $ports || $inner eq $body} continue
+                    if {[dict get $touches $inner] != 2} continue
+                    set far [expr {$inner eq $c ? $d : $c}]
+                    if {$far eq $inner || $keep eq $inner} continue
+                    dict set first nodes [list $keep $far $body]
+                    dict set first params l [expr {[dict get $first params l] + [dict get $second params l]}]
+                    dict set resistors $i $first
+                    dict unset resistors $j
+                    dict set moved $inner $keep
+                    set found 1
+                    break
+                }
+                if {$found} break
+            }
+            if {$found} break
+        }
+        if {!$found} break
+    }
+
+    # follow a removed node to the node that took it
+    set resolve {{node moved} {
+        while {[dict exists $moved $node]} {set node [dict get $moved $node]}
+        return $node
+    }}
+
+    # write the netlist back
+    set out {}
+    set index 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[regexp -nocase {^X} [lindex $words 0]]} {
+            set nodes [lsearch -all -inline -not -regexp [lrange $words 1 end] {=}]
+            if {[lindex $nodes end] in $chained_models} {
+                if {![dict exists $resistors $index]} {
+                    incr index
+                    continue
+                }
+                set r [dict get $resistors $index]
+                set rest [lsearch -all -inline -regexp [lrange $words 1 end] {=}]
+                set rest [lsearch -all -inline -not -regexp $rest {^[wl]=}]
+                lappend out [string trim [format "%s %s %s w=%.6gu l=%.6gu %s" [dict get $r name] \
+                    [join [dict get $r nodes]] [dict get $r model] \
+                    [expr {[dict get $r params w] * 1e6}] [expr {[dict get $r params l] * 1e6}] [join $rest]]]
+                incr index
+                continue
+            }
+        } elseif {[regexp -nocase {^C} [lindex $words 0]] && [llength $words] >= 4} {
+            set p [apply $resolve [lindex $words 1] $moved]
+            set q [apply $resolve [lindex $words 2] $moved]
+            if {$p eq $q} {
+                incr index
+                continue
+            }
+            lappend out [join [list [lindex $words 0] $p $q {*}[lrange $words 3 end]]]
+            incr index
+            continue
+        }
+        lappend out $line
+        incr index
+    }
+    return [join $out \n]\n
 }
 
 # merge: join the fingers of each transistor in a netlist that Magic extracted.
