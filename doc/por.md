@@ -188,13 +188,23 @@ sits among the `xmh` units. Each array ends in a dummy unit on its rail.
 | `xr`, 40 bodies with their links | 3,686 um2, 17.2 % of the block |
 
 `signoff run signoff/por.toml` passes `drc`, `lvs` and `pex` for `por`, and
-every row below is judged on the extracted netlist.
+every row below is judged on the extracted netlist. That netlist is
+`build/merged/por.spice`, which `abers extract por` (in `make build`) writes
+from Magic's: the units of each transistor become one device of m units, and
+the 40 bodies of `xr` one rhigh of 1,820 um, as LVS merges them; their
+wiring capacitors move to the nodes that stay. A trip run then took about a
+third of the time of Magic's netlist, 5.7 against 17.4 s at tt on one core,
+in a probe outside the repository.
+The 78 inner contacts that it drops are about 160 Ohm each, 0.25 % of the
+resistor.
 
 ### Extraction
 
 `bin/abers sim por -bench trip -netlist both` (commit bfbf3bb, runs
 `por-trip-{sch,ext}-<corner>-0-bfbf3bb`) gives the two netlists side by side.
-Values are the 1 ms ramp, then the 100 ms ramp.
+Values are the 1 ms ramp, then the 100 ms ramp. That commit simulated
+Magic's netlist with every unit apart; the merged netlist of signoff's run on
+64c19cf gives the same trips within 0.6 mV and hysteresis within 1.1 mV.
 
 | corner | rising trip, schematic (V) | rising trip, extracted (V) | hysteresis, schematic (mV) | hysteresis, extracted (mV) |
 |---|---|---|---|---|
@@ -262,26 +272,28 @@ The rows marked as the project's own are binding.
 | por_stress_process, pairs over the process specification, own | 0 | 0 | 0 | 0 | |
 | por_stress_kit, pairs over the kit's model files, own | 0 | 11 | 11 | 11 | |
 
-`signoff run signoff/por.toml` judges every row on the extracted netlist. On
-a clean clone of commit bfbf3bb it gives the figures below.
+`signoff run signoff/por.toml` judges every row on the extracted netlist of
+`abers extract por` (Layout, above). On a clean clone of commit 64c19cf it
+gives the figures below.
 
 | row | bound | tt | ss | ff | 30 samples at tt |
 |---|---|---|---|---|---|
-| por_trip, rising trip (V) | 0.9 to 1.1 | 1.036, 0.9955 | 1.078, 1.032 | 0.9973, 0.9632 | 0.9856 to 1.048 |
-| por_hyst (mV) | >= 50 | 249.1, 106.3 | 291.1, 109.1 | 213.1, 104.0 | 100.5 to 280.2 |
-| por_iq, largest DC current (nA) | <= 100 | 30.35 | 24.16 | 41.11 | |
+| por_trip, rising trip (V) | 0.9 to 1.1 | 1.036, 0.9960 | 1.078, 1.032 | 0.9968, 0.9638 | 0.9808 to 1.048 |
+| por_hyst (mV) | >= 50 | 249.0, 106.8 | 290.8, 108.6 | 212.1, 104.6 | 96.3 to 284.2 |
+| por_iq, largest DC current (nA) | <= 100 | 30.39 | 24.19 | 41.18 | |
 | por_trip_dc, DC rising trip (V), own | 0.9 to 1.1 | 0.993 | 1.029 | 0.961 | |
 | por_low_rail, DC sweeps (mV), own | <= 200 | 1.4 | 2.0 | 0.9 | |
 | por_low_rail_ramp, rises (mV), own | <= 200 | 4.2 | 8.1 | 1.9 | |
 | por_stress_process, own | 0 | 0 | 0 | 0 | |
-| por_stress_kit, own | 0 | 27 | 27 | 27 | |
+| por_stress_kit, own | 0 | 11 | 11 | 11 | |
 
 The least trip margin is ss at the 1 ms ramp, 22 mV under 1.1 V after
 extraction and 43 mV on the schematic. Over 300 mismatch samples at tt the
 rising trip's sigma is 5.8 mV (1 ms) and 6.6 mV (100 ms) after extraction,
 against 6.1 and 6.7 mV on the schematic, and mean plus and minus three sigma
 lies within 0.975 to 1.053 V on both netlists (`doc/mc-por.md`, which also
-says what the kit's missing pnpMPA mismatch leaves out). The 1 ms
+says what the kit's missing pnpMPA mismatch leaves out). Those draws are on
+commit bfbf3bb, whose extracted netlist kept every unit apart. The 1 ms
 ramp reads 19 to 26 mV higher than the 100 ms ramp; at 3 mV of rail a
 microsecond, that is a delay of 6 to 9 us in the nanoamp nodes. The DC trips
 of `benches/lowrail.sp` lie within 2 mV of the 100 ms ramp's.
@@ -308,10 +320,10 @@ in the p-substrate can keep its drain within 1.6 V of VSS once it drives a
 node to a 3.0 V rail, so `por_stress_kit` stays on `signoff/pending` with that
 reasoning, and the bench prints the disagreement of the two sources.
 
-On the extracted netlist the same junctions count 27 pairs, because each
-unit of a device with m > 1 is a transistor of its own there, 22 NMOS and 5
-PMOS units from 2.47 to 3.0 V at tt. Magic names the rail-side diffusion
-source or drain as it finds it, so most of them read `vsb`.
+The extracted netlist counts the same 11 junctions, from 2.47 to 3.0 V at
+tt. Magic names the rail-side diffusion source or drain as it finds it, so
+they read `vsb` there. With every unit apart, as Magic extracts them, they
+are 27 pairs (22 NMOS and 5 PMOS units).
 
 `signoff run signoff/por.toml` ends `SIGNOFF OPEN`: `drc`, `lvs` and `pex`
 pass, every binding row but `por_stress_kit` is met after extraction, and
