@@ -125,6 +125,9 @@ each curve into `build/runs/rect-pce-study-1-<commit>/`.
 - ngspice with the kit's `.spiceinit`, which loads the PSP and r3_cmc models.
   `abers` refuses to run unless `PDK=ihp-sg13g2` (the Makefile sets it).
 - Magic 8.3 with the kit's magicrc, for the layouts.
+- KLayout's Python module (`klayout`) in `$PYTHON_EXE`, or else in
+  `python3`, for the POR's `rhigh` and `pnpMPA`, which come from the kit's
+  KLayout PCells; `.ci/deps` checks that it imports.
 - `signoff`, the project's sign-off command. It runs the kit's KLayout DRC,
   Magic and netgen LVS, extraction, the committed views against a fresh build,
   and the specification's benches. Only a last line `SIGNOFF PASS` is signed
