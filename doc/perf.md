@@ -6,6 +6,7 @@ CI budget counts. The older runs were made on a machine of 2 cores.
 
 | what | time | run |
 |---|---|---|
+| `signoff run signoff/por.toml`, 2 cores | 6 min 10 s | a clean clone of commit 64c19cf on cores 2 and 3 (SIGNOFF OPEN: spec 315 s, faults 54 s), over the 5 minutes of the budget (`brief:budget:por_signoff`): the rows are judged on the extracted netlist, where a trip run takes about twice the schematic's once the units and resistor bodies are merged (three times as long without), and the lowrail deck at -40 C takes 40 to 134 s a corner |
 | `.ci/run` on a clean clone, empty HOME, 2 cores | 32 min 40 s | commit 881f385: `make test` (781 passed, 0 failed, 4 known misses), `make build` 8 s, `make size-check` 149 s, `make size-por-check` 3 s, `abers sim rect -bench pce -short -corners tt` 148 s, `signoff run signoff/rect.toml` 1448 s (SIGNOFF OPEN: drc 150 s, lvs 142 s, spec 1040 s, faults 407 s), `signoff run signoff/por.toml` 129 s, last line `787 passed, 0 failed` |
 | `signoff run signoff/por.toml`, 2 cores | 2 min 9 s | the same run, within the 5 minutes of the budget (SIGNOFF OPEN: spec 116 s, faults 12 s): the lowrail deck adds 2 s a run at 27 C and 85 C and 17 to 40 s at -40 C, where ngspice's DC sweeps fall back on source stepping |
 | `.ci/run` on a clean clone, empty HOME, 2 cores | 27 min 27 s | commit 00d8e96: `make test` (667 passed, 0 failed, 4 known misses), `make build` 7 s, `make size-check` 117 s, `make size-por-check` 2 s, `abers sim rect -bench pce -short -corners tt` 138 s, `signoff run signoff/rect.toml` 1249 s (SIGNOFF OPEN: drc 149 s, lvs and pex 128 s side by side, spec 900 s, faults 348 s), `signoff run signoff/por.toml` 74 s (SIGNOFF OPEN: spec 67 s, faults 7 s), last line `673 passed, 0 failed`; no other run on the machine |
