@@ -181,6 +181,10 @@ centroids; the single units `xme` and `xmsp` sit at the centre of the PMOS
 row, and the single sink `xmd`, which sets the hysteresis against `xmh`,
 sits among the `xmh` units. Each array ends in a dummy unit on its rail.
 
+The figures below are from `make build` (`abers tile por` prints the outline
+and the resistor's share) and `signoff run signoff/por.toml` on a clean clone
+of commit 64c19cf.
+
 | figure | value |
 |---|---|
 | outline (substrate ring) | 156.6 um by 136.8 um |
@@ -234,8 +238,8 @@ that `y`, `x` and RSTN each stay in one channel and `y` needs no spine; against
 the earlier draw that took `y` from 53 to 36 fF and the 1 ms falling trip at
 tt from 0.756 to 0.787 V. Second, RSTN takes the lowest track of its channel
 with VSS beside it and the last spine, beside that of VSS. Under the
-threshold RSTN floats, and in the first draw (commit 8628702) its wiring to nets that rise with VDD (`su`, `x`,
-`pb`) lifted it to 0.506 of the rail at the start of a ramp, so that it
+threshold RSTN floats, and in the first draw (commit 8628702) its wiring
+to nets that rise with VDD (`su`, `x`, `pb`) lifted it to 0.506 of the rail at the start of a ramp, so that it
 crossed half the rail twice and the trip bench printed no trip. The rest of
 the shift stays, because `xmd` must stay among the `xmh` units that it is
 matched to, and the 100 ms ramp, the slow rail that the tag sees, does not
