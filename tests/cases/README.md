@@ -100,3 +100,27 @@ first line names:
   the rail from 0.14 to 0.27 V, a fall above the rise, the 10 mV edges and the
   50 mV level, steps of 2.5 mV and steps back, waveforms cut short, a garbled
   value, a missing column). `tests/lowrail.test` judges them.
+
+Broken copies of the sign-off run of `../fixtures/datasheet/` for the datasheet
+generator (`tests/datasheet.test`), in `datasheet/`. `make_cases.tcl` writes
+every one of them from the fixtures, and its first line names it:
+
+- `values_*.csv`: `values.csv` without the row `vdc_953m_10k_m5dbm`, without
+  `pce_2g_2k` at ss and without sample 17 of `discharge_1v0_mc`; with a garbled
+  value (`74.66x3928899`), a line of six fields, the unit pA in place of nA, a
+  figure on the schematic, an unknown row and a line written twice; with
+  `pce_953m_10k` at ff at 29.999 % (just past its limit of 30 %) and at 30 %;
+  and with the extremes of `pce_953m_10k` (a lower limit) and
+  `prcv_0v6_953m_50k` (an upper one) swapped between ss and ff.
+- `table_*.md`: `table.md` to match the values past the limit, on it and
+  swapped, and with one fault each against values.csv: a worst and a least one
+  digit off, the worst at another corner, a status, a limit, a row left out and
+  a line of seven cells.
+- `report_*.json`: `report.json` cut in half, with a check that did not run,
+  and with a worst of `pce_953m_10k` unlike values.csv.
+- `results_*.csv`: the study's `results.csv` with a garbled PCE and with a line
+  of eleven fields.
+- `rect.lef` and `rect_garbled.lef`: a small LEF macro of `rect` with the size
+  140.4 by 146.27 um, and the same with a SIZE line short of its height.
+- `mc_draw3.csv`: the `mc.csv` of a draw of three samples at 14, 15 and 17 nA
+  (mean 46/3, sigma sqrt(7/3) = 1.5275 by hand).
