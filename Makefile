@@ -11,7 +11,7 @@ ABERS   := bin/abers
 SIZE_ARGS := rect -f 953e6 -rl 10k -stages 3 -bias ldcf
 POR_ARGS  := por -rail vdc -trip 1.0 -iq 100n
 
-.PHONY: deps size size-por size-por-check size-sweep size-check cells views build signoff signoff-por prcv-probe iq-twin refs-mc mc mc-long crossings crossings-mend crossings-por por-floor por-cell por-trip-ext test demo clean
+.PHONY: deps size size-por size-por-check size-sweep size-check cells views build signoff signoff-por prcv-probe iq-twin refs-mc mc mc-long crossings crossings-mend crossings-por por-floor por-cell por-trip-ext vacheck loadline lef-check datasheet test demo clean
 
 # install and check the tools
 deps:
@@ -55,6 +55,8 @@ cells:
 	$(ABERS) tile rect -stages 3 -bias ldcf
 	$(ABERS) tile rect -stages 3 -bias sb
 	$(ABERS) tile por
+	$(ABERS) views rect -bias ldcf -layout layout
+	$(ABERS) views rect -bias sb -layout layout
 
 # build every netlist and layout from source into build/, then extract
 build: views
@@ -82,6 +84,8 @@ views: deps
 	$(ABERS) tile rect -stages 2 -name rect_s2 -out build/layout/s2 -cells build/layout
 	$(ABERS) tile rect -stages 4 -name rect_s4 -out build/layout/s4 -cells build/layout
 	$(ABERS) tile por -out build/layout -spice build/cells/por.spice
+	$(ABERS) views rect -bias ldcf -out build/views -sym build/views -cells build/cells
+	$(ABERS) views rect -bias sb -out build/views -sym build/views -cells build/cells
 
 signoff: build
 	$(ABERS) signoff rect
@@ -188,6 +192,32 @@ crossings-mend: deps
 	ABERS_BUILD=$$dir $(ABERS) sim rect -bench leak -corners "ff ff_85" -netlist sch -cells $$dir/cells || failed="$$failed l$(MEND_LENGTH):leak"; \
 	ABERS_BUILD=build/mend/sb $(ABERS) sim rect -bench leak -bias sb -corners "ff ff_85" -netlist sch || failed="$$failed sb:leak"; \
 	if [ -n "$$failed" ]; then echo "crossings-mend: no figure from$$failed"; exit 1; fi
+
+# the load-line model against the transistor-level deck, extracted, tt
+vacheck:
+	rm -rf build/runs/rect-vacheck-*
+	$(ABERS) sim rect -bench vacheck -corners tt -netlist ext
+
+# fit the load-line tables to the extracted study runs of commit 52a74ff
+# Outside CI: the three corners of the whole study take about an hour on 6
+# cores (doc/rect.md, Views).
+STUDY_COMMIT := 52a74ff
+loadline:
+	$(ABERS) views rect -bias ldcf -fit build/runs/rect-pce-study-0-$(STUDY_COMMIT)
+	$(ABERS) views rect -bias sb -fit build/runs/rect_sb-pce-study-0-$(STUDY_COMMIT)
+
+# the LEF sizes against the areas of the last signoff run
+lef-check:
+	$(ABERS) views rect -bias ldcf -out build/views -lefcheck build/signoff/rect/report.json
+	$(ABERS) views rect -bias sb -out build/views -lefcheck build/signoff/rect/report.json
+
+# the datasheets from the last full signoff run and the run folders of build/runs
+# No [[fault]] runs this target, so a fault copy never starts a second sign-off.
+DATASHEET_DIR := doc
+DATASHEET_ARGS :=
+datasheet:
+	$(ABERS) views rect -bias ldcf -datasheet -out $(DATASHEET_DIR)/datasheet-rect.md -img $(DATASHEET_DIR)/img $(DATASHEET_ARGS)
+	$(ABERS) views rect -bias sb -datasheet -out $(DATASHEET_DIR)/datasheet-rect_sb.md -img $(DATASHEET_DIR)/img $(DATASHEET_ARGS)
 
 test: deps
 	tclsh tests/all.tcl

@@ -27,6 +27,7 @@ namespace eval ::abers {
         tile ::abers::tile::main
         extract ::abers::sim::extract_main
         signoff ::abers::signoff::main
+        views ::abers::views::main
     }
 }
 
@@ -122,7 +123,7 @@ proc ::abers::spit {path text} {
 }
 
 namespace eval ::abers {
-    foreach file {units.tcl corners.tcl limits.tcl pool.tcl spice.tcl size.tcl proof.tcl sim.tcl mc.tcl study.tcl stress.tcl tile.tcl signoff.tcl por.tcl trip.tcl lowrail.tcl iq.tcl porstress.tcl} {
+    foreach file {units.tcl corners.tcl limits.tcl pool.tcl spice.tcl size.tcl proof.tcl sim.tcl mc.tcl study.tcl stress.tcl tile.tcl signoff.tcl por.tcl trip.tcl lowrail.tcl iq.tcl porstress.tcl views.tcl symbol.tcl datasheet.tcl} {
         source [file join $here $file]
     }
     unset file

@@ -109,6 +109,13 @@ namespace eval ::abers::sim {
             about "PCE and VDC against P_rcv, 953 MHz and 2 GHz, 2, 10 and 50 kOhm"
             wall_s 14400
         }
+        vacheck {
+            deck vacheck.sp
+            figures {prcv_p953_dbm vdc_deck_p953_v prcv_p2g_dbm vdc_deck_p2g_v}
+            model 1
+            about "VDC of the Verilog-A load-line model against this deck at 953 MHz into 20 kOhm and 2 GHz into 5 kOhm, within 5 %"
+            wall_s 3600
+        }
         prcv_probe {
             deck prcv_probe.sp
             probe {
@@ -676,6 +683,11 @@ proc ::abers::sim::rect {args} {
 
     puts -nonewline [report $options $spec $dirs $figures]
 
+    # Judge the load-line model at the deck's points
+    if {[dict exists $spec model]} {
+        model_check $options $dirs $figures
+    }
+
     # Take the largest pair voltage again in Tcl from the written waveforms
     if {[dict exists $spec stress]} {
         lassign [stress_twin $options $spec $dirs $figures $sources] text missed
@@ -683,6 +695,32 @@ proc ::abers::sim::rect {args} {
         if {$missed} {
             ::abers::fail "stress: twin MISS, the largest pair voltage of the deck and of the waveforms differ by more than [format %g [expr {100 * [dict get $spec stress tol]}]] %"
         }
+    }
+    return
+}
+
+# Run the model check in each run folder of the vacheck deck
+proc ::abers::sim::model_check {options dirs figures} {
+    set cell [dict get $options cell]
+    set va [::abers::build views $cell.va]
+    if {![file readable $va]} {
+        ::abers::fail "no model $va (make build writes it)"
+    }
+    set table_path [::abers::path views ${cell}_loadline.csv]
+    set table [::abers::views::read_table [::abers::slurp $table_path] $table_path]
+    set missed 0
+    dict for {run dir} $dirs {
+        lassign [::abers::views::model_check $va $table [dict get $figures $run] $dir] text miss found
+        set lines [list "# vacheck of [file tail $dir]"]
+        dict for {name value} $found {
+            lappend lines "$name = $value"
+        }
+        ::abers::spit [file join $dir vacheck.txt] [join $lines \n]\n
+        puts -nonewline $text
+        set missed [expr {$missed || $miss}]
+    }
+    if {$missed} {
+        ::abers::fail "vacheck: model MISS, the load-line model and the deck differ by more than [format %g $::abers::views::check_tol_pct] %"
     }
     return
 }

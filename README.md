@@ -41,8 +41,8 @@ and run:
 
 Both first run `.ci/deps`, which installs the Debian packages that Abers uses
 (Tcl 8.6, tcllib, make, git, gnuplot) where they are missing, and checks for
-the tools that the machine provides (ngspice, Magic, netgen, KLayout and
-`signoff`). `make demo` first runs `make size`, which prints a summary like
+the tools that the machine provides (ngspice, Magic, netgen, KLayout, OpenVAF,
+xschem and `signoff`). `make demo` first runs `make size`, which prints a summary like
 this one (its eleven runs of the proof take about 10 minutes on three workers):
 
     abers size rect -f 953e6 -rl 10k -stages 3 -bias ldcf
@@ -128,6 +128,9 @@ each curve into `build/runs/rect-pce-study-1-<commit>/`.
 - KLayout's Python module (`klayout`) in `$PYTHON_EXE`, or else in
   `python3`, for the POR's `rhigh` and `pnpMPA`, which come from the kit's
   KLayout PCells; `.ci/deps` checks that it imports.
+- OpenVAF (`openvaf`), which compiles the Verilog-A load-line models into
+  `.osdi` files that ngspice loads with `pre_osdi`, and xschem, whose
+  headless netlister the symbol test runs.
 - `signoff`, the project's sign-off command. It runs the kit's KLayout DRC,
   Magic and netgen LVS, extraction, the committed views against a fresh build,
   and the specification's benches. Only a last line `SIGNOFF PASS` is signed
@@ -157,6 +160,11 @@ each curve into `build/runs/rect-pce-study-1-<commit>/`.
 | `bin/abers sim rect -bench cold` | a transient from zero against points that continue, in CPU seconds |
 | `bin/abers size por -rail vdc -trip 1.0 -iq 100n` | the reference devices at tt, ss and ff, the hand sizing, `cells/por.spice`, and each hand figure (I0, Iq at 3.0 V, DC trips, hysteresis) beside ngspice's at three corners, with the misses beyond tolerance; `-out DIR`, `-noproof` for the netlist alone |
 | `bin/abers sim por -bench trip` | the POR's trip bench at tt, ss and ff on the schematic, judged by the rows of `signoff/por.limits.toml`; also `-bench iq` (with its ramp twin), `por_stress`, `lowrail` (RSTN under the trip on DC sweeps and on rises of 1 s, 10 s and 60 s), and the study benches `refs` (candidate references) and `floor` (the lowrail figures with the step halved and with gmin ten times lower); `-corners "tt_m40 ss_85 ss_rbcs"` and the other POR crossings by name; `-netlist ext` for the netlist that `signoff extract signoff/por.toml` writes, `-netlist both` for both side by side with the difference in mV, which fails where either netlist printed no figure of a row |
+| `bin/abers views rect` | the views of `rect` from its built layout and committed netlist: `views/rect.lef` (Magic `lef write -hide`, each pin's direction and use set first, SIZE checked against the layout's box), `views/rect.va` (the Verilog-A load-line model from `views/rect_loadline.csv`, compiled by OpenVAF into `build/views/rect.osdi`) and `xschem/rect.sym`; `-bias sb` for `rect_sb`; `-out DIR -sym DIR -cells DIR -layout DIR` for other folders |
+| `bin/abers views rect -fit RUN` | fits Voc and Rout at each P_rcv node to the extracted curves of a whole study (`abers sim rect -bench pce -netlist ext`) and writes `views/rect_loadline.csv` |
+| `bin/abers views rect -lefcheck REPORT` | the LEF's SIZE against the area that signoff reports in `report.json` |
+| `bin/abers views rect -datasheet` | `doc/datasheet-rect.md` from the last full `signoff run` (`build/signoff/rect/`) and the run folders of `build/runs`; `-out FILE -img DIR -commit C` |
+| `bin/abers sim rect -bench vacheck` | the transistor-level deck at 953 MHz into 20 kOhm and 2 GHz into 5 kOhm, then the load-line model at the same P_rcv and load, within 5 % |
 | `bin/abers extract rect` | `signoff extract` of the layout, then the fingers merged into `build/merged/rect.spice`, the netlist that signoff judges; `-bias sb` for `rect_sb` |
 | `bin/abers signoff rect` | `signoff run signoff/rect.toml`, its output and exit code passed through untouched; `-config FILE` for another configuration |
 | `bin/abers signoff por` | `signoff run signoff/por.toml`, passed through the same way |
@@ -165,9 +173,13 @@ each curve into `build/runs/rect-pce-study-1-<commit>/`.
 | `make size-por` | `abers size por` into `cells/`, with its proof |
 | `make size-por-check` | the same into `build/size-por/`, which `.ci/run` runs |
 | `make size-check` | `abers size rect -recheck`, which `.ci/run` runs |
-| `make cells` | redraws `layout/*.mag`, the committed views, from `layout/*.tcl` and `cells/` |
-| `make build` | builds every netlist and layout from source into `build/cells/` and `build/layout/`, then `abers extract` for both blocks |
+| `make cells` | redraws `layout/*.mag`, `views/` and `xschem/*.sym`, the committed views, from `layout/*.tcl` and `cells/` |
+| `make build` | builds every netlist, layout and view from source into `build/cells/`, `build/layout/` and `build/views/`, then `abers extract` for both blocks |
 | `make views` | `make build` without the extraction |
+| `make vacheck` | `abers sim rect -bench vacheck` at tt on the extracted netlist, which `.ci/run` runs; it fails with `model MISS` |
+| `make loadline` | `abers views rect -fit` for both blocks from the study runs of the commit that the Makefile names, outside CI |
+| `make lef-check` | both LEF sizes against the last `signoff run`, which `.ci/run` runs |
+| `make datasheet` | both datasheets from the last full `signoff run`; `DATASHEET_DIR=build/datasheet` writes them elsewhere, as `.ci/run` does |
 | `make mc` | `abers mc rect -n 30 -seed 11` and `abers mc por -n 30 -seed 11` on the schematic and the extracted netlist, outside CI |
 | `make mc-long` | the same with 300 samples (`doc/mc-rect.md`, `doc/mc-por.md`) |
 | `make crossings` | the leak bench, the latched leak at ff 85 C and `pce953` at the four crossings on both netlists, outside CI (`doc/crossings-rect.md`); it fails where a deck printed no figure |
@@ -182,10 +194,10 @@ each curve into `build/runs/rect-pce-study-1-<commit>/`.
 | `make signoff-por` | `make build`, then `abers signoff por` |
 | `make signoff` | `make build`, then `abers signoff rect` on the built files |
 | `make test` | `tests/all.tcl` |
-| `.ci/run` | the CI gate: tests, build, the size re-check, the POR's sizing with its proof, the short study at tt, sign-off of `rect` and of `por` (each must end OPEN or PASS), the pending list |
+| `.ci/run` | the CI gate: tests, build, the size re-check, the POR's sizing with its proof, the short study at tt, the model check, sign-off of `rect` and of `por` (each must end OPEN or PASS), the LEF sizes, the datasheets into `build/datasheet/`, the pending list |
 
-Signoff judges what `make build` has just written. The committed `cells/` and
-`layout/` are readable views, and signoff's `rebuilt` check holds them equal
+Signoff judges what `make build` has just written. The committed `cells/`,
+`layout/`, `views/*.lef`, `views/*.va` and `xschem/*.sym` are readable views, and signoff's `rebuilt` check holds them equal
 to the fresh build, so run `make size cells` and commit the result whenever you
 change a source of them.
 
@@ -217,6 +229,8 @@ and the one way it differs, under mismatch.
 | `cells/` | SPICE netlist of each cell, written by `abers size` |
 | `layout/` | Magic Tcl of the leaf cells and of the POR, the `.mag` files that it writes, and the KLayout Python of the POR's PCells and picture |
 | `benches/` | ngspice decks |
+| `views/` | LEF abstracts, the load-line tables and the Verilog-A models, written by `abers views` |
+| `xschem/` | symbols written by `abers views` and the test schematic `rect_tb.sch` |
 | `signoff/` | `rect.toml`, `por.toml`, the locked limits and `signoff/pending` |
 | `doc/` | reports and the review table |
 | `tests/` | tcltest files, cases and fixtures |
