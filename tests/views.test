@@ -33,8 +33,9 @@ proc rounded {values {digits 4}} {
 
 # Round a fitted node as the table prints it
 proc shown {node} {
-    lassign $node dbm voc rout used residual
-    list $dbm [format %.6g $voc] [format %.6g $rout] $used [format %.3f $residual]
+    lassign $node dbm voc rout voc_low rout_low used residual
+    list $dbm [format %.6g $voc] [format %.6g $rout] [format %.6g $voc_low] [format %.6g $rout_low] $used \
+        [format %.3f $residual]
 }
 
 # A LEF of one macro with the pins of rect
@@ -135,18 +136,25 @@ test views-line {least squares by hand: two points exactly, three points} -body 
 test views-fit-hand {curves of Voc 3 V and Rout 5 kOhm at three loads give them back at each node} -body {
     set table [abers::views::fit_records [abers::views::read_results [slurp [case results_hand.csv]] hand] tt 953e6]
     lmap node $table {shown $node}
-} -result {{-2 3 5000 3 0.000} {-1 3 5000 3 0.000} {0 3 5000 3 0.000} {1 3 5000 3 0.000} {2 3 5000 3 0.000}}
+} -result {{-2 3 5000 3 5000 3 0.000} {-1 3 5000 3 5000 3 0.000} {0 3 5000 3 5000 3 0.000} {1 3 5000 3 5000 3 0.000} {2 3 5000 3 5000 3 0.000}}
 
-test views-fit-residual {a middle load 1 % high leaves a residual} -body {
+test views-fit-two-lines {a middle load 1 % high: each line through its two loads by hand, and the single line's residual} -body {
     set curves [list 2000 {{0 0.8571428571} {1 0.8571428571}} 10000 {{0 2.02} {1 2.02}} 50000 {{0 2.7272727273} {1 2.7272727273}}]
     set node [lindex [abers::views::fit_band $curves] 0]
-    list [lindex $node 3] [expr {[lindex $node 4] > 0.3 && [lindex $node 4] < 1.0}]
-} -result {3 1}
+    # Upper: through (2.02e-4 A, 2.02 V) and (5.4545e-5 A, 2.7273 V); lower: through (4.2857e-4 A, 0.85714 V) and 10 kOhm
+    set rout [expr {(2.7272727273 - 2.02) / (2.02 / 10000 - 2.7272727273 / 50000)}]
+    set voc [expr {2.02 + $rout * 2.02 / 10000}]
+    set rout_low [expr {(2.02 - 0.8571428571) / (0.8571428571 / 2000 - 2.02 / 10000)}]
+    set voc_low [expr {2.02 + $rout_low * 2.02 / 10000}]
+    list [expr {abs([lindex $node 1] / $voc - 1) < 1e-9}] [expr {abs([lindex $node 2] / $rout - 1) < 1e-9}] \
+        [expr {abs([lindex $node 3] / $voc_low - 1) < 1e-9}] [expr {abs([lindex $node 4] / $rout_low - 1) < 1e-9}] \
+        [lindex $node 5] [expr {[lindex $node 6] > 0.3 && [lindex $node 6] < 1.0}]
+} -result {1 1 1 1 3 1}
 
 test views-fit-two-loads {a node that one load does not reach is fitted to two} -body {
     set curves [list 2000 {{0 0.8571428571} {1 0.8571428571}} 10000 {{-1 2.0} {1 2.0}}]
     lmap node [abers::views::fit_band $curves] {shown $node}
-} -result {{0 3 5000 2 0.000} {1 3 5000 2 0.000}}
+} -result {{0 3 5000 3 5000 2 0.000} {1 3 5000 3 5000 2 0.000}}
 
 test views-fit-short {curves that share fewer than two nodes are refused} -body {
     refused "*fewer than two P_rcv nodes*" {abers::views::fit_band [list 2000 {{0 0.8} {0.5 0.9}} 10000 {{0.2 2.0} {0.9 2.1}}]}
@@ -175,9 +183,9 @@ test views-results-garbled {a results.csv with a word for a number, a short line
 test views-table-garbled {a table with another header, a short line, a word, a zero Rout, a missing band or P_rcv falling is refused} -body {
     set text [slurp [case loadline_hand.csv]]
     list [refused "*unknown header*" {abers::views::read_table [string map {rout_ohm r_ohm} $text] t}] \
-        [refused "*has 6 fields*" {abers::views::read_table [string map {tt,2e+09,0,2,8000,3,0.000 tt,2e+09,0,2,8000,3} $text] t}] \
+        [refused "*has 8 fields*" {abers::views::read_table [string map {tt,2e+09,0,2,8000,2,8000,3,0.000 tt,2e+09,0,2,8000,2,8000,3} $text] t}] \
         [refused "*'x' is not a number*" {abers::views::read_table [string map {tt,2e+09,0,2,8000 tt,2e+09,0,x,8000} $text] t}] \
-        [refused "*must be positive*" {abers::views::read_table [string map {tt,2e+09,0,2,8000 tt,2e+09,0,2,0} $text] t}] \
+        [refused "*must be positive*" {abers::views::read_table [string map {tt,2e+09,0,2,8000,2,8000 tt,2e+09,0,2,8000,2,0} $text] t}] \
         [refused "*fewer than two nodes at ff, 2e+09 Hz*" {abers::views::read_table [regsub -all {ff,2e\+09[^\n]*\n} $text {}] t}] \
         [refused "*does not rise at ss, 9.53e+08*" {abers::views::read_table [string map {ss,9.53e+08,10, ss,9.53e+08,-20,} $text] t}]
 } -result {refused refused refused refused refused refused}
@@ -232,6 +240,15 @@ test views-model-hand {the model at tt, ss, ff and both bands against the load l
     }
     return $result
 } -result {tt_m5 1 tt_low 1 tt_high 1 ss_0 1 ff_5 1 tt2g_5 1 ss2g_m5 1}
+
+test views-model-knee {at the knee node the upper line holds 10 kOhm and the lower line 1 kOhm, by hand} -body {
+    set table [abers::views::read_table [slurp [case loadline_hand.csv]] hand]
+    set out [model_vdc knee $table {{upper 0 953e6 0 10000} {lower 0 953e6 0 1000}}]
+    set found [figures $out 0]
+    # Upper: 3 V, 5 kOhm; lower: 2.5 V, 3 kOhm; they cross at 1.75 V
+    list [expr {abs([dict get $found upper] / (3.0 * 10 / 15) - 1) < 1e-6}] \
+        [expr {abs([dict get $found lower] / (2.5 * 1 / 4) - 1) < 1e-6}]
+} -result {1 1}
 
 test views-model-frequency {a frequency between the two tables is refused by the model} -body {
     set table [abers::views::read_table [slurp [case loadline_hand.csv]] hand]
@@ -289,6 +306,28 @@ test views-check-no-module {a model file without a module is refused} -body {
     set va [spit [file join $tmp nomodule.va] "// nothing\n"]
     refused "*has no module*" {abers::views::model_check $va $table [hand_deck 1.0 1.0] [file join $tmp nomodule]}
 } -result refused
+
+# Listed misses
+
+test views-listed-read {pinned errors of the model check from pending rows, other rows left} -body {
+    abers::views::listed_misses "# a comment\nmiss:vacheck:p953   model 2.3 V against 2.6 V (-11.57 %) at tt\nmiss:spec:other  (3 %)\nmiss:vacheck:p2g  x (+4.5 %)" pending
+} -result {p953 -11.57 p2g +4.5}
+
+test views-listed-garbled {a row without its error or standing twice is refused} -body {
+    list [refused "*miss:vacheck:p953 gives no error*" {abers::views::listed_misses "miss:vacheck:p953  model low by a tenth" pending}] \
+        [refused "*stands twice*" {abers::views::listed_misses "miss:vacheck:p953 a (-1 %)\nmiss:vacheck:p953 b (-2 %)" pending}]
+} -result {refused refused}
+
+# Judge two points of given errors against pinned ones
+proc judged {error953 error2g listed} {
+    lindex [abers::views::judge_listed [dict create err_p953_pct $error953 err_p2g_pct $error2g] $listed] 1
+}
+
+test views-listed-judge {met, a listed miss within half a point both ways, just past both ways, unlisted, and met while listed} -body {
+    set listed {p953 -11.57}
+    list [judged 4.99 -4.99 {}] [judged -11.08 1.0 $listed] [judged -12.06 1.0 $listed] \
+        [judged -11.06 1.0 $listed] [judged -12.08 1.0 $listed] [judged -11.57 -5.01 $listed] [judged 1.0 1.0 $listed]
+} -result {0 0 0 1 1 1 1}
 
 file delete -force $tmp
 cleanupTests

@@ -700,6 +700,8 @@ proc ::abers::sim::rect {args} {
 }
 
 # Run the model check in each run folder of the vacheck deck
+# A point over the tolerance fails unless signoff/pending lists it, and then
+# only near the error that its row pins.
 proc ::abers::sim::model_check {options dirs figures} {
     set cell [dict get $options cell]
     set va [::abers::build views $cell.va]
@@ -708,7 +710,9 @@ proc ::abers::sim::model_check {options dirs figures} {
     }
     set table_path [::abers::path views ${cell}_loadline.csv]
     set table [::abers::views::read_table [::abers::slurp $table_path] $table_path]
-    set missed 0
+    set pending [::abers::path signoff pending]
+    set listed [::abers::views::listed_misses [::abers::slurp $pending] $pending]
+    set failed 0
     dict for {run dir} $dirs {
         lassign [::abers::views::model_check $va $table [dict get $figures $run] $dir] text miss found
         set lines [list "# vacheck of [file tail $dir]"]
@@ -716,11 +720,12 @@ proc ::abers::sim::model_check {options dirs figures} {
             lappend lines "$name = $value"
         }
         ::abers::spit [file join $dir vacheck.txt] [join $lines \n]\n
-        puts -nonewline $text
-        set missed [expr {$missed || $miss}]
+        lassign [::abers::views::judge_listed $found $listed] verdicts fail
+        puts -nonewline $text$verdicts
+        set failed [expr {$failed || $fail}]
     }
-    if {$missed} {
-        ::abers::fail "vacheck: model MISS, the load-line model and the deck differ by more than [format %g $::abers::views::check_tol_pct] %"
+    if {$failed} {
+        ::abers::fail "vacheck: model MISS, the load-line model and the deck differ by more than [format %g $::abers::views::check_tol_pct] % at a point that signoff/pending does not list at that figure"
     }
     return
 }
