@@ -193,10 +193,11 @@ crossings-mend: deps
 	ABERS_BUILD=build/mend/sb $(ABERS) sim rect -bench leak -bias sb -corners "ff ff_85" -netlist sch || failed="$$failed sb:leak"; \
 	if [ -n "$$failed" ]; then echo "crossings-mend: no figure from$$failed"; exit 1; fi
 
-# the load-line model against the transistor-level deck, extracted, tt
+# the load-line models against the transistor-level deck, extracted, tt
 vacheck:
-	rm -rf build/runs/rect-vacheck-*
+	rm -rf build/runs/rect-vacheck-* build/runs/rect_sb-vacheck-*
 	$(ABERS) sim rect -bench vacheck -corners tt -netlist ext
+	$(ABERS) sim rect -bias sb -bench vacheck -corners tt -netlist ext
 
 # fit the load-line tables to the extracted study runs of commit 52a74ff
 # Outside CI: the three corners of the whole study take about an hour on 6

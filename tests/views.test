@@ -10,11 +10,6 @@ namespace import ::abers::testkit::*
 set tmp [scratch views]
 set env(PDK) ihp-sg13g2
 
-# Read a case file of tests/cases/views
-proc case {name} {
-    root tests cases views $name
-}
-
 # Expect an abers error whose text matches a pattern
 proc refused {pattern script} {
     if {![catch {uplevel 1 $script} msg]} {
@@ -24,18 +19,6 @@ proc refused {pattern script} {
         return "other error: $msg"
     }
     return refused
-}
-
-# Round a list of numbers
-proc rounded {values {digits 4}} {
-    lmap value $values {format %.${digits}g $value}
-}
-
-# Round a fitted node as the table prints it
-proc shown {node} {
-    lassign $node dbm voc rout voc_low rout_low used residual
-    list $dbm [format %.6g $voc] [format %.6g $rout] [format %.6g $voc_low] [format %.6g $rout_low] $used \
-        [format %.3f $residual]
 }
 
 # A LEF of one macro with the pins of rect
@@ -122,87 +105,165 @@ test views-lef-magic-missing {a layout folder without the block is refused} -bod
 
 # Load-line fit
 
+# A study of PCE 50 % at every point: VDC = sqrt(P R / 2) at 2, 10 and 50 kOhm, 953 MHz, tt
+proc half_study {{loads {2000 10000 50000}}} {
+    set lines [list netlist,corner,freq_hz,r_load_ohm,va_v,prcv_dbm,prcv_w,vdc_v,vmid_v,pce_pct,periods,settled]
+    foreach load $loads {
+        foreach dbm {-10.5 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8 9 10 10.5} {
+            set power [expr {1e-3 * pow(10, $dbm / 10.0)}]
+            set vdc [expr {sqrt(0.5 * $power * $load)}]
+            lappend lines "ext,tt,953000000.0,$load.0,0.3,$dbm,$power,$vdc,0,50.0,100,1"
+        }
+    }
+    lappend lines "ext,tt,953000000.0,50000.0,0.3,3.5,0.002,9.9,0,50.0,100,0" "sch,tt,953000000.0,50000.0,0.3,3.5,0.002,9.9,0,50.0,100,1"
+    return [join $lines \n]\n
+}
+
+# VDC of PCE 50 % by hand
+proc half_vdc {dbm load} {
+    expr {sqrt(0.5e-3 * pow(10, $dbm / 10.0) * $load)}
+}
+
 test views-interpolate {a curve interpolated by hand, at a point, and outside} -body {
     set curve {{-1 1.0} {0 2.0} {2 3.0}}
     list [abers::views::interpolate $curve -0.5] [abers::views::interpolate $curve 1] \
         [abers::views::interpolate $curve 0] [abers::views::interpolate $curve -1.5] [abers::views::interpolate $curve 2.5]
 } -result {1.5 2.5 2.0 {} {}}
 
-test views-line {least squares by hand: two points exactly, three points} -body {
-    list [rounded [abers::views::line {{0 1} {1 3}}]] [rounded [abers::views::line {{0 0} {1 1} {2 1}}]] \
-        [refused "*one current only*" {abers::views::line {{1 2} {1 3}}}]
-} -result {{1 2} {0.1667 0.5} refused}
+test views-fit-half {PCE 50 % everywhere: every load of the table at each node is sqrt(P R / 2) by hand} -body {
+    set nodes [abers::views::fit_records [abers::views::read_results [half_study] hand] tt 953e6]
+    set worst 0.0
+    set count 0
+    foreach node $nodes {
+        lassign $node dbm points
+        foreach point $points {
+            lassign $point load vdc source
+            set worst [expr {max($worst, abs($vdc / [half_vdc $dbm $load] - 1))}]
+            incr count
+        }
+    }
+    set zero [lsearch -exact -index 0 $nodes 0]
+    list [llength $nodes] [lindex $nodes 0 0] [lindex $nodes end 0] [expr {$count > 100}] [expr {$worst < 1e-6}] \
+        [lmap point [lindex $nodes $zero 1] {lindex $point 2}]
+} -result {21 -10 10 1 1 {study eta eta eta study eta eta eta study}}
 
-test views-fit-hand {curves of Voc 3 V and Rout 5 kOhm at three loads give them back at each node} -body {
-    set table [abers::views::fit_records [abers::views::read_results [slurp [case results_hand.csv]] hand] tt 953e6]
-    lmap node $table {shown $node}
-} -result {{-2 3 5000 3 5000 3 0.000} {-1 3 5000 3 5000 3 0.000} {0 3 5000 3 5000 3 0.000} {1 3 5000 3 5000 3 0.000} {2 3 5000 3 5000 3 0.000}}
+test views-fit-pce-between {PCE of 40 % at 2 kOhm and 60 % at 10 kOhm: the loads between by hand} -body {
+    set curves [dict create]
+    foreach {load eta} {2000 0.4 10000 0.6} {
+        set curve {}
+        foreach dbm {-10.5 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8 9 10 10.5} {
+            lappend curve [list $dbm [expr {sqrt($eta * 1e-3 * pow(10, $dbm / 10.0) * $load)}] $eta]
+        }
+        dict set curves $load $curve
+    }
+    set nodes [abers::views::fit_band $curves]
+    lassign [lindex $nodes [lsearch -exact -index 0 $nodes 0]] dbm points
+    set result [list $dbm]
+    foreach point $points {
+        lassign $point load vdc source
+        # PCE between the curves: 40 % plus 20 % of the share in log R_L
+        set share [expr {log($load / 2000.0) / log(5.0)}]
+        set hand [expr {sqrt((0.4 + 0.2 * $share) * 1e-3 * $load)}]
+        lappend result [expr {int($load)}] $source [expr {abs($vdc / $hand - 1) < 1e-6}]
+    }
+    return $result
+} -result {0 2000 study 1 2990 eta 1 4472 eta 1 6687 eta 1 10000 study 1}
 
-test views-fit-two-lines {a middle load 1 % high: each line through its two loads by hand, and the single line's residual} -body {
-    set curves [list 2000 {{0 0.8571428571} {1 0.8571428571}} 10000 {{0 2.02} {1 2.02}} 50000 {{0 2.7272727273} {1 2.7272727273}}]
-    set node [lindex [abers::views::fit_band $curves] 0]
-    # Upper: through (2.02e-4 A, 2.02 V) and (5.4545e-5 A, 2.7273 V); lower: through (4.2857e-4 A, 0.85714 V) and 10 kOhm
-    set rout [expr {(2.7272727273 - 2.02) / (2.02 / 10000 - 2.7272727273 / 50000)}]
-    set voc [expr {2.02 + $rout * 2.02 / 10000}]
-    set rout_low [expr {(2.02 - 0.8571428571) / (0.8571428571 / 2000 - 2.02 / 10000)}]
-    set voc_low [expr {2.02 + $rout_low * 2.02 / 10000}]
-    list [expr {abs([lindex $node 1] / $voc - 1) < 1e-9}] [expr {abs([lindex $node 2] / $rout - 1) < 1e-9}] \
-        [expr {abs([lindex $node 3] / $voc_low - 1) < 1e-9}] [expr {abs([lindex $node 4] / $rout_low - 1) < 1e-9}] \
-        [lindex $node 5] [expr {[lindex $node 6] > 0.3 && [lindex $node 6] < 1.0}]
-} -result {1 1 1 1 3 1}
+test views-fit-roots {of two roots the one nearer the guess is kept} -body {
+    # PCE rises from 0 at 0.1 V to 1 at 1 V and falls to 0 at 2 V; at 2 Ohm and 1 W
+    # VDC^2 / 2 meets it near 0.2 V and near 1.2 V
+    set curve {{0 0.1 0.0} {1 1.0 1.0} {2 2.0 0.0}}
+    set low [abers::views::solve_load 2 1 4 $curve $curve 1.0 0.3]
+    set high [abers::views::solve_load 2 1 4 $curve $curve 1.0 1.5]
+    # Roots by hand: V^2 / 2 = (V - 0.1) / 0.9 and V^2 / 2 = 2 - V
+    set hand_low [expr {(2 / 0.9 - sqrt(pow(2 / 0.9, 2) - 4 * 0.2 / 0.9)) / 2}]
+    set hand_high [expr {-1 + sqrt(5)}]
+    list [expr {abs($low - $hand_low) < 1e-6}] [expr {abs($high - $hand_high) < 1e-6}]
+} -result {1 1}
 
-test views-fit-two-loads {a node that one load does not reach is fitted to two} -body {
-    set curves [list 2000 {{0 0.8571428571} {1 0.8571428571}} 10000 {{-1 2.0} {1 2.0}}]
-    lmap node [abers::views::fit_band $curves] {shown $node}
-} -result {{0 3 5000 3 5000 2 0.000} {1 3 5000 3 5000 2 0.000}}
+test views-fit-no-root {PCE too low to reach the load line gives no VDC} -body {
+    abers::views::solve_load 2 1 4 {{0 1.0 0.01} {1 2.0 0.01}} {{0 1.0 0.01} {1 2.0 0.01}} 1.0 1.5
+} -result {}
 
 test views-fit-short {curves that share fewer than two nodes are refused} -body {
-    refused "*fewer than two P_rcv nodes*" {abers::views::fit_band [list 2000 {{0 0.8} {0.5 0.9}} 10000 {{0.2 2.0} {0.9 2.1}}]}
-} -result refused
-
-test views-fit-negative {VDC that falls with the load gives a negative Rout, which is refused} -body {
-    refused "*Rout*" {abers::views::fit_band [list 2000 {{0 2.0} {1 2.0}} 10000 {{0 1.0} {1 1.0}}]}
+    refused "*fewer than two P_rcv nodes*" {abers::views::fit_band [list 2000 {{0 0.8 0.5} {0.5 0.9 0.5}} 10000 {{0.2 2.0 0.5} {0.9 2.1 0.5}}]}
 } -result refused
 
 test views-fit-missing-load {a study without the 2 kOhm curve is refused} -body {
     set dir [file join $tmp study-short]
     file mkdir $dir
-    set lines [lsearch -all -inline -not [split [slurp [case results_hand.csv]] \n] {*,2000.0,*}]
-    spit [file join $dir results.csv] [join $lines \n]
+    spit [file join $dir results.csv] [half_study {10000 50000}]
     refused "*no extracted study curve at tt, 9.53e+08 Hz, 2000 Ohm of rect*" {abers::views::fit_table rect [list $dir] "abers views rect -fit"}
 } -result refused
 
 test views-results-garbled {a results.csv with a word for a number, a short line, no column or no point is refused} -body {
-    set text [slurp [case results_hand.csv]]
-    list [refused "*line 2: vdc_v 'two' is not a number*" {abers::views::read_results [string map {,2,0,0,100,1 ,two,0,0,100,1} $text] r}] \
+    set text [half_study]
+    list [refused "*line 2: vdc_v 'two' is not a number*" {abers::views::read_results [regsub {(\n[^,]*,[^,]*,[^,]*,[^,]*,[^,]*,[^,]*,[^,]*),[^,]*,} $text {\1,two,}] r}] \
         [refused "*line 2 has 11 fields*" {abers::views::read_results [regsub {(\n[^\n]*),1\n} $text "\\1\n"] r}] \
-        [refused "*no column settled*" {abers::views::read_results [string map {settled done} $text] r}] \
+        [refused "*no column pce_pct*" {abers::views::read_results [string map {pce_pct pce} $text] r}] \
         [refused "*holds no point*" {abers::views::read_results [lindex [split $text \n] 0] r}]
 } -result {refused refused refused refused}
 
-test views-table-garbled {a table with another header, a short line, a word, a zero Rout, a missing band or P_rcv falling is refused} -body {
-    set text [slurp [case loadline_hand.csv]]
-    list [refused "*unknown header*" {abers::views::read_table [string map {rout_ohm r_ohm} $text] t}] \
-        [refused "*has 8 fields*" {abers::views::read_table [string map {tt,2e+09,0,2,8000,2,8000,3,0.000 tt,2e+09,0,2,8000,2,8000,3} $text] t}] \
-        [refused "*'x' is not a number*" {abers::views::read_table [string map {tt,2e+09,0,2,8000 tt,2e+09,0,x,8000} $text] t}] \
-        [refused "*must be positive*" {abers::views::read_table [string map {tt,2e+09,0,2,8000,2,8000 tt,2e+09,0,2,8000,2,0} $text] t}] \
+# Load-line table
+
+# A table of three nodes of 2, 10 and 50 kOhm in each corner and band
+# Each node scales 1.0, 2.5 and 3.5 V by the corner's factor and by 0.5,
+# 1 and 1.2 at -10, 0 and +10 dBm, so the lines keep Rout 6 kOhm (2 to
+# 10 kOhm) and 50/9 kOhm (10 to 50 kOhm) and Voc 4 V and 35/9 V times both.
+proc hand_factors {} {
+    return {tt,9.53e+08 1.0 tt,2e+09 0.8 ss,9.53e+08 0.9 ss,2e+09 0.7 ff,9.53e+08 1.1 ff,2e+09 0.85}
+}
+proc hand_table {} {
+    set lines [list "# load lines written for tests/views.test" $::abers::views::header]
+    dict for {key factor} [hand_factors] {
+        foreach {dbm scale} {-10 0.5 0 1.0 10 1.2} {
+            foreach {load vdc} {2000 1.0 10000 2.5 50000 3.5} {
+                lappend lines "$key,$dbm,$load,[format %.6g [expr {$vdc * $factor * $scale}]],study"
+            }
+        }
+    }
+    return [join $lines \n]\n
+}
+
+# VDC of the hand table at a corner, band, P_rcv and load, by hand
+proc hand_vdc {key dbm load} {
+    set dbm [expr {max(-10.0, min(10.0, $dbm))}]
+    set scale [expr {$dbm <= 0 ? 0.5 + 0.05 * ($dbm + 10) : 1.0 + 0.02 * $dbm}]
+    set factor [expr {[dict get [hand_factors] $key] * $scale}]
+    if {$load <= 10000} {
+        return [expr {$factor * 4.0 * $load / ($load + 6000.0)}]
+    }
+    return [expr {$factor * 35.0 / 9 * $load / ($load + 50000.0 / 9)}]
+}
+
+test views-table-read {the hand table reads back as nodes of loads} -body {
+    set table [abers::views::read_table [hand_table] hand]
+    list [dict size $table] [lindex [dict get $table {ss 2e+09}] 1]
+} -result {6 {0 {{2000 0.7} {10000 1.75} {50000 2.45}}}}
+
+test views-table-garbled {a table with another header, a short line, a word, a zero VDC, an unknown load or source, a missing band, P_rcv falling, VDC falling, a lone load or nodes apart is refused} -body {
+    set text [hand_table]
+    list [refused "*unknown header*" {abers::views::read_table [string map {r_load_ohm load} $text] t}] \
+        [refused "*has 5 fields*" {abers::views::read_table [string map {tt,2e+09,0,2000,0.8,study tt,2e+09,0,2000,0.8} $text] t}] \
+        [refused "*'x' is not a number*" {abers::views::read_table [string map {tt,2e+09,0,2000,0.8 tt,2e+09,0,2000,x} $text] t}] \
+        [refused "*VDC must be positive*" {abers::views::read_table [string map {tt,2e+09,0,2000,0.8 tt,2e+09,0,2000,0} $text] t}] \
+        [refused "*3000 Ohm is not a load*" {abers::views::read_table [string map {tt,2e+09,0,2000,0.8 tt,2e+09,0,3000,0.8} $text] t}] \
+        [refused "*unknown source 'guess'*" {abers::views::read_table [string map {tt,2e+09,0,2000,0.8,study tt,2e+09,0,2000,0.8,guess} $text] t}] \
         [refused "*fewer than two nodes at ff, 2e+09 Hz*" {abers::views::read_table [regsub -all {ff,2e\+09[^\n]*\n} $text {}] t}] \
-        [refused "*does not rise at ss, 9.53e+08*" {abers::views::read_table [string map {ss,9.53e+08,10, ss,9.53e+08,-20,} $text] t}]
-} -result {refused refused refused refused refused refused}
+        [refused "*does not rise at ss, 9.53e+08*" {abers::views::read_table [string map {ss,9.53e+08,10, ss,9.53e+08,-20,} $text] t}] \
+        [refused "*must rise within a node*" {abers::views::read_table [string map {tt,2e+09,0,10000,2, tt,2e+09,0,10000,0.5,} $text] t}] \
+        [refused "*fewer than two loads*" {abers::views::read_table [regsub -all {tt,2e\+09,0,(10000|50000)[^\n]*\n} $text {}] t}] \
+        [refused "*share fewer than two loads*" {abers::views::read_table [regsub -all {tt,2e\+09,(-10,50000|0,2000)[^\n]*\n} $text {}] t}]
+} -result {refused refused refused refused refused refused refused refused refused refused refused}
 
 # Verilog-A model
 
 # Write, compile and run the model of a table at points {name prcv freq corner load}
-proc model_vdc {name table points {generator {}}} {
+proc model_vdc {name table points} {
     global tmp
     set dir [file join $tmp model-$name]
     file mkdir $dir
-    set va [file join $dir rect.va]
-    if {$generator eq ""} {
-        spit $va [abers::views::model_text rect $table "abers views rect" views/rect_loadline.csv]
-    } else {
-        spit $va [{*}$generator $table]
-    }
+    set va [spit [file join $dir rect.va] [abers::views::model_text rect $table "abers views rect" views/rect_loadline.csv]]
     set osdi [abers::views::compile $va $dir]
     set lines [list "* model test"]
     set index 0
@@ -223,35 +284,26 @@ proc model_vdc {name table points {generator {}}} {
     return $out
 }
 
-test views-model-hand {the model at tt, ss, ff and both bands against the load line by hand} -body {
-    set table [abers::views::read_table [slurp [case loadline_hand.csv]] hand]
-    set out [model_vdc hand $table {
-        {tt_m5 -5 953e6 0 10000} {tt_low -20 953e6 0 10000} {tt_high 15 953e6 0 10000}
-        {ss_0 0 953e6 1 10000} {ff_5 5 953e6 2 10000} {tt2g_5 5 2e9 0 10000} {ss2g_m5 -5 2e9 1 20000}
-    }]
+test views-model-hand {the model at each corner and band, between nodes, clamped at both ends and past the lightest and heaviest load, by hand} -body {
+    set table [abers::views::read_table [hand_table] hand]
+    set points {
+        tt_m5 {-5 953e6 0 10000 tt,9.53e+08} tt_low {-20 953e6 0 20000 tt,9.53e+08}
+        tt_high {15 953e6 0 20000 tt,9.53e+08} ss_0 {0 953e6 1 1000 ss,9.53e+08}
+        ff_5 {5 953e6 2 100000 ff,9.53e+08} tt2g_5 {5 2e9 0 5000 tt,2e+09}
+        ss2g_m5 {-5 2e9 1 20000 ss,2e+09} ff2g_3 {3 2e9 2 4000 ff,2e+09}
+    }
+    set out [model_vdc hand $table [lmap {name point} $points {list $name {*}[lrange $point 0 3]}]]
     set found [figures $out 0]
-    # tt -5 dBm: Voc 2.0 V, Rout 7.5 kOhm; clamped to -10 and +10 dBm; ss 0 dBm: 2.7 V, 6 kOhm;
-    # ff +5 dBm: 4.4 V, 2.4 kOhm; 2 GHz tt +5 dBm: 3.0 V, 5 kOhm; 2 GHz ss -5 dBm: 1.1 V, 15.5 kOhm
-    set hand [list tt_m5 [expr {2.0 * 10 / 17.5}] tt_low [expr {1.0 * 10 / 20}] tt_high [expr {5.0 * 10 / 11}] \
-        ss_0 [expr {2.7 * 10 / 16}] ff_5 [expr {4.4 * 10 / 12.4}] tt2g_5 [expr {3.0 * 10 / 15}] ss2g_m5 [expr {1.1 * 20 / 35.5}]]
     set result {}
-    dict for {name value} $hand {
-        lappend result $name [expr {abs([dict get $found $name] / $value - 1) < 1e-6}]
+    dict for {name point} $points {
+        lassign $point dbm freq corner load key
+        lappend result $name [expr {abs([dict get $found $name] / [hand_vdc $key $dbm $load] - 1) < 1e-6}]
     }
     return $result
-} -result {tt_m5 1 tt_low 1 tt_high 1 ss_0 1 ff_5 1 tt2g_5 1 ss2g_m5 1}
-
-test views-model-knee {at the knee node the upper line holds 10 kOhm and the lower line 1 kOhm, by hand} -body {
-    set table [abers::views::read_table [slurp [case loadline_hand.csv]] hand]
-    set out [model_vdc knee $table {{upper 0 953e6 0 10000} {lower 0 953e6 0 1000}}]
-    set found [figures $out 0]
-    # Upper: 3 V, 5 kOhm; lower: 2.5 V, 3 kOhm; they cross at 1.75 V
-    list [expr {abs([dict get $found upper] / (3.0 * 10 / 15) - 1) < 1e-6}] \
-        [expr {abs([dict get $found lower] / (2.5 * 1 / 4) - 1) < 1e-6}]
-} -result {1 1}
+} -result {tt_m5 1 tt_low 1 tt_high 1 ss_0 1 ff_5 1 tt2g_5 1 ss2g_m5 1 ff2g_3 1}
 
 test views-model-frequency {a frequency between the two tables is refused by the model} -body {
-    set table [abers::views::read_table [slurp [case loadline_hand.csv]] hand]
+    set table [abers::views::read_table [hand_table] hand]
     set out [model_vdc band $table {{mid 0 1.5e9 0 10000}}]
     list [string match "*freq is out of bounds*" $out] [dict exists [figures $out 0] mid]
 } -result {1 0}
@@ -263,71 +315,138 @@ test views-model-openvaf {a model that OpenVAF refuses is an abers error} -body 
 
 # Model check
 
-# Deck figures at points of the hand table, the model's VDC scaled by ratio
+# Deck figures at the two points of the hand table, the model's VDC over ratio
 proc hand_deck {ratio953 ratio2g {prcv953 -5.05} {prcv2g 5.5}} {
-    # tt 953 MHz: Voc and Rout at prcv953, into 20 kOhm; 2 GHz: at prcv2g into 5 kOhm
-    set share953 [expr {($prcv953 + 10) / 10.0}]
-    set voc953 [expr {1.0 + 2.0 * $share953}]
-    set rout953 [expr {10000 - 5000 * $share953}]
-    set share2g [expr {$prcv2g / 10.0}]
-    set voc2g [expr {2.0 + 2.0 * $share2g}]
-    set rout2g [expr {8000 - 6000 * $share2g}]
-    dict create prcv_p953_dbm $prcv953 vdc_deck_p953_v [expr {$voc953 * 20000 / (20000 + $rout953) / $ratio953}] \
-        prcv_p2g_dbm $prcv2g vdc_deck_p2g_v [expr {$voc2g * 5000 / (5000 + $rout2g) / $ratio2g}]
+    dict create prcv_p953_dbm $prcv953 vdc_deck_p953_v [expr {[hand_vdc tt,9.53e+08 $prcv953 20000] / $ratio953}] \
+        prcv_p2g_dbm $prcv2g vdc_deck_p2g_v [expr {[hand_vdc tt,2e+09 $prcv2g 5000] / $ratio2g}]
 }
 
-# Run the model check on the hand table with a generator's model
-proc hand_check {name deck} {
+# Run the model check on a table with the model that a generator writes
+proc table_check {name table_text deck {tree ""}} {
     global tmp
-    set table [abers::views::read_table [slurp [case loadline_hand.csv]] hand]
-    set va [spit [file join $tmp check-$name rect.va] [abers::views::model_text rect $table "abers views rect" hand]]
-    abers::views::model_check $va $table $deck [file join $tmp check-$name]
+    set dir [file join $tmp check-$name]
+    file mkdir $dir
+    set table [abers::views::read_table $table_text $name]
+    if {$tree eq ""} {
+        set va [spit [file join $dir rect.va] [abers::views::model_text rect $table "abers views rect" hand]]
+        return [abers::views::model_check $va $table $deck $dir]
+    }
+
+    # Run the generator of a patched copy in a child tclsh
+    set script [spit [file join $dir check.tcl] "lappend auto_path [list [file join $tree tcl]]
+package require abers
+set table [list $table]
+set deck [list $deck]
+set va [list [file join $dir rect.va]]
+::abers::spit \$va \[::abers::views::model_text rect \$table {abers views rect} copy\]
+puts \[::abers::views::model_check \$va \$table \$deck [list $dir]\]
+"]
+    return [exec [info nameofexecutable] $script 2>@1]
+}
+
+# Copy tcl/ and apply a patch of tests/faults to it
+proc patched {name patch} {
+    global tmp
+    set tree [file join $tmp tree-$name]
+    file mkdir $tree
+    file copy -force [root tcl] $tree
+    set here [pwd]
+    cd $tree
+    set failed [catch {exec patch -p1 --batch --forward -i [root tests faults $patch] 2>@1} out]
+    cd $here
+    if {$failed} {
+        return -code error "patch failed: $out"
+    }
+    return $tree
 }
 
 test views-check-met {the model against hand deck figures: equal, 4.99 % both ways} -body {
-    list [lindex [hand_check equal [hand_deck 1.0 1.0]] 1] \
-        [lindex [hand_check high [hand_deck 1.0499 1.0]] 1] [lindex [hand_check low [hand_deck 1.0 0.9501]] 1]
+    list [lindex [table_check equal [hand_table] [hand_deck 1.0 1.0]] 1] \
+        [lindex [table_check high [hand_table] [hand_deck 1.0499 1.0]] 1] \
+        [lindex [table_check low [hand_table] [hand_deck 1.0 0.9501]] 1]
 } -result {0 0 0}
 
 test views-check-miss {5.01 % over at 953 MHz, under at 2 GHz, each a miss} -body {
-    set high [hand_check over [hand_deck 1.0501 1.0]]
-    set low [hand_check under [hand_deck 1.0 0.9499]]
+    set high [table_check over [hand_table] [hand_deck 1.0501 1.0]]
+    set low [table_check under [hand_table] [hand_deck 1.0 0.9499]]
     puts "views.test: [lindex [split [lindex $high 0] \n] 2]"
     list [lindex $high 1] [format %.2f [dict get [lindex $high 2] err_p953_pct]] \
         [lindex $low 1] [format %.2f [dict get [lindex $low 2] err_p2g_pct]]
 } -result {1 5.01 1 -5.01}
 
-test views-check-node {a deck point within 0.1 dB of a node is refused} -body {
-    refused "*check point p953 at -0.050 dBm lies on the table node 0 dBm*" {hand_check node [hand_deck 1.0 1.0 -0.05]}
-} -result refused
+test views-check-node {a deck point within 0.1 dB of a node or on a load of the table is refused} -body {
+    list [refused "*check point p953 at -0.050 dBm lies on the table node 0 dBm*" {table_check node [hand_table] [hand_deck 1.0 1.0 -0.05]}] \
+        [refused "*lies on the table's load 5000 Ohm*" {
+            set saved $::abers::views::grid_loads
+            lappend ::abers::views::grid_loads 5000
+            try {table_check load [hand_table] [hand_deck 1.0 1.0]} finally {set ::abers::views::grid_loads $saved}
+        }]
+} -result {refused refused}
 
 test views-check-no-module {a model file without a module is refused} -body {
-    set table [abers::views::read_table [slurp [case loadline_hand.csv]] hand]
+    set table [abers::views::read_table [hand_table] hand]
     set va [spit [file join $tmp nomodule.va] "// nothing\n"]
     refused "*has no module*" {abers::views::model_check $va $table [hand_deck 1.0 1.0] [file join $tmp nomodule]}
 } -result refused
 
+test views-fault-swapped-hand {Voc and Rout swapped (faults/va_voc_rout_swapped.patch): a hand deck that the model meets is missed} -body {
+    set out [table_check swapped-hand [hand_table] [hand_deck 1.0 1.0] [patched swapped va_voc_rout_swapped.patch]]
+    lindex $out 1
+} -result 1
+
+test views-fault-mw-hand {P_rcv read in mW (faults/va_prcv_mw.patch): a hand deck that the model meets is missed} -body {
+    set out [table_check mw-hand [hand_table] [hand_deck 1.0 1.0] [patched mw va_prcv_mw.patch]]
+    lindex $out 1
+} -result 1
+
+# Read the committed table and the deck figures of a real vacheck run
+proc real_check {name cell {tree ""}} {
+    set deck [abers::spice::figures [slurp [root tests fixtures vacheck $cell-vacheck.stdout.txt]] \
+        {prcv_p953_dbm vdc_deck_p953_v prcv_p2g_dbm vdc_deck_p2g_v}]
+    table_check $name [slurp [root views ${cell}_loadline.csv]] $deck $tree
+}
+
+test views-check-real {the committed models against the extracted deck of make vacheck are met} -body {
+    set rect [real_check real-rect rect]
+    set sb [real_check real-sb rect_sb]
+    puts "views.test: [join [lrange [split [lindex $rect 0] \n] 2 3] "\nviews.test: "]"
+    list [lindex $rect 1] [lindex $sb 1]
+} -result {0 0}
+
+test views-fault-swapped-real {Voc and Rout swapped: the committed table against the real deck is missed} -body {
+    set out [real_check swapped-real rect [patched swapped-real va_voc_rout_swapped.patch]]
+    puts "views.test: [join [lrange [split [lindex $out 0] \n] 2 3] "\nviews.test: "]"
+    lindex $out 1
+} -result 1
+
+test views-fault-mw-real {P_rcv read in mW: the committed table against the real deck is missed} -body {
+    set out [real_check mw-real rect [patched mw-real va_prcv_mw.patch]]
+    puts "views.test: [join [lrange [split [lindex $out 0] \n] 2 3] "\nviews.test: "]"
+    lindex $out 1
+} -result 1
+
 # Listed misses
 
 test views-listed-read {pinned errors of the model check from pending rows, other rows left} -body {
-    abers::views::listed_misses "# a comment\nmiss:vacheck:p953   model 2.3 V against 2.6 V (-11.57 %) at tt\nmiss:spec:other  (3 %)\nmiss:vacheck:p2g  x (+4.5 %)" pending
-} -result {p953 -11.57 p2g +4.5}
+    abers::views::listed_misses "# a comment\nmiss:vacheck:rect-p953   model 2.3 V against 2.6 V (-11.57 %) at tt\nmiss:spec:other  (3 %)\nmiss:vacheck:rect_sb-p2g  x (+4.5 %)" pending
+} -result {rect-p953 -11.57 rect_sb-p2g +4.5}
 
 test views-listed-garbled {a row without its error or standing twice is refused} -body {
-    list [refused "*miss:vacheck:p953 gives no error*" {abers::views::listed_misses "miss:vacheck:p953  model low by a tenth" pending}] \
-        [refused "*stands twice*" {abers::views::listed_misses "miss:vacheck:p953 a (-1 %)\nmiss:vacheck:p953 b (-2 %)" pending}]
+    list [refused "*miss:vacheck:rect-p953 gives no error*" {abers::views::listed_misses "miss:vacheck:rect-p953  model low by a tenth" pending}] \
+        [refused "*stands twice*" {abers::views::listed_misses "miss:vacheck:rect-p953 a (-1 %)\nmiss:vacheck:rect-p953 b (-2 %)" pending}]
 } -result {refused refused}
 
 # Judge two points of given errors against pinned ones
-proc judged {error953 error2g listed} {
-    lindex [abers::views::judge_listed [dict create err_p953_pct $error953 err_p2g_pct $error2g] $listed] 1
+proc judged {error953 error2g listed {cell rect}} {
+    lindex [abers::views::judge_listed [dict create err_p953_pct $error953 err_p2g_pct $error2g] $listed $cell] 1
 }
 
-test views-listed-judge {met, a listed miss within half a point both ways, just past both ways, unlisted, and met while listed} -body {
-    set listed {p953 -11.57}
+test views-listed-judge {met, a listed miss within half a point both ways, just past both ways, unlisted, met while listed, another block's row} -body {
+    set listed {rect-p953 -11.57}
     list [judged 4.99 -4.99 {}] [judged -11.08 1.0 $listed] [judged -12.06 1.0 $listed] \
-        [judged -11.06 1.0 $listed] [judged -12.08 1.0 $listed] [judged -11.57 -5.01 $listed] [judged 1.0 1.0 $listed]
-} -result {0 0 0 1 1 1 1}
+        [judged -11.06 1.0 $listed] [judged -12.08 1.0 $listed] [judged -11.57 -5.01 $listed] [judged 1.0 1.0 $listed] \
+        [judged -11.57 1.0 $listed rect_sb]
+} -result {0 0 0 1 1 1 1 1}
 
 file delete -force $tmp
 cleanupTests

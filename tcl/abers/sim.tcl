@@ -720,7 +720,7 @@ proc ::abers::sim::model_check {options dirs figures} {
             lappend lines "$name = $value"
         }
         ::abers::spit [file join $dir vacheck.txt] [join $lines \n]\n
-        lassign [::abers::views::judge_listed $found $listed] verdicts fail
+        lassign [::abers::views::judge_listed $found $listed $cell] verdicts fail
         puts -nonewline $text$verdicts
         set failed [expr {$failed || $fail}]
     }
