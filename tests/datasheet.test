@@ -408,11 +408,14 @@ test datasheet-run-garbled {a finished run with a garbled figure is refused} -bo
     sheet leak
 } -returnCodes error -result {rect-leak-sch-ss-0-52a74ff/stdout.log line 1: figure discharge_na does not parse: 'discharge_na = 1.1x3'}
 
-test datasheet-run-without-figure {a finished run without its figure is refused} -body {
+test datasheet-run-without-figure {a finished run without its figure is not measured, with the deck's reason where it gives one} -body {
     set runs [runs_folder leak]
+    run_folder $runs rect-leak-sch-tt-0-52a74ff "discharge_na = 15.5\n"
     run_folder $runs rect-leak-sch-ss-0-52a74ff "c_vdd_pf = 3\n"
-    sheet leak
-} -returnCodes error -result {rect-leak-sch-ss-0-52a74ff/stdout.log: figure discharge_na missing}
+    run_folder $runs rect-leak-sch-ff-0-52a74ff "curve 0: a point of the bracket search did not settle, so no figure\nc_vdd_pf = 3\n"
+    lrange [lines [sheet leak] "### discharge_1v0" "| "] 2 3
+} -result [list "| ss | not measured | run rect-leak-sch-ss-0-52a74ff printed no discharge_na | 1.1129 | $run, bench leak, corner ss |" \
+    "| ff | not measured | run rect-leak-sch-ff-0-52a74ff printed no discharge_na (curve 0: a point of the bracket search did not settle, so no figure) | 103.12 | $run, bench leak, corner ff |"]
 
 test datasheet-draw {the schematic draw of 30 samples gives the mismatch row, and the draw of 3 its table} -body {
     set runs [runs_folder draw]
@@ -509,6 +512,18 @@ test datasheet-study-whole {the whole study goes before the short one} -body {
     list [lines $text "## PCE and VDC against received power" "The figures"] \
         [lindex [lines $text "## PCE and VDC against received power" "| "] 1]
 } -result {{{The figures come from `results.csv` of run folder rect-pce-study-0-52a74ff (the whole study), commit 52a74ff.}} {| 953 MHz, 10 kOhm | 75.5 | not measured | not measured | 74.014 | not measured | not measured |}}
+
+test datasheet-study-named {a study of another commit named by -study, one that is not there and one of another block} -body {
+    set runs [runs_folder named]
+    signoff_folder named
+    file mkdir [file join $runs rect-pce-study-0-1234abc]
+    spit [file join $runs rect-pce-study-0-1234abc results.csv] \
+        [string map {,74.2767, ,75.5,} [slurp [root tests fixtures datasheet results.csv]]]
+    set text [sheet named -study rect-pce-study-0-1234abc]
+    list [lines $text "## PCE and VDC against received power" "The figures"] \
+        [catch {sheet named -study rect-pce-study-0-5678def} message] $message \
+        [catch {sheet named -study rect_sb-pce-study-0-1234abc} message] $message
+} -result [list {{The figures come from `results.csv` of run folder rect-pce-study-0-1234abc (the whole study), commit 1234abc.}} 1 "-study rect-pce-study-0-5678def holds no results.csv in [::abers::relative [file join $tmp named runs]]" 1 {-study rect_sb-pce-study-0-1234abc is no study folder of rect}]
 
 test datasheet-study-garbled {a results.csv with a garbled value is refused} -body {
     set runs [runs_folder study_garbled 0]

@@ -448,5 +448,30 @@ test views-listed-judge {met, a listed miss within half a point both ways, just 
         [judged -11.57 1.0 $listed rect_sb]
 } -result {0 0 0 1 1 1 1 1}
 
+# Command line
+
+test views-cli-options {a bias that is neither, an unknown option, another block and a missing table are refused} -body {
+    set dir [file join $tmp cli]
+    file mkdir $dir
+    set bias [run $dir {} views rect -bias xx]
+    set option [run $dir {} views rect -bogus 1]
+    set block [run $dir {} views por]
+    set table [run $dir {} views rect -table [file join $dir none.csv] -out $dir -sym $dir -osdi $dir -layout [root layout]]
+    list [dict get $bias code] [string trim [dict get $bias err]] [dict get $option code] [dict get $block code] \
+        [string match "*abers views: unknown block 'por'*" [dict get $block err]] [dict get $table code] \
+        [string match "*no file*none.csv*" [dict get $table err]]
+} -result {1 {abers: bias 'xx' is neither ldcf nor sb} 1 1 1 1 1}
+
+test views-cli-lefcheck {the committed LEF against a report of its area and of a narrower one} -body {
+    set dir [file join $tmp cli-lef]
+    file mkdir $dir
+    spit [file join $dir good.json] [report_text 20551.168]
+    spit [file join $dir small.json] [report_text 20026.368]
+    set good [run $dir {} views rect -out [root views] -lefcheck [file join $dir good.json]]
+    set small [run $dir {} views rect -out [root views] -lefcheck [file join $dir small.json]]
+    list [dict get $good code] [string match "*SIZE 78.320 BY 262.400*: met*" [dict get $good out]] \
+        [dict get $small code] [string match "*lef size: MISS*" [dict get $small err]]
+} -result {0 1 1 1}
+
 file delete -force $tmp
 cleanupTests

@@ -46,7 +46,7 @@ proc ::abers::datasheet::main {cell argv} {
     set tokens [::abers::options $usage [dict create \
         -signoff [::abers::path build signoff rect] -runs [::abers::build runs] -commit "" \
         -lef [::abers::path views $cell.lef] -out [::abers::path doc datasheet-$cell.md] \
-        -img [::abers::path doc img] -config signoff/rect.toml] $argv -noplot]
+        -img [::abers::path doc img] -config signoff/rect.toml -study ""] $argv -noplot]
 
     # Name the commit of the runs
     set commit [dict get $tokens -commit]
@@ -69,7 +69,7 @@ proc ::abers::datasheet::main {cell argv} {
     set sheet [dict create cell $cell commit $commit config $config spec $spec values $values \
         report $report runs [file normalize [dict get $tokens -runs]] \
         out [file normalize [dict get $tokens -out]] img [file normalize [dict get $tokens -img]] \
-        plot [expr {![dict get $tokens -noplot]}] lef [dict get $tokens -lef]]
+        plot [expr {![dict get $tokens -noplot]}] lef [dict get $tokens -lef] study [dict get $tokens -study]]
     set command [string trim "abers views rect[expr {$cell eq "rect_sb" ? " -bias sb" : ""}] -datasheet [join $argv]"]
 
     # Write the sections in order
@@ -509,8 +509,9 @@ proc ::abers::datasheet::agree {spec values table report source} {
 # --- abers run folders ----------------------------------------------------------
 
 # Read one figure of an abers run folder: {value source} or {"" reason}
-# A folder that is missing, did not finish or failed has made no figure; a
-# finished run that misses its figure or garbles it is an error.
+# A folder that is missing, did not finish, failed or printed no figure has
+# made no figure, with the deck's reason where it gives one; a figure that is
+# printed garbled is an error.
 proc ::abers::datasheet::run_figure {runs folder name {file stdout.log}} {
     set dir [file join $runs $folder]
     if {![file isdirectory $dir]} {
@@ -528,7 +529,12 @@ proc ::abers::datasheet::run_figure {runs folder name {file stdout.log}} {
     if {$reason ne ""} {
         return [list "" "run $folder failed: $reason"]
     }
-    set figures [::abers::spice::figures [::abers::slurp [file join $dir $file]] [list $name] $folder/$file]
+    set text [::abers::slurp [file join $dir $file]]
+    if {![regexp -line "^\\s*$name\\s*=" $text]} {
+        set why [lindex [regexp -all -inline -line {^curve [0-9]+[^:]*: .*, so no (?:figure|peak)$} $text] end]
+        return [list "" "run $folder printed no $name[expr {$why eq "" ? "" : " ($why)"}]"]
+    }
+    set figures [::abers::spice::figures $text [list $name] $folder/$file]
     return [list [dict get $figures $name] $folder]
 }
 
@@ -1006,12 +1012,19 @@ proc ::abers::datasheet::curves_section {sheet} {
         file delete [file join [dict get $sheet img] datasheet-$cell-$figure.png]
     }
 
-    # Take the whole study, else the short one
-    set folder ""
+    # Take the study named, else the whole study, else the short one
+    set folder [dict get $sheet study]
+    if {$folder ne ""} {
+        if {![regexp "^$cell-pce-study-\[01\]-(\[0-9a-f\]{4,40}(-dirty)?)\$" $folder -> commit]} {
+            ::abers::fail "-study $folder is no study folder of $cell"
+        }
+        if {![file isfile [file join $runs $folder results.csv]]} {
+            ::abers::fail "-study $folder holds no results.csv in [::abers::relative $runs]"
+        }
+    }
     foreach index {0 1} {
-        if {[file isfile [file join $runs $cell-pce-study-$index-$commit results.csv]]} {
+        if {$folder eq "" && [file isfile [file join $runs $cell-pce-study-$index-$commit results.csv]]} {
             set folder $cell-pce-study-$index-$commit
-            break
         }
     }
     if {$folder eq ""} {
