@@ -275,8 +275,8 @@ Third round: the tiled rectifier and its benches
 
 The review of the tiled rectifier ran a bench of its own on the extracted
 netlists and found the four cases T1 to T4; the third round of the design
-review of the plan adds E2, E3 and E4. Rows E1 and E5 belong to the views
-and the LDCF study, which are not built yet.
+review of the plan adds E1 to E4. Row E5 belongs to the LDCF study, which is
+not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -343,6 +343,26 @@ and the LDCF study, which are not built yet.
        a copy reaching the table), ``sim-rows-borrowed``,
        ``sim-rows-garbled``, ``sim-rows-unknown-deck``, ``sim-rows-twice``,
        ``sim-rows-none``, ``sim-rows-unbounded``.
+   * - E1
+     - The LEF would be written after the run that judges it: with
+       ``abers views`` after ``signoff run``, ``rebuilt`` finds no LEF on a
+       clean clone; the other way round the datasheet finds no
+       ``values.csv``; and a sign-off run inside ``make views`` would start a
+       nested one in each layout fault copy.
+     - high
+     - ``make build`` (and ``make views``, which the layout faults run)
+       writes the LEF, the Verilog-A model and the symbol into
+       ``build/views/`` before ``signoff run``; ``signoff/rect.toml`` names
+       each LEF with the ``lef`` key of its cell and holds ``views/*.lef``,
+       ``views/*.va`` and ``xschem/*.sym`` with ``[[rebuilt]]``. The
+       datasheet has a target of its own, ``make datasheet``, which no
+       ``[[fault]]`` runs, and ``.ci/run`` runs it into ``build/datasheet/``
+       after the sign-off run.
+     - ``signoff run signoff/rect.toml`` on a clean clone of commit
+       @COMMIT@: ``lef`` and ``rebuilt`` pass for ``rect`` and ``rect_sb``
+       (``doc/rect.md``, Views); ``.ci/run``; signoff's ``lef`` size item
+       passed a SIZE 2 um narrower, which stands on ``signoff/pending`` as
+       ``miss:tool:lef_size`` with ``make lef-check`` in its place.
    * - E2
      - The budgets were not recounted: 2 GHz stress over the whole grid,
        vertex points, one more 50 kOhm window, the POR and the views would

@@ -116,10 +116,11 @@ proc ::abers::symbol::includes {cell netlist} {
         set queue [lassign $queue item]
         lassign $item name path depth
         foreach call [calls [dict get [subckt $name $path] body]] {
-            set file [file join $folder $call.spice]
-            if {![file exists $file]} {
+            set file [definition $call $folder $files]
+            if {$file eq ""} {
                 if {$depth == 0} {
-                    ::abers::fail "$netlist: $cell calls $call, and there is no $file"
+                    ::abers::fail "$netlist: $cell calls $call, and there is no [file join $folder $call.spice]\
+or other file there that defines it"
                 }
                 continue
             }
@@ -130,6 +131,22 @@ proc ::abers::symbol::includes {cell netlist} {
         }
     }
     return $files
+}
+
+# Find the file that defines a subcircuit: its own file, else one already
+# included, else any netlist of the folder; "" when none does
+# A variant cell (a planted fault's stage, say) is defined beside another.
+proc ::abers::symbol::definition {call folder files} {
+    set own [file join $folder $call.spice]
+    if {[file exists $own]} {
+        return [file normalize $own]
+    }
+    foreach file [concat $files [lsort [glob -nocomplain -directory $folder *.spice]]] {
+        if {[regexp -nocase -line "^\\.subckt\\s+[string map {. \\.} $call]\\M" [::abers::slurp $file]]} {
+            return [file normalize $file]
+        }
+    }
+    return ""
 }
 
 # Give the path of a file relative to a folder

@@ -167,7 +167,7 @@ proc ::abers::views::check_lef {text cell} {
     return
 }
 
-# Read SIZE and ORIGIN of a LEF macro
+# Read the SIZE of a LEF macro
 proc ::abers::views::lef_size {text cell} {
     if {![regexp "\nMACRO $cell\n(.*?)\nEND $cell" $text -> body]} {
         ::abers::fail "the LEF has no MACRO $cell"
@@ -179,10 +179,8 @@ proc ::abers::views::lef_size {text cell} {
     return [list $width $height]
 }
 
-# Compare the LEF size with the layout's bounding box
-# signoff reports the box as CELL.area_um2; width times height must give it
-# within the LEF's three decimals, and the width and height must each match
-# Magic's box of the cell.
+# Compare the LEF size with Magic's box of the cell
+# LEF numbers carry three decimals, so each side may be 1.5 nm off.
 proc ::abers::views::check_size {lef_text cell box} {
     lassign [lef_size $lef_text $cell] width height
     lassign $box llx lly urx ury
@@ -631,7 +629,8 @@ proc ::abers::views::compile {va dir} {
 # Model check
 
 # Check the LEF size against the block's area that signoff reports
-# LEF numbers carry three decimals, so each side may be 0.5 nm off its box.
+# Each side of a three-decimal SIZE may be 1.5 nm off, which moves the area
+# by 1.5 nm times the sum of the sides.
 proc ::abers::views::check_area {lef_text cell report_text source} {
     package require json
     lassign [lef_size $lef_text $cell] width height

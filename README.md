@@ -7,8 +7,8 @@ console, together with the blocks that it builds:
 
 | block | what it is | state |
 |---|---|---|
-| `rect` | three-stage, double-rail DDCCB rectifier, PMOS bodies on LDCF bias | tiled, clean in DRC, LVS and extraction; area, discharge, PCE, VDC and sensitivity rows met after extraction |
-| `rect_sb` | the same with source-to-body (SB) PMOS bias, the reference variant | tiled, clean in DRC, LVS and extraction |
+| `rect` | three-stage, double-rail DDCCB rectifier, PMOS bodies on LDCF bias | tiled, clean in DRC, LVS and extraction; area, discharge, PCE, VDC and sensitivity rows met after extraction; LEF, Verilog-A load-line model, xschem symbol and datasheet (`doc/rect.md`, Views; `doc/datasheet-rect.md`) |
+| `rect_sb` | the same with source-to-body (SB) PMOS bias, the reference variant | tiled, clean in DRC, LVS and extraction; the same four views (`doc/datasheet-rect_sb.md`) |
 | `por` | nanowatt power-on reset and brown-out monitor on the rectified rail | laid out, clean in DRC, LVS and extraction; trip, hysteresis and DC current rows met after extraction at every corner and over 30 mismatch samples, RSTN held low under the trip on DC sweeps and rises of 1 s to 60 s at every corner at 27 C and 85 C (`doc/por.md`, `doc/mc-por.md`) |
 
 The circuit follows the thesis "Ultra low power CMOS rectifier design for RF
@@ -161,10 +161,10 @@ each curve into `build/runs/rect-pce-study-1-<commit>/`.
 | `bin/abers size por -rail vdc -trip 1.0 -iq 100n` | the reference devices at tt, ss and ff, the hand sizing, `cells/por.spice`, and each hand figure (I0, Iq at 3.0 V, DC trips, hysteresis) beside ngspice's at three corners, with the misses beyond tolerance; `-out DIR`, `-noproof` for the netlist alone |
 | `bin/abers sim por -bench trip` | the POR's trip bench at tt, ss and ff on the schematic, judged by the rows of `signoff/por.limits.toml`; also `-bench iq` (with its ramp twin), `por_stress`, `lowrail` (RSTN under the trip on DC sweeps and on rises of 1 s, 10 s and 60 s), and the study benches `refs` (candidate references) and `floor` (the lowrail figures with the step halved and with gmin ten times lower); `-corners "tt_m40 ss_85 ss_rbcs"` and the other POR crossings by name; `-netlist ext` for the netlist that `signoff extract signoff/por.toml` writes, `-netlist both` for both side by side with the difference in mV, which fails where either netlist printed no figure of a row |
 | `bin/abers views rect` | the views of `rect` from its built layout and committed netlist: `views/rect.lef` (Magic `lef write -hide`, each pin's direction and use set first, SIZE checked against the layout's box), `views/rect.va` (the Verilog-A load-line model from `views/rect_loadline.csv`, compiled by OpenVAF into `build/views/rect.osdi`) and `xschem/rect.sym`; `-bias sb` for `rect_sb`; `-out DIR -sym DIR -cells DIR -layout DIR` for other folders |
-| `bin/abers views rect -fit RUN` | fits Voc and Rout at each P_rcv node to the extracted curves of a whole study (`abers sim rect -bench pce -netlist ext`) and writes `views/rect_loadline.csv` |
+| `bin/abers views rect -fit RUN` | fits the load-line table (VDC into nine loads from 2 to 50 kOhm at each whole dBm) to the extracted curves of a whole study (`abers sim rect -bench pce -netlist ext`) and writes `views/rect_loadline.csv` |
 | `bin/abers views rect -lefcheck REPORT` | the LEF's SIZE against the area that signoff reports in `report.json` |
-| `bin/abers views rect -datasheet` | `doc/datasheet-rect.md` from the last full `signoff run` (`build/signoff/rect/`) and the run folders of `build/runs`; `-out FILE -img DIR -commit C` |
-| `bin/abers sim rect -bench vacheck` | the transistor-level deck at 953 MHz into 20 kOhm and 2 GHz into 5 kOhm, then the load-line model at the same P_rcv and load, within 5 % |
+| `bin/abers views rect -datasheet` | `doc/datasheet-rect.md` from the last full `signoff run` (`build/signoff/rect/`) and the run folders of `build/runs`; `-out FILE -img DIR`, `-commit C` for the runs of another commit, `-study FOLDER` for a study of another commit, `-noplot` |
+| `bin/abers sim rect -bench vacheck` | the transistor-level deck at 953 MHz into 20 kOhm and 2 GHz into 5 kOhm, then the load-line model at the same P_rcv and load, within 5 %; `-bias sb` for `rect_sb` |
 | `bin/abers extract rect` | `signoff extract` of the layout, then the fingers merged into `build/merged/rect.spice`, the netlist that signoff judges; `-bias sb` for `rect_sb` |
 | `bin/abers signoff rect` | `signoff run signoff/rect.toml`, its output and exit code passed through untouched; `-config FILE` for another configuration |
 | `bin/abers signoff por` | `signoff run signoff/por.toml`, passed through the same way |

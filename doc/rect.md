@@ -680,6 +680,144 @@ same answer: `rect_sb` leads by 0.63, 1.23 and 0.73 points (extracted, tt,
 ss, ff). That run took about 5 CPU minutes a corner, because the undriven
 block was still simulated and doubled the cost of every period.
 
+## Views
+
+You place the block and simulate a tag around it through four views, which
+`abers views rect` writes for `rect` and `abers views rect -bias sb` for
+`rect_sb`. `make build` writes the LEF, the model and the symbol into
+`build/views/` before `signoff run`, and signoff's `rebuilt` check holds the
+committed copies equal to them. The datasheet needs a full sign-off run, so
+`make datasheet` writes it afterwards, and no planted fault runs it.
+
+| view | files | written from | checked by |
+|---|---|---|---|
+| LEF abstract | `views/rect.lef`, `views/rect_sb.lef` | Magic's `lef write -hide` of the built layout | signoff's `lef` check (size, pins, cover) and `rebuilt`; SIZE against Magic's box of the cell, and `make lef-check` against signoff's area |
+| Verilog-A load lines | `views/rect.va` (module `rect_dc`), `views/rect_sb.va` (`rect_sb_dc`), compiled into `build/views/*.osdi` | `views/rect_loadline.csv`, `views/rect_sb_loadline.csv` | `make vacheck` against the transistor-level deck; `rebuilt` |
+| xschem symbol | `xschem/rect.sym`, `xschem/rect_sb.sym` | the `.subckt` line of `cells/rect.spice` | `tests/xschem.test` on `xschem/rect_tb.sch`; `rebuilt` |
+| datasheet | `doc/datasheet-rect.md`, `doc/datasheet-rect_sb.md` | a full `signoff run` and the run folders of `abers sim` | `tests/datasheet.test` |
+
+### LEF
+
+Magic writes neither a pin's direction nor its use, so `abers views` sets
+them on the port labels before `lef write -hide`.
+
+| pin | direction | use | layer |
+|---|---|---|---|
+| RFP | INPUT | SIGNAL | Metal5 |
+| RFN | INPUT | SIGNAL | Metal5 |
+| VDD | OUTPUT | POWER | Metal3 |
+| VMID | OUTPUT | POWER | Metal3 |
+| VSS | INOUT | GROUND | Metal3 |
+
+The macro is 78.320 by 262.400 um with its origin 37.375 um inside the left
+edge, the same for both blocks. Signoff's `lef` size item passed a SIZE 2 um
+narrower (76.32 um) and one 2 um shorter (260.4 um) on a copy of the build,
+and failed only from 70 um down, where a gate lay outside the macro. A macro
+that is too small can overlap its neighbour in a placement, so `abers views`
+refuses a SIZE that differs from Magic's box of the cell by more than 1.5 nm,
+and `make lef-check` compares width times height with the
+`rect.area_um2` of the last `signoff run`. The case stands on
+`signoff/pending` as a tool row.
+
+### Load-line model
+
+The model is the block's DC port at a received power. Load it in ngspice
+from its compiled file and give P_rcv in dBm, one of the two frequencies
+and the corner (0 tt, 1 ss, 2 ff):
+
+    .model dc rect_dc prcv_dbm=-5 freq=953e6 corner=0
+    N1 vdd 0 dc
+    .control
+    pre_osdi build/views/rect.osdi
+    .endc
+
+The load that you hang on the port sets the operating point. At each whole
+dBm the table holds VDC into nine loads from 2 to 50 kOhm, a factor of 1.495
+apart. VDC into 2, 10 and 50 kOhm comes from the curves of the whole
+extracted study (`abers sim rect -bench pce -netlist ext`, runs
+`rect-pce-ext-{tt,ss,ff}-0-52a74ff` and `rect_sb-pce-ext-{tt,ss,ff}-0-52a74ff`),
+linear in dBm. VDC into the loads between is solved from the power balance
+VDC^2 / R_L = PCE P_rcv, with PCE read from the two measured curves at the
+same VDC and interpolated in log R_L. Two neighbouring loads give the line
+I = (V - Voc) / Rout that the model follows between them, and the end lines
+go on past 2 and 50 kOhm. VDC is linear in dBm between nodes. `make loadline`
+fits the tables again (`abers views rect -fit RUN`).
+
+The loads between are needed because PCE at a fixed P_rcv peaks between the
+measured loads. At -3.30 dBm and 953 MHz (tt, extracted) it is 49.4 % into
+10 kOhm and 53.8 % into 50 kOhm, but 75.3 % into 20 kOhm; at +5.38 dBm and
+2 GHz it is 42.5 % into 2 kOhm, 55.7 % into 10 kOhm and 71.0 % into 5 kOhm.
+PCE at a fixed VDC moves much less with the load (74 % at 2.9 V into both 10
+and 50 kOhm at 953 MHz). One least-squares line through the three measured
+loads missed the transistor-level VDC at the two check points by -10.9 % and
+-13.4 %, and a line through each pair of neighbouring loads by -11.57 % and
+-10.48 % (`make vacheck` on commit 91b7ccb, whose run folder carries
+`-dirty` for two untracked patch files).
+
+`make vacheck` runs `benches/vacheck.sp` on the extracted netlist at tt at two
+points that lie on no node and no load of the table, 953 MHz into 20 kOhm and
+2 GHz into 5 kOhm, then the model at the P_rcv that the deck measured, and
+fails beyond 5 %:
+
+| block | f | R_L | P_rcv (deck) | VDC deck | VDC model | error |
+|---|---|---|---|---|---|---|
+| `rect` | 953 MHz | 20 kOhm | -3.303 dBm | 2.6536 V | 2.5855 V | -2.57 % |
+| `rect` | 2 GHz | 5 kOhm | +5.383 dBm | 3.5023 V | 3.4281 V | -2.12 % |
+| `rect_sb` | 953 MHz | 20 kOhm | -3.517 dBm | 2.5473 V | 2.5072 V | -1.58 % |
+| `rect_sb` | 2 GHz | 5 kOhm | +5.237 dBm | 3.4216 V | 3.3768 V | -1.31 % |
+
+These are `make vacheck` on a clean clone of commit 17512fa (runs
+`rect-vacheck-ext-tt-0-17512fa` and `rect_sb-vacheck-ext-tt-0-17512fa`). A
+point over 5 % fails the command, unless `signoff/pending` lists it as
+`miss:vacheck:CELL-POINT` with its error in parentheses, and then only within
+half a point of that error, so that a worse model still fails. No point is
+listed.
+
+P_rcv is clamped to the table's range, because the lines below the lowest
+node run to a negative VDC. The range is where two measured loads give VDC:
+
+| block | 953 MHz tt | ss | ff | 2 GHz tt | ss | ff |
+|---|---|---|---|---|---|---|
+| `rect` | -7 to +12 dBm | -6 to +13 | -6 to +10 | -1 to +17 | -2 to +17 | -1 to +16 |
+| `rect_sb` | -8 to +9 | -7 to +10 | -6 to +9 | -2 to +12 | -3 to +12 | -1 to +11 |
+
+Below the range the model gives the VDC of the lowest node, which is too
+high: near the 50 kOhm sensitivity point (about -15 dBm) only the 50 kOhm
+curve reaches, so no node is fitted there. The model holds no RF port, no
+ripple, no start-up time and no temperature, and it is fitted at 27 C.
+
+### Symbol and test schematic
+
+`xschem/rect.sym` has its pin boxes in the order of `.subckt rect`
+(RFP RFN VDD VMID VSS), `type=subcircuit`, and a `spice_sym_def` that
+includes `cells/rect.spice` and its leaf cells by a path relative to the
+schematic's folder, so that a netlist holds the real cell. `xschem/rect_tb.sch`
+drives it with two antiphase sine sources into 10 kOhm at tt.
+`tests/xschem.test` netlists it headless (`xschem -n -s -q --no_x`, HOME in a
+scratch folder) and compares the instance line with `.subckt rect`.
+Netlisted on commit 52f2601 and simulated at va = 0.496339 V, it gives nearly
+the study's point at that amplitude (run `rect-pce-study-1-52a74ff`):
+
+| figure | `rect_tb` | study | difference |
+|---|---|---|---|
+| VDC | 3.03632 V | 3.03411 V | +0.07 % |
+| P_rcv | 1237.45 uW | 1239.40 uW | -0.16 % |
+| PCE | 74.50 % | 74.28 % | +0.23 points |
+
+Both take P_rcv as the mean power of the two sources over whole periods at
+a step of T/150. The testbench settles to 0.1 % from a start at six times the
+amplitude, the study to 0.5 % from its previous point.
+
+### Datasheet
+
+`make datasheet` writes `doc/datasheet-rect.md` and
+`doc/datasheet-rect_sb.md` (`abers views rect -datasheet`) from signoff's
+`spec/values.csv`, `spec/table.md` and `report.json` of the last full
+`signoff run`, and from the run folders of `abers sim` and `abers mc` in
+`build/runs/` of one commit. It refuses a `values.csv` that lacks a row (a run
+with `--only`) or holds a garbled one, and prints a figure that no run made
+as not measured. `.ci/run` writes both into `build/datasheet/`.
+
 ## Faults
 
 Each fault is a patch in `tests/faults/` that signoff plants in a copy of the
@@ -700,6 +838,16 @@ commit 5d7f20a (`build/signoff/rect/faults/<fault>/run`).
 | `pmos_tenth_width_953m` | MP1 of S4 at a tenth of its width (4 um in five fingers), in schematic and layout | spec:pce_953m_10k | listed miss: 69.12 % tt, 68.25 % ss, 69.27 % ff (healthy 73.43, 74.49, 72.22 %) |
 | `pmos_tenth_width_2g` | the same patch | spec:pce_2g_2k | listed miss: 46.43 % tt, 41.16 % ss, 51.22 % ff (healthy 59.14, 55.93, 63.01 %) |
 | `prcv_peak` | the twin keeps the peak of -v*i in place of the power at the fundamental | `make prcv-probe` must fail and print `twin MISS` | caught: ratios 12.13 (50 kOhm), 5.285 (953 MHz) and 3.904 (2 GHz), schematic, tt (commit 569c8b0) |
+
+Three faults of the views are applied by the tests to a copy, as
+`tests/README.md` lists, not by signoff, because the check that catches them
+runs outside `signoff run`:
+
+| fault | what the patch does | check | result |
+|---|---|---|---|
+| `rect_sym_pins_swapped` | the VDD and VSS pin boxes of `xschem/rect.sym` swapped | `xschem.test`: the instance line of `rect_tb` against `.subckt rect` | caught: `XDUT RFP RFN VSS VMID VDD rect` |
+| `va_voc_rout_swapped` | the model divides by Voc and subtracts Rout | `views.test`: the model check on a hand table and on the committed table against the deck figures of `tests/fixtures/vacheck/` | caught: 10833 V against 2.654 V at 953 MHz and 714 V against 3.502 V at 2 GHz |
+| `va_prcv_mw` | the model looks P_rcv up in mW, 10^(P/10), in its table of dBm | the same | caught: +38.5 % at -3.30 dBm and -24.0 % at +5.38 dBm |
 
 The weak PMOS of `pmos_tenth_width` matches its schematic, but its short
 fingers leave less room than the drawn routing needs, so the faulted layout
