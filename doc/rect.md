@@ -818,6 +818,28 @@ amplitude, the study to 0.5 % from its previous point.
 with `--only`) or holds a garbled one, and prints a figure that no run made
 as not measured. `.ci/run` writes both into `build/datasheet/`.
 
+The committed sheets come from one set of runs on a clean clone of commit
+17512fa: `signoff run signoff/rect.toml`, the spec benches of `abers sim` on
+the schematic of `rect` and on both netlists of `rect_sb`, `sbgain` on the
+schematic, the leak bench at ff and 85 C, `abers mc rect -n 30 -seed 11` on
+both netlists and `make vacheck`, written by
+`abers views rect -datasheet -commit 17512fa -study rect-pce-study-0-52a74ff`
+(and `-bias sb` with the study of `rect_sb`). That sign-off run judged every
+spec row, `lef` and `rebuilt` and passed them, and ended FAIL only because
+the planted stage faults could not be built there: the symbol writer refused
+the variant stage cell that those patches define inside
+`cells/stage_ldcf.spice`, which commit 77a1a60 mends. The design and the
+benches are the same at both commits.
+
+The sheet of `rect_sb` shows two things that no row of the specification
+judges, since its rows name `rect`. Without the forward-biased LDCF
+junctions, VDC of `rect_sb` rises from 4.36 V at +5 dBm to 8.26 V at +10 dBm
+(tt, extracted), and the largest terminal pair reaches 3.39 V, over the 1.6 V
+of the kit's low-voltage devices. At ss the `pce953`, `stress` and
+`selflimit` decks print no figure for `rect_sb` on either netlist, because a
+point at about +5 dBm does not settle within its cap of 600 periods (the slow
+cycle of the SB block past its best point), so those places are not measured.
+
 ## Faults
 
 Each fault is a patch in `tests/faults/` that signoff plants in a copy of the
