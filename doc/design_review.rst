@@ -358,9 +358,12 @@ not built yet.
        datasheet has a target of its own, ``make datasheet``, which no
        ``[[fault]]`` runs, and ``.ci/run`` runs it into ``build/datasheet/``
        after the sign-off run.
-     - ``signoff run signoff/rect.toml`` on a clean clone of commit
-       @COMMIT@: ``lef`` and ``rebuilt`` pass for ``rect`` and ``rect_sb``
-       (``doc/rect.md``, Views); ``.ci/run``; signoff's ``lef`` size item
+     - ``.ci/run`` on a clean clone of commit 77a1a60: ``make build`` 14 s
+       with the views, ``signoff run signoff/rect.toml`` OPEN only on the
+       listed fault rows, ``lef`` (6 items) and ``rebuilt`` (38 items) passing
+       for ``rect`` and ``rect_sb``, then ``make lef-check`` and
+       ``make datasheet DATASHEET_DIR=build/datasheet`` (``doc/rect.md``,
+       Views; ``doc/perf.md``); signoff's ``lef`` size item
        passed a SIZE 2 um narrower, which stands on ``signoff/pending`` as
        ``miss:tool:lef_size`` with ``make lef-check`` in its place.
    * - E2
