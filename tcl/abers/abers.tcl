@@ -1,17 +1,10 @@
-# abers.tcl: the `abers` command, an ensemble of the flow's verbs.
-#
-# Abers sizes, simulates, tiles and signs off the power front end of a
-# battery-less RF-harvester tag on IHP SG13G2 (kit ihp-sg13g2 under $PDK_ROOT).
-# Reference: "Ultra low power CMOS rectifier design for RF energy harvesting
-# systems using self-body-biasing techniques" (thesis), cited by section.
-#
-# Everything lives in namespace ::abers, and the only global command is
-# `abers`, so that the package loads beside Magic's own commands. Magic
-# replaces Tcl's `array`, `flush`, `load` and `clock` and adds `units`, so the
-# package uses dicts and none of those commands.
+# abers: the flow's verbs
 
 package require Tcl 8.6
 
+# Everything lives in ::abers with the one global command `abers`, because
+# Magic replaces Tcl's array, flush, load and clock and adds units, so the
+# package uses dicts and none of those commands.
 namespace eval ::abers {
     variable version 0.1
     # Repository root: tcl/abers/abers.tcl -> three levels up.

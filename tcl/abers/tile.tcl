@@ -61,9 +61,8 @@ proc ::abers::tile::options {argv} {
         bias $bias cell $name out [file normalize $out] cells [file normalize $cells]]
 }
 
-# Run the same command in headless Magic with the kit's magicrc
-proc ::abers::tile::launch {args o} {
-    global env
+# Find the kit's magicrc, with magic on PATH
+proc ::abers::tile::rcfile {} {
     variable magicrc_path
     set kit [::abers::spice::kit]
     set rc [file join [dict get $kit pdk_root] [dict get $kit kit] {*}$magicrc_path]
@@ -73,6 +72,13 @@ proc ::abers::tile::launch {args o} {
     if {[auto_execok magic] eq ""} {
         ::abers::fail "magic is not on PATH"
     }
+    return $rc
+}
+
+# Run the same command in headless Magic with the kit's magicrc
+proc ::abers::tile::launch {args o} {
+    global env
+    set rc [rcfile]
     set dir [::abers::build tile]
     file mkdir $dir
     set script [::abers::spit [file join $dir [dict get $o cell].tcl] [join [list \

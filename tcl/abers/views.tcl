@@ -1,8 +1,6 @@
 # abers views rect
 
 namespace eval ::abers::views {
-    variable magicrc_path {libs.tech magic ihp-sg13g2.magicrc}
-
     # Pin class and use that Magic leaves out of the LEF
     variable pins {
         RFP  {class input  use signal}
@@ -95,16 +93,8 @@ proc ::abers::views::cell_of {bias} {
 
 # Write the LEF abstract of a block from its built layout with headless Magic
 proc ::abers::views::write_lef {cell layout out command} {
-    variable magicrc_path
     variable pins
-    set kit [::abers::spice::kit]
-    set rc [file join [dict get $kit pdk_root] [dict get $kit kit] {*}$magicrc_path]
-    if {![file readable $rc]} {
-        ::abers::fail "no Magic rc file at $rc"
-    }
-    if {[auto_execok magic] eq ""} {
-        ::abers::fail "magic is not on PATH"
-    }
+    set rc [::abers::tile::rcfile]
     set mag [file join $layout $cell.mag]
     if {![file readable $mag]} {
         ::abers::fail "no layout $mag (make build draws it)"

@@ -711,8 +711,9 @@ them on the port labels before `lef write -hide`.
 
 The macro is 78.320 by 262.400 um with its origin 37.375 um inside the left
 edge, the same for both blocks. Signoff's `lef` size item passed a SIZE 2 um
-narrower (76.32 um) and one 2 um shorter (260.4 um) on a copy of the build,
-and failed only from 70 um down, where a gate lay outside the macro. A macro
+narrower (76.32 um) and one 2 um shorter (260.4 um) on a copy of the build
+of commit 52a74ff, and failed only from 70 um down, where a gate lay outside
+the macro. A macro
 that is too small can overlap its neighbour in a placement, so `abers views`
 refuses a SIZE that differs from Magic's box of the cell by more than 1.5 nm,
 and `make lef-check` compares width times height with the
@@ -748,7 +749,9 @@ measured loads. At -3.30 dBm and 953 MHz (tt, extracted) it is 49.4 % into
 10 kOhm and 53.8 % into 50 kOhm, but 75.3 % into 20 kOhm; at +5.38 dBm and
 2 GHz it is 42.5 % into 2 kOhm, 55.7 % into 10 kOhm and 71.0 % into 5 kOhm.
 PCE at a fixed VDC moves much less with the load (74 % at 2.9 V into both 10
-and 50 kOhm at 953 MHz). One least-squares line through the three measured
+and 50 kOhm at 953 MHz). The PCE of the measured loads comes from the study
+run `rect-pce-study-0-52a74ff`, that of 20 and 5 kOhm from the deck of
+`make vacheck`. One least-squares line through the three measured
 loads missed the transistor-level VDC at the two check points by -10.9 % and
 -13.4 %, and a line through each pair of neighbouring loads by -11.57 % and
 -10.48 % (`make vacheck` on commit 91b7ccb, whose run folder carries
