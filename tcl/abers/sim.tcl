@@ -127,6 +127,26 @@ namespace eval ::abers::sim {
             about "P_rcv of the deck against the power at the fundamental of the written waveforms, 1/2 Re(V I*) summed over both sources"
             wall_s 3600
         }
+        zin {
+            deck zin.sp
+            zin {
+                0v6_953m_50k {file wave_curve0 freq 953e6}
+                m5dbm_953m_10k {file wave_curve1 freq 953e6}
+                peak_953m_10k {file wave_curve2 freq 953e6}
+                peak_2g_2k {file wave_curve3 freq 2e9}
+                m5dbm_2g_2k {file wave_curve4 freq 2e9}
+            }
+            tol 0.02
+            about "differential input as R_p parallel C_p at the row points, from the fundamental of the written waveforms (a study bench)"
+            wall_s 7200
+        }
+        lmatch {
+            deck lmatch.sp
+            lmatch 1
+            figures {pav_q10_uw pav_q30_uw va_q10_v va_q30_v vdc_q10_v vdc_q30_v}
+            about "available power of a 50 Ohm source behind an L-match of inductor Q 10 and 30 for VDC = 0.6 V into 50 kOhm at 953 MHz (a study bench)"
+            wall_s 7200
+        }
     }
 
 
@@ -678,6 +698,20 @@ proc ::abers::sim::rect {args} {
         if {$missed} {
             ::abers::fail "prcv_probe: twin MISS, the P_rcv of the deck and of the waveforms differ by more than [format %g [expr {100 * [dict get $spec tol]}]] %"
         }
+        return
+    }
+
+    # Take the input impedance from the waveforms, or the matched source's power
+    if {[dict exists $spec zin]} {
+        lassign [::abers::zin::report $options $spec $dirs $figures] text failed
+        puts -nonewline $text
+        if {$failed} {
+            ::abers::fail "zin: a point gave no impedance, or its power missed the deck's P_rcv by more than [format %g [expr {100 * [dict get $spec tol]}]] %"
+        }
+        return
+    }
+    if {[dict exists $spec lmatch]} {
+        puts -nonewline [::abers::zin::lmatch_report $options $spec $dirs $figures]
         return
     }
 
