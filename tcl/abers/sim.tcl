@@ -116,6 +116,16 @@ namespace eval ::abers::sim {
             about "VDC of the Verilog-A load-line model against this deck at 953 MHz into 20 kOhm and 2 GHz into 5 kOhm, within 5 %"
             wall_s 3600
         }
+        pnp {
+            deck stress.sp
+            pnp {
+                stress.sp {max_pair_v max_fwd_v pair_953m_v pair_2g_v}
+                selflimit.sp {vdc_5dbm_v vdc_10dbm_v vdc_rise_v}
+                pce2g.sp {pce_peak_pct}
+            }
+            about "the stress, selflimit and pce2g decks with one pnpMPA on each PMOS p+ region, substrate current beside the forward bias (a study bench)"
+            wall_s 3600
+        }
         prcv_probe {
             deck prcv_probe.sp
             probe {
@@ -584,6 +594,12 @@ proc ::abers::sim::rect {args} {
     set options [options $args]
     set cell [dict get $options cell]
     set spec [bench [dict get $options bench] [dict get $options config]]
+
+    # Hand the substrate PNP overlay to its own runner
+    if {[dict exists $spec pnp]} {
+        ::abers::pnp::bench $options $spec
+        return
+    }
     set corners [dict get $options corners]
     set kinds [dict get $options kinds]
     set wall [expr {[dict exists $spec wall_s] ? [dict get $spec wall_s] : $::abers::spice::wall_s}]
