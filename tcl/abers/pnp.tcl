@@ -265,14 +265,16 @@ proc ::abers::pnp::model_lines {corner overlay {scale 1.0}} {
 
 # Read a run of an overlaid deck
 # Returns a dict: figures (the deck's own), points (index curve dbm vdc isub
-# of each point's last window) and stresses (index pair fwd isub over the
-# stress period). Every meas line must parse, and every point and stress line
-# needs a substrate current measured before it.
+# of each point's last window), stresses (index pair fwd isub over the
+# stress period) and measures (every substrate current, in order). Every
+# meas line must parse, and every point and stress line needs a substrate
+# current measured before it.
 proc ::abers::pnp::parse {text expected source} {
     set re $::abers::units::number_re
     set kept {}
     set points {}
     set stresses {}
+    set measures {}
     set last ""
     set since ""
     set n 0
@@ -284,6 +286,13 @@ proc ::abers::pnp::parse {text expected source} {
             }
             set last [expr {double($value)}]
             set since $last
+            lappend measures $last
+            continue
+        }
+
+        # Drop the line of ngspice's resource summary that reads like a figure
+        # ngspice prints the summary on stdout once a deck holds a .meas.
+        if {[regexp {^Stack = [0-9]+ bytes\.$} $line]} {
             continue
         }
         lappend kept $line
@@ -316,7 +325,7 @@ proc ::abers::pnp::parse {text expected source} {
         }
     }
     set figures [::abers::spice::figures [join $kept \n] $expected $source]
-    return [dict create figures $figures points $points stresses $stresses]
+    return [dict create figures $figures points $points stresses $stresses measures $measures]
 }
 
 # Read the loads of a deck's curves
