@@ -14,6 +14,8 @@ XDUT rfp rfn vdd vmid 0 rect
 * pce_dump writes each window over the one before, so wave_curveN holds the
 * last window of the last point of curve N. For a bisection that is its last
 * step, and the figures below are that point's, not the nearest one's.
+* The targets of -5 dBm are in parentheses, because compose reads 0.6 -5 as
+* 0.6 - 5.
 .control
 setplot const
 set pce_dump
@@ -24,7 +26,7 @@ compose plan_window values 150 30 30 13 13
 compose plan_cap values 4000 600 600 600 600
 compose plan_tol values 0.005 0.005 0.005 0.005 0.005
 compose plan_bis_kind values 2 1 0 0 1
-compose plan_bis_target values 0.6 -5 0 0 -5
+compose plan_bis_target values 0.6 (-5) 0 0 (-5)
 compose plan_bis_tol values 0.01 0.05 0 0 0.05
 compose plan_bis_start values 0.30 0.36 0 0 0.30
 compose plan_bis_ratio values 1.005 1.08 0 0 1.08
