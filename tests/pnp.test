@@ -41,7 +41,7 @@ proc ngspice_run {name deck} {
     spit [file join $dir deck.sp] $deck
     set here [pwd]
     cd $dir
-    set failed [catch {exec -ignorestderr env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 timeout 60 ngspice -b deck.sp 2>/dev/null} out]
+    set failed [catch {exec -ignorestderr env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 timeout 60 ngspice -b deck.sp 2>stderr.log} out]
     cd $here
     if {$failed} {
         return -code error "ngspice in $dir: $out"
@@ -276,6 +276,24 @@ test pnp-parse-empty {an empty log gives no point and misses its figures} -body 
     abers::pnp::parse "" {max_fwd_v} run
 } -returnCodes error -result {run: figure max_fwd_v missing}
 
+test pnp-parse-plain {a run without the overlay reads its points with no substrate current} -body {
+    set text [join [lsearch -all -inline -not [split $run_text \n] pnp_isub*] \n]
+    set read [abers::pnp::parse $text {max_fwd_v} run 0]
+    list [llength [dict get $read points]] [lindex [dict get $read stresses] 1]
+} -result {2 {index 1 pair 0.876361 fwd 0.812442 isub {}}}
+
+test pnp-parse-plain-measured {a substrate current in a run without the overlay is refused} -body {
+    abers::pnp::parse $run_text {} run 0
+} -returnCodes error -result {run line 2: a substrate current in a run without the overlay}
+
+test pnp-finish {a deck quits after its own control blocks} -body {
+    abers::pnp::finish "* deck\n.control\ntran 1n 2n\n.endc\n.end\n" deck
+} -result "* deck\n.control\ntran 1n 2n\n.endc\n.control\nquit\n.endc\n.end\n"
+
+test pnp-finish-no-end {a deck without .end is refused} -body {
+    abers::pnp::finish "* deck\n.control\n.endc\n" deck
+} -returnCodes error -result {deck does not end with .end}
+
 test pnp-loads {the loads of each curve of the stress deck} -body {
     abers::pnp::loads [slurp [root benches stress.sp]] stress.sp
 } -result {10000.0 2000.0}
@@ -302,7 +320,7 @@ proc gummel_deck {overlay scale} {
     set result [abers::pnp::overlay $cell cell cell.spice]
     return [join [list "* pnp.test: one pnpMPA at V_EB = 0.6 V" ".lib cornerMOSlv.lib mos_tt" \
         [abers::pnp::model_lines tt $overlay $scale] [dict get $result text] \
-        "VE e 0 0.6" "XDUT e 0 0 cell" ".control" "tran 1e-11 1e-9" ".endc" ".end"] \n]
+        ".param veb=0.6" "VE e 0 {veb}" "XDUT e 0 0 cell" ".control" "alterparam veb = 0.6" "reset" "tran 1e-11 1e-9" ".endc" ".end"] \n]
 }
 
 # Collector current of pnpMPA by hand: Gummel-Poon in forward, V_CB = 0
@@ -320,15 +338,16 @@ proc gummel {facts area veb} {
 set kit_out ""
 set pmos_out ""
 test pnp-gummel-kit {the deck's substrate current within 2 % of the hand figure} -body {
-    set ::kit_out [ngspice_run gummel_kit [gummel_deck kit 1.0]]
+    set ::kit_out [ngspice_run gummel_kit [abers::pnp::finish [gummel_deck kit 1.0] gummel]]
     set isub [lindex [dict get [abers::pnp::parse $::kit_out {} gummel_kit] measures] end]
     set hand [gummel $facts 8.0 0.6]
-    list [within 0.02 $hand $isub] [format %.3g $hand]
-} -result {1 1.11e-08}
+    set error [abers::spice::errors [slurp [file join $tmp gummel_kit stderr.log]]]
+    list [within 0.02 $hand $isub] [format %.3g $hand] $error
+} -result {1 1.11e-08 {}}
 
 test pnp-gummel-pmos {the pmos overlay scales the substrate current by its own factor} -body {
     set scale [abers::pnp::scale $facts 8.0 10.0 1.0]
-    set ::pmos_out [ngspice_run gummel_pmos [gummel_deck pmos $scale]]
+    set ::pmos_out [ngspice_run gummel_pmos [abers::pnp::finish [gummel_deck pmos $scale] gummel]]
     set kit [lindex [dict get [abers::pnp::parse $::kit_out {} gummel_kit] measures] end]
     set pmos [lindex [dict get [abers::pnp::parse $::pmos_out {} gummel_pmos] measures] end]
     within 0.005 [expr {$kit * $scale}] $pmos

@@ -263,13 +263,23 @@ proc ::abers::pnp::model_lines {corner overlay {scale 1.0}} {
     return [join $lines \n]
 }
 
-# Read a run of an overlaid deck
+# End a deck before the run that batch mode adds after its control blocks
+# That run is no transient, so the substrate measure would fail in it with an
+# error line; a last control block quits first.
+proc ::abers::pnp::finish {text source} {
+    if {![regsub {\n\.end\s*$} $text "\n.control\nquit\n.endc\n.end\n" text]} {
+        ::abers::fail "$source does not end with .end"
+    }
+    return $text
+}
+
+# Read a run of a deck, with the overlay or without
 # Returns a dict: figures (the deck's own), points (index curve dbm vdc isub
 # of each point's last window), stresses (index pair fwd isub over the
 # stress period) and measures (every substrate current, in order). Every
-# meas line must parse, and every point and stress line needs a substrate
-# current measured before it.
-proc ::abers::pnp::parse {text expected source} {
+# meas line must parse. With measured 1 every point and stress line needs a
+# substrate current measured before it; with measured 0 none may be printed.
+proc ::abers::pnp::parse {text expected source {measured 1}} {
     set re $::abers::units::number_re
     set kept {}
     set points {}
@@ -281,6 +291,9 @@ proc ::abers::pnp::parse {text expected source} {
     foreach line [split $text \n] {
         incr n
         if {[regexp {^\s*pnp_isub\s*=(.*)$} $line -> rest]} {
+            if {!$measured} {
+                ::abers::fail "$source line $n: a substrate current in a run without the overlay"
+            }
             if {![regexp {^\s*(\S+)\s+from=\s*\S+\s+to=\s*\S+\s*$} $rest -> value] || ![regexp $re $value]} {
                 ::abers::fail "$source line $n: substrate current does not parse: '[string trim $line]'"
             }
@@ -297,7 +310,7 @@ proc ::abers::pnp::parse {text expected source} {
         }
         lappend kept $line
         if {[regexp {^point\s+(\d+)\s+curve\s+(\d+)\s} $line -> index curve]} {
-            if {$last eq ""} {
+            if {$measured && $last eq ""} {
                 ::abers::fail "$source line $n: point $index has no substrate current before it"
             }
             set point [dict create index $index curve $curve isub $last]
@@ -312,7 +325,7 @@ proc ::abers::pnp::parse {text expected source} {
             continue
         }
         if {[regexp {^stress\s+(\d+)\s+pair\s+(\S+)\s+at\s.*\sfwd\s+(\S+)\s+at\s} $line -> index pair fwd]} {
-            if {$since eq ""} {
+            if {$measured && $since eq ""} {
                 ::abers::fail "$source line $n: stress point $index has no substrate current of its own period"
             }
             foreach value [list $pair $fwd] {
@@ -402,6 +415,7 @@ proc ::abers::pnp::bench {options spec} {
                 ::abers::fail "deck of $deck has no line '$marker'"
             }
             set text [string map [list $marker "[model_lines $corner $overlay $scale]\n$marker"] $text]
+            set text [finish $text "deck of $deck"]
             ::abers::spit [file join $dir [file tail $merged]] [dict get $result text]\n
         }
         ::abers::spit [file join $dir deck.sp] $text
@@ -417,7 +431,8 @@ proc ::abers::pnp::bench {options spec} {
         set reason [dict get $outcome $dir]
         if {$reason eq ""} {
             set log [file join $dir stdout.log]
-            set reason [catch {parse [::abers::slurp $log] [dict get $decks $deck] [file tail $dir]/stdout.log} read]
+            set reason [catch {parse [::abers::slurp $log] [dict get $decks $deck] [file tail $dir]/stdout.log \
+                [expr {$overlay ne "plain"}]} read]
             if {!$reason} {
                 dict set reads $run $read
                 continue
