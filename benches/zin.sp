@@ -11,6 +11,8 @@ XDUT rfp rfn vdd vmid 0 rect
 * 2: 953 MHz into 10 kOhm at va 0.582 V, pce953's third grid point, near the peak
 * 3: 2 GHz into 2 kOhm at va 0.859 V, pce2g's third grid point, near the peak
 * 4: a bisection to -5 dBm at 2 GHz into 2 kOhm, a study point that no row has
+* Curve 4 may take 3,000 periods a point, because its first point falls from
+* the peak's VDC of about 3.9 V and did not settle in 600 at tt.
 * pce_dump writes each window over the one before, so wave_curveN holds the
 * last window of the last point of curve N. For a bisection that is its last
 * step, and the figures below are that point's, not the nearest one's.
@@ -23,12 +25,12 @@ compose plan_freq values 953e6 953e6 953e6 2e9 2e9
 compose plan_r_load values 50e3 10e3 10e3 2e3 2e3
 compose plan_step_div values 100 150 150 100 100
 compose plan_window values 150 30 30 13 13
-compose plan_cap values 4000 600 600 600 600
+compose plan_cap values 4000 600 600 600 3000
 compose plan_tol values 0.005 0.005 0.005 0.005 0.005
 compose plan_bis_kind values 2 1 0 0 1
 compose plan_bis_target values 0.6 (-5) 0 0 (-5)
 compose plan_bis_tol values 0.01 0.05 0 0 0.05
-compose plan_bis_start values 0.30 0.36 0 0 0.30
+compose plan_bis_start values 0.30 0.36 0 0 0.45
 compose plan_bis_ratio values 1.005 1.08 0 0 1.08
 compose plan_bis_tries values 6 6 0 0 14
 compose plan_bis_n values 4 5 0 0 5
