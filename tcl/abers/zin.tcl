@@ -69,8 +69,10 @@ proc ::abers::zin::run {dir spec figures} {
     set data [last_points [::abers::slurp [file join $dir stdout.log]] $source]
     set tol [dict get $spec tol]
     set found [dict create]
-    set curve 0
     dict for {name point} [dict get $spec zin] {
+        if {![regexp {^wave_curve([0-9]+)$} [dict get $point file] -> curve]} {
+            ::abers::fail "zin: point $name reads [dict get $point file], which is no wave_curveN"
+        }
         if {![dict exists $data last $curve]} {
             ::abers::fail "$source: curve $curve ($name) has no point"
         }
@@ -96,7 +98,6 @@ proc ::abers::zin::run {dir spec figures} {
             }
         }
         dict set found $name $entry
-        incr curve
     }
     return $found
 }
