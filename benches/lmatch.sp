@@ -92,6 +92,9 @@ RL_sb vdd_sb 0 {r_load}
 * sens50k's aimed search for VDC = 0.6 V, from amplitudes near the hand
 * figure P_av = P_rcv / share at tt. The match nodes join the carried state
 * and start from 0 V.
+* A point may take 6,000 periods, because at ss the first point of Q 10 fell
+* from the hand estimate of 0.68 V towards 0.33 V and had not settled after
+* 3,900. The estimate of 6 V per volt starts below VDC at tt.
 .control
 setplot const
 set state_top = ( vdd vmid ap an bp bn dp dn gp gn )
@@ -102,7 +105,7 @@ compose plan_freq values 953e6 953e6
 compose plan_r_load values 50e3 50e3
 compose plan_step_div values 100 100
 compose plan_window values 150 150
-compose plan_cap values 4000 4000
+compose plan_cap values 6000 6000
 compose plan_tol values 0.005 0.005
 compose plan_lane values 0 1
 compose plan_bis_kind values 2 2
@@ -118,7 +121,7 @@ compose plan_grid_n values 0 0
 compose plan_grid_lo values 0 0
 compose plan_grid_hi values 0 0
 let plan_cycles = 0*plan_freq
-let plan_vdc_per_va = 7.5
+let plan_vdc_per_va = 6
 .endc
 
 * Drive, load and settled points
