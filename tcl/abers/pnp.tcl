@@ -352,7 +352,6 @@ proc ::abers::pnp::loads {text source} {
 # Run abers sim rect -bench pnp
 proc ::abers::pnp::bench {options spec} {
     variable overlays
-    set fmt ::abers::units::fmt
     set cell [dict get $options cell]
     set corners [dict get $options corners]
     if {[dict get $options kinds] ne "ext"} {
