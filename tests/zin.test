@@ -351,4 +351,24 @@ test zin-row-prcv-garbled {a zin.txt without the figure is refused} -body {
     list $failed $msg
 } -match glob -result {1 {*figure prcv_0v6_953m_50k_dbm does not parse*}}
 
+# 83.306 uW over 27.426 uW (-15.6184 dBm) is 3.0375, 4.8252 dB; 46.24 uW is 2.269 dB
+test zin-lmatch-report {the loss of each Q against the zin run's P_rcv, by hand} -body {
+    set saved [array get env ABERS_BUILD]
+    set env(ABERS_BUILD) [file join $tmp build]
+    spit [file join $tmp build runs rect-zin-ext-tt-0-abcd zin.txt] "prcv_0v6_953m_50k_dbm = -15.6184\n"
+    set dir [file join $tmp build runs rect-lmatch-ext-tt-0-abcd]
+    file mkdir $dir
+    set got [dict create pav_q10_uw 83.306 va_q10_v 0.0913 vdc_q10_v 0.6005 pav_q30_uw 46.24 va_q30_v 0.068 vdc_q30_v 0.5999]
+    set options [dict create corners tt netlist ext bias ldcf cell rect]
+    set spec [abers::sim::bench lmatch [root signoff rect.toml]]
+    set text [abers::zin::lmatch_report $options $spec [dict create {ext tt lmatch.sp} $dir] [dict create {ext tt lmatch.sp} $got]]
+    dict unset got vdc_q30_v
+    set failed [catch {abers::zin::lmatch_report $options $spec [dict create {ext tt lmatch.sp} $dir] [dict create {ext tt lmatch.sp} $got]} msg]
+    unset env(ABERS_BUILD)
+    array set env $saved
+    list [regexp -all -line {^ext\s+tt\s+10\s+0.0913\s+83.306\s+27.426\s+4.83\s+0.6005\s+rect-zin-ext-tt-0-abcd$} $text] \
+        [regexp -all -line {^ext\s+tt\s+30\s+0.0680\s+46.240\s+27.426\s+2.27\s} $text] \
+        [dict get [abers::spice::figures [slurp [file join $dir lmatch.txt]] {}] loss_q10_db] $failed $msg
+} -result {1 1 4.8252 1 {lmatch: rect-lmatch-ext-tt-0-abcd has no figure vdc_q30_v above 0}}
+
 cleanupTests
