@@ -10,7 +10,7 @@ namespace import ::abers::testkit::*
 set tmp [scratch sim]
 set kit PDK=ihp-sg13g2
 set leak [abers::sim::bench leak]
-set built "leak, latch, pce953, pce2g, sens50k, stress, selflimit, sbgain, settle50k, timestep, cold, pce, vacheck, prcv_probe"
+set built "leak, latch, pce953, pce2g, sens50k, stress, selflimit, sbgain, settle50k, timestep, cold, pce, vacheck, pnp, prcv_probe, zin, lmatch"
 
 # Return {code stderr} of a failing run; stdout must be empty
 proc refused {r} {
