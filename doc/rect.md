@@ -599,19 +599,53 @@ The forward bias grows with P_rcv as follows (tt):
 LDCF puts each PMOS well on its cell's LO, so the source junction of every
 PMOS is forward biased by the stage voltage, VDC/6, and its drain junction by
 the upper swing of X or Y above LO. Above about 0 dBm the largest of them
-sits at 0.55 V or more, at 0.73 to 0.81 V near +2.7 dBm and at 0.93 V at
-+10 dBm. The kit's PSP models hold each junction as a diode from source or
-drain to the device's bulk terminal, the well, but the holes
-injected there reach the p-substrate (VSS) and the isolated p-wells of the
-NMOS through vertical and lateral PNPs that no model here holds. Their
-current leaves through other nodes than the models assume, so every figure
-taken where `max_fwd_v` exceeds about 0.5 V is a figure of the models, not a
-prediction of silicon. That covers the peak PCE (about +2 dBm), the whole
-stress sweep and the self-limit. VDC at -5 dBm and the 50 kOhm sensitivity
-point lie lower in drive; the stress sweep does not reach down to them, so
-their forward bias is not measured here. No bench here measures the PNP
-current, and the extracted netlist has no device for the well and nBuLay
-junctions.
+sits at 0.55 V or more, and at 0.93 V at +10 dBm. The kit's PSP models hold
+each junction as a diode from source or drain to the well, but the holes
+injected there also reach the p-substrate (VSS) through the vertical PNP of
+each p+ region in its n-well over the substrate, which the kit models as
+`pnpMPA`. The extracted netlist holds no such device, and no device for the
+well and nBuLay junctions.
+
+`abers sim rect -bench pnp -netlist ext` overlays one `pnpMPA` on each PMOS
+p+ region of the merged extracted netlist (`tcl/abers/pnp.tcl`: emitter on
+the p+ node, base on the well, collector on the substrate node, area AD or AS
+times m, its junction capacitances set to zero because the PSP model already
+holds them), 24 devices of 295.7 um2 in all, and runs the `stress`,
+`selflimit` and `pce2g` decks on it. The kit's two models of this junction
+disagree: the emitter current of `pnpMPA` is 9.6 (tt), 11 (ss) and 8.7 (ff)
+times the ideal junction current of `sg13_lv_pmos` over the same area and
+perimeter, so the bench runs the overlay twice, with the kit's `pnpMPA`
+(`kit`) and with its saturation current scaled down to the PMOS model's
+(`pmos`). Both count the junction's forward current on top of the PSP
+diode's, as the review that asked for the bench did. Substrate current over
+the stress period, extracted (run `abers sim rect -bench pnp -corners
+"tt ss ff" -netlist ext` on a clean clone of commit ac567fb, run folders
+`rect-pnp_*-ext-*-0-ac567fb`):
+
+| point (tt) | P_rcv, kit | I_sub, kit | forward bias, kit | load current, kit | I_sub, pmos |
+|---|---|---|---|---|---|
+| 953 MHz, 10 kOhm | +0.79 dBm | 16.7 nA | 0.586 V | 298 uA | 1.77 nA |
+| 953 MHz, 10 kOhm | +5.66 dBm | 136 uA | 0.833 V | 435 uA | 22.4 uA (+5.35 dBm) |
+| 953 MHz, 10 kOhm | +10.05 dBm | 1.012 mA | 0.895 V | 460 uA | 397 uA (+9.98 dBm) |
+| 2 GHz, 2 kOhm | +15.43 dBm | 1.919 mA | 0.936 V | 2.15 mA | 785 uA (+15.32 dBm) |
+
+At +10 dBm the kit's model draws 1.01 mA into the substrate at tt, 0.94 mA at
+ss and 1.02 mA at ff, about twice the load current. The figures of the rows
+move as follows (plain, kit, pmos):
+
+| corner | `stress` (V) | `self_limit` (V) | VDC at +10 dBm (V) | 2 GHz peak PCE (%) |
+|---|---|---|---|---|
+| tt | 1.232, 1.224, 1.229 | 0.5765, 0.3429, 0.5051 | 4.933, 4.602, 4.844 | 64.50, 62.17, 64.15 |
+| ss | 1.302, 1.297, 1.300 | 0.4746, 0.2969, 0.4109 | 4.946, 4.607, 4.854 | 61.05, 58.84, 60.04 |
+| ff | 1.181, 1.169, 1.177 | 0.7914, 0.5131, 0.7356 | 4.928, 4.613, 4.842 | 65.64, 65.48, 65.63 |
+
+The substrate current lowers the stress a little and pulls the self-limit
+under its 0.35 V at tt and ss with the kit's model, at the cost of about 2
+points of peak PCE at 2 GHz. A milliampere of hole current into the substrate
+under the stage column needs substrate ties beside it, which the stage cell
+does not have yet (`signoff/pending`). Every figure taken where `max_fwd_v`
+exceeds about 0.5 V, the peak PCE, the stress sweep and the self-limit,
+depends on which model of the junction holds.
 
 ### Self-limit
 
@@ -894,5 +928,6 @@ discharge grows by a few nanoamperes, and the three lower placements stay on
 - Wire resistance is not extracted ("c" extraction). The RF spines are
   174 um of Metal5, 4 um wide, about 44 squares each.
 - The junctions of the wells and of nBuLay to the substrate have no device in
-  the extracted netlist, and the parasitic bipolar paths of the forward-biased
-  LDCF junctions are in no model here.
+  the extracted netlist, and the parasitic PNP of the forward-biased LDCF
+  junctions is studied only by the overlay of `-bench pnp`, never in the
+  netlist that signoff judges.
