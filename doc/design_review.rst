@@ -544,3 +544,45 @@ signoff/por.toml`` on the extracted netlist or of a fault copy.
      - The command fault ``por_no_pulldown_trip`` runs the trip bench on the
        extracted netlist of the copy (``make por-trip-ext``), which exits 1.
      - ``por:faults:por_no_pulldown`` in ``signoff/pending`` (tool row).
+
+Sixth part: the rectifier at its real ports
+-------------------------------------------
+
+A review on the extracted netlists found two effects that the ideal sources
+and the MOS models of the benches leave out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - H1
+     - P_rcv assumes a lossless match, but the input at the sensitivity
+       point is a load of high Q (the review found 5.3 kOhm and 463 fF), so
+       the power that a tag's source must offer is not stated.
+     - medium
+     - R_p and C_p at each row point from the fundamental of the written
+       waveforms, and a study bench of a 50 Ohm source with an L-match of
+       inductor Q 10 and 30 that bisects the available power for 0.6 V into
+       50 kOhm. It is no row of the specification.
+     - ``abers sim rect -bench zin`` and ``-bench lmatch`` (``zin.test``;
+       ``doc/rect.md``, Input impedance and matching loss): 5129 Ohm and
+       624 fF at the sensitivity point (tt); 2.27 to 5.24 dB of matching
+       loss.
+   * - H2
+     - Each PMOS p+ region in its n-well is a vertical PNP to the substrate,
+       which no netlist holds; with the kit's ``pnpMPA`` overlaid the review
+       measured 1.04 mA into the substrate at +10.4 dBm.
+     - high
+     - A study bench overlays one ``pnpMPA`` per p+ region, with both of the
+       kit's models of the junction, beside the plain decks. Open: the
+       substrate ties beside the stage column, with DRC, LVS and the PCE
+       rows run again.
+     - ``abers sim rect -bench pnp`` (``pnp.test``; ``doc/rect.md``, Where
+       the models stop): 1.01 mA at +10.05 dBm (tt, kit's model), 0.40 mA
+       with the PMOS model's junction; ``brief:layout:substrate_ties`` in
+       ``signoff/pending``.

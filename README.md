@@ -165,6 +165,9 @@ each curve into `build/runs/rect-pce-study-1-<commit>/`.
 | `bin/abers views rect -lefcheck REPORT` | the LEF's SIZE against the area that signoff reports in `report.json` |
 | `bin/abers views rect -datasheet` | `doc/datasheet-rect.md` from the last full `signoff run` (`build/signoff/rect/`) and the run folders of `build/runs`; `-out FILE -img DIR`, `-commit C` for the runs of another commit, `-study FOLDER` for a study of another commit, `-noplot` |
 | `bin/abers sim rect -bench vacheck` | the transistor-level deck at 953 MHz into 20 kOhm and 2 GHz into 5 kOhm, then the load-line model at the same P_rcv and load, within 5 %; `-bias sb` for `rect_sb` |
+| `bin/abers sim rect -bench zin` | the differential input as R_p parallel C_p at the row points (sensitivity, -5 dBm, near the peak, at 953 MHz and 2 GHz), from the fundamental of the written waveforms, with R_p's power against the deck's P_rcv within 2 % (a study bench) |
+| `bin/abers sim rect -bench lmatch` | a 50 Ohm source through an ideal balun and an L-match of inductor Q 10 and 30, designed at tt's sensitivity point: the available power for VDC = 0.6 V into 50 kOhm and the matching loss against the zin run's P_rcv (a study bench) |
+| `bin/abers sim rect -bench pnp` | the kit's `pnpMPA` overlaid on each PMOS p+ region of the extracted netlist, with the kit's model and one scaled to the PMOS model's junction: the substrate current at every stress point and the stress, self-limit and 2 GHz peak figures beside the plain ones (extracted only, a study bench) |
 | `bin/abers extract rect` | `signoff extract` of the layout, then the fingers merged into `build/merged/rect.spice`, the netlist that signoff judges; `-bias sb` for `rect_sb` |
 | `bin/abers signoff rect` | `signoff run signoff/rect.toml`, its output and exit code passed through untouched; `-config FILE` for another configuration |
 | `bin/abers signoff por` | `signoff run signoff/por.toml`, passed through the same way |

@@ -507,6 +507,66 @@ points are in `results.csv` and the plots, and their best points lie at
 50 kOhm, VDC levels off at 5.0 to 5.2 V at the top of the grid, where PCE
 falls to 19 % and under (1.3 % at 2 GHz into 50 kOhm).
 
+### Input impedance and matching loss
+
+P_rcv is the power that the block takes in, so every row assumes a lossless
+match. `abers sim rect -bench zin` drives the row points with the waveforms
+written (as `prcv_probe` does) and takes the differential admittance at the
+fundamental of the last window, Y = I_in / (V(RFP) - V(RFN)), as R_p
+parallel C_p (`tcl/abers/zin.tcl`). The power that R_p takes equals the
+deck's P_rcv within 2 % at every point, or the point fails. Extracted:
+
+| corner | point | P_rcv (dBm) | R_p (Ohm) | C_p (fF) | Q |
+|---|---|---|---|---|---|
+| tt | 953 MHz, 50 kOhm, VDC 0.6 V (sensitivity) | -15.618 | 5129.4 | 623.8 | 19.16 |
+| tt | 953 MHz, 10 kOhm, -5 dBm | -5.030 | 790.5 | 665.1 | 3.15 |
+| tt | 953 MHz, 10 kOhm, near the peak (va 0.582 V) | 2.196 | 408.6 | 892.7 | 2.18 |
+| tt | 2 GHz, 2 kOhm, near the peak (va 0.859 V) | 10.649 | 127.1 | 1111.9 | 1.78 |
+| tt | 2 GHz, 2 kOhm, -5 dBm (a study point) | -5.070 | 755.8 | 635.7 | 6.04 |
+| ss | 953 MHz, 50 kOhm, VDC 0.6 V (sensitivity) | -14.972 | 5651.3 | 632.8 | 21.41 |
+| ss | 953 MHz, 10 kOhm, -5 dBm | -4.929 | 883.5 | 664.0 | 3.51 |
+| ss | 953 MHz, 10 kOhm, near the peak (va 0.582 V) | 2.518 | 379.3 | 874.0 | 1.99 |
+| ss | 2 GHz, 2 kOhm, near the peak (va 0.859 V) | 11.149 | 113.3 | 1133.1 | 1.61 |
+| ss | 2 GHz, 2 kOhm, -5 dBm (a study point) | -4.979 | 863.2 | 642.0 | 6.96 |
+| ff | 953 MHz, 50 kOhm, VDC 0.6 V (sensitivity) | -16.301 | 4693.5 | 613.0 | 17.23 |
+| ff | 953 MHz, 10 kOhm, -5 dBm | -5.035 | 711.8 | 670.4 | 2.86 |
+| ff | 953 MHz, 10 kOhm, near the peak (va 0.582 V) | 1.559 | 473.1 | 894.2 | 2.53 |
+| ff | 2 GHz, 2 kOhm, near the peak (va 0.859 V) | 10.109 | 143.9 | 1098.0 | 1.99 |
+| ff | 2 GHz, 2 kOhm, -5 dBm (a study point) | -4.934 | 640.2 | 629.9 | 5.07 |
+
+These are `abers sim rect -bench zin -corners "tt ss ff" -netlist ext` on a
+clean clone of commit c4ce3b9 (runs `rect-zin-ext-{tt,ss,ff}-0-c4ce3b9`). The
+peak points use one amplitude at every corner, the third grid point of
+`pce953` and of `pce2g`, and the -5 dBm points the last bisection step. No
+row deck has a point at 2 GHz and -5 dBm, so that one is a study point. The
+review that asked for the bench found 5.3 kOhm and 463 fF at the sensitivity
+point and 457 Ohm and 692 fF at the 953 MHz peak; the C_p here is larger.
+
+The input is a high-Q load at the sensitivity point, where a tag needs the
+match most. `abers sim rect -bench lmatch` feeds the block from a 50 Ohm
+source through an ideal balun and an L-match (a series inductor and a
+capacitor across the source) designed from R_p and C_p of the sensitivity
+point at tt, with the inductor's loss as a series resistance of omega L / Q,
+and bisects the source's available power P_av for VDC = 0.6 V into 50 kOhm.
+It is a study bench with ideal sources, transformers and capacitors, and the
+inductor is a gyrator because `pce.inc` carries node voltages from window to
+window but no inductor current. The match stays that of tt at ss and ff.
+
+| corner | P_rcv of the row | P_av, Q 10 | loss | P_av, Q 30 | loss |
+|---|---|---|---|---|---|
+| tt | 27.43 uW | 83.31 uW | 4.83 dB | 46.24 uW | 2.27 dB |
+| ss | 31.83 uW | 106.42 uW | 5.24 dB | 57.38 uW | 2.56 dB |
+| ff | 23.44 uW | 65.89 uW | 4.49 dB | 37.85 uW | 2.08 dB |
+
+Runs `rect-lmatch-ext-tt-0-766880c`, `rect-lmatch-ext-ss-0-fc3e89d` and
+`rect-lmatch-ext-ff-0-766880c`, each against the P_rcv of the zin run of
+commit 4a60efa of its corner. The ff figures were printed from their run
+folder by a script outside the repository, because the command that held
+that run ended on the ss run, which was stopped. Judged at the source, the
+100 uW of the sensitivity row would be missed at ss with an inductor of Q 10
+(106 uW) and met at every corner with Q 30; the row judges the block at its
+port.
+
 ## Stress, self-limit and the LDCF gain
 
 Three more decks hold the last rows of the specification. They use the same

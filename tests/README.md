@@ -39,6 +39,7 @@ Some files alone: `tclsh tests/all.tcl -file por.test` (a glob, as tcltest's `-f
 | `views.test` | the views of `abers views` (`tcl/abers/views.tcl`): the LEF's pins with their direction and use, a pin written as an input, a pin and a macro missing, SIZE read and garbled, SIZE against the layout's box at 1 nm (met) and 2 nm, 2 um narrower and with width and height swapped (each refused), SIZE against signoff's area just inside and past its tolerance and 2 um narrower, a report that is no JSON, lacks the figure or holds no number, the LEF that Magic writes from the committed `layout/rect.mag` byte for byte against `views/rect.lef`; the load-line fit: interpolation by hand and outside a curve, a study of PCE 50 % at every point (every load of the table sqrt(P R / 2) by hand), PCE of 40 % and 60 % at 2 and 10 kOhm (the loads between by hand), the nearer of two roots both ways, no root, curves that share under two nodes, a missing load, garbled, short and empty `results.csv`; a hand table (written in the test) read back and with another header, a short line, a word, a zero VDC, an unknown load or source, a missing band, P_rcv or VDC falling, a lone load and nodes that share one load (each refused); the model compiled by OpenVAF and run in ngspice against the hand table's lines by hand at each corner and band, between nodes, clamped at both ends and past the lightest and heaviest load, a frequency between the bands refused, a file that OpenVAF refuses; the model check against hand deck figures equal, 4.99 % off both ways (met) and 5.01 % off both ways (MISS), a point on a table node or load and a model without a module; the committed models against the deck figures of `fixtures/vacheck/` (met), and the planted faults `faults/va_voc_rout_swapped.patch` and `faults/va_prcv_mw.patch` on a copy of `tcl/`, each of which must miss on the hand table and on the committed one; the listed misses of `signoff/pending` read, garbled and twice, and judged met, within half a point of their pinned error both ways, just past it both ways, unlisted, met while listed and listed for the other block; the command line's refusals and `-lefcheck` on the committed LEF | about 5 s |
 | `pnp.test` | the substrate PNP overlay (`tcl/abers/pnp.tcl`): a pnpMPA per p+ region of a hand netlist (`cases/pnp/`) by hand, with m, without m or perimeter, on the well's own node, and every refusal (no AD or AS, an area or m of 0, garbled fields, an hv PMOS, a PMOS outside the cell, no substrate port, the collector node in use, no PMOS, no `.ends`, the cell missing or twice, an empty or missing netlist); lines of the merged extracted `rect`; both junction models' figures as the kit gives them, the bipolar corners' bf, the pmos scale by hand, a library without pnpMPA, a garbled parameter, a missing kit file or corner; each stress point's substrate current in both orders, garbled, missing and unmeasured points, a figure left unprinted, ngspice's resource summary, an empty log, runs without the overlay; the deck's quit, the loads of the stress deck, the schematic and both netlists refused; with ngspice, the substrate current of one pnpMPA within 2 % of the Gummel figure by hand, the pmos overlay's scale, and a hand figure 3 % off that misses | < 1 s |
 | `xschem.test` | the xschem symbols (`tcl/abers/symbol.tcl`): `xschem/rect.sym` and `rect_sb.sym` written again byte for byte, the header line, pin boxes in the port order of a netlist and of a reversed one, a continued `.subckt` line, the includes of each block, a block calling a subcell without its file, kit devices left out, missing, bare, other-cell and garbled netlists (no ports, a bad port, a parameter, a port twice, no `.ends`, two definitions); `xschem/rect_tb.sch` netlisted headless (HOME in a scratch folder) and checked against `.subckt rect`, also in a copy elsewhere, with the planted fault `faults/rect_sym_pins_swapped.patch` (must fail), with the include taken out of a copy's symbol (xschem's empty `.subckt`, must fail), and with `rect_sb.sym` against `.subckt rect_sb`; xschem missing from PATH, silent or exiting 3; hand netlists: lower case, a swapped instance first or second of two, a net too many or too few, no instance, a `.subckt` of xschem's own, a missing include, another copy's cells, a lost symbol, a bare `.include`, missing files; one ngspice run of the netlist at va = 0.496339 V against the study's VDC, P_rcv and PCE within 2 % (just inside and past by hand) | about 8 s |
+| `zin.test` | the input impedance and the L-match (`tcl/abers/zin.tcl`): R_p, C_p and Q of written waveforms of 5.3 kOhm parallel 463 fF and 457 Ohm parallel 692 fF by hand, the power at the fundamental as V^2 / 2 R_p, harmonics and a DC in the current, a current of the wrong sign, an inductive phase, a window of 2.5 periods, the wrong frequency, a frequency of 0, a word, a short row, columns in another order, a missing file and a window with no voltage (each refused); the power of R_p against the deck's P_rcv 1.99 % off both ways (passes) and 2.01 % off both ways (fails); `zin.txt`, an unprinted point, a missing waveform, a garbled point line, a run cut short; the L-match's design (the series form at Q 1e6 by the textbook, the shunt form kept at Q 10, the series form at Q 30, refusals) and `benches/lmatch.sp` against it; with ngspice, R parallel C against its AC and each match's share of P_av within 0.5 %; the zin run that `lmatch` takes, a missing one, one without the figure, and the loss of each Q by hand | about 3 s |
 | `datasheet.test` | the datasheet generator (`tcl/abers/datasheet.tcl`) on the full sign-off run of commit 52a74ff (`fixtures/datasheet/`) and broken copies written by `cases/datasheet/make_cases.tcl` (held equal to it): worst, least and greatest under each kind of limit with unequal values in both orders and a tie, each limit just past, on it and inside, a figure against signoff's printed digits, the first line, ports, conditions, the rows per corner with their sources, the mismatch and 85 C rows, the area and wiring capacitance; a `values.csv` without a row, a corner or a sample, with a word for a number, six fields, another unit, a schematic figure, an unknown row or a figure twice, and missing `values.csv`, `table.md` and `report.json` (each refused); `table.md` one digit off in worst and least, at another corner, another status or limit, short of a row or garbled, and past the limit beside a healthy table (each refused); a garbled, unrun or unlike `report.json`; schematic runs missing, unfinished or failed, or finished without their figure (each not measured, with the deck's reason where it gives one) and garbled (refused); mismatch draws and a failed sample, the crossings, the model check (missing, garbled, absent), the LEF size and a garbled one, the whole and short study, a study of another commit named by `-study` (one missing and one of another block refused) and garbled ones, the plots with gnuplot, without (`-noplot`) and with gnuplot missing (fails); `rect_sb` from run folders, the commit of the tree, an unknown block, option or commit and a missing configuration | about 2 s |
 
 Most faults of `tests/faults/` are not run here. Each is a patch that signoff
