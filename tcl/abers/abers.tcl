@@ -116,7 +116,7 @@ proc ::abers::spit {path text} {
 }
 
 namespace eval ::abers {
-    foreach file {units.tcl corners.tcl limits.tcl pool.tcl spice.tcl size.tcl proof.tcl sim.tcl mc.tcl study.tcl stress.tcl tile.tcl signoff.tcl por.tcl trip.tcl lowrail.tcl iq.tcl porstress.tcl views.tcl symbol.tcl datasheet.tcl zin.tcl pnp.tcl} {
+    foreach file {units.tcl corners.tcl limits.tcl pool.tcl spice.tcl size.tcl proof.tcl sim.tcl mc.tcl study.tcl stress.tcl tile.tcl signoff.tcl por.tcl trip.tcl lowrail.tcl dip.tcl iq.tcl porstress.tcl views.tcl symbol.tcl datasheet.tcl zin.tcl pnp.tcl} {
         source [file join $here $file]
     }
     unset file

@@ -489,6 +489,13 @@ namespace eval ::abers::por {
             spec 1
             about "RSTN under the trip on DC sweeps up from 0 V and down from 3.0 V and on rises of 0 to 1.5 V in 1 s, 10 s and 60 s"
         }
+        dip {
+            deck dip.sp
+            post benches/dip_post.tcl
+            spec 1
+            prints {worst}
+            about "largest RSTN while the rail returns under 0.9 V after a 1 us fall from 3.0 V to 0.3 V or 0 V, then the shortest dip to 0.7 V that RSTN flags"
+        }
         floor {
             deck lowrail.sp
             post benches/lowrail_post.tcl

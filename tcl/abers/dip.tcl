@@ -1,0 +1,269 @@
+# dip.tcl: the POR rule on fast falls and dips of the rail
+
+namespace eval ::abers::dip {
+    # Fast falls of benches/dip.sp, each to a floor, held, and back
+    variable cases {f03h10m_r1m f03h10m_r10u f0h100u_r1m f0h100u_r10u f0h1m_r1m f0h1m_r10u}
+
+    # Holds of the response at 0.7 V: label and hold in us
+    variable holds {
+        2u 2 5u 5 10u 10 20u 20 50u 50 100u 100 200u 200 500u 500
+        1m 1000 2m 2000 5m 5000 10m 10000
+    }
+
+    # RSTN must stay under low_v until the returning rail reaches edge_v,
+    # the lower edge of the trip window
+    variable low_v 0.2
+    variable edge_v 0.9
+
+    # Rail before the event and at the floor
+    variable top_fraction 0.99
+    variable floor_tolerance_v 0.01
+
+    # Take the return's first sample up to 10 ns before the written time,
+    # because ngspice echoes the event times with six digits.
+    variable time_tolerance_s 1e-8
+}
+
+# Read the time, rail and RSTN of one wrdata file
+proc ::abers::dip::wave {path} {
+    set data [::abers::spice::wrdata $path]
+    set names [dict get $data names]
+    set source [dict get $data file]
+    foreach column {v(vdd) v(rstn)} {
+        if {$column ni $names} {
+            ::abers::fail "$source line 1: no column $column"
+        }
+    }
+    set rail_at [lsearch -exact $names v(vdd)]
+    set rstn_at [lsearch -exact $names v(rstn)]
+    set time {}
+    set rail {}
+    set rstn {}
+    foreach row [dict get $data rows] {
+        lappend time [lindex $row 0]
+        lappend rail [lindex $row $rail_at]
+        lappend rstn [lindex $row $rstn_at]
+    }
+    return [dict create file $source time $time rail $rail rstn $rstn]
+}
+
+# Read the events that the deck wrote: label -> {floor fall return stop}
+proc ::abers::dip::events {path} {
+    set source [::abers::relative $path]
+    if {![file isfile $path] || ![file readable $path]} {
+        ::abers::fail "no file $source"
+    }
+    set lines [split [string trimright [::abers::slurp $path] \n] \n]
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {$header ne {label floor_v fall_s return_s stop_s}} {
+        ::abers::fail "$source line 1: header is '[join $header]', not 'label floor_v fall_s return_s stop_s'"
+    }
+
+    # Check each line
+    set events [dict create]
+    set n 1
+    foreach line [lrange $lines 1 end] {
+        incr n
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 5} {
+            ::abers::fail "$source line $n: [llength $fields] fields, not 5"
+        }
+        set numbers [lassign $fields label]
+        foreach value $numbers {
+            if {![regexp $::abers::units::number_re $value]} {
+                ::abers::fail "$source line $n: '$value' is not a number"
+            }
+        }
+        if {[dict exists $events $label]} {
+            ::abers::fail "$source line $n: case $label is written twice"
+        }
+        lassign [lmap value $numbers {expr {double($value)}}] floor fall return stop
+        if {$return <= $fall} {
+            ::abers::fail "$source line $n: the return at $return s does not follow the fall at $fall s"
+        }
+        if {$stop <= $return} {
+            ::abers::fail "$source line $n: the end of the run at $stop s does not follow the return at $return s"
+        }
+        dict set events $label [list $floor $fall $return $stop]
+    }
+    return $events
+}
+
+# Give the largest RSTN over the return of one waveform, until the rail is back at edge_v
+# The return opens at the end of the hold, and the first sample at or over
+# edge_v closes it unread. A waveform that does not reach the top before the
+# fall, stands off its floor at the return, or is cut short before it is
+# back at edge_v, then at the top and then at the end of the run is an
+# error; ngspice writes what it has when a run stops early. Returns a dict of
+# the largest RSTN, the rail under it and the time the rail is back at edge_v.
+proc ::abers::dip::window {wave event top} {
+    variable edge_v
+    variable top_fraction
+    variable floor_tolerance_v
+    variable time_tolerance_s
+    lassign $event floor fall return stop
+    set source [dict get $wave file]
+    set time [dict get $wave time]
+    set rail [dict get $wave rail]
+    set rstn [dict get $wave rstn]
+    set count [llength $time]
+    set high_v [expr {$top_fraction * $top}]
+    set percent [expr {100.0 * $top_fraction}]
+
+    # Check the rail before the fall
+    set highest ""
+    for {set k 0} {$k < $count && [lindex $time $k] < $fall} {incr k} {
+        if {$highest eq "" || [lindex $rail $k] > $highest} {
+            set highest [lindex $rail $k]
+        }
+    }
+    if {$highest eq ""} {
+        ::abers::fail "$source: no sample before the fall at $fall s"
+    }
+    if {$highest < $high_v} {
+        ::abers::fail [format "%s: the rail reaches %.6g V before the fall at %g s, under %g %% of %g V" \
+            $source $highest $fall $percent $top]
+    }
+
+    # Find the start of the return and check the floor there
+    set start ""
+    for {} {$k < $count} {incr k} {
+        if {[lindex $time $k] >= $return - $time_tolerance_s} {
+            set start $k
+            break
+        }
+    }
+    if {$start eq ""} {
+        ::abers::fail [format "%s: cut short at %g s, before the return at %g s" \
+            $source [lindex $time end] $return]
+    }
+    set level [lindex $rail $start]
+    if {abs($level - $floor) > $floor_tolerance_v} {
+        ::abers::fail [format "%s: the rail is %.6g V at the return at %g s, not within %g mV of the floor of %g V" \
+            $source $level $return [expr {1000.0 * $floor_tolerance_v}] $floor]
+    }
+
+    # Take the largest RSTN until the rail is back at the edge
+    set largest ""
+    set under ""
+    set back ""
+    for {set k $start} {$k < $count} {incr k} {
+        if {[lindex $rail $k] >= $edge_v} {
+            set back $k
+            break
+        }
+        if {$largest eq "" || [lindex $rstn $k] > $largest} {
+            set largest [lindex $rstn $k]
+            set under [lindex $rail $k]
+        }
+    }
+    if {$back eq ""} {
+        ::abers::fail [format "%s: cut short at %g s, before the rail is back at %g V" \
+            $source [lindex $time end] $edge_v]
+    }
+    if {$largest eq ""} {
+        ::abers::fail [format "%s: the rail is %.6g V at the return at %g s, not under %g V" \
+            $source [lindex $rail $start] $return $edge_v]
+    }
+
+    # Check that the rail comes back to the top and the run to its end
+    for {set k $back} {$k < $count && [lindex $rail $k] < $high_v} {incr k} {}
+    if {$k == $count} {
+        ::abers::fail [format "%s: cut short at %g s, before the rail is back at %g %% of %g V" \
+            $source [lindex $time end] $percent $top]
+    }
+    if {[lindex $time end] < $stop - $time_tolerance_s} {
+        ::abers::fail [format "%s: cut short at %g s, before the end of the run at %g s" \
+            $source [lindex $time end] $stop]
+    }
+    return [dict create rstn_max_v $largest rail_v $under back_s [lindex $time $back]]
+}
+
+# Read the event of a label, which the deck must have written
+proc ::abers::dip::event {events label path} {
+    if {![dict exists $events $label]} {
+        ::abers::fail "[::abers::relative $path]: no line for case $label"
+    }
+    return [dict get $events $label]
+}
+
+# Pick the shortest hold from which on every longer hold is flagged
+# flags is a list of {hold_us flagged} in rising order of the hold. Returns
+# a dict of the least hold of that tail ("" when the longest hold is not
+# flagged), whether the flagged holds are exactly that tail, and the flagged
+# holds.
+proc ::abers::dip::tail {flags} {
+    set least ""
+    foreach pair [lreverse $flags] {
+        lassign $pair hold flagged
+        if {!$flagged} {
+            break
+        }
+        set least $hold
+    }
+    set flagged_holds [lmap pair $flags {expr {[lindex $pair 1] ? [lindex $pair 0] : [continue]}}]
+    set tail_holds [lmap pair $flags {
+        expr {$least ne "" && [lindex $pair 0] >= $least ? [lindex $pair 0] : [continue]}
+    }]
+    return [dict create least_us $least whole [expr {$flagged_holds eq $tail_holds}] flagged $flagged_holds]
+}
+
+# Give the lines to print for a run folder of benches/dip.sp
+proc ::abers::dip::lines {dir top} {
+    variable cases
+    variable holds
+    variable low_v
+    variable edge_v
+    if {![regexp $::abers::units::number_re $top] || $top <= 0} {
+        ::abers::fail "top rail '$top' is not a positive number"
+    }
+    set events_path [file join $dir dip_events.txt]
+    set events [events $events_path]
+
+    # Read every waveform before printing
+    set falls {}
+    foreach label $cases {
+        set path [file join $dir dip_$label.txt]
+        lappend falls [window [wave $path] [event $events $label $events_path] $top]
+    }
+    set responses {}
+    foreach {label hold} $holds {
+        set path [file join $dir dip_resp_$label.txt]
+        lappend responses [window [wave $path] [event $events resp_$label $events_path] $top]
+    }
+
+    # Report the falls
+    set out {}
+    set values {}
+    foreach label $cases result $falls {
+        lappend out [format "case %s: largest RSTN at a rail of %.4f V, rail back at %g V at %.4f ms" \
+            $label [dict get $result rail_v] $edge_v [expr {1000.0 * [dict get $result back_s]}]]
+        lappend out [format "dip_%s_v = %.6f" $label [dict get $result rstn_max_v]]
+        lappend values [dict get $result rstn_max_v]
+    }
+    lappend out [format "rstn_dip_max_v = %.6f" [tcl::mathfunc::max {*}$values]]
+
+    # Report the responses and the hold that flags
+    set flags {}
+    foreach {label hold} $holds result $responses {
+        set value [dict get $result rstn_max_v]
+        lappend out [format "dip_resp_%s_v = %.6f" $label $value]
+        lappend flags [list $hold [expr {$value < $low_v}]]
+    }
+    set picked [tail $flags]
+    set least [dict get $picked least_us]
+    if {![llength [dict get $picked flagged]]} {
+        lappend out [format "no hold at 0.7 V is flagged: RSTN reaches %g V or more on every return under %g V" \
+            $low_v $edge_v]
+    } elseif {$least eq ""} {
+        lappend out [format "the longest hold at 0.7 V is not flagged, only the holds of %s us, so no hold flags every longer one" \
+            [join [dict get $picked flagged] {, }]]
+    } else {
+        if {![dict get $picked whole]} {
+            lappend out [format "flagged holds at 0.7 V, %s us, are not one tail; the tail starts at %g us" \
+                [join [dict get $picked flagged] {, }] $least]
+        }
+        lappend out [format "flag_hold_us = %g" $least]
+    }
+    return $out
+}
