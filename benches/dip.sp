@@ -23,8 +23,10 @@ CS vdd 0 3.2p
 * of 1e-17 to 1e-13 A (doc/por.md, Slow rails), so gmin and abstol are those
 * of benches/lowrail.sp. trtol is 1, not 7, so that the step follows the
 * fast edges: with the default the PNP stopped some 10 us returns with
-* "Timestep too small" at tt, ss and ff.
-.options method=gear gmin=1e-18 abstol=1e-19 trtol=1
+* "Timestep too small" at tt, ss and ff. chgtol is 1e-18 C, because the
+* nodes hold femtocoulombs: with the default of 1e-14 C the PNP stopped the
+* fall of the schematic at ff with the same message.
+.options method=gear gmin=1e-18 abstol=1e-19 trtol=1 chgtol=1e-18
 
 * Run each case from 0 V and write its waveform and its event
 * dip_events.txt gives benches/dip_post.tcl the floor, the start of the

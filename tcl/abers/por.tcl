@@ -17,7 +17,7 @@ namespace eval ::abers::por {
     # PMOS passes md + mh sink units before the trip and md after, a ratio
     # of 8 that sets the hysteresis.
     variable units {
-        mn1 4 mn2 16 mp1 2 mp2 2 msp 1 msn 4 me 1 mq 8 md 1 mh 7
+        mn1 4 mn2 16 mp1 2 mp2 2 msp 1 msn 4 me 1 mq 8 md 1 mh 7 mfs 1
     }
 
     # Fixed sizes
@@ -270,8 +270,11 @@ proc ::abers::por::hand {facts sizes rsh corner_spec} {
     set fall [expr {$veb + $vsg_fall + $drop_fall}]
 
     # Supply current: core, start-up branch, junction, and the sink through the trip PMOS
+    # The fall reset's store draws I0/2 at the top rail only; near the trip
+    # its five diodes are off.
     set core [expr {$i0 * ([dict get $units mp1] + [dict get $units mp2] + [dict get $units msp]) / [dict get $units mp1]}]
-    set iq_top [expr {$core + $i_e + $i_fall}]
+    set store [expr {$i0 * [dict get $units mfs] / [dict get $units mp1]}]
+    set iq_top [expr {$core + $i_e + $store + $i_fall}]
     set iq_max [expr {$core + $i_e + $i_rise}]
     return [dict create r_ohm $r i0_na [expr {$i0 * 1e9}] iq_top_na [expr {$iq_top * 1e9}] \
         iq_max_na [expr {$iq_max * 1e9}] veb_v $veb vsg_rise_v $vsg_rise vsg_fall_v $vsg_fall \
@@ -383,6 +386,19 @@ proc ::abers::por::netlist {options sizes} {
         "* core-off reset" \
         "xmrst y su vss vss sg13_hv_nmos w=4u l=0.6u" \
         "xmrst2 rstn su vss vss sg13_hv_nmos w=2u l=0.6u" \
+        "* fall reset: a charge stored on st holds y and RSTN low after a fast fall" \
+        "xmfs sf pb vdd vdd sg13_hv_pmos w=[{*}$um [dict get $fixed p_w]] l=[{*}$um [dict get $fixed p_l]] m=[dict get $units mfs]" \
+        "xmfc1 sf sf sc1 vss sg13_hv_nmos w=1u l=4u" \
+        "xmfc2 sc1 sc1 sc2 vss sg13_hv_nmos w=1u l=4u" \
+        "xmfc3 sc2 sc2 sc3 vss sg13_hv_nmos w=1u l=4u" \
+        "xmfc4 sc3 sc3 vss vss sg13_hv_nmos w=1u l=4u" \
+        "xmfi sf sf st vss sg13_hv_nmos w=1u l=4u" \
+        "xcst vss st vss vss sg13_hv_nmos w=16u l=16u" \
+        "xmfp fr vdd st st sg13_hv_pmos w=2u l=1u" \
+        "xmfn fr vdd vss vss sg13_hv_nmos w=0.5u l=16u" \
+        "xmfy y fr vss vss sg13_hv_nmos w=1u l=1u" \
+        "xmfr rstn fr vss vss sg13_hv_nmos w=1u l=1u" \
+        "xmfb pb fr vss vss sg13_hv_nmos w=0.5u l=1u" \
         "* output" \
         "xi1p x y vdd vdd sg13_hv_pmos w=2u l=1u" \
         "xi1n x y vss vss sg13_hv_nmos w=0.3u l=4u" \
