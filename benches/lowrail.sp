@@ -12,8 +12,10 @@ VVDD vdd 0 dc 0 pwl(0 0 {trise} {rise_top})
 * At 0.2 V of rail the low state rests on a trip PMOS current of 5.6e-17 A
 * (ss, -40 C) to 7.4e-14 A (ss, 27 C), so gmin and abstol sit a hundred times
 * and more below it. ngspice's default gmin of 1e-12 S would decide the state
-* on its own under 0.3 V of rail.
-.options method=gear gmin=1e-18 abstol=1e-19
+* on its own under 0.3 V of rail. itl1 is 500, not 100, because the
+* operating point of a rise at 0 V and -40 C needs more iterations with the
+* fall reset's store, whose node st has only leakage to either rail.
+.options method=gear gmin=1e-18 abstol=1e-19 itl1=500
 
 * Sweep up from 0 V and down from vdd, then the three rises
 * A dc sweep solves each point from the last, so the hysteresis is kept.
