@@ -133,7 +133,7 @@ test dip-cases-generator {the committed cases are what the generator writes} -bo
         set name
     }]
     list [llength $names] [expr {$names eq $committed}] $unlike
-} -result {32 1 {}}
+} -result {33 1 {}}
 
 # --- one case by hand --------------------------------------------------------------
 
@@ -204,15 +204,19 @@ test dip-top-inside {a top of 2.975 V before the fall is read} -body {
 
 test dip-floor-high {a rail of 11 mV at the return, over a floor of 0 V, is refused} -body {
     window floor_high
-} -returnCodes error -result "[abers::relative [file join $tmp cases dip_floor_high.txt]]: the rail is 0.011 V at the return at 0.0101 s, not within 10 mV of the floor of 0 V"
+} -returnCodes error -result "[abers::relative [file join $tmp cases dip_floor_high.txt]]: the rail is 0.011 V at the return at 0.0101 s, more than 10 mV over the floor of 0 V"
 
 test dip-floor-inside {a rail of 9 mV at the return, over a floor of 0 V, is read} -body {
     format %.6f [dict get [window floor_inside] rstn_max_v]
 } -result 0.010000
 
+test dip-floor-sag {a rail 11 mV under a floor of 0.3 V at the return, where the POR loads the source, is read} -body {
+    format %.6f [dict get [window floor_sag f03h10m_r1m] rstn_max_v]
+} -result 0.010000
+
 test dip-floor-other {a clean case at 0.3 V judged against a floor of 0 V is refused} -body {
     window clean_03 f0h1m_r1m
-} -returnCodes error -result "[abers::relative [file join $tmp cases dip_clean_03.txt]]: the rail is 0.3 V at the return at 0.0101 s, not within 10 mV of the floor of 0 V"
+} -returnCodes error -result "[abers::relative [file join $tmp cases dip_clean_03.txt]]: the rail is 0.3 V at the return at 0.0101 s, more than 10 mV over the floor of 0 V"
 
 test dip-cut-hold {a waveform that ends in the hold is refused} -body {
     window cut_hold

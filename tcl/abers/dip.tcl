@@ -92,7 +92,7 @@ proc ::abers::dip::events {path} {
 # Give the largest RSTN over the return of one waveform, until the rail is back at edge_v
 # The return opens at the end of the hold, and the first sample at or over
 # edge_v closes it unread. A waveform that does not reach the top before the
-# fall, stands off its floor at the return, or is cut short before it is
+# fall, stands over its floor at the return, or is cut short before it is
 # back at edge_v, then at the top and then at the end of the run is an
 # error; ngspice writes what it has when a run stops early. Returns a dict of
 # the largest RSTN, the rail under it and the time the rail is back at edge_v.
@@ -137,9 +137,11 @@ proc ::abers::dip::window {wave event top} {
         ::abers::fail [format "%s: cut short at %g s, before the return at %g s" \
             $source [lindex $time end] $return]
     }
+    # A rail under its floor is read: the POR's current through the source's
+    # 5 kOhm takes it there (11 mV at a 0.7 V floor and 85 C).
     set level [lindex $rail $start]
-    if {abs($level - $floor) > $floor_tolerance_v} {
-        ::abers::fail [format "%s: the rail is %.6g V at the return at %g s, not within %g mV of the floor of %g V" \
+    if {$level - $floor > $floor_tolerance_v} {
+        ::abers::fail [format "%s: the rail is %.6g V at the return at %g s, more than %g mV over the floor of %g V" \
             $source $level $return [expr {1000.0 * $floor_tolerance_v}] $floor]
     }
 

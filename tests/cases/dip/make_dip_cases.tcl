@@ -107,6 +107,7 @@ write top_inside [shape 0 {} 2.975]
 # The rail at the return, each side of 10 mV off the floor
 write floor_high [shape 0 {} 3.0 {0.5 0.8 0.95 1.5 2.5 3.0} 0.011]
 write floor_inside [shape 0 {} 3.0 {0.5 0.8 0.95 1.5 2.5 3.0} 0.009]
+write floor_sag [shape 0.3 {} 3.0 {0.5 0.8 0.95 1.5 2.5 3.0} 0.289]
 
 # Cut short in the hold, on the return under 0.9 V, under 99 % of 3.0 V,
 # and back at 3.0 V but before the end of the run
