@@ -2,14 +2,18 @@
 #
 # Circuit and sizes: doc/por.md and cells/por.spice, which `abers size por`
 # writes; this file reads its devices from there.  The block is drawn in
-# four rows, each with a routing channel below it:
+# five rows, each with a routing channel below it:
 #
 #   P   PMOS mirror units (common centroid)
 #   N1  beta-multiplier NMOS xmn1:xmn2 = 4:16 units (common centroid)
-#   N2  NMOS sinks xmsn, xmd, xmh (interleaved units), the logic, then in
-#       NWells the inverters' PMOS and xmsw, so that the detector's
-#       nanoamp node y and the output stay in one channel with no spine
-#   R   rhigh in series segments, the pnpMPA, the two MIM capacitors
+#   N2  NMOS sinks xmsn, xmd, xmh (interleaved units), the logic and the
+#       fall reset's pulldowns of y and RSTN, then in NWells the
+#       inverters' PMOS and xmsw, so that the detector's nanoamp node y
+#       and the output stay in one channel with no spine
+#   N3  the fall reset's diode stack and NMOS, then xmfp in an NWell of
+#       its own on st; drawn in R's band, right of the resistor
+#   R   rhigh in series segments, the pnpMPA, the two MIM capacitors and
+#       the fall reset's gate capacitor xcst
 #
 # Every pin rises to Metal3 and runs down as a stub to its net's Metal4
 # track in the channel; a net in more than one channel, or a port, has a
@@ -21,10 +25,26 @@
 namespace eval por {
     # Unit order of the matched arrays: a letter a device, "-" a dummy
     variable arrays {
-        P  {{- q q q q 1 2 e s 2 1 q q q q -} {q xmq 1 xmp1 2 xmp2 e xme s xmsp}}
+        P  {{- q q q q 1 2 e f s 2 1 q q q q -} {q xmq 1 xmp1 2 xmp2 e xme f xmfs s xmsp}}
         N1 {{- b b b a b b b b a b b a b b b b a b b b -} {a xmn1 b xmn2}}
         N2 {{- h s h h s d h s h h s h -} {s xmsn d xmd h xmh}}
     }
+
+    # Lone devices of each row, left to right in groups: a group shares one
+    # body bar, and each group after the first starts a new well.  N2's
+    # first group follows its array, and R's follows the special items,
+    # which procs of their own draw.
+    variable lone {
+        N2 {{xms xmhs xmrst xmrst2 xi1n xi2n xmfy xmfr} {xi1p xi2p} {xmsw}}
+        N3 {{xmfc4 xmfc3 xmfc2 xmfc1 xmfi xmfn xmfb} {xmfp}}
+        R  {{xcst}}
+    }
+    variable special {xr xq xce xcsu}
+
+    # Rows drawn inside the band of another row, right of its first item
+    # and above the rest: the resistor makes R far taller than its pnpMPA
+    # and capacitors, and N3 with its channel fits in the room above them.
+    variable nested {N3 R}
 }
 
 # Default parameters, each spacing traced to its rule
@@ -126,6 +146,18 @@ proc por::_check {params} {
         }
     }
 
+    # every device of the netlist in exactly one row
+    variable lone
+    variable special
+    set drawn $special
+    dict for {row spec} $arrays {
+        foreach {letter name} [lindex $spec 1] {lappend drawn $name}
+    }
+    dict for {row groups} $lone {
+        lappend drawn {*}[concat {*}$groups]
+    }
+    por::cover $devices $drawn
+
     # the resistor in equal straight segments
     set res [dict get $devices xr params]
     set seg [expr {[dict get $res l] / [dict get $p segments]}]
@@ -141,6 +173,21 @@ proc por::_check {params} {
     dict set p pnp_w [lay::grid [expr {$half - sqrt($root)}]]
     dict set p pnp_l [lay::grid [expr {$half + sqrt($root)}]]
     return $p
+}
+
+# Check that a list of drawn names holds every device exactly once
+proc por::cover {devices drawn} {
+    foreach name [lsort -unique $drawn] {
+        if {[llength [lsearch -all -exact $drawn $name]] > 1} {
+            error "por: the layout draws $name in two places"
+        }
+        if {![dict exists $devices $name]} {
+            error "por: the layout draws $name, which the netlist lacks"
+        }
+    }
+    foreach name [dict keys $devices] {
+        if {$name ni $drawn} {error "por: $name of the netlist is in no row of the layout"}
+    }
 }
 
 # Generate one MOS cell with its guard ring (the body tie)
@@ -501,14 +548,30 @@ proc por::_draw {name params} {
 
     # build the rows, each a list of groups; a group's MOS share one body
     # bar, and a new group starts a new well (well_gap)
+    variable lone
     set rows [dict create]
     dict set rows P [list [por::array_items $p P]]
     dict set rows N1 [list [por::array_items $p N1]]
-    dict set rows N2 [list [concat [por::array_items $p N2] \
-        [por::lone_items $p {xms xmhs xmrst xmrst2 xi1n xi2n}]] \
-        [por::lone_items $p {xi1p xi2p}] [por::lone_items $p xmsw]]
+    dict set rows N2 [list [por::array_items $p N2]]
+    dict set rows N3 {}
     dict set rows R [list [list [por::resistor_item $p] [por::pnp_item $p] \
         [por::cap_item $p xce] [por::cap_item $p xcsu]]]
+
+    # a row's first lone group joins its array or its special items
+    dict for {row groups} $lone {
+        set built [dict get $rows $row]
+        set first [llength $built]
+        foreach names $groups {
+            set items [por::lone_items $p $names]
+            if {$first} {
+                lset built 0 [concat [lindex $built 0] $items]
+                set first 0
+            } else {
+                lappend built $items
+            }
+        }
+        dict set rows $row $built
+    }
     dict for {row groups} $rows {
         for {set k 1} {$k < [llength $groups]} {incr k} {
             lset groups $k 0 [dict replace [lindex $groups $k 0] gap [dict get $p well_gap]]
@@ -544,16 +607,26 @@ proc por::_draw {name params} {
     }
 
     # stack rows upwards from the bottom channel
+    variable nested
     set pitch [dict get $p track_pitch]
     set zone [dict get $p pin_zone]
     set y 0.0
     set placed [dict create]
     set channels [dict create]
-    foreach row {R N2 N1 P} {
+    foreach row {R N3 N2 N1 P} {
+        set x 0
+
+        # start a nested row beside its host's first item, over the rest
+        if {[dict exists $nested $row]} {
+            set hosted [concat {*}[dict get $placed [dict get $nested $row]]]
+            lassign [por::extent [lrange $hosted 0 0]] -> -> x
+            lassign [por::extent [lrange $hosted 1 end]] -> -> -> low
+            set y [lay::grid [expr {$low + $zone}]]
+        }
+
         set top [expr {$y + [llength [dict get $nets_in $row]] * $pitch}]
         dict set channels $row [list $y $top]
         set y [lay::grid [expr {$top + $zone}]]
-        set x 0
         set placed_groups {}
         foreach group [dict get $rows $row] {
             set items [por::place_row $group $x $y]
@@ -561,7 +634,7 @@ proc por::_draw {name params} {
             lassign [por::extent $items] -> -> x
         }
         dict set placed $row $placed_groups
-        lassign [por::extent [concat {*}$placed_groups]] -> -> -> ytop
+        lassign [por::extent [concat {*}[concat {*}[dict values $placed]]]] -> -> -> ytop
         set y [lay::grid [expr {$ytop + $zone}]]
     }
     set ytop [expr {$y - $zone}]
@@ -581,14 +654,14 @@ proc por::_draw {name params} {
 
     # draw the special items, body bars and channels
     set tracks {}
-    foreach row {R N2 N1 P} {
+    foreach row {R N3 N2 N1 P} {
         set groups [dict get $placed $row]
         set pins [por::pins_of [concat {*}$groups]]
         foreach item [concat {*}$groups] {
-            switch -glob -- [dict get $item name] {
-                xr   {por::resistor_draw $item $p}
-                xq   {por::pnp_draw $item}
-                xc*  {por::cap_draw $item $p}
+            switch -- [dict get $item name] {
+                xr          {por::resistor_draw $item $p}
+                xq          {por::pnp_draw $item}
+                xce - xcsu  {por::cap_draw $item $p}
             }
         }
         foreach group $groups {

@@ -105,13 +105,13 @@ rect -378 -124 378 -115
 rect -378 -173 378 -164
 << labels >>
 rlabel hvpsubdiffcont 0 -218 0 -218 0 B
-port 5 nsew
+port 25 nsew
 rlabel hvndiffc -438 0 -438 0 0 D
-port 6 nsew
+port 26 nsew
 rlabel hvndiffc 438 0 438 0 0 S
-port 7 nsew
+port 27 nsew
 rlabel polycont 0 144 0 144 0 G
-port 8 nsew
+port 28 nsew
 << properties >>
 string FIXED_BBOX -540 -218 540 218
 string gencell sg13_hv_nmos

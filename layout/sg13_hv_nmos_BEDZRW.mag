@@ -105,13 +105,13 @@ rect -78 -124 78 -115
 rect -78 -173 78 -164
 << labels >>
 rlabel hvpsubdiffcont 0 -218 0 -218 0 B
-port 1 nsew
+port 9 nsew
 rlabel hvndiffc -138 0 -138 0 0 D
-port 2 nsew
+port 10 nsew
 rlabel hvndiffc 138 0 138 0 0 S
-port 3 nsew
+port 11 nsew
 rlabel polycont 0 144 0 144 0 G
-port 4 nsew
+port 12 nsew
 << properties >>
 string FIXED_BBOX -240 -218 240 218
 string gencell sg13_hv_nmos

@@ -105,13 +105,13 @@ rect -78 -74 78 -65
 rect -78 -123 78 -114
 << labels >>
 rlabel hvpsubdiffcont 0 -168 0 -168 0 B
-port 1 nsew
+port 5 nsew
 rlabel hvndiffc -138 0 -138 0 0 D
-port 2 nsew
+port 6 nsew
 rlabel hvndiffc 138 0 138 0 0 S
-port 3 nsew
+port 7 nsew
 rlabel polycont 0 94 0 94 0 G
-port 4 nsew
+port 8 nsew
 << properties >>
 string FIXED_BBOX -240 -168 240 168
 string gencell sg13_hv_nmos

@@ -105,13 +105,13 @@ rect -78 -224 78 -215
 rect -78 -273 78 -264
 << labels >>
 rlabel hvnsubdiffcont 0 -318 0 -318 0 B
-port 1 nsew
+port 5 nsew
 rlabel hvpdiffc -138 0 -138 0 0 D
-port 2 nsew
+port 6 nsew
 rlabel hvpdiffc 138 0 138 0 0 S
-port 3 nsew
+port 7 nsew
 rlabel polycont 0 244 0 244 0 G
-port 4 nsew
+port 8 nsew
 << properties >>
 string FIXED_BBOX -240 -318 240 318
 string gencell sg13_hv_pmos

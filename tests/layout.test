@@ -9,7 +9,7 @@ namespace import ::abers::testkit::*
 
 # The draw procs call Magic only inside _draw; _check and the SPICE reader
 # are plain Tcl, so they load in tclsh.
-foreach f {common stage ccap scap} {source [file join $root layout $f.tcl]}
+foreach f {common stage ccap scap por} {source [file join $root layout $f.tcl]}
 
 set dir [scratch layout]
 
@@ -113,6 +113,46 @@ test layout-scap-odd {three units do not fill two columns} -body {
 test layout-scap-none {a netlist with no units is an error} -body {
     scap::_check [list spice [cap_spice q {}]]
 } -returnCodes error -match glob -result {*no units*}
+
+# The POR's netlist with lines edited: each pair a pattern and its
+# replacement, applied in order to the committed cells/por.spice
+proc por_spice {name edits} {
+    set text [slurp [file join $::root cells por.spice]]
+    foreach {from to} $edits {
+        set text [regsub -line $from $text $to]
+    }
+    return [spit [file join $::dir $name.spice] $text]
+}
+
+test layout-por-rows {every device of the committed netlist is in one row} -body {
+    set p [por::_check [list spice [file join $root cells por.spice]]]
+    list [dict size [dict get $p devices]] [dict get $p res_l]
+} -result {35 45.5}
+
+test layout-por-unplaced {a netlist device that no row draws is an error} -body {
+    puts "layout.test: a POR netlist with one device more"
+    por::_check [list spice [por_spice unplaced {{^\.ends} "xmfz fr fr vss vss sg13_hv_nmos w=1u l=1u\n.ends"}]]
+} -returnCodes error -result {por: xmfz of the netlist is in no row of the layout}
+
+test layout-por-lacking {a lone device that the netlist lacks is an error} -body {
+    por::_check [list spice [por_spice lacking {{^xmfb .*\n} ""}]]
+} -returnCodes error -result {por: the layout draws xmfb, which the netlist lacks}
+
+test layout-por-array-unit {an array unit that the netlist lacks is an error} -body {
+    por::_check [list spice [por_spice noarray {{^xmfs .*\n} ""}]]
+} -returnCodes error -result {por: row P draws xmfs, which the netlist lacks}
+
+test layout-por-twice {a device named in two places is an error} -body {
+    por::cover {xa {} xb {}} {xa xb xa}
+} -returnCodes error -result {por: the layout draws xa in two places}
+
+test layout-por-cover-order {the check does not depend on the order of the names} -body {
+    list [por::cover {xa {} xb {}} {xb xa}] [catch {por::cover {xa {} xb {}} {xb}} msg] $msg
+} -result {{} 1 {por: xa of the netlist is in no row of the layout}}
+
+test layout-por-garbled {a garbled parameter of a new device is an error} -body {
+    por::_check [list spice [por_spice garbled {{^(xcst .*) l=16u} {\1 l=16um}}]]
+} -returnCodes error -match glob -result {por: xcst in */garbled.spice has an unread parameter 'l=16um'}
 
 test layout-draw-error {a broken schematic stops make cells with an error and writes nothing} -body {
     set out [file join $dir bad]
