@@ -170,10 +170,11 @@ net by a Metal1 bar.
 
 | row | devices | arrangement |
 |---|---|---|
-| top | `xmq` 8, `xmp1` 2, `xmp2` 2, `xme` 1, `xmsp` 1 (PMOS units of 8 um by 4 um) | one row, common centroid: dummy, q q q q, 1 2 e s 2 1, q q q q, dummy |
+| top | `xmq` 8, `xmp1` 2, `xmp2` 2, `xme` 1, `xmfs` 1, `xmsp` 1 (PMOS units of 8 um by 4 um) | one row, common centroid: dummy, q q q q, 1 2 e f s 2 1, q q q q, dummy |
 | second | `xmn1` 4, `xmn2` 16 (NMOS units of 1 um by 4 um) | mirror-symmetric: dummy, b b b a b b b b a b, b a b b b b a b b b, dummy |
-| third | `xmsn` 4, `xmd` 1, `xmh` 7 (NMOS units of 1 um by 4 um), then `xms`, `xmhs`, `xmrst`, `xmrst2`, `xi1n`, `xi2n`, then `xi1p`, `xi2p` and `xmsw` in NWells of their own | interleaved: dummy, h s h h s d h s h h s h, dummy |
-| bottom | `xr` as 40 straight bodies of 45.5 um in series, `xq`, `xce`, `xcsu` | the resistor's ends both at the bottom |
+| third | `xmsn` 4, `xmd` 1, `xmh` 7 (NMOS units of 1 um by 4 um), then `xms`, `xmhs`, `xmrst`, `xmrst2`, `xi1n`, `xi2n`, `xmfy`, `xmfr`, then `xi1p`, `xi2p` and `xmsw` in NWells of their own | interleaved: dummy, h s h h s d h s h h s h, dummy |
+| fourth | `xmfc4`, `xmfc3`, `xmfc2`, `xmfc1`, `xmfi`, `xmfn`, `xmfb`, then `xmfp` in an NWell of its own on `st` | in the bottom row's band, right of the resistor and above `xq`, the MIMs and `xcst`, with a channel of its own |
+| bottom | `xr` as 40 straight bodies of 45.5 um in series, `xq`, `xce`, `xcsu`, `xcst` | the resistor's ends both at the bottom |
 
 The units of a device with m > 1 are separate transistors, which LVS merges.
 The mirror pair `xmp1`, `xmp2` and the core pair `xmn1`, `xmn2` share their
@@ -182,14 +183,14 @@ row, and the single sink `xmd`, which sets the hysteresis against `xmh`,
 sits among the `xmh` units. Each array ends in a dummy unit on its rail.
 
 The figures below are from `make build` (`abers tile por` prints the outline
-and the resistor's share) and `signoff run signoff/por.toml` on a clean clone
-of commit 64c19cf.
+and the resistor's share) and `signoff run signoff/por.toml --only
+drc,lvs,pex` on commit b412f5b.
 
 | figure | value |
 |---|---|
-| outline (substrate ring) | 156.6 um by 136.8 um |
-| `por.area_um2` (signoff) | 21,437 um2 |
-| `xr`, 40 bodies with their links | 3,686 um2, 17.2 % of the block |
+| outline (substrate ring) | 171.2 um by 139.5 um |
+| `por.area_um2` (signoff) | 23,891 um2 |
+| `xr`, 40 bodies with their links | 3,686 um2, 15.4 % of the block |
 
 `signoff run signoff/por.toml` passes `drc`, `lvs` and `pex` for `por`, and
 every row below is judged on the extracted netlist. That netlist is
