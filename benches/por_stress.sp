@@ -21,7 +21,7 @@ tran 5u 200m 0 5u
 set wr_singlescale
 set wr_vecnames
 wrdata por_stress.txt v(vdd) v(rstn) v(xdut.nb) v(xdut.pb) v(xdut.ns) v(xdut.su) v(xdut.e) v(xdut.t) v(xdut.y) v(xdut.h) v(xdut.x)
-+ v(xdut.sf) v(xdut.sc1) v(xdut.sc2) v(xdut.sc3) v(xdut.st) v(xdut.fr)
++ v(xdut.sf) v(xdut.sc1) v(xdut.sc2) v(xdut.sc3) v(xdut.st) v(xdut.fr) v(xdut.fk)
 
 * Read two pairs a second way
 let xmsw_vds = abs(v(xdut.y) - v(xdut.t))

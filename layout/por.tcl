@@ -36,7 +36,7 @@ namespace eval por {
     # which procs of their own draw.
     variable lone {
         N2 {{xms xmhs xmrst xmrst2 xi1n xi2n xmfy xmfr} {xi1p xi2p} {xmsw}}
-        N3 {{xmfc4 xmfc3 xmfc2 xmfc1 xmfi xmfn xmfb} {xmfp}}
+        N3 {{xmfc4 xmfc3 xmfc2 xmfc1 xmfi xmfn xmfb xmfk xmfg} {xmfp}}
         R  {{xcst}}
     }
     variable special {xr xq xce xcsu}

@@ -105,13 +105,13 @@ rect -78 -124 78 -115
 rect -78 -173 78 -164
 << labels >>
 rlabel hvpsubdiffcont 0 -218 0 -218 0 B
-port 9 nsew
+port 17 nsew
 rlabel hvndiffc -138 0 -138 0 0 D
-port 10 nsew
+port 18 nsew
 rlabel hvndiffc 138 0 138 0 0 S
-port 11 nsew
+port 19 nsew
 rlabel polycont 0 144 0 144 0 G
-port 12 nsew
+port 20 nsew
 << properties >>
 string FIXED_BBOX -240 -218 240 218
 string gencell sg13_hv_nmos

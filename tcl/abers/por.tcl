@@ -387,6 +387,7 @@ proc ::abers::por::netlist {options sizes} {
         "xmrst y su vss vss sg13_hv_nmos w=4u l=0.6u" \
         "xmrst2 rstn su vss vss sg13_hv_nmos w=2u l=0.6u" \
         "* fall reset: a charge stored on st holds y and RSTN low after a fast fall" \
+        "* under the trip; xmfk and xmfg hold fr low while RSTN is high" \
         "xmfs sf pb vdd vdd sg13_hv_pmos w=[{*}$um [dict get $fixed p_w]] l=[{*}$um [dict get $fixed p_l]] m=[dict get $units mfs]" \
         "xmfc1 sf sf sc1 vss sg13_hv_nmos w=1u l=4u" \
         "xmfc2 sc1 sc1 sc2 vss sg13_hv_nmos w=1u l=4u" \
@@ -399,6 +400,8 @@ proc ::abers::por::netlist {options sizes} {
         "xmfy y fr vss vss sg13_hv_nmos w=1u l=1u" \
         "xmfr rstn fr vss vss sg13_hv_nmos w=1u l=1u" \
         "xmfb pb fr vss vss sg13_hv_nmos w=0.5u l=1u" \
+        "xmfk fr vdd fk vss sg13_hv_nmos w=1u l=1u" \
+        "xmfg fk rstn vss vss sg13_hv_nmos w=1u l=1u" \
         "* output" \
         "xi1p x y vdd vdd sg13_hv_pmos w=2u l=1u" \
         "xi1n x y vss vss sg13_hv_nmos w=0.3u l=4u" \
