@@ -443,7 +443,9 @@ test iq-deck-choice {the deck keeps the larger sweep in both orders, and the up 
 # --- hand sum and fault, with ngspice on the committed cell -------------------------
 
 # The devices of por that touch the rail: PMOS with their source on vdd, and
-# caps, which draw no DC current. Any other device there stops the test.
+# caps and MOS whose gate alone is on vdd (the fall reset's xmfp, xmfn and
+# xmfk), which draw no DC current from it. Any other device there stops the
+# test.
 proc rail_devices {} {
     set pmos {}
     foreach line [split [slurp [root cells por.spice]] \n] {
@@ -455,6 +457,9 @@ proc rail_devices {} {
         set cell [lindex $nets end]
         set nets [lrange $nets 0 end-1]
         if {"vdd" ni $nets || $cell eq "cap_cmim"} {
+            continue
+        }
+        if {$cell in {sg13_hv_nmos sg13_hv_pmos} && [lsearch -all -exact $nets vdd] eq {1}} {
             continue
         }
         if {$cell ne "sg13_hv_pmos" || [lindex $nets 2] ne "vdd" || [lindex $nets 0] eq "vdd"} {

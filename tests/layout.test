@@ -127,7 +127,7 @@ proc por_spice {name edits} {
 test layout-por-rows {every device of the committed netlist is in one row} -body {
     set p [por::_check [list spice [file join $root cells por.spice]]]
     list [dict size [dict get $p devices]] [dict get $p res_l]
-} -result {35 45.5}
+} -result {37 45.5}
 
 test layout-por-unplaced {a netlist device that no row draws is an error} -body {
     puts "layout.test: a POR netlist with one device more"
