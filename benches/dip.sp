@@ -31,7 +31,8 @@ CS vdd 0 3.2p
 * Run each case from 0 V and write its waveform and its event
 * dip_events.txt gives benches/dip_post.tcl the floor, the start of the
 * fall, the start of the return and the end of each run. The measures of
-* the largest RSTN over each return under 0.9 V are the post's twin.
+* the largest RSTN over each return under 0.9 V, and of the largest rail
+* minus RSTN over the fall to 1.2 V, are the post's twin.
 .control
 set num_threads=1
 set wr_singlescale
@@ -93,6 +94,29 @@ foreach label 2u 5u 10u 20u 50u 100u 200u 500u 1m 2m 5m 10m
   wrdata dip_resp_{$label}.txt v(vdd) v(rstn)
   echo resp_$label $&resp_floor $&fall_at $&return_at $&stop >> dip_events.txt
 end
+
+* Fall to 1.2 V, over the trip window, held 1 ms and back over 10 us
+* 1.2 V is 0.1 V clear of the window's top, over which RSTN must stay high.
+setplot const
+let high_floor = 1.2
+let high_hold = 1e-3
+alterparam dip_floor = $&high_floor
+alterparam dip_hold = $&high_hold
+alterparam dip_back = 10e-6
+reset
+let return_at = fall_at + drop + high_hold
+let stop = return_at + 10e-6 + after
+tran 5u $&stop 0 5u
+wrdata dip_high.txt v(vdd) v(rstn)
+echo high $&high_floor $&fall_at $&return_at $&stop >> dip_events.txt
+
+* Measure the largest rail minus RSTN from the fall to the return, above 1.1 V
+* The return is left out, because on its rise of 1.8 V in 10 us xcsu lifts
+* the core-off flag su, which resets y and holds RSTN low for about 10 us,
+* with or without the fall reset.
+let window = (time ge fall_at) and (time lt return_at) and (v(vdd) gt 1.1)
+let dip_meas_high_drop_v = vecmax((v(vdd) - v(rstn)) * window - 10 * (1 - window))
+print dip_meas_high_drop_v
 .endc
 
 .end

@@ -35,8 +35,19 @@ proc window {name {label f0h100u_r1m}} {
     abers::dip::window [wave $name] [dict get [clean_events] $label] 3.0
 }
 
+# Judge a case waveform as the fall to 1.2 V of the clean events on a 3.0 V rail
+proc high {name} {
+    abers::dip::high [wave $name] [dict get [clean_events] high] 3.0
+}
+
+# The drop of a fall to 1.2 V to six places
+proc drop {name} {
+    format %.6f [dict get [high $name] drop_v]
+}
+
 # Fill a run folder: every fall case clean at its floor, the responses
-# unflagged up to 100 us and flagged from 200 us on, and the clean events.
+# unflagged up to 100 us and flagged from 200 us on, the clean fall to 1.2 V
+# and the clean events.
 # Each pair of changes names a label (or events) and the case to copy there;
 # an empty case leaves that file out.
 proc run_folder {name args} {
@@ -54,6 +65,7 @@ proc run_folder {name args} {
     foreach hold {200u 500u 1m 2m 5m 10m} {
         dict set files resp_$hold dip_resp_flagged.txt
     }
+    dict set files high dip_high_clean.txt
     foreach {label source} $args {
         if {![dict exists $files $label]} {
             error "run_folder: no label $label"
@@ -133,7 +145,7 @@ test dip-cases-generator {the committed cases are what the generator writes} -bo
         set name
     }]
     list [llength $names] [expr {$names eq $committed}] $unlike
-} -result {33 1 {}}
+} -result {51 1 {}}
 
 # --- one case by hand --------------------------------------------------------------
 
@@ -147,10 +159,10 @@ test dip-clean {a clean case: RSTN 0.01 V over the return, back at 0.9 V at 10.1
         [format %.5f [expr {1000 * [dict get $result back_s]}]]
 } -result {0.010000 0.0 10.13000}
 
-test dip-events {the clean events: floor, fall and return of a case and of a response} -body {
+test dip-events {the clean events: floor, fall and return of a case, of a response and of the fall to 1.2 V} -body {
     set events [clean_events]
-    list [dict size $events] [dict get $events f03h10m_r10u] [dict get $events resp_10m]
-} -result {18 {0.3 0.01 0.0101 0.012} {0.7 0.01 0.0101 0.012}}
+    list [dict size $events] [dict get $events f03h10m_r10u] [dict get $events resp_10m] [dict get $events high]
+} -result {19 {0.3 0.01 0.0101 0.012} {0.7 0.01 0.0101 0.012} {1.2 0.01 0.0101 0.012}}
 
 # --- the limit of 0.2 V ------------------------------------------------------------
 
@@ -295,6 +307,113 @@ test dip-lines-top {a top rail that is not a number is an error} -body {
     abers::dip::lines [run_folder pass] 3.0x
 } -returnCodes error -result {top rail '3.0x' is not a positive number}
 
+# --- the fall to 1.2 V ------------------------------------------------------------
+
+# dip_high_clean.txt: 3.0 V until 10 ms, through 2.1 V to 1.2 V at 10.001 ms,
+# back from 10.1 ms through 2.1 V to 3.0 V at 10.11 ms. RSTN is 10 mV under
+# the rail on every sample.
+test dip-high-clean {a clean fall to 1.2 V: RSTN 10 mV under the rail} -body {
+    drop high_clean
+} -result 0.010000
+
+test dip-high-0049 {RSTN 49 mV under a rail of 1.2 V is the figure, and meets the row} -body {
+    set found [figures_of [abers::dip::lines [run_folder high_0049 high high_0049] 3.0]]
+    set value [dict get $found rstn_high_drop_v]
+    list [format %.9f $value] [abers::limits::judge [signoff_row por_dip_high] $value]
+} -result {0.049000000 met}
+
+test dip-high-0051 {RSTN 51 mV under a rail of 1.2 V is the figure, and misses the row} -body {
+    set found [figures_of [abers::dip::lines [run_folder high_0051 high high_0051] 3.0]]
+    set value [dict get $found rstn_high_drop_v]
+    list [format %.9f $value] [abers::limits::judge [signoff_row por_dip_high] $value]
+} -result {0.051000000 MISS}
+
+test dip-high-row {the row por_dip_high reads dip.rstn_high_drop_v, at most 0.05 V} -body {
+    set row [signoff_row por_dip_high]
+    list [dict get $row figure] [dict get $row max] [dict get $row unit]
+} -result {dip.rstn_high_drop_v 0.05 V}
+
+test dip-high-order-a {drops of 30 mV then 20 mV in the hold give 30 mV at 10.03 ms} -body {
+    set result [high high_order_a]
+    list [format %.6f [dict get $result drop_v]] [format %.5f [expr {1000 * [dict get $result time_s]}]]
+} -result {0.030000 10.03000}
+
+test dip-high-order-b {drops of 20 mV then 30 mV in the hold give 30 mV at 10.07 ms} -body {
+    set result [high high_order_b]
+    list [format %.6f [dict get $result drop_v]] [format %.5f [expr {1000 * [dict get $result time_s]}]]
+} -result {0.030000 10.07000}
+
+test dip-high-edge-109 {RSTN of 0 V at a rail of 1.09 V, under 1.1 V, is not read} -body {
+    drop high_edge_109
+} -result 0.010000
+
+test dip-high-edge-111 {RSTN of 0 V at a rail of 1.11 V, over 1.1 V, is read} -body {
+    set result [high high_edge_111]
+    list [format %.6f [dict get $result drop_v]] [dict get $result rail_v]
+} -result {1.110000 1.11}
+
+test dip-high-after {RSTN of 0 V at a rail of 1.56 V after the return is not read} -body {
+    drop high_after
+} -result 0.010000
+
+test dip-high-before {RSTN of 2.0 V at a rail of 3.0 V before the fall is not read} -body {
+    drop high_before
+} -result 0.010000
+
+test dip-high-none {no sample over 1.1 V from the fall to the return is an error} -body {
+    high high_none
+} -returnCodes error -result "[abers::relative [file join $tmp cases dip_high_none.txt]]: no sample over 1.1 V from the fall at 0.01 s to the return at 0.0101 s"
+
+test dip-high-floor {an event floor of 1.0 V for the fall to 1.2 V is an error} -body {
+    abers::dip::high [wave high_clean] {1.0 0.01 0.0101 0.012} 3.0
+} -returnCodes error -result "[abers::relative [file join $tmp cases dip_high_clean.txt]]: the floor of the fall over the trip window is 1 V, not 1.2 V"
+
+test dip-high-top-low {a top of 2.965 V before the fall to 1.2 V is refused} -body {
+    high high_top_low
+} -returnCodes error -result "[abers::relative [file join $tmp cases dip_high_top_low.txt]]: the rail reaches 2.965 V before the fall at 0.01 s, under 99 % of 3 V"
+
+test dip-high-floor-high {a rail of 1.211 V at the return, 11 mV over 1.2 V, is refused} -body {
+    high high_floor_high
+} -returnCodes error -result "[abers::relative [file join $tmp cases dip_high_floor_high.txt]]: the rail is 1.211 V at the return at 0.0101 s, more than 10 mV over the floor of 1.2 V"
+
+test dip-high-floor-inside {a rail of 1.209 V at the return, 9 mV over 1.2 V, is read} -body {
+    drop high_floor_inside
+} -result 0.010000
+
+test dip-high-cut-hold {a fall to 1.2 V that ends in the hold at 10.02 ms is refused} -body {
+    high high_cut_hold
+} -returnCodes error -result "[abers::relative [file join $tmp cases dip_high_cut_hold.txt]]: cut short at 0.01002 s, before the return at 0.0101 s"
+
+test dip-high-cut-top {a fall to 1.2 V that ends at 2.1 V on the return is refused} -body {
+    high high_cut_top
+} -returnCodes error -result "[abers::relative [file join $tmp cases dip_high_cut_top.txt]]: cut short at 0.010105 s, before the rail is back at 99 % of 3 V"
+
+test dip-high-cut-end {a fall to 1.2 V back at 3.0 V that ends at 10.11 ms, before 12 ms, is refused} -body {
+    high high_cut_end
+} -returnCodes error -result "[abers::relative [file join $tmp cases dip_high_cut_end.txt]]: cut short at 0.01011 s, before the end of the run at 0.012 s"
+
+test dip-high-garbled {a garbled RSTN value in the fall to 1.2 V is an error} -body {
+    high high_garbled
+} -returnCodes error -result "[abers::relative [file join $tmp cases dip_high_garbled.txt]] line 8: '2.9x00000000e+00' is not a number"
+
+test dip-high-lines-garbled {a run folder with a garbled dip_high.txt is an error} -body {
+    abers::dip::lines [run_folder high_garbled high high_garbled] 3.0
+} -returnCodes error -result "[abers::relative [file join $tmp high_garbled dip_high.txt]] line 8: '2.9x00000000e+00' is not a number"
+
+test dip-high-lines-missing {a run folder without dip_high.txt is an error} -body {
+    abers::dip::lines [run_folder no_high high ""] 3.0
+} -returnCodes error -result "no file [abers::relative [file join $tmp no_high dip_high.txt]]"
+
+test dip-high-events-missing {a run folder whose events lack the fall to 1.2 V is an error} -body {
+    abers::dip::lines [run_folder no_high_event events nohigh] 3.0
+} -returnCodes error -result "[abers::relative [file join $tmp no_high_event dip_events.txt]]: no line for case high"
+
+test dip-high-lines {the lines of a run folder give rstn_high_drop_v after rstn_dip_max_v, with its word line} -body {
+    set lines [abers::dip::lines [run_folder high_lines high high_0049] 3.0]
+    set at [lsearch -exact $lines {rstn_dip_max_v = 0.010000}]
+    lrange $lines [expr {$at + 1}] [expr {$at + 2}]
+} -result {{case high: largest rail minus RSTN at a rail of 1.2000 V at 10.0500 ms} {rstn_high_drop_v = 0.049000}}
+
 # --- the hold that flags -----------------------------------------------------------
 
 test dip-flag-tail {responses flagged from 200 us on give 200 us, with no word on the tail} -body {
@@ -336,9 +455,9 @@ test dip-tail {the tail of a flag list: whole, broken, none, and the longest unf
 
 test dip-lines-figures {every line that looks like a figure parses as one, and no other line does} -body {
     set lines [abers::dip::lines [run_folder pass] 3.0]
-    set found [abers::spice::figures [join $lines \n] {rstn_dip_max_v flag_hold_us}]
+    set found [abers::spice::figures [join $lines \n] {rstn_dip_max_v rstn_high_drop_v flag_hold_us}]
     list [dict size $found] [llength [words_of $lines]] [lsearch -all -inline -glob [words_of $lines] *=*]
-} -result {20 6 {}}
+} -result {21 7 {}}
 
 test dip-post-pass {the post script prints the lines of the run folder} -body {
     set dir [run_folder pass]
@@ -349,6 +468,14 @@ test dip-post-pass {the post script prints the lines of the run folder} -body {
 test dip-post-missing {the post script exits 1 on a missing file} -body {
     post [list SIGNOFF_DIR=[run_folder no_1m resp_1m ""] SIGNOFF_VDD=3.0]
 } -result [list 1 {} "dip_post: no file [abers::relative [file join $tmp no_1m dip_resp_1m.txt]]"]
+
+test dip-post-missing-high {the post script exits 1 without dip_high.txt} -body {
+    post [list SIGNOFF_DIR=[run_folder no_high high ""] SIGNOFF_VDD=3.0]
+} -result [list 1 {} "dip_post: no file [abers::relative [file join $tmp no_high dip_high.txt]]"]
+
+test dip-post-garbled-high {the post script exits 1 on a garbled dip_high.txt} -body {
+    post [list SIGNOFF_DIR=[run_folder high_garbled high high_garbled] SIGNOFF_VDD=3.0]
+} -result [list 1 {} "dip_post: [abers::relative [file join $tmp high_garbled dip_high.txt]] line 8: '2.9x00000000e+00' is not a number"]
 
 test dip-post-garbled {the post script exits 1 on a garbled waveform} -body {
     post [list SIGNOFF_DIR=[run_folder garbled f0h1m_r10u garbled] SIGNOFF_VDD=3.0]
@@ -376,7 +503,8 @@ test dip-post-no-dir {the post script exits 1 without SIGNOFF_DIR} -body {
 # way to a line that says why none is printed
 set cases_run {f03h10m_r1m f03h10m_r10u f0h100u_r1m f0h100u_r10u f0h1m_r1m f0h1m_r10u}
 set all_figures [list {*}[lmap label $cases_run {string cat dip_ $label _v}] rstn_dip_max_v \
-    {*}[lmap hold {2u 5u 10u 20u 50u 100u 200u 500u 1m 2m 5m 10m} {string cat dip_resp_ $hold _v}]]
+    {*}[lmap hold {2u 5u 10u 20u 50u 100u 200u 500u 1m 2m 5m 10m} {string cat dip_resp_ $hold _v}] \
+    rstn_high_drop_v]
 
 # Run abers sim por -bench dip at tt once; returns {code out err folder}
 set deck_run ""
@@ -400,8 +528,8 @@ test dip-deck-figures {the deck at tt on cells/por.spice: the post prints every 
     set flag [expr {[dict exists $found flag_hold_us]
         || [llength [lsearch -all -regexp $lines {^(no hold|the longest hold) at 0.7 V}]]}]
     list $code $err [expr {[llength [dict keys $found]] >= [llength $all_figures]}] $flag \
-        [regexp -line {^tt +\S+ +<= 0.2 +(met|MISS)$} $out]
-} -result {0 {} 1 1 1}
+        [regexp -line {^tt +\S+ +<= 0.2 +(met|MISS)$} $out] [regexp -line {^tt +\S+ +<= 0.05 +(met|MISS)$} $out]
+} -result {0 {} 1 1 1 1}
 
 # The deck measures the largest RSTN of each fall case from the start of the
 # return to the rail's rise through 0.9 V, its own reading of the window.
@@ -416,6 +544,21 @@ foreach label $cases_run {
         expr {abs([dict get $posted dip_${label}_v] - [dict get $measured dip_meas_${label}_v])}
     } -match within1mv -result 0
 }
+
+# The deck measures the largest rail minus RSTN over the fall to 1.2 V with
+# its own window vector. Both read the same samples, so the rule's figure
+# must agree within 1 nV, and its line, printed to six places, within 1 uV.
+test dip-deck-twin-high {rstn_high_drop_v of the rule and of the post agree with the deck's own measure} -body {
+    lassign [deck_run] code out err dir
+    set measured [dict get [abers::spice::read_run $dir dip_meas_high_drop_v] dip_meas_high_drop_v]
+    set events [abers::dip::events [file join $dir dip_events.txt]]
+    set ruled [dict get [abers::dip::high [abers::dip::wave [file join $dir dip_high.txt]] \
+        [dict get $events high] 3.0] drop_v]
+    set posted [dict get [abers::spice::figures [slurp [file join $dir post.log]] rstn_high_drop_v post.log] \
+        rstn_high_drop_v]
+    puts [format "dip.test: rstn_high_drop_v at tt %.6g V, the deck's measure %.6g V" $ruled $measured]
+    list [expr {abs($ruled - $measured) <= 1e-9}] [expr {abs($posted - $measured) <= 1e-6}]
+} -result {1 1}
 
 file delete -force $tmp
 cleanupTests

@@ -22,6 +22,11 @@ namespace eval ::abers::dip {
     # Take the return's first sample up to 10 ns before the written time,
     # because ngspice echoes the event times with six digits.
     variable time_tolerance_s 1e-8
+
+    # Top of the trip window, over which RSTN must be within 50 mV of the rail (doc/por.md)
+    variable trip_top_v 1.1
+    # Floor of the fall over the window, 0.1 V clear of its top
+    variable high_floor_v 1.2
 }
 
 # Read the time, rail and RSTN of one wrdata file
@@ -89,15 +94,11 @@ proc ::abers::dip::events {path} {
     return $events
 }
 
-# Give the largest RSTN over the return of one waveform, until the rail is back at edge_v
-# The return opens at the end of the hold, and the first sample at or over
-# edge_v closes it unread. A waveform that does not reach the top before the
-# fall, stands over its floor at the return, or is cut short before it is
-# back at edge_v, then at the top and then at the end of the run is an
-# error; ngspice writes what it has when a run stops early. Returns a dict of
-# the largest RSTN, the rail under it and the time the rail is back at edge_v.
-proc ::abers::dip::window {wave event top} {
-    variable edge_v
+# Check the rail before the fall and at the return of one waveform
+# The rail must reach top_fraction of the top before the fall and stand no
+# more than floor_tolerance_v over its floor at the return. Returns the index
+# of the return's first sample.
+proc ::abers::dip::opening {wave event top} {
     variable top_fraction
     variable floor_tolerance_v
     variable time_tolerance_s
@@ -105,7 +106,6 @@ proc ::abers::dip::window {wave event top} {
     set source [dict get $wave file]
     set time [dict get $wave time]
     set rail [dict get $wave rail]
-    set rstn [dict get $wave rstn]
     set count [llength $time]
     set high_v [expr {$top_fraction * $top}]
     set percent [expr {100.0 * $top_fraction}]
@@ -144,6 +144,47 @@ proc ::abers::dip::window {wave event top} {
         ::abers::fail [format "%s: the rail is %.6g V at the return at %g s, more than %g mV over the floor of %g V" \
             $source $level $return [expr {1000.0 * $floor_tolerance_v}] $floor]
     }
+    return $start
+}
+
+# Check that the rail is back at the top after sample from and the run whole
+# ngspice writes what it has when a run stops early.
+proc ::abers::dip::closing {wave event top from} {
+    variable top_fraction
+    variable time_tolerance_s
+    set stop [lindex $event 3]
+    set source [dict get $wave file]
+    set time [dict get $wave time]
+    set rail [dict get $wave rail]
+    set count [llength $time]
+    set high_v [expr {$top_fraction * $top}]
+    for {set k $from} {$k < $count && [lindex $rail $k] < $high_v} {incr k} {}
+    if {$k == $count} {
+        ::abers::fail [format "%s: cut short at %g s, before the rail is back at %g %% of %g V" \
+            $source [lindex $time end] [expr {100.0 * $top_fraction}] $top]
+    }
+    if {[lindex $time end] < $stop - $time_tolerance_s} {
+        ::abers::fail [format "%s: cut short at %g s, before the end of the run at %g s" \
+            $source [lindex $time end] $stop]
+    }
+    return
+}
+
+# Give the largest RSTN over the return of one waveform, until the rail is back at edge_v
+# The return opens at the end of the hold, and the first sample at or over
+# edge_v closes it unread. A waveform that fails opening, or is cut short
+# before it is back at edge_v, then at the top and then at the end of the
+# run, is an error. Returns a dict of the largest RSTN, the rail under it and
+# the time the rail is back at edge_v.
+proc ::abers::dip::window {wave event top} {
+    variable edge_v
+    set return [lindex $event 2]
+    set source [dict get $wave file]
+    set time [dict get $wave time]
+    set rail [dict get $wave rail]
+    set rstn [dict get $wave rstn]
+    set count [llength $time]
+    set start [opening $wave $event $top]
 
     # Take the largest RSTN until the rail is back at the edge
     set largest ""
@@ -168,17 +209,55 @@ proc ::abers::dip::window {wave event top} {
             $source [lindex $rail $start] $return $edge_v]
     }
 
-    # Check that the rail comes back to the top and the run to its end
-    for {set k $back} {$k < $count && [lindex $rail $k] < $high_v} {incr k} {}
-    if {$k == $count} {
-        ::abers::fail [format "%s: cut short at %g s, before the rail is back at %g %% of %g V" \
-            $source [lindex $time end] $percent $top]
-    }
-    if {[lindex $time end] < $stop - $time_tolerance_s} {
-        ::abers::fail [format "%s: cut short at %g s, before the end of the run at %g s" \
-            $source [lindex $time end] $stop]
-    }
+    closing $wave $event $top $back
     return [dict create rstn_max_v $largest rail_v $under back_s [lindex $time $back]]
+}
+
+# Give the largest rail minus RSTN of the fall to high_floor_v, over trip_top_v
+# The window runs from the start of the fall to the return's first sample,
+# which it leaves out, and reads only the samples whose rail is over
+# trip_top_v. The return is left out, because on its rise of 1.8 V in 10 us
+# xcsu lifts the core-off flag su, which resets y and holds RSTN low for
+# about 10 us, with or without the fall reset. A window with no sample over
+# trip_top_v is an error. Returns a dict of the largest drop, the rail under
+# it and its time.
+proc ::abers::dip::high {wave event top} {
+    variable trip_top_v
+    variable high_floor_v
+    lassign $event floor fall return stop
+    set source [dict get $wave file]
+    if {abs($floor - $high_floor_v) > 1e-9} {
+        ::abers::fail [format "%s: the floor of the fall over the trip window is %g V, not %g V" \
+            $source $floor $high_floor_v]
+    }
+    set time [dict get $wave time]
+    set rail [dict get $wave rail]
+    set rstn [dict get $wave rstn]
+    set start [opening $wave $event $top]
+
+    # Take the largest drop over the window's top
+    set largest ""
+    set under ""
+    set at ""
+    for {set k 0} {$k < $start} {incr k} {
+        set level [lindex $rail $k]
+        if {[lindex $time $k] < $fall || $level <= $trip_top_v} {
+            continue
+        }
+        set drop [expr {$level - [lindex $rstn $k]}]
+        if {$largest eq "" || $drop > $largest} {
+            set largest $drop
+            set under $level
+            set at [lindex $time $k]
+        }
+    }
+    if {$largest eq ""} {
+        ::abers::fail [format "%s: no sample over %g V from the fall at %g s to the return at %g s" \
+            $source $trip_top_v $fall $return]
+    }
+
+    closing $wave $event $top $start
+    return [dict create drop_v $largest rail_v $under time_s $at]
 }
 
 # Read the event of a label, which the deck must have written
@@ -233,6 +312,8 @@ proc ::abers::dip::lines {dir top} {
         set path [file join $dir dip_resp_$label.txt]
         lappend responses [window [wave $path] [event $events resp_$label $events_path] $top]
     }
+    set path [file join $dir dip_high.txt]
+    set over [high [wave $path] [event $events high $events_path] $top]
 
     # Report the falls
     set out {}
@@ -244,6 +325,11 @@ proc ::abers::dip::lines {dir top} {
         lappend values [dict get $result rstn_max_v]
     }
     lappend out [format "rstn_dip_max_v = %.6f" [tcl::mathfunc::max {*}$values]]
+
+    # Report the fall over the trip window
+    lappend out [format "case high: largest rail minus RSTN at a rail of %.4f V at %.4f ms" \
+        [dict get $over rail_v] [expr {1000.0 * [dict get $over time_s]}]]
+    lappend out [format "rstn_high_drop_v = %.6f" [dict get $over drop_v]]
 
     # Report the responses and the hold that flags
     set flags {}

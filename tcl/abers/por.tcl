@@ -513,7 +513,7 @@ namespace eval ::abers::por {
             post benches/dip_post.tcl
             spec 1
             prints {worst}
-            about "largest RSTN while the rail returns under 0.9 V after a 1 us fall from 3.0 V to 0.3 V or 0 V, then the shortest dip to 0.7 V that RSTN flags"
+            about "largest RSTN while the rail returns under 0.9 V after a 1 us fall from 3.0 V to 0.3 V or 0 V, the shortest dip to 0.7 V that RSTN flags, and the largest rail minus RSTN over a 1 us fall to 1.2 V held 1 ms"
         }
         floor {
             deck lowrail.sp

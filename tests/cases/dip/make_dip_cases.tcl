@@ -43,6 +43,21 @@ proc shape {floor {marks {}} {top 3.0} {back {0.5 0.8 0.95 1.5 2.5 3.0}} {level 
     return $rows
 }
 
+# Build a fall to a level over the trip window as {time rail rstn} rows
+# The rail falls from top at 10 ms through 2.1 V to level at 10.001 ms,
+# holds there until the return at 10.1 ms and is back at 3.0 V 10 us later,
+# to hold until 12 ms. RSTN is 10 mV under the rail; extra adds rows
+# {time rail rstn}, each at a time of its own.
+proc high_shape {{extra {}} {top 3.0} {level 1.2}} {
+    global fall return stop
+    set rows [list {0 0 0} [list 1e-5 $top [expr {$top - 0.01}]] [list 0.005 $top [expr {$top - 0.01}]]]
+    foreach {time rail} [list $fall $top [expr {$fall + 5e-7}] 2.1 [expr {$fall + 1e-6}] $level \
+            0.01002 $level $return $level [expr {$return + 5e-6}] 2.1 [expr {$return + 1e-5}] 3.0 $stop 3.0] {
+        lappend rows [list $time $rail [expr {$rail - 0.01}]]
+    }
+    lsort -real -index 0 [concat $rows $extra]
+}
+
 # Keep the rows up to a time
 proc cut {rows time} {
     lmap row $rows {expr {[lindex $row 0] <= $time ? $row : [break]}}
@@ -120,6 +135,34 @@ write cut_end [cut [shape 0] 0.010165]
 write garbled [shape 0] {time v(vdd) v(rstn)} 6
 write nocolumn [shape 0] {time v(vdd) v(out)}
 
+# Falls to 1.2 V: clean, a drop each side of 50 mV, and two unequal drops in both orders
+write high_clean [high_shape]
+write high_0049 [high_shape {{0.01005 1.2 1.151}}]
+write high_0051 [high_shape {{0.01005 1.2 1.149}}]
+write high_order_a [high_shape {{0.01003 1.2 1.17} {0.01007 1.2 1.18}}]
+write high_order_b [high_shape {{0.01003 1.2 1.18} {0.01007 1.2 1.17}}]
+
+# RSTN at 0 V on a rail each side of 1.1 V in the hold, after the return and before the fall
+write high_edge_109 [high_shape {{0.01005 1.09 0}}]
+write high_edge_111 [high_shape {{0.01005 1.11 0}}]
+write high_after [high_shape {{0.010102 1.56 0}}]
+write high_before [high_shape {{0.0099 3.0 2.0}}]
+
+# No sample over 1.1 V from the fall to the return
+write high_none [lmap row [high_shape {} 3.0 1.05] {
+    lassign $row time rail
+    expr {$time >= $fall && $time < $return && $rail > 1.1 ? [continue] : $row}
+}]
+
+# The top before the fall, the rail at the return, and runs cut short
+write high_top_low [high_shape {} 2.965]
+write high_floor_high [high_shape {} 3.0 1.211]
+write high_floor_inside [high_shape {} 3.0 1.209]
+write high_cut_hold [cut [high_shape] 0.01005]
+write high_cut_top [cut [high_shape] 0.010105]
+write high_cut_end [cut [high_shape] 0.01011]
+write high_garbled [high_shape] {time v(vdd) v(rstn)} 6
+
 # Event files: the deck's labels, then faulty copies
 set cases {f03h10m_r1m 0.3 f03h10m_r10u 0.3 f0h100u_r1m 0 f0h100u_r10u 0 f0h1m_r1m 0 f0h1m_r10u 0}
 set clean {}
@@ -129,6 +172,7 @@ foreach {label floor} $cases {
 foreach label {2u 5u 10u 20u 50u 100u 200u 500u 1m 2m 5m 10m} {
     lappend clean "resp_$label 0.7 $fall $return $stop"
 }
+lappend clean "high 1.2 $fall $return $stop"
 events clean $clean
 events garbled [lreplace $clean 2 2 "f0h100u_r1m 0 0.01 0.01x01 $stop"]
 events short [lreplace $clean 3 3 "f0h100u_r10u 0 0.01 $return"]
@@ -136,3 +180,4 @@ events missing [lreplace $clean 17 17]
 events twice [linsert $clean 5 [lindex $clean 4]]
 events backward [lreplace $clean 0 0 "f03h10m_r1m 0.3 0.01 0.01 $stop"]
 events early [lreplace $clean 1 1 "f03h10m_r10u 0.3 0.01 $return $return"]
+events nohigh [lrange $clean 0 end-1]
