@@ -33,7 +33,7 @@ Some files alone: `tclsh tests/all.tcl -file por.test` (a glob, as tcltest's `-f
 | `layout.test` | the parameter checks of `layout/*.tcl`, each just inside and just past its rule, a comment with one double quote in a netlist, and a garbled netlist that stops Magic | about 1 s |
 | `trip.test` | the trip rule of `tcl/abers/trip.tcl` on hand waveforms (`cases/por/trip_*`, held equal to their generator): the trips and hysteresis of a clean ramp by hand, one transition each way, RSTN under 0.2 V below the trip and within 50 mV of the rail above it, each just inside and past, the 10 mV edges around each trip, a ramp cut short at its top, start or end, the top that splits the halves, garbled, columnless and missing files, the lines of a run folder with either ramp failing, `benches/trip_post.tcl` passing and exiting 1, and the real 1 ms and 100 ms waveforms of tt against the deck's measures within 1 mV, with their rail steps of 1 mV | < 1 s |
 | `lowrail.test` | the low-rail rule of `tcl/abers/lowrail.tcl` on hand sweeps and rises (`cases/por/lowrail_*`, held equal to their generator): the trip and the largest RSTN under it of a clean up sweep, down sweep and rise by hand, RSTN of 0.21 and 0.19 V under each trip against the rows `por_low_rail` and `por_low_rail_ramp` of `signoff/por.toml`, RSTN at half the rail and 1 mV over it, RSTN following the rail under the trip on either sweep and on a rise, the 10 mV edges and the 50 mV level, each just inside and past, a trip with no sample 10 mV above or under it, sweeps and rises cut short at their start, top or end, steps of 2.5 mV, 2.01 mV, none and back, garbled, short, columnless, misplaced and missing files, the lines of a run folder (the larger low of the two sweeps and the largest of the three rises in both orders and a tie, a fall above, under and on the rise, rises printing while a sweep fails), `benches/lowrail_post.tcl` passing and exiting 1 on each input missing or wrong, every `lowrail` figure that a row of `signoff/por.toml` reads, and the real runs of tt and of ss at 85 C against the deck's own measures within 1 mV | about 2 s |
-| `dip.test` | the fast-fall rule of `tcl/abers/dip.tcl` on hand waveforms (`cases/dip/`, held equal to their generator): the largest RSTN of a clean return by hand, RSTN of 0.201 and 0.199 V on a return against the row `por_dip` of `signoff/por.toml`, the largest of two unequal cases in both orders, a sample of 0.5 V at a rail of 0.89 V (read) and 0.91 V (not read), the top before the fall and the rail at the return each just inside and past, waveforms cut short in the hold, under 0.9 V, under 99 % of the rail and before the end of the run, garbled, columnless and missing waveforms, event files garbled, short, backward, with a case twice or missing, or of another header, `flag_hold_us` with a tail, with no flagged hold, with a set that is not a tail, with the longest hold unflagged and with RSTN of 0.199 and 0.201 V, `benches/dip_post.tcl` passing and exiting 1; with ngspice, `abers sim por -bench dip -corners tt` on the committed cell, every figure printed and each case against the deck's own reading of its window within 1 mV | about 35 s |
+| `dip.test` | the fast-fall rule of `tcl/abers/dip.tcl` on hand waveforms (`cases/dip/`, held equal to their generator): the largest RSTN of a clean return by hand, RSTN of 0.201 and 0.199 V on a return against the row `por_dip` of `signoff/por.toml`, the largest of two unequal cases in both orders, a sample of 0.5 V at a rail of 0.89 V (read) and 0.91 V (not read), the top before the fall and the rail at the return each just inside and past, waveforms cut short in the hold, under 0.9 V, under 99 % of the rail and before the end of the run, garbled, columnless and missing waveforms, event files garbled, short, backward, with a case twice or missing, or of another header, `flag_hold_us` with a tail, with no flagged hold, with a set that is not a tail, with the longest hold unflagged and with RSTN of 0.199 and 0.201 V, `benches/dip_post.tcl` passing and exiting 1; the fall to 1.2 V (`rstn_high_drop_v`): drops of 0.049 and 0.051 V against the row `por_dip_high`, two unequal drops in both orders, a rail of 1.09 V (not read) and 1.11 V (read), samples before the fall and after the return not read, no sample over 1.1 V, a wrong floor, garbled, cut and missing files; with ngspice, `abers sim por -bench dip -corners tt` on the committed cell, every figure printed and each case against the deck's own reading of its window within 1 mV | about 41 s |
 | `iq.test` | the current bench and its ramp twin (`tcl/abers/iq.tcl`): 10 mV windows by hand (weighted by time, with RSTN edges and RSTN at half the rail), the twin just inside and past 10 %, a factor of 2 and a wrong sign, the largest point and sweep in both orders and a tie, synthetic ramps with edges in and beside the peak window, the report and its figures, garbled, cut, backward and missing ramps and sweeps, the script as a post, and the fixtures of tt; with ngspice on the committed cell, the largest current against the deck's files, the rail current at 3.0 V as the sum of the PMOS drain currents within 2 %, and the planted fault `faults/iq_rail_cap.patch`, which must give twin MISS | about 6 s |
 | `porstress.test` | the stress check of the POR (`tcl/abers/porstress.tcl`): flattening with the pnp, the resistor and the MIM (two levels by hand, the 11 NMOS, 8 PMOS and three other devices of the fixture's netlist, each refusal), every terminal pair by hand, the leaders in both orders and a tie, the kit's limits from copies of its model cards (`cases/por/stress_*`, held equal to their generator) and from the kit itself, every limit of the process specification and of the kit 10 mV past, at and 10 mV inside, the rail at its peak and end, faulty waves, the fixture run of tt against the deck's own measures, and the post script with each input missing or wrong; resistor bodies in series merged into one (in both orders), and not merged through a tapped node, a port or another body | < 1 s |
 | `por.test` | `abers size por` and `abers sim por` (`tcl/abers/por.tcl` and the POR corners of `corners.tcl`): each option error just past its end, the thermal voltage, the rhigh bar and the hand figures of made-up facts by hand, the sheet resistance of each corner and of faulty copies of the kit's corner files (`cases/por/por_*`, held equal to their generator), the resistor and trip PMOS that `choose` picks (the mean of the ss and ff trips on the target, each width limit just inside and past), each tolerance of the proof just inside and past and at a factor of 2, the report, the printed figures, the half spread, the rows of `signoff/por.toml` and a garbled copy of the limits, the least margin of a table in both orders and on the nearer bound, a corner with no value, the study, the model lines and sections of each POR corner, the decks, the post and the options of `abers sim por`, the floor study's table with a change just inside and past 10 mV and a run without its figure; the side-by-side table of both netlists (the difference in mV by hand, 0.9 V, 1.1 V and 50 mV met and 0.8999 V, 1.1001 V and 49.99 mV a MISS, the least margin of each netlist in both orders, a corner or a ramp that one netlist left unprinted, the rows left to signoff), the real post output of both netlists at tt, ss and ff (`fixtures/por/trip-*`), where the extracted netlist printed none, the extracted ports in the schematic's order, swapped, missing and with parameters, `-netlist ext` on a configuration without a layout; with ngspice, `abers size por` writing `cells/por.spice` byte for byte with every hand figure met, the 100 ms ramp against the DC trips of the proof within 10 mV, a refused second run, and the iq twin at tt | about 17 s |
