@@ -27,6 +27,12 @@ VVDD vdd 0 dc 0 pwl(0 0 {trise} {rise_top})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* Write 15 digits
+* The kit's .spiceinit leaves wrdata at 9 digits, and two steps of the 60 s
+* rise 1e-7 s apart at 39.7 s then print the same time, which the post
+* refuses as a time that does not rise (tt, the netlist with the fall reset).
+set numdgt=15
 let sweep_step = 2e-3
 dc VVDD 0 $&vdd_top $&sweep_step
 wrdata lowrail_up.txt v(vdd) v(rstn)
