@@ -12,10 +12,12 @@ VVDD vdd 0 dc 0 pwl(0 0 {trise} {rise_top})
 * At 0.2 V of rail the low state rests on a trip PMOS current of 5.6e-17 A
 * (ss, -40 C) to 7.4e-14 A (ss, 27 C), so gmin and abstol sit a hundred times
 * and more below it. ngspice's default gmin of 1e-12 S would decide the state
-* on its own under 0.3 V of rail. itl1 is 500, not 100, because the
-* operating point of a rise at 0 V and -40 C needs more iterations with the
-* fall reset's store, whose node st has only leakage to either rail.
-.options method=gear gmin=1e-18 abstol=1e-19 itl1=500
+* on its own under 0.3 V of rail. itl1 is 500, not 100, chgtol 1e-18 C,
+* not 1e-14 C, and srcsteps 20, not 1, because with the fall reset's store,
+* whose node st has only leakage to either rail, the operating points at
+* -40 C failed (the rise at 0 V at tt, the sweep down from 3.0 V at tt and
+* ff on the schematic).
+.options method=gear gmin=1e-18 abstol=1e-19 itl1=500 chgtol=1e-18 srcsteps=20
 
 * Sweep up from 0 V and down from vdd, then the three rises
 * A dc sweep solves each point from the last, so the hysteresis is kept.
