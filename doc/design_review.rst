@@ -542,8 +542,10 @@ signoff/por.toml`` on the extracted netlist or of a fault copy.
        out ``xi2n`` cannot fail ``spec:por_trip``.
      - medium
      - The command fault ``por_no_pulldown_trip`` runs the trip bench on the
-       extracted netlist of the copy (``make por-trip-ext``), which exits 1.
-     - ``por:faults:por_no_pulldown`` in ``signoff/pending`` (tool row).
+       extracted netlist of the copy (``make por-trip-ext``). Since the fall
+       reset pulls RSTN low without ``xi2n``, that bench prints a trip too.
+     - ``por:faults:por_no_pulldown`` and ``por_no_pulldown_trip`` in
+       ``signoff/pending`` (listed misses).
 
 Sixth part: the rectifier at its real ports
 -------------------------------------------
@@ -586,3 +588,23 @@ and the MOS models of the benches leave out.
        the models stop): 1.01 mA at +10.05 dBm (tt, kit's model), 0.40 mA
        with the PMOS model's junction; ``brief:layout:substrate_ties`` in
        ``signoff/pending``.
+
+Seventh part: the POR after a fast fall
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - I1
+     - After a fall in 1 us, RSTN followed the returning rail to 0.77 to
+       0.90 V.
+     - high
+     - A stored charge holds ``y`` and RSTN low and pulls ``pb`` down,
+       gated off while RSTN is high.
+     - ``por_dip``, ``por_dip_high`` (``doc/por.md``, Fast falls).

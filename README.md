@@ -159,7 +159,7 @@ each curve into `build/runs/rect-pce-study-1-<commit>/`.
 | `bin/abers sim rect -bench timestep` | each spec deck's figure with its maximum step halved |
 | `bin/abers sim rect -bench cold` | a transient from zero against points that continue, in CPU seconds |
 | `bin/abers size por -rail vdc -trip 1.0 -iq 100n` | the reference devices at tt, ss and ff, the hand sizing, `cells/por.spice`, and each hand figure (I0, Iq at 3.0 V, DC trips, hysteresis) beside ngspice's at three corners, with the misses beyond tolerance; `-out DIR`, `-noproof` for the netlist alone |
-| `bin/abers sim por -bench trip` | the POR's trip bench at tt, ss and ff on the schematic, judged by the rows of `signoff/por.limits.toml`; also `-bench iq` (with its ramp twin), `por_stress`, `lowrail` (RSTN under the trip on DC sweeps and on rises of 1 s, 10 s and 60 s), and the study benches `refs` (candidate references) and `floor` (the lowrail figures with the step halved and with gmin ten times lower); `-corners "tt_m40 ss_85 ss_rbcs"` and the other POR crossings by name; `-netlist ext` for the netlist that `signoff extract signoff/por.toml` writes, `-netlist both` for both side by side with the difference in mV, which fails where either netlist printed no figure of a row |
+| `bin/abers sim por -bench trip` | the POR's trip bench at tt, ss and ff on the schematic, judged by the rows of `signoff/por.limits.toml`; also `-bench iq` (with its ramp twin), `por_stress`, `lowrail` (RSTN under the trip on DC sweeps and on rises of 1 s, 10 s and 60 s), `dip` (RSTN after falls of the rail in 1 us, the shortest dip to 0.7 V that is flagged, and a fall to 1.2 V that must leave RSTN high), and the study benches `refs` (candidate references) and `floor` (the lowrail figures with the step halved and with gmin ten times lower); `-corners "tt_m40 ss_85 ss_rbcs"` and the other POR crossings by name; `-netlist ext` for the netlist that `signoff extract signoff/por.toml` writes, `-netlist both` for both side by side with the difference in mV, which fails where either netlist printed no figure of a row |
 | `bin/abers views rect` | the views of `rect` from its built layout and committed netlist: `views/rect.lef` (Magic `lef write -hide`, each pin's direction and use set first, SIZE checked against the layout's box), `views/rect.va` (the Verilog-A load-line model from `views/rect_loadline.csv`, compiled by OpenVAF into `build/views/rect.osdi`) and `xschem/rect.sym`; `-bias sb` for `rect_sb`; `-out DIR -sym DIR -cells DIR -layout DIR` for other folders |
 | `bin/abers views rect -fit RUN` | fits the load-line table (VDC into nine loads from 2 to 50 kOhm at each whole dBm) to the extracted curves of a whole study (`abers sim rect -bench pce -netlist ext`) and writes `views/rect_loadline.csv` |
 | `bin/abers views rect -lefcheck REPORT` | the LEF's SIZE against the area that signoff reports in `report.json` |

@@ -3,9 +3,10 @@
 `por` is the tag's power-on reset and brown-out monitor. It watches the
 rectified rail VDC and holds RSTN low while the rail is under the rising
 trip, releases it above, and pulls it low again when the rail falls under the
-falling trip. It draws about 21 nA at 3.0 V (tt) and at most 41 nA at the
-locked corners (ff, just under the trip), and every device is a thick-oxide (hv) MOS,
-the `pnpMPA` substrate PNP, an `rhigh` resistor or a MIM capacitor.
+falling trip, also after a fall of the rail within a microsecond. It draws
+about 24 nA at 3.0 V (tt) and at most 41 nA at the locked corners (ff, just
+under the trip), and every device is a thick-oxide (hv) MOS, the `pnpMPA`
+substrate PNP, an `rhigh` resistor or a MIM capacitor.
 
 | port | what it is |
 |---|---|
@@ -52,6 +53,24 @@ the window.
   n UT ln 8, about 83 mV, plus the drop of `xmq` at 2 I0, UT ln 2.
 - **Core-off reset.** `xmrst` and `xmrst2` hold `y` and RSTN low while `su`
   is high, that is while the core has not started.
+- **Fall reset.** A fall of the rail within a microsecond drives `e` more
+  than a volt under VSS through its capacitance to nodes that fall with the
+  rail (`xce`, the gate of `xmsw`, wiring), and leaves `y` and RSTN with the
+  charge of the high rail. The starved core cannot put them back, so the
+  trip PMOS would pull `y` up as the rail returns. A store keeps a charge
+  for that case. The mirror unit `xmfs` feeds I0/2 into the diode stack
+  `xmfc1` to `xmfc4` (node `sf`), and the diode `xmfi` charges `st`, held
+  by the 256 um2 gate of `xcst`, to 2.07 V at tt, 2.11 V at ss and 1.94 V
+  at ff (the largest reverse bias of `xmfp`'s drain in the stress bench,
+  runs `por-por_stress-sch-<corner>-0-dcfa797`). When the rail falls faster than `st` can follow, `xmfi` is reversed and
+  `xmfp` passes `st` to the flag `fr`. `fr` pulls `y` (`xmfy`) and RSTN
+  (`xmfr`) low, and `pb` (`xmfb`), so that every mirror PMOS drives its
+  node (`e`, `t`, `nb`, `su`) towards the returning rail. The long `xmfn`
+  clears `fr` as the rail comes back, before it reaches the trip. On a slow
+  fall `st` follows the rail down through `xmfp`, so the flag stays clear. While RSTN is high, `xmfk` and `xmfg`
+  hold `fr` low, so that a fast fall which ends above the trip window does
+  not set it. The store draws I0/2 at 3.0 V and nothing near the trip,
+  where its five diodes are off.
 - **Output.** Two inverters. The first has a strong PMOS and a weak long
   NMOS and the second the reverse, so that on a rail under the trip `x`
   follows the rail and RSTN stays low.
@@ -116,8 +135,9 @@ the netlist, and runs `benches/por_proof.sp` on it (an operating point at
 - Rising trip = VEB + VSG(2 I0) + UT ln(1 / (1 - 2 I0 / 4 I0)), falling
   trip = VEB + VSG(I0/4) + UT ln(1 / (1 - (I0/4) / 4 I0)); the last term is
   the drop of `xmq` in weak inversion.
-- Iq at 3.0 V = 3.25 I0 (core 2 I0, start-up branch I0/2, junction I0/2,
-  sink I0/4); the largest, just under the trip, is 5 I0.
+- Iq at 3.0 V = 3.75 I0 (core 2 I0, start-up branch I0/2, junction I0/2,
+  the fall reset's store I0/2, sink I0/4); the largest, just under the trip,
+  is 5 I0, where the store's five diodes are off.
 
 The sizing takes I0 = iq / 15, so that the largest hand Iq is a third of the
 budget, and picks the trip PMOS width that centres the mean of the ss and ff
@@ -128,9 +148,9 @@ rising trips on the target.
 | I0 (nA) | tt | 6.663 | 6.500 | 10 % |
 | | ss | 5.331 | 5.172 | |
 | | ff | 8.884 | 8.736 | |
-| Iq at 3.0 V (nA) | tt | 21.66 | 21.22 | 10 % |
-| | ss | 17.32 | 16.88 | |
-| | ff | 28.87 | 28.52 | |
+| Iq at 3.0 V (nA) | tt | 24.99 | 24.44 | 10 % |
+| | ss | 19.99 | 18.55 | |
+| | ff | 33.32 | 32.86 | |
 | DC rising trip (V) | tt | 0.9984 | 0.993 | 30 mV |
 | | ss | 1.034 | 1.029 | |
 | | ff | 0.9663 | 0.961 | |
@@ -141,11 +161,14 @@ rising trips on the target.
 | | ss | 99.8 | 100 | |
 | | ff | 98.28 | 98 | |
 
-Every figure is within its tolerance (`abers size por -rail vdc -trip 1.0
--iq 100n` on commit af2c30a, runs `por-sizerefs-sch-*-0-af2c30a` and
-`por-sizeproof-sch-*-0-af2c30a`). The sizing gave an rhigh bar of 1,820 um
+Every figure is within its tolerance (`make size-por` on a clean clone of
+commit dcfa797, runs `por-sizerefs-sch-*-0-dcfa797` and
+`por-sizeproof-sch-*-0-dcfa797`). The sizing gave an rhigh bar of 1,820 um
 (5.38 MOhm at tt) and a trip PMOS of 20 um. The hand I0 is 1.7 % to 3.1 % above
-the simulated one at every corner.
+the simulated one at every corner. At ss the hand Iq is 7.8 % high: the
+store's five diodes need nearly the whole 3.0 V rail there, so its feed
+carries about 1 nA less than I0/2 (hand and simulated Iq differed by 0.44 nA
+at ss before the store).
 
 ## Layout
 
@@ -161,7 +184,7 @@ read into Magic with `gds readonly true`, because Magic's own generators of
 these two write GDS that the kit's DRC and LVS decks refuse. The picture is
 `layout/por_view.py` on the GDS that `signoff run signoff/por.toml` writes.
 
-The block is four rows, each with a routing channel below it. Every pin
+The block is five rows, each with a routing channel below it. Every pin
 rises to Metal3 and runs down to its net's Metal4 track in that channel, and
 a net in more than one channel, or a port, has a Metal5 spine at the right
 that joins its tracks. A ring of substrate ties on VSS closes the block, and
@@ -173,7 +196,7 @@ net by a Metal1 bar.
 | top | `xmq` 8, `xmp1` 2, `xmp2` 2, `xme` 1, `xmfs` 1, `xmsp` 1 (PMOS units of 8 um by 4 um) | one row, common centroid: dummy, q q q q, 1 2 e f s 2 1, q q q q, dummy |
 | second | `xmn1` 4, `xmn2` 16 (NMOS units of 1 um by 4 um) | mirror-symmetric: dummy, b b b a b b b b a b, b a b b b b a b b b, dummy |
 | third | `xmsn` 4, `xmd` 1, `xmh` 7 (NMOS units of 1 um by 4 um), then `xms`, `xmhs`, `xmrst`, `xmrst2`, `xi1n`, `xi2n`, `xmfy`, `xmfr`, then `xi1p`, `xi2p` and `xmsw` in NWells of their own | interleaved: dummy, h s h h s d h s h h s h, dummy |
-| fourth | `xmfc4`, `xmfc3`, `xmfc2`, `xmfc1`, `xmfi`, `xmfn`, `xmfb`, then `xmfp` in an NWell of its own on `st` | in the bottom row's band, right of the resistor and above `xq`, the MIMs and `xcst`, with a channel of its own |
+| fourth | `xmfc4`, `xmfc3`, `xmfc2`, `xmfc1`, `xmfi`, `xmfn`, `xmfb`, `xmfk`, `xmfg`, then `xmfp` in an NWell of its own on `st` | in the bottom row's band, right of the resistor and above `xq`, the MIMs and `xcst`, with a channel of its own |
 | bottom | `xr` as 40 straight bodies of 45.5 um in series, `xq`, `xce`, `xcsu`, `xcst` | the resistor's ends both at the bottom |
 
 The units of a device with m > 1 are separate transistors, which LVS merges.
@@ -183,14 +206,15 @@ row, and the single sink `xmd`, which sets the hysteresis against `xmh`,
 sits among the `xmh` units. Each array ends in a dummy unit on its rail.
 
 The figures below are from `make build` (`abers tile por` prints the outline
-and the resistor's share) and `signoff run signoff/por.toml --only
-drc,lvs,pex` on commit b412f5b.
+and the resistor's share) and `signoff run signoff/por.toml` on a clean clone
+of commit dcfa797. The fall reset takes the block from 21,437 to
+25,236 um2.
 
 | figure | value |
 |---|---|
-| outline (substrate ring) | 171.2 um by 139.5 um |
-| `por.area_um2` (signoff) | 23,891 um2 |
-| `xr`, 40 bodies with their links | 3,686 um2, 15.4 % of the block |
+| outline (substrate ring) | 180.8 um by 139.5 um |
+| `por.area_um2` (signoff) | 25,236 um2 |
+| `xr`, 40 bodies with their links | 3,686 um2, 14.6 % of the block |
 
 `signoff run signoff/por.toml` passes `drc`, `lvs` and `pex` for `por`, and
 every row below is judged on the extracted netlist. That netlist is
@@ -205,27 +229,27 @@ resistor.
 
 ### Extraction
 
-`bin/abers sim por -bench trip -netlist both` (commit bfbf3bb, runs
-`por-trip-{sch,ext}-<corner>-0-bfbf3bb`) gives the two netlists side by side.
-Values are the 1 ms ramp, then the 100 ms ramp. That commit simulated
-Magic's netlist with every unit apart; the merged netlist of signoff's run on
-64c19cf gives the same trips within 0.6 mV and hysteresis within 1.1 mV.
+`bin/abers sim por -bench trip -netlist both` (a clean clone of commit
+dcfa797, runs `por-trip-{sch,ext}-<corner>-0-dcfa797`) gives the two
+netlists side by side. Values are the 1 ms ramp, then the 100 ms ramp.
 
 | corner | rising trip, schematic (V) | rising trip, extracted (V) | hysteresis, schematic (mV) | hysteresis, extracted (mV) |
 |---|---|---|---|---|
-| tt | 1.018, 0.9948 | 1.036, 0.9955 | 176.3, 103.8 | 249.1, 106.3 |
-| ss | 1.057, 1.031 | 1.078, 1.032 | 194.4, 105.6 | 291.1, 109.1 |
-| ff | 0.9824, 0.9628 | 0.9973, 0.9632 | 160.1, 101.3 | 213.1, 104.0 |
+| tt | 1.019, 0.9948 | 1.038, 0.9960 | 177.6, 103.8 | 258.7, 106.8 |
+| ss | 1.058, 1.031 | 1.081, 1.032 | 195.8, 105.5 | 304.7, 109.4 |
+| ff | 0.9826, 0.9627 | 0.9988, 0.9637 | 160.6, 101.9 | 219.4, 104.4 |
 
-On the 100 ms ramp nothing moves by more than 3.5 mV. On the 1 ms ramp
-the rising trip moves up by 15 to 21 mV and the falling trip down by 38 to
-76 mV, so the hysteresis grows by 53 to 97 mV. The cause is the wiring
+On the 100 ms ramp nothing moves by more than 3.9 mV. On the 1 ms ramp
+the rising trip moves up by 16 to 23 mV and the falling trip down by 43 to
+86 mV, so the hysteresis grows by 59 to 109 mV. The cause is the wiring
 capacitance on the nanoamp nodes, which the 1 ms ramp (3 mV of rail a
-microsecond) leaves no time to charge. The extracted netlist puts 36.3 fF
+microsecond) leaves no time to charge. The extracted netlist puts 39.7 fF
 of wiring on `y`, the detector's output, which `xmq` charges and `xmd`
-discharges at a fraction of I0, and 187 fF on `pb`, the mirror gate line
+discharges at a fraction of I0, and 219 fF on `pb`, the mirror gate line
 across the PMOS row (summed from the C cards of `build/extracted/por.spice`
-at bfbf3bb). A probe outside the repository, which added each net's wiring
+at dcfa797). Before the fall reset these were 36.3 and 187 fF, and the
+1 ms ramp's hysteresis after extraction was 249.1, 291.1 and 213.1 mV
+(commit bfbf3bb). A probe outside the repository, which added each net's wiring
 capacitance of an earlier draw (not committed) to VSS on the schematic, one
 net at a time,
 found that `y` alone (then 53 fF) moved the 1 ms falling trip by -66 mV and
@@ -251,7 +275,7 @@ show it.
 | bench | what it does |
 |---|---|
 | `benches/trip.sp` | the rail from 0 V to 3.0 V and back at a 1 ms ramp, then at a 100 ms ramp, each from 0 V (Gear, no `.ic`). `benches/trip_post.tcl` prints `trip_rise_v` and `hyst_mv` for each ramp only if, on both ramps, RSTN switches exactly once each way, stays under 0.2 V below the trip and within 50 mV of the rail above it, and the waveform is whole |
-| `benches/lowrail.sp` | DC sweeps of the rail up from 0 V and down from 3.0 V in 2 mV steps, each point solved from the last, then rises of 0 to 1.5 V in 1 s, 10 s and 60 s, with gmin at 1e-18 S and abstol at 1e-19 A. `benches/lowrail_post.tcl` gives each sweep and rise its own trip, the one crossing of half the rail after which RSTN stays within 50 mV of the rail, and the largest RSTN from 0 V to 10 mV under that trip (Slow rails, below) |
+| `benches/lowrail.sp` | DC sweeps of the rail up from 0 V and down from 3.0 V in 2 mV steps, each point solved from the last, then rises of 0 to 1.5 V in 1 s, 10 s and 60 s, with gmin at 1e-18 S, abstol at 1e-19 A and chgtol at 1e-18 C, and with 500 iterations and 20 source steps for an operating point. `benches/lowrail_post.tcl` gives each sweep and rise its own trip, the one crossing of half the rail after which RSTN stays within 50 mV of the rail, and the largest RSTN from 0 V to 10 mV under that trip (Slow rails, below) |
 | `benches/dip.sp` | the rail through 5 kOhm onto 3.2 pF (the rectifier's Cs), with 20 fF on RSTN, up to 3.0 V in 10 us and held until 10 ms, then a fall in 1 us to 0.3 V held 10 ms, or to 0 V held 100 us or 1 ms, each back over 1 ms and over 10 us, every case from 0 V (Gear, gmin at 1e-18 S, abstol at 1e-19 A, trtol at 1). `benches/dip_post.tcl` takes the largest RSTN from the start of each return until the rail is back at 0.9 V, and `rstn_dip_max_v` is the largest of the six. Dips to 0.7 V held 2 us to 10 ms and back over 10 us give `flag_hold_us`, the shortest hold from which every longer one keeps RSTN under 0.2 V on its return. A fall in 1 us to 1.2 V, held 1 ms and back over 10 us, gives `rstn_high_drop_v`, the largest rail minus RSTN from the start of the fall to the start of the return over the samples above 1.1 V |
 | `benches/iq.sp` | DC sweeps up and down in 5 mV steps; `iq_max_na` is the larger peak |
 | `benches/iq_ramp.sp` | the twin: the same sweeps and the 100 ms ramp, its current averaged over 10 mV windows of rail, each window with an RSTN edge left out; it must agree with the DC sweep within 10 % where the DC current is largest |
@@ -260,41 +284,47 @@ show it.
 
 The figures below are on the schematic. Values are the 1 ms ramp, then the
 100 ms ramp (`bin/abers sim por -bench trip`, `-bench iq`, `-bench
-por_stress` and `-bench lowrail` on commit af2c30a, runs
-`por-<bench>-sch-<corner>-0-af2c30a`); the mismatch rows are from `signoff
-run signoff/por.toml` on the same commit, 30 samples at tt for both ramps.
-The rows marked as the project's own are binding.
+por_stress`, `-bench lowrail` and `-bench dip` on a clean clone of commit
+dcfa797, runs `por-<bench>-sch-<corner>-0-dcfa797`). The rows marked as the
+project's own are binding.
 
-| row | bound | tt | ss | ff | 30 samples at tt |
-|---|---|---|---|---|---|
-| por_trip, rising trip (V) | 0.9 to 1.1 | 1.018, 0.995 | 1.057, 1.031 | 0.982, 0.963 | 0.987 to 1.027 |
-| falling trip (V), printed only | | 0.842, 0.891 | 0.863, 0.925 | 0.822, 0.862 | |
-| por_hyst (mV) | >= 50 | 176.3, 103.8 | 194.4, 105.6 | 160.1, 101.3 | 94.4 to 187.0 |
-| por_iq, largest DC current (nA) | <= 100 | 30.39 at 0.990 V | 24.19 at 1.025 V | 41.18 at 0.960 V | |
-| por_trip_dc, DC rising trip (V), own | 0.9 to 1.1 | 0.993 | 1.029 | 0.961 | |
-| DC falling trip (V), printed only | | 0.895 | 0.929 | 0.863 | |
-| por_low_rail, largest RSTN under the trip, DC sweeps (mV), own | <= 200 | 1.4 | 2.0 | 0.9 | |
-| por_low_rail_ramp, largest RSTN under the trip, rises (mV), own | <= 200 | 2.8 | 6.9 | 1.2 | |
-| por_stress_process, pairs over the process specification, own | 0 | 0 | 0 | 0 | |
-| por_stress_kit, pairs over the kit's model files, own | 0 | 11 | 11 | 11 | |
+| row | bound | tt | ss | ff |
+|---|---|---|---|---|
+| por_trip, rising trip (V) | 0.9 to 1.1 | 1.019, 0.995 | 1.058, 1.031 | 0.983, 0.963 |
+| falling trip (V), printed only | | 0.841, 0.891 | 0.862, 0.925 | 0.822, 0.861 |
+| por_hyst (mV) | >= 50 | 177.6, 103.8 | 195.8, 105.5 | 160.6, 101.9 |
+| por_iq, largest DC current (nA) | <= 100 | 30.39 at 0.990 V | 24.19 at 1.025 V | 41.18 at 0.960 V |
+| por_trip_dc, DC rising trip (V), own | 0.9 to 1.1 | 0.993 | 1.029 | 0.961 |
+| DC falling trip (V), printed only | | 0.895 | 0.929 | 0.863 |
+| por_low_rail, largest RSTN under the trip, DC sweeps (mV), own | <= 200 | 1.15 | 1.57 | 0.81 |
+| por_low_rail_ramp, largest RSTN under the trip, rises (mV), own | <= 200 | 2.4 | 5.4 | 1.0 |
+| por_dip, largest RSTN on a return under 0.9 V after a fast fall (mV), own | <= 200 | 0.012 | 0.012 | 0.012 |
+| por_dip_high, largest rail minus RSTN over a fast fall to 1.2 V (mV), own | <= 50 | < 0.001 | < 0.001 | < 0.001 |
+| flag_hold_us, shortest dip to 0.7 V that is flagged (us), printed only | | 2 | 2 | 2 |
+| por_stress_process, pairs over the process specification, own | 0 | 0 | 0 | 0 |
+| por_stress_kit, pairs over the kit's model files, own | 0 | 20 | 20 | 20 |
 
 `signoff run signoff/por.toml` judges every row on the extracted netlist of
-`abers extract por` (Layout, above). On a clean clone of commit 64c19cf it
-gives the figures below.
+`abers extract por` (Layout, above). On a clean clone of commit dcfa797 it
+gives the figures below; the mismatch rows are 30 samples at tt, both ramps
+together.
 
 | row | bound | tt | ss | ff | 30 samples at tt |
 |---|---|---|---|---|---|
-| por_trip, rising trip (V) | 0.9 to 1.1 | 1.036, 0.9960 | 1.078, 1.032 | 0.9968, 0.9638 | 0.9808 to 1.048 |
-| por_hyst (mV) | >= 50 | 249.0, 106.8 | 290.8, 108.6 | 212.1, 104.6 | 96.3 to 284.2 |
+| por_trip, rising trip (V) | 0.9 to 1.1 | 1.038, 0.9960 | 1.081, 1.032 | 0.9988, 0.9637 | 0.9785 to 1.051 |
+| por_hyst (mV) | >= 50 | 258.7, 106.8 | 304.7, 109.4 | 219.4, 104.4 | 99.9 to 310.2 |
 | por_iq, largest DC current (nA) | <= 100 | 30.39 | 24.19 | 41.18 | |
 | por_trip_dc, DC rising trip (V), own | 0.9 to 1.1 | 0.993 | 1.029 | 0.961 | |
-| por_low_rail, DC sweeps (mV), own | <= 200 | 1.4 | 2.0 | 0.9 | |
-| por_low_rail_ramp, rises (mV), own | <= 200 | 4.2 | 8.1 | 1.9 | |
+| por_low_rail, DC sweeps (mV), own | <= 200 | 1.15 | 1.57 | 0.81 | |
+| por_low_rail_ramp, rises (mV), own | <= 200 | 3.8 | 7.2 | 1.7 | |
+| por_dip, fast falls (mV), own | <= 200 | 0.051 | 0.065 | 0.042 | |
+| por_dip_high, fast fall to 1.2 V (mV), own | <= 50 | < 0.001 | < 0.001 | < 0.001 | |
+| flag_hold_us (us), printed only | | 2 | 2 | 2 | |
 | por_stress_process, own | 0 | 0 | 0 | 0 | |
-| por_stress_kit, own | 0 | 11 | 11 | 11 | |
+| por_stress_kit, own | 0 | 20 | 20 | 20 | |
 
-The least trip margin is ss at the 1 ms ramp, 22 mV under 1.1 V after
-extraction and 43 mV on the schematic. Over 300 mismatch samples at tt the
+The least trip margin is ss at the 1 ms ramp, 19 mV under 1.1 V after
+extraction and 42 mV on the schematic. Over 300 mismatch samples at tt the
 rising trip's sigma is 5.8 mV (1 ms) and 6.6 mV (100 ms) after extraction,
 against 6.1 and 6.7 mV on the schematic, and mean plus and minus three sigma
 lies within 0.975 to 1.053 V on both netlists (`doc/mc-por.md`, which also
@@ -313,35 +343,107 @@ capacitor on the rail with a 1 ms ramp (`tests/faults/iq_rail_cap.patch`)
 makes the twin read 59.4 against 29.1 nA on the way up (`iq.test
 iq-fault-rail-cap`, the patched deck at tt on a copy), and `make iq-twin`
 fails with `twin MISS`; signoff plants it as the fault `iq_rail_cap`. At
-3.0 V the DC current, 21.22 nA at tt, equals the sum of the drain currents
-of the seven PMOS on VDD (`iq.test`).
+3.0 V the DC current, 24.44 nA at tt, equals the sum of the drain currents
+of the eight PMOS with their source on VDD (`iq.test`).
 
 Every thick-oxide device stays within 3.0 V for VGS, VGD, VGB and VDS, the
 kit's limit, and the process specification's 3.3 V for the gate. Several sit
 exactly at 3.0 V, so a rail above 3.0 V would overstress them. Eleven devices
 whose drain reaches the rail see up to 3.0 V from drain to body, against
 the 1.6 V of VDB_MAX in the kit's `sg13g2_moshv_parm.lib` and under the 12 V
-of well junction breakdown in the process specification (2.4, 2.5). No NMOS
-in the p-substrate can keep its drain within 1.6 V of VSS once it drives a
-node to a 3.0 V rail, so `por_stress_kit` stays on `signoff/pending` with that
-reasoning, and the bench prints the disagreement of the two sources.
+of well junction breakdown in the process specification (2.4, 2.5). The fall
+reset adds nine junction pairs over 1.6 V: `xmfy` and `xmfr` on `y` and
+RSTN, `xmfb` on `pb`, and the store's diodes `xmfc1`, `xmfc2` and `xmfi`
+and its switch `xmfp` at 1.89 to 2.83 V. No NMOS in the p-substrate can keep
+its drain within 1.6 V of VSS once it drives a node to a 3.0 V rail, and
+the store's diodes stand on the substrate too, so `por_stress_kit` stays on
+`signoff/pending` with that reasoning, and the bench prints the
+disagreement of the two sources.
 
-The extracted netlist counts the same 11 junctions, from 2.47 to 3.0 V at
-tt. Magic names the rail-side diffusion source or drain as it finds it, so
-they read `vsb` there. With every unit apart, as Magic extracts them, they
-are 27 pairs (22 NMOS and 5 PMOS units).
+The extracted netlist counts the same 20 pairs at tt, ss and ff. Magic
+names the rail-side diffusion source or drain as it finds it, so some read
+`vsb` there.
 
 `signoff run signoff/por.toml` ends `SIGNOFF OPEN`: `drc`, `lvs` and `pex`
 pass, every binding row but `por_stress_kit` is met after extraction, and
 the open items are the rows of `signoff/pending`. Its faults are the mirror
 PMOS put back at 1 um by 8 um (`por_mirror_narrow`, fails `por_low_rail`),
-the rail capacitor of the iq twin (`iq_rail_cap`), the output NMOS `xi2n`
-left out of netlist and layout (`por_no_pulldown`, see below) and the
-channel tracks drawn 0.2 um apart (`por_track_spacing`, fails `drc`).
-Without `xi2n` the trip bench prints no trip, but signoff judges no stretch
-row for a fault, so `por_no_pulldown` stays open as a `tool:` row and the
-command fault `por_no_pulldown_trip` (`make por-trip-ext`) stands in and is
-caught. Its time on 2 cores is in `doc/perf.md`.
+the rail capacitor of the iq twin (`iq_rail_cap`), the fall reset's switch
+`xmfp` left out (`por_no_fall_reset`, fails `por_dip` at 0.896 to 0.898 V),
+`xmfk` and `xmfg` left out (`por_fall_reset_ungated`, fails `por_dip_high`
+at up to 1.205 V), the output NMOS `xi2n` left out of netlist and layout
+(`por_no_pulldown`) and the channel tracks drawn 0.2 um apart
+(`por_track_spacing`, fails `drc`). Without `xi2n` the fall reset's `xmfr`
+still pulls RSTN low on a falling rail, near 0.42 V of rail on the 1 ms
+ramp and 0.26 V on the 100 ms ramp (tt, extracted), so the trip bench
+prints a trip and neither `por_no_pulldown` nor the command fault
+`por_no_pulldown_trip` (`make por-trip-ext`) is caught. Both stay on
+`signoff/pending` as listed misses, because no row bounds the falling trip
+(Slow rails, below). Its time on 2 cores is in `doc/perf.md`.
+
+## Fast falls
+
+When RF stops, the rectifier's rail collapses within about 100 ns, because
+its own 3.2 pF feeds the load alone. `benches/dip.sp` drives the POR's rail
+from a source through 5 kOhm onto 3.2 pF, lets it fall in 1 us, holds it
+and brings it back. The row `por_dip` asks that RSTN stay under 0.2 V while
+the returning rail is under 0.9 V, the lower edge of the trip window. Before
+the fall reset (Circuit, above), RSTN followed the returning rail at most
+corners, because `e` was left more than a volt under VSS and the trip PMOS
+outpulled the sink. The table gives the largest RSTN on each return after
+extraction, before (a clean clone of commit 0300151, runs
+`por-dip-ext-<corner>-0-0300151`) and after (a clean clone of commit
+dcfa797, runs `por-dip-ext-<corner>-0-dcfa797`).
+
+| fall to, hold, return over | before, tt (mV) | ss | ff | after, tt (mV) | ss | ff |
+|---|---|---|---|---|---|---|
+| 0.3 V, 10 ms, 1 ms | 897.2 | 886.0 | 0.8 | < 0.001 | < 0.001 | < 0.001 |
+| 0.3 V, 10 ms, 10 us | 878.1 | 845.4 | 7.4 | 0.023 | 0.026 | 0.020 |
+| 0 V, 100 us, 1 ms | 751.8 | 830.8 | 664.0 | < 0.001 | 0.001 | < 0.001 |
+| 0 V, 100 us, 10 us | 855.5 | 757.3 | 795.5 | 0.051 | 0.065 | 0.041 |
+| 0 V, 1 ms, 1 ms | 670.4 | 759.4 | 866.4 | < 0.001 | 0.001 | < 0.001 |
+| 0 V, 1 ms, 10 us | 107.7 | 291.8 | 82.3 | 0.050 | 0.064 | 0.042 |
+
+On the schematic the largest figure was 896.8, 894.3 and 773.2 mV at tt,
+ss and ff before, and is 0.012 mV at every corner after.
+
+The shortest dip that the monitor flags is the one to report for a brown-out
+monitor. A fall in 1 us from 3.0 V to 0.7 V, under the trip window, held
+for 2 us and back over 10 us, is flagged at tt, ss and ff on both netlists:
+RSTN is under 0.2 V when the returning rail passes 0.9 V and stays there,
+and so is every longer hold up to 10 ms (`flag_hold_us`, 2 us, the shortest
+hold that the bench tries). Before the fall reset a hold of 2 ms (tt, ff)
+and 5 ms (ss) was needed after extraction, and 100 to 200 us on the
+schematic; shorter dips released RSTN at 0.82 to 0.89 V.
+
+A fast fall that stays above the trip window must leave RSTN high. The row
+`por_dip_high` takes a fall in 1 us to 1.2 V held for 1 ms, and RSTN stays
+within 1 uV of the rail at every corner on both netlists. Without `xmfk` and
+`xmfg` (the fault `por_fall_reset_ungated`) it drops to 0 V, 1.205 V under
+the rail at ss after extraction.
+
+At the temperature ends on the schematic (`bin/abers sim por -bench dip
+-corners "tt_85 ss_85 ff_85 tt_m40 ss_m40 ff_m40"` on the same clone, runs
+`por-dip-sch-<corner>-0-dcfa797`), every return at -40 C keeps RSTN under
+0.01 mV and every dip to 0.7 V is flagged from 2 us. The fall to 1.2 V pulls
+RSTN low at ss and -40 C, where the falling trip itself lies near 1.2 V
+(Temperature, below). At 85 C the returns over 1 ms release RSTN at the hot
+trip of about 0.8 V, as every rise does at 85 C, so `por_dip` reads 0.89
+to 0.90 V there; the returns over 10 us stay under 2 mV. No row judges the
+dip bench away from 27 C.
+
+The fall reset costs 14 devices, 3,800 um2 (21,437 to 25,236 um2) and I0/2
+at 3.0 V (24.44 against 21.22 nA at tt). While `fr` is set, every mirror
+PMOS is on, so the POR draws a start-up current from the rail, far above
+its nanoamps. The bench therefore accepts a rail under its floor at the
+return, the drop of that current across the 5 kOhm source.
+
+A fast rise still resets. On the return from 1.2 V to 3.0 V over 10 us,
+`xcsu` lifts the core-off flag `su`, which pulls `y` and RSTN low for about
+11 us at 1.9 to 2.9 V of rail on the schematic (tt, `dip_high.txt` of run
+`por-dip-sch-tt-0-dcfa797`), on the netlist before the fall reset as well. No row judges a fast rise above the trip, and
+`por_dip_high` ends at the start of the return; the case stands on
+`signoff/pending` as `miss:bench:por_fast_rise_reset`.
 
 ## Limits
 
@@ -350,19 +452,19 @@ caught. Its time on 2 cores is in `doc/perf.md`.
 The locked corners are at 27 C. You can run the trip, iq and lowrail benches
 at -40 C and 85 C and where the MOS corner crosses the resistor and bipolar
 corners with `make crossings-por`. The figures below are the 100 ms ramp and
-the DC sweeps (runs `por-trip-sch-<corner>-0-af2c30a`,
-`por-iq-sch-<corner>-0-af2c30a`).
+the DC sweeps (a clean clone of commit dcfa797, runs
+`por-trip-sch-<corner>-0-dcfa797`, `por-iq-sch-<corner>-0-dcfa797`).
 
 | corner | rising trip (V) | falling trip (V) | hysteresis (mV) | largest DC current (nA) |
 |---|---|---|---|---|
-| tt, -40 C | 1.243 | 1.163 | 80.3 | 116.0 (one DC point at 0.105 V) |
-| ss, -40 C | 1.284 | 1.201 | 82.8 | 11.34 |
-| ff, -40 C | 1.207 | 1.127 | 79.6 | 19.17 |
-| tt, 85 C | 0.769 | 0.645 | 123.8 | 41.68 |
-| ss, 85 C | 0.801 | 0.675 | 125.8 | 32.93 |
-| ff, 85 C | 0.742 | 0.619 | 122.8 | 56.55 |
+| tt, -40 C | 1.244 | 1.163 | 80.4 | 15.18 |
+| ss, -40 C | 1.283 | 1.200 | 83.2 | 11.68 |
+| ff, -40 C | 1.207 | 1.127 | 79.7 | 110.3 (one DC point at 0.090 V) |
+| tt, 85 C | 0.769 | 0.645 | 123.8 | 41.69 |
+| ss, 85 C | 0.800 | 0.675 | 125.2 | 32.93 |
+| ff, 85 C | 0.742 | 0.619 | 122.8 | 56.56 |
 | ss MOS, res and hbt bcs | 1.064 | 0.960 | 103.5 | 40.92 |
-| ff MOS, res and hbt wcs | 0.929 | 0.827 | 102.4 | 24.29 |
+| ff MOS, res and hbt wcs | 0.930 | 0.827 | 102.7 | 24.29 |
 
 The crossings of the resistor and bipolar corners stay inside the window.
 Temperature does not: the trip falls by about 3.8 mV/K, because VEB and the
@@ -374,9 +476,10 @@ UT ln 4, some 1.15 V at 27 C, which the 1.0 V trip leaves no room for. The
 rows `por_trip_cold`, `por_trip_hot`, `por_trip_dc_cold` and
 `por_trip_dc_hot` of `signoff/por.toml` hold these cases as stretch rows. At
 -40 C the DC sweeps show single points of high current where the DC state
-changes under 0.3 V (116 nA at tt), and the twin refuses its own sweeps
-there, because ngspice leaves the swept source at another value at such a
-point.
+changes under 0.3 V (110 nA at ff; 116 nA at tt before the fall reset), and
+the twin refuses its own sweeps there, because ngspice leaves the swept
+source at another value at such a point, so `make crossings-por` ends with
+no figure from the iq and lowrail benches at -40 C.
 
 ### Slow rails
 
@@ -473,10 +576,11 @@ where an early point had put it. The mended netlist gives whole sweeps at
 every corner and crossing at 27 C and 85 C. At -40 C the sweeps of both
 netlists are not whole, so `por_low_rail_cold` and `por_trip_dc_cold` print
 no figure and stay on `signoff/pending`, and the rises of the same runs
-(`por_low_rail_ramp_cold`, at most 64.5 mV at ss) stand beside them. On
-those rises a faster rail lifts RSTN more (64.5, 39.8 and 26.2 mV at ss for
-1, 10 and 60 s), because the output nodes lag a rail that the leakage of
--40 C can barely follow.
+(`por_low_rail_ramp_cold`, at most 40.4 mV at ss on the schematic, runs
+`por-lowrail-sch-*_m40-0-dcfa797`; 64.5 mV before the fall reset) stand
+beside them. On those rises a faster rail lifts RSTN more (40.4, 27.0 and
+20.0 mV at ss for 1, 10 and 60 s), because the output nodes lag a rail that
+the leakage of -40 C can barely follow.
 
 The low state rests on small currents. In a probe outside the repository
 (operating points of both netlists at 0.2 V of rail) the trip PMOS of the
@@ -486,14 +590,15 @@ to 1e-19 A, a hundred times and more below those currents; ngspice's default
 gmin of 1e-12 S alone carries 2e-13 A at 0.2 V. `make por-floor` (`bin/abers
 sim por -bench floor -corners "tt ss_85"`) runs the deck again with the rail
 step halved (1 mV in the sweeps, a four-thousandth of each rise) and again
-with gmin and abstol ten times lower, runs `por-floor*-sch-{tt,ss_85}-0-af2c30a`:
+with gmin and abstol ten times lower (a clean clone of commit dcfa797, runs
+`por-floor*-sch-{tt,ss_85}-0-dcfa797`):
 
 | figure | corner | deck | step halved | change (mV) | gmin / 10 | change (mV) |
 |---|---|---|---|---|---|---|
-| rstn_low_max_v (V) | tt | 0.001383 | 0.001383 | 0.000 | 0.001383 | 0.000 |
-| | ss, 85 C | 0.001983 | 0.001981 | -0.002 | 0.001983 | 0.000 |
-| rstn_low_ramp_max_v (V) | tt | 0.002824 | 0.002823 | -0.001 | 0.002824 | 0.000 |
-| | ss, 85 C | 0.001988 | 0.001988 | 0.000 | 0.001988 | 0.000 |
+| rstn_low_max_v (V) | tt | 0.001150 | 0.001151 | 0.001 | 0.001150 | 0.000 |
+| | ss, 85 C | 0.001577 | 0.001575 | -0.002 | 0.001577 | 0.000 |
+| rstn_low_ramp_max_v (V) | tt | 0.002395 | 0.002394 | -0.001 | 0.002395 | 0.000 |
+| | ss, 85 C | 0.001660 | 0.001660 | 0.000 | 0.001660 | 0.000 |
 | trip_rise_dc_v (V) | tt | 0.992999 | 0.993500 | 0.501 | 0.992999 | 0.000 |
 | | ss, 85 C | 0.798999 | 0.799500 | 0.501 | 0.798999 | 0.000 |
 | trip_fall_dc_v (V) | tt | 0.894999 | 0.894500 | -0.499 | 0.894999 | 0.000 |
