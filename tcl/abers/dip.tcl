@@ -31,25 +31,7 @@ namespace eval ::abers::dip {
 
 # Read the time, rail and RSTN of one wrdata file
 proc ::abers::dip::wave {path} {
-    set data [::abers::spice::wrdata $path]
-    set names [dict get $data names]
-    set source [dict get $data file]
-    foreach column {v(vdd) v(rstn)} {
-        if {$column ni $names} {
-            ::abers::fail "$source line 1: no column $column"
-        }
-    }
-    set rail_at [lsearch -exact $names v(vdd)]
-    set rstn_at [lsearch -exact $names v(rstn)]
-    set time {}
-    set rail {}
-    set rstn {}
-    foreach row [dict get $data rows] {
-        lappend time [lindex $row 0]
-        lappend rail [lindex $row $rail_at]
-        lappend rstn [lindex $row $rstn_at]
-    }
-    return [dict create file $source time $time rail $rail rstn $rstn]
+    return [::abers::trip::wave $path]
 }
 
 # Read the events that the deck wrote: label -> {floor fall return stop}

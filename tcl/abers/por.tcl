@@ -610,6 +610,25 @@ proc ::abers::por::values {text source} {
     return $found
 }
 
+# Print the lines of a bench's post, or its error on stderr and exit 1
+# The judge takes the run folder and SIGNOFF_VDD, the vdd of the deck's
+# header, so that a waveform cut short cannot set its own top.
+proc ::abers::por::post_main {name judge} {
+    global env
+    if {[catch {
+        foreach variable {SIGNOFF_DIR SIGNOFF_VDD} {
+            if {![info exists env($variable)] || $env($variable) eq ""} {
+                ::abers::fail "$variable is not set"
+            }
+        }
+        set lines [{*}$judge $env(SIGNOFF_DIR) $env(SIGNOFF_VDD)]
+    } message]} {
+        puts stderr "$name: $message"
+        exit 1
+    }
+    puts [join $lines \n]
+}
+
 # Run a bench's post script in a run folder, as signoff does
 proc ::abers::por::post {script dir corner} {
     set argv [list env SIGNOFF_DIR=$dir SIGNOFF_CORNER=$corner SIGNOFF_VDD=3.0 tclsh [::abers::path $script]]

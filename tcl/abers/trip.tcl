@@ -20,7 +20,7 @@ namespace eval ::abers::trip {
     variable top_fraction 0.99
 }
 
-# Read the rail and RSTN of one ramp's wrdata file
+# Read the time, rail and RSTN of one wrdata file
 proc ::abers::trip::wave {path} {
     set data [::abers::spice::wrdata $path]
     set names [dict get $data names]
@@ -32,13 +32,15 @@ proc ::abers::trip::wave {path} {
     }
     set rail_at [lsearch -exact $names v(vdd)]
     set rstn_at [lsearch -exact $names v(rstn)]
+    set time {}
     set rail {}
     set rstn {}
     foreach row [dict get $data rows] {
+        lappend time [lindex $row 0]
         lappend rail [lindex $row $rail_at]
         lappend rstn [lindex $row $rstn_at]
     }
-    return [dict create file $source rail $rail rstn $rstn]
+    return [dict create file $source time $time rail $rail rstn $rstn]
 }
 
 # Interpolate the rail where RSTN crosses half of it between samples i and i+1
