@@ -276,7 +276,7 @@ show it.
 |---|---|
 | `benches/trip.sp` | the rail from 0 V to 3.0 V and back at a 1 ms ramp, then at a 100 ms ramp, each from 0 V (Gear, no `.ic`). `benches/trip_post.tcl` prints `trip_rise_v` and `hyst_mv` for each ramp only if, on both ramps, RSTN switches exactly once each way, stays under 0.2 V below the trip and within 50 mV of the rail above it, and the waveform is whole |
 | `benches/lowrail.sp` | DC sweeps of the rail up from 0 V and down from 3.0 V in 2 mV steps, each point solved from the last, then rises of 0 to 1.5 V in 1 s, 10 s and 60 s, with gmin at 1e-18 S, abstol at 1e-19 A and chgtol at 1e-18 C, and with 500 iterations and 20 source steps for an operating point. `benches/lowrail_post.tcl` gives each sweep and rise its own trip, the one crossing of half the rail after which RSTN stays within 50 mV of the rail, and the largest RSTN from 0 V to 10 mV under that trip (Slow rails, below) |
-| `benches/dip.sp` | the rail through 5 kOhm onto 3.2 pF (the rectifier's Cs), with 20 fF on RSTN, up to 3.0 V in 10 us and held until 10 ms, then a fall in 1 us to 0.3 V held 10 ms, or to 0 V held 100 us or 1 ms, each back over 1 ms and over 10 us, every case from 0 V (Gear, gmin at 1e-18 S, abstol at 1e-19 A, trtol at 1). `benches/dip_post.tcl` takes the largest RSTN from the start of each return until the rail is back at 0.9 V, and `rstn_dip_max_v` is the largest of the six. Dips to 0.7 V held 2 us to 10 ms and back over 10 us give `flag_hold_us`, the shortest hold from which every longer one keeps RSTN under 0.2 V on its return. A fall in 1 us to 1.2 V, held 1 ms and back over 10 us, gives `rstn_high_drop_v`, the largest rail minus RSTN from the start of the fall to the start of the return over the samples above 1.1 V |
+| `benches/dip.sp` | the rail through 5 kOhm onto 3.2 pF (the rectifier's Cs), with 20 fF on RSTN, up to 3.0 V in 10 us and held until 10 ms, then a fall in 1 us to 0.3 V held 10 ms, or to 0 V held 100 us or 1 ms, each back over 1 ms and over 10 us, every case from 0 V (Gear, gmin at 1e-18 S, abstol at 1e-19 A, trtol at 1, chgtol at 1e-18 C). `benches/dip_post.tcl` takes the largest RSTN from the start of each return until the rail is back at 0.9 V, and `rstn_dip_max_v` is the largest of the six. Dips to 0.7 V held 2 us to 10 ms and back over 10 us give `flag_hold_us`, the shortest hold from which every longer one keeps RSTN under 0.2 V on its return. A fall in 1 us to 1.2 V, held 1 ms and back over 10 us, gives `rstn_high_drop_v`, the largest rail minus RSTN from the start of the fall to the start of the return over the samples above 1.1 V |
 | `benches/iq.sp` | DC sweeps up and down in 5 mV steps; `iq_max_na` is the larger peak |
 | `benches/iq_ramp.sp` | the twin: the same sweeps and the 100 ms ramp, its current averaged over 10 mV windows of rail, each window with an RSTN edge left out; it must agree with the DC sweep within 10 % where the DC current is largest |
 | `benches/por_stress.sp` | the 100 ms ramp; `benches/por_stress_post.tcl` takes the largest voltage across every terminal pair of every device |
