@@ -608,3 +608,9 @@ Seventh part: the POR after a fast fall
      - A stored charge holds ``y`` and RSTN low and pulls ``pb`` down,
        gated off while RSTN is high.
      - ``por_dip``, ``por_dip_high`` (``doc/por.md``, Fast falls).
+   * - I2
+     - A fall over 10 us to 0.7 V, or in 1 us to 0.85 V, leaves RSTN high
+       through the dip and its return.
+     - medium
+     - None. ``doc/por.md`` narrows its claim to deep falls in 1 us.
+     - ``miss:bench:por_fall_unflagged`` (``signoff/pending``).

@@ -3,7 +3,9 @@
 `por` is the tag's power-on reset and brown-out monitor. It watches the
 rectified rail VDC and holds RSTN low while the rail is under the rising
 trip, releases it above, and pulls it low again when the rail falls under the
-falling trip, also after a fall of the rail within a microsecond. It draws
+falling trip. A fast fall that ends just under the falling trip, or that
+takes some 10 us, can leave RSTN high through the dip and its return (Fast
+falls, below). It draws
 about 24 nA at 3.0 V (tt) and at most 41 nA at the locked corners (ff, just
 under the trip), and every device is a thick-oxide (hv) MOS, the `pnpMPA`
 substrate PNP, an `rhigh` resistor or a MIM capacitor.
@@ -415,6 +417,24 @@ and so is every longer hold up to 10 ms (`flag_hold_us`, 2 us, the shortest
 hold that the bench tries). Before the fall reset a hold of 2 ms (tt, ff)
 and 5 ms (ss) was needed after extraction, and 100 to 200 us on the
 schematic; shorter dips released RSTN at 0.82 to 0.89 V.
+
+This holds for a fall in 1 us to 0.7 V, not for every fast fall under the
+trip. The fall reset is set only while `st` stands more than the threshold
+of `xmfp` above the rail and RSTN has fallen far enough to turn off `xmfk`
+and `xmfg`, which hold `fr` low while RSTN is high. A fall over 10 us, or a
+fall in 1 us that ends just under the trip, leaves the flag clear. `e` is
+then carried about a volt under VSS, as before the fall reset, and RSTN
+stays high through the dip and its return. After extraction at 27 C this is
+so at tt, ss and ff for a fall over 10 us or 30 us to 0.7 V and for a fall
+in 1 us to 0.85 V, and at ff for a fall in 1 us to 0.8 V, each held 100 us
+and back over 10 us or held 1 ms and back over 1 ms (probes that put these
+falls, floors and holds into the case lists of `benches/dip.sp`, `bin/abers
+sim por -bench dip -netlist ext` on a clone of commit 82fe25f). A fall over
+10 us to 0.7 V or 0.85 V that is held for 10 ms is flagged only after
+milliseconds, as every dip was before the fall reset. Falls over 100 us and
+longer to 0.7 V, falls over 10 us to 0.3 V and 0 V, and a fall in 1 us to
+0.75 V are flagged. The dip bench tries none of the unflagged cases, and the
+weakness stands on `signoff/pending` as `miss:bench:por_fall_unflagged`.
 
 A fast fall that stays above the trip window must leave RSTN high. The row
 `por_dip_high` takes a fall in 1 us to 1.2 V held for 1 ms, and RSTN stays
