@@ -9,7 +9,9 @@ CI budget counts. The older runs were made on a machine of 2 cores.
 | `.ci/run` on a clean clone, empty HOME, 2 cores | 37 min 57 s | commit 77a1a60: `make test` (1010 passed, 0 failed, 4 known misses), `make build` 14 s with the views of both blocks, `make size-check` 174 s, `make size-por-check` 3 s, `abers sim rect -bench pce -short -corners tt` 160 s, `make vacheck` 47 s, `signoff run signoff/rect.toml` 1448 s (SIGNOFF OPEN: drc 26 s, lvs 19 s, spec 1044 s, faults 403 s), `make lef-check` and `make datasheet` under 2 s, `signoff run signoff/por.toml` 323 s, last line `1019 passed, 0 failed`; the runs of the datasheets used cores 2 to 7 during its first 20 minutes |
 | `abers views rect` and `-bias sb`, each into `views/` and `build/views/` | 2.7 s for the four | commit 443e5be: Magic's LEF, the Verilog-A model and OpenVAF (0.2 s a model), the symbol; the budget is 1 minute. The first model, with its table in arrays indexed in a loop, took OpenVAF 25 s a block |
 | the whole study, `abers sim rect -bench pce -corners "tt ss ff" -netlist ext` and `-bias sb`, 3 workers each on 8 cores | about 43 min | commit 52a74ff, runs `rect-pce-ext-{tt,ss,ff}-0-52a74ff` and `rect_sb-pce-ext-{tt,ss,ff}-0-52a74ff`: 96 points a corner, the slowest the 50 kOhm curves at ss, whose lowest points run to their caps of 4,000 and 8,400 periods |
-| `signoff run signoff/por.toml`, 2 cores | 14 min 19 s | `.ci/run` on a clean clone of commit eb95247, cores 0 and 1 (SIGNOFF OPEN: spec 605 s, faults 253 s), over the 5 minutes of the budget (`brief:budget:por_signoff`): the dip bench of the fall reset runs 19 transients a corner, and its two faults rebuild and extract the block |
+| `.ci/run` on a clean clone, empty HOME, 2 cores | 1 h 40 min 44 s | commit 2b9b934: set-up and `make test` 5 min 28 s (1189 passed, 0 failed), `make build` 27 s, `make size-check` 313 s, `make size-por-check` 7 s, `abers sim rect -bench pce -short -corners tt` 338 s, `make vacheck` 99 s, `signoff run signoff/rect.toml` 3142 s (SIGNOFF OPEN: drc 363 s, lvs 335 s, spec 2216 s, faults 924 s), `make lef-check` and `make datasheet` under 2 s, `signoff run signoff/por.toml` 1789 s, last line `1198 passed, 0 failed`. The rect sign-off took 2.2 times as long as on eb95247 with the same netlists and decks, so the host ran slower than on that day |
+| `signoff run signoff/por.toml`, 2 cores | 29 min 49 s | the same run (SIGNOFF OPEN: spec 1274 s, faults 514 s), over the 5 minutes of the budget (`brief:budget:por_signoff`). Of the spec's 2474 s of run time the lowrail deck takes 1257 s (222, 369 and 584 s at ff, tt and ss at -40 C, where ngspice's DC sweeps fail gmin and source stepping and fall back on a transient), the trip bench 633 s over 39 runs (30 mismatch samples), the dip bench 408 s. A clean clone of 2b9b934 on cores 2 and 3, beside that `.ci/run`, took 30 min 32 s (spec 1312 s, faults 519 s) |
+| `signoff run signoff/por.toml`, 2 cores | 14 min 19 s | `.ci/run` on a clean clone of commit eb95247, cores 0 and 1, which a second `.ci/run` shared (SIGNOFF OPEN: spec 605 s, faults 253 s), over the 5 minutes of the budget (`brief:budget:por_signoff`): the dip bench of the fall reset runs 19 transients a corner, and its two faults rebuild and extract the block |
 | `signoff run signoff/por.toml`, 2 cores | 6 min 10 s | a clean clone of commit 64c19cf on cores 2 and 3 (SIGNOFF OPEN: spec 315 s, faults 54 s), over the 5 minutes of the budget (`brief:budget:por_signoff`): the rows are judged on the extracted netlist, where a trip run takes about twice the schematic's once the units and resistor bodies are merged (three times as long without), and the lowrail deck at -40 C takes 40 to 134 s a corner |
 | `.ci/run` on a clean clone, empty HOME, 2 cores | 32 min 40 s | commit 881f385: `make test` (781 passed, 0 failed, 4 known misses), `make build` 8 s, `make size-check` 149 s, `make size-por-check` 3 s, `abers sim rect -bench pce -short -corners tt` 148 s, `signoff run signoff/rect.toml` 1448 s (SIGNOFF OPEN: drc 150 s, lvs 142 s, spec 1040 s, faults 407 s), `signoff run signoff/por.toml` 129 s, last line `787 passed, 0 failed` |
 | `signoff run signoff/por.toml`, 2 cores | 2 min 9 s | the same run, within the 5 minutes of the budget (SIGNOFF OPEN: spec 116 s, faults 12 s): the lowrail deck adds 2 s a run at 27 C and 85 C and 17 to 40 s at -40 C, where ngspice's DC sweeps fall back on source stepping |
