@@ -430,11 +430,13 @@ in 1 us to 0.85 V, and at ff for a fall in 1 us to 0.8 V, each held 100 us
 and back over 10 us or held 1 ms and back over 1 ms (probes that put these
 falls, floors and holds into the case lists of `benches/dip.sp`, `bin/abers
 sim por -bench dip -netlist ext` on a clone of commit 82fe25f). A fall over
-10 us to 0.7 V or 0.85 V that is held for 10 ms is flagged only after
-milliseconds, as every dip was before the fall reset. Falls over 100 us and
-longer to 0.7 V, falls over 10 us to 0.3 V and 0 V, and a fall in 1 us to
-0.75 V are flagged. The dip bench tries none of the unflagged cases, and the
-weakness stands on `signoff/pending` as `miss:bench:por_fall_unflagged`.
+10 us to 0.7 V or 0.85 V that is held for 10 ms is flagged only after 1 to 3
+ms, much as a fall in 1 us to 0.7 V was before the fall reset (2 to 5 ms,
+above). Falls over 100 us to 1 ms to 0.7 V (held 1 ms), a fall over 10 us to
+0.3 V (held 1 ms) or to 0 V (held 100 us), and a fall in 1 us to 0.75 V
+(held 100 us) are flagged. The dip bench tries none of the unflagged cases,
+and the weakness stands on `signoff/pending` as
+`miss:bench:por_fall_unflagged`.
 
 A fast fall that stays above the trip window must leave RSTN high. The row
 `por_dip_high` takes a fall in 1 us to 1.2 V held for 1 ms, and RSTN stays
